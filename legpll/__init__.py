@@ -1,0 +1,1 @@
+"""legpll benches, measurements and model."""

@@ -1,0 +1,49 @@
+"""Measurements for the charge pump and bias benches."""
+
+import math
+
+import numpy as np
+
+from legpll.measure import MeasureError
+
+TRIM_STEP = 1.076
+
+
+def trim_ratio_error_pct(i_code0, i_code8, i_code15, step=TRIM_STEP):
+    """Worst error in percent of the ratios I8/I0 and I15/I8 against step**8 and step**7."""
+    currents = [float(value) for value in (i_code0, i_code8, i_code15)]
+    if not all(math.isfinite(value) and value > 0 for value in currents):
+        raise MeasureError("trim currents must be finite and positive")
+    i_code0, i_code8, i_code15 = currents
+    errors = (i_code8 / i_code0 / step ** 8 - 1, i_code15 / i_code8 / step ** 7 - 1)
+    return float(100 * max(abs(error) for error in errors))
+
+
+def settle_time(time, value, start, fraction=0.95):
+    """Time after start from which value stays at or above fraction of its final value.
+
+    The final value is the last sample, so the record must end settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != value.size:
+        raise MeasureError("time and value must be matching records of two or more samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("a record holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    final = value[-1]
+    if final <= 0:
+        raise MeasureError("the final value must be positive")
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError("the start lies outside the record")
+    level = fraction * final
+    below = np.nonzero(value < level)[0]
+    if below.size == 0:
+        return 0.0
+    last = below[-1]
+    if last == value.size - 1:
+        raise MeasureError("the record ends below the settling level")
+    t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
+    crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return float(max(crossing - start, 0.0))
