@@ -12,17 +12,19 @@ legpll closed loop at one corner
 .param s1=0 s0=0
 .param ldsel1=0 ldsel0=1
 .param hold=0
+.param t_release=12n
 .param vctrl0=0.35
 .param t_align=0.5n
-.param t_step=10n
+.param t_step=15n
 .param phase_step=100p
 .param t_stop=600n
 .param t_save=0
-.param max_step=6p
+.param max_step=3p
 
 * supplies: the PLL on its own, the bench drivers apart
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* supplies ramp from zero: the dynamic flops give no operating point otherwise
+vdd vdd 0 pwl(0 0 100p {vdd})
+vbench vbench 0 pwl(0 0 100p {vdd})
 
 * code drivers: an inverter pair each
 .subckt codebit vdd vss level out
@@ -30,20 +32,22 @@ Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
 Nn1 mid level vss vss nmos_lvt l=20n nfin=1
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out mid vss vss nmos_lvt l=20n nfin=1
+Cmid mid vss {0.15f*wl}
+Cout out vss {1f*wl}
 .ends codebit
-vb3 lb3 0 {band3*vdd}
-vb2 lb2 0 {band2*vdd}
-vb1 lb1 0 {band1*vdd}
-vb0 lb0 0 {band0*vdd}
-vt3 lt3 0 {trim3*vdd}
-vt2 lt2 0 {trim2*vdd}
-vt1 lt1 0 {trim1*vdd}
-vt0 lt0 0 {trim0*vdd}
-vs1 ls1 0 {s1*vdd}
-vs0 ls0 0 {s0*vdd}
-vl1 ll1 0 {ldsel1*vdd}
-vl0 ll0 0 {ldsel0*vdd}
-vh lhold 0 {hold*vdd}
+vb3 lb3 0 pwl(0 0 100p {band3*vdd})
+vb2 lb2 0 pwl(0 0 100p {band2*vdd})
+vb1 lb1 0 pwl(0 0 100p {band1*vdd})
+vb0 lb0 0 pwl(0 0 100p {band0*vdd})
+vt3 lt3 0 pwl(0 0 100p {trim3*vdd})
+vt2 lt2 0 pwl(0 0 100p {trim2*vdd})
+vt1 lt1 0 pwl(0 0 100p {trim1*vdd})
+vt0 lt0 0 pwl(0 0 100p {trim0*vdd})
+vs1 ls1 0 pwl(0 0 100p {s1*vdd})
+vs0 ls0 0 pwl(0 0 100p {s0*vdd})
+vl1 ll1 0 pwl(0 0 100p {ldsel1*vdd})
+vl0 ll0 0 pwl(0 0 100p {ldsel0*vdd})
+vh lhold 0 pwl(0 0 100p {vdd} {t_release} {vdd} {t_release+20p} {hold*vdd})
 xb3 vbench 0 lb3 band3 codebit
 xb2 vbench 0 lb2 band2 codebit
 xb1 vbench 0 lb1 band1 codebit
@@ -78,11 +82,12 @@ xpll vdd 0 pd ref s1 s0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold pre
 + calen q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ldsel1 ldsel0
 + ck0 ck90 ck180 ck270 fb early late pll
 
+* preset the filter
 .ic v(xpll.vctrl)={vctrl0} v(xpll.c1)={vctrl0}
 
 .tran {max_step} {t_stop} {t_save} {max_step}
 .control
 run
-wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(early) v(late)
+wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(early) v(late)
 .endc
 .end

@@ -2,14 +2,16 @@ legpll oscillator in the loop's conditions
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
+.include spice/divider.sp
 
 .param band3=0 band2=1 band1=1 band0=1
 .param vctrl=0.35
-.param t_stop=6n
-.param max_step=4p
+.param t_stop=4n
+.param max_step=3p
 
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* supplies ramp from zero: the dynamic flops give no operating point otherwise
+vdd vdd 0 pwl(0 0 100p {vdd})
+vbench vbench 0 pwl(0 0 100p {vdd})
 
 * code drivers
 .subckt codebit vdd vss level out
@@ -17,11 +19,13 @@ Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
 Nn1 mid level vss vss nmos_lvt l=20n nfin=1
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out mid vss vss nmos_lvt l=20n nfin=1
+Cmid mid vss {0.15f*wl}
+Cout out vss {1f*wl}
 .ends codebit
-vb3 lb3 0 {band3*vdd}
-vb2 lb2 0 {band2*vdd}
-vb1 lb1 0 {band1*vdd}
-vb0 lb0 0 {band0*vdd}
+vb3 lb3 0 pwl(0 0 100p {band3*vdd})
+vb2 lb2 0 pwl(0 0 100p {band2*vdd})
+vb1 lb1 0 pwl(0 0 100p {band1*vdd})
+vb0 lb0 0 pwl(0 0 100p {band0*vdd})
 xb3 vbench 0 lb3 band3 codebit
 xb2 vbench 0 lb2 band2 codebit
 xb1 vbench 0 lb1 band1 codebit

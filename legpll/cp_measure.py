@@ -19,11 +19,8 @@ def trim_ratio_error_pct(i_code0, i_code8, i_code15, step=TRIM_STEP):
     return float(100 * max(abs(error) for error in errors))
 
 
-def settle_time(time, value, start, fraction=0.95):
-    """Time after start from which value stays at or above fraction of its final value.
-
-    The final value is the last sample, so the record must end settled.
-    """
+def settle_time(time, value, start, final, fraction=0.95):
+    """Time after start from which value stays at or above fraction of final."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.size < 2 or time.size != value.size:
@@ -32,8 +29,7 @@ def settle_time(time, value, start, fraction=0.95):
         raise MeasureError("a record holds a value that is not a number")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time runs backwards")
-    final = value[-1]
-    if final <= 0:
+    if not math.isfinite(final) or final <= 0:
         raise MeasureError("the final value must be positive")
     if start < time[0] or start >= time[-1]:
         raise MeasureError("the start lies outside the record")

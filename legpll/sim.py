@@ -67,12 +67,31 @@ def deck_text(deck, params=None, extra=""):
     return text
 
 
+# tighter step control for a retry: trap on the compact models can step into a state that evaluates
+# to NaN, which shows as "timestep too small" at a node that is not moving
+RETRIES = ("", ".options trtol=1", ".options trtol=1 chgtol=1e-16")
+
+
 def run(corner, deck, name, params=None, outputs=(), extra="", timeout_minutes=60):
     """Run a deck in the corner's folder as NAME.sp; returns the log text (run.cpu_seconds: its CPU time).
 
     The deck includes header.spice and cells.spice, which signoff writes into the folder.
-    Every file in outputs must be written by the run.
+    Every file in outputs must be written by the run. A run that stops with "timestep too small"
+    is run again with the tighter step controls of RETRIES.
     """
+    run.cpu_seconds = 0.0
+    for attempt, options in enumerate(RETRIES):
+        try:
+            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [options, extra])),
+                             timeout_minutes)
+        except SimError as problem:
+            if "timestep too small" not in str(problem).lower() or attempt == len(RETRIES) - 1:
+                raise
+            print(f"{name}: timestep too small, again with '{RETRIES[attempt + 1]}'", file=sys.stderr)
+    raise SimError(f"{name} never ran")
+
+
+def _run_once(corner, deck, name, params, outputs, extra, timeout_minutes):
     folder = corner.folder
     for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
         if not (folder / link).exists():
@@ -91,9 +110,9 @@ def run(corner, deck, name, params=None, outputs=(), extra="", timeout_minutes=6
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     after = os.times()
-    run.cpu_seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    print(f"{name}: ngspice {time.time() - began:.1f} s wall, {run.cpu_seconds:.1f} s CPU at {corner.name}",
-          file=sys.stderr)
+    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    run.cpu_seconds += spent
+    print(f"{name}: ngspice {time.time() - began:.1f} s wall, {spent:.1f} s CPU at {corner.name}", file=sys.stderr)
     problems = fatal_lines(log)
     if done.returncode != 0 or problems:
         raise SimError(f"{name} at {corner.name} failed (exit {done.returncode}): "
@@ -155,7 +174,7 @@ def local_corner(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     models = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner["process"]]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{models}.pm", ".option seed=1 method=trap",
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{models}.pm", ".option seed=1 method=trap reltol=1e-4",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")

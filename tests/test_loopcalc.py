@@ -39,3 +39,10 @@ def test_trim_for_bandwidth_picks_a_lower_code_for_a_faster_oscillator():
 def test_crossover_refuses_a_missing_value():
     with pytest.raises(ValueError):
         loopcalc.crossover(**dict(FIRST_CUT, kvco=0))
+
+
+def test_first_plan_loop_crosses_at_5_68_not_8_57_mhz():
+    # the bandwidth is the open-loop unity-gain frequency, not the closed-loop -3 dB point
+    unity, _ = loopcalc.crossover(40e-6, 1.5e9, 8, 5e3, 21e-12, 1.3e-12)
+    assert unity == pytest.approx(5.68e6, rel=0.005)
+    assert unity != pytest.approx(8.57e6, rel=0.1)

@@ -1,0 +1,55 @@
+# legpll benches, tests and plots
+
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/legpll.toml
+BENCHES := vco quad cp bias pfd preset div cal lockdet
+STAMP := build/.setup
+
+export PYTHONPATH := $(CURDIR)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings \
+	$(addprefix bench-,$(BENCHES))
+
+all: netlists test
+
+# check tools and install the pinned Python packages
+setup: $(STAMP)
+$(STAMP): requirements.txt
+	@$(MAKE) --no-print-directory check-tools
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+check-tools:
+	@for tool in ngspice $(SIGNOFF) $(PYTHON) stdbuf; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$${PDK_ROOT:?PDK_ROOT is not set}/asap7/models/osdi/bsimcmg.osdi" || \
+	  { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+
+# parse every block at tt
+netlists: $(STAMP)
+	$(PYTHON) scripts/check_netlists.py
+
+test: $(STAMP) netlists
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the loop on transistors at typical
+loop: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+loop-behavioural: $(STAMP)
+	$(PYTHON) benches/loop_behavioural.py
+
+$(addprefix bench-,$(BENCHES)): bench-%: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+plots: $(STAMP)
+	$(PYTHON) scripts/plots.py
+
+signoff: $(STAMP)
+	$(SIGNOFF) run $(CONFIG)
+
+readme-table: $(STAMP)
+	$(PYTHON) scripts/readme_table.py build/signoff/legpll/report.json README.md

@@ -1,0 +1,65 @@
+"""Charge pump bench: mismatch, amplifier loop margin and trim."""
+
+import numpy as np
+
+from legpll import cp_measure, measure, sim
+
+CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
+NOMINAL_CODE = 10
+
+
+def code_bits(code):
+    return {f"nominal{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def measure_bench(corner):
+    figures = {}
+
+    # currents against vctrl
+    print("pump currents", flush=True)
+    sim.run(corner, "benches/cp_dc.sp", "cp_dc", params=code_bits(NOMINAL_CODE), outputs=["cp_dc.dat"])
+    vctrl, up, down, code0, code8, code15 = sim.read_columns(corner.folder / "cp_dc.dat")
+    for point in CONTROL_POINTS:
+        if not np.any(np.isclose(vctrl, point)):
+            raise sim.SimError(f"the current sweep holds no point at {point} V")
+    try:
+        figures["mismatch_pct"] = measure.mismatch_pct(up, down)
+        middle = int(np.argmin(np.abs(vctrl - 0.35)))
+        figures["icp_up_ua"] = 1e6 * up[middle]
+        figures["icp_down_ua"] = 1e6 * down[middle]
+        figures["icp_t0_ua"] = 1e6 * code0[middle]
+        figures["icp_t8_ua"] = 1e6 * code8[middle]
+        figures["icp_t15_ua"] = 1e6 * code15[middle]
+        figures["trim_ratio_err_pct"] = cp_measure.trim_ratio_error_pct(code0[middle], code8[middle], code15[middle])
+    except measure.MeasureError as problem:
+        raise sim.SimError(f"pump currents: {problem}") from None
+    for point, i_up, i_down in zip(vctrl, up, down):
+        print(f"  {point:.2f} V: up {1e6 * i_up:.3f} uA, down {1e6 * i_down:.3f} uA", flush=True)
+
+    # amplifier loop gain, up on and down on, across the range
+    print("amplifier loop gain", flush=True)
+    sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"])
+    columns = sim.read_columns(corner.folder / "cp_ac.dat")
+    frequency = columns[0]
+    expected = 2 * 2 * len(CONTROL_POINTS)
+    if len(columns) - 1 != expected:
+        raise sim.SimError(f"cp_ac.dat has {len(columns) - 1} gain columns, not {expected}")
+    margins = []
+    index = 1
+    for state in ("up", "down"):
+        for point in CONTROL_POINTS:
+            gain = columns[index] + 1j * columns[index + 1]
+            index += 2
+            try:
+                margin, crossover = measure.phase_margin(frequency, gain)
+            except measure.MeasureError as problem:
+                raise sim.SimError(f"loop gain, {state} on at {point} V: {problem}") from None
+            print(f"  {state} on at {point:.2f} V: dc gain {20 * np.log10(abs(gain[0])):.1f} dB, "
+                  f"crossover {crossover / 1e6:.1f} MHz, margin {margin:.1f} deg", flush=True)
+            margins.append(margin)
+    figures["pm_min_deg"] = min(margins)
+    return figures
+
+
+if __name__ == "__main__":
+    sim.main(measure_bench)

@@ -1,0 +1,109 @@
+"""Divider counting range and power."""
+
+import sys
+
+import numpy as np
+
+from legpll import div_measure, measure, sim
+
+MODULI = (8, 9, 10)
+NOMINAL = 3.2e9
+# search ranges, each from the row's bound out to the search limit
+UPPER = (4.8e9, 6.4e9)
+LOWER = (2.0e9, 1.0e9)
+SPLITS = 1
+# a power-up period of up to 12 cycles, one settling period and three checked periods at N = 10
+CYCLES = 52
+# the clock source starts here, after the supply ramp
+CLOCK_START = 1.2e-9
+
+
+def run_deck(corner, name, params):
+    """Run the deck, and once more with trtol=1 if the solver stalls at the default tolerance."""
+    try:
+        sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"])
+    except sim.SimError:
+        run_deck.cpu_seconds += sim.run.cpu_seconds
+        if "too small" not in (corner.folder / f"{name}.log").read_text():
+            raise
+        print(f"{name}: the solver stalled, running again with trtol=1", file=sys.stderr)
+        sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"], extra=".options trtol=1")
+    run_deck.cpu_seconds += sim.run.cpu_seconds
+
+
+run_deck.cpu_seconds = 0.0
+
+
+def simulate(corner, freq):
+    """Run the three dividers at one input frequency; returns the waveform columns."""
+    period = 1 / freq
+    name = f"div_{freq / 1e9:.3f}ghz".replace(".", "p")
+    run_deck(corner, name, {"freq": f"{freq:.6g}", "tstop": f"{CLOCK_START + CYCLES * period:.6g}",
+                            "tmax": f"{period / 50:.3g}"})
+    return sim.read_columns(corner.folder / "div.dat")
+
+
+def counting(corner, freq):
+    """Whether N = 8, 9 and 10 all count right at freq, and the columns of the run."""
+    columns = simulate(corner, freq)
+    time = columns[0]
+    verdicts = []
+    for modulus, fb in zip(MODULI, columns[2:5]):
+        # Drop the edges before the first clock period and the first edge after it, because the
+        # counters power up in any state and their first period may be short.
+        edges = measure.crossings(time, fb, corner.vdd / 2)
+        edges = edges[edges > CLOCK_START + 1 / freq]
+        verdicts.append(div_measure.counts_right(edges, 1 / freq, modulus, skip=1))
+    states = ", ".join(f"N {m} {'right' if ok else 'wrong'}" for m, ok in zip(MODULI, verdicts))
+    print(f"{freq / 1e9:.3f} GHz: {states}", file=sys.stderr)
+    return all(verdicts), columns
+
+
+def split(corner, good, bad, steps):
+    """Narrow the edge of the counting range between a good and a bad frequency."""
+    for _ in range(steps):
+        middle = (good + bad) / 2
+        if counting(corner, middle)[0]:
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def divider_power(corner, columns, freq):
+    """Mean power of the N = 8 divider over its last three fb periods, in uW."""
+    time, fb, current = columns[0], columns[2], columns[5]
+    edges = measure.crossings(time, fb, corner.vdd / 2)
+    if edges.size < 4:
+        raise sim.SimError("too few fb edges for the power window")
+    start, stop = edges[-4], edges[-1]
+    inside = (time >= start) & (time <= stop)
+    charge = np.trapezoid(-current[inside], time[inside])
+    return 1e6 * corner.vdd * charge / (stop - start)
+
+
+def search(corner, good, inner, outer):
+    """The edge of the counting range beyond a good frequency, between the row's bound and the search limit."""
+    if not counting(corner, inner)[0]:
+        return split(corner, good, inner, SPLITS), "below the bound"
+    if counting(corner, outer)[0]:
+        return outer, "at the search limit"
+    return split(corner, inner, outer, SPLITS), "found"
+
+
+def measure_bench(corner):
+    good, columns = counting(corner, NOMINAL)
+    if not good:
+        raise sim.SimError("the divider does not count right at 3.2 GHz")
+    power = divider_power(corner, columns, NOMINAL)
+
+    # search up, then down
+    top, top_state = search(corner, NOMINAL, *UPPER)
+    bottom, bottom_state = search(corner, NOMINAL, *LOWER)
+    print(f"fmax {top / 1e9:.2f} GHz {top_state}, fmin {bottom / 1e9:.2f} GHz {bottom_state}, "
+          f"{run_deck.cpu_seconds:.0f} s of ngspice CPU", file=sys.stderr)
+    return {"fmax_ghz": top / 1e9, "fmin_ghz": bottom / 1e9, "power_div_uw": power}
+
+
+if __name__ == "__main__":
+    sim.main(measure_bench)

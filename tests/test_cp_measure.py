@@ -1,0 +1,109 @@
+"""Known-answer tests of the pump and bias measurements."""
+
+import numpy as np
+import pytest
+
+from legpll import cp_measure
+from legpll.measure import MeasureError
+
+
+# trim ratios
+def test_exact_geometric_trim_has_no_error():
+    i0 = 20e-6
+    assert cp_measure.trim_ratio_error_pct(i0, i0 * 1.076 ** 8, i0 * 1.076 ** 15) == pytest.approx(0, abs=1e-9)
+
+
+def test_trim_error_reads_the_low_ratio():
+    i0 = 20e-6
+    i8 = i0 * 1.076 ** 8 * 0.97
+    i15 = i8 * 1.076 ** 7
+    assert cp_measure.trim_ratio_error_pct(i0, i8, i15) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_trim_error_picks_the_worse_ratio_in_both_orders():
+    i0 = 20e-6
+    first = cp_measure.trim_ratio_error_pct(i0, i0 * 1.076 ** 8 * 1.02, i0 * 1.076 ** 15 * 1.02 * 0.95)
+    second = cp_measure.trim_ratio_error_pct(i0, i0 * 1.076 ** 8 * 1.05, i0 * 1.076 ** 15 * 1.05 * 1.01)
+    assert first == pytest.approx(5.0, rel=1e-6)
+    assert second == pytest.approx(5.0, rel=1e-6)
+
+
+def test_linear_trim_steps_fail_by_far():
+    # 2.5 uA steps from 20 uA reach 40 uA at code 8, well short of 1.076**8
+    error = cp_measure.trim_ratio_error_pct(20e-6, 40e-6, 57.5e-6)
+    assert error > 10
+
+
+def test_trim_codes_given_in_the_wrong_order_show_a_large_error():
+    i0, i8, i15 = 20e-6, 20e-6 * 1.076 ** 8, 20e-6 * 1.076 ** 15
+    assert cp_measure.trim_ratio_error_pct(i15, i8, i0) > 40
+
+
+@pytest.mark.parametrize("currents", [(0.0, 35e-6, 60e-6), (20e-6, -35e-6, 60e-6), (20e-6, float("nan"), 60e-6)])
+def test_trim_rejects_missing_or_garbled_currents(currents):
+    with pytest.raises(MeasureError):
+        cp_measure.trim_ratio_error_pct(*currents)
+
+
+# settling
+def rise(tau, start=1e-9, stop=300e-9, final=10e-6):
+    time = np.linspace(0, stop, 30001)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settle_time_of_an_exponential():
+    time, value = rise(10e-9)
+    # 95 % of the final value is reached after ln(20) time constants
+    assert cp_measure.settle_time(time, value, 1e-9, 10e-6) == pytest.approx(10e-9 * np.log(20), rel=1e-3)
+
+
+def test_settle_time_scales_with_the_time_constant():
+    fast = cp_measure.settle_time(*rise(5e-9), 1e-9, 10e-6)
+    slow = cp_measure.settle_time(*rise(10e-9), 1e-9, 10e-6)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_settle_time_counts_from_the_start_given():
+    time, value = rise(10e-9, start=21e-9)
+    assert cp_measure.settle_time(time, value, 21e-9, 10e-6) == pytest.approx(10e-9 * np.log(20), rel=1e-3)
+    assert cp_measure.settle_time(time, value, 1e-9, 10e-6) == pytest.approx(20e-9 + 10e-9 * np.log(20), rel=1e-3)
+
+
+def test_settle_time_waits_for_a_late_dip():
+    time, value = rise(2e-9)
+    value = value.copy()
+    value[(time > 100e-9) & (time < 120e-9)] = 5e-6
+    assert cp_measure.settle_time(time, value, 1e-9, 10e-6) == pytest.approx(119e-9, abs=0.05e-9)
+
+
+def test_settle_time_rejects_a_record_that_has_not_settled():
+    time, value = rise(10e-9)
+    value = value.copy()
+    value[-2:] = 0.1e-6
+    with pytest.raises(MeasureError):
+        cp_measure.settle_time(time, value, 1e-9, 10e-6)
+
+
+def test_settle_time_is_zero_for_a_record_settled_throughout():
+    time = np.linspace(0, 100e-9, 101)
+    assert cp_measure.settle_time(time, np.full(101, 10e-6), 1e-9, 10e-6) == 0.0
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "backwards", "dead", "start"])
+def test_settle_time_rejects_garbled_input(damage):
+    time, value = rise(10e-9)
+    start, final = 1e-9, 10e-6
+    if damage == "short":
+        time, value = time[:1], value[:1]
+    elif damage == "nan":
+        value = value.copy()
+        value[50] = np.nan
+    elif damage == "backwards":
+        time = time[::-1].copy()
+    elif damage == "dead":
+        final = 0.0
+    elif damage == "start":
+        start = 1.0
+    with pytest.raises(MeasureError):
+        cp_measure.settle_time(time, value, start, final)
