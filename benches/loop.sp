@@ -85,9 +85,10 @@ xpll vdd 0 pd ref s1 s0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold pre
 * preset the filter
 .ic v(xpll.vctrl)={vctrl0} v(xpll.c1)={vctrl0}
 
-.tran {max_step} {t_stop} {t_save} {max_step}
+* start from zero with the supplies, so that the preset holds at every corner
+.tran {max_step} {t_stop} {t_save} {max_step} uic
 .control
 run
-wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(early) v(late)
+wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(xpll.up) v(xpll.dn)
 .endc
 .end

@@ -70,7 +70,15 @@ xcp vdd 0 up upb dn dnb icp_ref trim3 trim2 trim1 trim0 vctrl cp
 xlpf vdd 0 vctrl c1 lpf
 xpre vdd 0 pre psel1 psel0 vctrl c1 vpreset
 xld vdd 0 ref fb ldsel1 ldsel0 early late lockdet
-xosc vdd 0 vctrl fb oscillator_divider f0={f0} k1={k1} k2={k2} v0={v0} n={n} delay={delay}
+xosc vdd 0 vctrl fbmodel oscillator_divider f0={f0} k1={k1} k2={k2} v0={v0} n={n} delay={delay}
+
+* the divider's output stage, so the detector sees the edge of the real fb driver
+Nfp1 fbn fbmodel vdd vdd pmos_lvt l=20n nfin=2
+Nfn1 fbn fbmodel 0 0 nmos_lvt l=20n nfin=2
+Nfp2 fb fbn vdd vdd pmos_lvt l=20n nfin=4
+Nfn2 fb fbn 0 0 nmos_lvt l=20n nfin=3
+Cfbn fbn 0 {0.15f*wl}
+Cfbmodel fbmodel 0 {0.15f*wl}
 
 * wire loads between blocks
 cw_icp icp_ref 0 {1f*wl}
@@ -87,7 +95,8 @@ cw_ref ref 0 {1f*wl}
 * preset the filter
 .ic v(vctrl)={vctrl0} v(c1)={vctrl0}
 
-.tran {max_step} {t_stop} 0 {max_step}
+* start from zero with the supplies, so that the preset holds at every corner
+.tran {max_step} {t_stop} 0 {max_step} uic
 .control
 run
 wrdata settle.dat v(ref) v(fb) v(vctrl) i(vdd) v(early) v(late)

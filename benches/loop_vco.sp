@@ -44,7 +44,8 @@ cs90 ck90 0 20f
 cs180 ck180 0 20f
 cs270 ck270 0 20f
 
-.tran {max_step} {t_stop} 0 {max_step}
+* start from zero with the supplies, so that the preset holds at every corner
+.tran {max_step} {t_stop} 0 {max_step} uic
 .control
 run
 wrdata vco.dat v(tap) i(vdd)

@@ -1,0 +1,82 @@
+"""Tuning curves and lock transient at tt, from the last sign-off or bench runs."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from legpll import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = [ROOT / "build/signoff/legpll/spec", ROOT / "build/signoff/legpll.sim.{bench}/spec"]
+OUT = ROOT / "doc/plots"
+
+
+def run_folder(bench):
+    for pattern in RUNS:
+        folder = Path(str(pattern).format(bench=bench)) / bench / "tt"
+        if (folder / "command.log").is_file():
+            return folder
+    raise SystemExit(f"no tt run of bench {bench}: run 'make bench-{bench}' or 'make signoff' first")
+
+
+def figures(folder):
+    found = {}
+    for match in re.finditer(r"(?m)^(\w+) = (\S+)$", (folder / "command.log").read_text()):
+        found[match[1]] = float(match[2])
+    return found
+
+
+def tuning_curves():
+    folder = run_folder("vco")
+    values = figures(folder)
+    volts = [0.25, 0.35, 0.45]
+    fig, axis = plt.subplots(figsize=(5.5, 4))
+    for band in range(16):
+        keys = [f"f_b{band:02d}_v{round(volt * 100)}_ghz" for volt in volts]
+        if not all(key in values for key in keys):
+            raise SystemExit(f"{folder}/command.log lacks band {band}")
+        axis.plot(volts, [values[key] for key in keys], marker="o", markersize=3, label=f"{band}")
+    axis.axhspan(3.0, 4.0, color="0.9", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Oscillator bands at tt (schematic, vco bench)", fontsize=10)
+    axis.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
+    fig.tight_layout()
+    path = OUT / "tuning_curves_tt.png"
+    fig.savefig(path, dpi=110)
+    print(f"wrote {path} from {folder}")
+
+
+def lock_transient():
+    folder = run_folder("loop")
+    data = np.load(folder / "lock.npz")
+    offsets = measure.edge_offsets(data["ref_edges"], data["fb_edges"])
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
+    top.plot(data["time"] * 1e9, data["vctrl"] * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(data["ref_edges"] * 1e9, offsets * 1e12, marker=".", markersize=2, linewidth=0.8)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("100 ps reference step at tt: settling run (schematic pump,\n"
+                  "detector, filter and bias; behavioural oscillator and divider)", fontsize=9)
+    fig.tight_layout()
+    path = OUT / "lock_transient_tt.png"
+    fig.savefig(path, dpi=110)
+    print(f"wrote {path} from {folder}")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning_curves()
+    lock_transient()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

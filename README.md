@@ -48,4 +48,41 @@ Other targets:
 | `make plots` | the tuning-curve and lock-transient plots from the last runs |
 
 CI (`.ci/run`) installs the pinned packages, checks the netlists, runs the tests, then runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. A whole run takes
+about an hour on 8 cores, most of it in the loop bench and the counter and preset benches.
+
+## The loop bench
+
+One settling run of the whole loop on transistors costs about 15 s of CPU a nanosecond at tt, so
+the 400 ns that a 100 ps reference step needs to settle would take about 100 minutes a corner. The
+loop bench (`benches/loop.py`) therefore uses the two-run form at every corner:
+
+| run | what is on transistors | what it gives |
+|---|---|---|
+| oscillator runs | bias, oscillator, divider as load | band, control voltage for 3.2 GHz, oscillator gain |
+| alignment run, 8 ns | the whole `pll` | divider delay, reference aligned on `fb` |
+| ten-cycle run | the whole `pll`, started in lock, reference stepped 150 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
+| settling run, 395 ns | bias, PFD, pump, filter, preset, lock detector; oscillator and divider behavioural, fitted to the oscillator runs and the alignment run | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc` |
+
+`locked` is 1 only when the settling run holds lock over its last 40 reference cycles and the
+ten-cycle run counts N oscillator cycles in every `fb` period and pulls `vctrl` the right way. The
+spur is the first harmonic of `vctrl` at 400 MHz in the settling run, taken with the gain measured
+in the oscillator runs.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `spice/` | one subcircuit a file: the leaf blocks, and the levels `cp`, `vco`, `divider`, `lockdet`, `pll` |
+| `benches/` | ngspice decks and the scripts that run and measure them; `benches/behavioural/` holds behavioural blocks with the same ports |
+| `legpll/` | the bench runner, the measurements and the linear loop |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | block notes, design notes, the review table and plots |
+| `tests/` | unit tests; `tests/cases/` holds the inputs the project writes |
+
+## Status
+
+This is release 0.1: every analog block on transistors, a bench for each block at every corner, and
+the loop at every corner in the two-run form. The logic, the edge-by-edge model, the noise estimate,
+the mismatch runs and the flow are not built yet. What is not met or not built is listed in
+`signoff/pending` with its reason.

@@ -8,7 +8,7 @@ by the reset) and discharged by the reset, and an output node `qb` that the cloc
 through a stack gated by the clock and by `x`. A weak inverter from the complement stage keeps `qb`
 static between edges. The reset is `(up and dn) or hold`, taken from a NOR of the two `qb` nodes,
 two delay inverters, a NOR with `hold` and a driver. The loop from a clock edge to the reset of
-`qb` is about seven gates, which sets the reset pulse at 40 to 70 ps over the corners.
+`qb` is about seven gates, which sets the reset pulse at 38 to 66 ps over the corners.
 
 Each output pair comes from `qb` along two paths of equal delay. The true output passes an
 always-on transmission gate and one inverter, and the complement passes two inverters. The
@@ -75,3 +75,28 @@ inverters alone.
 
 | figure | corner | testbench | value |
 |---|---|---|---|
+| `pfd.reset_pulse_ps` | tt | pfd (schematic) | 49.3 |
+| `pfd.reset_pulse_ps` | ss_hot | pfd (schematic) | 66.4 |
+| `pfd.reset_pulse_ps` | ss_cold | pfd (schematic) | 57.4 |
+| `pfd.reset_pulse_ps` | ff_hot | pfd (schematic) | 43.3 |
+| `pfd.reset_pulse_ps` | ff_cold | pfd (schematic) | 37.7 |
+| `pfd.skew_up_upb_ps` | tt, ss_hot, ss_cold, ff_hot, ff_cold | pfd (schematic) | 0.60, 0.59, 0.52, 1.20, 0.81 |
+| `pfd.skew_dn_dnb_ps` | tt, ss_hot, ss_cold, ff_hot, ff_cold | pfd (schematic) | 0.61, 0.34, -0.56, 1.08, 0.91 |
+| `preset.tap_error_mv` | tt, ss_hot, ss_cold, ff_hot, ff_cold | preset (schematic) | 0.15, 0.78, 0.29, 0.11, 0.22 |
+| `preset.tap_settle_ns` | tt, ss_hot, ss_cold, ff_hot, ff_cold | preset (schematic) | 75.4, 111.9, 111.8, 47.9, 47.2 |
+| `preset.hold_drift_mv_per_us` | tt, ss_hot, ss_cold, ff_hot, ff_cold | preset (schematic) | -0.052, +0.160, -0.008, -0.008, -0.023 |
+
+The skews are signed, positive when the complement crosses after the true output, and the worst
+of the two edges is given. The drift is signed, positive when `vctrl` rises. The worst drift
+(ss_hot) is a net leakage of about 4 nA into the 25.5 pF of the filter, or 0.25 ps of static phase
+error at 40 uA. The first tap (code 10) settles from the `.ic` of 0.25 V, and the settle time is
+taken on the 0.45 to 0.25 V step.
+
+The pfd bench costs about 26 s of CPU at tt (13.5 ns at a 2 ps step). The preset bench costs about
+750 s at tt, of which the tap run takes 700 s. Its 1.2 us hold 480 reference and 504 feedback
+cycles, and every clock edge takes 30 to 40 time points at the step that keeps the run from
+stalling. The release run holds the clocks low and takes 45 s.
+
+A scratch run at tt (detector with the pump, fb 30 ps late, `hold` released at 6 ns) showed the
+detector resuming at once, with `up` 28 ps wider than `dn`, so a phase error below the reset pulse
+is not lost.
