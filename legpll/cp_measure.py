@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from legpll.measure import MeasureError
+from legpll.measure import MeasureError, record
 
 TRIM_STEP = 1.076
 
@@ -21,14 +21,7 @@ def trim_ratio_error_pct(i_code0, i_code8, i_code15, step=TRIM_STEP):
 
 def settle_time(time, value, start, final, fraction=0.95):
     """Time after start from which value stays at or above fraction of final."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.size < 2 or time.size != value.size:
-        raise MeasureError("time and value must be matching records of two or more samples")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasureError("a record holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, value = record(time, value)
     if not math.isfinite(final) or final <= 0:
         raise MeasureError("the final value must be positive")
     if start < time[0] or start >= time[-1]:

@@ -4,20 +4,13 @@ import math
 
 import numpy as np
 
-from legpll.measure import MeasureError
+from legpll.measure import MeasureError, record
 
 
 def held_levels(time, value, sample_times):
     """The value at each sample time, by linear interpolation; every sample must lie inside the record."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time, value = record(time, value)
     sample_times = np.atleast_1d(np.asarray(sample_times, dtype=float))
-    if time.ndim != 1 or time.size < 2 or time.size != value.size:
-        raise MeasureError("time and value must be matching records of two or more samples")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasureError("a record holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
     if sample_times.size == 0 or not np.all(np.isfinite(sample_times)):
         raise MeasureError("no sample times given")
     if sample_times.min() < time[0] or sample_times.max() > time[-1]:

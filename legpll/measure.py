@@ -9,6 +9,11 @@ class MeasureError(ValueError):
     """A waveform that does not hold what the measurement needs."""
 
 
+def record(time, value):
+    """A waveform's time and value as arrays, refused when short, unequal, garbled or running backwards."""
+    return tuple(_checked(time, value))
+
+
 def _checked(*arrays):
     out = []
     for array in arrays:

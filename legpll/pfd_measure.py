@@ -4,19 +4,7 @@ import math
 
 import numpy as np
 
-from legpll.measure import MeasureError, crossings
-
-
-def _record(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.size < 2 or time.size != value.size:
-        raise MeasureError("time and value must be matching records of two or more samples")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasureError("a record holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    return time, value
+from legpll.measure import MeasureError, crossings, edge_offsets, record
 
 
 def _pulses(time, value, level):
@@ -33,8 +21,8 @@ def _pulses(time, value, level):
 
 def overlaps(time, up, down, level, after=0.0):
     """Up/down overlap of each cycle that starts after `after`: the shorter output's high time shared with the other."""
-    time, up = _record(time, up)
-    time, down = _record(time, down)
+    time, up = record(time, up)
+    time, down = record(time, down)
     up_pulses = _pulses(time, up, level)
     down_pulses = _pulses(time, down, level)
     up_pulses = up_pulses[up_pulses[:, 0] >= after]
@@ -53,8 +41,8 @@ def overlaps(time, up, down, level, after=0.0):
 
 def complement_skew(time, true, complement, level, after=0.0):
     """Worst skew between an output's edges and its complement's opposite edges (positive: complement late)."""
-    time, true = _record(time, true)
-    time, complement = _record(time, complement)
+    time, true = record(time, true)
+    time, complement = record(time, complement)
     worst = 0.0
     found = False
     for rising in (True, False):
@@ -63,11 +51,7 @@ def complement_skew(time, true, complement, level, after=0.0):
         edges = edges[edges >= after]
         if edges.size == 0 or other.size == 0:
             raise MeasureError("an output or its complement never switches in the record")
-        index = np.clip(np.searchsorted(other, edges), 1, max(other.size - 1, 1))
-        before = other[index - 1]
-        next_edge = other[np.minimum(index, other.size - 1)]
-        nearest = np.where(np.abs(next_edge - edges) < np.abs(before - edges), next_edge, before)
-        skew = nearest - edges
+        skew = edge_offsets(edges, other)
         pick = int(np.argmax(np.abs(skew)))
         if not found or abs(skew[pick]) > abs(worst):
             worst = float(skew[pick])
@@ -77,7 +61,7 @@ def complement_skew(time, true, complement, level, after=0.0):
 
 def tap_error(time, value, target, start, stop):
     """Worst deviation of value from target within [start, stop], signed."""
-    time, value = _record(time, value)
+    time, value = record(time, value)
     if not math.isfinite(target):
         raise MeasureError("the target must be a number")
     if start < time[0] or stop > time[-1] or stop <= start:
@@ -91,7 +75,7 @@ def tap_error(time, value, target, start, stop):
 
 def settle_time(time, value, start, final, band, stop=None):
     """Time after start from which value stays within band of final, up to stop (default: the record's end)."""
-    time, value = _record(time, value)
+    time, value = record(time, value)
     if not math.isfinite(final) or not band > 0:
         raise MeasureError("the final value must be a number and the band positive")
     stop = time[-1] if stop is None else stop
@@ -112,7 +96,7 @@ def settle_time(time, value, start, final, band, stop=None):
 
 def drift_rate(time, value, start, stop):
     """Slope of a straight-line fit to value within [start, stop], in the record's units a second."""
-    time, value = _record(time, value)
+    time, value = record(time, value)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("the window lies outside the record")
     inside = (time >= start) & (time <= stop)

@@ -136,3 +136,21 @@ tighter step control when it stops this way.
 - With a two-inverter buffer at each end of `ld_delay`, the default threshold was between 40 and
   48 ps at tt, too close to the 60 ps limit of `lockdet_trip` at the slow corners. One inverter at
   each end moved it to 36 ps. Seen in bench `lockdet` at tt.
+
+## Open in the loop
+
+- With the reference stepped 50 ps late at tt, the divider led by 50 ps and the detector gave `dn`
+  about 50 ps wider than `up` in every cycle, yet `vctrl` rose by 0.25 mV over ten cycles instead of
+  falling (ten-cycle run, tt, trim 1, about 21 uA). At ff_hot, with trim 9, it fell as it should.
+  The same timing on the settling deck showed why: the pump amplifier's output `ctl`, which carries
+  2 pF, was still climbing from zero 30 ns after power-up (0.2 V at 30 ns against about 0.32 V when
+  settled), so the injecting transistor was still short of its share of the down current and the
+  pump gave net up current. The settling run is not affected, because it measures its last 100 ns,
+  and reads -4.4 ps of static phase error at tt. The ten-cycle run therefore steps the reference by
+  150 ps for now, which is well clear of this start-up offset. The run should instead start the
+  pump's slow nodes at their settled values (from the settling run) or hold for longer before release;
+  that is not built yet.
+- With `.ic` on the filter and a normal operating point, the operating point at ss_cold fell back to
+  a pseudo-transient that dropped the preset, and `vctrl` started at 0.024 V (ten-cycle run,
+  ss_cold). The loop decks now start with `uic`, so every node starts at zero with the supplies and
+  the filter starts at its preset.
