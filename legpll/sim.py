@@ -72,7 +72,7 @@ def deck_text(deck, params=None, extra=""):
 RETRIES = ("", ".options trtol=1", ".options trtol=1 chgtol=1e-16")
 
 
-def run(corner, deck, name, params=None, outputs=(), extra="", timeout_minutes=60):
+def run(corner, deck, name, params=None, outputs=(), extra=""):
     """Run a deck in the corner's folder as NAME.sp; returns the log text (run.cpu_seconds: its CPU time).
 
     The deck includes header.spice and cells.spice, which signoff writes into the folder.
@@ -82,8 +82,7 @@ def run(corner, deck, name, params=None, outputs=(), extra="", timeout_minutes=6
     run.cpu_seconds = 0.0
     for attempt, options in enumerate(RETRIES):
         try:
-            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [options, extra])),
-                             timeout_minutes)
+            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [options, extra])))
         except SimError as problem:
             if "timestep too small" not in str(problem).lower() or attempt == len(RETRIES) - 1:
                 raise
@@ -91,7 +90,7 @@ def run(corner, deck, name, params=None, outputs=(), extra="", timeout_minutes=6
     raise SimError(f"{name} never ran")
 
 
-def _run_once(corner, deck, name, params, outputs, extra, timeout_minutes):
+def _run_once(corner, deck, name, params, outputs, extra):
     folder = corner.folder
     for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
         if not (folder / link).exists():
@@ -102,11 +101,7 @@ def _run_once(corner, deck, name, params, outputs, extra, timeout_minutes):
         (folder / output).unlink(missing_ok=True)
     before = os.times()
     began = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name} had not finished after {timeout_minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     after = os.times()
