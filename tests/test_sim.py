@@ -55,3 +55,41 @@ def test_corner_needs_signoff_environment():
 def test_report_refuses_a_missing_figure(capsys):
     with pytest.raises(sim.SimError):
         sim.report({"f_low_ghz": float("nan")})
+
+
+def fake_corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return sim.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1",
+                       "SIGNOFF_CSCALE": "1", "SIGNOFF_WL": "1", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)})
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+
+
+def test_run_retries_a_stalled_step_with_tighter_control(tmp_path, monkeypatch):
+    # stalls unless the deck carries trtol=1, then writes its output
+    fake_ngspice(tmp_path, monkeypatch, 'if grep -q "trtol=1" "$2"; then echo 1 2 > out.dat; '
+                                        'else echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; fi\n')
+    log = sim.run(fake_corner(tmp_path), DECK, "stall", outputs=["out.dat"])
+    assert "Timestep" not in log
+    assert ".options trtol=1" in (tmp_path / "stall.sp").read_text()
+
+
+def test_run_gives_up_after_the_last_retry(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"\n')
+    with pytest.raises(sim.SimError, match="(?i)timestep too small"):
+        sim.run(fake_corner(tmp_path), DECK, "stall", outputs=["out.dat"])
+
+
+def test_run_refuses_a_run_that_wrote_nothing(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    with pytest.raises(sim.SimError, match="wrote no"):
+        sim.run(fake_corner(tmp_path), DECK, "silent", outputs=["out.dat"])

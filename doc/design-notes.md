@@ -37,12 +37,16 @@ tighter step control when it stops this way.
   the preset taps must still settle onto C1 within 64 reference cycles, so C1 stays at 20 pF and R
   falls to 3.6 k (zero at 2.2 MHz), with C2 at 1.5 pF. That gives 59 degrees of margin and puts the
   6 MHz crossover at trim 0 to 15 for gains of 1.5 to 4.4 GHz/V and N = 8 to 10.
-- One whole transistor loop run is too slow for sign-off. The alignment run (14 ns of the whole
-  loop on transistors at tt) took 216 s of CPU, 15 s a nanosecond at a 3 ps step, so a 395 ns settling
-  run costs about 100 minutes a corner. The loop bench therefore uses the two-run form: a settling run
-  with the transistor bias, detector, pump, filter, preset and lock detector around a behavioural
-  oscillator and divider fitted at that corner, and ten reference cycles of the whole loop on
-  transistors, started in lock, which check the divider's count and the sign of the correction.
+- One whole transistor loop run is too slow for sign-off. The alignment run (14 ns of the whole loop
+  on transistors at tt) took 216 s of CPU, 15 s a nanosecond at a 3 ps step, so a 395 ns settling run
+  costs about 100 minutes a corner. A 395 ns run at tt (first-cut filter and bank) was stopped by a
+  60-minute limit after 47 minutes of CPU on a loaded machine. The loop bench therefore uses the
+  two-run form: a settling run with the transistor bias, detector, pump, filter, preset and lock
+  detector around a behavioural oscillator and divider fitted at that corner, and ten reference
+  cycles of the whole loop on transistors, started in lock, which check the divider's count and the
+  sign of the correction. The whole loop bench takes about 26 minutes of CPU at tt (1550 s in
+  `signoff sim signoff/legpll.toml loop --corner tt`): 2.5 minutes of oscillator runs, 2 minutes of
+  alignment, 7.5 minutes for the ten cycles and 14 minutes for the settling run.
 
 ## Oscillator
 
