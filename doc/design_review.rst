@@ -56,8 +56,9 @@ their row name.
      - high
      - ``icp_ref`` is a fixed fraction of VDD across a resistor scaled like the filter's R.
      - Rows ``review_icp_ref_low`` and ``review_icp_ref_high``: the bias bench's
-       ``icp_ref_x_rscale_ua`` within 5 % of its typical 10 uA at all five corners.
-       ``model.bw_err_pct`` is not covered yet.
+       ``icp_ref_x_rscale_ua`` within 5 % of its typical 10 uA at all five corners. The supply alone
+       moves it by exactly 5 %, and ff_cold reads 10.503 uA, so ``review_icp_ref_high`` is listed as
+       unmet. ``model.bw_err_pct`` is not covered yet.
    * - R6
      - The first-plan loop (40 uA, 5 k, 21 pF, 1.3 pF, 1.5 GHz/V, N 8) crosses unity at 5.68 MHz
        and has its closed-loop -3 dB point at 8.57 MHz; "bandwidth" could read either.

@@ -158,3 +158,15 @@ tighter step control when it stops this way.
   a pseudo-transient that dropped the preset, and `vctrl` started at 0.024 V (ten-cycle run,
   ss_cold). The loop decks now start with `uic`, so every node starts at zero with the supplies and
   the filter starts at its preset.
+- At ss_hot the settling run did not count as locked (loop, ss_hot, whole sign-off run). The phase
+  error was within 1.4 ps and still converging, but it drifted by 2.8 ps over the last 40 cycles
+  against the bench's 2 ps bound on wander, because the zero at 1.8 MHz (R and C1 both 1.2 times
+  typical) leaves a slow tail after the 100 ps step. A longer settling run or a lock rule taken from
+  the logic's own (32 cycles inside the lock detector's quiet window) would decide it; neither is
+  built yet, so `loop_lock` stays open at ss_hot.
+- At ss_cold the ten-cycle run pulled `vctrl` up by 0.36 mV with the reference 150 ps late (loop,
+  ss_cold, trim 0). This is the pump amplifier's start-up described above, which is slowest at
+  ss_cold, where the amplifier's bias is lowest. Starting the run with `ctl` and `rep` at the values
+  that the settling run reaches in lock is the fix; it is not built yet, so `loop_lock` stays open at
+  ss_cold.
+
