@@ -87,7 +87,6 @@ def run(corner, deck, name, params=None, outputs=(), extra=""):
             if "timestep too small" not in str(problem).lower() or attempt == len(RETRIES) - 1:
                 raise
             print(f"{name}: timestep too small, again with '{RETRIES[attempt + 1]}'", file=sys.stderr)
-    raise SimError(f"{name} never ran")
 
 
 def _run_once(corner, deck, name, params, outputs, extra):
