@@ -1,16 +1,17 @@
 # legpll benches, tests and plots
 
 CORNER ?= tt
+JOBS ?= 4
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/legpll.toml
-BENCHES := vco quad cp bias pfd preset div cal lockdet
+BENCHES := vco quad cp bias pfd preset div cal lockdet model logic
 STAMP := build/.setup
 
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings logic-test logic-reset \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -23,7 +24,7 @@ $(STAMP): requirements.txt
 	@mkdir -p build && touch $@
 
 check-tools:
-	@for tool in ngspice $(SIGNOFF) $(PYTHON) stdbuf; do \
+	@for tool in ngspice $(SIGNOFF) $(PYTHON) stdbuf iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$${PDK_ROOT:?PDK_ROOT is not set}/asap7/models/osdi/bsimcmg.osdi" || \
 	  { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
@@ -37,7 +38,7 @@ test: $(STAMP) netlists
 
 # the main job: the loop on transistors at typical
 loop: $(STAMP)
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/loop_main.py --corner $(CORNER) --signoff $(SIGNOFF) --config $(CONFIG)
 
 loop-behavioural: $(STAMP)
 	$(PYTHON) benches/loop_behavioural.py
@@ -53,3 +54,11 @@ signoff: $(STAMP)
 
 readme-table: $(STAMP)
 	$(PYTHON) scripts/readme_table.py build/signoff/legpll/report.json README.md
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: $(STAMP)
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# the logic alone: its reset test in Icarus, or its whole bench around the model
+logic-test logic-reset: $(STAMP)
+	$(MAKE) --no-print-directory -f logic/Makefile $@

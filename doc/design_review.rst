@@ -80,7 +80,7 @@ their row name.
      - medium
      - Geometric steps, Icp = 20 uA x 1.076^trim.
      - Row ``review_trim_steps``: the pump bench's ``trim_ratio_err_pct`` (measured I8/I0 and
-       I15/I8 against 1.076^8 and 1.076^7) at most 5 % at every corner; it also prints Icp at
+       I15/I8 against 1.076^8 and 1.076^7) at most 3 % at every corner; it also prints Icp at
        codes 0, 8 and 15.
    * - S1
      - GAIN counts 96 reference cycles (240 ns). At 3.2 GHz q[9] is clocked about every 160 ns and
