@@ -6,13 +6,13 @@
 * and so narrows the spread of the slowest band over the corners.
 
 * fixed gate capacitor, sets the top band
-Nfixed vdd node vdd vdd pmos_slvt l=100n nfin=25 $ lowers the fastest band to leave corner margin
+Nfixed vdd node vdd vdd pmos_slvt l=100n nfin=34 $ holds the top step under 5.5 % at ff_cold
 
 * binary gate capacitors, about 0.2 fF a fin
-Ncap3 plate3 node plate3 vdd pmos_slvt l=100n nfin=55 $ eight times the unit
-Ncap2 plate2 node plate2 vdd pmos_slvt l=100n nfin=28 $ four times the unit
-Ncap1 plate1 node plate1 vdd pmos_slvt l=100n nfin=14 $ twice the unit
-Ncap0 plate0 node plate0 vdd pmos_slvt l=100n nfin=7 $ unit, sets the step into the top band
+Ncap3 plate3 node plate3 vdd pmos_slvt l=100n nfin=64 $ eight times the unit
+Ncap2 plate2 node plate2 vdd pmos_slvt l=100n nfin=32 $ four times the unit
+Ncap1 plate1 node plate1 vdd pmos_slvt l=100n nfin=16 $ twice the unit
+Ncap0 plate0 node plate0 vdd pmos_slvt l=100n nfin=8 $ unit, sets the step into the top band
 
 * plate switches to vdd, a high bit takes its capacitor out
 Nswitch3 plate3 band3 vdd vdd pmos_lvt l=20n nfin=16 $ on resistance well below the capacitor's reactance

@@ -8,106 +8,186 @@ stage takes the fourth stage's outputs crossed. The quadrature outputs come from
 from ring1p, `ck90` from ring3p, `ck180` from ring1n, `ck270` from ring3n), the divider tap from ring2p,
 and the other three nodes drive dummy buffers so that every node sees the same load.
 
-The ring's pull-ups sit on `vtail`, which `vco_vi` feeds with a current. The fixed share is a 25:1 mirror
-of `ivco_ref` (about 0.5 mA at tt). The control share comes from an slvt device in weak inversion with a
-5 k source resistor (scaled by `rscale`), mirrored 13.5:1. A 0.5 pF capacitor holds `vtail`, which is
-small enough for the ring to start within about 2 ns at ss_cold.
+The ring devices are slvt, 64 fins up and 48 fins down at 50 nm. The ring is fed with a current on
+`vtail`, and its low threshold keeps `vtail` about 75 mV lower than an lvt ring at the same frequency
+(scratch run of the ring at 48 and 36 fins on a forced current, ss_hot, band 15 at 0.7 mA: 0.50
+against 0.58 V).
+That headroom matters at ss_hot, where the supply is 0.665 V and the top band needs the most current.
+When `vtail` comes within about 0.12 V of `vdd`, the current sources leave saturation and the gain
+drops. In a scratch DC sweep at ss_hot, the release 0.1 mirrors lost 12 % of their current from 0.5 to
+0.55 V on `vtail`.
+
+### Supply current
+
+`vco_vi` sums three shares into `vtail`:
+
+| share | source | at tt, 0.35 V | temperature |
+|---|---|---|---|
+| bias | `ivco_ref` mirrored 265:16 | 0.34 mA | rises, as `ivco_ref` does |
+| threshold | Vgs of an lvt device across 14.5 k x rscale, mirrored 275:16 | 0.32 mA | nearly flat |
+| control | slvt device at `vctrl` with 10 k x rscale at its source, mirrored 523:32 | 0.2 mA, slope 1.2 mA/V | flat |
+
+Kvco/f is set by the ratio of the control slope to the total current. Only part of the fixed
+current now follows `ivco_ref`, which is 1.65 times larger hot than cold, while the threshold share
+moves by about 5 % over temperature (about 0.27 mA at ss_cold and 0.29 mA at ss_hot). The ratio
+stays between 1.17 and 1.59 /V over the five corners, where release 0.1 spread from 1.46 to 2.66 /V
+(scratch DC sweep of the V-I stage alone into 0.45 V on `vtail`, at 0.35 V control, with
+`ivco_ref` forced to its value from the bias at each corner). Note that every share scales as
+1/rscale, so the ratio does not depend on the resistors' corner. The bias share also lifts the hot
+corners, where the ring is slowest at a given current.
+
+The threshold share comes from a Vgs-over-R loop. A quarter of `ivco_ref` feeds the drain of `Nthsense`,
+and the follower `Nthfollow` holds the gate node at the Vgs that carries that current. The loop
+starts from `ivco_ref` alone, so it needs no start-up circuit of its own.
+
+Every PMOS mirror runs at about 1.3 uA a fin or less, half the density of release 0.1, to keep its
+saturation voltage low. The control mirror's diode has 32 fins, so the control current stays linear
+in `vctrl` up to 0.55 V at ss_hot.
+
+### Band bank
 
 Each ring node carries a `vco_bank` of slvt PMOS gate capacitors. The gate is on the ring node and the
 source and drain form the plate, which a PMOS switch ties to `vdd`. A high band bit opens its switch and
-takes its capacitor out, so band 15 is the fastest. The four switched capacitors are binary (7, 14, 28
-and 55 fins at 100 nm length, about 0.2 fF a fin), and a fixed 25-fin capacitor sets the top band. The
-largest step is therefore the last one, from band 14 to 15.
+takes its capacitor out, so band 15 is the fastest. The four switched capacitors are binary (8, 16, 32
+and 64 fins at 100 nm length, about 0.2 fF a fin), and a fixed 34-fin capacitor sets the top band.
+The largest step is therefore the last one, from band 14 to 15, and it is largest at ff_cold.
 
 The bank is built from gate capacitance on purpose. An ideal capacitor follows `cscale` (0.8 at ff,
-1.2 at ss), which moves the slow bands the same way as the fast devices and the larger `ivco_ref` at
-ff. The gate capacitance of the PDK goes the other way (about 1.35 times typical at ff and 0.78 times
-at ss), so it cancels part of the current's spread. Note that this relies on the predictive models'
-oxide corners, and that the bank no longer scales with `cscale`.
+1.2 at ss), which moves the slow bands the same way as the fast devices. The gate capacitance of the
+PDK goes the other way (about 1.35 times typical at ff and 0.78 times at ss), so it cancels part of
+the current's spread. Note that this relies on the predictive models' oxide corners, and that the
+bank does not scale with `cscale`.
 
 ## Measured figures
 
-Measured by the oscillator bench (schematic) at every corner. Steps and spans are the plan's targets
-of at most 5.5 % and at least 8 %, and the power is that of the oscillator supply (ring, V-I and the
-eight buffers) at the table point nearest 3.2 GHz.
+All figures come from the schematic, measured by the oscillator bench
+(`signoff sim signoff/legpll.toml vco --corner C -D wl=W`). Steps and spans are the band plan's
+limits of at most 5.5 % and at least 8 %. The power is that of the oscillator supply (ring, V-I and
+the eight buffers) at the table point nearest 3.2 GHz.
 
-| corner | f_low_ghz | f_high_ghz | overlap_min_pct | step_max_pct | span_min_pct | power_ring_mw |
+| corner | wl | f_low_ghz | f_high_ghz | overlap_min_pct | step_max_pct | span_min_pct | power_ring_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.721 | 5.236 | 68.3 | 4.40 | 13.3 | 0.829 |
+| ss_hot | 1 | 2.676 | 4.623 | 65.7 | 3.74 | 9.81 | 0.777 |
+| ss_cold | 1 | 2.565 | 5.032 | 75.6 | 4.44 | 17.4 | 0.664 |
+| ff_hot | 1 | 2.849 | 5.374 | 57.5 | 4.39 | 9.73 | 1.241 |
+| ff_cold | 1 | 2.649 | 5.742 | 68.8 | 5.33 | 16.4 | 1.113 |
+| tt | 2 | 2.630 | 4.893 | 71.5 | 4.35 | 13.5 | 0.757 |
+| ss_hot | 2 | 2.569 | 4.289 | 68.2 | 3.82 | 10.0 | 0.779 |
+| ss_cold | 2 | 2.461 | 4.638 | 79.5 | 4.22 | 17.6 | 0.671 |
+| ff_hot | 2 | 2.775 | 5.095 | 60.8 | 4.32 | 9.93 | 1.250 |
+| ff_cold | 2 | 2.579 | 5.418 | 72.1 | 5.02 | 16.7 | 1.126 |
+
+The rows `osc_low`, `osc_high` and `band_overlap` are met at all five corners at `wl = 1`. At
+`wl = 2` the range must stay 5 % clear of the rows (at most 2.85 GHz and at least 4.2 GHz). The
+tightest ends are `osc_high` at ss_hot (4.289 GHz, 2.1 % beyond the 4.2 GHz mark) and `osc_low` at
+ff_hot (2.775 GHz). The highest band at ff_cold reaches 5.742 GHz, so a divider that counts to
+6.4 GHz leaves 11.5 % of headroom. The largest step is 5.33 % at ff_cold, and the smallest span is
+9.7 % at ff_hot.
+
+### Gain at the lock points
+
+You can find the lock point from the band table. Band search keeps the fastest band whose 0.25 V
+frequency is at most the target less 15 % of its span, and lock falls where a quadratic through the
+band's three points crosses the target. The local slope is that quadratic's slope at the lock
+point, and the counted slope is the one between the two taps that bracket it.
+
+| corner | N | band | lock (V) | Kvco (GHz/V) | Kvco/f (1/V) | counted against local |
 |---|---|---|---|---|---|---|
-| tt | 2.492 | 5.203 | 73.8 | 4.89 | 17.5 | 0.733 |
-| ss_hot | 2.415 | 4.233 | 49.4 | 4.18 | 7.34 | 0.612 |
-| ss_cold | 2.167 | 4.879 | 83.9 | 5.04 | 29.2 | 0.579 |
-| ff_hot | 2.750 | 5.407 | 52.3 | 4.90 | 9.38 | 1.203 |
-| ff_cold | 2.297 | 5.955 | 80.7 | 6.20 | 30.6 | 0.879 |
+| tt | 8 | 4 | 0.307 | 2.47 | 0.773 | -0.1 % |
+| tt | 9 | 8 | 0.285 | 2.80 | 0.776 | -0.4 % |
+| tt | 10 | 10 | 0.331 | 2.85 | 0.711 | +0.2 % |
+| ss_hot | 8 | 6 | 0.285 | 1.87 | 0.583 | -0.1 % |
+| ss_hot | 9 | 9 | 0.323 | 1.97 | 0.547 | +2.3 % |
+| ss_hot | 10 | 13 | 0.279 | 2.11 | 0.527 | -1.5 % |
+| ss_cold | 8 | 6 | 0.298 | 3.05 | 0.954 | +0.1 % |
+| ss_cold | 9 | 9 | 0.308 | 3.29 | 0.913 | +0.1 % |
+| ss_cold | 10 | 12 | 0.309 | 3.56 | 0.889 | -0.2 % |
+| ff_hot | 8 | 3 | 0.295 | 1.94 | 0.606 | -0.1 % |
+| ff_hot | 9 | 6 | 0.329 | 2.07 | 0.574 | +0.4 % |
+| ff_hot | 10 | 9 | 0.322 | 2.21 | 0.552 | +1.0 % |
+| ff_cold | 8 | 4 | 0.307 | 3.05 | 0.954 | +0.0 % |
+| ff_cold | 9 | 7 | 0.314 | 3.28 | 0.912 | +0.1 % |
+| ff_cold | 10 | 10 | 0.289 | 3.62 | 0.905 | -0.1 % |
 
-The rows `osc_low`, `osc_high` and `band_overlap` are met at all five corners. The tightest margins
-are `osc_low` at ff_hot (8 % below 3.0 GHz) and `osc_high` at ss_hot (6 % above 4.0 GHz). Two plan
-targets are missed: the top step at ff_cold is 6.2 % (the overlap there is still 81 %, because the
-span is 31 %), and the top band's span at ss_hot is 7.3 %.
+Kvco/f runs from 0.527 to 0.954 /V over the chosen bands, a ratio of 1.81 against the 2.2 that the
+trim can absorb, and its geometric middle is 0.71 /V. Over every band whose range holds 3.2, 3.6 or
+4.0 GHz the ratio is 2.10 (0.465 to 0.976 /V). The hot corners sit low and the cold corners high.
+The tuning curves are nearly straight, so the counted slope stays within 2.3 % of the local slope.
+At `wl = 2` the same count over all five corners gives 0.513 to 0.958 /V, a ratio of 1.87.
 
-The quadrature bench gives `quad_error_ps` = 0.002 ps at tt, worst over bands 2 to 7, the bands that
-reach 3.2 GHz. Each band runs at the control voltage interpolated between 0.25 and 0.45 V, which
-puts it between 3.23 and 3.27 GHz. The error is this small because every ring node carries the same
-bank and buffer, and the prescaler sits behind the tap buffer.
+### Loop filter
+
+The filter (`lpf`) is 3.8 k x rscale in series with 20 pF x cscale, with 1.1 pF x cscale on `vctrl`.
+The zero is at 2.1 MHz and the pole at 40 MHz at tt. With the lock-point gains above and a pump
+current of 20 uA x 1.076^trim x VDD/0.7 (1.086 times that at ff_hot), the linear loop puts 6 MHz
+at these trim codes:
+
+| corner | code for 6 MHz, N = 8, 9, 10 | phase margin (deg) |
+|---|---|---|
+| tt | 6.6, 6.5, 7.7 | 62 to 63 |
+| ss_hot | 11.7, 12.5, 13.0 | 64 |
+| ss_cold | 4.9, 5.5, 5.9 | 64 |
+| ff_hot | 7.0, 7.7, 8.3 | 56 |
+| ff_cold | 1.9, 2.5, 2.7 | 56 |
+
+Every case lies between codes 1.9 and 13.0, which leaves about two codes at each end for the spread
+of the pump's own gain. A pump gain 8.6 % off either way at every corner moves the range to 1.0 to
+14.1. The preset taps (about 1 k) settle onto C1 with a time constant of 29 ns at
+ss, so 64 reference cycles hold 5.6 time constants.
 
 ### Band table at tt
 
-Frequencies are in GHz, and Kvco is the slope between 0.25 and 0.45 V.
+Frequencies are in GHz, and Kvco is the slope between 0.25 and 0.45 V (vco bench, tt, `wl = 1`).
 
 | band | 0.25 V | 0.35 V | 0.45 V | Kvco (GHz/V) |
 |---|---|---|---|---|
-| 0 | 2.492 | 2.831 | 3.069 | 2.89 |
-| 1 | 2.567 | 2.912 | 3.152 | 2.92 |
-| 2 | 2.645 | 2.999 | 3.248 | 3.02 |
-| 3 | 2.732 | 3.092 | 3.342 | 3.05 |
-| 4 | 2.826 | 3.202 | 3.462 | 3.18 |
-| 5 | 2.926 | 3.305 | 3.567 | 3.20 |
-| 6 | 3.027 | 3.418 | 3.690 | 3.31 |
-| 7 | 3.139 | 3.536 | 3.809 | 3.35 |
-| 8 | 3.257 | 3.674 | 3.959 | 3.51 |
-| 9 | 3.392 | 3.811 | 4.094 | 3.51 |
-| 10 | 3.530 | 3.960 | 4.254 | 3.62 |
-| 11 | 3.677 | 4.115 | 4.409 | 3.66 |
-| 12 | 3.854 | 4.307 | 4.612 | 3.79 |
-| 13 | 4.033 | 4.488 | 4.790 | 3.78 |
-| 14 | 4.222 | 4.691 | 5.000 | 3.89 |
-| 15 | 4.428 | 4.897 | 5.203 | 3.87 |
+| 0 | 2.721 | 2.942 | 3.170 | 2.25 |
+| 1 | 2.800 | 3.029 | 3.256 | 2.28 |
+| 2 | 2.877 | 3.111 | 3.349 | 2.36 |
+| 3 | 2.966 | 3.207 | 3.444 | 2.39 |
+| 4 | 3.060 | 3.307 | 3.557 | 2.48 |
+| 5 | 3.161 | 3.415 | 3.661 | 2.50 |
+| 6 | 3.262 | 3.519 | 3.779 | 2.59 |
+| 7 | 3.375 | 3.641 | 3.896 | 2.60 |
+| 8 | 3.502 | 3.781 | 4.052 | 2.75 |
+| 9 | 3.640 | 3.918 | 4.186 | 2.73 |
+| 10 | 3.770 | 4.055 | 4.338 | 2.84 |
+| 11 | 3.918 | 4.208 | 4.490 | 2.86 |
+| 12 | 4.081 | 4.381 | 4.676 | 2.98 |
+| 13 | 4.251 | 4.557 | 4.847 | 2.98 |
+| 14 | 4.426 | 4.735 | 5.041 | 3.07 |
+| 15 | 4.621 | 4.936 | 5.236 | 3.07 |
 
 ### Band tables at the limiting corners
 
-ss_hot sets `osc_high` and the smallest span, and ff_hot sets `osc_low`.
+ss_hot sets `osc_high`, ff_hot sets `osc_low` and ff_cold sets the top step and the highest
+frequency (vco bench, `wl = 1`).
 
-| band | ss_hot 0.25 V | ss_hot 0.35 V | ss_hot 0.45 V | ff_hot 0.25 V | ff_hot 0.35 V | ff_hot 0.45 V |
+| band | ss_hot 0.25 V | ss_hot 0.45 V | ff_hot 0.25 V | ff_hot 0.45 V | ff_cold 0.25 V | ff_cold 0.45 V |
 |---|---|---|---|---|---|---|
-| 0 | 2.415 | 2.565 | 2.647 | 2.750 | 2.964 | 3.112 |
-| 1 | 2.479 | 2.629 | 2.711 | 2.833 | 3.051 | 3.201 |
-| 2 | 2.544 | 2.701 | 2.787 | 2.926 | 3.150 | 3.305 |
-| 3 | 2.616 | 2.773 | 2.858 | 3.021 | 3.248 | 3.405 |
-| 4 | 2.699 | 2.863 | 2.953 | 3.132 | 3.369 | 3.531 |
-| 5 | 2.781 | 2.945 | 3.032 | 3.243 | 3.482 | 3.644 |
-| 6 | 2.865 | 3.035 | 3.126 | 3.364 | 3.609 | 3.777 |
-| 7 | 2.955 | 3.123 | 3.214 | 3.488 | 3.736 | 3.907 |
-| 8 | 3.056 | 3.239 | 3.333 | 3.624 | 3.887 | 4.060 |
-| 9 | 3.162 | 3.339 | 3.433 | 3.773 | 4.034 | 4.210 |
-| 10 | 3.271 | 3.454 | 3.552 | 3.934 | 4.202 | 4.382 |
-| 11 | 3.384 | 3.567 | 3.663 | 4.101 | 4.371 | 4.552 |
-| 12 | 3.525 | 3.714 | 3.816 | 4.302 | 4.580 | 4.765 |
-| 13 | 3.654 | 3.842 | 3.940 | 4.497 | 4.776 | 4.959 |
-| 14 | 3.798 | 3.990 | 4.092 | 4.718 | 5.000 | 5.186 |
-| 15 | 3.944 | 4.135 | 4.233 | 4.944 | 5.225 | 5.407 |
+| 0 | 2.676 | 3.007 | 2.849 | 3.210 | 2.649 | 3.192 |
+| 1 | 2.749 | 3.079 | 2.931 | 3.298 | 2.734 | 3.288 |
+| 2 | 2.809 | 3.154 | 3.019 | 3.397 | 2.823 | 3.396 |
+| 3 | 2.889 | 3.233 | 3.113 | 3.496 | 2.922 | 3.505 |
+| 4 | 2.965 | 3.326 | 3.215 | 3.613 | 3.027 | 3.636 |
+| 5 | 3.057 | 3.413 | 3.324 | 3.724 | 3.140 | 3.760 |
+| 6 | 3.135 | 3.506 | 3.436 | 3.849 | 3.260 | 3.901 |
+| 7 | 3.234 | 3.600 | 3.557 | 3.972 | 3.389 | 4.043 |
+| 8 | 3.337 | 3.729 | 3.695 | 4.133 | 3.541 | 4.224 |
+| 9 | 3.451 | 3.834 | 3.839 | 4.275 | 3.695 | 4.392 |
+| 10 | 3.550 | 3.950 | 3.985 | 4.434 | 3.859 | 4.579 |
+| 11 | 3.672 | 4.065 | 4.141 | 4.594 | 4.038 | 4.771 |
+| 12 | 3.796 | 4.208 | 4.319 | 4.788 | 4.240 | 5.003 |
+| 13 | 3.938 | 4.338 | 4.499 | 4.968 | 4.453 | 5.228 |
+| 14 | 4.059 | 4.481 | 4.692 | 5.171 | 4.684 | 5.483 |
+| 15 | 4.210 | 4.623 | 4.898 | 5.374 | 4.934 | 5.742 |
 
-At the cold corners the gain is much higher. Band 0 runs 2.167, 2.641 and 2.984 GHz at ss_cold
-(4.08 GHz/V) and 2.297, 2.789 and 3.217 GHz at ff_cold (4.60 GHz/V). Band 15 runs 3.776, 4.445 and
-4.879 GHz at ss_cold (5.52 GHz/V) and 4.559, 5.339 and 5.955 GHz at ff_cold (6.98 GHz/V).
+### Quadrature
 
-## Open problem: gain over temperature
-
-Kvco/f at the middle of the range is near 1 /V at tt (1.02 /V in band 0, 0.79 /V in band 15), but it
-falls to 0.35 /V at ss_hot and rises to 1.2 to 1.65 /V at ss_cold and ff_cold. The fixed share
-follows `ivco_ref`, which is about 1.65 times larger hot than cold, while the control share is set by
-the 5 k resistor and barely moves. The pump trim (20 to 60 uA) covers a factor of 3, which is less
-than this spread of about 4.7. A scratch run with the control mirror cut to 7.5:1 lowered the cold
-spans by about a quarter, but the ss_hot span fell to 6 % and `osc_high` at ss_hot to 4.03 GHz, so it
-was not kept. A fixed share with less temperature dependence is the next step.
+The quadrature bench gives `quad_error_ps` = 0.003 ps at tt (`wl = 1`), worst over the five bands
+that reach 3.2 GHz. The error stays this small because every ring node carries the same bank and
+buffer, and the prescaler sits behind the tap buffer.
 
 ## Failures met
 
@@ -123,14 +203,19 @@ was not kept. A fixed share with less temperature dependence is the next step.
 | vco bench, tt | too few edges for a period in 1 ns at 2.4 GHz | a window of two periods holds only two rising edges | frequency taken from rising and falling edges together |
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
+| vco bench, all corners (release 0.1 sizes) | Kvco/f 0.35 /V at ss_hot and 1.2 to 1.65 /V cold, 4.7 times | the fixed share followed `ivco_ref` (1.65 times hot against cold) while the control slope is set by a resistor, and at ss_hot the mirrors left saturation | threshold share added, ring devices and mirrors resized (next rows) |
+| scratch V-I sweep, five corners (release 0.1 sizes) | control slope over total current 1.46 /V at ss_hot and 2.66 /V at ss_cold, and the output fell 12 % from 0.5 to 0.55 V on `vtail` at ss_hot | the same | the same |
+| scratch ring on a forced current, ss_hot | the top band needed 0.55 to 0.6 V on `vtail` from a 0.665 V supply | lvt ring devices | slvt ring devices, 75 mV lower |
+| scratch vco bench, five corners, threshold and control shares only | ss_hot at `wl = 2` reached 4.085 GHz, and the top step at ff_cold was 5.71 % | no share rose with temperature, and the 25-fin fixed capacitor left the top step large | bias share added back, fixed capacitor 32 fins |
+| scratch vco bench, five corners, 45 % bias share | ss_hot at `wl = 2` reached 4.114 GHz, the Kvco/f ratio was 2.20 and the ss_hot span 8.9 % | the mirrors at 2.5 uA a fin were still in triode at ss_hot, and the larger bias share lowered the hot gain | mirrors at half the density, ring devices 64 and 48 fins, bias share 40 % |
+| scratch vco bench, ff_hot | band 0 at 0.25 V reached 3.04 GHz | the wider ring devices added node capacitance and narrowed the bank's range | bank units of 8 fins and a 34-fin fixed capacitor |
 
 ## Testbenches and CPU time
 
 The oscillator bench runs the whole table in one transient. The supplies ramp from 0 in 100 ps, and
 after 2 ns the band counts up from 0 to 15 through real code drivers while the control steps through
 0.25, 0.35 and 0.45 V. Each point is held for 1.35 ns and measured over the last 1.0 ns. The run takes
-201 s of CPU at tt (152 to 209 s at the other corners), against about 6 minutes before.
+60 to 73 s of CPU a corner.
 
 The quadrature bench first runs a cheaper pass of every band at 0.25 and 0.45 V only. It then runs each
-band that reaches 3.2 GHz for 3.0 ns at a 1 ps step and measures from 1.5 ns. At tt the pass takes
-140 s of CPU and each band about 23 s, so 277 s for the six bands.
+band that reaches 3.2 GHz for 3.0 ns at a 1 ps step and measures from 1.5 ns.
