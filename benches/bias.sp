@@ -1,6 +1,7 @@
 legpll bias start-up and reference currents
 .include header.spice
 .include cells.spice
+.include benches/drivers.sp
 
 * supply ramp through a source resistance, the bias current sensed apart
 vsupply supply 0 pwl(0 0 1n 0 11n {vdd})
@@ -8,13 +9,7 @@ rsource supply vdd 2
 vbiassense vdd vddbias 0
 vbench vbench 0 {vdd}
 
-* code drivers: an inverter pair each
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-.ends codebit
+* code drivers
 vhigh high 0 {vdd}
 xpd vbench 0 0 pd codebit
 xup vbench 0 0 up codebit

@@ -1,5 +1,6 @@
-"""Calibration counter over one count window."""
+"""Calibration counter bench"""
 
+import math
 import re
 import sys
 
@@ -7,15 +8,31 @@ import numpy as np
 
 from legpll import div_measure, sim
 
-# The low frequency counts over the whole 240 ns window, where the upper bits hold longest. The
-# high frequency counts over 40 ns only, which still clocks the first stages some 220 times, because
-# the whole window there would cost most of an hour of CPU.
-RUNS = (("count_lo", 2.0e9, 240e-9), ("count_hi", 5.5e9, 40e-9))
+# The two 2.0 GHz runs count a burst and then stop the tap, low in one and high in the other, for
+# the rest of the 240 ns window, so every bit holds its level unclocked for at least 150 ns before
+# it is read. Bits 0 to 7 hold a 1 in one run and a 0 in the other, bits 8 to 10 hold a 0 in both,
+# and neighbouring bits differ, so a bit that flips either way changes the count. The 5.5 GHz run
+# counts through a shortened window, which clocks the first stages some 110 times.
+RUNS = (
+    # figure, tap frequency, count, tap level once stopped, window
+    ("count_hold_low", 2.0e9, 0b00010101010, 0, 240e-9),
+    ("count_hold_high", 2.0e9, 0b00001010101, 1, 240e-9),
+    ("count_hi", 5.5e9, None, 0, 20e-9),
+)
+# first rising tap edge; en rises 175 ps after one edge and 325 ps before the next at 2.0 GHz
+START = 1.7e-9
 RISE = 6e-9
 READ_DELAY = 5e-9
 # The gate opens and closes about 0.1 ns after en does, and the oscillator is not locked to en,
 # so an edge this close to either end of the window may count either way.
 GUARD = 150e-12
+# the tap runs on past the window unless it is stopped
+RUNNING = 100000
+# The deck's chgtol of 1e-15 takes half the CPU of 1e-16, and with steps over 20 ps it stalls on the
+# supply ramp at the cold corners. A stalled run is repeated at 1e-16 before the runner's costlier
+# trtol=1.
+MAX_STEP = 20e-12
+RETRIES = ("", ".options chgtol=1e-16", ".options trtol=1 chgtol=1e-16")
 
 
 def measured(log, name):
@@ -26,47 +43,60 @@ def measured(log, name):
     return float(match[1])
 
 
-def run_deck(corner, name, params):
-    """Run the deck, and once more with trtol=1 if the solver stalls at the default tolerance."""
-    try:
-        log = sim.run(corner, "benches/cal.sp", name, params=params, outputs=["cal.dat"])
-    except sim.SimError:
-        run_deck.cpu_seconds += sim.run.cpu_seconds
-        if "too small" not in (corner.folder / f"{name}.log").read_text():
-            raise
-        print(f"{name}: the solver stalled, running again with trtol=1", file=sys.stderr)
-        log = sim.run(corner, "benches/cal.sp", name, params=params, outputs=["cal.dat"],
-                      extra=".options trtol=1")
-    run_deck.cpu_seconds += sim.run.cpu_seconds
-    return log
+def source_start(freq, idle):
+    """When the source's first pulse begins, so that its first rising edge falls at START.
+
+    A tap that rests high begins each pulse with a falling edge, half a period ahead of the rise.
+    """
+    return START - idle * 0.5 / freq
 
 
-run_deck.cpu_seconds = 0.0
+def pulses_for(count, freq, rise=RISE):
+    """Source pulses that put count rising tap edges inside a window opened at rise."""
+    return max(0, math.ceil((rise - START) * freq)) + count
 
 
-def count_at(corner, freq, window):
-    """The count read after a window at freq, and how far it lies outside the range the window allows."""
+def tap_edges(third, fourth, last, freq):
+    """Rising tap edges from the third to the last, a source period apart.
+
+    The third and fourth edges only check the frequency. A period taken from them is off by a few
+    tenths of a picosecond where the crossings are interpolated, which adds up over a long burst.
+    """
+    period = 1 / freq
+    if abs((fourth - third) * freq - 1) > 0.01:
+        raise sim.SimError(f"the tap period is {(fourth - third) * 1e12:.1f} ps, not {period * 1e12:.1f} ps")
+    spans = (last - third) / period
+    if spans < 0 or abs(spans - round(spans)) > 0.05:
+        raise sim.SimError(f"the last tap edge lies {spans:.2f} periods after the third")
+    return third + period * np.arange(round(spans) + 1)
+
+
+def count_at(corner, figure, freq, count, idle, window):
+    """The count read after a window, and how far it lies outside the range the window allows."""
     fall = RISE + window
     read = fall + READ_DELAY
-    name = f"cal_{freq / 1e9:.1f}ghz".replace(".", "p")
-    print(f"{freq / 1e9:.1f} GHz: counting over {window * 1e9:.0f} ns", file=sys.stderr)
-    log = run_deck(corner, name, {"freq": f"{freq:.6g}", "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}",
-                                  "read": f"{read:.6g}", "tmax": f"{1 / freq / 50:.3g}"})
+    pulses = RUNNING if count is None else pulses_for(count, freq)
+    stopped = "runs on" if count is None else f"stops {'high' if idle else 'low'} after {pulses} pulses"
+    print(f"{figure}: {freq / 1e9:.1f} GHz over {window * 1e9:.0f} ns, the tap {stopped}", file=sys.stderr)
+    log = sim.run(corner, "benches/cal.sp", figure, outputs=["cal.dat"], retries=RETRIES,
+                  params={"freq": f"{freq:.6g}", "start": f"{source_start(freq, idle):.6g}", "pulses": pulses, "idle": idle,
+                          "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}", "read": f"{read:.6g}",
+                          "tmax": f"{min(0.1 / freq, MAX_STEP):.3g}"})
 
-    # count the tap edges inside the window from the stimulus period
-    first = measured(log, "tap_first")
-    period = measured(log, "tap_next") - first
-    if abs(period * freq - 1) > 0.01:
-        raise sim.SimError(f"the tap runs at {1e-9 / period:.3f} GHz, not {freq / 1e9:.3f} GHz")
+    # count the tap edges inside the window
+    edges = tap_edges(measured(log, "tap_first"), measured(log, "tap_next"), measured(log, "tap_last"), freq)
+    if count is not None and len(edges) + 2 != pulses:
+        raise sim.SimError(f"{figure}: the tap rose {len(edges) + 2} times from {pulses} pulses")
     on, off = measured(log, "en_on"), measured(log, "en_off")
-    edges = first + period * np.arange(int((off + GUARD - first) / period) + 2)
     fewest, most = div_measure.window_count(edges, on, off, GUARD)
+    if count is not None and not fewest <= count <= most:
+        raise sim.SimError(f"{figure}: the window holds {fewest} to {most} edges, not the {count} chosen")
 
-    # read the bits at the read time
+    # read the bits
     levels = [measured(log, f"level{bit}") for bit in range(10, -1, -1)]
     code = div_measure.read_code(levels, corner.vdd)
     error = div_measure.count_error(code, fewest, most)
-    print(f"{freq / 1e9:.1f} GHz: read {code}, window allows {fewest} to {most}, error {error}",
+    print(f"{figure}: read {code} ({code:011b}), window allows {fewest} to {most}, error {error}",
           file=sys.stderr)
     return code, error
 
@@ -74,13 +104,21 @@ def count_at(corner, freq, window):
 def measure_bench(corner):
     figures = {}
     worst = 0
-    for figure, freq, window in RUNS:
-        code, error = count_at(corner, freq, window)
+    failed = []
+    for figure, freq, count, idle, window in RUNS:
+        # run every window even after a failure, so the log shows all of them
+        try:
+            code, error = count_at(corner, figure, freq, count, idle, window)
+        except sim.SimError as problem:
+            print(f"{figure}: {problem}", file=sys.stderr)
+            failed.append(figure)
+            continue
         figures[figure] = code
         worst = max(worst, error)
+    if failed:
+        raise sim.SimError(f"{', '.join(failed)} failed")
     figures["count_error"] = worst
-    figures["count_window_hi_ns"] = RUNS[1][2] * 1e9
-    print(f"{run_deck.cpu_seconds:.0f} s of ngspice CPU", file=sys.stderr)
+    figures["count_window_hi_ns"] = RUNS[-1][4] * 1e9
     return figures
 
 

@@ -1,39 +1,31 @@
 * calibration counter over one count window
 .include header.spice
 .include cells.spice
+.include benches/drivers.sp
 
 .param freq=2e9
+.param start=1.7n
+.param pulses=100000
+.param idle=0
 .param rise=6n
 .param fall=246n
 .param read=251n
-.param tmax=10p
+.param tmax=20p
 
 * Tighten the charge tolerance so that the wire loads hold the step down across every edge. The
 * compact models report no truncation error of their own, and with the default chgtol the step
 * stays long over an edge and the solver stalls.
-.options chgtol=1e-16
+.options chgtol=1e-15
 
-* tap buffer, 20 ps source edges sharpened by two inverters
-Np1 tapmid source vdd vdd pmos_lvt l=20n nfin=2 $ first stage
-Nn1 tapmid source 0 0 nmos_lvt l=20n nfin=2 $ first stage
-Np2 tap tapmid vdd vdd pmos_lvt l=20n nfin=4 $ tap buffer strength
-Nn2 tap tapmid 0 0 nmos_lvt l=20n nfin=4 $ tap buffer strength
-Ctapmid tapmid 0 {0.15f*wl}
+* tap and enable drivers
+Xtap vdd 0 source tap tapdriver
+Xen vdd 0 ensource en logicdriver
 Ctap tap 0 {1f*wl}
-
-* enable from the logic, through two inverters
-Np3 enmid ensource vdd vdd pmos_lvt l=20n nfin=1 $ logic output strength
-Nn3 enmid ensource 0 0 nmos_lvt l=20n nfin=1 $ logic output strength
-Np4 en enmid vdd vdd pmos_lvt l=20n nfin=2 $ logic output strength
-Nn4 en enmid 0 0 nmos_lvt l=20n nfin=2 $ logic output strength
-Cenmid enmid 0 {0.15f*wl}
 Cen en 0 {1f*wl}
 
 * the prescaler shares the tap, held at divide by 2
-Np5 mc vdd vdd vdd pmos_lvt l=20n nfin=1 $ static code
-Nn5 mc vdd 0 0 nmos_lvt l=20n nfin=1 $ static code
+Xmc vdd 0 vdd mc codeinverter
 Xprescaler vdd 0 tap mc pclk prescaler
-Cmc mc 0 {1f*wl}
 Cpclk pclk 0 {2f*wl}
 
 * counter under test
@@ -53,13 +45,15 @@ Cq0 q0 0 {1f*wl}
 * A short first window leaves a count behind, so the clear on the second rise is tested.
 * Ramp the supply from zero, because the operating point of the dynamic flops fails to converge.
 * A 100 ps ramp stalls the solver at ss_cold, so the ramp takes 1 ns and the clock starts after it.
+* The clock stops after its pulses with the tap resting at idle (0 low, 1 high).
 Vdd vdd 0 pwl(0 0 1n {vdd})
-Vclock source 0 pulse(0 {vdd} 1.2n 20p 20p {0.5/freq-20p} {1/freq})
+Vclock source 0 pulse({idle*vdd} {(1-idle)*vdd} {start} 20p 20p {0.5/freq-20p} {1/freq} {pulses})
 Ven ensource 0 pwl(0 0 1.5n 0 1.52n {vdd} 3.5n {vdd} 3.52n 0 {rise} 0 {rise+20p} {vdd} {fall} {vdd} {fall+20p} 0)
 
 * edges and levels for the count
-.meas tran tap_first when v(tap)={0.5*vdd} rise=3
-.meas tran tap_next when v(tap)={0.5*vdd} rise=4
+.meas tran tap_first when v(tap)={0.5*vdd} rise=3 td={start}
+.meas tran tap_next when v(tap)={0.5*vdd} rise=4 td={start}
+.meas tran tap_last when v(tap)={0.5*vdd} rise=last td={start}
 .meas tran en_on when v(en)={0.5*vdd} rise=2
 .meas tran en_off when v(en)={0.5*vdd} fall=2
 .meas tran level10 find v(q10) at={read}

@@ -1,26 +1,13 @@
 legpll charge pump amplifier loop gain
 .include header.spice
 .include cells.spice
+.include benches/drivers.sp
 
 .param nominal3=1 nominal2=0 nominal1=1 nominal0=0
 
 * supplies: the pump and bias, the bench drivers apart
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-
-* code drivers: an inverter pair each, with a single inverter for the complement
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-.ends codebit
-.subckt codepair vdd vss level out outb
-Np1 outb level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 outb level vss vss nmos_lvt l=20n nfin=1
-Np2 out outb vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out outb vss vss nmos_lvt l=20n nfin=1
-.ends codepair
 
 * one pump with its amplifier loop broken at ctl
 .subckt site vdd vbench vss uplevel dnlevel t3level t2level t1level t0level out stimulus

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include spice/divider.sp
+.include benches/drivers.sp
 
 .param freq=3.2e9
 .param tstop=15n
@@ -11,21 +12,6 @@
 * compact models report no truncation error of their own, and with the default chgtol the step
 * stays long over an edge and the solver stalls.
 .options chgtol=1e-16
-
-* clock driver, 20 ps source edges sharpened by two inverters
-.subckt clockdrive vdd vss in out
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ first stage
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ first stage
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ tap buffer strength
-Nn2 out mid vss vss nmos_lvt l=20n nfin=4 $ tap buffer strength
-Cmid mid vss {0.15f*wl}
-.ends clockdrive
-
-* code driver
-.subckt codedrive vdd vss in out
-Np out in vdd vdd pmos_lvt l=20n nfin=1 $ static code
-Nn out in vss vss nmos_lvt l=20n nfin=1 $ static code
-.ends codedrive
 
 * fb loads, one detector input and one lock-detector flop
 .subckt fbload vdd vss fb
@@ -41,25 +27,25 @@ Vdd8 vdd8 0 pwl(0 0 1n {vdd})
 Vclock source 0 pulse(0 {vdd} 1.2n 20p 20p {0.5/freq-20p} {1/freq})
 
 * N = 8
-Xclock8 vdd 0 source clk8 clockdrive
-Xs8a vdd 0 vdd s8a codedrive
-Xs8b vdd 0 vdd s8b codedrive
+Xclock8 vdd 0 source clk8 tapdriver
+Xs8a vdd 0 vdd s8a codeinverter
+Xs8b vdd 0 vdd s8b codeinverter
 Xdiv8 vdd8 0 clk8 s8a s8b fb8 divider
 Xload8 vdd 0 fb8 fbload
 Cclk8 clk8 0 {1f*wl}
 
 * N = 9
-Xclock9 vdd 0 source clk9 clockdrive
-Xs9a vdd 0 vdd s9a codedrive
-Xs9b vdd 0 0 s9b codedrive
+Xclock9 vdd 0 source clk9 tapdriver
+Xs9a vdd 0 vdd s9a codeinverter
+Xs9b vdd 0 0 s9b codeinverter
 Xdiv9 vdd 0 clk9 s9a s9b fb9 divider
 Xload9 vdd 0 fb9 fbload
 Cclk9 clk9 0 {1f*wl}
 
 * N = 10
-Xclock10 vdd 0 source clk10 clockdrive
-Xs10a vdd 0 0 s10a codedrive
-Xs10b vdd 0 vdd s10b codedrive
+Xclock10 vdd 0 source clk10 tapdriver
+Xs10a vdd 0 0 s10a codeinverter
+Xs10b vdd 0 vdd s10b codeinverter
 Xdiv10 vdd 0 clk10 s10a s10b fb10 divider
 Xload10 vdd 0 fb10 fbload
 Cclk10 clk10 0 {1f*wl}

@@ -2,6 +2,7 @@ legpll lock detector window trial
 .include header.spice
 .include cells.spice
 .include spice/lockdet.sp
+.include benches/drivers.sp
 
 * window code and the static phase errors under trial
 .param sel1=0
@@ -15,31 +16,13 @@ legpll lock detector window trial
 .subckt trial vdd vss level1 level0 early late lag=0
 Vref refsource vss pulse(0 {vdd} {start} 20p 20p {period/2-20p} {period})
 Vfb fbsource vss pulse(0 {vdd} {start+lag} 20p 20p {period/2-20p} {period})
-Nr1p refmid refsource vdd vdd pmos_lvt l=20n nfin=1
-Nr1n refmid refsource vss vss nmos_lvt l=20n nfin=1
-Nr2p ref refmid vdd vdd pmos_lvt l=20n nfin=2
-Nr2n ref refmid vss vss nmos_lvt l=20n nfin=2
-Nf1p fbmid fbsource vdd vdd pmos_lvt l=20n nfin=1
-Nf1n fbmid fbsource vss vss nmos_lvt l=20n nfin=1
-Nf2p fb fbmid vdd vdd pmos_lvt l=20n nfin=2
-Nf2n fb fbmid vss vss nmos_lvt l=20n nfin=2
+Xref vdd vss refsource ref logicdriver
+Xfb vdd vss fbsource fb logicdriver
 Cref ref vss {1f*wl}
 Cfb fb vss {1f*wl}
-Crefmid refmid vss {0.15f*wl}
-Cfbmid fbmid vss {0.15f*wl}
 
-N11p sel1b level1 vdd vdd pmos_lvt l=20n nfin=1
-N11n sel1b level1 vss vss nmos_lvt l=20n nfin=1
-N12p sel1 sel1b vdd vdd pmos_lvt l=20n nfin=1
-N12n sel1 sel1b vss vss nmos_lvt l=20n nfin=1
-N01p sel0b level0 vdd vdd pmos_lvt l=20n nfin=1
-N01n sel0b level0 vss vss nmos_lvt l=20n nfin=1
-N02p sel0 sel0b vdd vdd pmos_lvt l=20n nfin=1
-N02n sel0 sel0b vss vss nmos_lvt l=20n nfin=1
-Csel1 sel1 vss {1f*wl}
-Csel0 sel0 vss {1f*wl}
-Csel1b sel1b vss {0.15f*wl}
-Csel0b sel0b vss {0.15f*wl}
+Xsel1 vdd vss level1 sel1 codebit
+Xsel0 vdd vss level0 sel0 codebit
 
 Xdetector vdd vss ref fb sel1 sel0 early late lockdet
 Xpfd vdd vss ref fb vss up upb dn dnb pfd

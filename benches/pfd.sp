@@ -2,30 +2,13 @@ legpll phase detector reset pulse and output skew
 .include header.spice
 .include cells.spice
 .include spice/cp.sp
+.include benches/drivers.sp
 
 .param offset=0 period=2.5n stop=13.5n
 
 * supplies, the bench drivers apart
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-
-* clock driver: two inverters, the last one sized for a 15 to 25 ps edge into the detector
-.subckt clockdriver vdd vss in out
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=1
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-.ends clockdriver
-
-* code driver: an inverter pair
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-.ends codebit
 
 * reference and feedback, identical chains
 vrefsource refsource 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
@@ -52,7 +35,6 @@ xlpf vdd 0 vctrl c1 lpf
 * inter-block wire loads
 Cref ref 0 {1f*wl}
 Cfb fb 0 {1f*wl}
-Chold hold 0 {1f*wl}
 Cup up 0 {1f*wl}
 Cupb upb 0 {1f*wl}
 Cdn dn 0 {1f*wl}

@@ -2,30 +2,13 @@ legpll preset taps with the detector held and the clocks 5 % apart
 .include header.spice
 .include cells.spice
 .include spice/cp.sp
+.include benches/drivers.sp
 
 .param ref_period=2.5n fb_period=2.381n segment=400n stop=1200n tmax=100p
 
 * supplies, the bench drivers apart
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-
-* clock driver: two inverters, the last one sized for a 15 to 25 ps edge into the detector
-.subckt clockdriver vdd vss in out
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=1
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-.ends clockdriver
-
-* code driver: an inverter pair
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-.ends codebit
 
 * reference at 400 MHz, feedback at 420 MHz
 vrefsource refsource 0 pulse(0 {vdd} 1n 20p 20p {ref_period/2-20p} {ref_period})
@@ -60,10 +43,6 @@ xcp vdd 0 up upb dn dnb icp_ref t3 t2 t1 t0 vctrl cp
 * inter-block wire loads
 Cref ref 0 {1f*wl}
 Cfb fb 0 {1f*wl}
-Chold hold 0 {1f*wl}
-Cpre pre 0 {1f*wl}
-Cpsel1 psel1 0 {1f*wl}
-Cpsel0 psel0 0 {1f*wl}
 Cup up 0 {1f*wl}
 Cupb upb 0 {1f*wl}
 Cdn dn 0 {1f*wl}

@@ -2,6 +2,7 @@ legpll quadrature outputs at 3.2 GHz
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
+.include benches/drivers.sp
 
 .param band3=1
 .param band2=1
@@ -14,22 +15,11 @@ legpll quadrature outputs at 3.2 GHz
 vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
-* code drivers
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cmid mid vss {0.15f*wl}
-.ends codebit
-vlevel3 level3 0 pwl(0 0 100p {band3*vdd})
-vlevel2 level2 0 pwl(0 0 100p {band2*vdd})
-vlevel1 level1 0 pwl(0 0 100p {band1*vdd})
-vlevel0 level0 0 pwl(0 0 100p {band0*vdd})
-xcode3 vbench 0 level3 band3 codebit
-xcode2 vbench 0 level2 band2 codebit
-xcode1 vbench 0 level1 band1 codebit
-xcode0 vbench 0 level0 band0 codebit
+* band code drivers
+xcode3 vbench 0 band3 codelevel level={band3} strength=2
+xcode2 vbench 0 band2 codelevel level={band2} strength=2
+xcode1 vbench 0 band1 codelevel level={band1} strength=2
+xcode0 vbench 0 band0 codelevel level={band0} strength=2
 
 * bias, with the pump's reference diode on icp_ref
 xbias vbench 0 0 icp_ref ivco_ref bias
@@ -52,10 +42,6 @@ Cwvctrl vctrl 0 {1f*wl}
 Cwivco ivco_ref 0 {1f*wl}
 Cwicp icp_ref 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
-Cwband3 band3 0 {1f*wl}
-Cwband2 band2 0 {1f*wl}
-Cwband1 band1 0 {1f*wl}
-Cwband0 band0 0 {1f*wl}
 
 .tran 1p {stop} 0 1p
 .save v(ck0) v(ck90) v(ck180) v(ck270)

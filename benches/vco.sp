@@ -2,6 +2,7 @@ legpll oscillator band table
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
+.include benches/drivers.sp
 
 .param start=2n
 .param plateau=1.3n
@@ -11,24 +12,15 @@ legpll oscillator band table
 vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
-* code drivers
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cmid mid vss {0.15f*wl}
-.ends codebit
-
 * Count the band up once every three plateaus, so one run covers the whole table.
 vlevel0 level0 0 pulse(0 {vdd} {start+3*plateau} {edge} {edge} {3*plateau-edge} {6*plateau})
 vlevel1 level1 0 pulse(0 {vdd} {start+6*plateau} {edge} {edge} {6*plateau-edge} {12*plateau})
 vlevel2 level2 0 pulse(0 {vdd} {start+12*plateau} {edge} {edge} {12*plateau-edge} {24*plateau})
 vlevel3 level3 0 pulse(0 {vdd} {start+24*plateau} {edge} {edge} {24*plateau-edge} {48*plateau})
-xcode3 vbench 0 level3 band3 codebit
-xcode2 vbench 0 level2 band2 codebit
-xcode1 vbench 0 level1 band1 codebit
-xcode0 vbench 0 level0 band0 codebit
+xcode3 vbench 0 level3 band3 codebit strength=2
+xcode2 vbench 0 level2 band2 codebit strength=2
+xcode1 vbench 0 level1 band1 codebit strength=2
+xcode0 vbench 0 level0 band0 codebit strength=2
 
 * Step the control 0.25, 0.35, 0.45 V in even bands and back down in odd ones, so every step is 0.1 V.
 vcontrol vctrl 0 pwl(0 0.25 {start+edge} 0.25 {start+plateau} 0.25 {start+plateau+edge} 0.35
@@ -55,10 +47,6 @@ Cwvctrl vctrl 0 {1f*wl}
 Cwivco ivco_ref 0 {1f*wl}
 Cwicp icp_ref 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
-Cwband3 band3 0 {1f*wl}
-Cwband2 band2 0 {1f*wl}
-Cwband1 band1 0 {1f*wl}
-Cwband0 band0 0 {1f*wl}
 
 .tran 3p {start+48*plateau} 0 3p
 .save v(tap) i(vdd) v(vctrl)

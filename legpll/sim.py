@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/legpll.toml"
 
 # log lines that void a run
 FATAL = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|"
@@ -71,25 +72,30 @@ def deck_text(deck, params=None, extra=""):
 # to NaN, which shows as "timestep too small" at a node that is not moving
 RETRIES = ("", ".options trtol=1", ".options trtol=1 chgtol=1e-16")
 
+# CPU seconds of every ngspice run in this process
+cpu_total = 0.0
 
-def run(corner, deck, name, params=None, outputs=(), extra=""):
-    """Run a deck in the corner's folder as NAME.sp; returns the log text (run.cpu_seconds: its CPU time).
+
+def run(corner, deck, name, params=None, outputs=(), extra="", retries=RETRIES):
+    """Run a deck in the corner's folder as NAME.sp; returns the log text (run.cpu_seconds: its CPU time,
+    retries included; cpu_total: the sum over the process).
 
     The deck includes header.spice and cells.spice, which signoff writes into the folder.
     Every file in outputs must be written by the run. A run that stops with "timestep too small"
-    is run again with the tighter step controls of RETRIES.
+    is run again with the tighter step controls of retries, which follow extra in the deck.
     """
     run.cpu_seconds = 0.0
-    for attempt, options in enumerate(RETRIES):
+    for attempt, options in enumerate(retries):
         try:
-            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [options, extra])))
+            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [extra, options])))
         except SimError as problem:
-            if "timestep too small" not in str(problem).lower() or attempt == len(RETRIES) - 1:
+            if "timestep too small" not in str(problem).lower() or attempt == len(retries) - 1:
                 raise
-            print(f"{name}: timestep too small, again with '{RETRIES[attempt + 1]}'", file=sys.stderr)
+            print(f"{name}: timestep too small, again with '{retries[attempt + 1]}'", file=sys.stderr)
 
 
 def _run_once(corner, deck, name, params, outputs, extra):
+    global cpu_total
     folder = corner.folder
     for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
         if not (folder / link).exists():
@@ -106,6 +112,7 @@ def _run_once(corner, deck, name, params, outputs, extra):
     after = os.times()
     spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     run.cpu_seconds += spent
+    cpu_total += spent
     print(f"{name}: ngspice {time.time() - began:.1f} s wall, {spent:.1f} s CPU at {corner.name}", file=sys.stderr)
     problems = fatal_lines(log)
     if done.returncode != 0 or problems:
@@ -145,38 +152,82 @@ def report(figures):
 
 
 def main(measure):
-    """Run a bench's measure(corner) -> figures, and exit non-zero on any failure."""
+    """Run a bench's measure(corner) -> figures, and exit non-zero on any failure.
+
+    The figures end with cpu_seconds, the ngspice CPU time of the whole bench, in place of any
+    cpu_seconds figure that measure returned.
+    """
     try:
         corner = Corner()
         print(f"bench at {corner}", file=sys.stderr)
-        report(measure(corner))
+        figures = dict(measure(corner))
+        figures.pop("cpu_seconds", None)
+        figures["cpu_seconds"] = cpu_total
+        report(figures)
     except (SimError, ValueError) as problem:
         print(f"bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
 
 
-def local_corner(name, folder):
-    """A corner set up as signoff would, for runs made outside it (make targets); the netlist is left empty."""
+def substitute(value, variables):
+    """A corner parameter with the configuration's $name variables filled in, as a number."""
+    text = str(value)
+    for name in re.findall(r"\$(\w+)", text):
+        if name not in variables:
+            raise SimError(f"${name} is not in the configuration's [vars]")
+        text = text.replace(f"${name}", str(variables[name]))
+    try:
+        return float(text)
+    except ValueError:
+        raise SimError(f"corner parameter '{value}' is not a number") from None
+
+
+def local_corner(name, folder, wl=None, config=CONFIG):
+    """A corner set up as signoff would, for runs made outside it (make targets); the netlist is left empty.
+
+    The options and variables come from the sign-off configuration, the corner from the limits file
+    that it includes. wl, when given, stands in for the configuration's wl.
+    """
     import tomllib
 
-    limits = tomllib.loads((ROOT / "signoff/legpll.limits.toml").read_text())
-    found = [corner for corner in limits["corner"] if corner["name"] == name]
+    # read the configuration and its limits
+    settings = tomllib.loads((ROOT / config).read_text())
+    variables = dict(settings.get("vars", {}))
+    if wl is not None:
+        variables["wl"] = str(wl)
+    includes = settings.get("include", [])
+    corners = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += tomllib.loads((ROOT / include).read_text()).get("corner", [])
+    found = [corner for corner in corners if corner["name"] == name]
     if not found:
-        raise SimError(f"no corner {name} in the limits")
+        raise SimError(f"no corner {name} in the limits that {config} includes")
     corner = found[0]
+    params = {key: substitute(value, variables) for key, value in corner.get("params", {}).items()}
+
+    # write the header and the simulator start-up file
+    spice = settings.get("spice", {})
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner["process"]]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{models}.pm", ".option seed=1 method=trap reltol=1e-4",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{models}.pm"]
+    lines += [f".include {ROOT / include}" for include in spice.get("include", [])]
+    lines += [f".option seed=1 {spice.get('options', '')}".rstrip(), f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value:g}" for key, value in params.items()]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / "cells.spice").write_text("* no cells\n")
-    (folder / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
-                                       f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    environ = {f"SIGNOFF_{key.upper()}": str(value) for key, value in corner["params"].items()}
-    environ |= {"SIGNOFF_CORNER": name, "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"]),
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
+    init += [f"osdi {ROOT / osdi}" for osdi in spice.get("osdi", [])]
+    init += list(spice.get("init", [])) + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    # set the environment that signoff would
+    environ = {f"SIGNOFF_{key.upper()}": f"{value:g}" for key, value in params.items()}
+    environ |= {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": str(corner["vdd"]),
+                "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_SEED": "1",
                 "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                 "SIGNOFF_DIR": str(folder)}
     os.environ["SPICE_USERINIT_DIR"] = str(folder)

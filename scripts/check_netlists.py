@@ -29,6 +29,7 @@ PORTS = {
     "outbuf": "in out",
     "prescaler": "clk mc out",
     "pcounter": "clk s[1:0] mc fb",
+    "cal_flop": "clk reset resetb qb q",
     "calcount": "clk en q[10:0]",
     "ld_delay": "in sel[1:0] out",
     "ld_flop": "d clk q",

@@ -1,5 +1,6 @@
 """Tests of the bench runner's own parts."""
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -93,3 +94,91 @@ def test_run_refuses_a_run_that_wrote_nothing(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(sim.SimError, match="wrote no"):
         sim.run(fake_corner(tmp_path), DECK, "silent", outputs=["out.dat"])
+
+
+def test_run_adds_its_cpu_time_to_the_process_total(tmp_path, monkeypatch):
+    # spends some CPU in a shell loop, then writes its output
+    fake_ngspice(tmp_path, monkeypatch, 'i=0; while [ $i -lt 30000 ]; do i=$((i+1)); done; echo 1 2 > out.dat\n')
+    monkeypatch.setattr(sim, "cpu_total", 0.0)
+    corner = fake_corner(tmp_path)
+    sim.run(corner, DECK, "first", outputs=["out.dat"])
+    first = sim.run.cpu_seconds
+    sim.run(corner, DECK, "second", outputs=["out.dat"])
+    assert first > 0 and sim.run.cpu_seconds > 0
+    assert sim.cpu_total == pytest.approx(first + sim.run.cpu_seconds)
+
+
+def test_main_prints_the_process_cpu_total_once_and_last(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sim, "Corner", lambda: "tt")
+    monkeypatch.setattr(sim, "cpu_total", 12.5)
+    sim.main(lambda corner: {"cpu_seconds": 3.0, "reset_pulse_ps": 49.3})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["reset_pulse_ps = 49.3", "cpu_seconds = 12.5"]
+
+
+def test_main_fails_a_bench_whose_run_failed(monkeypatch):
+    monkeypatch.setattr(sim, "Corner", lambda: "tt")
+
+    def failing(corner):
+        raise sim.SimError("cal at tt failed")
+
+    with pytest.raises(SystemExit) as stop:
+        sim.main(failing)
+    assert stop.value.code == 1
+
+
+def write_config(tmp_path, wl, options="method=gear"):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 0.665\ntemp = -40\n'
+                      'params = { rscale = 1.2, cscale = 1.2, wl = "$wl" }\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n[vars]\nwl = "{wl}"\n[spice]\noptions = "{options}"\n')
+    return config
+
+
+def test_local_corner_takes_options_and_wl_from_the_configuration(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    corner = sim.local_corner("ss_cold", tmp_path / "run", config=write_config(tmp_path, 2))
+    header = (tmp_path / "run/header.spice").read_text()
+    assert ".option seed=1 method=gear\n" in header
+    assert ".param wl=2\n" in header and ".param rscale=1.2\n" in header
+    assert (corner.wl, corner.rscale, corner.vdd, corner.temp) == (2, 1.2, 0.665, -40)
+
+
+def test_local_corner_wl_argument_overrides_the_configuration(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    corner = sim.local_corner("ss_cold", tmp_path / "run", wl=1, config=write_config(tmp_path, 2))
+    assert corner.wl == 1
+    assert ".param wl=1\n" in (tmp_path / "run/header.spice").read_text()
+
+
+def test_local_corner_reads_the_project_configuration(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    settings = tomllib.loads((sim.ROOT / sim.CONFIG).read_text())
+    corner = sim.local_corner("tt", tmp_path / "run")
+    header = (tmp_path / "run/header.spice").read_text()
+    assert f".option seed=1 {settings['spice']['options']}\n" in header
+    assert corner.wl == float(settings["vars"]["wl"]) and corner.vdd == 0.7
+
+
+def test_local_corner_refuses_an_unknown_corner_or_variable(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sim.SimError, match="no corner"):
+        sim.local_corner("nokit_corner", tmp_path / "run", config=write_config(tmp_path, 1))
+    config = write_config(tmp_path, 1)
+    config.write_text(config.read_text().replace('[vars]\nwl = "1"\n', ""))
+    with pytest.raises(sim.SimError, match=r"\$wl"):
+        sim.local_corner("ss_cold", tmp_path / "run", config=config)
+    with pytest.raises(sim.SimError, match="not a number"):
+        sim.local_corner("ss_cold", tmp_path / "run", wl="double", config=config)
+
+
+def test_run_takes_the_bench_retries_after_its_extra_lines(tmp_path, monkeypatch):
+    # stalls unless the deck's last chgtol is 1e-16
+    fake_ngspice(tmp_path, monkeypatch, 'if grep "chgtol" "$2" | tail -1 | grep -q "chgtol=1e-16"; then echo 1 2 > out.dat; '
+                                        'else echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; fi\n')
+    sim.run(fake_corner(tmp_path), DECK, "stall", outputs=["out.dat"], extra=".options chgtol=1e-15",
+            retries=("", ".options chgtol=1e-16"))
+    deck = (tmp_path / "stall.sp").read_text()
+    assert deck.index("chgtol=1e-15") < deck.index("chgtol=1e-16")
+    assert "trtol" not in deck
