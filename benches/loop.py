@@ -1,44 +1,97 @@
 """Closed loop at one corner: the settling run and ten reference cycles on transistors."""
 
 import argparse
+import math
+import os
+import re
+import subprocess
 import sys
+import time as clock
+from dataclasses import dataclass
 
 import numpy as np
 
-from legpll import loopcalc, measure, sim
+from legpll import lock, loopcalc, measure, sim
 
 F_REF = 400e6
 T_REF = 1 / F_REF
 N = 8
 BANDWIDTH = 6e6
 V_LOW, V_MID, V_HIGH = 0.25, 0.35, 0.45
-R, C1, C2 = 3.6e3, 20e-12, 1.5e-12
-LOCK_WINDOW = 40
-# lock: no cycle slip and a steady phase; the static error is judged by its own row
-LOCK_OFFSET_MAX = 250e-12
-LOCK_WANDER_MAX = 2e-12
+OSCILLATOR_TOLERANCE = 5e-4
+OSCILLATOR_STEPS = 4
+R, C1, C2 = 3.8e3, 20e-12, 1.1e-12
 SPUR_CYCLES = 20
 
-# settling run
+# kept for the behavioural loop script, which still judges lock by a drift bound
+LOCK_WINDOW = 40
+LOCK_OFFSET_MAX = 250e-12
+LOCK_WANDER_MAX = 2e-12
+
+# settling run, counted in reference cycles after the step
 SETTLE_RELEASE = 12e-9
 SETTLE_STEP = 15e-9
-SETTLE_TIME = 380e-9
 PHASE_STEP = 100e-12
+SETTLE_CYCLES = 152
+SETTLE_BLOCK = 64
+SETTLE_BLOCKS = 3
+TAIL_CYCLES = 64
 
-# transistor run: hold released in lock, then a small reference step and ten cycles
+# ten-cycle runs: hold released in lock, then a small reference step
 TRANSISTOR_RELEASE = 6e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEP = 150e-12
+TRANSISTOR_STEPS = (150e-12, 50e-12)
 TRANSISTOR_SETTLE = 2
+PRESET_TOLERANCE = 1e-4
+PRESET_STEPS = 3
+STEP_LEAD = 0.2e-9
+
+# nodes that the ten-cycle runs start where the settling run left them: pump, amplifier and bias
+SLOW_PREFIXES = ("xcp.", "xbias.")
+SLOW_NETS = ("icp_ref",)
 
 BEHAVIOURAL = ["benches/behavioural/bias.sp", "benches/behavioural/pfd.sp", "benches/behavioural/cp.sp",
                "spice/lpf.sp", "benches/behavioural/vpreset.sp", "benches/behavioural/vco.sp",
                "benches/behavioural/divider.sp", "benches/behavioural/calcount.sp",
                "benches/behavioural/lockdet.sp"]
 
+BLOCK_MARK = "@@block"
+
 
 def code_params(prefix, value, width):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+
+@dataclass
+class Calibration:
+    band: int
+    trim: int
+    vctrl: float
+    kvco: float
+    curvature: float
+    crossover: float
+    margin: float
+
+
+@dataclass
+class Settle:
+    """The settling run's verdict, and its edges for a comparison with the model."""
+
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    step_time: float
+    step_size: float
+    times: np.ndarray
+    errors: np.ndarray
+    tail: lock.Tail
+    slips: int
+    flags_quiet: bool
+    locked: bool
+    cycles: int
+    mean: float
+    ripple: float
+    vctrl_final: float
+    slow: dict
 
 
 class Loop:
@@ -61,20 +114,107 @@ class Loop:
             text = text.replace(f".include spice/{level}.sp\n", "")
         return text
 
-    def run(self, path, name, params, outputs):
-        log = sim.run(self.corner, self.deck(path), name, params, outputs)
+    def run(self, path, name, params, outputs, extra=""):
+        log = sim.run(self.corner, self.deck(path), name, params, outputs, extra)
         self.cpu_seconds += sim.run.cpu_seconds
         self.runs += 1
         return log
+
+    def run_in_blocks(self, path, name, params, stops, judge, keep):
+        """Run a transient that ngspice pauses at each stop time; judge(last) after each says whether to end.
+
+        The deck's .control block is sent through a pipe after each stop in place of its run command,
+        so the run is continued rather than repeated. Returns the final voltage of every node whose
+        name keep(name) accepts. A run that stops with "timestep too small" is repeated from the
+        start with the runner's tighter step controls.
+        """
+        for attempt, options in enumerate(sim.RETRIES):
+            try:
+                return self._blocks_once(path, name, params, stops, judge, keep, options)
+            except sim.SimError as problem:
+                if "timestep too small" not in str(problem).lower() or attempt == len(sim.RETRIES) - 1:
+                    raise
+                print(f"{name}: timestep too small, again with '{sim.RETRIES[attempt + 1]}'", file=sys.stderr)
+
+    def _blocks_once(self, path, name, params, stops, judge, keep, options):
+        folder = self.corner.folder
+        for link, target in (("header.spice", self.corner.header), ("cells.spice", self.corner.netlist)):
+            if not (folder / link).exists():
+                (folder / link).symlink_to(target)
+        deck, commands = split_control(sim.deck_text(self.deck(path), params, options))
+        (folder / f"{name}.sp").write_text(deck)
+        outputs = [folder / command.split()[1] for command in commands if command.lower().startswith("wrdata ")]
+        for output in outputs:
+            output.unlink(missing_ok=True)
+
+        before = os.times()
+        began = clock.time()
+        process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        log = []
+        try:
+            for index, stop in enumerate(stops):
+                start = ["set noaskquit", "run"] if index == 0 else ["resume"]
+                script = ["delete all", f"stop when time > {stop:.6g}"] + start + commands + [f"echo {BLOCK_MARK}"]
+                process.stdin.write("\n".join(script) + "\n")
+                process.stdin.flush()
+                log += read_until(process, BLOCK_MARK)
+                problems = sim.fatal_lines("".join(log))
+                if problems:
+                    raise sim.SimError(f"{name} at {self.corner.name} failed: {problems[0]}")
+                for output in outputs:
+                    if not output.is_file() or output.stat().st_size == 0:
+                        raise sim.SimError(f"{name} at {self.corner.name} wrote no {output.name}")
+                print(f"{name}: block {index + 1} to {stop * 1e9:.0f} ns after {clock.time() - began:.0f} s",
+                      file=sys.stderr)
+                if judge(index == len(stops) - 1):
+                    break
+
+            # list the node voltages, then print the final value of those kept
+            process.stdin.write(f"display\necho {BLOCK_MARK}\n")
+            process.stdin.flush()
+            listing = read_until(process, BLOCK_MARK)
+            log += listing
+            nodes = [node for node in voltage_names(listing) if keep(node)]
+            if not nodes:
+                raise sim.SimError(f"{name} lists no node to start the next runs from")
+            (folder / "finals.txt").unlink(missing_ok=True)
+            script = ["let last = length(time) - 1"]
+            for first in range(0, len(nodes), 4):
+                group = " ".join(f"v({node})[last]" for node in nodes[first:first + 4])
+                script.append(f"print {group} {'>' if first == 0 else '>>'} finals.txt")
+            process.stdin.write("\n".join(script + [f"echo {BLOCK_MARK}"]) + "\n")
+            process.stdin.flush()
+            log += read_until(process, BLOCK_MARK)
+            finals = read_finals(folder / "finals.txt", nodes)
+            process.stdin.write("quit\n")
+            process.stdin.close()
+            try:
+                process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                raise sim.SimError(f"{name} at {self.corner.name} did not quit") from None
+            return finals
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            (folder / f"{name}.log").write_text("".join(log))
+            after = os.times()
+            spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+            self.cpu_seconds += spent
+            sim.cpu_total += spent
+            self.runs += 1
+            print(f"{name}: ngspice {clock.time() - began:.1f} s wall, {spent:.1f} s CPU at {self.corner.name}",
+                  file=sys.stderr)
 
     # oscillator alone
     def frequency(self, band, vctrl):
         if (band, vctrl) in self.measured:
             return self.measured[band, vctrl]
-        name = f"vco_b{band:02d}_{round(vctrl * 1000)}mv"
+        name = f"vco_b{band:02d}_{vctrl * 1e6:.0f}uv"
         params = code_params("band", band, 4) | {"vctrl": vctrl}
         self.run("benches/loop_vco.sp", name, params, ["vco.dat"])
-        time, tap, _ = sim.read_columns(self.corner.folder / "vco.dat")
+        time, tap, *_ = sim.read_columns(self.corner.folder / "vco.dat")
         edges = measure.crossings(time, tap, self.corner.vdd / 2)
         edges = edges[edges >= time[-1] * 0.4]
         frequency = 1 / measure.period(edges)
@@ -115,87 +255,244 @@ class Loop:
                  if abs(root.imag) < 1e-12 and V_LOW - 0.01 <= root.real <= V_HIGH + 0.01]
         vctrl = float(min(roots, key=lambda root: abs(root - V_MID)))
         slope = float(np.polyval(np.polyder(fit), vctrl))
-        return vctrl, slope, float(fit[0])
+
+        # refine on the oscillator, since the quadratic can miss by 0.3 % low in the band
+        for _ in range(OSCILLATOR_STEPS):
+            error = self.frequency(band, vctrl) - target
+            if abs(error) <= OSCILLATOR_TOLERANCE * target:
+                return vctrl, slope, float(fit[0])
+            vctrl -= error / slope
+        raise sim.SimError(f"band {band} does not come within {OSCILLATOR_TOLERANCE:.0e} of "
+                           f"{target / 1e9:.3f} GHz in {OSCILLATOR_STEPS} runs")
 
 
-def edges_of(time, wave, level):
-    return measure.crossings(time, wave, level)
+def split_control(text):
+    """A deck without its .control block, and the block's commands after its run command."""
+    match = re.search(r"(?ims)^\.control\s*$(.*?)^\.endc\s*$\n?", text)
+    if not match:
+        raise sim.SimError("the deck has no .control block")
+    commands = [line.strip() for line in match[1].splitlines() if line.strip() and not line.startswith("*")]
+    if not commands or commands[0].lower() != "run":
+        raise sim.SimError("the deck's .control block must begin with run")
+    return text[:match.start()] + text[match.end():], commands[1:]
 
 
-def transistor_runs(loop, band, trim, vctrl):
-    """Align the reference on the divider with the pump held, then ten cycles in lock after a small step."""
+def read_until(process, mark):
+    """Lines from a piped ngspice up to and including the mark; a process that ends first fails."""
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if line.strip() == mark:
+            return lines
+    raise sim.SimError(f"ngspice ended before {mark}: {''.join(lines[-3:]).strip()}")
+
+
+def voltage_names(listing):
+    """Node voltage vectors in an ngspice display listing, internal device nodes left out."""
+    names = [match[1] for match in re.finditer(r"(?m)^\s+(\S+)\s*:\s*voltage,", "".join(listing))]
+    return [name for name in names if "#" not in name]
+
+
+def read_finals(path, nodes):
+    """Final node voltages from ngspice's print of v(node)[last] lines."""
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise sim.SimError(f"{path} can't be read: {problem}") from None
+    try:
+        found = {match[1].lower(): float(match[2])
+                 for match in re.finditer(r"(?m)^v\(([^)]+)\)\[last\]\s*=\s*(\S+)", text)}
+    except ValueError as problem:
+        raise sim.SimError(f"{path} holds a value that can't be read: {problem}") from None
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise sim.SimError(f"{path} has no final value for {', '.join(missing)}")
+    values = {node: found[node.lower()] for node in nodes}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise sim.SimError(f"{path} holds a final value that is not a number")
+    return values
+
+
+def calibrate(loop, target):
+    """Band, trim and preset control voltage from the oscillator at this corner."""
     corner = loop.corner
-    half = corner.vdd / 2
-    params = code_params("band", band, 4) | code_params("trim", trim, 4) | {
-        "s1": 0, "s0": 0, "vctrl0": f"{vctrl:.5f}", "t_release": f"{TRANSISTOR_RELEASE:.4g}"}
+    band = loop.choose_band(target)
+    vctrl, slope, curvature = loop.operating_point(band, target)
+    r, c1, c2 = R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale
+    trim = loopcalc.trim_for_bandwidth(slope, N, r, c1, c2, BANDWIDTH)
+    unity, margin = loopcalc.crossover(loopcalc.icp_of_code(trim), slope, N, r, c1, c2)
+    print(f"band {band}, vctrl {vctrl:.4f} V, Kvco {slope / 1e9:.3f} GHz/V, trim {trim}: "
+          f"crossover {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
+    return Calibration(band, trim, vctrl, slope, curvature, unity, margin)
 
-    # align on the divider's edges, pump held
-    probe = params | {"hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + 2e-9:.4g}", "t_step": "1u", "t_align": "0.5n"}
-    loop.run("benches/loop.sp", "loop_align", probe, ["loop.dat"])
+
+def transistor_params(calibration, vctrl):
+    return code_params("band", calibration.band, 4) | code_params("trim", calibration.trim, 4) | {
+        "s1": 0, "s0": 0, "vctrl0": f"{vctrl:.6f}", "t_release": f"{TRANSISTOR_RELEASE:.4g}"}
+
+
+def step_time(t_align, after):
+    """A time STEP_LEAD before the first reference source edge at or after `after`.
+
+    The deck switches from the unstepped to the stepped pulse at this time. Both are low there, so
+    the switch can't make an extra reference edge, which it does when it falls between their falls.
+    """
+    return t_align + math.ceil((after - t_align) / T_REF) * T_REF - STEP_LEAD
+
+
+def initial_conditions(slow):
+    return "\n".join(f".ic v(xpll.{node})={value:.6g}" for node, value in slow.items())
+
+
+def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
+    """Divider delay, reference chain delay, the reference's alignment on fb and the oscillator's
+    frequency, pump held."""
+    corner = loop.corner
+    probe = transistor_params(calibration, vctrl) | {
+        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + 2e-9:.4g}", "t_step": "1u", "t_align": "0.5n"}
+    loop.run("benches/loop.sp", name, probe, ["loop.dat"], initial_conditions(slow) if slow else "")
     time, ref, fb, _, _, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
-    ref_edges, fb_edges, tap_edges = (edges_of(time, wave, half) for wave in (ref, fb, tap))
+    ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, corner.vdd / 2) for wave in (ref, fb, tap))
     if ref_edges.size < 2 or fb_edges.size < 2:
-        raise sim.SimError("the alignment run shows no reference or divider edges")
+        raise sim.SimError(f"{name} shows no reference or divider edges")
     chain = ref_edges[0] - 0.5e-9
     last_fb = fb_edges[fb_edges < TRANSISTOR_RELEASE + 2e-9][-1]
     earlier_taps = tap_edges[tap_edges < last_fb]
     if earlier_taps.size == 0:
-        raise sim.SimError("the alignment run shows no tap edge before the divider's")
-    divider_delay = float(last_fb - earlier_taps[-1])
-    align = (last_fb - chain) % T_REF
+        raise sim.SimError(f"{name} shows no tap edge before the divider's")
+    frequency = 1 / measure.period(tap_edges[tap_edges > TRANSISTOR_RELEASE / 2])
+    return {"divider_delay": float(last_fb - earlier_taps[-1]), "chain": float(chain),
+            "align": float((last_fb - chain) % T_REF), "frequency": float(frequency), "vctrl": vctrl}
 
-    # ten cycles from release, the reference stepped late at release
-    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    ten = params | {"hold": 0, "t_align": f"{align:.6g}", "t_step": f"{TRANSISTOR_RELEASE - 0.5e-9:.4g}",
-                    "phase_step": f"{TRANSISTOR_STEP:.4g}", "t_stop": f"{stop:.6g}"}
-    loop.run("benches/loop.sp", "loop_ten", ten, ["loop.dat"])
-    time, ref, fb, vctrl_wave, supply, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
-    ref_edges, fb_edges, tap_edges = (edges_of(time, wave, half) for wave in (ref, fb, tap))
-    after = fb_edges[fb_edges > TRANSISTOR_RELEASE]
-    counts = [int(np.count_nonzero((tap_edges > start) & (tap_edges <= stop_edge)))
-              for start, stop_edge in zip(after[:-1], after[1:])]
+
+def cycle_counts(fb_edges, tap_edges, start):
+    """Tap edges in each fb period after start."""
+    after = np.asarray(fb_edges, dtype=float)
+    after = after[after > start]
+    tap_edges = np.asarray(tap_edges, dtype=float)
+    return [int(np.count_nonzero((tap_edges > begin) & (tap_edges <= end))) for begin, end in zip(after[:-1], after[1:])]
+
+
+def pumped_charge(time, vctrl, c1, start, stop):
+    """Charge that the pump put on the filter between two times, over the filter's total capacitance.
+
+    The control voltage alone also carries the drop across the zero resistor, which shrinks with the
+    phase error and can make vctrl rise while the pump pulls charge out.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError("the charge is counted between two times inside the record")
+    moved = [np.interp(stop, time, wave) - np.interp(start, time, wave) for wave in (vctrl, c1)]
+    return (C2 * moved[0] + C1 * moved[1]) / (C1 + C2)
+
+
+def ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, step):
+    """Count and correction after the reference is stepped late by `step` at release.
+
+    The reference steps late, so the divider leads and the pump must take charge off the filter.
+    The charge is counted from mid-cycle after the first TRANSISTOR_SETTLE reference edges, since
+    the pump's dummy and output branches trade charge when it starts.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    after = ref_edges[ref_edges > release]
+    if after.size < TRANSISTOR_SETTLE + 2:
+        raise measure.MeasureError(f"{after.size} reference edges after release are too few")
+    periods = np.diff(ref_edges[ref_edges > release - T_REF])
+    if np.any(periods < T_REF - 5e-12) or np.any(periods > T_REF + step + 5e-12):
+        raise measure.MeasureError("the reference does not have one edge a period")
+    counts = cycle_counts(fb_edges, tap_edges, release)
     count_right = len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == N for count in counts)
-    offsets = measure.edge_offsets(ref_edges[ref_edges > TRANSISTOR_RELEASE], fb_edges)
-    # the reference steps late, so the divider leads and the pump must pull vctrl down; the first
-    # cycles after release are left out, since the pump's dummy and output branches trade charge there
-    first = TRANSISTOR_RELEASE + TRANSISTOR_SETTLE * T_REF
-    start_level = float(np.mean(vctrl_wave[(time >= first - T_REF) & (time < first)]))
-    end_level = float(np.mean(vctrl_wave[time > time[-1] - T_REF]))
-    correction = end_level - start_level
-    correction_right = bool(correction < 0 and np.mean(offsets) < 0)
-    tail = time >= time[-1] - 5 * T_REF
-    power = -np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]) * corner.vdd
-    print(f"transistor run: divider delay {divider_delay * 1e12:.1f} ps, counts {counts}, "
-          f"vctrl {start_level:.4f} to {end_level:.4f} V", file=sys.stderr)
-    return {"divider_delay_ps": divider_delay * 1e12, "count_right": int(count_right),
-            "correction_right": int(correction_right), "correction_mv": correction * 1e3,
-            "power_mw": power * 1e3, "chain": chain}
+    offsets = measure.edge_offsets(after, fb_edges)
+    stop = after[after + T_REF / 2 <= time[-1]][-1] + T_REF / 2
+    charge = pumped_charge(time, vctrl, c1, after[TRANSISTOR_SETTLE - 1] + T_REF / 2, stop)
+    return {"counts": counts, "count_right": bool(count_right),
+            "correction_right": bool(charge < 0 and np.mean(offsets) < 0),
+            "correction": float(charge), "offset": float(np.mean(offsets))}
 
 
-def settling_run(loop, trim, vctrl, slope, curvature, divider_delay, chain):
-    """Transistor detector, pump, filter and bias around the fitted oscillator and divider."""
+def ten_cycle_run(loop, calibration, alignment, step, slow):
+    """Ten cycles of the whole loop from release in lock, the reference stepped late at release."""
     corner = loop.corner
     half = corner.vdd / 2
+    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
+    params = transistor_params(calibration, alignment["vctrl"]) | {
+        "hold": 0, "t_align": f"{alignment['align']:.6g}",
+        "t_step": f"{step_time(alignment['align'], TRANSISTOR_RELEASE):.6g}",
+        "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
+    name = f"loop_ten_{round(step * 1e12)}ps"
+    loop.run("benches/loop.sp", name, params, ["loop.dat"], initial_conditions(slow))
+    time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
+    ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
+    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step)
+    tail = time >= time[-1] - 5 * T_REF
+    verdict["power"] = -np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]) * corner.vdd
+    verdict["ctl_release"] = float(np.interp(TRANSISTOR_RELEASE, time, ctl))
+    print(f"{name}: counts {verdict['counts']}, fb - ref {verdict['offset'] * 1e12:.1f} ps, pumped "
+          f"{verdict['correction'] * 1e3:+.3f} mV, ctl {verdict['ctl_release']:.4f} V at release", file=sys.stderr)
+    return verdict
+
+
+def judge_settling(corner, folder, step):
+    """Lock verdict on the settling run's record so far, the reference stepped at `step`."""
+    time, ref, fb, vctrl, _, early, late = sim.read_columns(folder / "settle.dat")
+    half = corner.vdd / 2
+    ref_edges, fb_edges = measure.crossings(time, ref, half), measure.crossings(time, fb, half)
+    times, errors = lock.phase_errors(ref_edges, fb_edges, step)
+    times, errors = times[times < time[-1] - T_REF / 2], errors[times < time[-1] - T_REF / 2]
+    tail = lock.fit_tail(times[-TAIL_CYCLES:], errors[-TAIL_CYCLES:])
+    slips = lock.slips(ref_edges[ref_edges < time[-1] - T_REF / 2], fb_edges, T_REF, SETTLE_RELEASE)
+    quiet = lock.flags_quiet(time, early, late, ref_edges, T_REF, corner.vdd)
+    print(f"  {times.size} cycles after the step: {tail.model} tail to {tail.final * 1e12:.2f} ps, "
+          f"{tail.remainder * 1e12:.2f} ps to go ({tail.reason}), slips {slips}, flags "
+          f"{'quiet' if quiet else 'raised'}", file=sys.stderr)
+    return time, ref, fb, vctrl, ref_edges, fb_edges, times, errors, tail, slips, quiet
+
+
+def settling_run(loop, calibration, alignment):
+    """Transistor detector, pump, filter and bias around the fitted oscillator and divider.
+
+    The run pauses after SETTLE_CYCLES cycles from the step and goes on by SETTLE_BLOCK cycles, at
+    most SETTLE_BLOCKS times, until the fitted tail has settled.
+    """
+    corner = loop.corner
     target = N * F_REF
+
     # the model's first divided edge falls at the divider delay; put the reference edge there
-    align = (divider_delay - chain) % T_REF
-    params = code_params("trim", trim, 4) | {
-        "vctrl0": f"{vctrl:.5f}", "f0": f"{target:.6g}", "k1": f"{slope:.6g}", "k2": f"{curvature:.6g}",
-        "v0": f"{vctrl:.5f}", "n": N, "delay": f"{divider_delay:.4g}", "t_align": f"{align:.6g}",
-        "t_release": f"{SETTLE_RELEASE:.4g}", "t_step": f"{SETTLE_STEP:.4g}",
-        "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{SETTLE_STEP + SETTLE_TIME:.4g}"}
-    loop.run("benches/loop_settle.sp", "loop_settle", params, ["settle.dat"])
-    time, ref, fb, vctrl_wave, supply, *_ = sim.read_columns(corner.folder / "settle.dat")
-    ref_edges, fb_edges = edges_of(time, ref, half), edges_of(time, fb, half)
-    locked, offset = measure.lock_state(ref_edges, fb_edges, T_REF, LOCK_WINDOW, LOCK_OFFSET_MAX, LOCK_WANDER_MAX)
-    tail = time >= time[-1] - SPUR_CYCLES * T_REF
-    ripple = measure.first_harmonic(time[tail], vctrl_wave[tail], F_REF)
-    np.savez_compressed(corner.folder / "lock.npz", time=time, ref=ref, fb=fb, vctrl=vctrl_wave,
-                        ref_edges=ref_edges, fb_edges=fb_edges, step=SETTLE_STEP)
-    print(f"settling run: locked {locked}, offset {offset * 1e12:.2f} ps, ripple {ripple * 1e6:.2f} uV",
+    align = (alignment["divider_delay"] - alignment["chain"]) % T_REF
+    step = step_time(align, SETTLE_STEP)
+    stops = [step + (SETTLE_CYCLES + SETTLE_BLOCK * block) * T_REF for block in range(SETTLE_BLOCKS + 1)]
+    params = code_params("trim", calibration.trim, 4) | {
+        "vctrl0": f"{calibration.vctrl:.5f}", "f0": f"{target:.6g}", "k1": f"{calibration.kvco:.6g}",
+        "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
+        "delay": f"{alignment['divider_delay']:.4g}", "t_align": f"{align:.6g}",
+        "t_release": f"{SETTLE_RELEASE:.4g}", "t_step": f"{step:.6g}",
+        "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}"}
+
+    # judge each block, and keep the last verdict
+    judged = []
+
+    def judge(last):
+        judged[:] = [judge_settling(corner, corner.folder, step)]
+        *_, tail, slips, _ = judged[0]
+        return tail.settled or slips > 0 or last
+
+    slow = loop.run_in_blocks("benches/loop_settle.sp", "loop_settle", params, stops, judge,
+                              lambda node: node.startswith(SLOW_PREFIXES) or node in SLOW_NETS)
+    if "xcp.ctl" not in slow:
+        raise sim.SimError("the settling run gives no final value for the pump amplifier's xcp.ctl")
+    time, ref, fb, vctrl, ref_edges, fb_edges, times, errors, tail, slips, quiet = judged[0]
+    window = time >= time[-1] - SPUR_CYCLES * T_REF
+    ripple = measure.first_harmonic(time[window], vctrl[window], F_REF)
+    locked = slips == 0 and tail.settled and quiet
+    mean = float(np.mean(errors[-lock.FLAG_CYCLES:]))
+    np.savez_compressed(corner.folder / "lock.npz", time=time, ref=ref, fb=fb, vctrl=vctrl, ref_edges=ref_edges,
+                        fb_edges=fb_edges, step=step, phase_step=PHASE_STEP, times=times, errors=errors)
+    print(f"settling run: locked {locked}, settles to {tail.final * 1e12:.2f} ps with "
+          f"{tail.remainder * 1e12:.2f} ps to go, ripple {ripple * 1e6:.2f} uV, ctl {slow['xcp.ctl']:.4f} V",
           file=sys.stderr)
-    return {"locked": int(locked), "offset": offset, "ripple": ripple,
-            "vctrl_final": float(np.mean(vctrl_wave[tail]))}
+    return Settle(ref_edges=ref_edges, fb_edges=fb_edges, step_time=step, step_size=PHASE_STEP,
+                  times=times, errors=errors, tail=tail, slips=slips, flags_quiet=quiet, locked=locked,
+                  cycles=int(times.size), mean=mean, ripple=ripple,
+                  vctrl_final=float(np.mean(vctrl[window])), slow=slow)
 
 
 def measure_bench(corner):
@@ -204,41 +501,80 @@ def measure_bench(corner):
 
     # band, operating point and trim from the oscillator at this corner
     print(f"oscillator at {corner}", file=sys.stderr)
-    band = loop.choose_band(target)
-    vctrl, slope, curvature = loop.operating_point(band, target)
-    r, c1, c2 = R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale
-    trim = loopcalc.trim_for_bandwidth(slope, N, r, c1, c2, BANDWIDTH)
-    unity, margin = loopcalc.crossover(loopcalc.icp_of_code(trim), slope, N, r, c1, c2)
-    print(f"band {band}, vctrl {vctrl:.4f} V, Kvco {slope / 1e9:.3f} GHz/V, trim {trim}: "
-          f"crossover {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
+    calibration = calibrate(loop, target)
 
-    transistor = transistor_runs(loop, band, trim, vctrl)
-    settle = settling_run(loop, trim, vctrl, slope, curvature, transistor["divider_delay_ps"] * 1e-12,
-                          transistor["chain"])
-    locked = settle["locked"] and transistor["count_right"] and transistor["correction_right"]
+    # divider and reference chain delays for the fitted divider
+    first = alignment_run(loop, calibration, calibration.vctrl)
+    print(f"alignment run: divider delay {first['divider_delay'] * 1e12:.1f} ps, "
+          f"reference chain {first['chain'] * 1e12:.1f} ps", file=sys.stderr)
 
-    return {
+    settle = settling_run(loop, calibration, first)
+
+    # preset the whole loop onto the target, slow nodes from the settling run
+    vctrl = calibration.vctrl
+    for attempt in range(PRESET_STEPS):
+        alignment = alignment_run(loop, calibration, vctrl, settle.slow, f"loop_align_settled_{attempt + 1}")
+        error = alignment["frequency"] / target - 1
+        print(f"alignment run {attempt + 1}: preset {vctrl:.6f} V gives {error * 100:+.4f} % "
+              f"off {target / 1e9:.1f} GHz", file=sys.stderr)
+        if abs(error) <= PRESET_TOLERANCE:
+            break
+        vctrl -= error * target / calibration.kvco
+    else:
+        raise sim.SimError(f"the loop's oscillator does not come within {PRESET_TOLERANCE:.0e} of the target "
+                           f"in {PRESET_STEPS} alignment runs")
+
+    # ten cycles on transistors from that preset
+    tens = {step: ten_cycle_run(loop, calibration, alignment, step, settle.slow) for step in TRANSISTOR_STEPS}
+    count_right = all(ten["count_right"] for ten in tens.values())
+    correction_right = all(ten["correction_right"] for ten in tens.values())
+    locked = settle.locked and count_right and correction_right
+
+    # the static error is where the fitted tail ends, or the recent mean when that is not known
+    tail = settle.tail
+    offset = tail.final if tail.settled and not tail.still else settle.mean
+    figures = {
         "locked": int(locked),
-        "static_phase_error_ps": abs(settle["offset"]) * 1e12,
-        "ref_spur_dbc": measure.spur_dbc(settle["ripple"], slope, F_REF),
-        "power_mw": transistor["power_mw"],
-        "settle_locked": settle["locked"],
-        "settle_offset_ps": settle["offset"] * 1e12,
-        "settle_ripple_uv": settle["ripple"] * 1e6,
-        "settle_vctrl_v": settle["vctrl_final"],
-        "transistor_count_right": transistor["count_right"],
-        "transistor_correction_right": transistor["correction_right"],
-        "transistor_correction_mv": transistor["correction_mv"],
-        "divider_delay_ps": transistor["divider_delay_ps"],
-        "band": band,
-        "trim": trim,
-        "vctrl_preset_v": vctrl,
-        "kvco_ghz_per_v": slope / 1e9,
-        "crossover_mhz": unity / 1e6,
-        "phase_margin_deg": margin,
+        "static_phase_error_ps": abs(offset) * 1e12,
+        "ref_spur_dbc": measure.spur_dbc(settle.ripple, calibration.kvco, F_REF),
+        "power_mw": tens[TRANSISTOR_STEPS[0]]["power"] * 1e3,
+        "settle_locked": int(settle.locked),
+        "settle_offset_ps": offset * 1e12,
+        "settle_final_ps": tail.final * 1e12,
+        "settle_mean_ps": settle.mean * 1e12,
+        "settle_remainder_ps": tail.remainder * 1e12,
+        "settle_rate_per_us": tail.rate * 1e-6,
+        "settle_settled": int(tail.settled),
+        "settle_cycles": settle.cycles,
+        "settle_slips": settle.slips,
+        "settle_flags_quiet": int(settle.flags_quiet),
+        "settle_ripple_uv": settle.ripple * 1e6,
+        "settle_vctrl_v": settle.vctrl_final,
+        "ctl_settled_v": settle.slow["xcp.ctl"],
+        "transistor_count_right": int(count_right),
+        "transistor_correction_right": int(correction_right),
+    }
+    for step, ten in tens.items():
+        label = f"ten{round(step * 1e12)}"
+        figures |= {f"{label}_count_right": int(ten["count_right"]),
+                    f"{label}_correction_right": int(ten["correction_right"]),
+                    f"{label}_correction_mv": ten["correction"] * 1e3,
+                    f"{label}_offset_ps": ten["offset"] * 1e12,
+                    f"{label}_ctl_release_v": ten["ctl_release"]}
+    figures |= {
+        "divider_delay_ps": first["divider_delay"] * 1e12,
+        "band": calibration.band,
+        "trim": calibration.trim,
+        "vctrl_preset_v": calibration.vctrl,
+        "vctrl_transistor_preset_v": alignment["vctrl"],
+        "preset_error_ppm": error * 1e6,
+        "kvco_ghz_per_v": calibration.kvco / 1e9,
+        "crossover_mhz": calibration.crossover / 1e6,
+        "phase_margin_deg": calibration.margin,
         "cpu_seconds": loop.cpu_seconds,
         "runs": loop.runs,
     }
+    return figures
 
 
 if __name__ == "__main__":

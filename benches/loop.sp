@@ -6,6 +6,7 @@ legpll closed loop at one corner
 .include spice/divider.sp
 .include spice/lockdet.sp
 .include spice/pll.sp
+.include benches/drivers.sp
 
 .param band3=0 band2=1 band1=1 band0=1
 .param trim3=1 trim2=0 trim1=1 trim0=0
@@ -26,40 +27,20 @@ legpll closed loop at one corner
 vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
-* code drivers: an inverter pair each
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-Cout out vss {1f*wl}
-.ends codebit
-vb3 lb3 0 pwl(0 0 100p {band3*vdd})
-vb2 lb2 0 pwl(0 0 100p {band2*vdd})
-vb1 lb1 0 pwl(0 0 100p {band1*vdd})
-vb0 lb0 0 pwl(0 0 100p {band0*vdd})
-vt3 lt3 0 pwl(0 0 100p {trim3*vdd})
-vt2 lt2 0 pwl(0 0 100p {trim2*vdd})
-vt1 lt1 0 pwl(0 0 100p {trim1*vdd})
-vt0 lt0 0 pwl(0 0 100p {trim0*vdd})
-vs1 ls1 0 pwl(0 0 100p {s1*vdd})
-vs0 ls0 0 pwl(0 0 100p {s0*vdd})
-vl1 ll1 0 pwl(0 0 100p {ldsel1*vdd})
-vl0 ll0 0 pwl(0 0 100p {ldsel0*vdd})
+* code drivers
+xb3 vbench 0 band3 codelevel level={band3}
+xb2 vbench 0 band2 codelevel level={band2}
+xb1 vbench 0 band1 codelevel level={band1}
+xb0 vbench 0 band0 codelevel level={band0}
+xt3 vbench 0 trim3 codelevel level={trim3}
+xt2 vbench 0 trim2 codelevel level={trim2}
+xt1 vbench 0 trim1 codelevel level={trim1}
+xt0 vbench 0 trim0 codelevel level={trim0}
+xs1 vbench 0 s1 codelevel level={s1}
+xs0 vbench 0 s0 codelevel level={s0}
+xl1 vbench 0 ldsel1 codelevel level={ldsel1}
+xl0 vbench 0 ldsel0 codelevel level={ldsel0}
 vh lhold 0 pwl(0 0 100p {vdd} {t_release} {vdd} {t_release+20p} {hold*vdd})
-xb3 vbench 0 lb3 band3 codebit
-xb2 vbench 0 lb2 band2 codebit
-xb1 vbench 0 lb1 band1 codebit
-xb0 vbench 0 lb0 band0 codebit
-xt3 vbench 0 lt3 trim3 codebit
-xt2 vbench 0 lt2 trim2 codebit
-xt1 vbench 0 lt1 trim1 codebit
-xt0 vbench 0 lt0 trim0 codebit
-xs1 vbench 0 ls1 s1 codebit
-xs0 vbench 0 ls0 s0 codebit
-xl1 vbench 0 ll1 ldsel1 codebit
-xl0 vbench 0 ll0 ldsel0 codebit
 xh vbench 0 lhold hold codebit
 vpd pd 0 0
 vpre pre 0 0
@@ -71,11 +52,7 @@ vcal calen 0 0
 vra ra 0 pulse(0 {vdd} {t_align} 20p 20p 1.23n 2.5n)
 vrb rb 0 pulse(0 {vdd} {t_align+phase_step} 20p 20p 1.23n 2.5n)
 bref rsel 0 v = time < {t_step} ? v(ra) : v(rb)
-rsrc rsel rdrv 200
-Nrp1 rmid rdrv vbench vbench pmos_lvt l=20n nfin=3
-Nrn1 rmid rdrv 0 0 nmos_lvt l=20n nfin=2
-Nrp2 ref rmid vbench vbench pmos_lvt l=20n nfin=6
-Nrn2 ref rmid 0 0 nmos_lvt l=20n nfin=4
+xref vbench 0 rsel ref refchain
 
 * the loop
 xpll vdd 0 pd ref s1 s0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold pre psel1 psel0
@@ -89,6 +66,6 @@ xpll vdd 0 pd ref s1 s0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold pre
 .tran {max_step} {t_stop} {t_save} {max_step} uic
 .control
 run
-wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(xpll.up) v(xpll.dn)
+wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(xpll.up) v(xpll.dn) v(xpll.xcp.ctl) v(xpll.c1)
 .endc
 .end

@@ -4,6 +4,7 @@ legpll loop settling, behavioural oscillator and divider
 .include spice/cp.sp
 .include spice/lockdet.sp
 .include benches/behavioural/oscillator_divider.sp
+.include benches/drivers.sp
 
 .param trim3=1 trim2=0 trim1=1 trim0=0
 .param ldsel1=0 ldsel0=1
@@ -24,27 +25,13 @@ vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
 * code drivers
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-Cout out vss {1f*wl}
-.ends codebit
-vt3 lt3 0 pwl(0 0 100p {trim3*vdd})
-vt2 lt2 0 pwl(0 0 100p {trim2*vdd})
-vt1 lt1 0 pwl(0 0 100p {trim1*vdd})
-vt0 lt0 0 pwl(0 0 100p {trim0*vdd})
-vl1 ll1 0 pwl(0 0 100p {ldsel1*vdd})
-vl0 ll0 0 pwl(0 0 100p {ldsel0*vdd})
+xt3 vbench 0 trim3 codelevel level={trim3}
+xt2 vbench 0 trim2 codelevel level={trim2}
+xt1 vbench 0 trim1 codelevel level={trim1}
+xt0 vbench 0 trim0 codelevel level={trim0}
+xl1 vbench 0 ldsel1 codelevel level={ldsel1}
+xl0 vbench 0 ldsel0 codelevel level={ldsel0}
 vh lhold 0 pwl(0 0 100p {vdd} {t_release} {vdd} {t_release+20p} 0)
-xt3 vbench 0 lt3 trim3 codebit
-xt2 vbench 0 lt2 trim2 codebit
-xt1 vbench 0 lt1 trim1 codebit
-xt0 vbench 0 lt0 trim0 codebit
-xl1 vbench 0 ll1 ldsel1 codebit
-xl0 vbench 0 ll0 ldsel0 codebit
 xh vbench 0 lhold hold codebit
 vpd pd 0 0
 vpre pre 0 0
@@ -55,12 +42,7 @@ vps0 psel0 0 0
 vra ra 0 pulse(0 {vdd} {t_align} 20p 20p 1.23n 2.5n)
 vrb rb 0 pulse(0 {vdd} {t_align+phase_step} 20p 20p 1.23n 2.5n)
 bref rsel 0 v = time < {t_step} ? v(ra) : v(rb)
-rsrc rsel rdrv 200
-Nrp1 rmid rdrv vbench vbench pmos_lvt l=20n nfin=3
-Nrn1 rmid rdrv 0 0 nmos_lvt l=20n nfin=2
-Nrp2 ref rmid vbench vbench pmos_lvt l=20n nfin=6
-Nrn2 ref rmid 0 0 nmos_lvt l=20n nfin=4
-Crmid rmid 0 {0.15f*wl}
+xref vbench 0 rsel ref refchain
 
 * the loop: transistor bias, detector, pump, filter, preset and lock detector
 xbias vdd 0 pd icp_ref ivco_ref bias
@@ -97,6 +79,8 @@ cw_ref ref 0 {1f*wl}
 
 * start from zero with the supplies, so that the preset holds at every corner
 .tran {max_step} {t_stop} 0 {max_step} uic
+
+* The bench sends the lines after run through a pipe at each pause, so run must come first.
 .control
 run
 wrdata settle.dat v(ref) v(fb) v(vctrl) i(vdd) v(early) v(late)

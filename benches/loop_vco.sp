@@ -3,6 +3,7 @@ legpll oscillator in the loop's conditions
 .include cells.spice
 .include spice/vco.sp
 .include spice/divider.sp
+.include benches/drivers.sp
 
 .param band3=0 band2=1 band1=1 band0=1
 .param vctrl=0.35
@@ -14,22 +15,10 @@ vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
 * code drivers
-.subckt codebit vdd vss level out
-Np1 mid level vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid level vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=1
-Cmid mid vss {0.15f*wl}
-Cout out vss {1f*wl}
-.ends codebit
-vb3 lb3 0 pwl(0 0 100p {band3*vdd})
-vb2 lb2 0 pwl(0 0 100p {band2*vdd})
-vb1 lb1 0 pwl(0 0 100p {band1*vdd})
-vb0 lb0 0 pwl(0 0 100p {band0*vdd})
-xb3 vbench 0 lb3 band3 codebit
-xb2 vbench 0 lb2 band2 codebit
-xb1 vbench 0 lb1 band1 codebit
-xb0 vbench 0 lb0 band0 codebit
+xb3 vbench 0 band3 codelevel level={band3}
+xb2 vbench 0 band2 codelevel level={band2}
+xb1 vbench 0 band1 codelevel level={band1}
+xb0 vbench 0 band0 codelevel level={band0}
 
 * bias with the pump's reference diode as load
 xbias vdd 0 0 icp_ref ivco_ref bias

@@ -3,9 +3,10 @@
 import re
 import sys
 
+import numpy as np
 import pytest
 
-from legpll import sim
+from legpll import measure, sim
 
 sys.path.insert(0, str(sim.ROOT / "benches"))
 import loop  # noqa: E402
@@ -29,3 +30,206 @@ def test_loop_bench_uses_the_filter_values():
 def test_code_params_are_bits_lsb_first():
     assert loop.code_params("band", 5, 4) == {"band0": 1, "band1": 0, "band2": 1, "band3": 0}
     assert loop.code_params("trim", 12, 4) == {"trim0": 0, "trim1": 0, "trim2": 1, "trim3": 1}
+
+
+# pipe-driven settling run
+DECK = """title
+.tran 1p 10n
+.control
+run
+wrdata out.dat v(a)
+.endc
+.end
+"""
+
+
+def test_split_control_keeps_the_commands_after_run():
+    deck, commands = loop.split_control(DECK)
+    assert ".control" not in deck and ".tran 1p 10n" in deck and deck.rstrip().endswith(".end")
+    assert commands == ["wrdata out.dat v(a)"]
+
+
+def test_split_control_refuses_a_deck_without_run_first():
+    with pytest.raises(sim.SimError):
+        loop.split_control(DECK.replace("run\n", ""))
+    with pytest.raises(sim.SimError):
+        loop.split_control("title\n.tran 1p 10n\n.end\n")
+
+
+def test_voltage_names_leave_out_currents_and_device_nodes():
+    listing = ["    icp_ref             : voltage, real, 10 long\n",
+               "    time                : time, real, 10 long [default scale]\n",
+               "    vdd#branch          : current, real, 10 long\n",
+               "    xcp.xpump.nup#dint  : voltage, real, 10 long\n",
+               "    xcp.ctl             : voltage, real, 10 long\n"]
+    assert loop.voltage_names(listing) == ["icp_ref", "xcp.ctl"]
+
+
+def test_read_finals(tmp_path):
+    path = tmp_path / "finals.txt"
+    path.write_text("v(xcp.ctl)[last] = 3.210000e-01\nv(icp_ref)[last] = 4.500000e-01\n")
+    assert loop.read_finals(path, ["xcp.ctl", "icp_ref"]) == {"xcp.ctl": 0.321, "icp_ref": 0.45}
+    with pytest.raises(sim.SimError):
+        loop.read_finals(path, ["xcp.ctl", "xcp.rep"])
+    path.write_text("v(xcp.ctl)[last] = 3.2.1e-01\n")
+    with pytest.raises(sim.SimError):
+        loop.read_finals(path, ["xcp.ctl"])
+    with pytest.raises(sim.SimError):
+        loop.read_finals(tmp_path / "missing.txt", ["xcp.ctl"])
+
+
+def test_initial_conditions_name_the_nodes_inside_the_loop():
+    text = loop.initial_conditions({"xcp.ctl": 0.3215, "icp_ref": 0.45})
+    assert text.splitlines() == [".ic v(xpll.xcp.ctl)=0.3215", ".ic v(xpll.icp_ref)=0.45"]
+
+
+# ten-cycle verdict
+T = loop.T_REF
+RELEASE = loop.TRANSISTOR_RELEASE
+STEP = 50e-12
+
+
+def ten_cycle_record(fb_shift=0.0, slope=-1e3, missing_tap=None, extra_ref=None):
+    """A reference stepped late by STEP at release, fb on the unstepped edges plus fb_shift, eight taps
+    a period, the filter's charge ramping by slope (in V/s over the total capacitance) and a drop
+    across the resistor that dies away, so vctrl rises while the charge falls."""
+    unstepped = RELEASE - 0.5 * T + T * np.arange(12)
+    ref_edges = unstepped + np.where(unstepped > RELEASE, STEP, 0)
+    if extra_ref is not None:
+        ref_edges = np.sort(np.append(ref_edges, extra_ref))
+    fb_edges = unstepped + fb_shift
+    tap_edges = fb_edges[0] - 40e-12 + T / 8 * np.arange(1, 8 * 12)
+    if missing_tap is not None:
+        tap_edges = np.delete(tap_edges, missing_tap)
+    time = np.linspace(0, RELEASE + 10.5 * T, 4001)
+    since = np.clip(time - RELEASE, 0, None)
+    total = 0.3 + slope * since
+    drop = 5e-3 * np.exp(-since / 10e-9) * (time > RELEASE)
+    c1 = total + drop * loop.C2 / (loop.C1 + loop.C2)
+    vctrl = total - drop * loop.C1 / (loop.C1 + loop.C2)
+    return time, vctrl, c1, ref_edges, fb_edges, tap_edges, RELEASE, STEP
+
+
+def test_pumped_charge_weighs_both_capacitors():
+    time = np.linspace(0, 10e-9, 11)
+    falling = 0.3 - 1e-4 * time / 1e-9
+    still = np.full_like(time, 0.3)
+    assert loop.pumped_charge(time, falling, falling, 2e-9, 7e-9) == pytest.approx(-0.5e-3)
+    assert loop.pumped_charge(time, still, falling, 2e-9, 7e-9) == pytest.approx(
+        -0.5e-3 * loop.C1 / (loop.C1 + loop.C2))
+    assert loop.pumped_charge(time, falling, still, 2e-9, 7e-9) == pytest.approx(
+        -0.5e-3 * loop.C2 / (loop.C1 + loop.C2))
+    with pytest.raises(measure.MeasureError):
+        loop.pumped_charge(time, falling, falling, 7e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.pumped_charge(time, falling, falling, 2e-9, 12e-9)
+
+
+def test_ten_cycle_verdict_right_count_and_correction():
+    """vctrl rises as the resistor's drop dies away, yet the pump takes charge off: right."""
+    time, vctrl, c1, *rest = ten_cycle_record()
+    assert vctrl[-1] > np.interp(RELEASE + 2 * T, time, vctrl)
+    verdict = loop.ten_cycle_verdict(time, vctrl, c1, *rest)
+    assert verdict["count_right"] and verdict["correction_right"]
+    assert verdict["counts"] == [8] * 10
+    assert verdict["offset"] == pytest.approx(-STEP)
+    assert verdict["correction"] == pytest.approx(-1e3 * 8 * T, rel=1e-3)
+
+
+def test_ten_cycle_verdict_sees_the_wrong_sign():
+    assert not loop.ten_cycle_verdict(*ten_cycle_record(slope=1e3))["correction_right"]
+    assert not loop.ten_cycle_verdict(*ten_cycle_record(fb_shift=2 * STEP))["correction_right"]
+
+
+def test_ten_cycle_verdict_sees_a_miscount():
+    verdict = loop.ten_cycle_verdict(*ten_cycle_record(missing_tap=30))
+    assert not verdict["count_right"] and 7 in verdict["counts"]
+
+
+def test_ten_cycle_verdict_refuses_an_extra_reference_edge():
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_verdict(*ten_cycle_record(extra_ref=RELEASE - 0.5 * T + 3.3 * T))
+
+
+def test_ten_cycle_verdict_refuses_a_short_run():
+    time, vctrl, c1, *rest = ten_cycle_record()
+    short = time < RELEASE + 1.5 * T
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_verdict(time[short], vctrl[short], c1[short], *rest)
+
+
+def test_step_time_falls_before_a_source_edge():
+    for align in (0.013e-9, 1.1e-9, 2.4e-9):
+        step = loop.step_time(align, RELEASE)
+        edge = step + loop.STEP_LEAD
+        assert (edge - align) / T == pytest.approx(round((edge - align) / T))
+        assert RELEASE <= edge < RELEASE + T
+
+
+# settling run through a pipe, on a stand-in for ngspice
+PIPED = r"""
+while read -r line; do
+  case "$line" in
+    "echo "*) echo "${line#echo }" ;;
+    "run"|"resume") echo "$line" >> commands.txt ;;
+    "wrdata "*) set -- $line; echo "1 2" > "$2" ;;
+    "display") printf '    xcp.ctl             : voltage, real, 3 long\n    vdd#branch          : current, real, 3 long\n' ;;
+    "print "*) case "$line" in
+                 *">>"*) echo "v(xcp.ctl)[last] = 3.250000e-01" >> finals.txt ;;
+                 *) echo "v(xcp.ctl)[last] = 3.250000e-01" > finals.txt ;;
+               esac ;;
+    "quit") exit 0 ;;
+  esac
+done
+"""
+
+
+def fake_loop(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    corner = sim.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1",
+                         "SIGNOFF_CSCALE": "1", "SIGNOFF_WL": "1", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                         "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    return loop.Loop(corner)
+
+
+def test_blocks_resume_until_the_judge_ends_the_run(tmp_path, monkeypatch):
+    bench = fake_loop(tmp_path, monkeypatch, PIPED)
+    monkeypatch.setattr(sim, "cpu_total", 0.0)
+    calls = []
+
+    def judge(last):
+        calls.append(last)
+        assert (tmp_path / "out.dat").is_file()
+        return len(calls) == 2
+
+    finals = bench.run_in_blocks(DECK, "settle", {}, [1e-9, 2e-9, 3e-9], judge, lambda node: node.startswith("xcp."))
+    assert finals == {"xcp.ctl": 0.325}
+    assert calls == [False, False]
+    assert (tmp_path / "commands.txt").read_text().split() == ["run", "resume"]
+    assert ".control" not in (tmp_path / "settle.sp").read_text()
+    assert bench.runs == 1 and sim.cpu_total == pytest.approx(bench.cpu_seconds)
+
+
+def test_blocks_refuse_a_simulator_that_ends_early(tmp_path, monkeypatch):
+    bench = fake_loop(tmp_path, monkeypatch, "read -r line\nexit 0\n")
+    with pytest.raises(sim.SimError, match="ended before"):
+        bench.run_in_blocks(DECK, "settle", {}, [1e-9], lambda last: True, lambda node: True)
+
+
+def test_blocks_refuse_a_failed_block(tmp_path, monkeypatch):
+    bench = fake_loop(tmp_path, monkeypatch, PIPED.replace('"run"|"resume") ', '"run"|"resume") echo "Error: singular matrix"; '))
+    with pytest.raises(sim.SimError, match="singular matrix"):
+        bench.run_in_blocks(DECK, "settle", {}, [1e-9], lambda last: True, lambda node: True)
+
+
+def test_blocks_refuse_a_block_that_wrote_nothing(tmp_path, monkeypatch):
+    bench = fake_loop(tmp_path, monkeypatch, PIPED.replace('set -- $line; echo "1 2" > "$2"', 'true'))
+    with pytest.raises(sim.SimError, match="wrote no out.dat"):
+        bench.run_in_blocks(DECK, "settle", {}, [1e-9], lambda last: True, lambda node: True)

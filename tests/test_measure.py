@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from legpll import measure
+from legpll import lock, measure
 
 
 def square(frequency, delay=0.0, stop=20e-9, points=64, high=0.7):
@@ -204,3 +204,123 @@ def test_measurements_refuse_garbled_waveforms():
         measure.crossings([2, 1, 0], [0, 1, 0], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.first_harmonic([0, 1e-10], [0, 1], 400e6)
+
+
+# settled tail
+CYCLE = 2.5e-9
+TAIL_TIMES = 300e-9 + CYCLE * np.arange(64)
+
+
+def exponential_tail(remainder, final=-3e-12, tau=64e-9):
+    """A pure exponential that has exactly `remainder` left to go at its last point."""
+    return final + remainder * np.exp((TAIL_TIMES[-1] - TAIL_TIMES) / tau)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_with_2_ps_to_go_is_not_settled(sign):
+    tail = lock.fit_tail(TAIL_TIMES, exponential_tail(sign * 2e-12))
+    assert not tail.settled
+    assert tail.remainder == pytest.approx(2e-12, rel=0.01)
+    assert tail.final == pytest.approx(-3e-12, abs=0.01e-12)
+    assert tail.rate == pytest.approx(1 / 64e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_with_half_a_ps_to_go_is_settled(sign):
+    tail = lock.fit_tail(TAIL_TIMES, exponential_tail(sign * 0.5e-12))
+    assert tail.settled and not tail.still
+    assert tail.remainder == pytest.approx(0.5e-12, rel=0.01)
+
+
+def test_damped_tail_gives_its_envelope_as_what_is_left():
+    span = TAIL_TIMES - TAIL_TIMES[-1]
+    errors = 1e-12 + 0.7e-12 * np.exp(-span / 40e-9) * np.cos(2 * np.pi * span / 60e-9)
+    tail = lock.fit_tail(TAIL_TIMES, errors)
+    assert tail.model == "damped" and tail.settled
+    assert tail.remainder == pytest.approx(0.7e-12, rel=0.01)
+    assert tail.omega == pytest.approx(2 * np.pi / 60e-9, rel=0.01)
+    errors = 1e-12 + 1.4e-12 * np.exp(-span / 40e-9) * np.cos(2 * np.pi * span / 60e-9)
+    assert not lock.fit_tail(TAIL_TIMES, errors).settled
+
+
+def test_tail_that_ramps_is_not_settled():
+    tail = lock.fit_tail(TAIL_TIMES, np.linspace(0, 5e-12, TAIL_TIMES.size))
+    assert not tail.settled and tail.reason == "no decay over the window"
+
+
+def test_tail_that_grows_is_not_settled():
+    span = TAIL_TIMES - TAIL_TIMES[-1]
+    errors = 0.5e-12 * np.exp(span / 60e-9) * np.cos(2 * np.pi * span / 30e-9)
+    assert not lock.fit_tail(TAIL_TIMES, errors).settled
+
+
+def test_tail_fit_in_both_orders():
+    """The decaying tail settles, the same values in reverse order grow away and do not."""
+    errors = exponential_tail(0.5e-12, final=0, tau=30e-9) + 0.4e-12
+    assert lock.fit_tail(TAIL_TIMES, errors).settled
+    assert not lock.fit_tail(TAIL_TIMES, errors[::-1]).settled
+
+
+def test_still_tail_is_settled():
+    noise = np.random.default_rng(7).standard_normal(TAIL_TIMES.size)
+    tail = lock.fit_tail(TAIL_TIMES, 2e-12 + 0.01e-12 * noise)
+    assert tail.still and tail.settled and tail.remainder < 0.1e-12
+
+
+def test_tail_fit_refuses_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        lock.fit_tail([], [])
+    with pytest.raises(measure.MeasureError):
+        lock.fit_tail(TAIL_TIMES[:8], exponential_tail(1e-12)[:8])
+    with pytest.raises(measure.MeasureError):
+        lock.fit_tail(TAIL_TIMES, exponential_tail(1e-12)[:-1])
+    errors = exponential_tail(1e-12)
+    errors[10] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        lock.fit_tail(TAIL_TIMES, errors)
+    with pytest.raises(measure.MeasureError):
+        lock.fit_tail(TAIL_TIMES[::-1], exponential_tail(1e-12))
+
+
+# slips and flags
+def test_phase_errors_are_feedback_less_reference():
+    reference = np.arange(20) * CYCLE
+    times, errors = lock.phase_errors(reference, reference + 4e-12, start=10e-9)
+    assert times[0] == pytest.approx(12.5e-9)
+    assert errors == pytest.approx(np.full(15, 4e-12))
+    with pytest.raises(measure.MeasureError):
+        lock.phase_errors(reference, reference, start=1e-6)
+
+
+def test_slips_count_a_missing_and_an_extra_feedback_edge():
+    reference = np.arange(40) * CYCLE
+    assert lock.slips(reference, reference + 5e-12, CYCLE) == 0
+    assert lock.slips(reference, np.delete(reference, 20), CYCLE) == 1
+    assert lock.slips(reference, np.sort(np.append(reference, 30.2 * CYCLE)), CYCLE) == 1
+    assert lock.slips(reference, np.delete(reference, 5), CYCLE, start=10 * CYCLE) == 0
+    with pytest.raises(measure.MeasureError):
+        lock.slips(reference, np.array([0, float("nan")]), CYCLE)
+
+
+def flag_record(raised_at=None, cycles=60):
+    time = np.linspace(0, cycles * CYCLE, cycles * 50 + 1)
+    flag = np.zeros_like(time)
+    if raised_at is not None:
+        flag[(time > raised_at) & (time < raised_at + CYCLE)] = 0.7
+    return time, flag, np.arange(cycles) * CYCLE
+
+
+def test_flags_quiet_over_the_last_32_cycles():
+    time, flag, reference = flag_record()
+    assert lock.flags_quiet(time, flag, flag, reference, CYCLE, 0.7)
+    time, raised, reference = flag_record(raised_at=50 * CYCLE)
+    assert not lock.flags_quiet(time, raised, flag, reference, CYCLE, 0.7)
+    assert not lock.flags_quiet(time, flag, raised, reference, CYCLE, 0.7)
+    time, early_raised, reference = flag_record(raised_at=10 * CYCLE)
+    assert lock.flags_quiet(time, early_raised, flag, reference, CYCLE, 0.7)
+
+
+def test_flags_need_32_cycles():
+    time, flag, reference = flag_record(cycles=20)
+    with pytest.raises(measure.MeasureError):
+        lock.flags_quiet(time, flag, flag, reference, CYCLE, 0.7)
