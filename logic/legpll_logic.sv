@@ -1,8 +1,8 @@
 // legpll calibration and lock logic
 
 module legpll_logic #(
-    parameter logic [7:0] TRIM_TARGET = 8'd84,
-    parameter int BAND_MARGIN_PERMILLE = 12
+    parameter logic [7:0] TRIM_TARGET = 8'd77,
+    parameter int BAND_MARGIN_PERMILLE = 25
 ) (
     input  logic        clk,
     input  logic        rst_n,

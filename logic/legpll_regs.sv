@@ -1,7 +1,7 @@
 // Register port
 
 module legpll_regs #(
-    parameter logic [7:0] TRIM_TARGET = 8'd84
+    parameter logic [7:0] TRIM_TARGET = 8'd77
 ) (
     input  logic        clk,
     input  logic        rst_n,

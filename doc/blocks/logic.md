@@ -33,8 +33,8 @@ gain count, lock monitor) and `legpll_trim` (trim table).
 
 | parameter | default | function |
 |---|---|---|
-| `TRIM_TARGET` | 84 | reset value of the trim target, in quarter counts |
-| `BAND_MARGIN_PERMILLE` | 12 | band search margin, tenths of a percent of the target count |
+| `TRIM_TARGET` | 77 | reset value of the trim target, in quarter counts |
+| `BAND_MARGIN_PERMILLE` | 25 | band search margin, tenths of a percent of the target count |
 
 ### Sequence
 
@@ -59,8 +59,10 @@ start reaches LOCKED after about 890 cycles (2.2 us) on the typical parameter se
 The band search runs at the 0.25 V tap over 32 reference cycles. It tries bit 3 down to bit 0 and
 keeps a bit when the count is at most the band limit, 32 N less a margin rounded to whole counts.
 The margin is the parameter `BAND_MARGIN_PERMILLE` in tenths of a percent of 32 N. Its default of
-12 (1.2 %) is 15 % of the smallest allowed band span of 8 %, and gives limits of 253, 285 and 316
-for N = 8, 9 and 10. The search keeps the fastest band under the
+25 (2.5 %) is 15 % of a 17 % span, near the middle of the measured band spans, and gives limits of
+250, 281 and 312 for N = 8, 9 and 10. The first default, 15 % of the smallest allowed span of 8 %
+(1.2 %), put lock at 0.265 V at tt and ss_cold in the model bench, under the 0.27 V that lock
+must clear. The search keeps the fastest band under the
 limit only if the count rises with the code, which holds because the bank removes capacitance for
 a high bit.
 
@@ -73,10 +75,11 @@ otherwise at 0.45 V. The count difference d is over one tap span either way. An 
 The trim is the code k from 0 to 15 for which d x 1.076^k / N lies nearest the trim target on a log
 scale. `legpll_trim` compares d against the 15 midpoints 1.076^(k + 0.5), held in units of 2^-10,
 and counts those that fall below the target. The target is the register TARGET in quarter counts,
-whose reset value is the module parameter `TRIM_TARGET` (84, a target of 21.0). In the high-gain
-limit the target for a 6 MHz crossover is 16 x 2 pi x 6 MHz / (20 uA x R x fref), which is 21 for
-R = 3.6 k. The model's own figure (`model.loop.trim_target`), with the filter's zero and pole and the
-fitted pump gain, is 21.78 on the typical parameter set.
+whose reset value is the module parameter `TRIM_TARGET` (77, a target of 19.25). In the high-gain
+limit the target for a 6 MHz crossover is 16 x 2 pi x 6 MHz / (20 uA x R x fref), about 20 for
+R = 3.8 k. The model's own figure (`model.loop.trim_target`), with the filter's zero and pole and
+the fitted pump gain, runs from 18.24 (ff_hot) to 20.45 (ss_cold) over the five corners of the
+model bench, and 77 quarter counts sits at its geometric middle.
 
 ### Lock, loss of lock and failure
 
@@ -169,9 +172,9 @@ count instead of taking it off.
 
 ## Results (model)
 
-Bench `logic` with `signoff sim signoff/legpll.toml logic --corner tt`, on the typical parameter set
-that the model bench fitted at tt with `wl = 1` on the schematic. The logic is the RTL in Icarus 13.0
-and the analog side is the model.
+Bench `logic` with `signoff sim signoff/legpll.toml logic --corner tt` (run `logic1`), on the
+typical parameter set `tests/cases/model_tt.json` that the model bench fitted at tt with `wl = 1`
+on the schematic. The logic is the RTL in Icarus 13.0 and the analog side is the model.
 
 | figure | value | limit |
 |---|---|---|
@@ -183,19 +186,12 @@ The cold-start cases gave these codes, with `vctrl` read 100 cycles after lock.
 
 | N | lock, cycles | lock, us | band | trim | `vctrl`, V |
 |---|---|---|---|---|---|
-| 8 | 897 | 2.243 | 7 | 1 | 0.264 |
-| 9 | 896 | 2.240 | 10 | 1 | 0.265 |
-| 10 | 888 | 2.220 | 12 | 2 | 0.279 |
+| 8 | 906 | 2.265 | 4 | 6 | 0.306 |
+| 9 | 900 | 2.250 | 8 | 6 | 0.284 |
+| 10 | 907 | 2.268 | 10 | 7 | 0.330 |
 
-Note that lock falls low in the band. At tt the bands span about 21 % of their frequency between
-the 0.25 and 0.45 V taps, so the default margin of 1.2 % of the target keeps lock only about
-0.015 V above the low tap, against the 0.27 V that the design review's finding R3 asks for. The
-same cases built with `BAND_MARGIN_PERMILLE = 30` all passed on the typical set, with cold-start
-lock between 0.279 and 0.298 V. The trim lands at codes 1 and 2 with the default target of 84,
-because the model's Kvco/f at tt sits at the high end of the trim's range.
-
-With the logic fault applied to a copy of the project, the same bench counted 4 failed cases of 18
-(`cold_start_n10`, `band_edge_far`, `band_edge_inside_margin`, `n_write_in_lock`).
+With the logic fault applied to a copy of the project, the same bench counted 10 failed cases of
+18 (run in a scratch copy at tt).
 
 ## Design failures
 
