@@ -24,20 +24,27 @@ BENCHES = ["bias", "vco", "cp", "pfd", "preset", "div", "cal", "lockdet"]
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*:?\s*(.*)$")
 
 
+def rows_of(log):
+    """The rows that one crossing run printed; a run that printed none counts as failed."""
+    if not log.is_file():
+        return [("(bench)", "not run", "")]
+    text = log.read_text()
+    rows = [ROW.match(line.strip()).groups() for line in text.splitlines() if ROW.match(line.strip())]
+    return rows or [("(bench)", "failed", "no row printed")]
+
+
 def run_one(config, crossing, corner, settings, bench, out, wl):
-    """One bench at one crossing; returns its rows and the run's exit status."""
+    """One bench at one crossing, its output kept as a log beside its run folder."""
     folder = out / f"{crossing}_{bench}"
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), "-D", f"wl={wl}"]
     for name, value in settings.items():
         command += ["--at", f"{name}={value}"]
     print(f"start {crossing} {bench}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{crossing}_{bench}.log").write_text(done.stdout + done.stderr)
-    rows = [ROW.match(line.strip()).groups() for line in done.stdout.splitlines() if ROW.match(line.strip())]
-    if not rows:
-        rows = [("(bench)", "failed", f"no row printed, exit {done.returncode}")]
+    log = out / f"{crossing}_{bench}.log"
+    log.write_text(done.stdout + done.stderr + f"\nexit {done.returncode}\n")
+    rows = rows_of(log)
     print(f"done  {crossing} {bench}: " + ", ".join(f"{name} {verdict}" for name, verdict, _ in rows), flush=True)
-    return crossing, bench, rows
 
 
 def main():
@@ -47,14 +54,18 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--wl", default="1")
     parser.add_argument("--table", default="doc/crossings.md")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="run these benches, keep the others' logs")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
 
-    # run every bench at every crossing
-    jobs = [(crossing, corner, settings, bench) for crossing, corner, settings, _ in CROSSINGS for bench in BENCHES]
+    # run the chosen benches at every crossing
+    chosen = args.benches.split(",")
+    jobs = [(crossing, corner, settings, bench) for crossing, corner, settings, _ in CROSSINGS for bench in chosen]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(args.config, *job, out, args.wl), jobs))
+        list(pool.map(lambda job: run_one(args.config, *job, out, args.wl), jobs))
+    results = [(crossing, bench, rows_of(out / f"{crossing}_{bench}.log"))
+               for crossing, _, _, _ in CROSSINGS for bench in BENCHES]
 
     # write the generated table
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

@@ -1,0 +1,64 @@
+legpll model fit: oscillator band table from 0.20 to 0.50 V
+.include header.spice
+.include cells.spice
+.include spice/vco.sp
+.include benches/drivers.sp
+
+.param start=2n
+.param plateau=1.6n
+.param edge=20p
+
+* supplies, ramped so that no operating point is needed
+vdd vdd 0 pwl(0 0 100p {vdd})
+vbench vbench 0 pwl(0 0 100p {vdd})
+
+* Count the band up once every seven plateaus, so one run covers the whole table.
+vlevel0 level0 0 pulse(0 {vdd} {start+7*plateau} {edge} {edge} {7*plateau-edge} {14*plateau})
+vlevel1 level1 0 pulse(0 {vdd} {start+14*plateau} {edge} {edge} {14*plateau-edge} {28*plateau})
+vlevel2 level2 0 pulse(0 {vdd} {start+28*plateau} {edge} {edge} {28*plateau-edge} {56*plateau})
+vlevel3 level3 0 pulse(0 {vdd} {start+56*plateau} {edge} {edge} {56*plateau-edge} {112*plateau})
+xcode3 vbench 0 level3 band3 codebit strength=2
+xcode2 vbench 0 level2 band2 codebit strength=2
+xcode1 vbench 0 level1 band1 codebit strength=2
+xcode0 vbench 0 level0 band0 codebit strength=2
+
+* Step the control up from 0.20 to 0.50 V in even bands and back down in odd ones, 0.05 V a step.
+vcontrol vctrl 0 pwl(0 0.2 {start+edge} 0.2 {start+1*plateau} 0.2 {start+1*plateau+edge} 0.25
++ {start+2*plateau} 0.25 {start+2*plateau+edge} 0.3 {start+3*plateau} 0.3
++ {start+3*plateau+edge} 0.35 {start+4*plateau} 0.35 {start+4*plateau+edge} 0.4
++ {start+5*plateau} 0.4 {start+5*plateau+edge} 0.45 {start+6*plateau} 0.45
++ {start+6*plateau+edge} 0.5 {start+7*plateau} 0.5 {start+7*plateau+edge} 0.5
++ {start+8*plateau} 0.5 {start+8*plateau+edge} 0.45 {start+9*plateau} 0.45
++ {start+9*plateau+edge} 0.4 {start+10*plateau} 0.4 {start+10*plateau+edge} 0.35
++ {start+11*plateau} 0.35 {start+11*plateau+edge} 0.3 {start+12*plateau} 0.3
++ {start+12*plateau+edge} 0.25 {start+13*plateau} 0.25 {start+13*plateau+edge} 0.2
++ {start+14*plateau} 0.2 {start+14*plateau+edge} 0.2) r={start+edge}
+
+* bias, with the pump's reference diode on icp_ref
+xbias vbench 0 0 icp_ref ivco_ref bias
+Npumpdiode icp_ref icp_ref vbench vbench pmos_lvt l=40n nfin=4 $ the pump's reference diode
+
+* oscillator under test
+xvco vdd 0 vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
+
+* loads: the prescaler on the tap, stubs on the outputs
+xprescaler vbench 0 tap 0 prescaled prescaler
+Cprescaled prescaled 0 {1f*wl}
+Cstub0 ck0 0 20f
+Cstub90 ck90 0 20f
+Cstub180 ck180 0 20f
+Cstub270 ck270 0 20f
+
+* wire loads between blocks
+Cwvctrl vctrl 0 {1f*wl}
+Cwivco ivco_ref 0 {1f*wl}
+Cwicp icp_ref 0 {1f*wl}
+Cwtap tap 0 {1f*wl}
+
+.tran 3p {start+112*plateau} 0 3p
+.save v(tap) v(vctrl)
+.control
+run
+wrdata model_vco.dat v(tap) v(vctrl)
+.endc
+.end

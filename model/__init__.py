@@ -1,0 +1,1 @@
+"""Edge-by-edge model of legpll."""

@@ -1,0 +1,275 @@
+"""Block runs that fit the model at one corner"""
+
+import os
+import sys
+
+import numpy as np
+
+from benches import bias as bias_bench
+from benches import div as div_bench
+from benches import lockdet as lockdet_bench
+from benches import pfd as pfd_bench
+from legpll import lockdet_measure, measure, sim, vco_measure
+from model import analog
+from model.params import BANDS, TRIM_CODES, Params
+
+F_REF = 400e6
+BAND_CONTROL = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+BAND_START = 2.0e-9
+BAND_PLATEAU = 1.6e-9
+BAND_SETTLE = 0.4e-9
+PUMP_CONTROL = 0.35
+PUMP_LEVELS = (0.25, 0.45, 0.35)
+PUMP_DOWN_CODES = (0, 5, 10, 15)
+PUMP_SETTLE = 90e-9
+PUMP_PLATEAU = 25e-9
+PUMP_AVERAGE = 5e-9
+PRESET_SEGMENT = 150e-9
+PRESET_FINAL = 20e-9
+# preset.sp steps the taps 0.45, 0.25, 0.35 V, one segment each
+PRESET_ORDER = (2, 0, 1)
+DIV_NOMINAL = 3.2e9
+DIV_LIMIT = 9.0e9
+DIV_HEADROOM = 1.1
+DIV_STEPS = 2
+LOCKDET_CODE = 1
+LOCKDET_RANGE = (8.0, 72.0)
+LOCKDET_STEPS = 5
+
+
+def cpu_now():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# oscillator
+def band_table(corner):
+    """Frequency of every band at each control level of BAND_CONTROL, Hz."""
+    progress(f"band table: 16 bands at {len(BAND_CONTROL)} control levels in one run")
+    sim.run(corner, "benches/model_vco.sp", "model_vco",
+            params={"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}"}, outputs=["model_vco.dat"])
+    time, tap, _ = sim.read_columns(corner.folder / "model_vco.dat")
+    levels = len(BAND_CONTROL)
+    table = np.zeros((BANDS, levels))
+    for plateau in range(BANDS * levels):
+        band, column = divmod(plateau, levels)
+
+        # odd bands sweep the control downward
+        if band % 2:
+            column = levels - 1 - column
+        begin = BAND_START + plateau * BAND_PLATEAU + BAND_SETTLE
+        window = (time >= begin) & (time <= BAND_START + (plateau + 1) * BAND_PLATEAU)
+        try:
+            table[band, column] = vco_measure.frequency(time[window], tap[window], corner.vdd / 2, begin)
+        except measure.MeasureError as problem:
+            raise sim.SimError(f"band {band} at {BAND_CONTROL[column]} V: {problem}") from None
+    for band in range(BANDS):
+        progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
+    return table
+
+
+# pump
+def pump_currents(corner):
+    """Up and down currents of every code at PUMP_CONTROL, and their relative slopes against vctrl.
+
+    The down current is measured at PUMP_DOWN_CODES and carried to the other codes as a ratio to the up current.
+    """
+    progress("pump currents of every trim code")
+    params = {"settle": f"{PUMP_SETTLE:g}", "plateau": f"{PUMP_PLATEAU:g}"}
+    sim.run(corner, "benches/model_cp.sp", "model_cp", params=params, outputs=["model_cp.dat"])
+    columns = sim.read_columns(corner.folder / "model_cp.dat")
+    if len(columns) != 2 + TRIM_CODES + len(PUMP_DOWN_CODES):
+        raise sim.SimError(f"model_cp.dat has {len(columns) - 2} current columns, "
+                           f"not {TRIM_CODES + len(PUMP_DOWN_CODES)}")
+    time, control = columns[0], columns[1]
+
+    # the last part of each plateau: 0.25 V after the settling time, then 0.45 V and 0.35 V
+    ends = (PUMP_SETTLE, PUMP_SETTLE + PUMP_PLATEAU, PUMP_SETTLE + 2 * PUMP_PLATEAU)
+    windows = [(time >= end - PUMP_AVERAGE) & (time <= end) for end in ends]
+    if not all(np.count_nonzero(window) >= 3 for window in windows):
+        raise sim.SimError("the pump run is too short for its plateaus")
+    levels = [float(np.mean(control[window])) for window in windows]
+    if not np.allclose(levels, PUMP_LEVELS, atol=1e-4):
+        raise sim.SimError(f"the pump run's control plateaus are {levels}, not {PUMP_LEVELS}")
+
+    currents, slopes = {}, {}
+    for side, offset, codes in (("up", 2, range(TRIM_CODES)), ("down", 2 + TRIM_CODES, PUMP_DOWN_CODES)):
+        values, relative = [], []
+        for index, code in enumerate(codes):
+            mean = [float(np.mean(columns[offset + index][window])) for window in windows]
+            if not all(value > 0 for value in mean):
+                raise sim.SimError(f"{side} current of code {code} is not positive: {mean} A")
+            values.append(mean[-1])
+            relative.append(np.polyfit(PUMP_LEVELS, mean, 1)[0] / mean[-1])
+        currents[side], slopes[side] = values, float(np.mean(relative))
+
+    # down currents between the measured codes keep the up current's ratio to them
+    ratios = [down / currents["up"][code] for code, down in zip(PUMP_DOWN_CODES, currents["down"])]
+    currents["down"] = [float(up * np.interp(code, PUMP_DOWN_CODES, ratios)) for code, up in enumerate(currents["up"])]
+    for side in ("up", "down"):
+        progress(f"  {side}: " + ", ".join(f"{1e6 * value:.2f}" for value in currents[side]) + " uA, "
+                 f"slope {100 * slopes[side]:+.1f} %/V")
+    return currents, slopes
+
+
+# phase detector
+def reset_pulse(corner):
+    progress("phase detector reset pulse")
+    return 1e-12 * pfd_bench.measure_bench(corner)["reset_pulse_ps"]
+
+
+# loop filter
+def filter_values(corner):
+    """R, C1 and C2 from the filter's impedance, fitted as R + 1/sC1 in parallel with C2."""
+    progress("loop filter impedance")
+    sim.run(corner, "benches/model_lpf.sp", "model_lpf", outputs=["model_lpf.dat"])
+    frequency, real, imaginary = sim.read_columns(corner.folder / "model_lpf.dat")
+    return fit_filter(frequency, real + 1j * imaginary)
+
+
+def fit_filter(frequency, impedance):
+    """Least-squares R, C1, C2 of Y = s(C1 + C2) + s^2 R C1 C2 - s R C1 Y, which is linear in its three terms."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    admittance = 1 / np.asarray(impedance, dtype=complex)
+    terms = np.stack([s, s * s, -s * admittance], axis=1)
+    scale = np.abs(terms).max(axis=0)
+    matrix = np.concatenate([(terms / scale).real, (terms / scale).imag])
+    target = np.concatenate([admittance.real, admittance.imag])
+    solution = np.linalg.lstsq(matrix, target, rcond=None)[0] / scale
+    total, product, zero = (float(value) for value in solution)
+    c2 = product / zero
+    c1 = total - c2
+    r = zero / c1 if c1 > 0 else -1.0
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise sim.SimError(f"the filter fit is not physical: R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    progress(f"  R {r / 1e3:.3f} k, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    return r, c1, c2
+
+
+# preset
+def preset_taps(corner, r, c1, c2):
+    """Tap voltages for psel 0, 1, 2 and the tap resistances onto c1 and onto vctrl."""
+    progress("preset taps and their resistance")
+    params = {"segment": f"{PRESET_SEGMENT:g}", "stop": f"{3 * PRESET_SEGMENT:g}"}
+    sim.run(corner, "benches/preset.sp", "model_preset", params=params, outputs=["preset.dat"])
+    time, vctrl, plate, *_ = sim.read_columns(corner.folder / "preset.dat")
+    taps = [0.0, 0.0, 0.0]
+    segments = []
+    for index, select in enumerate(PRESET_ORDER):
+        start, stop = index * PRESET_SEGMENT, (index + 1) * PRESET_SEGMENT
+        final = (time >= stop - PRESET_FINAL) & (time <= stop)
+        taps[select] = float(np.mean(vctrl[final]))
+        inside = (time >= start) & (time <= stop)
+        segments.append((time[inside] - start, vctrl[inside], plate[inside], select))
+    tap_c1, tap_vctrl = fit_tap_resistance(segments, taps, r, c1, c2)
+    progress("  taps " + ", ".join(f"{volts:.4f}" for volts in taps) +
+             f" V, {tap_c1:.0f} ohm onto c1, {tap_vctrl:.0f} ohm onto vctrl")
+    return taps, tap_c1, tap_vctrl
+
+
+def fit_tap_resistance(segments, taps, r, c1, c2):
+    """The pair of resistances whose filter response fits every segment best, by a log-spaced grid search."""
+    def misfit(tap_c1, tap_vctrl):
+        total = 0.0
+        for time, vctrl, plate, select in segments:
+            predicted_vctrl, predicted_plate = analog.preset_response(
+                time, vctrl[0], plate[0], taps[select], tap_c1, tap_vctrl, r, c1, c2)
+            total += float(np.mean((predicted_vctrl - vctrl) ** 2 + (predicted_plate - plate) ** 2))
+        return total
+
+    best = None
+    low, high = (10.0, 1e5), (10.0, 1e5)
+    for _ in range(3):
+        grid_c1 = np.geomspace(*low, 13)
+        grid_vctrl = np.geomspace(*high, 13)
+        scores = [(misfit(a, b), a, b) for a in grid_c1 for b in grid_vctrl]
+        best = min(scores)
+        ratio_c1 = grid_c1[1] / grid_c1[0]
+        ratio_vctrl = grid_vctrl[1] / grid_vctrl[0]
+        low = (best[1] / ratio_c1, best[1] * ratio_c1)
+        high = (best[2] / ratio_vctrl, best[2] * ratio_vctrl)
+    return float(best[1]), float(best[2])
+
+
+# divider
+def divider_delay(corner, columns):
+    """Median delay from the tap edge to fb over the last three fb edges of a divider run."""
+    time, clock, fb = columns[0], columns[1], columns[2]
+    clock_edges = measure.crossings(time, clock, corner.vdd / 2)
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2)[-3:]
+    delays = [edge - clock_edges[clock_edges < edge][-1] for edge in fb_edges if np.any(clock_edges < edge)]
+    if len(delays) < 2:
+        raise sim.SimError("too few divider edges for the delay")
+    return float(np.median(delays))
+
+
+def divider(corner, f_osc_max):
+    """Divider delay from the tap edge to fb, and the highest input at which N = 8, 9, 10 count right.
+
+    The search starts at the headroom bound above the fastest band, so that the row's verdict comes
+    from a run at the bound itself, and bisects from there.
+    """
+    progress("divider delay and highest counting input")
+    bound = DIV_HEADROOM * f_osc_max
+    good, columns = div_bench.counting(corner, bound)
+    if good:
+        delay = divider_delay(corner, columns)
+        if div_bench.counting(corner, DIV_LIMIT)[0]:
+            highest = DIV_LIMIT
+        else:
+            highest = div_bench.split(corner, bound, DIV_LIMIT, DIV_STEPS)
+    else:
+        good, columns = div_bench.counting(corner, DIV_NOMINAL)
+        if not good:
+            raise sim.SimError("the divider does not count right at 3.2 GHz")
+        delay = divider_delay(corner, columns)
+        highest = div_bench.split(corner, DIV_NOMINAL, bound, DIV_STEPS)
+    progress(f"  delay {delay * 1e12:.1f} ps, counts right up to {highest / 1e9:.3f} GHz")
+    return delay, highest
+
+
+# lock detector
+def lock_window(corner):
+    progress(f"lock-detector window at code {LOCKDET_CODE}")
+    trials = lockdet_bench.Trials(corner)
+    found = lockdet_bench.search(trials, LOCKDET_CODE, {"early": LOCKDET_RANGE, "late": LOCKDET_RANGE},
+                                 LOCKDET_STEPS)
+    lockdet_measure.trip_span(found["early"], found["late"])
+    return 1e-12 * found["early"], 1e-12 * found["late"]
+
+
+# bias
+def bias_settle(corner):
+    progress("bias start-up")
+    return 1e-9 * bias_bench.measure_bench(corner)["startup_ns"]
+
+
+def fit(corner, source):
+    """Every block run at the corner, one at a time, and the fitted Params.
+
+    The runs go one after another because each run's CPU time is read from the children's totals,
+    which two runs side by side would both count.
+    """
+    began = cpu_now()
+    r, c1, c2 = filter_values(corner)
+    table = band_table(corner)
+    currents, slopes = pump_currents(corner)
+    reset = reset_pulse(corner)
+    taps, tap_c1, tap_vctrl = preset_taps(corner, r, c1, c2)
+    early, late = lock_window(corner)
+    settle = bias_settle(corner)
+    f_osc_max = float(table[:, BAND_CONTROL.index(0.45)].max())
+    delay, highest = divider(corner, f_osc_max)
+
+    params = Params(
+        corner=corner.name, source=source, vdd=corner.vdd, fref=F_REF, tap_volts=taps,
+        tap_resistance=tap_c1, tap_resistance_vctrl=tap_vctrl, band_control=list(BAND_CONTROL),
+        band_table=table.tolist(), icp_up=currents["up"], icp_down=currents["down"], icp_control=PUMP_CONTROL,
+        icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, divider_delay_s=delay,
+        div_fmax_hz=highest, r=r, c1=c1, c2=c2, lockdet_early_s=early, lockdet_late_s=late, bias_settle_s=settle)
+    progress(f"fit done at {corner.name}: {cpu_now() - began:.0f} s of ngspice CPU")
+    return params

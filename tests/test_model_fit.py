@@ -1,0 +1,73 @@
+"""Known-answer tests of the model's block fits"""
+
+import types
+
+import numpy as np
+import pytest
+
+from legpll import sim
+from model import analog, fit
+
+
+def impedance(frequency, r, c1, c2):
+    s = 2j * np.pi * frequency
+    series = r + 1 / (s * c1)
+    return series / (1 + s * c2 * series)
+
+
+def test_filter_fit_recovers_r_c1_c2():
+    frequency = np.geomspace(1e4, 1e10, 61)
+    found = fit.fit_filter(frequency, impedance(frequency, 4.32e3, 24e-12, 1.8e-12))
+    assert found == pytest.approx((4.32e3, 24e-12, 1.8e-12), rel=1e-6)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    frequency = np.geomspace(1e4, 1e10, 61)
+    r, c1, c2 = fit.fit_filter(frequency, impedance(frequency, 3.6e3, 1.5e-12, 20e-12))
+    assert (c1, c2) == pytest.approx((1.5e-12, 20e-12), rel=1e-6)
+
+
+def test_filter_fit_refuses_a_plain_capacitor():
+    frequency = np.geomspace(1e4, 1e10, 61)
+    with pytest.raises(sim.SimError):
+        fit.fit_filter(frequency, 1 / (2j * np.pi * frequency * 20e-12) + 0 * frequency)
+
+
+def test_tap_resistance_fit_recovers_both_resistances():
+    print("three preset segments drawn with 800 ohm onto c1 and 6.5 k onto vctrl")
+    r, c1, c2 = 3.6e3, 20e-12, 1.5e-12
+    taps = [0.25, 0.35, 0.45]
+    time = np.linspace(0, 150e-9, 600)
+    segments = []
+    start = (0.25, 0.25)
+    for select in (2, 0, 1):
+        vctrl, plate = analog.preset_response(time, *start, taps[select], 800.0, 6500.0, r, c1, c2)
+        segments.append((time, vctrl, plate, select))
+        start = (vctrl[-1], plate[-1])
+    tap_c1, tap_vctrl = fit.fit_tap_resistance(segments, taps, r, c1, c2)
+    assert tap_c1 == pytest.approx(800.0, rel=0.03)
+    assert tap_vctrl == pytest.approx(6500.0, rel=0.05)
+
+
+def edge_wave(edges, time, width):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge) / 10e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 10e-12 + 0.5, 0, 1)
+    return 0.7 * wave
+
+
+def test_divider_delay_from_the_preceding_clock_edge():
+    corner = types.SimpleNamespace(vdd=0.7)
+    time = np.arange(0, 12e-9, 1e-12)
+    clock_edges = np.arange(0.5e-9, 11.5e-9, 1 / 3.2e9)
+    fb_edges = clock_edges[::8][:-1] + 37e-12
+    columns = [time, edge_wave(clock_edges, time, 150e-12), edge_wave(fb_edges, time, 1.2e-9)]
+    assert fit.divider_delay(corner, columns) == pytest.approx(37e-12, abs=1e-12)
+
+
+def test_divider_delay_without_edges_fails():
+    corner = types.SimpleNamespace(vdd=0.7)
+    time = np.arange(0, 4e-9, 1e-12)
+    columns = [time, edge_wave([0.5e-9, 0.8e-9], time, 150e-12), np.zeros_like(time)]
+    with pytest.raises(sim.SimError):
+        fit.divider_delay(corner, columns)

@@ -1,0 +1,166 @@
+"""Known-answer tests of the edge-by-edge loop and its linear fit"""
+
+import dataclasses
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from legpll import loopcalc
+from model import loop
+from model.params import Params
+
+CASE = Path(__file__).parent / "cases/model_tt.json"
+PERIOD = 2.5e-9
+FIRST_CUT = dict(r=5e3, c1=21e-12, c2=1.3e-12)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return Params.from_json(CASE)
+
+
+def sampled_linear(gain, count=240, **passives):
+    """The linear loop's step sampled at the reference edges as the pump sees them (half a period ahead)."""
+    time = np.arange(count) * PERIOD
+    response = loop.linear_step(time + PERIOD / 2, gain, **passives)
+    response[0] = 1.0
+    return time, response
+
+
+def test_linear_step_starts_at_one_and_settles_to_zero():
+    response = loop.linear_step([0.0, 5e-6], 7500.0, **FIRST_CUT)
+    assert response[0] == pytest.approx(1.0, abs=1e-9)
+    assert abs(response[1]) < 1e-6
+
+
+def test_fit_returns_the_first_plan_crossover_not_the_closed_loop_point():
+    print("first-plan loop: 40 uA, 1.5 GHz/V, N 8, 5 k, 21 pF, 1.3 pF")
+    time, response = sampled_linear(40e-6 * 1.5e9 / 8, **FIRST_CUT)
+    crossover = loop.fitted_crossover(time, response, **FIRST_CUT)
+    assert crossover == pytest.approx(5.68e6, rel=0.005)
+    assert crossover != pytest.approx(8.57e6, rel=0.1)
+
+
+def test_fit_follows_a_doubled_gain():
+    single = loop.fitted_crossover(*sampled_linear(7500.0, **FIRST_CUT), **FIRST_CUT)
+    double = loop.fitted_crossover(*sampled_linear(15000.0, **FIRST_CUT), **FIRST_CUT)
+    assert double / single == pytest.approx(loopcalc.crossover(15000.0, 1.0, 1, **FIRST_CUT)[0] /
+                                            loopcalc.crossover(7500.0, 1.0, 1, **FIRST_CUT)[0], rel=0.01)
+    assert double > 1.5 * single
+
+
+def test_fit_refuses_a_response_that_no_loop_gives():
+    time = np.arange(100) * PERIOD
+    with pytest.raises(loop.ModelError):
+        loop.fitted_crossover(time, np.ones(100), **FIRST_CUT)
+    with pytest.raises(loop.ModelError):
+        loop.fitted_crossover(time[:5], np.ones(5), **FIRST_CUT)
+
+
+@pytest.mark.parametrize("trim", [0, 8, 15])
+def test_edge_by_edge_step_matches_the_linear_loop(typical, trim):
+    band, n = 6, 8
+    vctrl = loop.lock_point(typical, band, n)
+    slope = loop.side_slope(typical, band, vctrl)
+    icp = (typical.icp_up[trim] + typical.icp_down[trim]) / 2
+    expected = loopcalc.crossover(icp, slope, n, typical.r, typical.c1, typical.c2)[0]
+    measured = loop.bandwidth_after_trim(typical, band, trim, n)
+    print(f"trim {trim}: edge by edge {measured / 1e6:.3f} MHz, linear {expected / 1e6:.3f} MHz")
+    assert measured == pytest.approx(expected, rel=0.03)
+
+
+def test_step_shows_itself_at_the_first_edge_after_it(typical):
+    vctrl = loop.lock_point(typical, 6, 8)
+    times, errors = loop.step_response(typical, 6, 4, 8, vctrl, 100e-12, 20e-9, 100e-9)
+    first = int(np.argmax(times > 20e-9))
+    assert abs(errors[first - 1]) < 1e-12
+    assert errors[first] == pytest.approx(errors[first - 1] - 100e-12, abs=1e-15)
+    assert errors[first + 1] > errors[first]
+    with pytest.raises(loop.ModelError):
+        loop.step_response(typical, 6, 4, 8, vctrl, 100e-12, 200e-9, 100e-9)
+
+
+def test_trim_target_puts_the_crossover_at_6_mhz_for_every_n(typical):
+    target = loop.trim_target(typical)
+    gain_term = target / (loop.GAIN_WINDOW * typical.tap_span())
+    print(f"trim target {target:.3f}, (Kvco / f) 1.076^k = {gain_term:.4f} /V")
+    for n, code in ((8, 3), (10, 11)):
+        icp = 20e-6 * typical.pump_gain() * 1.076 ** code
+        kvco = gain_term * n * typical.fref / 1.076 ** code
+        unity = loopcalc.crossover(icp, kvco, n, typical.r, typical.c1, typical.c2)[0]
+        assert unity == pytest.approx(6e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, taps", [([1300, 1100], [1, 0]), ([1300, 1500], [1, 2])])
+def test_counted_gain_from_either_pair_of_taps(typical, gain, taps):
+    result = types.SimpleNamespace(counts={"gain": gain, "gain_taps": taps})
+    span = typical.tap_volts[1] - typical.tap_volts[0]
+    expected = 200 * typical.fref / 160 / (span if taps[1] == 0 else typical.tap_volts[2] - typical.tap_volts[1])
+    assert loop.counted_gain(typical, result) == pytest.approx(expected, rel=1e-9)
+
+
+def test_counted_gain_without_a_pair_fails(typical):
+    with pytest.raises(loop.ModelError):
+        loop.counted_gain(typical, types.SimpleNamespace(counts={"gain": [1300], "gain_taps": [1]}))
+    with pytest.raises(loop.ModelError):
+        loop.counted_gain(typical, types.SimpleNamespace(counts={}))
+
+
+def test_loop_figures_fail_on_short_or_garbled_results(typical):
+    with pytest.raises(loop.ModelError, match="results"):
+        loop.loop_figures(typical, runner=lambda requests: requests[:-1])
+    broken = types.SimpleNamespace(problems=[], locked=True, vctrl=0.3)
+    with pytest.raises(loop.ModelError, match="lock_time_s"):
+        loop.loop_figures(typical, runner=lambda requests: [broken] * len(requests))
+
+
+def test_no_lockable_band_fails(typical):
+    slow = dataclasses.replace(typical, band_table=[[1e9] * len(typical.band_control)] * 16)
+    with pytest.raises(loop.ModelError, match="no band"):
+        loop.loop_figures(slow, runner=lambda requests: [])
+
+
+def fake_runner(lock_times, trims):
+    """Cold-start results that a test sets: lock times by N, then trims by case in order."""
+    def runner(requests):
+        results = []
+        trim_codes = iter(trims)
+        for request in requests:
+            band = request.get("band_override")
+            result = types.SimpleNamespace(problems=[], cal_fail=False, counts={"gain": [1300, 1100], "gain_taps": [1, 0]})
+            if band is None:
+                result.locked, result.lock_time_s, result.vctrl = True, lock_times[request["n"]], 0.30
+                result.band, result.trim = 6, 4
+            else:
+                result.locked, result.lock_time_s, result.vctrl = True, 2e-6, 0.30
+                result.band, result.trim = band, next(trim_codes)
+            results.append(result)
+        return results
+    return runner
+
+
+@pytest.mark.parametrize("lock_times", [{8: 2.1e-6, 9: 2.6e-6, 10: 2.3e-6}, {8: 2.6e-6, 9: 2.1e-6, 10: 2.3e-6}])
+def test_loop_figures_take_the_worst_in_either_order(typical, lock_times):
+    cases = [(n, band) for n in loop.MODULI for band, _ in loop.lockable_bands(typical, n)]
+    for trims in ([0, 15] * len(cases), [15, 0] * len(cases)):
+        trims = trims[:len(cases)]
+        figures = loop.loop_figures(typical, runner=fake_runner(lock_times, trims))
+        errors = [100 * (loop.bandwidth_after_trim(typical, band, trim, n) / 6e6 - 1)
+                  for (n, band), trim in zip(cases, trims)]
+        assert figures["lock_time_us"] == pytest.approx(2.6)
+        assert figures["bw_err_pct"] == pytest.approx(max(abs(error) for error in errors))
+        assert figures["bw_err_pct"] > 25
+
+
+def test_unlocked_cold_start_counts_its_whole_run(typical):
+    runner = fake_runner({8: 2.1e-6, 9: 2.2e-6, 10: 2.3e-6}, [4] * 40)
+
+    def unlocked(requests):
+        results = runner(requests)
+        results[1].locked, results[1].lock_time_s = False, None
+        return results
+
+    figures = loop.loop_figures(typical, runner=unlocked)
+    assert figures["lock_time_us"] == pytest.approx(1e6 * loop.COLD_START_CYCLES / typical.fref)

@@ -63,6 +63,17 @@ tighter step control when it stops this way.
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
 
+### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
+
+| run | failure | cause | fix |
+|---|---|---|---|
+| vco bench, all corners, first sizes | Kvco/f 0.35 /V at ss_hot to 1.65 /V cold (4.7 times), more than the trim's factor of 3 | the fixed share followed `ivco_ref`, 1.65 times higher hot than cold, while a resistor set the control slope, and at ss_hot the mirrors left saturation | a third share of Vgs over a resistor, almost flat over temperature, and the mirrors resized (rows below) |
+| scratch DC sweep of `vco_vi`, five corners, first sizes | control slope over total current 1.46 /V at ss_hot to 2.66 /V at ss_cold, and the output fell 12 % from 0.5 to 0.55 V on `vtail` at ss_hot | as above | as above |
+| scratch ring on a forced current, ss_hot | the top band needed 0.55 to 0.6 V on `vtail` from a 0.665 V supply | lvt ring devices | slvt ring devices, about 75 mV lower |
+| scratch vco bench, threshold and control shares only | Kvco/f ratio 1.56, but ss_hot reached only 4.085 GHz at wl = 2 and the top step at ff_cold was 5.71 % | no share rose with temperature, and the 25-fin fixed capacitor left the top step large | a bias share added back and a 32-fin fixed capacitor |
+| scratch vco bench, 45 % bias share | 4.114 GHz at ss_hot and wl = 2, Kvco/f ratio 2.20, ss_hot span 8.9 % | PMOS mirrors at 2.5 uA a fin in triode at ss_hot | mirrors at half that density, ring at 64/48 fins, bias share 40 % |
+| scratch vco bench, ff_hot | band 0 at 0.25 V at 3.04 GHz, above the 3.0 GHz row | the wider ring devices narrowed the bank's range | 8-fin bank units and a 34-fin fixed capacitor, the design now in `spice/` |
+
 ## Charge pump and bias
 
 - Follower amplifier in the bias (tt, hand run of the bias alone). A single-stage amplifier with
@@ -126,6 +137,21 @@ tighter step control when it stops this way.
 - Timestep too small at 0.11 ns, just after the 100 ps supply ramp (div, ss_cold, `chgtol=1e-16`
   alone). Fixed by the 1 ns ramp.
 
+- Bit 0 of the counter lost its state when the tap stopped high with `en` asserted (cal, ff_hot,
+  hold-high run). The run stopped with "timestep too small" about 41 ns after the last edge. With
+  `gclk` held high, `ty` floats low after a toggle to 1, the lvt precharge device leaked it up to
+  0.43 V, and the output stage pulled `out0` down against its keeper. A weak nmos on `tx` gated by
+  `outb0` read 0, and a weak inverter from `out0` onto `ty` read 1. The fix is an rvt precharge
+  device (`Nt2p`), which holds `ty` at 23 mV through 250 ns at ff_hot.
+- With `chgtol=1e-15` and 50 ps steps the cal deck stalled on the supply ramp at the cold corners
+  (cal, ss_cold and ff_cold, 0.59 ns), and the fallback to `chgtol=1e-16` took ff_cold to 656 s of
+  CPU. A 20 ps step limit removed the stalls and cut the 240 ns run at ss_cold from 310 to 199 s.
+- The first retention bench failed on its own edge arithmetic (cal, tt). It took the period from
+  two interpolated crossings, 0.2 ps off, and the error added up over the burst. It now uses the
+  source period and checks the frequency only.
+- With the tap resting high, an edge sat 75 ps before `en` rose, inside the 150 ps guard (unit test
+  of the cal bench). The source now starts half a period early in that case.
+
 ## Lock detector
 
 - The first `ld_flop` closed its slave keeper through one inverter instead of two, so the slave
@@ -141,32 +167,33 @@ tighter step control when it stops this way.
   48 ps at tt, too close to the 60 ps limit of `lockdet_trip` at the slow corners. One inverter at
   each end moved it to 36 ps. Seen in bench `lockdet` at tt.
 
-## Open in the loop
+## Loop lock at every corner
 
 - With the reference stepped 50 ps late at tt, the divider led by 50 ps and the detector gave `dn`
-  about 50 ps wider than `up` in every cycle, yet `vctrl` rose by 0.25 mV over ten cycles instead of
-  falling (ten-cycle run, tt, trim 1, about 21 uA). At ff_hot, with trim 9, it fell as it should.
-  The same timing on the settling deck showed why: the pump amplifier's output `ctl`, which carries
-  2 pF, was still climbing from zero 30 ns after power-up (0.2 V at 30 ns against about 0.32 V when
-  settled), so the injecting transistor was still short of its share of the down current and the
-  pump gave net up current. The settling run is not affected, because it measures its last 100 ns,
-  and reads -4.4 ps of static phase error at tt. The ten-cycle run therefore steps the reference by
-  150 ps for now, which is well clear of this start-up offset. The run should instead start the
-  pump's slow nodes at their settled values (from the settling run) or hold for longer before release;
-  that is not built yet.
+  about 50 ps wider than `up` in every cycle, yet `vctrl` rose by 0.25 mV over ten cycles (ten-cycle
+  run, tt, trim 1, first loop bench). The pump amplifier's `ctl` (2 pF) was then taken to be still
+  climbing after power-up, and the run used a 150 ps step instead. The note below shows that this
+  was only part of the cause.
 - With `.ic` on the filter and a normal operating point, the operating point at ss_cold fell back to
   a pseudo-transient that dropped the preset, and `vctrl` started at 0.024 V (ten-cycle run,
-  ss_cold). The loop decks now start with `uic`, so every node starts at zero with the supplies and
-  the filter starts at its preset.
-- At ss_hot the settling run did not count as locked (loop, ss_hot, whole sign-off run). The phase
-  error was within 1.4 ps and still converging, but it drifted by 2.8 ps over the last 40 cycles
-  against the bench's 2 ps bound on wander, because the zero at 1.8 MHz (R and C1 both 1.2 times
-  typical) leaves a slow tail after the 100 ps step. A longer settling run or a lock rule taken from
-  the logic's own (32 cycles inside the lock detector's quiet window) would decide it; neither is
-  built yet, so `loop_lock` stays open at ss_hot.
-- At ss_cold the ten-cycle run pulled `vctrl` up by 0.36 mV with the reference 150 ps late (loop,
-  ss_cold, trim 0). This is the pump amplifier's start-up described above, which is slowest at
-  ss_cold, where the amplifier's bias is lowest. Starting the run with `ctl` and `rep` at the values
-  that the settling run reaches in lock is the fix; it is not built yet, so `loop_lock` stays open at
-  ss_cold.
-
+  ss_cold). The loop decks start with `uic`, so every node starts at zero with the supplies and the
+  filter starts at its preset.
+- At ss_hot the settling run did not count as locked (loop, ss_hot, release 0.1 sign-off). It
+  converged with a damped tail but wandered 2.82 ps over its last 40 cycles against a fixed 2 ps
+  bound, because the zero with the ss passives leaves a slow tail. Settled now means that an
+  exponential or damped tail fitted over the last 64 cycles leaves less than 1 ps to go, and the
+  run goes on in 64-cycle blocks until it does. The same record leaves 0.65 ps by that rule. In the
+  final state 152 cycles after the step left 1.89 ps, and one more block left 0.17 ps.
+- At ss_cold the ten-cycle run pulled `vctrl` up, by 1.00 mV after a 150 ps step and by 1.34 mV
+  after a 50 ps step, even with `ctl` started at its settled 0.3248 V (loop, ss_cold, bench run r2).
+  Two causes were found. The step switch fell between the falling edges of the unstepped and the
+  stepped pulse, which made an extra reference edge. And the quadratic preset left the oscillator
+  0.33 % slow in the whole loop, so `fb` drifted about 8 ps a cycle. The step is now switched 0.2 ns
+  before a source edge, the preset is refined on the oscillator deck and then in the whole loop to
+  100 ppm, and the slow nodes (`xcp.*`, `xbias.*`) start where the settling run left them. The
+  correction is read as the charge pumped onto the filter, C1 v(c1) + C2 v(vctrl), because `vctrl`
+  also carries the zero resistor's drop. After the fixes the run took -0.575 mV (150 ps) and
+  -0.175 mV (50 ps) of charge off the filter.
+- The loop bench could not run under `signoff sim` once `calcount` used the new `cal_flop` leaf,
+  because the bench's cell list lacked it (loop, every corner). The cell was added to the loop,
+  model and cal benches.
