@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand arithmetic, and a second review of
-the plan and the specification added two more cases (S1, S2). This table keeps every finding that
-held, with the test or run that covers it. A row that says "not covered yet" names the part that is
-missing. Rows in the project's own sign-off configuration (``signoff/legpll.toml``) are named by
-their row name.
+The plan was reviewed before design work by reading and hand arithmetic. A second review of the
+plan and the specification added two cases (S1, S2), and a review of the revised plan after the
+first release added five (V1 to V5). The last table holds the cases found while the loop was closed
+at every corner. Each row gives the failing case, its severity, the fix and the test or run that
+covers it. Rows of the sign-off configuration (``signoff/legpll.toml``) are named by their row
+name, and each runs at all five corners unless its row says otherwise. A row that says "not
+covered yet" names the part that is missing.
 
 .. list-table::
    :header-rows: 1
@@ -24,49 +26,50 @@ their row name.
      - ``hold`` on the PFD keeps both flip-flops reset, so the pump idles into its dummy from
        PRESET to TRACK.
      - Row ``review_preset_hold``: the preset bench (vpreset, lpf, cp and pfd with ``hold`` high,
-       ref at 400 MHz and fb at 420 MHz) holds vctrl within 2 mV of each tap, at all five corners.
-       The logic bench's check that ``hold`` is high outside TRACK and LOCKED is not covered yet,
-       because the logic is not built.
+       ref at 400 MHz and fb at 420 MHz) holds vctrl within 2 mV of each tap. Row ``logic_bench``:
+       every case of the logic bench checks, cycle by cycle, that ``hold`` is high outside TRACK
+       and LOCKED.
    * - R2
      - ss, tap on vctrl only, 2.6 k tap: C1 follows through R with a 230 ns time constant, so a
        128-cycle count sees 77 % of the 0.2 V step.
      - high
      - ``lpf`` brings out the C1 plate ``c1``, ``vpreset`` drives both ``c1`` and ``vctrl`` through
        taps of 1 k or less, and 64 settle cycles come before each count.
-     - Partly: the preset bench prints ``tap_settle_ns`` at every corner. The counted gain against
-       the oscillator bench's gain is a model and logic check, not covered yet.
+     - The preset bench prints ``tap_settle_ns``. The model fits the tap resistance from its own
+       preset run and counts through it, and row ``review_gain_slope`` holds the counted gain
+       within 5 % of the oscillator's local slope at lock.
    * - R3
      - Band search at 0.35 V with "count above 64 means too fast" lands lock at 0.257 V (N 10) or
        0.232 V (N 9); with 8 % top steps against a 9.4 % span at ss the top bands can leave a gap.
      - high
-     - Search at the 0.25 V tap for the fastest band at least 15 % of a span below target; steps at
-       most 5.5 % and span at least 8 % at every corner.
-     - Partly: the oscillator bench's ``band_overlap`` row runs at every corner, ss_hot and ss_cold
-       included. The logic-bench case 0.9 of a step past a band and the model's cold starts at
-       N 8, 9, 10 are not covered yet, because the logic and the model are not built.
+     - Search at the 0.25 V tap for the fastest band at least a margin below target; steps at most
+       5.5 % and span at least 8 % at every corner. The margin is 2.5 % of the target, 15 % of a
+       17 % span, because 1.2 % (15 % of the smallest span) put lock at 0.265 V.
+     - Row ``band_overlap``. Rows ``review_lock_vctrl_low`` and ``review_lock_vctrl_high``: the
+       model's cold starts at N 8, 9 and 10 lock within 0.27 to 0.43 V. The logic bench's cases
+       with the target 0.9 and 0.1 of a step past a band (row ``logic_bench``).
    * - R4
      - tt, N 8, 128 fb cycles at each tap: 12.8 counts of difference, so +-17 % on the gain.
      - high
-     - ``calcount`` counts VCO cycles, 96 reference cycles a tap.
-     - Partly: the ``cal`` bench and its row ``review_calcount`` (S1). The logic-bench cases with
-       count fractions at both ends are not covered yet.
+     - ``calcount`` counts VCO cycles over 160 reference cycles a tap.
+     - Row ``review_calcount`` (S1). Row ``logic_bench``: cases with count fractions n + 0.05 with
+       m + 0.95 and the reverse.
    * - R5
      - A beta-multiplier Icp with both resistors scaled by rscale gives Icp R as 1/(mu rscale):
        +43 % at ff_hot, -27 % at ss_cold.
      - high
-     - ``icp_ref`` is a fixed fraction of VDD across a resistor scaled like the filter's R.
-     - Rows ``review_icp_ref_low`` and ``review_icp_ref_high``: the bias bench's
-       ``icp_ref_x_rscale_ua`` within 5 % of its typical 10 uA at all five corners. The supply alone
-       moves it by exactly 5 %, and ff_cold reads 10.503 uA, so ``review_icp_ref_high`` is listed as
-       unmet. ``model.bw_err_pct`` is not covered yet.
+     - ``icp_ref`` follows VDD across a resistor scaled like the filter's R. It follows three
+       quarters of a supply step, so the rows' 5 % window is not taken by the supply alone.
+     - Rows ``review_icp_ref_low`` and ``review_icp_ref_high`` (the bias bench's
+       ``icp_ref_x_rscale_ua`` within 5 % of 10 uA) and row ``bandwidth_trim``.
    * - R6
      - The first-plan loop (40 uA, 5 k, 21 pF, 1.3 pF, 1.5 GHz/V, N 8) crosses unity at 5.68 MHz
        and has its closed-loop -3 dB point at 8.57 MHz; "bandwidth" could read either.
      - medium
-     - Bandwidth is the open-loop unity-gain frequency.
-     - Partly: ``tests/test_loopcalc.py`` returns 5.68 MHz for that loop and refuses 8.57 MHz. The
-       extraction of the crossover from a simulated step belongs to the model and is not covered
-       yet.
+     - Bandwidth is the open-loop unity-gain frequency, fitted from a simulated step with the
+       linear loop.
+     - ``tests/test_loopcalc.py`` and ``tests/test_model_loop.py``: the fit returns 5.68 MHz for
+       that loop and refuses 8.57 MHz. Row ``bandwidth_trim`` uses that fit.
    * - R7
      - With the bank on one ring node, that stage goes from 23.6 to 85.4 ps and I to Q is off by
        31 ps.
@@ -80,17 +83,16 @@ their row name.
      - medium
      - Geometric steps, Icp = 20 uA x 1.076^trim.
      - Row ``review_trim_steps``: the pump bench's ``trim_ratio_err_pct`` (measured I8/I0 and
-       I15/I8 against 1.076^8 and 1.076^7) at most 3 % at every corner; it also prints Icp at
-       codes 0, 8 and 15.
+       I15/I8 against 1.076^8 and 1.076^7) at most 3 %; it also prints Icp at codes 0, 8 and 15.
    * - S1
-     - GAIN counts 96 reference cycles (240 ns). At 3.2 GHz q[9] is clocked about every 160 ns and
-       q[10] not at all; on TSPC dynamic nodes 1 nA moves 0.3 fF by 0.3 V in 90 ns, worst at
-       ff_hot, so upper bits can flip.
+     - GAIN counts for 240 ns. At 3.2 GHz the upper bits are clocked rarely or not at all; on TSPC
+       dynamic nodes 1 nA moves 0.3 fF by 0.3 V in 90 ns, worst at ff_hot, so upper bits can flip.
      - high
-     - ``calcount`` keeps only bit 0 dynamic, with a keeper; bits 1 to 10 are static flip-flops,
-       and its clock is gated by ``calen``.
-     - Row ``review_calcount``: the cal bench reads ``calq`` 5 ns after a full 240 ns window at
-       2.0 GHz and after a shortened window at 5.5 GHz, at every corner.
+     - ``calcount`` keeps only bit 0 dynamic, with a keeper and an rvt precharge device; bits 1 to
+       10 are static flip-flops (``cal_flop``), and the counter's clock is gated by ``calen``.
+     - Row ``review_calcount``: the cal bench stops the tap low after 170 counts and high after 85
+       counts at 2.0 GHz for the rest of a 240 ns window, counts a 20 ns window at 5.5 GHz, and
+       reads ``calq`` 5 ns after each window.
    * - S2
      - With mismatch delaying ck180 alone by 6 ps at 3.2 GHz, ck0 to ck90 still reads 78.1 ps, so
        an I to Q figure passes while ck90 to ck180 and ck180 to ck270 are 6 ps off.
@@ -98,3 +100,99 @@ their row name.
      - ``quad_error_ps`` is the worst error of all four successive spacings.
      - ``tests/test_measure.py`` places a 6 ps error on each output in turn; the quad bench uses
        that measurement. ``quad_mc`` itself is not built yet.
+   * - V1
+     - ss_hot, 0.45 V, top band at 4.233 GHz with about 27 fF a ring node: at ``wl = 2`` the top
+       band falls to about 3.9 GHz and ``osc_high`` fails.
+     - high
+     - Range planned for ``wl = 2`` with 5 % on both ends: slvt ring devices, a resized bank.
+     - The vco bench at ``wl = 2`` at every corner (block note of the oscillator): ``f_high``
+       4.289 GHz at ss_hot and ``f_low`` 2.775 GHz at ff_hot, both 5 % clear. Rows ``osc_low`` and
+       ``osc_high`` at ``wl = 1``.
+   * - V2
+     - tt, N 8, band 6 locks at 0.291 V where the slope is 4.02 GHz/V, but the 0.25 to 0.45 V count
+       reads 3.32 GHz/V (+21 %); passives and the pump's gain move the crossover by 7.4 % and
+       8.6 % unseen.
+     - high
+     - The logic counts between the taps that bracket lock; a straighter tuning curve; cascoded
+       trim mirrors for the pump's gain; the ledger in the block note of the oscillator.
+     - Rows ``review_gain_slope`` and ``bandwidth_trim`` (every N and every band that locks it).
+   * - V3
+     - The mismatch model has no length term; longer channels give at best 3.7 % sigma against
+       the 2 % row.
+     - high
+     - Not built yet: the pump's mismatch run comes with the next release.
+     - Not covered yet (``cp_mismatch_mc``).
+   * - V4
+     - ss passives with a 1.5 MHz zero: a 100 ps step still drifts 2.4 ps over the last 40 cycles
+       of a 380 ns run, so a fixed drift bound fails a converging loop.
+     - medium
+     - Settled means a tail fitted over the last 64 cycles leaves under 1 ps to go; the settling
+       run goes on in 64-cycle blocks until it does; the lock flags must be quiet over the last 32
+       cycles.
+     - ``tests/test_measure.py`` (tail fit: 2 ps to go fails, 0.5 ps passes, ramps and growing
+       oscillations fail). Row ``loop_lock`` at ss_hot.
+   * - V5
+     - After a phase step the first comparison is the step itself, so a peak-error metric is near
+       zero by construction; a model without the passive spread at ss would pass.
+     - medium
+     - ``model_error_pct`` is the worst relative difference of the fitted crossover, the
+       undershoot peak and the time to settle within 5 %.
+     - ``tests/test_model_compare.py``: a loop that differs in its zero alone gives more than 20 %.
+       Row ``model_vs_transistors``.
+
+Cases found while closing the loop at every corner
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ss_cold, ten-cycle run: ``vctrl`` rose after the reference stepped 150 ps late, with the
+       pump amplifier's ``ctl`` still rising after power-up, a stray reference edge at the step and
+       a preset 0.33 % slow.
+     - high
+     - The slow nodes start where the settling run left them, the step switches 0.2 ns before a
+       source edge, the preset is refined to 100 ppm, and the correction is read as charge.
+     - Row ``loop_lock``: two ten-cycle runs, with 150 and 50 ps steps, must both count right and
+       take charge off the filter.
+   * - C2
+     - Kvco/f moved 4.7 times over corners (0.35 /V at ss_hot, 1.65 /V cold) against the trim's
+       factor of 3.
+     - high
+     - A third share of the ring current, Vgs over a resistor, nearly flat over temperature.
+       Kvco/f now moves 1.81 times at the lock points.
+     - Row ``bandwidth_trim``. Table of Kvco/f over corners and N in the block note of the
+       oscillator.
+   * - C3
+     - ff_cold: ``icp_ref x rscale`` read 10.503 uA against 10.5, because the supply alone moves it
+       by exactly the window.
+     - medium
+     - ``icp_ref`` follows three quarters of a supply step.
+     - Rows ``review_icp_ref_low`` and ``review_icp_ref_high``.
+   * - C4
+     - The counter's upper bits were counted through 240 ns at 2 GHz, 20 to 26 CPU minutes a
+       corner, more than the bench budget allows.
+     - low
+     - Retention is shown with the tap stopped through the window.
+     - Row ``review_calcount``, under 10 CPU minutes a corner.
+   * - C5
+     - A calibration that can't succeed, a loss of lock, an N write in lock and a power-down
+       must each end in a known state.
+     - high
+     - CAL_FAIL holds the codes with ``hold`` high; loss of lock sets a sticky flag cleared by
+       writing 1; an N write or recalibrate restarts from PRESET without the flag; ``pd`` restarts
+       from BIAS.
+     - Rows ``logic_bench``, ``logic_cases`` and ``logic_reset``, and the fault
+       ``logic_band_margin_sign``.
+   * - C6
+     - A trim segment wired to the wrong bit leaves the pump gain off its geometric steps, which the
+       gain count can't see.
+     - medium
+     - None needed in the design; the model bench must see it.
+     - Fault ``model_trim_bit``, caught by row ``bandwidth_trim``.

@@ -32,12 +32,20 @@ Npd2 vbn pd vss vss nmos_lvt l=20n nfin=1 $ parks the core diode at vss
 Nivco ivco_ref vbn vss vss nmos_lvt l=40n nfin=8 $ twice the unit diode for 20 uA
 
 * supply divider
-* Take a quarter of VDD, not half, so the follower gate stays below the input pair's sources.
-Nrsw vtop pd vdd vdd pmos_lvt l=20n nfin=4 $ divider switch, a few mV drop at 1.7 uA
-Rtop vtop vref {300k*rscale}
-Rbot vref vss {100k*rscale}
+* Take about a quarter of VDD, not half, so the follower gate stays below the input pair's sources.
+* A 30 % share of vref comes from vzero, a long diode that moves about 1 % over the corners, so
+* icp_ref follows only 0.75 of a supply step and leaves room in its 5 % window for the circuit.
+Nrsw vtop pd vdd vdd pmos_lvt l=20n nfin=4 $ divider switch, a few mV drop at 1.2 uA
+Rtop vtop vref {428.6k*rscale} $ VDD share of vref
+Rbot vref vss {106.1k*rscale} $ sets vref near 0.173 V at tt
+Rzero vzero vref {635.7k*rscale} $ vzero share of vref
+Nzsw vzbias pd vdd vdd pmos_lvt l=20n nfin=4 $ switch of the diode's bias, apart from the divider's
+Rzbias vzbias vzero {80k*rscale} $ about 3 uA into the diode
+Nzero vzero vzero vss vss nmos_lvt l=200n nfin=1 $ long single fin at about 3 uA, near its zero-temperature point
 Cvtop vtop vss {0.15f*wl}
 Cvref vref vss {0.15f*wl}
+Cvzbias vzbias vss {0.15f*wl}
+Cvzero vzero vss {0.15f*wl}
 
 * follower amplifier
 Natl tail vbx vdd vdd pmos_lvt l=40n nfin=4 $ tail at half the core current
@@ -56,11 +64,13 @@ Cvgate vgate vss {0.15f*wl}
 
 * VDD over R followers
 Nfol vdum vgate vsense vss nmos_slvt l=20n nfin=16 $ sense follower, same as the output follower
-Rsense vsense vss {17.41k*rscale}
-Ndum vdum vdum vdd vdd pmos_lvt l=40n nfin=12 $ same as the pump's reference diode, so both followers see one drain voltage
+Rsense vsense vss {17.31k*rscale}
+Ndum dumx vdum vdd vdd pmos_rvt l=40n nfin=16 $ same as the pump's reference diode, so both followers see one drain voltage
+Ndumc vdum vdum dumx vdd pmos_slvt l=20n nfin=32 $ same as the reference diode's cascode
 Nout icp_ref vgate vout vss nmos_slvt l=20n nfin=16 $ output follower, degenerated for a high output resistance
-Rout vout vss {17.41k*rscale}
+Rout vout vss {17.31k*rscale}
 Cvsense vsense vss {0.15f*wl}
 Cvdum vdum vss {0.15f*wl}
+Cdumx dumx vss {0.15f*wl}
 Cvout vout vss {0.15f*wl}
 .ends bias

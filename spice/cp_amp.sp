@@ -29,5 +29,5 @@ Cptail ptail vss {0.15f*wl}
 Cpd1 pd1 vss {0.15f*wl}
 
 * compensation
-Ccomp out vss {2p*cscale}
+Ccomp out vss {4p*cscale}
 .ends cp_amp

@@ -2,8 +2,16 @@
 
 .subckt cp_pump vdd vss up upb dn dnb icp_ref trim3 trim2 trim1 trim0 ctl out rep
 
+* Every mirror device sits under an slvt cascode, gate tied to the mirror gate. Both sides of a
+* mirror then see one drain voltage (0.1 to 0.2 V), so the ratio no longer follows the drain
+* voltage of a weak-inversion diode from corner to corner. The cascodes have twice the fins of their
+* mirror device, except at vbp, where the up cascode's drain is the switched node pu and more fins
+* would share more charge into out on every edge.
+
 * reference diode
-Nref icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=12 $ takes the 10 uA reference
+Nref rfx icp_ref vdd vdd pmos_rvt l=40n nfin=16 $ takes the 10 uA reference, rvt for 0.17 V of drain headroom
+Nrefc icp_ref icp_ref rfx vdd pmos_slvt l=20n nfin=32 $ cascode, diode taken at its drain
+Crfx rfx vss {0.15f*wl}
 
 * trim bit inverters
 Ni3p trim3b trim3 vdd vdd pmos_lvt l=20n nfin=1 $ static level only
@@ -13,42 +21,64 @@ Ni0n trim0b trim0 vss vss nmos_lvt l=20n nfin=1 $ static level only
 Ctrim3b trim3b vss {0.15f*wl}
 Ctrim0b trim0b vss {0.15f*wl}
 
-* trim steps
-* Each step is sized 0.5 to 2 % above 1.076^n. The last diode's drain voltage drops as its
-* current rises while the up source's stays put, and in weak inversion DIBL takes that back.
+* Give each segment its own cascode and switch it at that cascode's drain. A shared cascode
+* changes its current density with the code and moves every mirror drain with it.
 
-* trim stage A, 28/24 on trim1 and 27/25 on trim0
-Nas1 tra icp_ref vdd vdd pmos_lvt l=40n nfin=24 $ base of the 7/6 step
-Nas2 tras icp_ref vdd vdd pmos_lvt l=40n nfin=4 $ 4/24 segment for trim1
+* trim stage A, 45/39 on trim1 and 27/25 on trim0
+Nas1 tax icp_ref vdd vdd pmos_rvt l=40n nfin=39 $ base of the 45/39 step
+Nas1c tra icp_ref tax vdd pmos_slvt l=20n nfin=78 $ cascode
+Nas2 tasx icp_ref vdd vdd pmos_rvt l=40n nfin=6 $ 6/39 segment for trim1
+Nas2c tras icp_ref tasx vdd pmos_slvt l=20n nfin=12 $ segment cascode
 Nasw tras trim1 tra vss nmos_lvt l=20n nfin=4 $ segment switch, n type for the low diode node
-Nad1 tra tra vss vss nmos_lvt l=40n nfin=25 $ diode kept in every code
-Nad2 trad tra vss vss nmos_lvt l=40n nfin=2 $ two of 27 fins dropped on trim0
+Nad1 tay tra vss vss nmos_lvt l=40n nfin=25 $ diode kept in every code, lvt like the stage B mirror
+Nad1c tra tra tay vss nmos_slvt l=20n nfin=50 $ diode cascode
+Nad2 tady tra vss vss nmos_lvt l=40n nfin=2 $ two of 27 fins dropped on trim0
+Nad2c trad tra tady vss nmos_slvt l=20n nfin=4 $ segment cascode
 Nadw tra trim0b trad vss nmos_lvt l=20n nfin=2 $ segment switch, off when trim0 is set
+Ctax tax vss {0.15f*wl}
+Ctasx tasx vss {0.15f*wl}
 Ctra tra vss {0.15f*wl}
 Ctras tras vss {0.15f*wl}
+Ctay tay vss {0.15f*wl}
+Ctady tady vss {0.15f*wl}
 Ctrad trad vss {0.15f*wl}
 
-* trim stage B, 22/12 on trim3 and 15/11 on trim2
-Nbs1 vbp tra vss vss nmos_lvt l=40n nfin=12 $ base of the 22/12 step
-Nbs2 trbs tra vss vss nmos_lvt l=40n nfin=10 $ 10/12 segment for trim3
+* Keep the n mirror (Nad into Nbs) in lvt. With nmos_rvt there the operating point at zero supply
+* fails at -40 C.
+
+* trim stage B, 43/24 on trim3 and 39/29 on trim2
+Nbs1 tby tra vss vss nmos_lvt l=40n nfin=24 $ base of the 43/24 step
+Nbs1c vbp tra tby vss nmos_slvt l=20n nfin=48 $ cascode
+Nbs2 tbsy tra vss vss nmos_lvt l=40n nfin=19 $ 19/24 segment for trim3
+Nbs2c trbs tra tbsy vss nmos_slvt l=20n nfin=38 $ segment cascode
 Nbsw trbs trim3b vbp vdd pmos_slvt l=20n nfin=8 $ segment switch, low threshold for the 0.4 V diode node
-Nbd1 vbp vbp vdd vdd pmos_lvt l=40n nfin=11 $ diode kept in every code
-Nbd2 trbd vbp vdd vdd pmos_lvt l=40n nfin=4 $ four of 15 fins dropped on trim2
+Nbd1 tbx vbp vdd vdd pmos_lvt l=40n nfin=29 $ diode kept in every code, lvt like the up source it feeds
+Nbd1c vbp vbp tbx vdd pmos_slvt l=20n nfin=29 $ diode cascode, one to one like the up source's
+Nbd2 tbdx vbp vdd vdd pmos_lvt l=40n nfin=10 $ ten of 39 fins dropped on trim2
+Nbd2c trbd vbp tbdx vdd pmos_slvt l=20n nfin=10 $ segment cascode
 Nbdw vbp trim2 trbd vdd pmos_slvt l=20n nfin=8 $ segment switch, off when trim2 is set
+Ctby tby vss {0.15f*wl}
+Ctbsy tbsy vss {0.15f*wl}
 Cvbp vbp vss {0.15f*wl}
 Ctrbs trbs vss {0.15f*wl}
+Ctbx tbx vss {0.15f*wl}
+Ctbdx tbdx vss {0.15f*wl}
 Ctrbd trbd vss {0.15f*wl}
 
 * half-current sink bias
-Nnbs vbn vbp vdd vdd pmos_lvt l=40n nfin=8 $ about a quarter of the up current
+Nnbs nbx vbp vdd vdd pmos_lvt l=40n nfin=9 $ a quarter of the up current
+Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=9 $ cascode
 Nnbd vbn vbn vss vss nmos_lvt l=40n nfin=7 $ half the sink fins, so the fixed sinks carry about Icp/2
+Cnbx nbx vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
-Nup pu vbp vdd vdd pmos_lvt l=40n nfin=30 $ up source, 0.7 to 2 uA a fin
+Nup px vbp vdd vdd pmos_lvt l=40n nfin=36 $ up source, 0.4 to 2.2 uA a fin, lvt to leave headroom at the 0.45 V end
+Nupc pu vbp px vdd pmos_slvt l=20n nfin=36 $ cascode, one to one to keep the charge shared at pu small
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
 Nupst dumpu up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into its dummy
-Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=4 $ dummy diode near mid range
+Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=12 $ dummy diode, holds the idle pu near 0.35 V
+Cpx px vss {0.15f*wl}
 Cpu pu vss {0.15f*wl}
 Cdumpu dumpu vss {0.15f*wl}
 
@@ -62,11 +92,13 @@ Cnd nd vss {0.15f*wl}
 Cdumpd dumpd vss {0.15f*wl}
 
 * replica branch
-Nrup pr vbp vdd vdd pmos_lvt l=40n nfin=30 $ copy of the up source
+Nrup prx vbp vdd vdd pmos_lvt l=40n nfin=36 $ copy of the up source
+Nrupc pr vbp prx vdd pmos_slvt l=20n nfin=36 $ copy of its cascode
 Nrupsw rep vss pr vdd pmos_slvt l=20n nfin=16 $ always-on copy of the up switch
 Nrhalf nr vbn vss vss nmos_lvt l=40n nfin=14 $ copy of the fixed half, leaves the residue
 Nsteal nr ctl vss vss nmos_lvt l=40n nfin=6 $ stealing transistor, matches the injector
 Nrdnsw rep vdd nr vss nmos_slvt l=20n nfin=16 $ always-on copy of the down switch
+Cprx prx vss {0.15f*wl}
 Cpr pr vss {0.15f*wl}
 Cnr nr vss {0.15f*wl}
 .ends cp_pump

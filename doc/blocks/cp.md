@@ -5,83 +5,152 @@
 The pump (`cp_pump`) steers its currents at the output. The up source and the down sink always
 conduct, and the up and down switches route them either to `out` or into a dummy diode that sits
 near the middle of the control range, so an idle pump (`hold` on the PFD) dumps both currents there.
-The down sink is a fixed half (`Nhalf`, mirrored at 2:1 from the up current) in parallel with the
-injecting transistor `Ninj`. The replica branch copies the up source, the fixed half and both
-switches (held on) and leaves the residue to the stealing transistor `Nsteal`. `cp_amp` drives
-`ctl`, the common gate of the stealing and injecting pair, so that `rep` equals `out`. The replica
-then sees the same drain voltages as the output, and the down current equals the up current
-whatever the output conductance at that control voltage.
+The down sink is a fixed half (`Nhalf`, set from a quarter-current branch through `vbn`) in
+parallel with the injecting transistor `Ninj`. The replica branch copies the up source, the fixed
+half and both switches (held on) and leaves the residue to the stealing transistor `Nsteal`.
+`cp_amp` drives `ctl`, the common gate of the stealing and injecting pair, so that `rep` equals
+`out`. The replica then sees the same drain voltages as the output, and the down current equals the
+up current whatever the output conductance at that control voltage.
 
 `cp_amp` is a single stage with complementary input pairs. The n pair works from mid range up and
 the p pair from mid range down, and their mirror loads share the output node. It biases itself from
-a resistor and carries its compensation capacitor (2 pF x cscale) on `ctl`.
+a resistor and carries its compensation capacitor (4 pF x cscale) on `ctl`.
 
-The trim is a chain of two mirror stages. Each stage switches fins on its output (trim1, trim3)
-and on its diode (trim0, trim2), so the gains multiply and the steps are geometric. The nominal
-ratios are 28/24, 27/25, 22/12 and 15/11. They sit 0.5 to 2 % above 1.076^n to make up for the
-drain-induced threshold shift of the last diode, whose drain voltage falls as its current rises.
+The current path from `icp_ref` to the up source is a chain of three mirrors: the reference diode
+into trim stage A, stage A's n diode into trim stage B, and stage B's p diode (`vbp`) into the up
+source, its replica and the quarter-current branch. Every mirror device has an slvt cascode on top,
+with the cascode gate tied to the mirror gate. Both sides of each mirror then see the same drain
+voltage, so the ratio no longer depends on how far a weak-inversion diode's drain voltage sits
+from the output's. The first mirror (reference diode into the stage A output) uses rvt devices,
+which put 0.17 V across the mirror device, clear of its triode edge at 105 C. The n mirror (stage A
+diode into the stage B output) and the output mirror use lvt devices. The output needs the headroom
+for its switch and cascode at the 0.45 V end, and an nmos_rvt n mirror stopped the bias bench's
+operating point at zero supply at the cold corners.
 
-The bias holds a beta multiplier with a start-up inverter for `ivco_ref`. `icp_ref` comes from a
-quarter of VDD (a 300 k over 100 k divider) forced across 17.41 k x rscale by a two-stage amplifier
-and an n follower, copied by an identical degenerated follower whose drain is `icp_ref`.
-`pd` high parks every mirror and opens the divider.
+The cascodes have twice the fins of their mirror device in the first two mirrors, which keeps the mirror
+device further from its triode edge. The mirror at `vbp` has one-to-one cascodes, because the up
+cascode's drain is the switched node `pu`. An idle `pu` sits on the up dummy diode, and every up edge
+shares its charge with `out`. The dummy diode (12 fins) holds the idle `pu` near 0.35 V at tt, the
+middle of the control range.
+
+Each stage switches fins on its output (trim1, trim3) and on its diode (trim0, trim2), so the gains
+multiply and the steps are geometric. Every switched segment has its own cascode and is switched at
+that cascode's drain. A shared cascode would change its current density with the code and move the
+mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_hot).
+
+| stage | base fins | segment | ratio when set | against 1.076^n |
+|---|---|---|---|---|
+| reference diode | 16 (rvt) | none | none | none |
+| A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
+| A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
+| B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
+| B diode | 29 (lvt) | 10 dropped on trim2 | 39/29 | +0.32 % |
+| up source and replica | 36 (lvt) | none | none | none |
+
+The nominal gain at code 0 is 39/16 x 24/27 x 36/39 = 2.0, so Icp is 20 uA x 1.076^trim from the
+10 uA reference.
+
+## Bias
+
+The bias holds a beta multiplier with a start-up inverter for `ivco_ref`. `icp_ref` is `vref`
+forced across 17.31 k x rscale by a two-stage amplifier and an n follower, and copied by an
+identical degenerated follower whose drain is `icp_ref`. The sense follower's drain sits on a copy
+of the pump's cascoded reference diode, so both followers see one drain voltage. `pd` high parks
+every mirror and opens the divider and the bias of `vzero`.
+
+`vref` is 0.173 V at tt. 70 % of it comes from VDD through a 428.6 k and 106.1 k divider and
+30 % from `vzero` through 635.7 k, all scaled by rscale. `vzero` is a single-fin nmos_lvt diode of
+200 nm length at about 3 uA, near its zero-temperature point, and moves by about 1 % over the five
+corners. icp_ref x rscale therefore follows 0.75 of a supply step. The supply alone would move it by
+exactly 5 % at the ss and ff corners, the full width of the review rows, so a fully proportional
+reference failed one end whatever the circuit did.
+
+Note that Icp R no longer goes exactly with VDD. The gain count over the ratiometric taps still
+cancels the VDD share, and what is left is a bandwidth term of +1.3 % at ss (0.665 V) and -1.1 to
+-1.4 % at ff (0.735 V), measured as icp_ref x rscale / VDD against tt in the bias runs below.
 
 ## Measured figures (schematic)
+
+Every figure below comes from the schematic at wl = 1, through `signoff sim signoff/legpll.toml
+BENCH --corner CORNER`.
 
 Pump bench `cp`, nominal code 10, currents at 0.35 V:
 
 | corner | mismatch_pct | pm_min_deg | up, uA | down, uA | icp_t0_ua | icp_t8_ua | icp_t15_ua | trim_ratio_err_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.064 | 80.0 | 40.80 | 40.80 | 19.66 | 35.31 | 58.79 | 0.29 |
-| ss_hot | 0.249 | 86.3 | 32.81 | 32.82 | 15.98 | 28.50 | 46.53 | 2.21 |
-| ss_cold | 0.037 | 80.1 | 30.36 | 30.35 | 14.58 | 26.25 | 43.87 | 0.19 |
-| ff_hot | 0.269 | 81.1 | 57.79 | 57.83 | 28.01 | 50.11 | 82.48 | 1.44 |
-| ff_cold | 0.038 | 70.6 | 53.58 | 53.58 | 25.74 | 46.32 | 77.57 | 0.30 |
+| tt | 0.035 | 78.9 | 41.61 | 41.61 | 20.25 | 36.13 | 60.01 | 0.72 |
+| ss_hot | 0.161 | 86.0 | 33.45 | 33.45 | 16.37 | 29.09 | 47.71 | 1.80 |
+| ss_cold | 0.040 | 78.2 | 33.05 | 33.05 | 16.07 | 28.69 | 47.72 | 0.66 |
+| ff_hot | 0.157 | 79.7 | 55.11 | 55.14 | 26.89 | 47.89 | 79.07 | 1.13 |
+| ff_cold | 0.022 | 67.8 | 53.89 | 53.89 | 26.18 | 46.76 | 77.91 | 0.58 |
 
-The worst mismatch is at 0.45 V in every corner. The loop gain of the amplifier loop is 50 to 62 dB
-and crosses over between 50 and 450 MHz. The up-on and down-on states give the same loop gain
-within 0.1 dB, because the replica never switches.
+The worst mismatch is at 0.45 V at every corner. The up current falls by 1.5 to 4.9 % from 0.25 to
+0.45 V, most at ss_hot, where the up cascode nears its triode edge. The amplifier loop has 40 to
+63 dB of gain and crosses over between 16 and 227 MHz. The up-on and down-on states give the same
+loop gain within 0.1 dB, because the replica never switches. At wl = 2 the margin at ff_cold is
+63.5 degrees (cp bench).
 
 Bias bench `bias`, 10 ns supply ramp through 2 ohm:
 
 | corner | startup_ns | icp_ref_ua | ivco_ref_ua | icp_ref_x_rscale_ua | power_bias_uw |
 |---|---|---|---|---|---|
-| tt | 12.2 | 10.00 | 20.33 | 10.00 | 50.9 |
-| ss_hot | 13.9 | 7.92 | 21.13 | 9.50 | 46.9 |
-| ss_cold | 14.0 | 7.92 | 12.75 | 9.50 | 32.7 |
-| ff_hot | 11.2 | 13.12 | 34.63 | 10.50 | 85.0 |
-| ff_cold | 10.8 | 13.13 | 20.59 | 10.50 | 59.0 |
+| tt | 11.9 | 10.00 | 20.56 | 10.00 | 53.0 |
+| ss_hot | 13.3 | 8.02 | 21.50 | 9.63 | 48.5 |
+| ss_cold | 13.9 | 8.02 | 12.87 | 9.63 | 34.2 |
+| ff_hot | 10.9 | 12.98 | 35.10 | 10.39 | 87.9 |
+| ff_cold | 10.7 | 12.95 | 20.76 | 10.36 | 61.8 |
 
-`power_bias_uw` counts the bias supply and the two reference branches it sinks.
+`power_bias_uw` counts the bias supply and the two reference branches it sinks. `ivco_ref` spans
+12.9 uA (ss_cold) to 35.1 uA (ff_hot). That is the beta multiplier's nature (its current goes as
+temperature over R in weak inversion), and the band bank has to cover it.
 
-icp_ref x rscale moves by -5.0 % at the slow corners and +5.0 % at the fast ones. That is the
-supply's own 5 %, since the reference is a fixed fraction of VDD. The circuit adds less than 0.15 %
-at every corner. The row of review finding R5 (within 5 % of typical) is therefore met only to the
-width of the VDD term, and at ff_hot it sits at +5.0 %. The loop cancels the VDD term through the
-ratiometric preset taps, not through the bias.
+Pump gain Icp/icp_ref at codes 0, 8 and 15, from `icp_t0_ua`, `icp_t8_ua` and `icp_t15_ua` of the
+pump bench over `icp_ref_ua` of the bias bench at the same corner:
 
-`ivco_ref` spans 12.7 uA (ss_cold) to 34.6 uA (ff_hot). That is the beta multiplier's nature (its
-current goes as temperature over R in weak inversion), and the band bank has to cover it.
+| corner | code 0 | code 8 | code 15 |
+|---|---|---|---|
+| tt | 2.025 | 3.612 | 6.000 |
+| ss_hot | 2.041 | 3.627 | 5.948 |
+| ss_cold | 2.004 | 3.576 | 5.948 |
+| ff_hot | 2.072 | 3.689 | 6.090 |
+| ff_cold | 2.022 | 3.611 | 6.017 |
+
+The gain moves by 3.4 % of its tt value at code 0 (ss_cold to ff_hot), 3.1 % at code 8 and 2.4 % at
+code 15, and stays within 2.3 % of tt at every code. Twice the fins on the `vbp` cascodes gave
+2.7 % at code 0 but shared too much charge at `pu` (see the failures below). The uncascoded chain of release 0.1 moved by
+14.9 % (1.842 at ss_cold to 2.134 at ff_hot), because each of its three mirrors followed the gap
+between a diode's drain voltage and its output's, which changes with threshold and supply.
 
 Other checks, run by hand outside the benches:
 
-- Power-down at tt: 20 nA out of `icp_ref` and under 1 nA out of `ivco_ref`, but 12 uA still
+- Power-down at tt: 17 nA out of `icp_ref` and under 1 nA out of `ivco_ref`, but 12 uA still
   flows from the bias supply through the start-up pull-up, which fights the power-down pull-down
   on `sense`. A series switch in the pull-up removed it (43 nA) but broke the operating point of
   the pump bench's loop-gain deck at ss_cold and ff_cold, so it was taken out again. This is open.
-- Idle pump leakage into `out` at 0.35 V: 30 pA at ff_hot, 140 pA at ss_hot.
-- Locked-PFD pulses at tt (up and down together for 60 ps at 400 MHz, 0.35 V): net charge
-  0.027 fC a cycle, under 1 fs of static phase error, and 16 uV of ripple on `ctl`.
+- Locked-PFD pulses at tt, code 10 (scratch deck of bias and `cp`, up and down together for 60 ps
+  at 400 MHz, `out` held, charge taken over the last 40 cycles of 400 ns). The net charge into
+  `out` is 0.050, 0.028, -0.001 and -0.062 fC a cycle at 0.25, 0.29, 0.35 and 0.45 V, against
+  0.064, 0.043, 0.017 and -0.034 fC for the release 0.1 pump in the same deck. 0.06 fC is 1.5 ps of
+  static phase error at 41.6 uA.
+- Loop bench at tt and ss_cold, run on a copy of the tree whose configuration also lists
+  `cal_flop`, against the release 0.1 pump, amplifier and bias in the same copy. The static phase
+  error is 1.61 ps at tt (2.22 ps before) and 2.27 ps at ss_cold (3.48 ps before). `loop_lock` is met
+  at tt and missed at ss_cold, as before. The ten-cycle run with a 31 ps late reference moves
+  `vctrl` by -0.004 mV at tt (-0.070 mV before) and by +0.107 mV at ss_cold (+0.045 mV before), so
+  that check has less margin with this pump.
+- Idle pump leakage into `out` was measured on the release 0.1 pump only (30 pA at ff_hot and
+  140 pA at ss_hot).
 
 ## Mismatch run (estimate, not yet a bench)
 
 A threshold shift of one sigma (10 mV over the square root of the fin count) on any one of the six
 matched devices (up source and its copy, fixed halves, stealing and injecting pair) moves the
-up/down mismatch by 2.9 to 3.2 % at tt and 0.35 V. Six such terms give about 7.5 % sigma before the
-amplifier's offset is counted, so the mismatch run will miss its 2 % row by far. The systematic
-cancellation of the CSI loop does nothing for random mismatch between the replica and the output.
-Meeting the row needs roughly 80 times the fins in those devices, degeneration that the 0.7 V
-supply cannot afford, or swapping the output and replica branches from cycle to cycle.
+up/down mismatch by 2.9 to 3.2 % at tt and 0.35 V. This estimate was made on the release 0.1 pump,
+whose up source had no cascode. Six such terms give about 7.5 % sigma before the amplifier's offset
+is counted, so the mismatch run will miss its 2 % row by far. The systematic cancellation of the
+CSI loop does nothing for random mismatch between the replica and the output. Meeting the row
+needs roughly 80 times the fins in those devices, degeneration that the 0.7 V supply cannot afford,
+or swapping the output and replica branches from cycle to cycle.
 
 ## Failures met and their fixes
 
@@ -110,3 +179,32 @@ supply cannot afford, or swapping the output and replica branches from cycle to 
   0.33 V on `ctl` and of the control voltage on `rep` at every site fixed both corners.
 - ngspice (hand run of pump pulses, tt): `tran 1p 41n 0 2p` stopped with "timestep too small" at
   the third pulse edge. The same run with the step limit in `.options maxstep` ran through.
+- Pump gain spread (bench cp with bias, five corners). Icp/icp_ref at code 0 went from 1.842
+  (ss_cold) to 2.134 (ff_hot), 14.9 % of tt, which the gain count cannot see. Each mirror's output
+  drain sat up to 0.24 V from its diode's, by an amount that follows threshold and supply. Slvt
+  cascodes with their gates on the mirror gates now set both drains of every mirror alike.
+- Cascodes on lvt mirror devices (scratch operating point of bias and pump, five corners) left the
+  gain at 2.011 to 2.092, because the mirror devices had only 0.10 to 0.13 V across them, near
+  their triode edge at 105 C. Stage A moved to rvt devices (0.17 V).
+- Zero-supply operating point (bench bias, ss_cold and ff_cold). With nmos_rvt mirror devices in
+  stage B the run stopped with "Transient op failed, timestep too small" at zero supply, also after
+  both retries. A zero-supply operating point of the bias and pump reproduced it at ss_cold with
+  `Nbs1` and `Nbs2` alone in rvt. Stage B went back to lvt.
+- Trim ratios with shared cascodes (bench cp, tt 2.78 %, ff_hot 3.79 %, ss_hot 4.15 %). A segment
+  switched into a shared cascode raised that cascode's current, which moved the mirror drain voltage
+  and pulled code 15 low. Each segment got its own cascode, which gave 0.50 to 1.13 %.
+- Amplifier loop margin after the cascodes (bench cp, ff_cold, 46.1 degrees). The cascoded replica
+  up source raised the resistance at `rep` and the loop gain by 4 to 5 dB, and the crossover rose
+  to 408 MHz. 3 pF on `ctl` gave 54.3 degrees, and 49.6 at wl = 2. 4 pF gave 59.8 degrees, and
+  55.5 at wl = 2, with cascodes of twice the fins at `vbp`, and gives 67.8 degrees with the final
+  one-to-one cascodes there.
+- Loop lock at tt (bench loop, tt, on a copy of the tree whose configuration also lists
+  `cal_flop`). With twice the fins on every cascode, `loop_lock` missed because the ten-cycle run
+  with a 31 ps late reference moved `vctrl` by +0.0013 mV instead of down (-0.070 mV with the
+  release 0.1 pump in the same copy), and the static phase error was 3.95 ps against 2.22 ps. The
+  72-fin up cascode put more capacitance on `pu`, whose idle voltage sat at 0.43 V, so each up
+  edge shared 0.115 fC a cycle into `out` at 0.29 V (0.043 fC for the release 0.1 pump). One-to-one
+  cascodes at `vbp` and a 12-fin up dummy, which holds the idle `pu` near 0.35 V, gave 0.028 fC.
+- `icp_ref` x rscale at ff_cold (bench bias, 10.503 uA against 10.5). The reference was a fixed
+  fraction of VDD, so the 5 % supply step alone reached the row's bound. A 30 % share from `vzero`
+  brought it to 9.63 to 10.39 uA over the five corners.
