@@ -102,6 +102,30 @@ tighter step control when it stops this way.
 - ngspice (hand run of pump pulses, tt): `tran 1p 41n 0 2p` stopped with "timestep too small" at
   the third pulse edge. The same run with the step limit in `.options maxstep` ran through.
 
+- Pump gain spread (cp and bias benches, five corners). Icp/icp_ref at trim 0 ran from 1.842 at
+  ss_cold to 2.134 at ff_hot (14.9 %), which the gain count can't see, because each mirror's
+  output drain sat up to 0.24 V from its diode. Gate-tied slvt cascodes on every mirror device
+  brought the spread to 3.4 % (2.3 % from tt).
+- Cascodes on lvt mirrors alone (scratch operating point, five corners) still left the gain at 2.011
+  to 2.092, because only 0.10 to 0.13 V sat across each mirror device. The first mirror became rvt
+  (0.17 V).
+- An nmos_rvt n mirror stopped the bias bench's zero-supply start with "Transient op failed,
+  timestep too small" at ss_cold and ff_cold, even after both retries. That mirror went back to lvt.
+- Trim ratios with shared cascodes (cp bench: tt 2.78 %, ff_hot 3.79 %, ss_hot 4.15 %). A
+  switched-in segment changed the shared cascode's current density. Each segment now has its own
+  cascode, switched at its drain, which gives 0.50 to 1.13 %.
+- Amplifier margin (cp bench, ff_cold 46.1 deg). The cascoded replica raised the amplifier's loop
+  gain by 4 to 5 dB. 4 pF on `ctl` gives 67.8 deg on the final pump (63.5 deg at `wl = 2`).
+- Loop lock at tt with twice the fins on the up cascode (loop bench on a scratch copy). The ten-cycle
+  correction came out with the wrong sign and the static phase error grew to 3.95 ps, because
+  0.115 fC a cycle was shared at `pu` against 0.043 fC before. One-to-one cascodes at `vbp` and a
+  12-fin up dummy brought it to 0.028 fC, and the loop locked with 1.61 ps.
+- `review_icp_ref_high` missed at ff_cold (bias bench, 10.503 uA against 10.5), because `icp_ref`
+  was exactly proportional to VDD and the rows' window is exactly the supply's 5 %. A 30 % share of
+  `vref` now comes from `vzero`, a long single-fin diode that moves about 1 % over corners, so
+  `icp_ref` follows three quarters of a supply step (9.63 to 10.39 uA). The bandwidth error this
+  leaves is +1.3 % at ss and -1.1 to -1.4 % at ff.
+
 ## Phase detector, loop filter and preset
 
 - Operating point of the detector failed at tt (scratch deck, first cut). The `qb` nodes had no
