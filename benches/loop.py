@@ -1,4 +1,4 @@
-"""Closed loop at one corner: the settling run and ten reference cycles on transistors."""
+"""Loop bench"""
 
 import argparse
 import math
@@ -8,16 +8,24 @@ import subprocess
 import sys
 import time as clock
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from legpll import lock, loopcalc, measure, sim
+# Python puts this script's folder first on the path, where benches/model.py would shadow the model
+# package, so drop it.
+if sys.path and Path(sys.path[0]).resolve() == Path(__file__).resolve().parent:
+    sys.path.pop(0)
+
+from legpll import lock, loopcalc, measure, sim  # noqa: E402
+from model import compare, fit  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model.analog import Oscillator  # noqa: E402
 
 F_REF = 400e6
 T_REF = 1 / F_REF
 N = 8
 BANDWIDTH = 6e6
-V_LOW, V_MID, V_HIGH = 0.25, 0.35, 0.45
 OSCILLATOR_TOLERANCE = 5e-4
 OSCILLATOR_STEPS = 4
 R, C1, C2 = 3.8e3, 20e-12, 1.1e-12
@@ -29,8 +37,12 @@ LOCK_OFFSET_MAX = 250e-12
 LOCK_WANDER_MAX = 2e-12
 
 # settling run, counted in reference cycles after the step
-SETTLE_RELEASE = 12e-9
-SETTLE_STEP = 15e-9
+SETTLE_RELEASE = 24e-9
+SETTLE_STEP = 30e-9
+# The pump amplifier's ctl starts here, near its working level at every corner, because from 0 V it
+# slews for about 100 ns and leaves the down current short of the up current meanwhile.
+SETTLE_CTL = 0.33
+CTL_WATCH = 20e-9
 PHASE_STEP = 100e-12
 SETTLE_CYCLES = 152
 SETTLE_BLOCK = 64
@@ -92,6 +104,7 @@ class Settle:
     ripple: float
     vctrl_final: float
     slow: dict
+    ctl_step: tuple
 
 
 class Loop:
@@ -222,48 +235,47 @@ class Loop:
         self.measured[band, vctrl] = frequency
         return frequency
 
-    def choose_band(self, target):
-        """Fastest band whose frequency at the low tap lies at least 15 % of a span below the target."""
-        rising = self.frequency(15, V_LOW) > self.frequency(0, V_LOW)
+    def operating_point(self, params, band, target):
+        """Control voltage for the target, starting from the fit's band table and refined on the oscillator."""
+        oscillator = Oscillator(params.band_control, params.band_table)
+        vctrl = oscillator.control_for(band, target)
+        if vctrl is None:
+            raise sim.SimError(f"band {band} does not reach {target / 1e9:.3f} GHz in the fit's band table")
+        slope, curvature = local_curve(params, band, vctrl)
 
-        def fits(band):
-            f_low, f_high = self.frequency(band, V_LOW), self.frequency(band, V_HIGH)
-            return f_low <= target - 0.15 * (f_high - f_low)
-
-        # search over codes ordered from slowest to fastest
-        order = list(range(16)) if rising else list(range(15, -1, -1))
-        if not fits(order[0]):
-            raise sim.SimError(f"even the slowest band runs above {target / 1e9:.3f} GHz at the low tap")
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high + 1) // 2
-            if fits(order[middle]):
-                low = middle
-            else:
-                high = middle - 1
-        return order[low]
-
-    def operating_point(self, band, target):
-        """Control voltage for the target, and the band's curve as a quadratic about it."""
-        volts = np.array([V_LOW, V_MID, V_HIGH])
-        freqs = np.array([self.frequency(band, volt) for volt in volts])
-        if not freqs[0] <= target <= freqs[2]:
-            raise sim.SimError(f"band {band} spans {freqs[0] / 1e9:.3f} to {freqs[2] / 1e9:.3f} GHz, "
-                               f"short of {target / 1e9:.3f} GHz")
-        fit = np.polyfit(volts, freqs, 2)
-        roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
-                 if abs(root.imag) < 1e-12 and V_LOW - 0.01 <= root.real <= V_HIGH + 0.01]
-        vctrl = float(min(roots, key=lambda root: abs(root - V_MID)))
-        slope = float(np.polyval(np.polyder(fit), vctrl))
-
-        # refine on the oscillator, since the quadratic can miss by 0.3 % low in the band
+        # refine on the oscillator, since the band table is taken on a sweep and can miss by a few tenths of a percent
         for _ in range(OSCILLATOR_STEPS):
             error = self.frequency(band, vctrl) - target
             if abs(error) <= OSCILLATOR_TOLERANCE * target:
-                return vctrl, slope, float(fit[0])
+                return vctrl, slope, curvature
             vctrl -= error / slope
         raise sim.SimError(f"band {band} does not come within {OSCILLATOR_TOLERANCE:.0e} of "
                            f"{target / 1e9:.3f} GHz in {OSCILLATOR_STEPS} runs")
+
+
+def local_curve(params, band, vctrl):
+    """Slope (Hz/V) and half the second derivative of a band's curve at vctrl, from the three nearest table points."""
+    control = np.asarray(params.band_control, dtype=float)
+    row = np.asarray(params.band_table[band], dtype=float)
+    nearest = np.sort(np.argsort(np.abs(control - vctrl))[:3])
+    quadratic = np.polyfit(control[nearest], row[nearest], 2)
+    return float(np.polyval(np.polyder(quadratic), vctrl)), float(quadratic[0])
+
+
+def logic_codes(result):
+    """Band and trim from a cold start of the logic around the model; one that failed or didn't lock is refused."""
+    problems = list(getattr(result, "problems", None) or [])
+    if problems:
+        raise sim.SimError(f"the cold start of the logic failed: {problems[0]}")
+    if getattr(result, "cal_fail", True):
+        raise sim.SimError("the logic ends in CAL_FAIL at this corner in the model")
+    if not getattr(result, "locked", False):
+        raise sim.SimError(f"the logic does not lock in the model at this corner (band {getattr(result, 'band', '?')}, "
+                           f"trim {getattr(result, 'trim', '?')})")
+    band, trim = int(result.band), int(result.trim)
+    if not (0 <= band < 16 and 0 <= trim < 16):
+        raise sim.SimError(f"the cold start gave band {band} and trim {trim}, outside the four-bit codes")
+    return band, trim
 
 
 def split_control(text):
@@ -313,13 +325,11 @@ def read_finals(path, nodes):
     return values
 
 
-def calibrate(loop, target):
-    """Band, trim and preset control voltage from the oscillator at this corner."""
+def calibrate(loop, params, band, trim, target):
+    """Preset control voltage on the oscillator for the logic's band, and the loop it gives with the logic's trim."""
     corner = loop.corner
-    band = loop.choose_band(target)
-    vctrl, slope, curvature = loop.operating_point(band, target)
+    vctrl, slope, curvature = loop.operating_point(params, band, target)
     r, c1, c2 = R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale
-    trim = loopcalc.trim_for_bandwidth(slope, N, r, c1, c2, BANDWIDTH)
     unity, margin = loopcalc.crossover(loopcalc.icp_of_code(trim), slope, N, r, c1, c2)
     print(f"band {band}, vctrl {vctrl:.4f} V, Kvco {slope / 1e9:.3f} GHz/V, trim {trim}: "
           f"crossover {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
@@ -433,7 +443,7 @@ def ten_cycle_run(loop, calibration, alignment, step, slow):
 
 def judge_settling(corner, folder, step):
     """Lock verdict on the settling run's record so far, the reference stepped at `step`."""
-    time, ref, fb, vctrl, _, early, late = sim.read_columns(folder / "settle.dat")
+    time, ref, fb, vctrl, _, early, late, ctl = sim.read_columns(folder / "settle.dat")
     half = corner.vdd / 2
     ref_edges, fb_edges = measure.crossings(time, ref, half), measure.crossings(time, fb, half)
     times, errors = lock.phase_errors(ref_edges, fb_edges, step)
@@ -444,7 +454,14 @@ def judge_settling(corner, folder, step):
     print(f"  {times.size} cycles after the step: {tail.model} tail to {tail.final * 1e12:.2f} ps, "
           f"{tail.remainder * 1e12:.2f} ps to go ({tail.reason}), slips {slips}, flags "
           f"{'quiet' if quiet else 'raised'}", file=sys.stderr)
-    return time, ref, fb, vctrl, ref_edges, fb_edges, times, errors, tail, slips, quiet
+    return time, ref, fb, vctrl, ctl, ref_edges, fb_edges, times, errors, tail, slips, quiet
+
+
+def ctl_at_step(time, ctl, step):
+    """The pump amplifier's ctl at the step and CTL_WATCH later."""
+    if not (time[0] <= step and step + CTL_WATCH <= time[-1]):
+        raise measure.MeasureError("the record does not reach past the step")
+    return float(np.interp(step, time, ctl)), float(np.interp(step + CTL_WATCH, time, ctl))
 
 
 def settling_run(loop, calibration, alignment):
@@ -465,7 +482,7 @@ def settling_run(loop, calibration, alignment):
         "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
         "delay": f"{alignment['divider_delay']:.4g}", "t_align": f"{align:.6g}",
         "t_release": f"{SETTLE_RELEASE:.4g}", "t_step": f"{step:.6g}",
-        "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}"}
+        "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}", "ctl0": f"{SETTLE_CTL:g}"}
 
     # judge each block, and keep the last verdict
     judged = []
@@ -479,29 +496,86 @@ def settling_run(loop, calibration, alignment):
                               lambda node: node.startswith(SLOW_PREFIXES) or node in SLOW_NETS)
     if "xcp.ctl" not in slow:
         raise sim.SimError("the settling run gives no final value for the pump amplifier's xcp.ctl")
-    time, ref, fb, vctrl, ref_edges, fb_edges, times, errors, tail, slips, quiet = judged[0]
+    time, ref, fb, vctrl, ctl, ref_edges, fb_edges, times, errors, tail, slips, quiet = judged[0]
+    ctl_step = ctl_at_step(time, ctl, step)
+    print(f"settling run: ctl {ctl_step[0]:.4f} V at the step, {ctl_step[1]:.4f} V {CTL_WATCH * 1e9:.0f} ns later",
+          file=sys.stderr)
     window = time >= time[-1] - SPUR_CYCLES * T_REF
     ripple = measure.first_harmonic(time[window], vctrl[window], F_REF)
     locked = slips == 0 and tail.settled and quiet
     mean = float(np.mean(errors[-lock.FLAG_CYCLES:]))
     np.savez_compressed(corner.folder / "lock.npz", time=time, ref=ref, fb=fb, vctrl=vctrl, ref_edges=ref_edges,
-                        fb_edges=fb_edges, step=step, phase_step=PHASE_STEP, times=times, errors=errors)
+                        fb_edges=fb_edges, step=step, phase_step=PHASE_STEP, times=times, errors=errors, ctl=ctl)
     print(f"settling run: locked {locked}, settles to {tail.final * 1e12:.2f} ps with "
           f"{tail.remainder * 1e12:.2f} ps to go, ripple {ripple * 1e6:.2f} uV, ctl {slow['xcp.ctl']:.4f} V",
           file=sys.stderr)
     return Settle(ref_edges=ref_edges, fb_edges=fb_edges, step_time=step, step_size=PHASE_STEP,
                   times=times, errors=errors, tail=tail, slips=slips, flags_quiet=quiet, locked=locked,
                   cycles=int(times.size), mean=mean, ripple=ripple,
-                  vctrl_final=float(np.mean(vctrl[window])), slow=slow)
+                  vctrl_final=float(np.mean(vctrl[window])), slow=slow, ctl_step=ctl_step)
+
+
+def model_response(params, band, trim, settle):
+    """The model's phase error on the settling run's step, started at the model's own lock point."""
+    vctrl = model_loop.lock_point(params, band, N)
+    if vctrl is None:
+        raise sim.SimError(f"band {band} does not reach {N * F_REF / 1e9:.1f} GHz in the model")
+    duration = settle.step_time + (settle.times[-1] - settle.times[0]) + 2 * T_REF
+    try:
+        times, errors = model_loop.step_response(params, band, trim, N, vctrl, settle.step_size, settle.step_time,
+                                                 duration)
+    except model_loop.ModelError as problem:
+        raise sim.SimError(f"the model's step run: {problem}") from None
+    return vctrl, times, errors
+
+
+def step_features(name, times, errors, step):
+    """Crossover, undershoot and settling time of one response, printed."""
+    try:
+        crossover, undershoot, settle = compare.features(times, errors, step, *compare.design_filter())
+    except (compare.CompareError, model_loop.ModelError) as problem:
+        raise sim.SimError(f"the {name} response can't be compared: {problem}") from None
+    print(f"  {name:11s} crossover {crossover / 1e6:6.3f} MHz, undershoot {100 * undershoot:5.2f} % of the step, "
+          f"within 5 % after {settle * 1e9:6.1f} ns", file=sys.stderr)
+    return crossover, undershoot, settle
+
+
+def model_comparison(params, band, trim, settle):
+    """model_error_pct of the model against the settling run, which is the reference, and both responses' parts."""
+    vctrl, times, errors = model_response(params, band, trim, settle)
+    print(f"model step run from its lock point {vctrl:.4f} V, band {band}, trim {trim}", file=sys.stderr)
+    parts = {"transistors": step_features("transistors", settle.times, settle.errors, settle.step_size),
+             "model": step_features("model", times, errors, settle.step_size)}
+    try:
+        error = compare.model_error_pct(times, errors, settle.times, settle.errors, settle.step_size)
+    except (compare.CompareError, model_loop.ModelError) as problem:
+        raise sim.SimError(f"the model can't be compared with the settling run: {problem}") from None
+    print(f"model_error_pct {error:.2f} %", file=sys.stderr)
+    return error, parts, vctrl
 
 
 def measure_bench(corner):
     loop = Loop(corner)
     target = N * F_REF
 
-    # band, operating point and trim from the oscillator at this corner
+    # fit the model on this corner's block runs
+    params = fit.fit(corner, f"loop bench (benches/loop.py) at {corner.name}, wl {corner.wl:g}")
+    params.to_json(corner.folder / "model_params.json")
+
+    # band and trim from a cold start of the logic around the model
+    from model import coldstart
+
+    print(f"cold start of the logic around the model, N = {N}", file=sys.stderr)
+    try:
+        cold = coldstart.cold_start(params, N, folder=corner.folder / "coldstart")
+    except coldstart.ColdStartError as problem:
+        raise sim.SimError(f"the cold start did not run: {problem}") from None
+    band, trim = logic_codes(cold)
+    print(f"logic: locked after {cold.lock_time_s * 1e6:.3f} us, band {band}, trim {trim}", file=sys.stderr)
+
+    # preset control voltage on the oscillator for that band
     print(f"oscillator at {corner}", file=sys.stderr)
-    calibration = calibrate(loop, target)
+    calibration = calibrate(loop, params, band, trim, target)
 
     # divider and reference chain delays for the fitted divider
     first = alignment_run(loop, calibration, calibration.vctrl)
@@ -509,6 +583,7 @@ def measure_bench(corner):
           f"reference chain {first['chain'] * 1e12:.1f} ps", file=sys.stderr)
 
     settle = settling_run(loop, calibration, first)
+    model_error, parts, model_vctrl = model_comparison(params, band, trim, settle)
 
     # preset the whole loop onto the target, slow nodes from the settling run
     vctrl = calibration.vctrl
@@ -551,6 +626,11 @@ def measure_bench(corner):
         "settle_ripple_uv": settle.ripple * 1e6,
         "settle_vctrl_v": settle.vctrl_final,
         "ctl_settled_v": settle.slow["xcp.ctl"],
+        "ctl_step_v": settle.ctl_step[0],
+        "ctl_step_later_v": settle.ctl_step[1],
+        "model_error_pct": model_error,
+        "model_vctrl_v": model_vctrl,
+        "cold_lock_time_us": cold.lock_time_s * 1e6,
         "transistor_count_right": int(count_right),
         "transistor_correction_right": int(correction_right),
     }
@@ -561,6 +641,9 @@ def measure_bench(corner):
                     f"{label}_correction_mv": ten["correction"] * 1e3,
                     f"{label}_offset_ps": ten["offset"] * 1e12,
                     f"{label}_ctl_release_v": ten["ctl_release"]}
+    for name, (crossover, undershoot, settling) in parts.items():
+        figures |= {f"{name}_crossover_mhz": crossover / 1e6, f"{name}_undershoot_pct": 100 * undershoot,
+                    f"{name}_settle_ns": settling * 1e9}
     figures |= {
         "divider_delay_ps": first["divider_delay"] * 1e12,
         "band": calibration.band,

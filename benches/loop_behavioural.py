@@ -2,20 +2,27 @@
 
 import sys
 
-from legpll import loopcalc, measure, sim
+from legpll import measure, sim
+from model.coldstart import cold_start
+from model.params import Params
 
-sys.path.insert(0, str(sim.ROOT / "benches"))
+sys.path.append(str(sim.ROOT / "benches"))
 import loop as bench  # noqa: E402
+
+# the typical parameter set that the logic bench uses too
+TYPICAL = sim.ROOT / "tests/cases/model_tt.json"
 
 
 def main():
     corner = sim.local_corner("tt", sim.ROOT / "build/loop_behavioural")
     loop = bench.Loop(corner, behavioural=True)
     target = bench.N * bench.F_REF
-    band = loop.choose_band(target)
-    vctrl, slope, _ = loop.operating_point(band, target)
-    trim = loopcalc.trim_for_bandwidth(slope, bench.N, bench.R, bench.C1, bench.C2, bench.BANDWIDTH)
-    print(f"band {band}, vctrl {vctrl:.4f} V, Kvco {slope / 1e9:.3f} GHz/V, trim {trim}")
+
+    # take band and trim from the logic's calibration around the typical model
+    params = Params.from_json(TYPICAL)
+    band, trim = bench.logic_codes(cold_start(params, bench.N))
+    calibration = bench.calibrate(loop, params, band, trim, target)
+    vctrl = calibration.vctrl
 
     # align, step the reference and settle in one run
     params = bench.code_params("band", band, 4) | bench.code_params("trim", trim, 4) | {

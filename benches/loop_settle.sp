@@ -16,6 +16,7 @@ legpll loop settling, behavioural oscillator and divider
 .param phase_step=100p
 .param t_stop=400n
 .param max_step=20p
+.param ctl0=0.33
 
 * tighten the charge tolerance so that the step shrinks at every clock edge and grows between them
 .options chgtol=1e-16
@@ -77,12 +78,15 @@ cw_ref ref 0 {1f*wl}
 * preset the filter
 .ic v(vctrl)={vctrl0} v(c1)={vctrl0}
 
+* start the pump amplifier near its working level, since it slews for about 100 ns from 0 V
+.ic v(xcp.ctl)={ctl0}
+
 * start from zero with the supplies, so that the preset holds at every corner
 .tran {max_step} {t_stop} 0 {max_step} uic
 
 * The bench sends the lines after run through a pipe at each pause, so run must come first.
 .control
 run
-wrdata settle.dat v(ref) v(fb) v(vctrl) i(vdd) v(early) v(late)
+wrdata settle.dat v(ref) v(fb) v(vctrl) i(vdd) v(early) v(late) v(xcp.ctl)
 .endc
 .end

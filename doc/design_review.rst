@@ -43,8 +43,8 @@ covered yet" names the part that is missing.
        0.232 V (N 9); with 8 % top steps against a 9.4 % span at ss the top bands can leave a gap.
      - high
      - Search at the 0.25 V tap for the fastest band at least a margin below target; steps at most
-       5.5 % and span at least 8 % at every corner. The margin is 2.5 % of the target, 15 % of a
-       17 % span, because 1.2 % (15 % of the smallest span) put lock at 0.265 V.
+       5.5 % and span at least 8 % at every corner. The margin is 3.0 % of the target, 15 % of a
+       20 % span, because 1.2 % (15 % of the smallest span) and 2.5 % put lock at 0.265 V.
      - Row ``band_overlap``. Rows ``review_lock_vctrl_low`` and ``review_lock_vctrl_high``: the
        model's cold starts at N 8, 9 and 10 lock within 0.27 to 0.43 V. The logic bench's cases
        with the target 0.9 and 0.1 of a step past a band (row ``logic_bench``).

@@ -1,7 +1,7 @@
 // Calibration and lock sequencer
 
 module legpll_seq #(
-    parameter int BAND_MARGIN_PERMILLE = 25
+    parameter int BAND_MARGIN_PERMILLE = 30
 ) (
     input  logic        clk,
     input  logic        rst_n,

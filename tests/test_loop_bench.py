@@ -233,3 +233,114 @@ def test_blocks_refuse_a_block_that_wrote_nothing(tmp_path, monkeypatch):
     bench = fake_loop(tmp_path, monkeypatch, PIPED.replace('set -- $line; echo "1 2" > "$2"', 'true'))
     with pytest.raises(sim.SimError, match="wrote no out.dat"):
         bench.run_in_blocks(DECK, "settle", {}, [1e-9], lambda last: True, lambda node: True)
+
+
+# band and trim from the logic
+def cold_start_result(**changes):
+    from model.coldstart import ColdStart
+
+    fields = {"n": 8, "locked": True, "lock_time_s": 2.3e-6, "band": 4, "trim": 6, "counts": {}, "cal_fail": False,
+              "vctrl": 0.31, "cycles": 1000, "trace": {}, "problems": []}
+    return ColdStart(**(fields | changes))
+
+
+def test_codes_come_from_the_cold_start():
+    assert loop.logic_codes(cold_start_result()) == (4, 6)
+    assert loop.logic_codes(cold_start_result(band=11, trim=2)) == (11, 2)
+
+
+def test_codes_refuse_cal_fail():
+    with pytest.raises(sim.SimError, match="CAL_FAIL"):
+        loop.logic_codes(cold_start_result(cal_fail=True, locked=False))
+
+
+def test_codes_refuse_a_cold_start_without_lock():
+    with pytest.raises(sim.SimError, match="does not lock"):
+        loop.logic_codes(cold_start_result(locked=False, lock_time_s=None))
+
+
+def test_codes_refuse_a_failed_or_garbled_cold_start():
+    with pytest.raises(sim.SimError, match="X on band"):
+        loop.logic_codes(cold_start_result(problems=["X on band at cycle 3"]))
+    with pytest.raises(sim.SimError, match="four-bit"):
+        loop.logic_codes(cold_start_result(band=16))
+    with pytest.raises(sim.SimError):
+        loop.logic_codes(object())
+
+
+def test_bench_has_no_band_search_or_trim_choice_of_its_own():
+    source = (sim.ROOT / "benches/loop.py").read_text()
+    assert not hasattr(loop.Loop, "choose_band")
+    assert "trim_for_bandwidth" not in source
+
+
+def test_local_curve_of_a_quadratic_band():
+    from model.params import Params
+
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    control = np.asarray(params.band_control)
+    params.band_table[3] = list(3.2e9 + 2.5e9 * (control - 0.3) + 4e9 * (control - 0.3) ** 2)
+    slope, curvature = loop.local_curve(params, 3, 0.32)
+    assert slope == pytest.approx(2.5e9 + 8e9 * 0.02, rel=1e-9)
+    assert curvature == pytest.approx(4e9, rel=1e-9)
+
+
+def test_ctl_at_step_and_later():
+    time = np.linspace(0, 100e-9, 1001)
+    ctl = 0.3 + 0.3e6 * time
+    before, after = loop.ctl_at_step(time, ctl, 40e-9)
+    assert before == pytest.approx(0.312) and after == pytest.approx(0.318)
+    with pytest.raises(measure.MeasureError):
+        loop.ctl_at_step(time, ctl, 90e-9)
+
+
+# model against the settling run
+def model_settle(params, gain=1.0):
+    """A stand-in settling run: the model's own step response, with the pump current scaled by gain."""
+    from types import SimpleNamespace
+
+    from model import loop as model_loop
+
+    scaled = type(params)(**{**params.__dict__, "icp_up": [gain * value for value in params.icp_up],
+                             "icp_down": [gain * value for value in params.icp_down]})
+    band = 4
+    vctrl = model_loop.lock_point(scaled, band, 8)
+    step = loop.step_time(0.3e-9, loop.SETTLE_STEP)
+    times, errors = model_loop.step_response(scaled, band, 6, 8, vctrl, loop.PHASE_STEP, step, step + 160 * T)
+    after = times > step
+    return SimpleNamespace(times=times[after], errors=errors[after], step_time=step, step_size=loop.PHASE_STEP)
+
+
+def test_model_against_itself_gives_zero(monkeypatch):
+    from model.params import Params
+
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1")
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    error, parts, _ = loop.model_comparison(params, 4, 6, model_settle(params))
+    assert error == pytest.approx(0, abs=1e-6)
+    assert parts["model"] == pytest.approx(parts["transistors"])
+
+
+def test_model_against_a_doubled_pump_fails(monkeypatch):
+    from model.params import Params
+
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1")
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    error, parts, _ = loop.model_comparison(params, 4, 6, model_settle(params, 2.0))
+    assert error > 20
+    assert parts["transistors"][0] > 1.5 * parts["model"][0]
+
+
+def test_model_against_a_garbled_run_fails(monkeypatch):
+    from model.params import Params
+
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1")
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    settle = model_settle(params)
+    settle.errors = settle.errors.copy()
+    settle.errors[5] = np.nan
+    with pytest.raises(sim.SimError):
+        loop.model_comparison(params, 4, 6, settle)

@@ -11,7 +11,7 @@ BANDS = 16
 BAND_CYCLES = 32
 GAIN_CYCLES = 160
 # band margin in tenths of a percent of the target count: 15 % of the smallest allowed span of 8 %
-BAND_MARGIN_PERMILLE = 25
+BAND_MARGIN_PERMILLE = 30
 QUARTER = 4
 
 

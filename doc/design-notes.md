@@ -221,3 +221,46 @@ tighter step control when it stops this way.
 - The loop bench could not run under `signoff sim` once `calcount` used the new `cal_flop` leaf,
   because the bench's cell list lacked it (loop, every corner). The cell was added to the loop,
   model and cal benches.
+
+## Model and calibration
+
+- The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
+  0.2665 V at tt and 0.2648 V at ss_cold (model bench, runs `run4_tt` and `run3_ss_cold`), under
+  the 0.27 V that lock must clear. The chosen band rises 1.3 to 1.9 % from the 0.25 V tap to 0.27 V.
+  A margin of 2.5 % mended tt (0.2835 V) but left ss_cold at 0.2648 V (model, ss_cold, run
+  `model_ss_cold`), because the taps follow the supply and the 0.25 V tap sits at 0.2375 V there,
+  where band 7 still counted 249 against a limit of 250. A margin of 3.0 % puts lock within 0.277
+  to 0.345 V at ss_cold, ss_hot and ff_hot (runs `model30_*`).
+- The counted gain read 6.4 % below the local slope at lock at ss_cold (N 8, band 5, lock at
+  0.329 V; model bench, every band that locks N 8), against the bandwidth ledger's 5 %, because the
+  tuning curve still bends between the taps. It was +21 % with the first oscillator, and the
+  straighter curve brought every other corner to 2.8 to 4.9 %. The 3.0 % margin did not move it
+  (6.43 %, run `model30_ss_cold`). `bandwidth_trim` is met with 9.9 % worst at that corner, and the
+  row `review_gain_slope` stays listed.
+- The model fit's DC sweep of 32 pump sites did not converge at ss_cold and fell back to a
+  transient operating point after 9.5 CPU minutes. The pump fit (`benches/model_cp.sp`) is now a
+  transient that ramps the supplies, starts `ctl` at 0.3 V and steps the control voltage, with the
+  down current taken at trim codes 0, 5, 10 and 15. It takes 51 s at ss_cold.
+- The model compared with the settling run gave 144 % at tt, with a fitted crossover of 2.4 MHz
+  for the transistors against 5.9 MHz for the model. The settling deck starts with `uic`, so the
+  pump amplifier's `ctl` started at 0 V and slewed for about 100 ns, with the down current about
+  half the up current, while the step fell at 15 ns. `ctl` now starts at 0.33 V, the hold is
+  released at 24 ns and the step falls at 30 ns. `ctl` moves less than 0.4 mV over the 20 ns after
+  the step, and the model agrees within 3.5 % at every corner (loop, runs `a_*`).
+
+## Crossings
+
+Each block's shortest bench was run once at four crossings of the ranges (`make crossings`,
+`doc/crossings.md`, schematic, `wl = 1`). These failed, and none is mended yet:
+
+- The oscillator's lowest band read 3.22 GHz at 0.25 V against the 3.0 GHz row at ss_hot with
+  fast passives (rscale and cscale 0.8). Every share of the ring current is set by a resistor
+  scaled by rscale, so the ring runs about 20 % fast when the passives are low and the
+  transistors slow. The sign-off corners pair slow transistors with slow passives. A ring current
+  that does not follow the resistor spread would mend it.
+- The pump's trim ratios read 4.35 % off 1.076 a step against the 3 % row at the same crossing,
+  because `icp_ref` (VDD over a resistor) rises by a quarter and the last mirror runs at a higher
+  current density than at any sign-off corner.
+- The pump's loop-gain deck (`cp_ac`) stopped in its transient operating point ("timestep too
+  small") at ss_cold with a 0.735 V supply, so the pump rows have no figure there. The same deck
+  runs at every sign-off corner.
