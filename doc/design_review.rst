@@ -114,7 +114,7 @@ covered yet" names the part that is missing.
        8.6 % unseen.
      - high
      - The logic counts between the taps that bracket lock; a straighter tuning curve; cascoded
-       trim mirrors for the pump's gain; the ledger in the block note of the oscillator.
+       trim mirrors for the pump's gain; every measured term in the block note "Bandwidth ledger".
      - Rows ``review_gain_slope`` and ``bandwidth_trim`` (every N and every band that locks it).
    * - V3
      - The mismatch model has no length term; longer channels give at best 3.7 % sigma against
