@@ -222,6 +222,13 @@ tighter step control when it stops this way.
   because the bench's cell list lacked it (loop, every corner). The cell was added to the loop,
   model and cal benches.
 
+- The loop bench took 1809 CPU seconds at ff_cold in the whole CI run on commit 5dcb083, 9 s over
+  the 30 minutes that a bench may take at one corner. Its model fit took 626 s there and its first
+  alignment run stopped twice with "timestep too small" before it passed on the runner's third set
+  of step controls. The other corners took 1295 to 1408 s. Not mended yet: the loop bench measures
+  the oscillator again after the fit, and the fit's divider search runs up to 9 GHz, so both are
+  places to find the time.
+
 ## Model and calibration
 
 - The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
