@@ -173,7 +173,7 @@ count instead of taking it off.
 
 ## Results (model)
 
-Bench `logic` with `signoff sim signoff/legpll.toml logic --corner tt` (run `logic1`), on the
+Bench `logic` with `signoff sim signoff/legpll.toml logic --corner tt` (run `logic2`), on the
 typical parameter set `tests/cases/model_tt.json` that the model bench fitted at tt with `wl = 1`
 on the schematic. The logic is the RTL in Icarus 13.0 and the analog side is the model.
 
@@ -188,11 +188,12 @@ The cold-start cases gave these codes, with `vctrl` read 100 cycles after lock.
 | N | lock, cycles | lock, us | band | trim | `vctrl`, V |
 |---|---|---|---|---|---|
 | 8 | 906 | 2.265 | 4 | 6 | 0.306 |
-| 9 | 900 | 2.250 | 8 | 6 | 0.284 |
+| 9 | 895 | 2.238 | 7 | 7 | 0.337 |
 | 10 | 907 | 2.268 | 10 | 7 | 0.330 |
 
 With the logic fault applied to a copy of the project, the same bench counted 10 failed cases of
-18 (run in a scratch copy at tt).
+18 with the earlier margin of 2.5 % (a scratch copy at tt), and the whole sign-off run on commit
+5dcb083 caught the fault with the margin of 3.0 %.
 
 ## Design failures
 
