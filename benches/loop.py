@@ -141,19 +141,12 @@ class Loop:
         name keep(name) accepts. A run that stops with "timestep too small" is repeated from the
         start with the runner's tighter step controls.
         """
-        for attempt, options in enumerate(sim.RETRIES):
-            try:
-                return self._blocks_once(path, name, params, stops, judge, keep, options)
-            except sim.SimError as problem:
-                if "timestep too small" not in str(problem).lower() or attempt == len(sim.RETRIES) - 1:
-                    raise
-                print(f"{name}: timestep too small, again with '{sim.RETRIES[attempt + 1]}'", file=sys.stderr)
+        return sim.with_retries(name, lambda options: self._blocks_once(path, name, params, stops, judge, keep,
+                                                                         options))
 
     def _blocks_once(self, path, name, params, stops, judge, keep, options):
         folder = self.corner.folder
-        for link, target in (("header.spice", self.corner.header), ("cells.spice", self.corner.netlist)):
-            if not (folder / link).exists():
-                (folder / link).symlink_to(target)
+        sim.link_inputs(self.corner)
         deck, commands = split_control(sim.deck_text(self.deck(path), params, options))
         (folder / f"{name}.sp").write_text(deck)
         outputs = [folder / command.split()[1] for command in commands if command.lower().startswith("wrdata ")]
@@ -212,10 +205,8 @@ class Loop:
                 process.kill()
                 process.wait()
             (folder / f"{name}.log").write_text("".join(log))
-            after = os.times()
-            spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+            spent = sim.spent_since(before)
             self.cpu_seconds += spent
-            sim.cpu_total += spent
             self.runs += 1
             print(f"{name}: ngspice {clock.time() - began:.1f} s wall, {spent:.1f} s CPU at {self.corner.name}",
                   file=sys.stderr)

@@ -85,21 +85,40 @@ def run(corner, deck, name, params=None, outputs=(), extra="", retries=RETRIES):
     is run again with the tighter step controls of retries, which follow extra in the deck.
     """
     run.cpu_seconds = 0.0
-    for attempt, options in enumerate(retries):
+    return with_retries(name, lambda options: _run_once(corner, deck, name, params, outputs,
+                                                        "\n".join(filter(None, [extra, options]))), retries)
+
+
+def with_retries(name, attempt, retries=RETRIES):
+    """attempt(options) with each set of step controls in turn, for as long as it stops with "timestep too small"."""
+    for number, options in enumerate(retries):
         try:
-            return _run_once(corner, deck, name, params, outputs, "\n".join(filter(None, [extra, options])))
+            return attempt(options)
         except SimError as problem:
-            if "timestep too small" not in str(problem).lower() or attempt == len(retries) - 1:
+            if "timestep too small" not in str(problem).lower() or number == len(retries) - 1:
                 raise
-            print(f"{name}: timestep too small, again with '{retries[attempt + 1]}'", file=sys.stderr)
+            print(f"{name}: timestep too small, again with '{retries[number + 1]}'", file=sys.stderr)
+
+
+def link_inputs(corner):
+    """Link the header and cells that signoff wrote into the corner's folder, where a deck includes them."""
+    for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        if not (corner.folder / link).exists():
+            (corner.folder / link).symlink_to(target)
+
+
+def spent_since(before):
+    """CPU seconds of child processes since os.times() gave before; added to cpu_total."""
+    global cpu_total
+    after = os.times()
+    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_total += spent
+    return spent
 
 
 def _run_once(corner, deck, name, params, outputs, extra):
-    global cpu_total
     folder = corner.folder
-    for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
-        if not (folder / link).exists():
-            (folder / link).symlink_to(target)
+    link_inputs(corner)
     path = folder / f"{name}.sp"
     path.write_text(deck_text(deck, params, extra))
     for output in outputs:
@@ -109,10 +128,8 @@ def _run_once(corner, deck, name, params, outputs, extra):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    after = os.times()
-    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    spent = spent_since(before)
     run.cpu_seconds += spent
-    cpu_total += spent
     print(f"{name}: ngspice {time.time() - began:.1f} s wall, {spent:.1f} s CPU at {corner.name}", file=sys.stderr)
     problems = fatal_lines(log)
     if done.returncode != 0 or problems:
