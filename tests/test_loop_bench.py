@@ -8,6 +8,8 @@ import pytest
 
 from legpll import measure, sim
 
+from fakes import fake_corner, fake_ngspice
+
 sys.path.insert(0, str(sim.ROOT / "benches"))
 import loop  # noqa: E402
 
@@ -185,17 +187,8 @@ done
 
 
 def fake_loop(tmp_path, monkeypatch, script):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    corner = sim.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1",
-                         "SIGNOFF_CSCALE": "1", "SIGNOFF_WL": "1", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                         "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    fake_ngspice(tmp_path, monkeypatch, script)
+    corner = fake_corner(tmp_path)
     return loop.Loop(corner)
 
 

@@ -7,6 +7,8 @@ import pytest
 
 from legpll import sim
 
+from fakes import fake_corner, fake_ngspice
+
 CASES = Path(__file__).parent / "cases"
 DECK = "title\n.param band3=0 band2=1 vctrl=0.35\n.param t_stop=6n\nv1 a 0 {vctrl}\n.end\n"
 
@@ -56,23 +58,6 @@ def test_corner_needs_signoff_environment():
 def test_report_refuses_a_missing_figure(capsys):
     with pytest.raises(sim.SimError):
         sim.report({"f_low_ghz": float("nan")})
-
-
-def fake_corner(tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    return sim.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1",
-                       "SIGNOFF_CSCALE": "1", "SIGNOFF_WL": "1", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)})
-
-
-def fake_ngspice(tmp_path, monkeypatch, script):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
 
 
 def test_run_retries_a_stalled_step_with_tighter_control(tmp_path, monkeypatch):
