@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -105,10 +106,15 @@ def measure_bench(corner):
     figures = {}
     worst = 0
     failed = []
-    for figure, freq, count, idle, window in RUNS:
-        # run every window even after a failure, so the log shows all of them
+
+    # every window runs, side by side and each in a folder of its own, even after a failure, so the
+    # log shows all of them
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        runs = [pool.submit(count_at, corner.part(figure), figure, freq, count, idle, window)
+                for figure, freq, count, idle, window in RUNS]
+    for (figure, *_), run in zip(RUNS, runs):
         try:
-            code, error = count_at(corner, figure, freq, count, idle, window)
+            code, error = run.result()
         except sim.SimError as problem:
             print(f"{figure}: {problem}", file=sys.stderr)
             failed.append(figure)

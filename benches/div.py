@@ -1,6 +1,7 @@
 """Divider counting range and power."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,24 +24,21 @@ def run_deck(corner, name, params):
     try:
         sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"])
     except sim.SimError:
-        run_deck.cpu_seconds += sim.run.cpu_seconds
         if "too small" not in (corner.folder / f"{name}.log").read_text():
             raise
         print(f"{name}: the solver stalled, running again with trtol=1", file=sys.stderr)
         sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"], extra=".options trtol=1")
-    run_deck.cpu_seconds += sim.run.cpu_seconds
-
-
-run_deck.cpu_seconds = 0.0
 
 
 def simulate(corner, freq):
     """Run the three dividers at one input frequency; returns the waveform columns."""
     period = 1 / freq
     name = f"div_{freq / 1e9:.3f}ghz".replace(".", "p")
-    run_deck(corner, name, {"freq": f"{freq:.6g}", "tstop": f"{CLOCK_START + CYCLES * period:.6g}",
-                            "tmax": f"{period / 50:.3g}"})
-    return sim.read_columns(corner.folder / "div.dat")
+    # a folder a run, so that runs at other frequencies can go beside it
+    part = corner.part(name)
+    run_deck(part, name, {"freq": f"{freq:.6g}", "tstop": f"{CLOCK_START + CYCLES * period:.6g}",
+                          "tmax": f"{period / 50:.3g}"})
+    return sim.read_columns(part.folder / "div.dat")
 
 
 def counting(corner, freq):
@@ -82,28 +80,34 @@ def divider_power(corner, columns, freq):
     return 1e6 * corner.vdd * charge / (stop - start)
 
 
-def search(corner, good, inner, outer):
-    """The edge of the counting range beyond a good frequency, between the row's bound and the search limit."""
-    if not counting(corner, inner)[0]:
+def search(corner, good, inner, outer, pool):
+    """The edge of the counting range beyond a good frequency, between the row's bound and the search limit.
+
+    The runs at the bound and at the limit go side by side in pool.
+    """
+    at_inner, at_outer = pool.submit(counting, corner, inner), pool.submit(counting, corner, outer)
+    inner_good, outer_good = at_inner.result()[0], at_outer.result()[0]
+    if not inner_good:
         return split(corner, good, inner, SPLITS), "below the bound"
-    if counting(corner, outer)[0]:
+    if outer_good:
         return outer, "at the search limit"
     return split(corner, inner, outer, SPLITS), "found"
 
 
 def measure_bench(corner):
-    good, columns = counting(corner, NOMINAL)
+    # the nominal run and both searches side by side: two workers wait on the searches, five run
+    with ThreadPoolExecutor(7) as pool:
+        nominal = pool.submit(counting, corner, NOMINAL)
+        up = pool.submit(search, corner, NOMINAL, *UPPER, pool)
+        down = pool.submit(search, corner, NOMINAL, *LOWER, pool)
+        good, columns = nominal.result()
+        (top, top_state), (bottom, bottom_state) = up.result(), down.result()
     if not good:
         raise sim.SimError("the divider does not count right at 3.2 GHz")
     power = divider_power(corner, columns, NOMINAL)
-
-    # search up, then down
-    top, top_state = search(corner, NOMINAL, *UPPER)
-    bottom, bottom_state = search(corner, NOMINAL, *LOWER)
     print(f"fmax {top / 1e9:.2f} GHz {top_state}, fmin {bottom / 1e9:.2f} GHz {bottom_state}, "
-          f"{run_deck.cpu_seconds:.0f} s of ngspice CPU", file=sys.stderr)
+          f"{sim.cpu_total:.0f} s of ngspice CPU", file=sys.stderr)
     return {"fmax_ghz": top / 1e9, "fmin_ghz": bottom / 1e9, "power_div_uw": power}
-
 
 if __name__ == "__main__":
     sim.main(measure_bench)

@@ -52,7 +52,7 @@ class Trials:
         wanted = ", ".join(f"{side} {error:.2f} ps" for side, error in errors.items())
         print(f"  code {code:02b}: {wanted}", flush=True)
         sim.run(self.corner, DECK, name, params=params, outputs=["lockdet.dat"])
-        self.cpu_seconds += sim.run.cpu_seconds
+        self.cpu_seconds += sim.last_cpu()
         time, early, late, stray_early, stray_late = sim.read_columns(self.corner.folder / "lockdet.dat")
         samples = sample_times()
         vdd = self.corner.vdd

@@ -4,9 +4,11 @@ import argparse
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,9 +46,11 @@ SETTLE_STEP = 30e-9
 SETTLE_CTL = 0.33
 CTL_WATCH = 20e-9
 PHASE_STEP = 100e-12
-SETTLE_CYCLES = 152
-SETTLE_BLOCK = 64
-SETTLE_BLOCKS = 3
+# The first verdict comes 96 cycles after the step and the run goes on by 32 cycles until the
+# fitted tail has settled, up to 352 cycles; a corner that settles early stops early.
+SETTLE_CYCLES = 96
+SETTLE_BLOCK = 32
+SETTLE_BLOCKS = 8
 TAIL_CYCLES = 64
 
 # ten-cycle runs: hold released in lock, then a small reference step
@@ -129,7 +133,7 @@ class Loop:
 
     def run(self, path, name, params, outputs, extra=""):
         log = sim.run(self.corner, self.deck(path), name, params, outputs, extra)
-        self.cpu_seconds += sim.run.cpu_seconds
+        self.cpu_seconds += sim.last_cpu()
         self.runs += 1
         return log
 
@@ -153,8 +157,8 @@ class Loop:
         for output in outputs:
             output.unlink(missing_ok=True)
 
-        before = os.times()
         began = clock.time()
+        spent = 0.0
         process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         log = []
@@ -196,16 +200,16 @@ class Loop:
             process.stdin.write("quit\n")
             process.stdin.close()
             try:
-                process.wait(timeout=60)
+                spent = sim.reap(process, timeout=60)
             except subprocess.TimeoutExpired:
                 raise sim.SimError(f"{name} at {self.corner.name} did not quit") from None
             return finals
         finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+            if process.returncode is None:
+                # os.kill, since Popen.kill polls first and would reap the child without its usage
+                os.kill(process.pid, signal.SIGKILL)
+                spent = sim.reap(process)
             (folder / f"{name}.log").write_text("".join(log))
-            spent = sim.spent_since(before)
             self.cpu_seconds += spent
             self.runs += 1
             print(f"{name}: ngspice {clock.time() - began:.1f} s wall, {spent:.1f} s CPU at {self.corner.name}",
@@ -550,7 +554,9 @@ def measure_bench(corner):
     target = N * F_REF
 
     # fit the model on this corner's block runs
-    params = fit.fit(corner, f"loop bench (benches/loop.py) at {corner.name}, wl {corner.wl:g}")
+    # the divider's highest counting input is the model bench's figure; the loop needs only its delay
+    params = fit.fit(corner, f"loop bench (benches/loop.py) at {corner.name}, wl {corner.wl:g}",
+                     search_divider=False)
     params.to_json(corner.folder / "model_params.json")
 
     # band and trim from a cold start of the logic around the model
@@ -590,8 +596,17 @@ def measure_bench(corner):
         raise sim.SimError(f"the loop's oscillator does not come within {PRESET_TOLERANCE:.0e} of the target "
                            f"in {PRESET_STEPS} alignment runs")
 
-    # ten cycles on transistors from that preset
-    tens = {step: ten_cycle_run(loop, calibration, alignment, step, settle.slow) for step in TRANSISTOR_STEPS}
+    # ten cycles on transistors from that preset, the steps side by side, each in a folder of its own
+    def ten(step):
+        part = Loop(corner.part(f"ten_{round(step * 1e12)}ps"), loop.behavioural)
+        return part, ten_cycle_run(part, calibration, alignment, step, settle.slow)
+
+    with ThreadPoolExecutor(len(TRANSISTOR_STEPS)) as pool:
+        done = list(pool.map(ten, TRANSISTOR_STEPS))
+    for part, _ in done:
+        loop.cpu_seconds += part.cpu_seconds
+        loop.runs += part.runs
+    tens = {step: verdict for step, (_, verdict) in zip(TRANSISTOR_STEPS, done)}
     count_right = all(ten["count_right"] for ten in tens.values())
     correction_right = all(ten["correction_right"] for ten in tens.values())
     locked = settle.locked and count_right and correction_right

@@ -1,4 +1,4 @@
-legpll model fit: oscillator band table from 0.20 to 0.50 V
+legpll model fit: oscillator band table from 0.20 to 0.50 V, four bands a run
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
@@ -7,16 +7,18 @@ legpll model fit: oscillator band table from 0.20 to 0.50 V
 .param start=2n
 .param plateau=1.6n
 .param edge=20p
+* the two top code bits, held through the run, and the bands counted from there
+.param b3=0 b2=0 bands=4
 
 * supplies, ramped so that no operating point is needed
 vdd vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 pwl(0 0 100p {vdd})
 
-* Count the band up once every seven plateaus, so one run covers the whole table.
+* Count the band up once every seven plateaus; a bit set by b3 or b2 stays high (both levels vdd).
 vlevel0 level0 0 pulse(0 {vdd} {start+7*plateau} {edge} {edge} {7*plateau-edge} {14*plateau})
 vlevel1 level1 0 pulse(0 {vdd} {start+14*plateau} {edge} {edge} {14*plateau-edge} {28*plateau})
-vlevel2 level2 0 pulse(0 {vdd} {start+28*plateau} {edge} {edge} {28*plateau-edge} {56*plateau})
-vlevel3 level3 0 pulse(0 {vdd} {start+56*plateau} {edge} {edge} {56*plateau-edge} {112*plateau})
+vlevel2 level2 0 pulse({b2*vdd} {vdd} {start+28*plateau} {edge} {edge} {28*plateau-edge} {56*plateau})
+vlevel3 level3 0 pulse({b3*vdd} {vdd} {start+56*plateau} {edge} {edge} {56*plateau-edge} {112*plateau})
 xcode3 vbench 0 level3 band3 codebit strength=2
 xcode2 vbench 0 level2 band2 codebit strength=2
 xcode1 vbench 0 level1 band1 codebit strength=2
@@ -55,7 +57,7 @@ Cwivco ivco_ref 0 {1f*wl}
 Cwicp icp_ref 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
 
-.tran 3p {start+112*plateau} 0 3p
+.tran 3p {start+7*bands*plateau} 0 3p
 .save v(tap) v(vctrl)
 .control
 run

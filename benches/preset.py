@@ -1,5 +1,7 @@
 """Preset bench."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from legpll import measure, pfd_measure, sim
@@ -16,9 +18,18 @@ TAPS = (("10", 9 / 14), ("00", 5 / 14), ("01", 7 / 14))
 def measure_bench(corner):
     figures = {}
 
-    print("tap sequence 10, 00, 01 with ref 400 MHz and fb 420 MHz, hold high", flush=True)
-    sim.run(corner, "benches/preset.sp", "preset", outputs=["preset.dat"])
-    time, vctrl, c1, up, dn, psel1, psel0 = sim.read_columns(corner.folder / "preset.dat")
+    # the two runs side by side, each in a folder of its own
+    print("tap sequence 10, 00, 01 with ref 400 MHz and fb 420 MHz, hold high; "
+          "beside it, preset to 0.35 V, then pre low with hold high", flush=True)
+    taps, hold = corner.part("taps"), corner.part("hold")
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(sim.run, taps, "benches/preset.sp", "preset", outputs=["preset.dat"]),
+                pool.submit(sim.run, hold, "benches/preset_hold.sp", "preset_hold", outputs=["preset_hold.dat"])]
+        for run in runs:
+            run.result()
+
+    print("tap sequence", flush=True)
+    time, vctrl, c1, up, dn, psel1, psel0 = sim.read_columns(taps.folder / "preset.dat")
     if max(up.max(), dn.max()) > corner.vdd / 2:
         raise sim.SimError("up or down switched while hold was high")
 
@@ -44,9 +55,8 @@ def measure_bench(corner):
     figures["tap_error_mv"] = 1e3 * max(errors)
     figures["tap_settle_ns"] = 1e9 * settle
 
-    print("preset to 0.35 V, then pre low with hold high", flush=True)
-    sim.run(corner, "benches/preset_hold.sp", "preset_hold", outputs=["preset_hold.dat"])
-    time, vctrl, c1, up, dn, pre = sim.read_columns(corner.folder / "preset_hold.dat")
+    print("preset release", flush=True)
+    time, vctrl, c1, up, dn, pre = sim.read_columns(hold.folder / "preset_hold.dat")
     if max(up.max(), dn.max()) > corner.vdd / 2:
         raise sim.SimError("up or down switched while hold was high")
     try:

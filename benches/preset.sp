@@ -10,9 +10,16 @@ legpll preset taps with the detector held and the clocks 5 % apart
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference at 400 MHz, feedback at 420 MHz
+* reference at 400 MHz, feedback at 420 MHz; clocks=0 holds both low, for the model fit, which
+* reads the taps and their resistance and needs none of the edges that would set the time step
+.param clocks=1
+.if (clocks == 1)
 vrefsource refsource 0 pulse(0 {vdd} 1n 20p 20p {ref_period/2-20p} {ref_period})
 vfbsource fbsource 0 pulse(0 {vdd} 1n 20p 20p {fb_period/2-20p} {fb_period})
+.else
+vrefsource refsource 0 0
+vfbsource fbsource 0 0
+.endif
 xrefdriver vbench 0 refsource ref clockdriver
 xfbdriver vbench 0 fbsource fb clockdriver
 

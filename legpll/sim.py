@@ -1,9 +1,11 @@
 """Bench runs through ngspice."""
 
+import copy
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -47,6 +49,13 @@ class Corner:
     def __str__(self):
         return f"{self.name} ({self.vdd:g} V, {self.temp:g} C)"
 
+    def part(self, name):
+        """The same corner with a folder of its own under this one's, for runs made beside others."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
+
 
 def deck_text(deck, params=None, extra=""):
     """A bench deck with its .param defaults replaced and extra lines added before .end."""
@@ -72,19 +81,26 @@ def deck_text(deck, params=None, extra=""):
 # to NaN, which shows as "timestep too small" at a node that is not moving
 RETRIES = ("", ".options trtol=1", ".options trtol=1 chgtol=1e-16")
 
-# CPU seconds of every ngspice run in this process
+# CPU seconds of every ngspice run in this process, and of the calling thread's last run()
 cpu_total = 0.0
+_cpu_lock = threading.Lock()
+_thread = threading.local()
+
+
+def last_cpu():
+    """CPU seconds of the calling thread's last run(), retries included."""
+    return getattr(_thread, "cpu_seconds", 0.0)
 
 
 def run(corner, deck, name, params=None, outputs=(), extra="", retries=RETRIES):
-    """Run a deck in the corner's folder as NAME.sp; returns the log text (run.cpu_seconds: its CPU time,
+    """Run a deck in the corner's folder as NAME.sp; returns the log text (last_cpu(): its CPU time,
     retries included; cpu_total: the sum over the process).
 
     The deck includes header.spice and cells.spice, which signoff writes into the folder.
     Every file in outputs must be written by the run. A run that stops with "timestep too small"
     is run again with the tighter step controls of retries, which follow extra in the deck.
     """
-    run.cpu_seconds = 0.0
+    _thread.cpu_seconds = 0.0
     return with_retries(name, lambda options: _run_once(corner, deck, name, params, outputs,
                                                         "\n".join(filter(None, [extra, options]))), retries)
 
@@ -107,12 +123,25 @@ def link_inputs(corner):
             (corner.folder / link).symlink_to(target)
 
 
-def spent_since(before):
-    """CPU seconds of child processes since os.times() gave before; added to cpu_total."""
+def reap(process, timeout=None):
+    """Wait for a child and return the CPU seconds of its own resource usage, added to cpu_total.
+
+    os.wait4 reads the usage of that child alone, so runs made side by side in other threads don't
+    count twice. A child still running after timeout seconds raises subprocess.TimeoutExpired.
+    """
     global cpu_total
-    after = os.times()
-    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    cpu_total += spent
+    deadline = None if timeout is None else time.time() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+        if pid:
+            break
+        if time.time() > deadline:
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    spent = usage.ru_utime + usage.ru_stime
+    with _cpu_lock:
+        cpu_total += spent
     return spent
 
 
@@ -123,17 +152,17 @@ def _run_once(corner, deck, name, params, outputs, extra):
     path.write_text(deck_text(deck, params, extra))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    before = os.times()
     began = time.time()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    spent = spent_since(before)
-    run.cpu_seconds += spent
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        spent = reap(process)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    _thread.cpu_seconds = last_cpu() + spent
     print(f"{name}: ngspice {time.time() - began:.1f} s wall, {spent:.1f} s CPU at {corner.name}", file=sys.stderr)
     problems = fatal_lines(log)
-    if done.returncode != 0 or problems:
-        raise SimError(f"{name} at {corner.name} failed (exit {done.returncode}): "
+    if process.returncode != 0 or problems:
+        raise SimError(f"{name} at {corner.name} failed (exit {process.returncode}): "
                        f"{problems[0] if problems else log[-300:]}")
     for output in outputs:
         if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
@@ -224,7 +253,7 @@ def local_corner(name, folder, wl=None, config=CONFIG):
 
     # write the header and the simulator start-up file
     spice = settings.get("spice", {})
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     models = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner["process"]]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -1,7 +1,7 @@
 """Block runs that fit the model at one corner"""
 
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,6 +18,8 @@ BAND_CONTROL = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 BAND_START = 2.0e-9
 BAND_PLATEAU = 1.6e-9
 BAND_SETTLE = 0.4e-9
+# bands a run; model_vco.sp holds the top two code bits
+BAND_RUN = 4
 PUMP_CONTROL = 0.35
 PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
@@ -35,11 +37,9 @@ DIV_STEPS = 2
 LOCKDET_CODE = 1
 LOCKDET_RANGE = (8.0, 72.0)
 LOCKDET_STEPS = 5
-
-
-def cpu_now():
-    times = os.times()
-    return times.children_user + times.children_system
+# block runs side by side, one ngspice each, in folders of their own: the four band runs and the
+# preset, the longest, start together
+FIT_WORKERS = 6
 
 
 def progress(text):
@@ -47,15 +47,30 @@ def progress(text):
 
 
 # oscillator
-def band_table(corner):
-    """Frequency of every band at each control level of BAND_CONTROL, Hz."""
-    progress(f"band table: 16 bands at {len(BAND_CONTROL)} control levels in one run")
-    sim.run(corner, "benches/model_vco.sp", "model_vco",
-            params={"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}"}, outputs=["model_vco.dat"])
+def band_table(quarters):
+    """Frequency of every band at each control level of BAND_CONTROL, Hz, from the futures of band_quarter
+    in band order."""
+    table = np.vstack([quarter.result() for quarter in quarters])
+    for band in range(BANDS):
+        progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
+    return table
+
+
+def band_quarter(corner, quarter):
+    """Frequencies of bands 4 quarter to 4 quarter + 3 at each control level, Hz, from one run.
+
+    The top two code bits are held from the start of the run. A band measured after bit 2 had been
+    switched within the same run read 0.1 to 0.26 % slower, still after 112 ns (tt).
+    """
+    first = BAND_RUN * quarter
+    progress(f"band table: bands {first} to {first + BAND_RUN - 1} at {len(BAND_CONTROL)} control levels in one run")
+    params = {"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}", "b3": quarter >> 1, "b2": quarter & 1,
+              "bands": BAND_RUN}
+    sim.run(corner, "benches/model_vco.sp", "model_vco", params=params, outputs=["model_vco.dat"])
     time, tap, _ = sim.read_columns(corner.folder / "model_vco.dat")
     levels = len(BAND_CONTROL)
-    table = np.zeros((BANDS, levels))
-    for plateau in range(BANDS * levels):
+    table = np.zeros((BAND_RUN, levels))
+    for plateau in range(BAND_RUN * levels):
         band, column = divmod(plateau, levels)
 
         # odd bands sweep the control downward
@@ -66,9 +81,7 @@ def band_table(corner):
         try:
             table[band, column] = vco_measure.frequency(time[window], tap[window], corner.vdd / 2, begin)
         except measure.MeasureError as problem:
-            raise sim.SimError(f"band {band} at {BAND_CONTROL[column]} V: {problem}") from None
-    for band in range(BANDS):
-        progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
+            raise sim.SimError(f"band {first + band} at {BAND_CONTROL[column]} V: {problem}") from None
     return table
 
 
@@ -152,9 +165,13 @@ def fit_filter(frequency, impedance):
 
 # preset
 def preset_taps(corner, r, c1, c2):
-    """Tap voltages for psel 0, 1, 2 and the tap resistances onto c1 and onto vctrl."""
+    """Tap voltages for psel 0, 1, 2 and the tap resistances onto c1 and onto vctrl.
+
+    The clocks are held low: with the detector held they move the taps by less than 0.1 mV (tt), and
+    their edges would set the time step (162 s of CPU at tt with them, 17 s without).
+    """
     progress("preset taps and their resistance")
-    params = {"segment": f"{PRESET_SEGMENT:g}", "stop": f"{3 * PRESET_SEGMENT:g}"}
+    params = {"segment": f"{PRESET_SEGMENT:g}", "stop": f"{3 * PRESET_SEGMENT:g}", "clocks": 0}
     sim.run(corner, "benches/preset.sp", "model_preset", params=params, outputs=["preset.dat"])
     time, vctrl, plate, *_ = sim.read_columns(corner.folder / "preset.dat")
     taps = [0.0, 0.0, 0.0]
@@ -207,28 +224,35 @@ def divider_delay(corner, columns):
     return float(np.median(delays))
 
 
-def divider(corner, f_osc_max):
+def divider(corner, f_osc_max, pool, search=True):
     """Divider delay from the tap edge to fb, and the highest input at which N = 8, 9, 10 count right.
 
-    The search starts at the headroom bound above the fastest band, so that the row's verdict comes
-    from a run at the bound itself, and bisects from there.
+    The first runs are at the headroom bound above the fastest band, so that the row's verdict comes
+    from a run at the bound itself, and beside it at the search limit; a bisection follows where the
+    two differ. Without search, the run at the bound alone gives the delay, and the highest input is
+    the highest one run that counted right, a lower bound.
     """
-    progress("divider delay and highest counting input")
+    progress("divider delay" + (" and highest counting input" if search else ""))
     bound = DIV_HEADROOM * f_osc_max
-    good, columns = div_bench.counting(corner, bound)
+    at_bound = pool.submit(div_bench.counting, corner.part("fit_div_bound"), bound)
+    at_limit = pool.submit(div_bench.counting, corner.part("fit_div_limit"), DIV_LIMIT) if search else None
+    good, columns = at_bound.result()
+    limit_good = at_limit.result()[0] if search else False
     if good:
         delay = divider_delay(corner, columns)
-        if div_bench.counting(corner, DIV_LIMIT)[0]:
+        if not search:
+            highest = bound
+        elif limit_good:
             highest = DIV_LIMIT
         else:
-            highest = div_bench.split(corner, bound, DIV_LIMIT, DIV_STEPS)
+            highest = div_bench.split(corner.part("fit_div_split"), bound, DIV_LIMIT, DIV_STEPS)
     else:
-        good, columns = div_bench.counting(corner, DIV_NOMINAL)
+        good, columns = div_bench.counting(corner.part("fit_div_nominal"), DIV_NOMINAL)
         if not good:
             raise sim.SimError("the divider does not count right at 3.2 GHz")
         delay = divider_delay(corner, columns)
-        highest = div_bench.split(corner, DIV_NOMINAL, bound, DIV_STEPS)
-    progress(f"  delay {delay * 1e12:.1f} ps, counts right up to {highest / 1e9:.3f} GHz")
+        highest = div_bench.split(corner.part("fit_div_split"), DIV_NOMINAL, bound, DIV_STEPS) if search else DIV_NOMINAL
+    progress(f"  delay {delay * 1e12:.1f} ps" + (f", counts right up to {highest / 1e9:.3f} GHz" if search else ""))
     return delay, highest
 
 
@@ -248,22 +272,28 @@ def bias_settle(corner):
     return 1e-9 * bias_bench.measure_bench(corner)["startup_ns"]
 
 
-def fit(corner, source):
-    """Every block run at the corner, one at a time, and the fitted Params.
+def fit(corner, source, search_divider=True):
+    """Every block run at the corner, and the fitted Params.
 
-    The runs go one after another because each run's CPU time is read from the children's totals,
-    which two runs side by side would both count.
+    Runs that need no other's result go side by side, FIT_WORKERS at a time, each in a folder of its
+    own under the corner's; the divider's runs follow the band table, whose fastest band sets their
+    bound. Without search_divider, div_fmax_hz is only a lower bound (see divider).
     """
-    began = cpu_now()
-    r, c1, c2 = filter_values(corner)
-    table = band_table(corner)
-    currents, slopes = pump_currents(corner)
-    reset = reset_pulse(corner)
-    taps, tap_c1, tap_vctrl = preset_taps(corner, r, c1, c2)
-    early, late = lock_window(corner)
-    settle = bias_settle(corner)
-    f_osc_max = float(table[:, BAND_CONTROL.index(0.45)].max())
-    delay, highest = divider(corner, f_osc_max)
+    began = sim.cpu_total
+    r, c1, c2 = filter_values(corner.part("fit_lpf"))
+    with ThreadPoolExecutor(FIT_WORKERS) as pool:
+        preset = pool.submit(preset_taps, corner.part("fit_preset"), r, c1, c2)
+        quarters = [pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter)
+                    for quarter in range(BANDS // BAND_RUN)]
+        window = pool.submit(lock_window, corner.part("fit_lockdet"))
+        pump = pool.submit(pump_currents, corner.part("fit_cp"))
+        reset = pool.submit(reset_pulse, corner.part("fit_pfd"))
+        settle = pool.submit(bias_settle, corner.part("fit_bias"))
+        table = band_table(quarters)
+        f_osc_max = float(table[:, BAND_CONTROL.index(0.45)].max())
+        delay, highest = divider(corner, f_osc_max, pool, search_divider)
+        (taps, tap_c1, tap_vctrl), (early, late) = preset.result(), window.result()
+        (currents, slopes), reset, settle = pump.result(), reset.result(), settle.result()
 
     params = Params(
         corner=corner.name, source=source, vdd=corner.vdd, fref=F_REF, tap_volts=taps,
@@ -271,5 +301,5 @@ def fit(corner, source):
         band_table=table.tolist(), icp_up=currents["up"], icp_down=currents["down"], icp_control=PUMP_CONTROL,
         icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, divider_delay_s=delay,
         div_fmax_hz=highest, r=r, c1=c1, c2=c2, lockdet_early_s=early, lockdet_late_s=late, bias_settle_s=settle)
-    progress(f"fit done at {corner.name}: {cpu_now() - began:.0f} s of ngspice CPU")
+    progress(f"fit done at {corner.name}: {sim.cpu_total - began:.0f} s of ngspice CPU")
     return params

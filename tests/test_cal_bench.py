@@ -7,6 +7,8 @@ import pytest
 
 from legpll import div_measure, sim
 
+from fakes import fake_corner
+
 sys.path.insert(0, str(sim.ROOT / "benches"))
 import cal  # noqa: E402
 
@@ -69,7 +71,7 @@ def test_tap_edges_keep_to_the_source_period_over_a_long_burst():
     assert edges[-1] == pytest.approx(90.7245e-9, abs=1e-12)
 
 
-def test_bench_runs_every_window_and_fails_if_one_failed(monkeypatch):
+def test_bench_runs_every_window_and_fails_if_one_failed(tmp_path, monkeypatch):
     ran = []
 
     def count_at(corner, figure, *args):
@@ -80,13 +82,13 @@ def test_bench_runs_every_window_and_fails_if_one_failed(monkeypatch):
 
     monkeypatch.setattr(cal, "count_at", count_at)
     with pytest.raises(sim.SimError, match="count_hold_high failed"):
-        cal.measure_bench(None)
-    assert ran == [run[0] for run in cal.RUNS]
+        cal.measure_bench(fake_corner(tmp_path))
+    assert sorted(ran) == sorted(run[0] for run in cal.RUNS)
 
 
-def test_bench_reports_the_worst_error(monkeypatch):
+def test_bench_reports_the_worst_error(tmp_path, monkeypatch):
     errors = {"count_hold_low": 0, "count_hold_high": 2, "count_hi": 1}
     monkeypatch.setattr(cal, "count_at", lambda corner, figure, *args: (100, errors[figure]))
-    assert cal.measure_bench(None)["count_error"] == 2
+    assert cal.measure_bench(fake_corner(tmp_path))["count_error"] == 2
     errors = {"count_hold_low": 2, "count_hold_high": 0, "count_hi": 1}
-    assert cal.measure_bench(None)["count_error"] == 2
+    assert cal.measure_bench(fake_corner(tmp_path))["count_error"] == 2

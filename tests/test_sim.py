@@ -1,6 +1,7 @@
 """Tests of the bench runner's own parts."""
 
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -87,10 +88,10 @@ def test_run_adds_its_cpu_time_to_the_process_total(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "cpu_total", 0.0)
     corner = fake_corner(tmp_path)
     sim.run(corner, DECK, "first", outputs=["out.dat"])
-    first = sim.run.cpu_seconds
+    first = sim.last_cpu()
     sim.run(corner, DECK, "second", outputs=["out.dat"])
-    assert first > 0 and sim.run.cpu_seconds > 0
-    assert sim.cpu_total == pytest.approx(first + sim.run.cpu_seconds)
+    assert first > 0 and sim.last_cpu() > 0
+    assert sim.cpu_total == pytest.approx(first + sim.last_cpu())
 
 
 def test_main_prints_the_process_cpu_total_once_and_last(tmp_path, monkeypatch, capsys):
@@ -167,3 +168,21 @@ def test_run_takes_the_bench_retries_after_its_extra_lines(tmp_path, monkeypatch
     deck = (tmp_path / "stall.sp").read_text()
     assert deck.index("chgtol=1e-15") < deck.index("chgtol=1e-16")
     assert "trtol" not in deck
+
+
+def test_runs_side_by_side_count_each_child_once(tmp_path, monkeypatch):
+    # two runs in threads, each in a folder of its own; each thread's last_cpu is its own child's
+    fake_ngspice(tmp_path, monkeypatch, 'i=0; while [ $i -lt 60000 ]; do i=$((i+1)); done; echo 1 2 > out.dat\n')
+    monkeypatch.setattr(sim, "cpu_total", 0.0)
+    corner = fake_corner(tmp_path)
+
+    def one(name):
+        part = corner.part(name)
+        sim.run(part, DECK, name, outputs=["out.dat"])
+        return sim.last_cpu()
+
+    with ThreadPoolExecutor(2) as pool:
+        spent = list(pool.map(one, ["left", "right"]))
+    assert all(value > 0 for value in spent)
+    assert sim.cpu_total == pytest.approx(sum(spent))
+    assert (tmp_path / "left" / "left.sp").is_file() and (tmp_path / "right" / "out.dat").is_file()

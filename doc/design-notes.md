@@ -62,6 +62,7 @@ tighter step control when it stops this way.
 | vco bench, tt | too few edges for a period in 1 ns at 2.4 GHz | a window of two periods holds only two rising edges | frequency taken from rising and falling edges together |
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
+| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | a bank plate whose switch is off floats, held only by leakage, so its level and the capacitance it adds follow the code's history | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; the plate needs a keeper that sets its level (open) |
 
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
