@@ -149,6 +149,10 @@ class Loop:
                                                                          options))
 
     def _blocks_once(self, path, name, params, stops, judge, keep, options):
+        with sim.core_slot():
+            return self._blocks_in_slot(path, name, params, stops, judge, keep, options)
+
+    def _blocks_in_slot(self, path, name, params, stops, judge, keep, options):
         folder = self.corner.folder
         sim.link_inputs(self.corner)
         deck, commands = split_control(sim.deck_text(self.deck(path), params, options))

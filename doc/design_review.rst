@@ -127,8 +127,8 @@ covered yet" names the part that is missing.
        of a 380 ns run, so a fixed drift bound fails a converging loop.
      - medium
      - Settled means a tail fitted over the last 64 cycles leaves under 1 ps to go; the settling
-       run goes on in 64-cycle blocks until it does; the lock flags must be quiet over the last 32
-       cycles.
+       run, first judged 96 cycles after the step, goes on in 32-cycle blocks up to 352 cycles until
+       it does; the lock flags must be quiet over the last 32 cycles.
      - ``tests/test_measure.py`` (tail fit: 2 ps to go fails, 0.5 ps passes, ramps and growing
        oscillations fail). Row ``loop_lock`` at ss_hot.
    * - V5

@@ -1,10 +1,13 @@
 """Bench runs through ngspice."""
 
+import contextlib
 import copy
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -123,6 +126,37 @@ def link_inputs(corner):
             (corner.folder / link).symlink_to(target)
 
 
+# At most one ngspice a core on the machine, counted across every bench process that signoff runs side
+# by side and the planted-fault copies: more would share the cores and each run would take more CPU.
+SLOTS = os.cpu_count() or 1
+SLOT_DIR = Path(tempfile.gettempdir()) / f"legpll-ngspice-slots-{os.getuid()}"
+SLOT_POLL = 0.2
+
+
+@contextlib.contextmanager
+def core_slot():
+    """Hold one of SLOTS lock files in SLOT_DIR while a run goes; wait while every one is held.
+
+    A lock held by a process that ends is freed with it.
+    """
+    SLOT_DIR.mkdir(exist_ok=True)
+    while True:
+        for index in range(SLOTS):
+            handle = open(SLOT_DIR / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def reap(process, timeout=None):
     """Wait for a child and return the CPU seconds of its own resource usage, added to cpu_total.
 
@@ -152,8 +186,8 @@ def _run_once(corner, deck, name, params, outputs, extra):
     path.write_text(deck_text(deck, params, extra))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    began = time.time()
-    with open(folder / f"{name}.log", "w") as log_file:
+    with core_slot(), open(folder / f"{name}.log", "w") as log_file:
+        began = time.time()
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
                                    stderr=subprocess.STDOUT)
         spent = reap(process)

@@ -186,3 +186,14 @@ def test_runs_side_by_side_count_each_child_once(tmp_path, monkeypatch):
     assert all(value > 0 for value in spent)
     assert sim.cpu_total == pytest.approx(sum(spent))
     assert (tmp_path / "left" / "left.sp").is_file() and (tmp_path / "right" / "out.dat").is_file()
+
+
+def test_core_slots_hold_runs_to_their_count(tmp_path, monkeypatch):
+    # one slot: two runs asked for together go one after the other
+    fake_ngspice(tmp_path, monkeypatch, 'echo start >> ../trace; sleep 0.3; echo end >> ../trace; echo 1 2 > out.dat\n')
+    monkeypatch.setattr(sim, "SLOTS", 1)
+    monkeypatch.setattr(sim, "SLOT_DIR", tmp_path / "slots")
+    corner = fake_corner(tmp_path)
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda name: sim.run(corner.part(name), DECK, name, outputs=["out.dat"]), ["one", "two"]))
+    assert (tmp_path / "trace").read_text().split() == ["start", "end", "start", "end"]

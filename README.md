@@ -187,20 +187,20 @@ the calibration ends in CAL_FAIL or does not lock.
 
 | run | what is simulated | what it gives |
 |---|---|---|
-| model fit | block runs of the filter, oscillator, pump, detector, preset, lock detector, bias and divider | the model's parameters at the corner (`model_params.json`) |
+| model fit | block runs of the filter, oscillator, pump, detector, preset, lock detector, bias and divider, up to six side by side, each in a folder of its own; the divider at the headroom bound only, for its delay | the model's parameters at the corner (`model_params.json`) |
 | cold start | the logic in Icarus around the fitted model, N = 8 | `band`, `trim`, `cold_lock_time_us` |
 | oscillator runs | bias and oscillator, with the divider as load | the preset control voltage for 3.2 GHz in that band, starting from the fit's band table |
 | alignment run, 8 ns | the whole `pll` | the divider delay, and the reference aligned on `fb` |
 | settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator and divider fitted to the runs above | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v` |
 | model step run | the model with the same band, trim and step, started at its own lock point | `model_error_pct` and the three parts of each response |
 | alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run | a preset within 100 ppm of 3.2 GHz, reference aligned on `fb` |
-| ten-cycle runs | the whole `pll`, started in lock, with the reference stepped 150 ps and 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
+| ten-cycle runs, side by side | the whole `pll`, started in lock, with the reference stepped 150 ps and 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
 
 In the settling run the hold is released at 24 ns and the reference steps 100 ps late at 30 ns. The
 pump amplifier's `ctl` starts at 0.33 V, because from 0 V it would slew for about 100 ns with the
-down current short of the up current. The run goes on for 152 reference cycles after the step and
-is then extended by up to three blocks of 64 cycles until it settles. ngspice pauses at the end of
-each block and the bench resumes the same run through a pipe.
+down current short of the up current. The run goes on for 96 reference cycles after the step and
+is then extended by up to eight blocks of 32 cycles (352 cycles in all) until it settles. ngspice
+pauses at the end of each block and the bench resumes the same run through a pipe.
 
 `locked` is 1 only when the settling run has no cycle slip, when a decaying tail fitted to its phase
 error over the last 64 cycles leaves less than 1 ps to go, and when the lock detector's flags stay
@@ -223,6 +223,12 @@ crossover fitted from a simulated step with the linear loop), the divider's head
 highest band, the counted gain against the local slope at lock, and the lock `vctrl` of every cold
 start. The logic bench runs the same logic on the typical parameter set committed in
 `tests/cases/model_tt.json`.
+
+The fit makes its block runs side by side, up to six at once, each in a folder of its own: the band
+table in four runs of four bands with the top two code bits held from the start, the preset taps
+with the clocks held low (they move a tap by less than 0.1 mV with the detector held), and the
+divider at the headroom bound and at 9 GHz together. Each run's CPU time is read from its own
+process's usage, so runs side by side are not counted twice.
 
 ## Run time
 
