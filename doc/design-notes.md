@@ -62,7 +62,7 @@ tighter step control when it stops this way.
 | vco bench, tt | too few edges for a period in 1 ns at 2.4 GHz | a window of two periods holds only two rising edges | frequency taken from rising and falling edges together |
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
-| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | a bank plate whose switch is off floats, held only by leakage, so its level and the capacitance it adds follow the code's history | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; the plate needs a keeper that sets its level (open) |
+| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | likely the bank: a plate whose switch is off has no other path in the netlist and floats, held only by leakage, so its level and the capacitance it adds follow the code's history (not yet shown by a run of its own) | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI run on 4f3463d and 451f9e3); the plate needs a keeper that sets its level (open) |
 
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
@@ -224,11 +224,36 @@ tighter step control when it stops this way.
   model and cal benches.
 
 - The loop bench took 1809 CPU seconds at ff_cold in the whole CI run on commit 5dcb083, 9 s over
-  the 30 minutes that a bench may take at one corner. Its model fit took 626 s there and its first
-  alignment run stopped twice with "timestep too small" before it passed on the runner's third set
-  of step controls. The other corners took 1295 to 1408 s. Not mended yet: the loop bench measures
-  the oscillator again after the fit, and the fit's divider search runs up to 9 GHz, so both are
-  places to find the time.
+  the 30 minutes that a bench may take at one corner, and that CI run took 68 minutes, 30 of them
+  for the planted faults, where the model bench ran at every corner with its block runs one after
+  another. Cause: every block run of the model fit, in both the model and the loop bench, ran in
+  turn, and the loop's fit searched the divider up to 9 GHz, a figure that only the model bench
+  prints. Fix (commit 4f3463d): the fit's block runs go side by side, each in a folder of its own
+  (the band table in four runs of four bands), the preset fit runs with the clocks held low (17 s
+  of CPU at tt in place of 162 s, the taps within 0.03 mV), the loop's fit runs the divider at the
+  headroom bound only, the preset, cal and div benches and the two ten-cycle runs run side by side,
+  and the settling run is first judged 96 cycles after the step and goes on by 32 cycles. Each
+  run's CPU time is read from its own process's usage (`os.wait4`).
+- That CI run (clean clone of commit 4f3463d, this machine) took 72 minutes 43 s: 61 minutes for
+  the benches and 11 for the faults, and the loop bench took 1965 to 2375 CPU seconds a corner.
+  This machine runs the same decks slower than the one of the run on 5dcb083: benches that did not
+  change took 1.5 to 1.9 times the CPU (bias 12 s against 8 s at tt, vco 117 against 69, in the
+  later run below). The benches' runs side by side also put up to three ngspice processes on each
+  core (load average about 19 on 8 cores), and a lock-detector run took 18 to 27 s of CPU there
+  against 14 to 16 s on a lightly loaded machine. Fix (commit 451f9e3): every ngspice run holds
+  one of as many lock-file slots as the machine has cores, shared by every bench process and the
+  planted-fault copies, so runs side by side fill idle cores and never share one.
+- The CI run on 451f9e3 took 65 minutes 51 s (benches 56 minutes, faults 9 minutes 20 s), still
+  over 60, and the loop bench took 1862 (ss_hot) to 2228 (ff_cold) CPU seconds a corner, over 30
+  minutes. At tt its CPU went to the fit (603 s), the settling run (459 s, judged settled only at
+  128 cycles), the two ten-cycle runs (365 and 325 s, held to 3 ps steps), and three 8 ns alignment
+  runs (about 75 s each). Two more cuts were tried and dropped, each on the CI run's own decks:
+  the settling run with `chgtol=1e-15` in place of 1e-16 stopped with "timestep too small" at all
+  five corners within 41 ns, at the trim code driver; and a 1.2 ns band plateau with the same
+  0.4 ns settling read the band table 0.11 % off the 1.6 ns table at tt (even bands low, odd
+  bands high, the lag of the control step), where the counted gain needs better than 0.05 %. A
+  4 ps step in the whole-loop runs stalled at ff_cold at 1.1 ns (alignment deck). Open: the run
+  time stays over both limits on this machine.
 
 ## Model and calibration
 
@@ -245,6 +270,11 @@ tighter step control when it stops this way.
   straighter curve brought every other corner to 2.8 to 4.9 %. The 3.0 % margin did not move it
   (6.43 %, run `model30_ss_cold`). `bandwidth_trim` is met with 9.9 % worst at that corner, and the
   row `review_gain_slope` stays listed.
+- With the band table measured in runs of four bands, the top two code bits held from the start
+  (see Oscillator), the counted gain read 6.51 % off the local slope at ss_hot and 6.41 % at
+  ss_cold, 2.9 to 3.5 % at the other corners, and `bandwidth_trim` rose to 13.5 % at ss_hot (model
+  bench, CI runs on 4f3463d and 451f9e3). The tuning curve's bend enters, and likely the
+  floating bank plates; the row stays listed.
 - The model fit's DC sweep of 32 pump sites did not converge at ss_cold and fell back to a
   transient operating point after 9.5 CPU minutes. The pump fit (`benches/model_cp.sp`) is now a
   transient that ramps the supplies, starts `ctl` at 0.3 V and steps the control voltage, with the

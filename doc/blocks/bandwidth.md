@@ -11,7 +11,7 @@ this ledger holds each term with the run that measured it. The row `bandwidth_tr
 |---|---|---|
 | count quantisation | +-1.6 % | d is at least 64 counts (Kvco/f 0.527 /V at ss_hot, N 8, a 0.095 V tap span, 160 cycles), and its two ends are off by less than a count together; logic bench cases with the fractions n + 0.05 and m + 0.95 in both orders |
 | trim rounding | +-3.7 % | half of a 1.076 step |
-| counted slope against the local slope at lock | 2.8 to 4.9 %, 6.4 % at ss_cold | model bench, row `review_gain_slope`, every N and every band that locks it (runs `model30_*`, tt from run `model_tt`) |
+| counted slope against the local slope at lock | 2.9 to 3.5 %, 6.4 % at ss_cold, 6.5 % at ss_hot | model bench, row `review_gain_slope`, every N and every band that locks it (CI run on commit 451f9e3; with the band table measured in runs of all 16 bands it read 2.8 to 4.9 % and 6.4 % at ss_cold, runs `model30_*`) |
 | passives, pump gain and `icp_ref` together | -5.6 to +6.4 % | spread of the model's trim target over the corners, 18.17 (ff_hot) to 20.49 (ss_cold) against the logic's 19.25 (model bench), which takes the fitted filter and the pump currents measured at each corner |
 | of which the pump gain Icp/icp_ref | 3.4 % spread, 2.3 % from tt | cp and bias benches at the five corners (block note of the pump) |
 | of which `icp_ref` against VDD | +1.3 % at ss, -1.1 to -1.4 % at ff | bias bench; `icp_ref` follows three quarters of a supply step |
