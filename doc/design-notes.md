@@ -62,7 +62,7 @@ tighter step control when it stops this way.
 | vco bench, tt | too few edges for a period in 1 ns at 2.4 GHz | a window of two periods holds only two rising edges | frequency taken from rising and falling edges together |
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
-| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | likely the bank: a plate whose switch is off has no other path in the netlist and floats, held only by leakage, so its level and the capacitance it adds follow the code's history (not yet shown by a run of its own) | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI run on 4f3463d and 451f9e3); the plate needs a keeper that sets its level (open) |
+| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | the bank: a plate whose switch is off has no other path and floats, so its level and the capacitance it adds follow the code's history. In a scratch run of the fit's deck with bit 2 switching inside the run (bands 0 to 7, netlists of the CI run on 451f9e3), the mean of one cell's `plate2` over 0.5 ns fell from 0.70 V when the bit switched to 0.57 V at tt and to 0.44 to 0.49 V at ss_hot over the next 40 ns, still moving | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI run on 4f3463d and 451f9e3); the plate needs a keeper that sets its level (open) |
 
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
@@ -273,8 +273,8 @@ tighter step control when it stops this way.
 - With the band table measured in runs of four bands, the top two code bits held from the start
   (see Oscillator), the counted gain read 6.51 % off the local slope at ss_hot and 6.41 % at
   ss_cold, 2.9 to 3.5 % at the other corners, and `bandwidth_trim` rose to 13.5 % at ss_hot (model
-  bench, CI runs on 4f3463d and 451f9e3). The tuning curve's bend enters, and likely the
-  floating bank plates; the row stays listed.
+  bench, CI runs on 4f3463d and 451f9e3). The tuning curve's bend enters, and the floating
+  bank plates (see Oscillator); the row stays listed.
 - The model fit's DC sweep of 32 pump sites did not converge at ss_cold and fell back to a
   transient operating point after 9.5 CPU minutes. The pump fit (`benches/model_cp.sp`) is now a
   transient that ramps the supplies, starts `ctl` at 0.3 V and steps the control voltage, with the
