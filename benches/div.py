@@ -19,25 +19,14 @@ CYCLES = 52
 CLOCK_START = 1.2e-9
 
 
-def run_deck(corner, name, params):
-    """Run the deck, and once more with trtol=1 if the solver stalls at the default tolerance."""
-    try:
-        sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"])
-    except sim.SimError:
-        if "too small" not in (corner.folder / f"{name}.log").read_text():
-            raise
-        print(f"{name}: the solver stalled, running again with trtol=1", file=sys.stderr)
-        sim.run(corner, "benches/div.sp", name, params=params, outputs=["div.dat"], extra=".options trtol=1")
-
-
 def simulate(corner, freq):
     """Run the three dividers at one input frequency; returns the waveform columns."""
     period = 1 / freq
     name = f"div_{freq / 1e9:.3f}ghz".replace(".", "p")
     # a folder a run, so that runs at other frequencies can go beside it
     part = corner.part(name)
-    run_deck(part, name, {"freq": f"{freq:.6g}", "tstop": f"{CLOCK_START + CYCLES * period:.6g}",
-                          "tmax": f"{period / 50:.3g}"})
+    params = {"freq": f"{freq:.6g}", "tstop": f"{CLOCK_START + CYCLES * period:.6g}", "tmax": f"{period / 50:.3g}"}
+    sim.run(part, "benches/div.sp", name, params=params, outputs=["div.dat"])
     return sim.read_columns(part.folder / "div.dat")
 
 
@@ -108,6 +97,7 @@ def measure_bench(corner):
     print(f"fmax {top / 1e9:.2f} GHz {top_state}, fmin {bottom / 1e9:.2f} GHz {bottom_state}, "
           f"{sim.cpu_total:.0f} s of ngspice CPU", file=sys.stderr)
     return {"fmax_ghz": top / 1e9, "fmin_ghz": bottom / 1e9, "power_div_uw": power}
+
 
 if __name__ == "__main__":
     sim.main(measure_bench)

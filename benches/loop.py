@@ -46,21 +46,28 @@ SETTLE_STEP = 30e-9
 SETTLE_CTL = 0.33
 CTL_WATCH = 20e-9
 PHASE_STEP = 100e-12
-# The first verdict comes 96 cycles after the step and the run goes on by 32 cycles until the
+# The first verdict comes 96 cycles after the step and the run goes on by 16 cycles until the
 # fitted tail has settled, up to 352 cycles; a corner that settles early stops early.
 SETTLE_CYCLES = 96
-SETTLE_BLOCK = 32
-SETTLE_BLOCKS = 8
+SETTLE_BLOCK = 16
+SETTLE_BLOCKS = 16
 TAIL_CYCLES = 64
 
 # ten-cycle runs: hold released in lock, then a small reference step
 TRANSISTOR_RELEASE = 6e-9
+# the alignment runs go on this long past the release time, the pump held
+ALIGN_TAIL = 2e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEPS = (150e-12, 50e-12)
 TRANSISTOR_SETTLE = 2
 PRESET_TOLERANCE = 1e-4
 PRESET_STEPS = 3
 STEP_LEAD = 0.2e-9
+# the reference source's first edge in the chain run
+CHAIN_ALIGN = 0.5e-9
+
+# decks whose later runs keep the step control that one run needed
+KEEP_CONTROLS = ("benches/loop.sp",)
 
 # nodes that the ten-cycle runs start where the settling run left them: pump, amplifier and bias
 SLOW_PREFIXES = ("xcp.", "xbias.")
@@ -114,12 +121,16 @@ class Settle:
 class Loop:
     """The loop's decks at one corner, on transistors or on the behavioural blocks."""
 
-    def __init__(self, corner, behavioural=False):
+    def __init__(self, corner, behavioural=False, floors=None):
         self.corner = corner
         self.behavioural = behavioural
         self.cpu_seconds = 0.0
         self.runs = 0
         self.measured = {}
+        # The step controls that the whole-loop deck needed once are kept for its later runs: a
+        # retry's tighter control moves the oscillator by up to 0.1 % (ff_cold), which an alignment
+        # run and the ten-cycle runs that start from its preset must share.
+        self.floors = dict(floors or {})
 
     def deck(self, path):
         if not self.behavioural:
@@ -132,9 +143,16 @@ class Loop:
         return text
 
     def run(self, path, name, params, outputs, extra=""):
-        log = sim.run(self.corner, self.deck(path), name, params, outputs, extra)
-        self.cpu_seconds += sim.last_cpu()
-        self.runs += 1
+        floor = self.floors.get(path, 0)
+        try:
+            log = sim.run(self.corner, self.deck(path), name, params, outputs, extra, retries=sim.RETRIES[floor:])
+        finally:
+            self.cpu_seconds += sim.last_cpu()
+            self.runs += 1
+        used = sim.RETRIES.index(sim.last_options())
+        if used > floor and path in KEEP_CONTROLS:
+            print(f"{name}: later runs of {path} keep '{sim.RETRIES[used]}'", file=sys.stderr)
+            self.floors[path] = used
         return log
 
     def run_in_blocks(self, path, name, params, stops, judge, keep):
@@ -252,6 +270,11 @@ class Loop:
                            f"{target / 1e9:.3f} GHz in {OSCILLATOR_STEPS} runs")
 
 
+def loop_floor(loop):
+    """Index into the runner's retries of the step controls that the whole-loop deck needs."""
+    return loop.floors.get("benches/loop.sp", 0)
+
+
 def local_curve(params, band, vctrl):
     """Slope (Hz/V) and half the second derivative of a band's curve at vctrl, from the three nearest table points."""
     control = np.asarray(params.band_control, dtype=float)
@@ -358,20 +381,31 @@ def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
     frequency, pump held."""
     corner = loop.corner
     probe = transistor_params(calibration, vctrl) | {
-        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + 2e-9:.4g}", "t_step": "1u", "t_align": "0.5n"}
+        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + ALIGN_TAIL:.4g}", "t_step": "1u", "t_align": "0.5n"}
     loop.run("benches/loop.sp", name, probe, ["loop.dat"], initial_conditions(slow) if slow else "")
     time, ref, fb, _, _, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, corner.vdd / 2) for wave in (ref, fb, tap))
     if ref_edges.size < 2 or fb_edges.size < 2:
         raise sim.SimError(f"{name} shows no reference or divider edges")
     chain = ref_edges[0] - 0.5e-9
-    last_fb = fb_edges[fb_edges < TRANSISTOR_RELEASE + 2e-9][-1]
+    last_fb = fb_edges[fb_edges < TRANSISTOR_RELEASE + ALIGN_TAIL][-1]
     earlier_taps = tap_edges[tap_edges < last_fb]
     if earlier_taps.size == 0:
         raise sim.SimError(f"{name} shows no tap edge before the divider's")
     frequency = 1 / measure.period(tap_edges[tap_edges > TRANSISTOR_RELEASE / 2])
     return {"divider_delay": float(last_fb - earlier_taps[-1]), "chain": float(chain),
             "align": float((last_fb - chain) % T_REF), "frequency": float(frequency), "vctrl": vctrl}
+
+
+def chain_run(loop):
+    """Delay of the reference chain from its source edge to ref, with the loop's loads on ref."""
+    corner = loop.corner
+    loop.run("benches/loop_chain.sp", "loop_chain", {"t_align": f"{CHAIN_ALIGN:g}"}, ["chain.dat"])
+    time, ref = sim.read_columns(corner.folder / "chain.dat")
+    edges = measure.crossings(time, ref, corner.vdd / 2)
+    if edges.size == 0:
+        raise sim.SimError("loop_chain shows no reference edge")
+    return float(edges[0] - CHAIN_ALIGN)
 
 
 def cycle_counts(fb_edges, tap_edges, start):
@@ -463,8 +497,9 @@ def ctl_at_step(time, ctl, step):
     return float(np.interp(step, time, ctl)), float(np.interp(step + CTL_WATCH, time, ctl))
 
 
-def settling_run(loop, calibration, alignment):
-    """Transistor detector, pump, filter and bias around the fitted oscillator and divider.
+def settling_run(loop, calibration, delay, chain):
+    """Transistor detector, pump, filter and bias around the fitted oscillator and a divider of the
+    fitted delay; chain is the reference chain's delay.
 
     The run pauses after SETTLE_CYCLES cycles from the step and goes on by SETTLE_BLOCK cycles, at
     most SETTLE_BLOCKS times, until the fitted tail has settled.
@@ -473,13 +508,13 @@ def settling_run(loop, calibration, alignment):
     target = N * F_REF
 
     # the model's first divided edge falls at the divider delay; put the reference edge there
-    align = (alignment["divider_delay"] - alignment["chain"]) % T_REF
+    align = (delay - chain) % T_REF
     step = step_time(align, SETTLE_STEP)
     stops = [step + (SETTLE_CYCLES + SETTLE_BLOCK * block) * T_REF for block in range(SETTLE_BLOCKS + 1)]
     params = code_params("trim", calibration.trim, 4) | {
         "vctrl0": f"{calibration.vctrl:.5f}", "f0": f"{target:.6g}", "k1": f"{calibration.kvco:.6g}",
         "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
-        "delay": f"{alignment['divider_delay']:.4g}", "t_align": f"{align:.6g}",
+        "delay": f"{delay:.4g}", "t_align": f"{align:.6g}",
         "t_release": f"{SETTLE_RELEASE:.4g}", "t_step": f"{step:.6g}",
         "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}", "ctl0": f"{SETTLE_CTL:g}"}
 
@@ -578,12 +613,12 @@ def measure_bench(corner):
     print(f"oscillator at {corner}", file=sys.stderr)
     calibration = calibrate(loop, params, band, trim, target)
 
-    # divider and reference chain delays for the fitted divider
-    first = alignment_run(loop, calibration, calibration.vctrl)
-    print(f"alignment run: divider delay {first['divider_delay'] * 1e12:.1f} ps, "
-          f"reference chain {first['chain'] * 1e12:.1f} ps", file=sys.stderr)
+    # the settling run's divider has the fitted delay; the reference chain is measured on its own
+    chain = chain_run(loop)
+    print(f"reference chain {chain * 1e12:.1f} ps, fitted divider delay {params.divider_delay_s * 1e12:.1f} ps",
+          file=sys.stderr)
 
-    settle = settling_run(loop, calibration, first)
+    settle = settling_run(loop, calibration, params.divider_delay_s, chain)
     model_error, parts, model_vctrl = model_comparison(params, band, trim, settle)
 
     # preset the whole loop onto the target, slow nodes from the settling run
@@ -602,7 +637,7 @@ def measure_bench(corner):
 
     # ten cycles on transistors from that preset, the steps side by side, each in a folder of its own
     def ten(step):
-        part = Loop(corner.part(f"ten_{round(step * 1e12)}ps"), loop.behavioural)
+        part = Loop(corner.part(f"ten_{round(step * 1e12)}ps"), loop.behavioural, loop.floors)
         return part, ten_cycle_run(part, calibration, alignment, step, settle.slow)
 
     with ThreadPoolExecutor(len(TRANSISTOR_STEPS)) as pool:
@@ -644,6 +679,15 @@ def measure_bench(corner):
         "transistor_count_right": int(count_right),
         "transistor_correction_right": int(correction_right),
     }
+    # the step controls of the whole-loop runs, as an index into the runner's retries; a ten-cycle
+    # run above its alignment ran with a preset off by up to 0.1 %
+    align_level = loop_floor(loop)
+    figures["align_step_level"] = align_level
+    for (part, _), step in zip(done, TRANSISTOR_STEPS):
+        figures[f"ten{round(step * 1e12)}_step_level"] = loop_floor(part)
+        if loop_floor(part) > align_level:
+            print(f"the ten-cycle run with a {step * 1e12:.0f} ps step needed tighter step control than its "
+                  f"alignment run: '{sim.RETRIES[loop_floor(part)]}'", file=sys.stderr)
     for step, ten in tens.items():
         label = f"ten{round(step * 1e12)}"
         figures |= {f"{label}_count_right": int(ten["count_right"]),
@@ -655,7 +699,9 @@ def measure_bench(corner):
         figures |= {f"{name}_crossover_mhz": crossover / 1e6, f"{name}_undershoot_pct": 100 * undershoot,
                     f"{name}_settle_ns": settling * 1e9}
     figures |= {
-        "divider_delay_ps": first["divider_delay"] * 1e12,
+        "divider_delay_ps": alignment["divider_delay"] * 1e12,
+        "fit_divider_delay_ps": params.divider_delay_s * 1e12,
+        "chain_delay_ps": chain * 1e12,
         "band": calibration.band,
         "trim": calibration.trim,
         "vctrl_preset_v": calibration.vctrl,

@@ -7,31 +7,50 @@ import numpy as np
 from legpll import measure, pfd_measure, sim
 
 REF_PERIOD = 2.5e-9
+FB_PERIOD = 2.381e-9
 SEGMENT = 160 * REF_PERIOD
 SETTLE_CYCLES = 64
+# The clocks start this many cycles before each tap's checked part and run to the segment's end;
+# while the tap settles before that they are held low, since their edges set the time step.
+CLOCK_LEAD = 8
 DRIFT_DELAY = 100e-9
 
 # segment codes and tap fractions
 TAPS = (("10", 9 / 14), ("00", 5 / 14), ("01", 7 / 14))
 
 
+def clocked_through(time, ref, fb, vdd):
+    """Fail unless both clocks run through the checked part of every tap, at 400 and 420 MHz."""
+    for index in range(len(TAPS)):
+        start, stop = index * SEGMENT + SETTLE_CYCLES * REF_PERIOD, (index + 1) * SEGMENT
+        for name, wave, period in (("ref", ref, REF_PERIOD), ("fb", fb, FB_PERIOD)):
+            edges = measure.crossings(time, wave, vdd / 2)
+            inside = np.count_nonzero((edges >= start) & (edges <= stop))
+            if inside < (stop - start) / period - 2:
+                raise sim.SimError(f"{name} rose {inside} times in the checked part of tap {TAPS[index][0]}, "
+                                   f"fewer than its {(stop - start) / period:.0f} periods")
+
+
 def measure_bench(corner):
     figures = {}
 
     # the two runs side by side, each in a folder of its own
-    print("tap sequence 10, 00, 01 with ref 400 MHz and fb 420 MHz, hold high; "
-          "beside it, preset to 0.35 V, then pre low with hold high", flush=True)
+    print(f"tap sequence 10, 00, 01 with ref 400 MHz and fb 420 MHz from cycle {SETTLE_CYCLES - CLOCK_LEAD} of "
+          "each tap, hold high; beside it, preset to 0.35 V, then pre low with hold high", flush=True)
     taps, hold = corner.part("taps"), corner.part("hold")
+    params = {"segment": f"{SEGMENT:g}", "stop": f"{3 * SEGMENT:g}",
+              "clock_on": f"{(SETTLE_CYCLES - CLOCK_LEAD) * REF_PERIOD:g}"}
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(sim.run, taps, "benches/preset.sp", "preset", outputs=["preset.dat"]),
+        runs = [pool.submit(sim.run, taps, "benches/preset.sp", "preset", params=params, outputs=["preset.dat"]),
                 pool.submit(sim.run, hold, "benches/preset_hold.sp", "preset_hold", outputs=["preset_hold.dat"])]
         for run in runs:
             run.result()
 
     print("tap sequence", flush=True)
-    time, vctrl, c1, up, dn, psel1, psel0 = sim.read_columns(taps.folder / "preset.dat")
+    time, vctrl, c1, up, dn, psel1, psel0, ref, fb = sim.read_columns(taps.folder / "preset.dat")
     if max(up.max(), dn.max()) > corner.vdd / 2:
         raise sim.SimError("up or down switched while hold was high")
+    clocked_through(time, ref, fb, corner.vdd)
 
     # check each tap over its last 96 cycles
     errors = []

@@ -10,12 +10,20 @@ legpll preset taps with the detector held and the clocks 5 % apart
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference at 400 MHz, feedback at 420 MHz; clocks=0 holds both low, for the model fit, which
-* reads the taps and their resistance and needs none of the edges that would set the time step
-.param clocks=1
+* reference at 400 MHz, feedback at 420 MHz, each running from clock_on into a segment to its end,
+* so that the clocks run through the checked part of each tap and not while the tap settles before
+* it; clocks=0 holds both low, for the model fit, which reads the taps and their resistance and needs
+* none of the edges that would set the time step
+.param clocks=1 clock_on=140n
+.param ref_pulses={floor((segment-clock_on)/ref_period)} fb_pulses={floor((segment-clock_on)/fb_period)}
 .if (clocks == 1)
-vrefsource refsource 0 pulse(0 {vdd} 1n 20p 20p {ref_period/2-20p} {ref_period})
-vfbsource fbsource 0 pulse(0 {vdd} 1n 20p 20p {fb_period/2-20p} {fb_period})
+* a source a segment, stacked: their pulses never overlap
+vref0 ref0 0 pulse(0 {vdd} {clock_on} 20p 20p {ref_period/2-20p} {ref_period} {ref_pulses})
+vref1 ref1 ref0 pulse(0 {vdd} {segment+clock_on} 20p 20p {ref_period/2-20p} {ref_period} {ref_pulses})
+vref2 refsource ref1 pulse(0 {vdd} {2*segment+clock_on} 20p 20p {ref_period/2-20p} {ref_period} {ref_pulses})
+vfb0 fb0 0 pulse(0 {vdd} {clock_on} 20p 20p {fb_period/2-20p} {fb_period} {fb_pulses})
+vfb1 fb1 fb0 pulse(0 {vdd} {segment+clock_on} 20p 20p {fb_period/2-20p} {fb_period} {fb_pulses})
+vfb2 fbsource fb1 pulse(0 {vdd} {2*segment+clock_on} 20p 20p {fb_period/2-20p} {fb_period} {fb_pulses})
 .else
 vrefsource refsource 0 0
 vfbsource fbsource 0 0
@@ -72,6 +80,6 @@ Cc1 c1 0 {1f*wl}
 
 .control
 run
-wrdata preset.dat v(vctrl) v(c1) v(up) v(dn) v(psel1) v(psel0)
+wrdata preset.dat v(vctrl) v(c1) v(up) v(dn) v(psel1) v(psel0) v(ref) v(fb)
 .endc
 .end

@@ -26,7 +26,8 @@ covered yet" names the part that is missing.
      - ``hold`` on the PFD keeps both flip-flops reset, so the pump idles into its dummy from
        PRESET to TRACK.
      - Row ``review_preset_hold``: the preset bench (vpreset, lpf, cp and pfd with ``hold`` high,
-       ref at 400 MHz and fb at 420 MHz) holds vctrl within 2 mV of each tap. Row ``logic_bench``:
+       ref at 400 MHz and fb at 420 MHz through the last 104 of each tap's 160 cycles) holds vctrl
+       within 2 mV of each tap over its last 96 cycles. Row ``logic_bench``:
        every case of the logic bench checks, cycle by cycle, that ``hold`` is high outside TRACK
        and LOCKED.
    * - R2

@@ -95,6 +95,11 @@ def last_cpu():
     return getattr(_thread, "cpu_seconds", 0.0)
 
 
+def last_options():
+    """The step controls with which the calling thread's last with_retries() call succeeded."""
+    return getattr(_thread, "options", "")
+
+
 def run(corner, deck, name, params=None, outputs=(), extra="", retries=RETRIES):
     """Run a deck in the corner's folder as NAME.sp; returns the log text (last_cpu(): its CPU time,
     retries included; cpu_total: the sum over the process).
@@ -112,7 +117,9 @@ def with_retries(name, attempt, retries=RETRIES):
     """attempt(options) with each set of step controls in turn, for as long as it stops with "timestep too small"."""
     for number, options in enumerate(retries):
         try:
-            return attempt(options)
+            result = attempt(options)
+            _thread.options = options
+            return result
         except SimError as problem:
             if "timestep too small" not in str(problem).lower() or number == len(retries) - 1:
                 raise

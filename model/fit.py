@@ -234,8 +234,9 @@ def divider(corner, f_osc_max, pool, search=True):
     """
     progress("divider delay" + (" and highest counting input" if search else ""))
     bound = DIV_HEADROOM * f_osc_max
-    at_bound = pool.submit(div_bench.counting, corner.part("fit_div_bound"), bound)
-    at_limit = pool.submit(div_bench.counting, corner.part("fit_div_limit"), DIV_LIMIT) if search else None
+    corner = corner.part("fit_div")
+    at_bound = pool.submit(div_bench.counting, corner, bound)
+    at_limit = pool.submit(div_bench.counting, corner, DIV_LIMIT) if search else None
     good, columns = at_bound.result()
     limit_good = at_limit.result()[0] if search else False
     if good:
@@ -245,13 +246,13 @@ def divider(corner, f_osc_max, pool, search=True):
         elif limit_good:
             highest = DIV_LIMIT
         else:
-            highest = div_bench.split(corner.part("fit_div_split"), bound, DIV_LIMIT, DIV_STEPS)
+            highest = div_bench.split(corner, bound, DIV_LIMIT, DIV_STEPS)
     else:
-        good, columns = div_bench.counting(corner.part("fit_div_nominal"), DIV_NOMINAL)
+        good, columns = div_bench.counting(corner, DIV_NOMINAL)
         if not good:
             raise sim.SimError("the divider does not count right at 3.2 GHz")
         delay = divider_delay(corner, columns)
-        highest = div_bench.split(corner.part("fit_div_split"), DIV_NOMINAL, bound, DIV_STEPS) if search else DIV_NOMINAL
+        highest = div_bench.split(corner, DIV_NOMINAL, bound, DIV_STEPS) if search else DIV_NOMINAL
     progress(f"  delay {delay * 1e12:.1f} ps" + (f", counts right up to {highest / 1e9:.3f} GHz" if search else ""))
     return delay, highest
 

@@ -18,3 +18,5 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     program.write_text("#!/bin/sh\n" + script)
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    # slots of the test's own, so that a sign-off running on the machine doesn't hold up the tests
+    monkeypatch.setattr(sim, "SLOT_DIR", tmp_path / "slots")

@@ -337,3 +337,33 @@ def test_model_against_a_garbled_run_fails(monkeypatch):
     settle.errors[5] = np.nan
     with pytest.raises(sim.SimError):
         loop.model_comparison(params, 4, 6, settle)
+
+
+def test_a_deck_keeps_the_step_control_that_it_needed_once(tmp_path, monkeypatch):
+    # the first run stalls unless the deck carries trtol=1; every run records its deck's options
+    fake_ngspice(tmp_path, monkeypatch, 'grep -h "^.options" "$2" >> options.txt; n=$(ls runs 2>/dev/null | wc -l); '
+                                        'mkdir -p runs; touch runs/$n; if [ "$n" = 0 ]; then '
+                                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; '
+                                        'else echo 1 2 > out.dat; fi\n')
+    monkeypatch.setattr(loop, "KEEP_CONTROLS", ("fake deck\n.control\nrun\n.endc\n.end\n",))
+    bench = loop.Loop(fake_corner(tmp_path))
+    deck = "fake deck\n.control\nrun\n.endc\n.end\n"
+    bench.run(deck, "first", {}, ["out.dat"])
+    bench.run(deck, "second", {}, ["out.dat"])
+    part = loop.Loop(fake_corner(tmp_path), floors=bench.floors)
+    part.run(deck, "third", {}, ["out.dat"])
+    assert (tmp_path / "options.txt").read_text().split("\n") == [".options trtol=1"] * 3 + [""]
+    assert bench.runs == 2 and part.runs == 1
+
+
+def test_other_decks_start_each_run_at_the_default_step_control(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'grep -h "^.options" "$2" >> options.txt; n=$(ls runs 2>/dev/null | wc -l); '
+                                        'mkdir -p runs; touch runs/$n; if [ "$n" = 0 ]; then '
+                                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; '
+                                        'else echo 1 2 > out.dat; fi\n')
+    bench = loop.Loop(fake_corner(tmp_path))
+    deck = "another deck\n.control\nrun\n.endc\n.end\n"
+    bench.run(deck, "first", {}, ["out.dat"])
+    bench.run(deck, "second", {}, ["out.dat"])
+    assert (tmp_path / "options.txt").read_text().split("\n") == [".options trtol=1", ""]
+    assert bench.floors == {}

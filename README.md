@@ -190,17 +190,23 @@ the calibration ends in CAL_FAIL or does not lock.
 | model fit | block runs of the filter, oscillator, pump, detector, preset, lock detector, bias and divider, up to six side by side, each in a folder of its own; the divider at the headroom bound only, for its delay | the model's parameters at the corner (`model_params.json`) |
 | cold start | the logic in Icarus around the fitted model, N = 8 | `band`, `trim`, `cold_lock_time_us` |
 | oscillator runs | bias and oscillator, with the divider as load | the preset control voltage for 3.2 GHz in that band, starting from the fit's band table |
-| alignment run, 8 ns | the whole `pll` | the divider delay, and the reference aligned on `fb` |
-| settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator and divider fitted to the runs above | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v` |
+| reference chain, 3 ns | the reference chain with the detector and lock detector as its loads | the chain's delay, to align the settling run's reference on the fitted divider |
+| settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator fitted to the runs above and a divider of the fitted delay | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v` |
 | model step run | the model with the same band, trim and step, started at its own lock point | `model_error_pct` and the three parts of each response |
-| alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run | a preset within 100 ppm of 3.2 GHz, reference aligned on `fb` |
+| alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run | a preset within 100 ppm of 3.2 GHz, the divider delay, reference aligned on `fb` |
 | ten-cycle runs, side by side | the whole `pll`, started in lock, with the reference stepped 150 ps and 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
 
 In the settling run the hold is released at 24 ns and the reference steps 100 ps late at 30 ns. The
 pump amplifier's `ctl` starts at 0.33 V, because from 0 V it would slew for about 100 ns with the
 down current short of the up current. The run goes on for 96 reference cycles after the step and
-is then extended by up to eight blocks of 32 cycles (352 cycles in all) until it settles. ngspice
+is then extended by up to sixteen blocks of 16 cycles (352 cycles in all) until it settles. ngspice
 pauses at the end of each block and the bench resumes the same run through a pipe.
+
+A whole-loop run that stalls is run again with a tighter step control (`trtol=1`, then also
+`chgtol=1e-16`), which moves the oscillator by up to 0.1 % at ff_cold. The bench keeps the tightest
+control that a deck has needed for that deck's later runs, so the alignment runs and the ten-cycle
+runs that start from their preset share it, and prints it as `align_step_level` and
+`ten150_step_level`, `ten50_step_level` (0 is the default).
 
 `locked` is 1 only when the settling run has no cycle slip, when a decaying tail fitted to its phase
 error over the last 64 cycles leaves less than 1 ps to go, and when the lock detector's flags stay

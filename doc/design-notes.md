@@ -62,7 +62,7 @@ tighter step control when it stops this way.
 | vco bench, tt | too few edges for a period in 1 ns at 2.4 GHz | a window of two periods holds only two rising edges | frequency taken from rising and falling edges together |
 | quad bench, tt | band pass stopped with "timestep too small" and ran again with a tighter tolerance, 331 s in all | a 4 ps step on trap | 3 ps step |
 | vco bench, tt | 0.25 V plateaus read 0.6 % high | the control fell 0.2 V at each band change and `vtail` had not settled | the control steps up in even bands and down in odd ones, so every step is 0.1 V |
-| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | the bank: a plate whose switch is off has no other path and floats, so its level and the capacitance it adds follow the code's history. In a scratch run of the fit's deck with bit 2 switching inside the run (bands 0 to 7, netlists of the CI run on 451f9e3), the mean of one cell's `plate2` over 0.5 ns fell from 0.70 V when the bit switched to 0.57 V at tt and to 0.44 to 0.49 V at ss_hot over the next 40 ns, still moving | not mended: the fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI run on 4f3463d and 451f9e3); the plate needs a keeper that sets its level (open) |
+| model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | the bank: a plate whose switch is off has no other path and floats, so its level and the capacitance it adds follow the code's history. In a scratch run of the fit's deck with bit 2 switching inside the run (bands 0 to 7, netlists of the CI run on 451f9e3), the mean of one cell's `plate2` over 0.5 ns fell from 0.70 V when the bit switched to 0.57 V at tt and to 0.44 to 0.49 V at ss_hot over the next 40 ns, still moving | not mended. The fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI runs on 4f3463d and 451f9e3). Tried: a keeper resistor from each plate to vdd, scaled with its capacitor (100 k for the 64-fin one to 800 k for the 8-fin one, RC about 1.4 ns, 28 times the capacitor's reactance at 3.5 GHz). In the same scratch deck (`build/work/keeper`, tt and ss_hot) bands 4 to 7 then read within 0.05 % of the table taken with bit 2 held from the start, except the first plateau after the switch (-0.09 % at tt), every band read 0.1 to 0.3 % slower, and the vco rows stayed met at all five corners (osc_high 4.607 GHz at ss_hot). But the counted gain still read 6.27 % off the local slope at ss_hot and 6.17 % at ss_cold (model bench), and the whole-loop runs at ff_cold stalled in three of seven runs (alignment and ten-cycle runs, which had never stalled before; a ten-cycle run then took 1898 s of CPU at the tightest step control; runs `loop_ff_cold`, `loop2_ff_cold`). The plate's swing, held near vdd, reaches 0.19 V above it each cycle (0.43 to 0.89 V at tt), against 0.16 V without the keeper. Taken out again; a keeper to a level that keeps the plate's swing inside the rails is the next try (open) |
 
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
@@ -254,6 +254,42 @@ tighter step control when it stops this way.
   bands high, the lag of the control step), where the counted gain needs better than 0.05 %. A
   4 ps step in the whole-loop runs stalled at ff_cold at 1.1 ns (alignment deck). Open: the run
   time stays over both limits on this machine.
+- Cuts made after that run, each checked at one corner (`signoff sim`, runs under `build/work`):
+  the first whole-loop alignment run before the settling run is gone, since the settling run's
+  divider is behavioural: it takes the fitted divider delay, and the reference chain's delay comes
+  from a 3 ns deck of its own (`benches/loop_chain.sp`, 4 to 6 s; 25.3 ps at ss_hot against 25.4 ps
+  from the whole loop, 20.2 against 20.4 ps at ff_cold). The settling run is judged every 16
+  cycles after the first 96 instead of every 32, so a corner that has settled at 112 cycles stops
+  there (ff_cold, run `loop_ff_cold`). The preset bench holds its clocks low while each tap
+  settles and runs them from 8 cycles before the tap's checked 96 cycles to its end; a check fails
+  the bench unless both clocks rise through every checked part. At tt it took 367 s of CPU against
+  604 s, and the worst tap error rose from 0.108 to 0.151 mV, since the clocks now start inside
+  the run (run `preset_tt`).
+- Tried and dropped in that work: the oscillator-alone runs over the same 8 ns as the alignment
+  runs, so that both would see the same start-up, still left the first settled alignment 0.013 %
+  off at ss_hot and cost 235 s at ff_cold, where each run stalled twice before the third step
+  control; a 100 ps step with breakpoints every 10 ps through the supply ramp in the cal deck
+  stalled at 0.56 ns at tt, and a 30 ps step at ss_cold and ff_cold; a 4.5 ps step in the band
+  table read 0.10 to 0.18 % slow at tt and stalled at ff_cold; a 1.4 ns band plateau read up to
+  0.09 % off the 1.6 ns table at ss_hot; the settling run with `chgtol=1e-15`, with ideal sources
+  for the code lines and with a 1 ns supply ramp, stalled at 45 ns at tt in every variant, and the
+  node that ngspice names moved with the netlist's order, so it names the first node of a state
+  that has no number, not its cause. A dump of every node at that stall showed the behavioural
+  divider's output rising 0.27 V in one 20 ps step: the step had grown to its limit across the
+  edge, since a 0.15 fF load holds far less charge than `chgtol`. With a 1 k and 10 fF edge ahead
+  of the fb stage, and a 1 ns supply ramp, the settling run at `chgtol=1e-15` ran through at tt
+  in 43 % less CPU (123 against 215 s for 120 ns), but the transistor response's undershoot rose
+  from 20.4 to 22.5 % of the step and the model error from 2.1 to 11 %, at `chgtol=1e-16` as well,
+  so it is the edge or the ramp, not the tolerance (runs under `build/work/acc`, parameters of run
+  `loop3_tt`). Dropped until that is understood.
+- With the plate keepers that were tried the whole-loop alignment runs at ff_cold stalled at some
+  presets and not at others, and a run that finished only with `trtol=1` read the oscillator up
+  to 0.1 % faster than one at the default control. The three alignment runs then read +0.024,
+  -0.073 and +0.075 % and the bench gave up (run `loop_ff_cold`). The loop bench now keeps, for
+  the whole-loop deck, the tightest step control that one of its runs needed, and hands it to the
+  ten-cycle runs; it prints the level of the alignment and of each ten-cycle run. A ten-cycle run
+  can still need a tighter control than its alignment (ff_cold, run `loop2_ff_cold`, locked with
+  1.9 % model error); the bench says so in its log.
 
 ## Model and calibration
 
@@ -275,6 +311,20 @@ tighter step control when it stops this way.
   ss_cold, 2.9 to 3.5 % at the other corners, and `bandwidth_trim` rose to 13.5 % at ss_hot (model
   bench, CI runs on 4f3463d and 451f9e3). The tuning curve's bend enters, and the floating
   bank plates (see Oscillator); the row stays listed.
+- With the plate keepers that were tried (see Oscillator) the counted gain read 6.27 % off the
+  local slope at ss_hot (N 10, band 11, lock at 0.420 V) and 6.17 % at ss_cold, and
+  `bandwidth_trim` 13.3 % at ss_hot (model bench, `signoff sim ... model --corner ss_hot` and
+  `ss_cold`, runs `model_ss_hot` and `model_ss_cold`): the history was gone, the bend stayed. The
+  fit's form was then tried
+  without new runs, on the parameter sets of those two runs and of the CI run on 451f9e3 for the
+  other corners, by dropping table columns and changing the oscillator's curve in a scratch
+  script (`build/work/cs`): a cubic over 0.25 to 0.45 V alone gives 5.41 % at ss_hot and 3.84 % at
+  ss_cold, but the cold start at ss_cold then locks at 0.268 V, under R3's 0.27 V, because the
+  taps sit at 0.2375 V there, below such a table; a natural spline through all seven points gives
+  5.98 % and 7.74 %. The local slopes from the cubic, a quadratic through the nearest three points
+  and a cubic through the nearest four agree within 1 % at lock, so the gap is the curve's bend
+  between the taps, not the fit. The row stays listed with the attempts here: a straighter curve,
+  the 3.0 % search margin, the plate keepers and the fit's form.
 - The model fit's DC sweep of 32 pump sites did not converge at ss_cold and fell back to a
   transient operating point after 9.5 CPU minutes. The pump fit (`benches/model_cp.sp`) is now a
   transient that ramps the supplies, starts `ctl` at 0.3 V and steps the control voltage, with the
