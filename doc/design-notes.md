@@ -265,6 +265,16 @@ tighter step control when it stops this way.
   the bench unless both clocks rise through every checked part. At tt it took 367 s of CPU against
   604 s, and the worst tap error rose from 0.108 to 0.151 mV, since the clocks now start inside
   the run (run `preset_tt`).
+- The CI run on 4876c91, with those cuts, took 67 minutes 58 s (benches 58 minutes, faults 9
+  minutes 37 s), and the loop bench 1901 (ss_hot) to 2145 (ss_cold) CPU seconds a corner. At tt
+  the loop's CPU went to the fit (about 790 s, its four band runs 110 to 135 s each against 74 to
+  81 s in the run before), the settling run (411 s, settled at 112 cycles), one alignment run
+  (73 s), the chain run (4 s) and the two ten-cycle runs (295 and 312 s). The preset bench took
+  1651 CPU seconds over the five corners against 2942. But every bench whose runs did not change
+  took 1.17 to 1.44 times its CPU of the run on 451f9e3 (vco, lockdet, div, bias, cp, pfd, all of
+  which ran in the first 18 minutes); the model and cal benches, later, took 0.95 and 1.09 times.
+  Open: both limits are still missed on this machine, whose CPU for the same deck moves by a third
+  from run to run.
 - Tried and dropped in that work: the oscillator-alone runs over the same 8 ns as the alignment
   runs, so that both would see the same start-up, still left the first settled alignment 0.013 %
   off at ss_hot and cost 235 s at ff_cold, where each run stalled twice before the third step
