@@ -291,7 +291,14 @@ tighter step control when it stops this way.
   in 43 % less CPU (123 against 215 s for 120 ns), but the transistor response's undershoot rose
   from 20.4 to 22.5 % of the step and the model error from 2.1 to 11 %, at `chgtol=1e-16` as well,
   so it is the edge or the ramp, not the tolerance (runs under `build/work/acc`, parameters of run
-  `loop3_tt`). Dropped until that is understood.
+  `loop3_tt`). Dropped. Two more runs of the committed deck with those parameters split it: with
+  the RC edge alone the model error is 1.4 % (run `C`), with the 1 ns ramp alone 11.1 % (run `D`).
+  The two differ by less than 0.1 mV in `ctl` and `vctrl` and 0.6 % in supply current, but the
+  phase error just before the step is 1.9 ps in `C` and 4.6 ps in `D`, and the undershoot of the
+  transistor response, read against a model that starts at zero error, moves by about as much
+  (20.3 and 22.5 % of the 100 ps step). So `model_error_pct` follows a few picoseconds of error
+  left from the alignment at the step; the next step is to read the transistor response from its
+  own error just before the step (open).
 - With the plate keepers that were tried the whole-loop alignment runs at ff_cold stalled at some
   presets and not at others, and a run that finished only with `trtol=1` read the oscillator up
   to 0.1 % faster than one at the default control. The three alignment runs then read +0.024,
