@@ -295,10 +295,13 @@ tighter step control when it stops this way.
   the RC edge alone the model error is 1.4 % (run `C`), with the 1 ns ramp alone 11.1 % (run `D`).
   The two differ by less than 0.1 mV in `ctl` and `vctrl` and 0.6 % in supply current, but the
   phase error just before the step is 1.9 ps in `C` and 4.6 ps in `D`, and the undershoot of the
-  transistor response, read against a model that starts at zero error, moves by about as much
-  (20.3 and 22.5 % of the 100 ps step). So `model_error_pct` follows a few picoseconds of error
-  left from the alignment at the step; the next step is to read the transistor response from its
-  own error just before the step (open).
+  transistor response moves by about as much (20.3 and 22.5 % of the 100 ps step). The comparison
+  already reads each response about its settled end in units of the jump at the step; what it
+  cannot take out is the loop's own response to the error left at the release, 2.4 cycles before
+  the step, which the model, started at zero error, does not have. So `model_error_pct` follows a
+  few picoseconds of alignment error at the release; the next step is to start the model at the
+  transistor run's error at the release, or to align the reference on `fb` itself, the settling
+  run's fb stage included (open).
 - With the plate keepers that were tried the whole-loop alignment runs at ff_cold stalled at some
   presets and not at others, and a run that finished only with `trtol=1` read the oscillator up
   to 0.1 % faster than one at the default control. The three alignment runs then read +0.024,
