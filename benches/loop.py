@@ -63,11 +63,12 @@ TRANSISTOR_SETTLE = 2
 PRESET_TOLERANCE = 1e-4
 PRESET_STEPS = 3
 STEP_LEAD = 0.2e-9
-# the reference source's first edge in the chain run
+# the reference source's first edge in the chain and alignment runs
 CHAIN_ALIGN = 0.5e-9
 
-# decks whose later runs keep the step control that one run needed
-KEEP_CONTROLS = ("benches/loop.sp",)
+# the whole loop on transistors, and the decks whose later runs keep the step control that one run needed
+WHOLE_LOOP = "benches/loop.sp"
+KEEP_CONTROLS = (WHOLE_LOOP,)
 
 # nodes that the ten-cycle runs start where the settling run left them: pump, amplifier and bias
 SLOW_PREFIXES = ("xcp.", "xbias.")
@@ -272,7 +273,7 @@ class Loop:
 
 def loop_floor(loop):
     """Index into the runner's retries of the step controls that the whole-loop deck needs."""
-    return loop.floors.get("benches/loop.sp", 0)
+    return loop.floors.get(WHOLE_LOOP, 0)
 
 
 def local_curve(params, band, vctrl):
@@ -381,13 +382,13 @@ def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
     frequency, pump held."""
     corner = loop.corner
     probe = transistor_params(calibration, vctrl) | {
-        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + ALIGN_TAIL:.4g}", "t_step": "1u", "t_align": "0.5n"}
-    loop.run("benches/loop.sp", name, probe, ["loop.dat"], initial_conditions(slow) if slow else "")
+        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + ALIGN_TAIL:.4g}", "t_step": "1u", "t_align": f"{CHAIN_ALIGN:g}"}
+    loop.run(WHOLE_LOOP, name, probe, ["loop.dat"], initial_conditions(slow) if slow else "")
     time, ref, fb, _, _, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, corner.vdd / 2) for wave in (ref, fb, tap))
     if ref_edges.size < 2 or fb_edges.size < 2:
         raise sim.SimError(f"{name} shows no reference or divider edges")
-    chain = ref_edges[0] - 0.5e-9
+    chain = ref_edges[0] - CHAIN_ALIGN
     last_fb = fb_edges[fb_edges < TRANSISTOR_RELEASE + ALIGN_TAIL][-1]
     earlier_taps = tap_edges[tap_edges < last_fb]
     if earlier_taps.size == 0:
@@ -462,7 +463,7 @@ def ten_cycle_run(loop, calibration, alignment, step, slow):
         "t_step": f"{step_time(alignment['align'], TRANSISTOR_RELEASE):.6g}",
         "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
     name = f"loop_ten_{round(step * 1e12)}ps"
-    loop.run("benches/loop.sp", name, params, ["loop.dat"], initial_conditions(slow))
+    loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(slow))
     time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
     verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step)

@@ -339,12 +339,14 @@ def test_model_against_a_garbled_run_fails(monkeypatch):
         loop.model_comparison(params, 4, 6, settle)
 
 
+# a stand-in for ngspice whose first run stalls and whose later runs finish; every run records its deck's options
+STALL_ONCE = ('grep -h "^.options" "$2" >> options.txt; n=$(ls runs 2>/dev/null | wc -l); mkdir -p runs; '
+              'touch runs/$n; if [ "$n" = 0 ]; then echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; '
+              'else echo 1 2 > out.dat; fi\n')
+
+
 def test_a_deck_keeps_the_step_control_that_it_needed_once(tmp_path, monkeypatch):
-    # the first run stalls unless the deck carries trtol=1; every run records its deck's options
-    fake_ngspice(tmp_path, monkeypatch, 'grep -h "^.options" "$2" >> options.txt; n=$(ls runs 2>/dev/null | wc -l); '
-                                        'mkdir -p runs; touch runs/$n; if [ "$n" = 0 ]; then '
-                                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; '
-                                        'else echo 1 2 > out.dat; fi\n')
+    fake_ngspice(tmp_path, monkeypatch, STALL_ONCE)
     monkeypatch.setattr(loop, "KEEP_CONTROLS", ("fake deck\n.control\nrun\n.endc\n.end\n",))
     bench = loop.Loop(fake_corner(tmp_path))
     deck = "fake deck\n.control\nrun\n.endc\n.end\n"
@@ -357,10 +359,7 @@ def test_a_deck_keeps_the_step_control_that_it_needed_once(tmp_path, monkeypatch
 
 
 def test_other_decks_start_each_run_at_the_default_step_control(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 'grep -h "^.options" "$2" >> options.txt; n=$(ls runs 2>/dev/null | wc -l); '
-                                        'mkdir -p runs; touch runs/$n; if [ "$n" = 0 ]; then '
-                                        'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-9"; '
-                                        'else echo 1 2 > out.dat; fi\n')
+    fake_ngspice(tmp_path, monkeypatch, STALL_ONCE)
     bench = loop.Loop(fake_corner(tmp_path))
     deck = "another deck\n.control\nrun\n.endc\n.end\n"
     bench.run(deck, "first", {}, ["out.dat"])
