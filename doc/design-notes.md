@@ -274,7 +274,9 @@ tighter step control when it stops this way.
   took 1.17 to 1.44 times its CPU of the run on 451f9e3 (vco, lockdet, div, bias, cp, pfd, all of
   which ran in the first 18 minutes); the model and cal benches, later, took 0.95 and 1.09 times.
   Open: both limits are still missed on this machine, whose CPU for the same deck moves by a third
-  from run to run.
+  from run to run. The CI run on d23db3f, with the same benches, took 71 minutes 21 s (benches
+  60 minutes 33 s, faults 10 minutes 11 s), 27644 CPU seconds, and the loop bench 1971 (ss_hot) to
+  2409 (ff_cold) CPU seconds a corner.
 - Tried and dropped in that work: the oscillator-alone runs over the same 8 ns as the alignment
   runs, so that both would see the same start-up, still left the first settled alignment 0.013 %
   off at ss_hot and cost 235 s at ff_cold, where each run stalled twice before the third step
