@@ -33,7 +33,10 @@ civco ivco_ref 0 {1f*wl}
 xpump vdd 0 up upb dn dnb icp_ref t3 t2 t1 t0 ctl out rep cp_pump
 vout out 0 {vdd/2}
 vctl ctl 0 {0.47*vdd}
-xvi vdd 0 vctrl ivco_ref vtail vco_vi
+* The stage is in the calibration state after power-up, with hold high and its gate filters bypassed.
+xhold vbench 0 high hold codebit
+Cwhold hold 0 {1f*wl}
+xvi vdd 0 vctrl ivco_ref hold vtail vco_vi
 vctrl vctrl 0 {vdd/2}
 
 .control

@@ -19,6 +19,7 @@ import numpy as np
 if sys.path and Path(sys.path[0]).resolve() == Path(__file__).resolve().parent:
     sys.path.pop(0)
 
+from benches import vco as vco_bench  # noqa: E402
 from legpll import lock, loopcalc, measure, sim  # noqa: E402
 from model import compare, fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -122,16 +123,28 @@ class Settle:
 class Loop:
     """The loop's decks at one corner, on transistors or on the behavioural blocks."""
 
-    def __init__(self, corner, behavioural=False, floors=None):
+    def __init__(self, corner, behavioural=False, floors=None, filter_levels=None):
         self.corner = corner
         self.behavioural = behavioural
         self.cpu_seconds = 0.0
         self.runs = 0
         self.measured = {}
+        self.filter_levels = filter_levels
         # The step controls that the whole-loop deck needed once are kept for its later runs: a
         # retry's tighter control moves the oscillator by up to 0.1 % (ff_cold), which an alignment
         # run and the ten-cycle runs that start from its preset must share.
         self.floors = dict(floors or {})
+
+    def filter_start(self, instance):
+        """.ic lines that start the oscillator's gate filters settled, from an operating point of the corner,
+        taken once; none for the behavioural oscillator, which has no V-I stage."""
+        if self.behavioural:
+            return ""
+        if self.filter_levels is None:
+            self.filter_levels = vco_bench.filter_levels(self.corner)
+            self.cpu_seconds += sim.last_cpu()
+            self.runs += 1
+        return vco_bench.filter_start(self.filter_levels, instance, self.corner.vdd)
 
     def deck(self, path):
         if not self.behavioural:
@@ -244,7 +257,7 @@ class Loop:
             return self.measured[band, vctrl]
         name = f"vco_b{band:02d}_{vctrl * 1e6:.0f}uv"
         params = code_params("band", band, 4) | {"vctrl": vctrl}
-        self.run("benches/loop_vco.sp", name, params, ["vco.dat"])
+        self.run("benches/loop_vco.sp", name, params, ["vco.dat"], self.filter_start("xvco.xvi"))
         time, tap, *_ = sim.read_columns(self.corner.folder / "vco.dat")
         edges = measure.crossings(time, tap, self.corner.vdd / 2)
         edges = edges[edges >= time[-1] * 0.4]
@@ -373,8 +386,11 @@ def step_time(t_align, after):
     return t_align + math.ceil((after - t_align) / T_REF) * T_REF - STEP_LEAD
 
 
-def initial_conditions(slow):
-    return "\n".join(f".ic v(xpll.{node})={value:.6g}" for node, value in slow.items())
+def initial_conditions(loop, slow):
+    """.ic lines of the whole loop: the oscillator's gate filters settled, and the slow nodes when given."""
+    lines = [loop.filter_start("xpll.xvco.xvi")]
+    lines += [f".ic v(xpll.{node})={value:.6g}" for node, value in (slow or {}).items()]
+    return "\n".join(filter(None, lines))
 
 
 def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
@@ -383,7 +399,7 @@ def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
     corner = loop.corner
     probe = transistor_params(calibration, vctrl) | {
         "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + ALIGN_TAIL:.4g}", "t_step": "1u", "t_align": f"{CHAIN_ALIGN:g}"}
-    loop.run(WHOLE_LOOP, name, probe, ["loop.dat"], initial_conditions(slow) if slow else "")
+    loop.run(WHOLE_LOOP, name, probe, ["loop.dat"], initial_conditions(loop, slow))
     time, ref, fb, _, _, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, corner.vdd / 2) for wave in (ref, fb, tap))
     if ref_edges.size < 2 or fb_edges.size < 2:
@@ -463,7 +479,7 @@ def ten_cycle_run(loop, calibration, alignment, step, slow):
         "t_step": f"{step_time(alignment['align'], TRANSISTOR_RELEASE):.6g}",
         "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
     name = f"loop_ten_{round(step * 1e12)}ps"
-    loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(slow))
+    loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(loop, slow))
     time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
     verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step)
@@ -638,7 +654,7 @@ def measure_bench(corner):
 
     # ten cycles on transistors from that preset, the steps side by side, each in a folder of its own
     def ten(step):
-        part = Loop(corner.part(f"ten_{round(step * 1e12)}ps"), loop.behavioural, loop.floors)
+        part = Loop(corner.part(f"ten_{round(step * 1e12)}ps"), loop.behavioural, loop.floors, loop.filter_levels)
         return part, ten_cycle_run(part, calibration, alignment, step, settle.slow)
 
     with ThreadPoolExecutor(len(TRANSISTOR_STEPS)) as pool:

@@ -24,6 +24,7 @@ def measure_bench(corner):
     print(f"bands reaching {TARGET_GHZ} GHz: {', '.join(str(band) for band in bands)}", flush=True)
 
     # measure each band near 3.2 GHz
+    start = vco.filter_start(vco.filter_levels(corner), "xvco.xvi", corner.vdd)
     worst = 0.0
     for band in bands:
         try:
@@ -33,7 +34,7 @@ def measure_bench(corner):
         print(f"band {band} at {control:.4f} V", flush=True)
         params = {"vctrl": f"{control:.5f}", "stop": f"{STOP:g}", "band3": band >> 3 & 1, "band2": band >> 2 & 1,
                   "band1": band >> 1 & 1, "band0": band & 1}
-        sim.run(corner, "benches/quad.sp", f"quad_b{band:02d}", params=params, outputs=["quad.dat"])
+        sim.run(corner, "benches/quad.sp", f"quad_b{band:02d}", params=params, outputs=["quad.dat"], extra=start)
         time, *phases = sim.read_columns(corner.folder / "quad.dat")
         try:
             edges = [measure.crossings(time, phase, corner.vdd / 2) for phase in phases]

@@ -25,9 +25,13 @@ xcode0 vbench 0 band0 codelevel level={band0} strength=2
 xbias vbench 0 0 icp_ref ivco_ref bias
 Npumpdiode icp_ref icp_ref vbench vbench pmos_lvt l=40n nfin=4 $ the pump's reference diode
 
+* calibration state: hold high, the oscillator's gate filters bypassed
+* The script starts both filter nodes at their settled voltages (.ic), from an operating point of the corner.
+xhold vbench 0 hold codelevel level=1
+
 * oscillator under test
 vcontrol vctrl 0 {vctrl}
-xvco vdd 0 vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
+xvco vdd 0 vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
 
 * loads: the prescaler on the tap, stubs on the outputs
 xprescaler vbench 0 tap 0 prescaled prescaler
@@ -41,6 +45,7 @@ Cstub270 ck270 0 20f
 Cwvctrl vctrl 0 {1f*wl}
 Cwivco ivco_ref 0 {1f*wl}
 Cwicp icp_ref 0 {1f*wl}
+Cwhold hold 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
 
 .tran 1p {stop} 0 1p

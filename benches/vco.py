@@ -1,5 +1,7 @@
 """Oscillator bench: the band table at 0.25, 0.35 and 0.45 V control."""
 
+import re
+
 import numpy as np
 
 from legpll import measure, sim, vco_measure
@@ -8,6 +10,34 @@ START = 2.0e-9
 PLATEAU = 1.35e-9
 SETTLE = 0.35e-9
 TARGET_GHZ = 3.2
+FILTER_NODES = ("ptatgate", "fixedgate")
+
+
+def filter_levels(corner):
+    """Settled voltages of the oscillator's two gate-filter nodes with hold high, from an operating point."""
+    print(f"gate-filter nodes at {corner.name}, bypassed", flush=True)
+    sim.run(corner, "benches/vco_vi_op.sp", "vco_vi_op", outputs=["vco_vi_op.txt"])
+    text = (corner.folder / "vco_vi_op.txt").read_text()
+    levels = {}
+    for node in FILTER_NODES:
+        match = re.search(rf"(?im)^v\(xvi\.{node}\)\s*=\s*(\S+)", text)
+        if not match:
+            raise sim.SimError(f"vco_vi_op.txt gives no voltage for {node}")
+        levels[node] = float(match[1])
+        if not 0 < levels[node] < corner.vdd:
+            raise sim.SimError(f"the operating point puts {node} at {levels[node]:.4f} V, outside the supply")
+    print("  " + ", ".join(f"{node} {volts:.4f} V" for node, volts in levels.items()), flush=True)
+    return levels
+
+
+def filter_start(levels, instance, vdd):
+    """.ic lines that start the gate-filter nodes of the V-I stage `instance` settled, in a deck whose supply
+    ramps from zero.
+
+    Each filter capacitor goes to vdd, so its node starts at its settled voltage less vdd and comes to
+    that voltage with the ramp.
+    """
+    return "\n".join(f".ic v({instance}.{node})={volts - vdd:.6g}" for node, volts in levels.items())
 
 
 def band_table(corner, deck="benches/vco.sp", name="vco", control=vco_measure.CONTROL):
@@ -18,7 +48,9 @@ def band_table(corner, deck="benches/vco.sp", name="vco", control=vco_measure.CO
     """
     print(f"band table at {corner}: 16 bands at {', '.join(f'{volts:g}' for volts in control)} V in one run",
           flush=True)
-    sim.run(corner, deck, name, params={"start": f"{START:g}", "plateau": f"{PLATEAU:g}"}, outputs=["vco.dat"])
+    start = filter_start(filter_levels(corner), "xvco.xvi", corner.vdd)
+    sim.run(corner, deck, name, params={"start": f"{START:g}", "plateau": f"{PLATEAU:g}"}, outputs=["vco.dat"],
+            extra=start)
     time, tap, supply, _ = sim.read_columns(corner.folder / "vco.dat")
     frequency = np.zeros((16, len(control)))
     current = np.zeros_like(frequency)

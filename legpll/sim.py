@@ -22,6 +22,8 @@ FATAL = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix
                    r"no such|cannot|could not|unknown subckt|not found|fatal)\b.*$")
 BENIGN = re.compile(r"(?i)unrecognized parameter|unrecognised parameter|version|coremod|capmod|nseg|"
                     r"warning|measure.*failed")
+# ngspice only warns of an initial condition on a node that is not there, and starts the node at zero
+MISSING_NODE = re.compile(r"(?im)^.*\bIC on non-existent node\b.*$")
 
 
 class SimError(RuntimeError):
@@ -213,7 +215,8 @@ def _run_once(corner, deck, name, params, outputs, extra):
 
 def fatal_lines(log):
     """The log lines that void a run."""
-    return [match[0].strip() for match in FATAL.finditer(log) if not BENIGN.search(match[0])]
+    return ([match[0].strip() for match in FATAL.finditer(log) if not BENIGN.search(match[0])] +
+            [match[0].strip() for match in MISSING_NODE.finditer(log)])
 
 
 def read_columns(path):

@@ -9,6 +9,7 @@ from benches import bias as bias_bench
 from benches import div as div_bench
 from benches import lockdet as lockdet_bench
 from benches import pfd as pfd_bench
+from benches import vco as vco_bench
 from legpll import lockdet_measure, measure, sim, vco_measure
 from model import analog
 from model.params import BANDS, TRIM_CODES, Params
@@ -56,17 +57,18 @@ def band_table(quarters):
     return table
 
 
-def band_quarter(corner, quarter):
+def band_quarter(corner, quarter, start):
     """Frequencies of bands 4 quarter to 4 quarter + 3 at each control level, Hz, from one run.
 
     The top two code bits are held from the start of the run. A band measured after bit 2 had been
-    switched within the same run read 0.1 to 0.26 % slower, still after 112 ns (tt).
+    switched within the same run read 0.1 to 0.26 % slower, still after 112 ns (tt). start holds the
+    .ic lines of the oscillator's gate-filter nodes.
     """
     first = BAND_RUN * quarter
     progress(f"band table: bands {first} to {first + BAND_RUN - 1} at {len(BAND_CONTROL)} control levels in one run")
     params = {"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}", "b3": quarter >> 1, "b2": quarter & 1,
               "bands": BAND_RUN}
-    sim.run(corner, "benches/model_vco.sp", "model_vco", params=params, outputs=["model_vco.dat"])
+    sim.run(corner, "benches/model_vco.sp", "model_vco", params=params, outputs=["model_vco.dat"], extra=start)
     time, tap, _ = sim.read_columns(corner.folder / "model_vco.dat")
     levels = len(BAND_CONTROL)
     table = np.zeros((BAND_RUN, levels))
@@ -282,9 +284,10 @@ def fit(corner, source, search_divider=True):
     """
     began = sim.cpu_total
     r, c1, c2 = filter_values(corner.part("fit_lpf"))
+    start = vco_bench.filter_start(vco_bench.filter_levels(corner.part("fit_vi")), "xvco.xvi", corner.vdd)
     with ThreadPoolExecutor(FIT_WORKERS) as pool:
         preset = pool.submit(preset_taps, corner.part("fit_preset"), r, c1, c2)
-        quarters = [pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter)
+        quarters = [pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
                     for quarter in range(BANDS // BAND_RUN)]
         window = pool.submit(lock_window, corner.part("fit_lockdet"))
         pump = pool.submit(pump_currents, corner.part("fit_cp"))

@@ -23,7 +23,7 @@ PORTS = {
     "cp_amp": "inp inn out",
     "lpf": "vctrl c1",
     "vpreset": "pre psel[1:0] vctrl c1",
-    "vco_vi": "vctrl ivco_ref vtail",
+    "vco_vi": "vctrl ivco_ref hold vtail",
     "vco_cell": "inp inn outp outn vtail",
     "vco_bank": "node band[3:0]",
     "outbuf": "in out",
@@ -34,7 +34,7 @@ PORTS = {
     "ld_delay": "in sel[1:0] out",
     "ld_flop": "d clk q",
     "cp": "up upb dn dnb icp_ref trim[3:0] out",
-    "vco": "vctrl ivco_ref band[3:0] ck0 ck90 ck180 ck270 tap",
+    "vco": "vctrl ivco_ref hold band[3:0] ck0 ck90 ck180 ck270 tap",
     "divider": "clk s[1:0] fb",
     "lockdet": "ref fb ldsel[1:0] early late",
     "pll": "pd ref s[1:0] band[3:0] trim[3:0] hold pre psel[1:0] calen calq[10:0] ldsel[1:0] "

@@ -15,7 +15,7 @@ xlpf vdd vss vctrl c1 lpf
 xpre vdd vss pre psel1 psel0 vctrl c1 vpreset
 
 * oscillator
-xvco vdd vss vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
+xvco vdd vss vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
 
 * dividers
 xdiv vdd vss tap s1 s0 fb divider
@@ -27,6 +27,7 @@ xld vdd vss ref fb ldsel1 ldsel0 early late lockdet
 * wire loads between blocks
 cw_icp icp_ref vss {1f*wl}
 cw_ivco ivco_ref vss {1f*wl}
+cw_hold hold vss {1f*wl}
 cw_up up vss {1f*wl}
 cw_upb upb vss {1f*wl}
 cw_dn dn vss {1f*wl}

@@ -1,9 +1,9 @@
 * Oscillator level
 
-.subckt vco vdd vss vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap
+.subckt vco vdd vss vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap
 
 * ring supply
-Xvi vdd vss vctrl ivco_ref vtail vco_vi
+Xvi vdd vss vctrl ivco_ref hold vtail vco_vi
 
 * ring, crossed at the first stage
 Xstage1 vdd vss ring4n ring4p ring1p ring1n vtail vco_cell

@@ -1,10 +1,10 @@
 * Oscillator voltage to current
 
-.subckt vco_vi vdd vss vctrl ivco_ref vtail
+.subckt vco_vi vdd vss vctrl ivco_ref hold vtail
 
 * share that follows ivco_ref
 Nrefdiode ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=16 $ diode for the bias current, low density for headroom
-Nptat vtail ivco_ref vdd vdd pmos_lvt l=40n nfin=265 $ about 0.34 mA at tt, lifts the hot corners where the ring is slowest
+Nptat vtail ptatgate vdd vdd pmos_lvt l=40n nfin=265 $ about 0.34 mA at tt, lifts the hot corners where the ring is slowest
 Nthbias thdrain ivco_ref vdd vdd pmos_lvt l=40n nfin=4 $ a quarter of ivco_ref into the threshold reference
 
 * threshold reference
@@ -14,13 +14,38 @@ Nthsense thdrain thgate vss vss nmos_lvt l=40n nfin=4 $ its Vgs sets the referen
 Nthfollow thmirror thdrain thgate vss nmos_slvt l=40n nfin=8 $ follower closes the loop, low threshold for headroom
 Rth thgate vss {14.5k*rscale}
 Nthdiode thmirror thmirror vdd vdd pmos_lvt l=40n nfin=16 $ diode of the reference mirror
-Nfixed vtail thmirror vdd vdd pmos_lvt l=40n nfin=275 $ about 0.32 mA at tt
+Nfixed vtail fixedgate vdd vdd pmos_lvt l=40n nfin=275 $ about 0.32 mA at tt
+
+* gate filters
+* The two mirrors copy their diodes about 17 times, so each diode's noise, the bias core's among it,
+* reaches vtail 17 times larger. An RC at 0.33 MHz between each diode and its output gate takes it
+* out above the loop's bandwidth. C is as large as start-up allows: with the switches on, each
+* capacitor hangs on its diode node, and ivco_ref must first pull it from vdd down by the diode's Vsg,
+* so the stage comes within 0.1 % of its current 271 ns after the supply ramp at ss_cold, before the
+* first band count. Each resistor's own noise is then larger than its diode's.
+Rptat ivco_ref ptatgate {160k*rscale}
+Cptat ptatgate vdd {3p*cscale}
+Rfixed thmirror fixedgate {160k*rscale}
+Cfixed fixedgate vdd {3p*cscale}
+
+* filter bypass while hold is high
+* Short each resistor through calibration, so the gates settle before the first count and then stay
+* still through the band search and the gain count. Unbypassed, the stage is still 44 % short of its
+* current 1 us after power-up (tt).
+Nholdp holdb hold vdd vdd pmos_lvt l=20n nfin=1 $ static level only
+Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ static level only
+Nptatn ivco_ref hold ptatgate vss nmos_lvt l=20n nfin=8 $ transmission gate at mid-rail, 1.0 k at tt and 1.5 k at ss_cold, under the diode's 2.8 k
+Nptatp ivco_ref holdb ptatgate vdd pmos_lvt l=20n nfin=8 $ the same size as the nmos, so their charge cancels at the opening
+Nfixedn thmirror hold fixedgate vss nmos_lvt l=20n nfin=8 $ as for the bias filter
+Nfixedp thmirror holdb fixedgate vdd pmos_lvt l=20n nfin=8 $ as for the bias filter
 
 * control share
-Ncontrol vimirror vctrl visource vss nmos_slvt l=40n nfin=16 $ degenerated, so the resistor sets the slope
-Rdegen visource vss {10k*rscale}
-Nvidiode vimirror vimirror vdd vdd pmos_lvt l=40n nfin=32 $ low density keeps the control device out of triode at 0.45 V
-Nvishare vtail vimirror vdd vdd pmos_lvt l=40n nfin=523 $ 16.3 times the control current, for Kvco/f near 0.75 /V
+* Run the control branch at four times the current that the output needs, so the mirror multiplies its
+* noise current by 4.1 and not by 16, and the noise power reaching vtail falls about four times.
+Ncontrol vimirror vctrl visource vss nmos_slvt l=40n nfin=64 $ degenerated, so the resistor sets the slope
+Rdegen visource vss {2.5k*rscale}
+Nvidiode vimirror vimirror vdd vdd pmos_lvt l=40n nfin=128 $ low density keeps the control device out of triode at 0.45 V
+Nvishare vtail vimirror vdd vdd pmos_lvt l=40n nfin=523 $ 4.1 times the control current, for Kvco/f near 0.75 /V
 
 * supply decoupling
 * Keep this near 0.5 pF, because the fixed shares alone charge it after power-up and a larger one delays start-up.
@@ -32,4 +57,7 @@ Cthgate thgate vss {0.15f*wl}
 Cthmirror thmirror vss {0.15f*wl}
 Cvimirror vimirror vss {0.15f*wl}
 Cvisource visource vss {0.15f*wl}
+Cptatgate ptatgate vss {0.15f*wl}
+Cfixedgate fixedgate vss {0.15f*wl}
+Choldb holdb vss {0.15f*wl}
 .ends vco_vi

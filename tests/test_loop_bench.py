@@ -80,9 +80,18 @@ def test_read_finals(tmp_path):
         loop.read_finals(tmp_path / "missing.txt", ["xcp.ctl"])
 
 
-def test_initial_conditions_name_the_nodes_inside_the_loop():
-    text = loop.initial_conditions({"xcp.ctl": 0.3215, "icp_ref": 0.45})
-    assert text.splitlines() == [".ic v(xpll.xcp.ctl)=0.3215", ".ic v(xpll.icp_ref)=0.45"]
+def test_initial_conditions_name_the_nodes_inside_the_loop(tmp_path):
+    print("the gate filters start at their settled voltages less vdd, the slow nodes as given")
+    bench = loop.Loop(fake_corner(tmp_path), filter_levels={"ptatgate": 0.39, "fixedgate": 0.4})
+    text = loop.initial_conditions(bench, {"xcp.ctl": 0.3215, "icp_ref": 0.45})
+    assert text.splitlines() == [".ic v(xpll.xvco.xvi.ptatgate)=-0.31", ".ic v(xpll.xvco.xvi.fixedgate)=-0.3",
+                                 ".ic v(xpll.xcp.ctl)=0.3215", ".ic v(xpll.icp_ref)=0.45"]
+
+
+def test_behavioural_loop_starts_no_gate_filter(tmp_path):
+    bench = loop.Loop(fake_corner(tmp_path), behavioural=True)
+    assert loop.initial_conditions(bench, None) == ""
+    assert loop.initial_conditions(bench, {"xcp.ctl": 0.3}) == ".ic v(xpll.xcp.ctl)=0.3"
 
 
 # ten-cycle verdict

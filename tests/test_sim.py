@@ -51,6 +51,11 @@ def test_fatal_lines_are_found_and_model_notes_are_not():
     assert sim.fatal_lines("unrecognized parameter (nseg) - ignored\n") == []
 
 
+def test_an_initial_condition_on_a_missing_node_voids_the_run():
+    log = "Warning : IC on non-existent node - xvco.xvi.ptatgat, ignored\n"
+    assert sim.fatal_lines(log) == ["Warning : IC on non-existent node - xvco.xvi.ptatgat, ignored"]
+
+
 def test_corner_needs_signoff_environment():
     with pytest.raises(sim.SimError):
         sim.Corner({})

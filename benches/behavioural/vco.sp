@@ -1,5 +1,5 @@
 * oscillator, behavioural
-.subckt vco vdd vss vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap
+.subckt vco vdd vss vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap
 .param f_band0=5.3g step=0.947 kvco_rel=0.5 v_mid=0.35
 rref vdd ivco_ref 15k
 bcode code 0 v = (v(band3) > 0.35 ? 8 : 0) + (v(band2) > 0.35 ? 4 : 0) + (v(band1) > 0.35 ? 2 : 0) + (v(band0) > 0.35 ? 1 : 0)
