@@ -63,9 +63,9 @@ Cwhold hold 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
 
 .tran 3p {start+7*bands*plateau} 0 3p
-.save v(tap) v(vctrl)
+.save v(tap) v(vctrl) v(xvco.vtail)
 .control
 run
-wrdata model_vco.dat v(tap) v(vctrl)
+wrdata model_vco.dat v(tap) v(vctrl) v(xvco.vtail)
 .endc
 .end

@@ -184,6 +184,10 @@ class AnalogSide:
         self.count_start = 0.0
         self.bias_ready = None
 
+        # time at which hold fell and the gate filters' switches opened; None while they are on
+        self.released_at = None
+        self.offset_v = 0.0
+
         # reference edges; reference_delay moves every later edge (a phase step)
         self.edges = 0
         self.reference_delay = 0.0
@@ -192,6 +196,10 @@ class AnalogSide:
         self.keep_edges = False
 
     # block equations
+    def frequency(self, band, vctrl):
+        """The oscillator with the gate filters' release as an offset on its control."""
+        return self.oscillator.frequency(band, vctrl + self.offset_v)
+
     def pump_current(self, trim):
         current = 0.0
         if self.up:
@@ -208,16 +216,16 @@ class AnalogSide:
             return 0.0
         total = 0.0
         for node, weight in zip(NODES, WEIGHTS):
-            total += weight * self.oscillator.frequency(band, Trajectory.value(path.vctrl, node * span))
+            total += weight * self.frequency(band, Trajectory.value(path.vctrl, node * span))
         return total * span
 
     def crossing(self, path, band, cycles, span):
         """Time along a trajectory at which the VCO has run the given cycles, by Newton's method."""
-        guess = cycles / self.oscillator.frequency(band, path.vctrl[0] + path.vctrl[2] + path.vctrl[4])
+        guess = cycles / self.frequency(band, path.vctrl[0] + path.vctrl[2] + path.vctrl[4])
         guess = min(max(guess, 0.0), span)
         for _ in range(8):
             error = self.phase_gain(path, band, guess) - cycles
-            step = error / self.oscillator.frequency(band, Trajectory.value(path.vctrl, guess))
+            step = error / self.frequency(band, Trajectory.value(path.vctrl, guess))
             guess = min(max(guess - step, 0.0), span)
             if abs(step) < 1e-16:
                 break
@@ -249,6 +257,9 @@ class AnalogSide:
         if self.hold:
             self.up = self.down = False
             self.reset_at = None
+            self.released_at = None
+        elif self.released_at is None:
+            self.released_at = start
         if pins["pd"]:
             self.bias_ready = None
         elif self.bias_ready is None:
@@ -277,6 +288,9 @@ class AnalogSide:
             if not running and self.bias_ready is not None and self.bias_ready < stop:
                 stop, last = self.bias_ready, False
             span = stop - time
+
+            # The filters relax over hundreds of nanoseconds, so their offset is taken at the segment's start.
+            self.offset_v = 0.0 if self.released_at is None else self.params.filter_offset_v(time - self.released_at)
 
             # trajectory of this segment
             current = self.pump_current(trim) if running else 0.0
@@ -329,6 +343,6 @@ class AnalogSide:
         else:
             calq = self.count
         running = self.bias_ready is not None and end >= self.bias_ready
-        frequency = self.oscillator.frequency(band, self.vctrl) if running else 0.0
+        frequency = self.frequency(band, self.vctrl) if running else 0.0
         return {"calq": calq, "early": early, "late": late, "vctrl": self.vctrl, "phase_error_s": error,
                 "freq_hz": frequency, "time_s": start}

@@ -21,6 +21,15 @@ BAND_PLATEAU = 1.6e-9
 BAND_SETTLE = 0.4e-9
 # bands a run; model_vco.sp holds the top two code bits
 BAND_RUN = 4
+# The gate filters are released at the band-table point nearest 3.2 GHz, between the outer taps.
+RELEASE_TARGET = 3.2e9
+RELEASE_CONTROL = (0.25, 0.45)
+RELEASE_CONTROL_STEP = 10e-3
+RELEASE_FALL = 30e-9
+RELEASE_STOP = 3.5e-6
+RELEASE_SKIP = 5e-9
+RELEASE_GRID = 2e-9
+RELEASE_TAU = (20e-9, 20e-6)
 PUMP_CONTROL = 0.35
 PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
@@ -49,16 +58,19 @@ def progress(text):
 
 # oscillator
 def band_table(quarters):
-    """Frequency of every band at each control level of BAND_CONTROL, Hz, from the futures of band_quarter
-    in band order."""
-    table = np.vstack([quarter.result() for quarter in quarters])
+    """Frequency of every band at each control level of BAND_CONTROL, Hz, and the mean vtail there, V,
+    from the futures of band_quarter in band order."""
+    results = [quarter.result() for quarter in quarters]
+    table = np.vstack([frequency for frequency, _ in results])
+    vtail = np.vstack([level for _, level in results])
     for band in range(BANDS):
         progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
-    return table
+    return table, vtail
 
 
 def band_quarter(corner, quarter, start):
-    """Frequencies of bands 4 quarter to 4 quarter + 3 at each control level, Hz, from one run.
+    """Frequencies of bands 4 quarter to 4 quarter + 3 at each control level, Hz, and the mean vtail of each
+    plateau, V, from one run.
 
     The top two code bits are held from the start of the run. A band measured after bit 2 had been
     switched within the same run read 0.1 to 0.26 % slower, still after 112 ns (tt). start holds the
@@ -69,9 +81,10 @@ def band_quarter(corner, quarter, start):
     params = {"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}", "b3": quarter >> 1, "b2": quarter & 1,
               "bands": BAND_RUN}
     sim.run(corner, "benches/model_vco.sp", "model_vco", params=params, outputs=["model_vco.dat"], extra=start)
-    time, tap, _ = sim.read_columns(corner.folder / "model_vco.dat")
+    time, tap, _, vtail = sim.read_columns(corner.folder / "model_vco.dat")
     levels = len(BAND_CONTROL)
     table = np.zeros((BAND_RUN, levels))
+    mean_vtail = np.zeros_like(table)
     for plateau in range(BAND_RUN * levels):
         band, column = divmod(plateau, levels)
 
@@ -84,7 +97,78 @@ def band_quarter(corner, quarter, start):
             table[band, column] = vco_measure.frequency(time[window], tap[window], corner.vdd / 2, begin)
         except measure.MeasureError as problem:
             raise sim.SimError(f"band {first + band} at {BAND_CONTROL[column]} V: {problem}") from None
-    return table
+        mean_vtail[band, column] = float(np.trapezoid(vtail[window], time[window]) / np.ptp(time[window]))
+    return table, mean_vtail
+
+
+# oscillator gate filters
+def release_point(table, vtail, target):
+    """Control level and mean vtail of the band-table point nearest the target frequency, between the outer taps."""
+    inside = [column for column, volts in enumerate(BAND_CONTROL) if RELEASE_CONTROL[0] <= volts <= RELEASE_CONTROL[1]]
+    band, column = min(((band, column) for band in range(BANDS) for column in inside),
+                       key=lambda point: abs(table[point] - target))
+    return band, BAND_CONTROL[column], float(vtail[band, column])
+
+
+def fit_decay(time, value):
+    """a, b and tau of a + b exp(-time / tau) in least squares, tau on a log grid refined by golden section."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+
+    def solve(tau):
+        terms = np.stack([np.ones_like(time), np.exp(-time / tau)], axis=1)
+        (a, b), *_ = np.linalg.lstsq(terms, value, rcond=None)
+        return float(np.sum((terms @ (a, b) - value) ** 2)), float(a), float(b)
+
+    grid = np.geomspace(*RELEASE_TAU, 121)
+    scores = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(scores))
+    if best in (0, grid.size - 1):
+        raise sim.SimError(f"the filter's release fits no time constant between {RELEASE_TAU[0] * 1e9:g} ns and "
+                           f"{RELEASE_TAU[1] * 1e6:g} us")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(np.exp(left))[0] < solve(np.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    _, a, b = solve(tau)
+    return a, b, tau
+
+
+def filter_release(corner, vctrl, vtail):
+    """The V-I stage's current into a held vtail when hold falls: its step at the fall, its settled offset and
+    the time constant between them (A, A, s), and its control slope (A/V).
+
+    vtail is held at its mean in oscillation. The step is the fitted decay carried back to the fall,
+    since the switches' own transient lasts a few nanoseconds.
+    """
+    progress(f"gate filters released at {vctrl:.2f} V, vtail {vtail:.4f} V")
+    params = {"vctrl": f"{vctrl:g}", "vtail": f"{vtail:.6g}", "step": f"{RELEASE_CONTROL_STEP:g}",
+              "fall": f"{RELEASE_FALL:g}", "stop": f"{RELEASE_STOP:g}"}
+    sim.run(corner, "benches/model_release.sp", "model_release", params=params, outputs=["model_release.dat"])
+    time, current, _ = sim.read_columns(corner.folder / "model_release.dat")
+    if time[-1] < RELEASE_FALL + RELEASE_SKIP:
+        raise sim.SimError("the release run ends before the fall")
+
+    # the current before and after the control step, then just before the fall
+    early = float(np.mean(np.interp(np.linspace(3e-9, 4.5e-9, 7), time, current)))
+    before = float(np.mean(np.interp(np.linspace(RELEASE_FALL - 10e-9, RELEASE_FALL - 1e-9, 10), time, current)))
+    slope = (before - early) / RELEASE_CONTROL_STEP
+    if not slope > 0:
+        raise sim.SimError(f"the V-I stage's control slope is not positive: {slope:g} A/V")
+
+    # the decay after the fall, on an even grid
+    grid = np.arange(RELEASE_FALL + RELEASE_SKIP, time[-1], RELEASE_GRID)
+    offset, decay, tau = fit_decay(grid - RELEASE_FALL, np.interp(grid, time, current) - before)
+    if time[-1] - RELEASE_FALL < 3 * tau:
+        raise sim.SimError(f"the release run covers {(time[-1] - RELEASE_FALL) / tau:.1f} time constants, under 3")
+    progress(f"  {before * 1e3:.4f} mA held, step {1e9 * (offset + decay):+.1f} nA at the fall, settling to "
+             f"{1e9 * offset:+.1f} nA with {tau * 1e9:.0f} ns; control slope {slope * 1e3:.4f} mA/V")
+    return offset + decay, offset, tau, slope
 
 
 # pump
@@ -293,17 +377,23 @@ def fit(corner, source, search_divider=True):
         pump = pool.submit(pump_currents, corner.part("fit_cp"))
         reset = pool.submit(reset_pulse, corner.part("fit_pfd"))
         settle = pool.submit(bias_settle, corner.part("fit_bias"))
-        table = band_table(quarters)
+        table, vtail = band_table(quarters)
+        band, control, level = release_point(table, vtail, RELEASE_TARGET)
+        progress(f"band {band} at {control:.2f} V runs nearest {RELEASE_TARGET / 1e9:g} GHz")
+        release = pool.submit(filter_release, corner.part("fit_release"), control, level)
         f_osc_max = float(table[:, BAND_CONTROL.index(0.45)].max())
         delay, highest = divider(corner, f_osc_max, pool, search_divider)
         (taps, tap_c1, tap_vctrl), (early, late) = preset.result(), window.result()
         (currents, slopes), reset, settle = pump.result(), reset.result(), settle.result()
+        filter_step, filter_offset, filter_tau, control_slope = release.result()
 
     params = Params(
         corner=corner.name, source=source, vdd=corner.vdd, fref=F_REF, tap_volts=taps,
         tap_resistance=tap_c1, tap_resistance_vctrl=tap_vctrl, band_control=list(BAND_CONTROL),
         band_table=table.tolist(), icp_up=currents["up"], icp_down=currents["down"], icp_control=PUMP_CONTROL,
         icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, divider_delay_s=delay,
-        div_fmax_hz=highest, r=r, c1=c1, c2=c2, lockdet_early_s=early, lockdet_late_s=late, bias_settle_s=settle)
+        div_fmax_hz=highest, r=r, c1=c1, c2=c2, lockdet_early_s=early, lockdet_late_s=late, bias_settle_s=settle,
+        filter_step_a=filter_step, filter_offset_a=filter_offset, filter_tau_s=filter_tau,
+        control_slope_a_per_v=control_slope)
     progress(f"fit done at {corner.name}: {sim.cpu_total - began:.0f} s of ngspice CPU")
     return params

@@ -113,19 +113,22 @@ def pins_for(band, trim, n):
 
 
 def lock_point(params, band, n):
-    """Control voltage at which a band runs at N x fref, or None outside the band table."""
-    return Oscillator(params.band_control, params.band_table).control_for(band, n * params.fref)
+    """Control voltage at which a band runs at N x fref long after the release, or None outside the band table."""
+    vctrl = Oscillator(params.band_control, params.band_table).control_for(band, n * params.fref)
+    return None if vctrl is None else vctrl - params.filter_offset_v(math.inf)
 
 
 def locked_side(params, band, n, vctrl):
     """An AnalogSide at vctrl with its bias up and its divider edge due on the next reference edge.
 
     The side starts with hold high, so the detector ignores the first reference edge, which has no
-    divider edge beside it.
+    divider edge beside it, and with the gate filters released long before, at their settled offset.
     """
     side = AnalogSide(params, vctrl=vctrl)
     side.bias_ready = -1.0
-    frequency = side.oscillator.frequency(band, vctrl)
+    side.released_at = -math.inf
+    side.offset_v = params.filter_offset_v(math.inf)
+    frequency = side.frequency(band, vctrl)
     side.wrap = float(n)
     side.phase = n - (side.period - params.divider_delay_s) * frequency
     return side

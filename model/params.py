@@ -8,6 +8,7 @@ from pathlib import Path
 BANDS = 16
 TRIM_CODES = 16
 TRIM_STEP = 1.076
+FILTER_CURRENT_LIMIT = 10e-6
 
 
 @dataclasses.dataclass
@@ -37,6 +38,10 @@ class Params:
     lockdet_early_s: float
     lockdet_late_s: float
     bias_settle_s: float
+    filter_step_a: float
+    filter_offset_a: float
+    filter_tau_s: float
+    control_slope_a_per_v: float
 
     def __post_init__(self):
         self.check()
@@ -49,12 +54,17 @@ class Params:
                 if not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ValueError(f"{field.name} is not a finite number: {value!r}")
         positive = ("vdd", "fref", "tap_resistance", "tap_resistance_vctrl", "pfd_reset_s", "divider_delay_s",
-                    "div_fmax_hz", "r", "c1", "c2", "lockdet_early_s", "lockdet_late_s")
+                    "div_fmax_hz", "r", "c1", "c2", "lockdet_early_s", "lockdet_late_s", "filter_tau_s",
+                    "control_slope_a_per_v")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if self.bias_settle_s < 0:
             raise ValueError("bias_settle_s must not be negative")
+        # a release that moves the oscillator current by a percent would be a fault, not a filter
+        for name in ("filter_step_a", "filter_offset_a"):
+            if abs(getattr(self, name)) > FILTER_CURRENT_LIMIT:
+                raise ValueError(f"{name} is {getattr(self, name):g} A, beyond {FILTER_CURRENT_LIMIT:g} A")
         if len(self.tap_volts) != 3 or not all(0 < volts < self.vdd for volts in self.tap_volts):
             raise ValueError("tap_volts needs three voltages inside the supply")
         control = self.band_control
@@ -89,6 +99,16 @@ class Params:
     def tap_span(self):
         """Control span between adjacent taps."""
         return self.tap_volts[1] - self.tap_volts[0]
+
+    def filter_offset_v(self, since):
+        """The gate filters' release as an offset on vctrl, `since` seconds after hold fell.
+
+        The oscillator sees only the current into vtail, so a current step counts as the control
+        step that moves the V-I stage's output by as much.
+        """
+        current = self.filter_offset_a + (self.filter_step_a - self.filter_offset_a) * math.exp(
+            -since / self.filter_tau_s)
+        return current / self.control_slope_a_per_v
 
     def pump_gain(self):
         """Mean up current over the nominal 20 uA x 1.076^k of every code."""

@@ -178,6 +178,27 @@ def test_power_down_stops_the_oscillator():
     assert outputs[-1]["calq"] == math.floor(3.2e9 * (16 * PERIOD - 19e-9))
 
 
+def test_release_offsets_the_oscillator_until_hold_rises_again():
+    print("a 1 mV release step on a 2 GHz/V band, 500 ns to settle at zero")
+    control = CONTROL
+    params = typical(band_table=[[3.2e9 + 2e9 * (volts - 0.35) for volts in control]] * 16, bias_settle_s=0.0,
+                     filter_step_a=1.2e-6, filter_offset_a=0.0, filter_tau_s=500e-9, control_slope_a_per_v=1.2e-3)
+    side = AnalogSide(params, vctrl=0.35)
+    for _ in range(3):
+        assert side.cycle(pins(hold=1))["freq_hz"] == pytest.approx(3.2e9, rel=1e-12)
+    assert side.released_at is None
+    released = side.cycle(pins(hold=0))
+    assert side.released_at == pytest.approx(3 * PERIOD)
+    later = [side.cycle(pins(hold=0)) for _ in range(200)]
+    for outputs in (released, later[-1]):
+        since = outputs["time_s"] - side.released_at
+        expected = side.oscillator.frequency(8, outputs["vctrl"] + 1e-3 * math.exp(-since / 500e-9))
+        assert outputs["freq_hz"] == pytest.approx(expected, rel=5e-6)
+    assert 0 < later[-1]["freq_hz"] - side.oscillator.frequency(8, later[-1]["vctrl"]) < 0.7 * 2e6
+    assert side.cycle(pins(hold=1))["freq_hz"] == pytest.approx(side.oscillator.frequency(8, side.vctrl), rel=1e-12)
+    assert side.released_at is None
+
+
 def test_missing_or_bad_pin_fails():
     side = AnalogSide(typical())
     broken = pins()

@@ -71,3 +71,28 @@ def test_divider_delay_without_edges_fails():
     columns = [time, edge_wave([0.5e-9, 0.8e-9], time, 150e-12), np.zeros_like(time)]
     with pytest.raises(sim.SimError):
         fit.divider_delay(corner, columns)
+
+
+def test_decay_fit_recovers_offset_step_and_time_constant():
+    print("-130 nA settled, a 150 nA decay with 480 ns, on a 2 ns grid")
+    time = np.arange(0, 3.4e-6, 2e-9)
+    offset, decay, tau = fit.fit_decay(time, -130e-9 + 150e-9 * np.exp(-time / 480e-9))
+    assert (offset, decay) == pytest.approx((-130e-9, 150e-9), rel=1e-4)
+    assert tau == pytest.approx(480e-9, rel=1e-4)
+
+
+def test_decay_fit_refuses_a_record_without_a_decay():
+    time = np.arange(0, 3.4e-6, 2e-9)
+    with pytest.raises(sim.SimError):
+        fit.fit_decay(time, 1e-9 * time / time[-1])
+
+
+def test_release_point_is_the_table_point_nearest_the_target_between_the_taps():
+    table = np.array([[3.0e9 + 1e9 * (volts - 0.2) + 0.23e9 * band for volts in fit.BAND_CONTROL]
+                      for band in range(16)])
+    vtail = np.repeat(0.4 + 0.01 * np.arange(16)[:, None], len(fit.BAND_CONTROL), axis=1)
+    assert fit.release_point(table, vtail, 3.2e9) == (0, 0.40, pytest.approx(0.40))
+    assert fit.release_point(table, vtail, 3.33e9) == (1, 0.30, pytest.approx(0.41))
+
+    # the points at 0.20 and 0.50 V lie outside the taps
+    assert fit.release_point(table, vtail, 2.9e9)[:2] == (0, 0.25)

@@ -71,6 +71,17 @@ def test_edge_by_edge_step_matches_the_linear_loop(typical, trim):
     assert measured == pytest.approx(expected, rel=0.03)
 
 
+def test_lock_point_takes_the_settled_filter_offset(typical):
+    print("a 0.5 mV settled offset: the loop starts in lock and stays there")
+    shifted = dataclasses.replace(typical, filter_step_a=0.6e-6, filter_offset_a=0.6e-6)
+    offset = shifted.filter_offset_v(0.0)
+    assert offset == pytest.approx(0.6e-6 / typical.control_slope_a_per_v)
+    assert loop.lock_point(shifted, 6, 8) == pytest.approx(loop.lock_point(typical, 6, 8) - offset
+                                                           + typical.filter_offset_v(np.inf), abs=1e-9)
+    times, errors = loop.step_response(shifted, 6, 4, 8, loop.lock_point(shifted, 6, 8), 1e-15, 90e-9, 100e-9)
+    assert np.max(np.abs(errors[times < 90e-9])) < 0.05e-12
+
+
 def test_step_shows_itself_at_the_first_edge_after_it(typical):
     vctrl = loop.lock_point(typical, 6, 8)
     times, errors = loop.step_response(typical, 6, 4, 8, vctrl, 100e-12, 20e-9, 100e-9)

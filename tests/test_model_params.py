@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 
 import pytest
 
@@ -18,7 +19,8 @@ def typical(**changes):
         icp_up=[20e-6 * 1.076 ** code for code in range(16)], icp_down=[20e-6 * 1.076 ** code for code in range(16)],
         icp_control=0.35, icp_slope_up=-0.05, icp_slope_down=-0.05, pfd_reset_s=50e-12, divider_delay_s=60e-12,
         div_fmax_hz=7e9, r=3.6e3, c1=20e-12, c2=1.5e-12, lockdet_early_s=34e-12, lockdet_late_s=36e-12,
-        bias_settle_s=12e-9)
+        bias_settle_s=12e-9, filter_step_a=20e-9, filter_offset_a=-130e-9, filter_tau_s=480e-9,
+        control_slope_a_per_v=1.2e-3)
     values.update(changes)
     return Params(**values)
 
@@ -68,7 +70,19 @@ def test_missing_file_fails(tmp_path):
     {"band_control": [0.2, 0.3, 0.25, 0.35, 0.4, 0.45, 0.5]},
     {"icp_up": [20e-6] * 15},
     {"icp_down": [20e-6] * 15 + [0.0]},
+    {"filter_tau_s": 0.0},
+    {"control_slope_a_per_v": -1.2e-3},
+    {"filter_step_a": 20e-6},
+    {"filter_offset_a": float("inf")},
 ])
 def test_misshapen_or_unphysical_set_fails(changes):
     with pytest.raises(ValueError):
         typical(**changes)
+
+
+def test_filter_release_as_a_control_offset():
+    print("a 1.2 uA step settling to -0.6 uA with 500 ns, over a control slope of 1.2 mA/V")
+    params = typical(filter_step_a=1.2e-6, filter_offset_a=-0.6e-6, filter_tau_s=500e-9)
+    assert params.filter_offset_v(0.0) == pytest.approx(1e-3)
+    assert params.filter_offset_v(500e-9) == pytest.approx(-0.5e-3 + 1.5e-3 / math.e)
+    assert params.filter_offset_v(math.inf) == pytest.approx(-0.5e-3)
