@@ -1,5 +1,6 @@
-"""Tuning curves and lock transient at tt, from the last sign-off or bench runs."""
+"""Tuning curves, lock transient and phase noise at tt, from the last sign-off or bench runs."""
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -71,10 +72,38 @@ def lock_transient():
     print(f"wrote {path} from {folder}")
 
 
+def phase_noise():
+    folder = run_folder("noise")
+    record = json.loads((folder / "noise_spectra.json").read_text())
+    frequency = np.array(record["frequency"])
+    fig, axis = plt.subplots(figsize=(6, 4.2))
+    total = np.zeros_like(frequency)
+    for share, density in record["closed"].items():
+        density = np.array(density)
+        total += density
+        axis.semilogx(frequency, 10 * np.log10(density / 2), linewidth=0.9, label=share.replace("_", " "))
+    axis.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.6, label="total")
+    for limit in (1e6, 100e6):
+        axis.axvline(limit, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_ylim(max(-200, 10 * np.log10(total.min() / 2) - 40), 10 * np.log10(total.max() / 2) + 10)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Closed-loop phase noise by source at tt, band {record['band']}, trim {record['trim']}, "
+                   f"3.2 GHz:\n{record['rj_ps']:.2f} ps rms from 1 to 100 MHz, an estimate "
+                   f"(noise bench, schematic)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, which="both", linewidth=0.3)
+    fig.tight_layout()
+    path = OUT / "phase_noise_tt.png"
+    fig.savefig(path, dpi=110)
+    print(f"wrote {path} from {folder}")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning_curves()
     lock_transient()
+    phase_noise()
     return 0
 
 
