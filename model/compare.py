@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import loop
+from model.response import CompareError, normalised_step
 
 FILTER_DECK = Path(__file__).resolve().parents[1] / "spice/lpf.sp"
 
@@ -15,11 +16,6 @@ SETTLED = 0.05
 # floors of the relative differences: 2 % of the step for the undershoot, one reference period for the settling time
 UNDERSHOOT_FLOOR = 0.02
 SETTLE_FLOOR = 2.5e-9
-BASE_SAMPLES = 4
-
-
-class CompareError(ValueError):
-    """A response that can't be compared."""
 
 
 def records(time, error):
@@ -37,26 +33,6 @@ def records(time, error):
     return time, error
 
 
-def step_index(time, error, step):
-    """The first sample after the step, where the error jumps by about -step.
-
-    A record that begins with the step has its first sample there: its distance from the settled end
-    must then be about -step.
-    """
-    if not (math.isfinite(step) and step != 0):
-        raise CompareError("the step must be a finite, non-zero time")
-    jumps = np.nonzero(np.abs(np.diff(error) / -step - 1) < 0.5)[0]
-    if jumps.size:
-        return int(jumps[0]) + 1
-    if abs((error[0] - settled_value(error)) / -step - 1) < 0.5:
-        return 0
-    raise CompareError("no sample shows the step")
-
-
-def settled_value(error):
-    return float(np.mean(error[-BASE_SAMPLES:]))
-
-
 def features(time, error, step, r, c1, c2):
     """Fitted crossover (Hz), undershoot peak and time to settle within 5 % of the step (s).
 
@@ -65,11 +41,7 @@ def features(time, error, step, r, c1, c2):
     compared on the same footing.
     """
     time, error = records(time, error)
-    first = step_index(time, error, step)
-    base = settled_value(error)
-    jump = error[first] - base
-    since = time[first:] - time[first]
-    response = (error[first:] - base) / jump
+    since, response = normalised_step(time, error, step)
     crossover = loop.fitted_crossover(since, response, r, c1, c2)
 
     # undershoot: the far side of zero after the first crossing

@@ -7,6 +7,7 @@ import numpy as np
 
 from legpll import loopcalc
 from model.analog import DIVIDE_BASE, AnalogSide, Oscillator
+from model.response import normalised_step
 
 BANDWIDTH = 6e6
 MODULI = (8, 9, 10)
@@ -152,16 +153,6 @@ def step_response(params, band, trim, n, vctrl0, phase_step, t_step, duration):
     if not np.all(np.isfinite(errors)):
         raise ModelError("the step run lost its divider edges")
     return times, errors
-
-
-def normalised_step(times, errors, step):
-    """Samples from the first reference edge after a step, as time since it and error about the settled end
-    in units of the jump there (1 at the step)."""
-    from model import compare
-
-    first = compare.step_index(times, errors, step)
-    base = compare.settled_value(errors)
-    return times[first:] - times[first], (errors[first:] - base) / (errors[first] - base)
 
 
 def bandwidth_after_trim(params, band, trim, n):
