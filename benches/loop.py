@@ -30,7 +30,6 @@ N = 8
 BANDWIDTH = 6e6
 OSCILLATOR_TOLERANCE = 5e-4
 OSCILLATOR_STEPS = 4
-R, C1, C2 = 3.8e3, 20e-12, 1.1e-12
 SPUR_CYCLES = 20
 
 # kept for the behavioural loop script, which still judges lock by a drift bound
@@ -95,6 +94,7 @@ class Calibration:
     curvature: float
     crossover: float
     margin: float
+    filter: tuple
 
 
 @dataclass
@@ -350,13 +350,11 @@ def read_finals(path, nodes):
 
 def calibrate(loop, params, band, trim, target):
     """Preset control voltage on the oscillator for the logic's band, and the loop it gives with the logic's trim."""
-    corner = loop.corner
     vctrl, slope, curvature = loop.operating_point(params, band, target)
-    r, c1, c2 = R * corner.rscale, C1 * corner.cscale, C2 * corner.cscale
-    unity, margin = loopcalc.crossover(loopcalc.icp_of_code(trim), slope, N, r, c1, c2)
+    unity, margin = loopcalc.crossover(loopcalc.icp_of_code(trim), slope, N, params.r, params.c1, params.c2)
     print(f"band {band}, vctrl {vctrl:.4f} V, Kvco {slope / 1e9:.3f} GHz/V, trim {trim}: "
           f"crossover {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
-    return Calibration(band, trim, vctrl, slope, curvature, unity, margin)
+    return Calibration(band, trim, vctrl, slope, curvature, unity, margin, (params.r, params.c1, params.c2))
 
 
 def transistor_params(calibration, vctrl):
@@ -417,8 +415,9 @@ def cycle_counts(fb_edges, tap_edges, start):
     return [int(np.count_nonzero((tap_edges > begin) & (tap_edges <= end))) for begin, end in zip(after[:-1], after[1:])]
 
 
-def pumped_charge(time, vctrl, c1, start, stop):
-    """Charge that the pump put on the filter between two times, over the filter's total capacitance.
+def pumped_charge(time, vctrl, c1, start, stop, main, ripple):
+    """Charge that the pump put on the filter between two times, over the filter's total capacitance;
+    main and ripple are the capacitors on c1 and on vctrl.
 
     The control voltage alone also carries the drop across the zero resistor, which shrinks with the
     phase error and can make vctrl rise while the pump pulls charge out.
@@ -426,11 +425,12 @@ def pumped_charge(time, vctrl, c1, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise measure.MeasureError("the charge is counted between two times inside the record")
     moved = [np.interp(stop, time, wave) - np.interp(start, time, wave) for wave in (vctrl, c1)]
-    return (C2 * moved[0] + C1 * moved[1]) / (C1 + C2)
+    return (ripple * moved[0] + main * moved[1]) / (main + ripple)
 
 
-def ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, step):
-    """Count and correction after the reference is stepped late by `step` at release.
+def ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, step, main, ripple):
+    """Count and correction after the reference is stepped late by `step` at release, with the filter's
+    capacitors main and ripple.
 
     The reference steps late, so the divider leads and the pump must take charge off the filter.
     The charge is counted from mid-cycle after the first TRANSISTOR_SETTLE reference edges, since
@@ -447,7 +447,7 @@ def ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, 
     count_right = len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == N for count in counts)
     offsets = measure.edge_offsets(after, fb_edges)
     stop = after[after + T_REF / 2 <= time[-1]][-1] + T_REF / 2
-    charge = pumped_charge(time, vctrl, c1, after[TRANSISTOR_SETTLE - 1] + T_REF / 2, stop)
+    charge = pumped_charge(time, vctrl, c1, after[TRANSISTOR_SETTLE - 1] + T_REF / 2, stop, main, ripple)
     return {"counts": counts, "count_right": bool(count_right),
             "correction_right": bool(charge < 0 and np.mean(offsets) < 0),
             "correction": float(charge), "offset": float(np.mean(offsets))}
@@ -466,7 +466,9 @@ def ten_cycle_run(loop, calibration, alignment, step, slow):
     loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(slow))
     time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
-    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step)
+    _, main, ripple = calibration.filter
+    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step, main,
+                                ripple)
     tail = time >= time[-1] - 5 * T_REF
     verdict["power"] = -np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]) * corner.vdd
     verdict["ctl_release"] = float(np.interp(TRANSISTOR_RELEASE, time, ctl))

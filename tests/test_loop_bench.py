@@ -1,32 +1,35 @@
-"""The loop bench's filter values against the filter's netlist."""
+"""Loop bench helpers"""
 
-import re
+import dataclasses
 import sys
 
 import numpy as np
 import pytest
 
-from legpll import measure, sim
+from legpll import loopcalc, measure, sim
+from model.params import Params
 
 from fakes import fake_corner, fake_ngspice
 
 sys.path.insert(0, str(sim.ROOT / "benches"))
 import loop  # noqa: E402
 
-UNITS = {"k": 1e3, "p": 1e-12, "f": 1e-15}
+TYPICAL = sim.ROOT / "tests/cases/model_tt.json"
+MAIN, RIPPLE = Params.from_json(TYPICAL).c1, Params.from_json(TYPICAL).c2
 
 
-def netlist_value(name):
-    text = (sim.ROOT / "spice/lpf.sp").read_text()
-    match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{([\d.]+)([kpf])\*", text)
-    assert match, f"{name} not found in the filter"
-    return float(match[1]) * UNITS[match[2]]
-
-
-def test_loop_bench_uses_the_filter_values():
-    assert loop.R == pytest.approx(netlist_value("Rzero"))
-    assert loop.C1 == pytest.approx(netlist_value("Cmain"))
-    assert loop.C2 == pytest.approx(netlist_value("Cripple"))
+def test_calibration_takes_the_filter_from_the_fit(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.Loop, "operating_point", lambda self, params, band, target: (0.33, 3.5e9, 1e9))
+    bench = loop.Loop(fake_corner(tmp_path))
+    params = Params.from_json(TYPICAL)
+    calibration = loop.calibrate(bench, params, 4, 6, 3.2e9)
+    assert calibration.filter == (params.r, params.c1, params.c2)
+    assert (calibration.crossover, calibration.margin) == pytest.approx(
+        loopcalc.crossover(loopcalc.icp_of_code(6), 3.5e9, loop.N, params.r, params.c1, params.c2))
+    print("C1 doubled in the fit moves the zero, and with it the margin")
+    wide = loop.calibrate(bench, dataclasses.replace(params, c1=2 * params.c1), 4, 6, 3.2e9)
+    assert wide.filter[1] == pytest.approx(2 * params.c1)
+    assert wide.margin > calibration.margin + 1
 
 
 def test_code_params_are_bits_lsb_first():
@@ -107,24 +110,24 @@ def ten_cycle_record(fb_shift=0.0, slope=-1e3, missing_tap=None, extra_ref=None)
     since = np.clip(time - RELEASE, 0, None)
     total = 0.3 + slope * since
     drop = 5e-3 * np.exp(-since / 10e-9) * (time > RELEASE)
-    c1 = total + drop * loop.C2 / (loop.C1 + loop.C2)
-    vctrl = total - drop * loop.C1 / (loop.C1 + loop.C2)
-    return time, vctrl, c1, ref_edges, fb_edges, tap_edges, RELEASE, STEP
+    c1 = total + drop * RIPPLE / (MAIN + RIPPLE)
+    vctrl = total - drop * MAIN / (MAIN + RIPPLE)
+    return time, vctrl, c1, ref_edges, fb_edges, tap_edges, RELEASE, STEP, MAIN, RIPPLE
 
 
 def test_pumped_charge_weighs_both_capacitors():
     time = np.linspace(0, 10e-9, 11)
     falling = 0.3 - 1e-4 * time / 1e-9
     still = np.full_like(time, 0.3)
-    assert loop.pumped_charge(time, falling, falling, 2e-9, 7e-9) == pytest.approx(-0.5e-3)
-    assert loop.pumped_charge(time, still, falling, 2e-9, 7e-9) == pytest.approx(
-        -0.5e-3 * loop.C1 / (loop.C1 + loop.C2))
-    assert loop.pumped_charge(time, falling, still, 2e-9, 7e-9) == pytest.approx(
-        -0.5e-3 * loop.C2 / (loop.C1 + loop.C2))
+    assert loop.pumped_charge(time, falling, falling, 2e-9, 7e-9, MAIN, RIPPLE) == pytest.approx(-0.5e-3)
+    assert loop.pumped_charge(time, still, falling, 2e-9, 7e-9, MAIN, RIPPLE) == pytest.approx(
+        -0.5e-3 * MAIN / (MAIN + RIPPLE))
+    assert loop.pumped_charge(time, falling, still, 2e-9, 7e-9, MAIN, RIPPLE) == pytest.approx(
+        -0.5e-3 * RIPPLE / (MAIN + RIPPLE))
     with pytest.raises(measure.MeasureError):
-        loop.pumped_charge(time, falling, falling, 7e-9, 2e-9)
+        loop.pumped_charge(time, falling, falling, 7e-9, 2e-9, MAIN, RIPPLE)
     with pytest.raises(measure.MeasureError):
-        loop.pumped_charge(time, falling, falling, 2e-9, 12e-9)
+        loop.pumped_charge(time, falling, falling, 2e-9, 12e-9, MAIN, RIPPLE)
 
 
 def test_ten_cycle_verdict_right_count_and_correction():
