@@ -37,8 +37,14 @@ test: $(STAMP) netlists
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the loop on transistors at typical
+# signoff sim prints nothing until the bench ends, so the bench's own log is shown as it grows,
+# and signoff's output and exit follow it
+LOOP_LOG = build/signoff/legpll.sim.loop/spec/loop/$(CORNER)/command.log
 loop: $(STAMP)
-	$(PYTHON) scripts/loop_main.py --corner $(CORNER) --signoff $(SIGNOFF) --config $(CONFIG)
+	@echo "$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER), following $(LOOP_LOG)"
+	@$(PYTHON) scripts/follow_log.py $(LOOP_LOG) & follower=$$!; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) > build/loop_signoff.txt 2>&1; status=$$?; \
+	kill $$follower; wait $$follower; cat build/loop_signoff.txt; exit $$status
 
 loop-behavioural: $(STAMP)
 	$(PYTHON) benches/loop_behavioural.py
