@@ -37,8 +37,9 @@ covered yet" names the part that is missing.
      - ``lpf`` brings out the C1 plate ``c1``, ``vpreset`` drives both ``c1`` and ``vctrl`` through
        taps of 1 k or less, and 64 settle cycles come before each count.
      - The preset bench prints ``tap_settle_ns``. The model fits the tap resistance from its own
-       preset run and counts through it, and row ``review_gain_slope`` holds the counted gain
-       within 5 % of the oscillator's local slope at lock.
+       preset run and counts through it. Row ``review_gain_slope`` holds the counted gain within
+       5 % of the oscillator's local slope at lock. It is missed at ss_hot (6.51 %) and ss_cold
+       in the CI run on d23db3f and listed in ``signoff/pending``.
    * - R3
      - Band search at 0.35 V with "count above 64 means too fast" lands lock at 0.257 V (N 10) or
        0.232 V (N 9); with 8 % top steps against a 9.4 % span at ss the top bands can leave a gap.
@@ -69,16 +70,17 @@ covered yet" names the part that is missing.
      - medium
      - Bandwidth is the open-loop unity-gain frequency, fitted from a simulated step with the
        linear loop.
-     - ``tests/test_loopcalc.py`` and ``tests/test_model_loop.py``: the fit returns 5.68 MHz for
-       that loop and refuses 8.57 MHz. Row ``bandwidth_trim`` uses that fit.
+     - ``tests/test_loopcalc.py``: the linear loop crosses unity at 5.68 MHz for that loop, not
+       at 8.57 MHz. ``tests/test_model_loop.py``: the fit to that loop's sampled step returns
+       5.68 MHz, not 8.57 MHz. Row ``bandwidth_trim`` uses that fit.
    * - R7
      - With the bank on one ring node, that stage goes from 23.6 to 85.4 ps and I to Q is off by
        31 ps.
      - medium
      - A ``vco_bank`` on each of the eight ring nodes on one code, and equal dummies for the tap.
      - Row ``review_quad_systematic``: the quad bench, mismatch off, at tt, worst of the four
-       successive spacings over the bands that reach 3.2 GHz, at most 1 ps. ``quad_mc`` is not
-       built yet.
+       successive spacings over the bands that reach 3.2 GHz, at most 1 ps. Row
+       ``quad_error_mc`` is not built yet.
    * - R8
      - Linear 2.5 uA trim steps from 20 uA are 12.5 % a step at the low codes.
      - medium
@@ -99,8 +101,8 @@ covered yet" names the part that is missing.
        an I to Q figure passes while ck90 to ck180 and ck180 to ck270 are 6 ps off.
      - medium
      - ``quad_error_ps`` is the worst error of all four successive spacings.
-     - ``tests/test_measure.py`` places a 6 ps error on each output in turn; the quad bench uses
-       that measurement. ``quad_mc`` itself is not built yet.
+     - ``tests/test_measure.py`` places a 6 ps error on each output in turn and reads 6 ps back
+       each time. The quad bench uses that measurement. Row ``quad_error_mc`` is not built yet.
    * - V1
      - ss_hot, 0.45 V, top band at 4.233 GHz with about 27 fF a ring node: at ``wl = 2`` the top
        band falls to about 3.9 GHz and ``osc_high`` fails.
@@ -117,6 +119,9 @@ covered yet" names the part that is missing.
      - The logic counts between the taps that bracket lock; a straighter tuning curve; cascoded
        trim mirrors for the pump's gain; every measured term in the block note "Bandwidth ledger".
      - Rows ``review_gain_slope`` and ``bandwidth_trim`` (every N and every band that locks it).
+       In the CI run on d23db3f ``bandwidth_trim`` is met (13.5 % worst, ss_hot), and
+       ``review_gain_slope`` is missed at ss_hot (6.51 %) and ss_cold and listed in
+       ``signoff/pending``.
    * - V3
      - The mismatch model has no length term; longer channels give at best 3.7 % sigma against
        the 2 % row.
@@ -128,10 +133,11 @@ covered yet" names the part that is missing.
        of a 380 ns run, so a fixed drift bound fails a converging loop.
      - medium
      - Settled means a tail fitted over the last 64 cycles leaves under 1 ps to go; the settling
-       run, first judged 96 cycles after the step, goes on in 32-cycle blocks up to 352 cycles until
+       run, first judged 96 cycles after the step, goes on in 16-cycle blocks up to 352 cycles until
        it does; the lock flags must be quiet over the last 32 cycles.
-     - ``tests/test_measure.py`` (tail fit: 2 ps to go fails, 0.5 ps passes, ramps and growing
-       oscillations fail). Row ``loop_lock`` at ss_hot.
+     - ``tests/test_measure.py``: in the tail fit 2 ps to go fails, 0.5 ps passes, and a ramp
+       and a growing oscillation fail. The flags must be quiet over the last 32 cycles. Row
+       ``loop_lock``, ss_hot among its corners.
    * - V5
      - After a phase step the first comparison is the step itself, so a peak-error metric is near
        zero by construction; a model without the passive spread at ss would pass.
@@ -178,10 +184,11 @@ Cases found while closing the loop at every corner
      - Rows ``review_icp_ref_low`` and ``review_icp_ref_high``.
    * - C4
      - The counter's upper bits were counted through 240 ns at 2 GHz, 20 to 26 CPU minutes a
-       corner, more than the bench budget allows.
+       corner, close to the 30 CPU minutes that a bench may take at one corner.
      - low
      - Retention is shown with the tap stopped through the window.
-     - Row ``review_calcount``, under 10 CPU minutes a corner.
+     - Row ``review_calcount``. In the CI run on d23db3f the cal bench took 824 (ss_hot) to
+       1049 (ff_cold) CPU seconds a corner.
    * - C5
      - A calibration that can't succeed, a loss of lock, an N write in lock and a power-down
        must each end in a known state.

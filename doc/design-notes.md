@@ -222,6 +222,43 @@ tighter step control when it stops this way.
 - The loop bench could not run under `signoff sim` once `calcount` used the new `cal_flop` leaf,
   because the bench's cell list lacked it (loop, every corner). The cell was added to the loop,
   model and cal benches.
+- Tried and dropped while the loop bench's run time was cut (see Run time): the oscillator-alone
+  runs over the same 8 ns as the alignment runs, so that both would see the same start-up, still
+  left the first settled alignment 0.013 % off at ss_hot and cost 235 s at ff_cold, where each run
+  stalled twice before the third step control; a 100 ps step with breakpoints every 10 ps through
+  the supply ramp in the cal deck stalled at 0.56 ns at tt, and a 30 ps step at ss_cold and ff_cold;
+  a 4.5 ps step in the band table read 0.10 to 0.18 % slow at tt and stalled at ff_cold; a 1.4 ns
+  band plateau read up to 0.09 % off the 1.6 ns table at ss_hot; the settling run with
+  `chgtol=1e-15`, with ideal sources for the code lines and with a 1 ns supply ramp, stalled at 45
+  ns at tt in every variant, and the node that ngspice names moved with the netlist's order, so it
+  names the first node of a state that has no number, not its cause. A dump of every node at that
+  stall showed the behavioural divider's output rising 0.27 V in one 20 ps step: the step had grown
+  to its limit across the edge, since a 0.15 fF load holds far less charge than `chgtol`. With a 1 k
+  and 10 fF edge ahead of the fb stage, and a 1 ns supply ramp, the settling run at `chgtol=1e-15`
+  ran through at tt in 43 % less CPU (123 against 215 s for 120 ns), but the transistor response's
+  undershoot rose from 20.4 to 22.5 % of the step and the model error from 2.1 to 11 %, at
+  `chgtol=1e-16` as well, so it is the edge or the ramp, not the tolerance (runs under
+  `build/work/acc`, parameters of run `loop3_tt`). Dropped. Two more runs of the committed deck with
+  those parameters split it: with the RC edge alone the model error is 1.4 % (run `C`), with the 1
+  ns ramp alone 11.1 % (run `D`). The two differ by less than 0.1 mV in `ctl` and `vctrl` and 0.6 %
+  in supply current, but the phase error just before the step is 1.9 ps in `C` and 4.6 ps in `D`,
+  and the undershoot of the transistor response moves by about as much (20.3 and 22.5 % of the 100
+  ps step). The comparison already reads each response about its settled end in units of the jump at
+  the step; what it cannot take out is the loop's own response to the error left at the release, 2.4
+  cycles before the step, which the model, started at zero error, does not have. So
+  `model_error_pct` follows a few picoseconds of alignment error at the release; the next step is to
+  start the model at the transistor run's error at the release, or to align the reference on `fb`
+  itself, the settling run's fb stage included (open).
+- With the plate keepers that were tried the whole-loop alignment runs at ff_cold stalled at some
+  presets and not at others, and a run that finished only with `trtol=1` read the oscillator up
+  to 0.1 % faster than one at the default control. The three alignment runs then read +0.024,
+  -0.073 and +0.075 % and the bench gave up (run `loop_ff_cold`). The loop bench now keeps, for
+  the whole-loop deck, the tightest step control that one of its runs needed, and hands it to the
+  ten-cycle runs; it prints the level of the alignment and of each ten-cycle run. A ten-cycle run
+  can still need a tighter control than its alignment (ff_cold, run `loop2_ff_cold`, locked with
+  1.9 % model error); the bench says so in its log.
+
+## Run time
 
 - The loop bench took 1809 CPU seconds at ff_cold in the whole CI run on commit 5dcb083, 9 s over
   the 30 minutes that a bench may take at one corner, and that CI run took 68 minutes, 30 of them
@@ -274,44 +311,21 @@ tighter step control when it stops this way.
   took 1.17 to 1.44 times its CPU of the run on 451f9e3 (vco, lockdet, div, bias, cp, pfd, all of
   which ran in the first 18 minutes); the model and cal benches, later, took 0.95 and 1.09 times.
   Open: both limits are still missed on this machine, whose CPU for the same deck moves by a third
-  from run to run. The CI run on d23db3f, with the same benches, took 71 minutes 21 s (benches
-  60 minutes 33 s, faults 10 minutes 11 s), 27644 CPU seconds, and the loop bench 1971 (ss_hot) to
-  2409 (ff_cold) CPU seconds a corner.
-- Tried and dropped in that work: the oscillator-alone runs over the same 8 ns as the alignment
-  runs, so that both would see the same start-up, still left the first settled alignment 0.013 %
-  off at ss_hot and cost 235 s at ff_cold, where each run stalled twice before the third step
-  control; a 100 ps step with breakpoints every 10 ps through the supply ramp in the cal deck
-  stalled at 0.56 ns at tt, and a 30 ps step at ss_cold and ff_cold; a 4.5 ps step in the band
-  table read 0.10 to 0.18 % slow at tt and stalled at ff_cold; a 1.4 ns band plateau read up to
-  0.09 % off the 1.6 ns table at ss_hot; the settling run with `chgtol=1e-15`, with ideal sources
-  for the code lines and with a 1 ns supply ramp, stalled at 45 ns at tt in every variant, and the
-  node that ngspice names moved with the netlist's order, so it names the first node of a state
-  that has no number, not its cause. A dump of every node at that stall showed the behavioural
-  divider's output rising 0.27 V in one 20 ps step: the step had grown to its limit across the
-  edge, since a 0.15 fF load holds far less charge than `chgtol`. With a 1 k and 10 fF edge ahead
-  of the fb stage, and a 1 ns supply ramp, the settling run at `chgtol=1e-15` ran through at tt
-  in 43 % less CPU (123 against 215 s for 120 ns), but the transistor response's undershoot rose
-  from 20.4 to 22.5 % of the step and the model error from 2.1 to 11 %, at `chgtol=1e-16` as well,
-  so it is the edge or the ramp, not the tolerance (runs under `build/work/acc`, parameters of run
-  `loop3_tt`). Dropped. Two more runs of the committed deck with those parameters split it: with
-  the RC edge alone the model error is 1.4 % (run `C`), with the 1 ns ramp alone 11.1 % (run `D`).
-  The two differ by less than 0.1 mV in `ctl` and `vctrl` and 0.6 % in supply current, but the
-  phase error just before the step is 1.9 ps in `C` and 4.6 ps in `D`, and the undershoot of the
-  transistor response moves by about as much (20.3 and 22.5 % of the 100 ps step). The comparison
-  already reads each response about its settled end in units of the jump at the step; what it
-  cannot take out is the loop's own response to the error left at the release, 2.4 cycles before
-  the step, which the model, started at zero error, does not have. So `model_error_pct` follows a
-  few picoseconds of alignment error at the release; the next step is to start the model at the
-  transistor run's error at the release, or to align the reference on `fb` itself, the settling
-  run's fb stage included (open).
-- With the plate keepers that were tried the whole-loop alignment runs at ff_cold stalled at some
-  presets and not at others, and a run that finished only with `trtol=1` read the oscillator up
-  to 0.1 % faster than one at the default control. The three alignment runs then read +0.024,
-  -0.073 and +0.075 % and the bench gave up (run `loop_ff_cold`). The loop bench now keeps, for
-  the whole-loop deck, the tightest step control that one of its runs needed, and hands it to the
-  ten-cycle runs; it prints the level of the alignment and of each ten-cycle run. A ten-cycle run
-  can still need a tighter control than its alignment (ff_cold, run `loop2_ff_cold`, locked with
-  1.9 % model error); the bench says so in its log.
+  from run to run.
+- The CI run on d23db3f (the same benches; d23db3f only names two constants of the loop bench
+  once) took 71 minutes 21 s on 8 cores (benches 60 minutes 33 s, faults 10 minutes 11 s) and
+  27644 CPU seconds, against 67 minutes 58 s and 26373 CPU seconds on 4876c91. That is over the
+  60 minutes that CI may take, and the loop bench, at 1971 (ss_hot) to 2409 (ff_cold) CPU seconds a
+  corner, is over the 30 CPU minutes that a bench may take at one corner. The preset bench took
+  1708 CPU seconds over the five corners against 2942 on 451f9e3, but the benches whose runs did
+  not change took 1.2 to 1.4 times their CPU of the run on 451f9e3 (vco 825 s against 610 over the
+  five corners, lockdet 1185 against 954, div 3222 against 2552). Open, as above.
+- `make loop` at tt on commit df8341b, with no other bench running, took 13 minutes 6 s and 1354
+  CPU seconds (fit 470 s, settling run 286 s to 112 cycles, alignment 64 s, ten-cycle runs 236 and
+  279 s side by side), against 2091 CPU seconds at tt in the CI run on d23db3f. It locked with a
+  static phase error of 1.67 ps and a model error of 1.33 %, and its power (0.958 mW) equals that
+  run's. The loop bench's CPU follows the machine's load, so a run on a quiet machine does not
+  show whether the bench keeps within 30 CPU minutes a corner in CI.
 
 ## Model and calibration
 
