@@ -58,7 +58,8 @@ STAGE_TERMINALS = {"inp": "ring4n", "inn": "ring4p", "outp": "ring1p", "outn": "
 STAGE_DEVICES = {"n.xcell.nmainp1": True, "n.xcell.nmainn1": False, "n.xcell.nkeepp1": True,
                  "n.xcell.nkeepn1": False}
 
-# shares of the V-I stage and bias, by device
+# shares of the V-I stage and bias, by device; the bench's own load and sense resistor are checked to
+# be quiet and left out of the sum
 SHARES = {
     "bias_core": "n.xbias.",
     "bias": ("n.xvi.nrefdiode", "n.xvi.nptat"),
@@ -406,6 +407,8 @@ def shares_through_loop(params, band, trim, vctrl, isf, ring, flicker, vi, pump,
     # V-I stage and bias into vtail
     vi_frequency, vi_shares = vi
     for share, density in vi_shares.items():
+        if share == "bench":
+            continue
         free[share] = noise.current_phase_noise(
             frequency, noise.interpolate_density(frequency, vi_frequency, density), isf["hertz_per_amp"])
     for share in free:
