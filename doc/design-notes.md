@@ -388,3 +388,30 @@ Each block's shortest bench was run once at four crossings of the ranges (`make 
 - The pump's loop-gain deck (`cp_ac`) stopped in its transient operating point ("timestep too
   small") at ss_cold with a 0.735 V supply, so the pump rows have no figure there. The same deck
   runs at every sign-off corner.
+
+## Noise
+
+The noise bench (`benches/noise.py`, `doc/blocks/noise.md`) gives an estimate from simulated
+sensitivities and device noise. These failed while it was built, all at tt on the schematic:
+
+- The first ISF run put a kick every 3.03 cycles from 4 ns and left 1.5 cycles out after each. The
+  crossing fit left 15.6 fs against kick delays of about 50 fs, so the bench stopped. Its residuals
+  moved by 8 fs with the time since the last kick, because a kick's disturbance takes two to three
+  cycles to die away on a ring node and about five on `vtail`, and the period still drifted as the
+  bias settled. The kicks now come every 4.03 and 8.08 cycles with 2.6 and 5.5 cycles left out, and
+  the fit takes a fourth-order drift. The same run then leaves 1.5 fs.
+- The first edge deck held `fb`, `up` and `dn` half way through an edge in a deck of the divider,
+  detector, pump and lock detector. Its operating point failed at the detector's dynamic nodes and
+  fell back to a transient operating point that ran for minutes. The edge noise is now taken from
+  the tap buffer's output stage, a static inverter, held half way with its input at a rail.
+- ngspice names the plots of a second noise analysis differently when an operating point comes
+  between, so a run that wrote 32 analyses failed with "no such plot". Every bias point and every
+  edge now has a run of its own.
+- A `.noise` without its points-per-summary argument writes the totals alone, so the device
+  listing was empty and the bench stopped ("no device"). Every analysis now asks for it.
+
+The first whole estimate (noise bench on f8c2990, today's V-I stage without a gate filter) gave
+12.84 ps against the 4 ps row: bias core 12.22, threshold 2.33, bias 2.09, control 1.90, ring 1.38,
+filter resistor 0.50, pump 0.19 and edges 0.03 ps. The free-running L(1 MHz) was -69.4 dBc/Hz, with
+the ring alone at -89.1. df/dI read 2.111 GHz/mA from the forced steps and 2.135 from the mean of
+`vtail`'s ISF.
