@@ -47,7 +47,7 @@ xref vbench 0 rsel ref refchain
 
 * the loop: transistor bias, detector, pump, filter, preset and lock detector
 xbias vdd 0 pd icp_ref ivco_ref bias
-Nvco ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=8
+Nvco ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=32
 xpfd vdd 0 ref fb hold up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb icp_ref trim3 trim2 trim1 trim0 vctrl cp
 xlpf vdd 0 vctrl c1 lpf

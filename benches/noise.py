@@ -13,6 +13,7 @@ import numpy as np
 if sys.path and Path(sys.path[0]).resolve() == Path(__file__).resolve().parent:
     sys.path.pop(0)
 
+from benches import vco as vco_bench  # noqa: E402
 from legpll import noise, sim  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -58,18 +59,17 @@ STAGE_TERMINALS = {"inp": "ring4n", "inn": "ring4p", "outp": "ring1p", "outn": "
 STAGE_DEVICES = {"n.xcell.nmainp1": True, "n.xcell.nmainn1": False, "n.xcell.nkeepp1": True,
                  "n.xcell.nkeepn1": False}
 
-# shares of the V-I stage and bias, by device; the bench's own load and sense resistor are checked to
-# be quiet and left out of the sum
+# shares of the V-I stage and bias, by device, a name that ends in a dot standing for a whole
+# instance; the bench's own loads and sense resistor are checked to be quiet and left out of the sum
 SHARES = {
-    "bias_core": "n.xbias.",
-    "bias": ("n.xvi.nrefdiode", "n.xvi.nptat"),
+    "bias_core": ("n.xbias.", "r.xbias."),
+    "bias": ("n.xvi.nrefdiode", "n.xvi.nptat", "r.xvi.rptat", "n.xvi.nptatn", "n.xvi.nptatp", "n.xvi.nholdp",
+             "n.xvi.nholdn"),
     "threshold": ("n.xvi.nthbias", "n.xvi.nthsense", "n.xvi.nthfollow", "r.xvi.rth", "n.xvi.nthdiode",
-                  "n.xvi.nfixed"),
+                  "n.xvi.nfixed", "r.xvi.rfixed", "n.xvi.nfixedn", "n.xvi.nfixedp"),
     "control": ("n.xvi.ncontrol", "r.xvi.rdegen", "n.xvi.nvidiode", "n.xvi.nvishare"),
-    "bench": ("npumpdiode", "rsense"),
+    "bench": ("npumpdiode", "rsense", "n.xhold."),
 }
-# the bias block's resistors are its own too
-SHARE_PREFIXES = {"bias_core": ("n.xbias.", "r.xbias.")}
 
 # edges: stages from the oscillator tap to fb (tap buffer 2, prescaler 3, retiming flop 2, driver 1)
 # and from a detector input to the pump switch (evaluate, transfer gate, driver)
@@ -87,22 +87,28 @@ def progress(text):
 def calibration(corner):
     """The block runs that the logic's band search and trim read, and a cold start of the logic at N = 8."""
     r, c1, c2 = fit.filter_values(corner.part("fit_lpf"))
+    levels = vco_bench.filter_levels(corner.part("fit_vi"))
+    start = vco_bench.filter_start(levels, "xvco.xvi", corner.vdd)
     with ThreadPoolExecutor(fit.FIT_WORKERS) as pool:
         preset = pool.submit(fit.preset_taps, corner.part("fit_preset"), r, c1, c2)
-        quarters = [pool.submit(fit.band_quarter, corner.part(f"fit_vco{quarter}"), quarter)
+        quarters = [pool.submit(fit.band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
                     for quarter in range(BANDS // fit.BAND_RUN)]
         pump = pool.submit(fit.pump_currents, corner.part("fit_cp"))
         reset = pool.submit(fit.reset_pulse, corner.part("fit_pfd"))
         settle = pool.submit(fit.bias_settle, corner.part("fit_bias"))
-        table = fit.band_table(quarters)
+        table, vtail = fit.band_table(quarters)
+        _, control, level = fit.release_point(table, vtail, fit.RELEASE_TARGET)
+        release = pool.submit(fit.filter_release, corner.part("fit_release"), control, level)
         taps, tap_c1, tap_vctrl = preset.result()
         (currents, slopes), reset, settle = pump.result(), reset.result(), settle.result()
+        filter_step, filter_offset, filter_tau, control_slope = release.result()
     params = Params(
         corner=corner.name, vdd=corner.vdd, fref=fit.F_REF, tap_volts=taps, tap_resistance=tap_c1,
         tap_resistance_vctrl=tap_vctrl, band_control=list(fit.BAND_CONTROL), band_table=table.tolist(),
         icp_up=currents["up"], icp_down=currents["down"], icp_control=fit.PUMP_CONTROL,
         icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, r=r, c1=c1, c2=c2,
-        bias_settle_s=settle,
+        bias_settle_s=settle, filter_step_a=filter_step, filter_offset_a=filter_offset, filter_tau_s=filter_tau,
+        control_slope_a_per_v=control_slope,
         source=f"noise bench (benches/noise.py) at {corner.name}, wl {corner.wl:g}; the divider delay and "
                "lock-detector window are not fitted and never act before TRACK",
         **NOT_FITTED)
@@ -124,7 +130,7 @@ def calibration(corner):
     if vctrl is None:
         raise sim.SimError(f"band {result.band} can't reach {CARRIER / 1e9:g} GHz in the band table")
     progress(f"  band {result.band}, trim {result.trim}, lock point {vctrl:.4f} V")
-    return params, result.band, result.trim, vctrl
+    return params, result.band, result.trim, vctrl, levels
 
 
 # impulse sensitivity
@@ -152,7 +158,7 @@ def code_params(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
 
 
-def isf_run(corner, band, vctrl, frequency):
+def isf_run(corner, band, vctrl, frequency, levels):
     """One transient of the free-running oscillator: ring kicks, vtail kicks, then vtail forced up and down."""
     period = 1 / frequency
     ring, tail, forced = kick_schedule(period)
@@ -161,7 +167,8 @@ def isf_run(corner, band, vctrl, frequency):
              f"{forced + FORCED_PLATEAU:.6e} {FORCED_CURRENT:.6e} {forced + FORCED_PLATEAU + 20e-12:.6e} "
              f"{-FORCED_CURRENT:.6e})")
     extra = "\n".join([kick_source("Iring", "ring1p", ring, RING_CHARGE),
-                       kick_source("Itail", "vtail", tail, TAIL_CHARGE), force])
+                       kick_source("Itail", "vtail", tail, TAIL_CHARGE), force,
+                       vco_bench.filter_start(levels, "xvco.xvi", corner.vdd)])
     params = {**code_params(band), "vctrl0": f"{vctrl:.6f}", "stop": f"{stop:.6e}",
               "step": f"{period / STEPS_A_CYCLE:.4e}"}
     progress(f"impulse sensitivity: {RING_KICKS} kicks on ring1p and {TAIL_KICKS} on vtail, then vtail forced "
@@ -285,10 +292,7 @@ def ring_devices(corner, isf):
 
 def share_of(device):
     for share, members in SHARES.items():
-        prefixes = SHARE_PREFIXES.get(share)
-        if prefixes and device.startswith(prefixes):
-            return share
-        if not prefixes and device in members:
+        if any(device.startswith(member) if member.endswith(".") else device == member for member in members):
             return share
     return None
 
@@ -436,8 +440,8 @@ def shares_through_loop(params, band, trim, vctrl, isf, ring, flicker, vi, pump,
 def measure_bench(corner):
     progress("estimate of random jitter from simulated impulse sensitivity and device noise; "
              "the reference is taken as noiseless")
-    params, band, trim, vctrl = calibration(corner)
-    time, waves, ring, tail, forced = isf_run(corner, band, vctrl, CARRIER)
+    params, band, trim, vctrl, levels = calibration(corner)
+    time, waves, ring, tail, forced = isf_run(corner, band, vctrl, CARRIER, levels)
     try:
         isf = analyse_isf(time, waves, ring, tail, forced, CARRIER)
     except noise.NoiseError as problem:

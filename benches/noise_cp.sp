@@ -26,7 +26,7 @@ xt0 vdd 0 t0level trim0 codebit
 
 * bias, with the oscillator's reference diode on ivco_ref
 xbias vdd 0 low icp_ref ivco_ref bias
-Nvi ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=16 $ the oscillator's reference diode
+Nvi ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=64 $ the oscillator's reference diode
 
 * pump under test, out held at the lock point and its current sensed
 xcp vdd 0 up upb dn dnb icp_ref trim3 trim2 trim1 trim0 out cp

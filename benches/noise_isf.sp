@@ -24,8 +24,11 @@ vcontrol vctrl 0 {vctrl0}
 xbias vbench 0 0 icp_ref ivco_ref bias
 Npumpdiode icp_ref icp_ref vbench vbench pmos_lvt l=40n nfin=4 $ the pump's reference diode
 
+* locked state: hold low, the gate filters in; the bench starts their nodes settled (.ic)
+xhold vbench 0 hold codelevel level=0
+
 * oscillator under test
-xvco vdd 0 vctrl ivco_ref band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
+xvco vdd 0 vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
 
 * loads: the prescaler on the tap, stubs on the outputs
 xprescaler vbench 0 tap 0 prescaled prescaler
@@ -39,6 +42,7 @@ Cstub270 ck270 0 20f
 Cwvctrl vctrl 0 {1f*wl}
 Cwivco ivco_ref 0 {1f*wl}
 Cwicp icp_ref 0 {1f*wl}
+Cwhold hold 0 {1f*wl}
 Cwtap tap 0 {1f*wl}
 
 * The bench adds the kicks on a ring node and on vtail, and the forced current steps on vtail.

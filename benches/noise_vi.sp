@@ -1,6 +1,7 @@
 legpll noise bench: V-I stage and bias noise into vtail
 .include header.spice
 .include cells.spice
+.include benches/drivers.sp
 
 .param vctrl0=0.31 vtail0=0.44
 
@@ -12,8 +13,13 @@ vcontrol vctrl 0 {vctrl0}
 xbias vdd 0 0 icp_ref ivco_ref bias
 Npumpdiode icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4 $ the pump's reference diode
 
+* locked state: hold low, the gate filters in
+vlow low 0 0
+xhold vdd 0 low hold codebit
+Cwhold hold 0 {1f*wl}
+
 * stage under test, vtail held at the ring's mean and its current sensed
-xvi vdd 0 vctrl ivco_ref vtail vco_vi
+xvi vdd 0 vctrl ivco_ref hold vtail vco_vi
 vsense vtail vtailx 0
 vtail vtailx 0 {vtail0}
 hsense sense 0 vsense 1

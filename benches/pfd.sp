@@ -28,7 +28,7 @@ xt0 vbench 0 0 t0 codebit
 * detector into its pump and filter
 xpfd vdd 0 ref fb hold up upb dn dnb pfd
 xbias vdd 0 pd icp_ref ivco_ref bias
-Nvi ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=8 $ stands in for the oscillator's reference diode
+Nvi ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=32 $ stands in for the oscillator's reference diode
 xcp vdd 0 up upb dn dnb icp_ref t3 t2 t1 t0 vctrl cp
 xlpf vdd 0 vctrl c1 lpf
 

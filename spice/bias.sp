@@ -29,7 +29,7 @@ Npd1 vbx pdb vdd vdd pmos_lvt l=20n nfin=1 $ parks the top mirror gates at vdd
 Npd2 vbn pd vss vss nmos_lvt l=20n nfin=1 $ parks the core diode at vss
 
 * oscillator reference output
-Nivco ivco_ref vbn vss vss nmos_lvt l=40n nfin=8 $ twice the unit diode for 20 uA
+Nivco ivco_ref vbn vss vss nmos_lvt l=40n nfin=32 $ eight times the unit diode for 80 uA, so the oscillator's gate filters charge fast
 
 * supply divider
 * Take about a quarter of VDD, not half, so the follower gate stays below the input pair's sources.

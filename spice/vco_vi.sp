@@ -3,30 +3,31 @@
 .subckt vco_vi vdd vss vctrl ivco_ref hold vtail
 
 * share that follows ivco_ref
-Nrefdiode ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=16 $ diode for the bias current, low density for headroom
+Nrefdiode ivco_ref ivco_ref vdd vdd pmos_lvt l=40n nfin=64 $ diode for the 80 uA bias current, low density for headroom
 Nptat vtail ptatgate vdd vdd pmos_lvt l=40n nfin=265 $ about 0.34 mA at tt, lifts the hot corners where the ring is slowest
-Nthbias thdrain ivco_ref vdd vdd pmos_lvt l=40n nfin=4 $ a quarter of ivco_ref into the threshold reference
+Nthbias thdrain ivco_ref vdd vdd pmos_lvt l=40n nfin=4 $ a sixteenth of ivco_ref, 5 uA, into the threshold reference
 
 * threshold reference
 * Take this share from Vgs over R, because it barely moves with temperature. Only part of the current
 * then follows ivco_ref, which rises 1.65 times from cold to hot, so Kvco/f moves far less.
 Nthsense thdrain thgate vss vss nmos_lvt l=40n nfin=4 $ its Vgs sets the reference
-Nthfollow thmirror thdrain thgate vss nmos_slvt l=40n nfin=8 $ follower closes the loop, low threshold for headroom
-Rth thgate vss {14.5k*rscale}
-Nthdiode thmirror thmirror vdd vdd pmos_lvt l=40n nfin=16 $ diode of the reference mirror
+Nthfollow thmirror thdrain thgate vss nmos_slvt l=40n nfin=32 $ follower closes the loop, low threshold for headroom
+Rth thgate vss {3.625k*rscale}
+Nthdiode thmirror thmirror vdd vdd pmos_lvt l=40n nfin=64 $ diode of the reference mirror, about 80 uA
 Nfixed vtail fixedgate vdd vdd pmos_lvt l=40n nfin=275 $ about 0.32 mA at tt
 
 * gate filters
-* The two mirrors copy their diodes about 17 times, so each diode's noise, the bias core's among it,
-* reaches vtail 17 times larger. An RC at 0.33 MHz between each diode and its output gate takes it
-* out above the loop's bandwidth. C is as large as start-up allows: with the switches on, each
-* capacitor hangs on its diode node, and ivco_ref must first pull it from vdd down by the diode's Vsg,
-* so the stage comes within 0.1 % of its current 271 ns after the supply ramp at ss_cold, before the
-* first band count. Each resistor's own noise is then larger than its diode's.
-Rptat ivco_ref ptatgate {160k*rscale}
-Cptat ptatgate vdd {3p*cscale}
-Rfixed thmirror fixedgate {160k*rscale}
-Cfixed fixedgate vdd {3p*cscale}
+* The two mirrors copy their diodes about four times, and the bias core's noise reaches vtail with the
+* bias diode's. An RC at 0.33 MHz between each diode and its output gate takes it out above the loop's
+* bandwidth. Above the corner a resistor's own noise at the gate goes as 1 / (R C^2), so C is as large
+* as start-up allows: with the switches on, each capacitor hangs on its diode node and must be pulled
+* from vdd down by the diode's Vsg. The diodes carry 80 uA, four times the current of a mirror of 17,
+* so that 12 pF settle within 0.1 % 217 ns after the supply ramp at ss_cold, before the first band
+* count, and the resistors' noise power is a quarter of that of 160 k with 3 pF.
+Rptat ivco_ref ptatgate {40k*rscale}
+Cptat ptatgate vdd {12p*cscale}
+Rfixed thmirror fixedgate {40k*rscale}
+Cfixed fixedgate vdd {12p*cscale}
 
 * filter bypass while hold is high
 * Short each resistor through calibration, so the gates settle before the first count and then stay
@@ -34,10 +35,10 @@ Cfixed fixedgate vdd {3p*cscale}
 * current 1 us after power-up (tt).
 Nholdp holdb hold vdd vdd pmos_lvt l=20n nfin=1 $ static level only
 Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ static level only
-Nptatn ivco_ref hold ptatgate vss nmos_lvt l=20n nfin=8 $ transmission gate at mid-rail, 1.0 k at tt and 1.5 k at ss_cold, under the diode's 2.8 k
-Nptatp ivco_ref holdb ptatgate vdd pmos_lvt l=20n nfin=8 $ the same size as the nmos, so their charge cancels at the opening
-Nfixedn thmirror hold fixedgate vss nmos_lvt l=20n nfin=8 $ as for the bias filter
-Nfixedp thmirror holdb fixedgate vdd pmos_lvt l=20n nfin=8 $ as for the bias filter
+Nptatn ivco_ref hold ptatgate vss nmos_lvt l=20n nfin=32 $ transmission gate at mid-rail, about 250 ohm at tt, under the 80 uA diode's 0.7 k
+Nptatp ivco_ref holdb ptatgate vdd pmos_lvt l=20n nfin=32 $ the same size as the nmos, so their charge cancels at the opening
+Nfixedn thmirror hold fixedgate vss nmos_lvt l=20n nfin=32 $ as for the bias filter
+Nfixedp thmirror holdb fixedgate vdd pmos_lvt l=20n nfin=32 $ as for the bias filter
 
 * control share
 * Run the control branch at four times the current that the output needs, so the mirror multiplies its

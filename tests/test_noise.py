@@ -212,3 +212,17 @@ def test_missing_raw_fails(tmp_path):
 def test_a_plot_without_devices_fails():
     with pytest.raises(noise.NoiseError, match="no device"):
         noise.device_spectra({"frequency": np.ones(1), "onoise_spectrum": np.ones(1)})
+
+
+# shares of the V-I noise
+def test_every_device_of_the_stage_has_one_share():
+    from benches import noise as bench
+
+    assert bench.share_of("n.xbias.nbn1") == "bias_core"
+    assert bench.share_of("r.xbias.rbeta") == "bias_core"
+    assert bench.share_of("r.xvi.rptat") == "bias"
+    assert bench.share_of("n.xvi.nfixed") == "threshold"
+    assert bench.share_of("n.xvi.nvishare") == "control"
+    assert bench.share_of("n.xhold.np1") == "bench"
+    assert bench.share_of("n.xvi.nnew") is None
+    assert bench.share_of("n.xbiasx.nbn1") is None
