@@ -19,6 +19,7 @@ from model import fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from model.params import BANDS, Params  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 N = 8
 CARRIER = N * fit.F_REF
 # The cold start is cut in TRACK while hold is still high: band and trim are then final and the loop
@@ -437,6 +438,20 @@ def shares_through_loop(params, band, trim, vctrl, isf, ring, flicker, vi, pump,
     return frequency, free, closed, icp, kvco
 
 
+def commit():
+    """The commit of the tree the bench runs in, marked when the tree has changes, for the plot's title."""
+    import subprocess
+
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True, cwd=ROOT).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True, cwd=ROOT).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"{head} with changes" if changed else head
+
+
 def measure_bench(corner):
     progress("estimate of random jitter from simulated impulse sensitivity and device noise; "
              "the reference is taken as noiseless")
@@ -477,7 +492,7 @@ def measure_bench(corner):
     progress(f"  total      {figures['rj_ps']:.3f} ps rms")
 
     # keep the spectra for the plot and the cross-check
-    record = {"corner": corner.name, "band": band, "trim": trim, "vctrl": vctrl, "frequency": frequency.tolist(),
+    record = {"corner": corner.name, "commit": commit(), "band": band, "trim": trim, "vctrl": vctrl, "frequency": frequency.tolist(),
               "closed": {share: density.tolist() for share, density in closed.items()},
               "free": {share: density.tolist() for share, density in free.items()},
               "rj_ps": figures["rj_ps"], "hertz_per_amp": isf["hertz_per_amp"], "tail_mean": isf["tail_mean"],

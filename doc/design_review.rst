@@ -204,3 +204,50 @@ Cases found while closing the loop at every corner
      - medium
      - None needed in the design; the model bench must see it.
      - Fault ``model_trim_bit``, caught by row ``bandwidth_trim``.
+
+Review of the plan for release 0.3 and 1.0
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - tt, N 8: the oscillator's bias share copies the beta multiplier's 10 uA core 34 times with no
+       filtering, about -72 dBc/Hz at 1 MHz and 10 ps from 1 to 100 MHz after the loop against the
+       4 ps row; the threshold and control shares and the ring add 2 to 3 ps each.
+     - high
+     - An RC at 0.33 MHz on the bias and threshold mirror gates (40 k, 12 pF), bypassed while
+       ``hold`` is high; the two mirror diodes at 80 uA so that 12 pF still settle before the first
+       band count; the control branch at four times its current, mirror 4.1. The model carries the
+       filters' release when ``hold`` falls.
+     - Row ``jitter``: the noise bench at tt prints each share (bias core, bias, threshold, control,
+       ring, pump, filter resistor, edges). Before the filter it read 12.84 ps (12.22 ps bias core),
+       after it 2.28 ps (design notes, Noise). The seeded-noise cross-check ``make noise-check``
+       (``doc/noise_check.md``). Rows ``lock_time`` and ``review_lock_vctrl_low`` and
+       ``review_lock_vctrl_high``: model cold starts at every corner with the filter and its switch
+       in the fitted V-I stage.
+   * - W2
+     - Sizing the pump for 0.8 % sigma by area puts about 51 fF from 2300 fins on the switched node
+       ``nd``: 2 fC a cycle, about 60 ps of static error.
+     - high
+     - Not built yet: the cascoded down side comes with the pump's mismatch run.
+     - Not covered yet (``cp_mismatch_mc``).
+   * - W3
+     - A swap of output and replica branches needs the amplifier to settle within a 2.5 ns cycle,
+       which at the 14 times spread of its crossover breaks ``cp_amp_pm`` at the fast end.
+     - high
+     - Not built yet: comes with the pump's mismatch run.
+     - Not covered yet (``cp_mismatch_mc``, ``cp_amp_pm`` after the change).
+   * - W4
+     - Release 0.2 already took about 540 CPU minutes with the faults, about 5 hours on a machine of
+       2 cores against CI's 120 minutes.
+     - medium
+     - Each bench has a CPU budget, and the new noise bench is held within 15 CPU minutes (about 8 at
+       tt). The larger cuts come with the next step.
+     - The per-bench CPU table of each whole CI run in the README.

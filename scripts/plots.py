@@ -78,10 +78,13 @@ def phase_noise():
     frequency = np.array(record["frequency"])
     fig, axis = plt.subplots(figsize=(6, 4.2))
     total = np.zeros_like(frequency)
-    for share, density in record["closed"].items():
+    names = {"bias_core": "bias core", "bias": "bias share", "threshold": "threshold share",
+             "control": "control share", "resistor": "filter resistor", "edges": "divider and detector edges"}
+    for number, (share, density) in enumerate(record["closed"].items()):
         density = np.array(density)
         total += density
-        axis.semilogx(frequency, 10 * np.log10(density / 2), linewidth=0.9, label=share.replace("_", " "))
+        axis.semilogx(frequency, 10 * np.log10(density / 2), linewidth=0.9, linestyle="-" if number % 2 else "--",
+                      label=names.get(share, share))
     axis.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.6, label="total")
     for limit in (1e6, 100e6):
         axis.axvline(limit, color="0.5", linestyle="--", linewidth=0.8)
@@ -89,8 +92,8 @@ def phase_noise():
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Closed-loop phase noise by source at tt, band {record['band']}, trim {record['trim']}, "
-                   f"3.2 GHz:\n{record['rj_ps']:.2f} ps rms from 1 to 100 MHz, an estimate "
-                   f"(noise bench, schematic)", fontsize=9)
+                   f"3.2 GHz: {record['rj_ps']:.2f} ps rms\nfrom 1 to 100 MHz, an estimate from the noise bench "
+                   f"on {record['commit']} (schematic)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()

@@ -12,7 +12,7 @@ lock.
 
 ```
  ref 400M -+--------> PFD --up/dn--> CP (CSI) --icp--> LPF --vctrl--> VCO ring, bank on all 8 nodes --+--> outbuf x4 --> ck0/90/180/270
-           |          ^  ^ hold      ^ trim[3:0]       ^ c1, vctrl <-- vpreset (pre, psel)  ^ band[3:0]|     (20 fF stub each)
+           |          ^  ^ hold      ^ trim[3:0]       ^ c1, vctrl <-- vpreset (pre, psel)  ^ band, hold|    (20 fF stub each)
            |          | fb           | icp_ref                                              | ivco_ref | tap (dummies on the rest)
            |          +--- divider N = 8 + s: TSPC 2/3, program counter 4, swallow 0..2 <-------------+
            |                   +-- tap --> calcount (11-bit count of VCO cycles while calen) --> calq
@@ -77,12 +77,14 @@ flow), and the one missed row is the counted gain against the local slope at ss_
 with their reasons in `signoff/pending`, with the crossing runs that failed (`doc/crossings.md`).
 
 The plots below are made by `make plots` (`scripts/plots.py`) from the tt runs of the whole sign-off
-named above: the oscillator bench's band table (schematic) and the loop bench's settling run
+named above: the oscillator bench's band table (schematic), the loop bench's settling run
 (schematic pump, detector, filter and bias around the behavioural oscillator and divider fitted at
-tt).
+tt), and the noise bench's closed-loop phase noise by source (an estimate from simulated
+sensitivities and device noise on the schematic, with the reference taken as noiseless).
 
 ![Oscillator bands at tt](doc/plots/tuning_curves_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Getting started
 
@@ -103,13 +105,14 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make bench-NAME CORNER=tt` | one bench at one corner (vco, quad, cp, bias, pfd, preset, div, cal, lockdet, model, logic) |
+| `make bench-NAME CORNER=tt` | one bench at one corner (vco, quad, cp, bias, pfd, preset, div, cal, lockdet, model, noise, logic) |
 | `make logic-test`, `make logic-reset` | the logic's bench around the model, or its reset test alone, in Icarus |
 | `make loop-behavioural` | the loop on the behavioural blocks at typical |
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make readme-table` | copies the last whole sign-off's tables into this README |
-| `make plots` | the tuning-curve and lock-transient plots from the last runs |
+| `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
+| `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
 
 CI (`.ci/run`) installs Icarus if the machine lacks it and the pinned Python packages (cocotb
 among them), checks the netlists, runs the tests, then runs `signoff run` on every configuration
@@ -235,6 +238,25 @@ table in four runs of four bands with the top two code bits held from the start,
 with the clocks held low (they move a tap by less than 0.1 mV with the detector held), and the
 divider at the headroom bound and at 9 GHz together. Each run's CPU time is read from its own
 process's usage, so runs side by side are not counted twice.
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter
+row is an estimate, and the noise bench (`benches/noise.py`, tt only) says so in its output. It
+finds the band and trim as the logic picks them for N = 8, measures the ring's impulse sensitivity
+from charge kicks in one free-running run at the lock point, takes each device's noise from
+`.noise` at 32 bias points of one cycle and the V-I stage's noise into `vtail` with the measured
+df/dI, and adds the pump, the filter resistor and the divider and detector edges. Each source goes
+through the linear loop at the trimmed bandwidth and is integrated from 1 to 100 MHz at 3.2 GHz.
+The reference is taken as noiseless. The bench prints `rj_ps` and one `rj_SHARE_ps` a source, with
+the bias core, the bias share, the threshold share, the control share and the ring apart.
+`doc/blocks/noise.md` gives the method and the figures.
+
+The oscillator's bias and threshold mirrors copy their diodes, and with them the beta
+multiplier's core, into `vtail`. An RC filter at 0.33 MHz on each mirror's output gate takes that
+noise out above the loop's bandwidth. A bypass switch across each resistor is on while `hold` is
+high, so the bias settles before the first band count and stays still through calibration. When
+`hold` falls the switch opens, and the model carries the small step that it leaves.
 
 ## Planted faults
 

@@ -415,3 +415,22 @@ The first whole estimate (noise bench on f8c2990, today's V-I stage without a ga
 filter resistor 0.50, pump 0.19 and edges 0.03 ps. The free-running L(1 MHz) was -69.4 dBc/Hz, with
 the ring alone at -89.1. df/dI read 2.111 GHz/mA from the forced steps and 2.135 from the mean of
 `vtail`'s ISF.
+
+The V-I stage was redesigned from these shares in two attempts:
+
+- The first put an RC of 160 k and 3 pF (0.33 MHz) on the gates of `Nptat` and `Nfixed`, bypassed
+  while `hold` is high, and ran the control branch at four times its current with a mirror of 4.1
+  (commit 1d814c1). A scratch run of the noise bench's V-I deck on that stage, with the other
+  shares from the run on f8c2990, gave 2.89 ps: bias share 1.45, threshold share 1.46, bias core
+  0.94, control share 1.01, ring 1.38 ps. That meets the row with 1.1 ps to spare, but the two
+  resistors' own noise was then the largest share. Above the filter's corner a resistor's noise at
+  the gate goes as 1 / (R C^2), and C was as large as start-up allowed, because with the bypass
+  on each capacitor hangs on a diode carrying 20 uA.
+- The second runs both diodes at 80 uA (`Nivco` 32 fins in `bias`, `Nrefdiode` and `Nthdiode` 64
+  fins, `Rth` 3.625 k and `Nthfollow` 32 fins), so the mirrors copy them about four times and not
+  17, and takes 12 pF with 40 k at the same corner. A scratch start-up run of `bias` and `vco_vi`
+  with the bypass on and `vtail` held settles within 0.1 % 217 ns after the supply ramp at ss_cold
+  (140 ns at tt, 89 at ff_hot), before the first band count at 300 ns. The noise bench at tt on
+  02a1f27 gives 2.28 ps: ring 1.27, control share 1.01, bias core 0.94, threshold share 0.84,
+  bias share 0.83, filter resistor 0.50, pump 0.19, edges 0.03 ps. The two diodes add about
+  0.12 mA, 0.08 mW at tt.
