@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings logic-test logic-reset \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings noise-check logic-test logic-reset \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -64,6 +64,11 @@ readme-table: $(STAMP)
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: $(STAMP)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
+# needs the noise bench's record at tt and writes doc/noise_check.md
+noise-check: $(STAMP)
+	$(PYTHON) scripts/noise_check.py
 
 # the logic alone: its reset test in Icarus, or its whole bench around the model
 logic-test logic-reset: $(STAMP)

@@ -388,3 +388,27 @@ Each block's shortest bench was run once at four crossings of the ranges (`make 
 - The pump's loop-gain deck (`cp_ac`) stopped in its transient operating point ("timestep too
   small") at ss_cold with a 0.735 V supply, so the pump rows have no figure there. The same deck
   runs at every sign-off corner.
+
+## Noise
+
+The noise estimate is checked outside CI by `make noise-check` (the noise cross-check document). It
+runs the ISF deck's free-running oscillator at the record's band and lock point with seeded white
+noise currents sized from the noise bench's `.noise` figures, and fits the accumulated jitter over
+lags of 4 to 40 cycles as a random walk. It was run at tt on d0a0798 (schematic), against the record
+of the noise bench on the same commit, with 1100 cycles a source and 300 without one, in 1736 CPU
+seconds. With 4.46e-20 A^2/Hz into `vtail` (the V-I stage's and bias's white level, seed 5100) the
+random walk was 3.14 +- 0.39 ps^2 a cycle against 3.02 predicted from df/dI, a ratio of
+1.04 +- 0.13. With 1.23e-22 A^2/Hz into every ring node (the cycle-averaged white drain noise,
+seeds 5201 to 5208) it was 0.071 +- 0.009 against 0.083 predicted from the ISF's rms, a ratio of
+0.85 +- 0.11. Fits over 2 to 20 and 10 to 40 cycles gave 0.99 and 1.24 for `vtail` and 1.00 and 0.97
+for the ring. The run without a source gave 1.1e-5 ps^2 a cycle, so neither source needed a factor.
+The check covers df/dI, the ISF's rms and the conversion to phase noise, but not the cyclostationary
+weighting or the flicker in the ring's estimate.
+
+- ngspice's `pwl` source searches its table from the start at every time point. A table of
+  100 000 points into an RC took 102 s of CPU, against 0.3 s for XSPICE's `filesource` reading the
+  same table, so the sources are `filesource` tables.
+- A first fit of the lags' mean squares, weighted to relative error over lags of 8 to 100 cycles,
+  scattered by about a third over synthetic random walks of 1000 cycles. It was dropped for a fit
+  weighted by the lags' covariance from synthetic records, which scatters by 11 to 13 % at 1100
+  cycles over lags of 4 to 40.
