@@ -103,7 +103,7 @@ def band_quarter(corner, quarter, start):
 
 # oscillator gate filters
 def release_point(table, vtail, target):
-    """Control level and mean vtail of the band-table point nearest the target frequency, between the outer taps."""
+    """Band, control level and mean vtail of the band-table point nearest the target, between the outer taps."""
     inside = [column for column, volts in enumerate(BAND_CONTROL) if RELEASE_CONTROL[0] <= volts <= RELEASE_CONTROL[1]]
     band, column = min(((band, column) for band in range(BANDS) for column in inside),
                        key=lambda point: abs(table[point] - target))

@@ -119,7 +119,8 @@ in `signoff/` and prints `signoff/pending` and its own run time.
 
 After reset, or when `pd` falls, the logic runs this sequence on the reference clock. `hold` keeps
 the PFD's flip-flops reset and the pump idle in every state but TRACK and LOCKED, so the preset taps
-alone set the control voltage while the counter measures the oscillator.
+alone set the control voltage while the counter measures the oscillator. It also bypasses the
+oscillator's gate filters, which settle through the calibration and open with the loop.
 
 | code | state | cycles | `hold` | `pre` | `psel` | action |
 |---|---|---|---|---|---|---|
@@ -187,7 +188,7 @@ the calibration ends in CAL_FAIL or does not lock.
 
 | run | what is simulated | what it gives |
 |---|---|---|
-| model fit | block runs of the filter, oscillator, pump, detector, preset, lock detector, bias and divider, up to six side by side, each in a folder of its own; the divider at the headroom bound only, for its delay | the model's parameters at the corner (`model_params.json`) |
+| model fit | block runs of the filter, oscillator, the oscillator's gate-filter release, pump, detector, preset, lock detector, bias and divider, up to six side by side, each in a folder of its own; the divider at the headroom bound only, for its delay | the model's parameters at the corner (`model_params.json`) |
 | cold start | the logic in Icarus around the fitted model, N = 8 | `band`, `trim`, `cold_lock_time_us` |
 | oscillator runs | bias and oscillator, with the divider as load | the preset control voltage for 3.2 GHz in that band, starting from the fit's band table |
 | reference chain, 3 ns | the reference chain with the detector and lock detector as its loads | the chain's delay, to align the settling run's reference on the fitted divider |
@@ -220,9 +221,13 @@ and time to settle within 5 % of the step.
 
 `model/` is an edge-by-edge model of the loop: the PFD with its reset pulse, the pump currents
 against trim and control voltage, the filter solved in closed form between edges, the oscillator's
-phase from the band table, the divider's count and delay, the counter's quantisation and the preset
-taps with their resistance. The model bench (`benches/model.py`) fits it at each corner from its own
-block runs through the sign-off's header and netlist, then runs the SystemVerilog logic in Icarus
+phase from the band table, the release of the oscillator's gate filters when hold falls, the
+divider's count and delay, the counter's quantisation and the preset taps with their resistance.
+The band table is measured with hold high, as the counts are taken. After hold falls, the V-I stage's
+current moves by a fitted step that settles with the filters' time constant to a fitted offset, and
+the model adds that current over the stage's control slope to `vctrl` where it reads the table.
+The model bench (`benches/model.py`) fits it at each corner from its own block runs through the
+sign-off's header and netlist, then runs the SystemVerilog logic in Icarus
 through cocotb with the fitted model as its analog side. It prints the worst lock time of N = 8, 9
 and 10, the bandwidth after the logic's trim for every N and every band that can lock it (the
 crossover fitted from a simulated step with the linear loop), the divider's headroom over the

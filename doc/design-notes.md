@@ -75,6 +75,80 @@ tighter step control when it stops this way.
 | scratch vco bench, 45 % bias share | 4.114 GHz at ss_hot and wl = 2, Kvco/f ratio 2.20, ss_hot span 8.9 % | PMOS mirrors at 2.5 uA a fin in triode at ss_hot | mirrors at half that density, ring at 64/48 fins, bias share 40 % |
 | scratch vco bench, ff_hot | band 0 at 0.25 V at 3.04 GHz, above the 3.0 GHz row | the wider ring devices narrowed the bank's range | 8-fin bank units and a 34-fin fixed capacitor, the design now in `spice/` |
 
+## Oscillator gate filters
+
+The V-I stage's bias and threshold mirrors now carry a gate filter each (160 k, 3 pF), shorted by a
+transmission gate while `hold` is high, and the control branch runs at four times its current with a
+mirror of 4.1 (Oscillator design notes, Gate filters). Unless a run is named as a scratch deck, the
+figures come from `signoff sim signoff/legpll.toml BENCH --corner C` on the schematic at `wl = 1`,
+runs under `build/runs/BENCH_C`.
+
+- Noise before the change (scratch `.noise` of `bias` and `vco_vi` at tt, vctrl 0.307 V, `vtail` held
+  at 0.4378 V): 2.24e-10 A/sqrt(Hz) into `vtail` at 1 MHz, 92 % of it the beta multiplier's core
+  through the two mirrors; through the linear loop at tt, 1 to 100 MHz, 12.3 ps (scratch arithmetic).
+  An RC of 25 k and 16 pF on both gates (the first scratch try) gave 2.3 ps, and with the control
+  branch at four times its current 1.7 ps, but bypassed, its capacitor hangs on the diode node: with
+  20 pF there, the stage's current was still 57 % short 300 ns after power-up at tt (scratch
+  transient, ideal bypass). The slew of `ivco_ref` into the capacitor from vdd, not the diode's
+  1/gm (2.8 k at tt), sets the settling.
+- Settling with an ideal bypass, capacitors of 2, 3 and 5 pF on both diode nodes, five corners (scratch
+  transients from a 10 ns supply ramp, hold high, `vtail` held): 5 pF came within 0.1 % of the current
+  only 322 ns after the ramp at ss_cold, past the first band count at 320 ns, and 2 pF within 5 % after
+  114 ns there. No size settles within the 40 cycles of the bias state at ss_cold and leaves the
+  resistor's noise below its diode's (that needs about 8 pF on the bias filter and 140 pF on the
+  threshold filter at a 480 ns time constant; Oscillator design notes, Noise of the V-I stage).
+- With the transmission gates (scratch transients, same deck): 4 pF with 4-fin gates reached 0.1 % after
+  376 ns at ss_cold, 4 pF with 8-fin gates after 341 ns, 3.5 pF after 314 ns and 3 pF after 271 ns
+  (chosen). With the control branch at four times its current, the stage's noise through the linear
+  loop gave 2.33 ps at 3 pF, 2.14 ps at 4 pF and 2.02 ps at 5 pF with a 500 ns time constant, and
+  3.25 ps at 1.5 pF with 405 ns (scratch `.noise`, tt). The final stage gives 2.37 ps, the two
+  resistors about 60 % of its power.
+- Dropped: the threshold branch at four times its current and no threshold filter (5 pF on the bias
+  filter alone) gave 2.46 ps, because the core's noise also reaches `Nfixed` through `Nthbias` and
+  the threshold loop, which the threshold filter takes out; `Nthbias` fed from the filtered bias gate
+  gave 1.98 ps against 2.02 ps, too little for the change.
+- Model bench, tt, first run: "the release run is too short before the fall". The release deck's 2 ns
+  step limit left fewer than two samples in the 1.5 ns windows about the control step. The fit now
+  reads the current there by interpolation.
+- The release fit with the header's tolerances read a time constant of 660 ns against the filter's
+  488 ns (R + 1/gm of the diode, times C), and the held current wandered by 20 nA, since a reltol of
+  1e-4 on 0.89 mA is 89 nA, about the size of the release itself (scratch runs of the fit's deck,
+  tt). The release deck sets `reltol=1e-6 abstol=1e-13 vntol=1e-9`, which gives 491 ns with 0.6 nA
+  rms left over the fit; `reltol=1e-7` stopped with "timestep too small" at the hold edge with
+  every step control.
+- The oscillator bench at five corners, `wl = 1` and `wl = 2`, met `osc_low`, `osc_high` and
+  `band_overlap`, with 70 to 131 s of CPU a corner (Oscillator design notes, Measured figures), and
+  every end moved by under 0.4 % against the stage before.
+- Bias bench, tt: `startup_ns` 11.9, `icp_ref` 10.00 uA, `ivco_ref` 20.56 uA, 15 s of CPU. Pump bench,
+  tt: mismatch 0.035 %, trim steps 0.72 % off, amplifier margin 78.9 deg, 19 s of CPU. Logic bench:
+  18 cases, none failed, on the regenerated typical set.
+- Model bench at the five corners (CPU seconds of ngspice in the last column):
+
+| corner | lock_time (us) | bandwidth_trim (%) | divider_headroom (%) | gain_slope (%) | lock vctrl (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 2.255 | 5.61 | 71.4 | 2.11 | 0.3025 to 0.3358 | 579 |
+| ss_hot | 2.265 | 12.9 | 94.5 | 5.73, missed | 0.3274 to 0.3414 | 486 |
+| ss_cold | 2.305 | 9.27 | 78.2 | 5.71, missed | 0.2735 to 0.3028 | 570 |
+| ff_hot | 2.2225 | 8.56 | 67.4 | 3.53 | 0.3228 to 0.3445 | 476 |
+| ff_cold | 2.2725 | 8.79 | 56.3 | 2.81 | 0.3040 to 0.3363 | 682 |
+
+  `review_gain_slope` stays missed at ss_hot and ss_cold (6.51 % and 6.41 % in the CI run on 451f9e3),
+  and the lowest lock point, 0.2735 V at ss_cold (N 8), is 3.5 mV above R3's 0.27 V.
+- Loop bench:
+
+| corner | locked | static phase (ps) | spur (dBc) | power (mW) | model error (%) | settled at (cycles) | band, trim | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1.71 | -94.1 | 0.979 | 1.33 | 112 | 4, 6 | 1337 |
+| ss_hot | 1 | 0.93 | -93.7 | 0.895 | 5.18 | 128 | 5, 11 | 1049 |
+| ff_cold | 1 | 2.39 | -86.5 | 1.169 | 2.41 | 112 | 4, 3 | 1509 |
+
+  At tt and ss_hot every run of the loop and model benches finished at the default step control. At ff_cold the oscillator run
+  stalled ("timestep too small") at the default control and at `trtol=1` and finished at the
+  tightest, and the first alignment run stalled once and finished at `trtol=1`, which the later
+  whole-loop runs kept (`align_step_level` 1); that run read +0.10 % off 3.2 GHz and the second
+  -0.0004 %. The power at tt rose from 0.958 mW (CI run on d23db3f) with the control branch's added
+  current.
+
 ## Charge pump and bias
 
 - Follower amplifier in the bias (tt, hand run of the bias alone). A single-stage amplifier with

@@ -23,9 +23,9 @@ drops. In a scratch DC sweep at ss_hot, the release 0.1 mirrors lost 12 % of the
 
 | share | source | at tt, 0.35 V | temperature |
 |---|---|---|---|
-| bias | `ivco_ref` mirrored 265:16 | 0.34 mA | rises, as `ivco_ref` does |
-| threshold | Vgs of an lvt device across 14.5 k x rscale, mirrored 275:16 | 0.32 mA | nearly flat |
-| control | slvt device at `vctrl` with 10 k x rscale at its source, mirrored 523:32 | 0.2 mA, slope 1.2 mA/V | flat |
+| bias | `ivco_ref` mirrored 265:16 through a gate filter | 0.34 mA | rises, as `ivco_ref` does |
+| threshold | Vgs of an lvt device across 14.5 k x rscale, mirrored 275:16 through a gate filter | 0.32 mA | nearly flat |
+| control | slvt device at `vctrl` with 2.5 k x rscale at its source, mirrored 523:128 | 0.2 mA, slope 1.24 mA/V | flat |
 
 Kvco/f is set by the ratio of the control slope to the total current. Only part of the fixed
 current now follows `ivco_ref`, which is 1.65 times larger hot than cold, while the threshold share
@@ -41,8 +41,101 @@ and the follower `Nthfollow` holds the gate node at the Vgs that carries that cu
 starts from `ivco_ref` alone, so it needs no start-up circuit of its own.
 
 Every PMOS mirror runs at about 1.3 uA a fin or less, half the density of release 0.1, to keep its
-saturation voltage low. The control mirror's diode has 32 fins, so the control current stays linear
-in `vctrl` up to 0.55 V at ss_hot.
+saturation voltage low. The control branch carries four times the current that its share needs
+(about 49 uA at 0.35 V, tt) into a 128-fin diode, with 64 fins and 2.5 k below it. Its devices keep
+the density and its resistor the source voltage of the 16-fin, 10 k branch that it replaced, so Kvco
+stays where it was: the band tables of the oscillator bench moved by under 0.4 % at every corner
+(Measured figures). The mirror now multiplies the branch's noise current 4.1 times instead of 16.3,
+which cuts the share's noise power into `vtail` about four times for 26 uW more at tt.
+
+### Gate filters
+
+The bias and threshold mirrors copy their diodes about 17 times, so each diode's noise current,
+and the beta multiplier's core noise with it, reaches `vtail` 17 times larger. A resistor between
+each diode and its output gate (`Rptat`, `Rfixed`, 160 k x rscale) and a capacitor from that gate to
+vdd (`Cptat`, `Cfixed`, 3 pF x cscale) take this noise out above 0.33 MHz at tt (0.23 MHz at ss and
+0.52 MHz at ff). The capacitors go to vdd, so that each gate follows the supply and the mirrors keep
+their supply rejection above the corner.
+
+A transmission gate across each resistor shorts it while `hold` is high, and an inverter in the
+stage makes `holdb`. The filters are therefore bypassed through the bias state, the preset, the
+band search and the gain count, and they open when the logic releases the loop. Both switch
+devices are lvt, 8 fins at 20 nm: 1.0 k at tt and 1.5 k at ss_cold at the mid-rail gate level,
+under the diode's 1/gm of 2.8 k, and equal in size so that their channel charge cancels in part
+when the gate opens.
+
+With the bypass on, each capacitor hangs on its diode node. After power-up, or when `pd` falls,
+`ivco_ref` must first pull the bias capacitor down from vdd by the diode's Vsg, and the threshold
+loop then does the same for its own, so the slew of 20 uA into the capacitor, not the diode's
+1/gm, sets C. The table gives the time that the stage's current into a held `vtail` takes to come
+within each bound after a supply ramp from 1 to 11 ns, with hold high (scratch transient of `bias`
+and `vco_vi`, vctrl 0.307 V; times from 0).
+
+| corner | within 5 % (ns) | within 0.1 % (ns) | within 0.01 % (ns) |
+|---|---|---|---|
+| tt | 97 | 144 | 171 |
+| ss_hot | 125 | 209 | 257 |
+| ss_cold | 209 | 271 | 307 |
+| ff_hot | 55 | 90 | 109 |
+| ff_cold | 87 | 111 | 126 |
+
+The stage is within 0.1 % before the first band count, which begins 320 ns after the bias state
+(40 bias, 80 preset and 8 settling cycles) even if that state begins with the supply ramp, and
+within 0.01 % long before the gain counts. It is not settled within the 40 cycles of the bias
+state alone at ss_hot and ss_cold. Without the bypass the current is still 44 % short of its value
+1 us after power-up (tt).
+
+When hold falls, the switches' charge steps the output current, and the gates' leakage, which
+now flows through 160 k, moves it on to a settled offset with the filter's time constant. The model
+bench fits both at each corner from a block run of `bias` and `vco_vi` with `vtail` held at its
+mean in oscillation at the band-table point nearest 3.2 GHz (`benches/model_release.sp`). The
+offset on vctrl is the current over the stage's control slope into the same `vtail`, which is how
+the model applies it.
+
+| corner | current (mA) | step at the fall (nA) | settled offset (nA) | time constant (ns) | control slope (mA/V) | settled offset on vctrl (uV) |
+|---|---|---|---|---|---|---|
+| tt | 0.891 | +19.5 | -134 | 491 | 1.24 | -108 |
+| ss_hot | 0.717 | -4.2 | -238 | 708 | 0.875 | -272 |
+| ss_cold | 0.741 | +37.4 | -81.5 | 705 | 1.07 | -76 |
+| ff_hot | 1.252 | -121 | -226 | 315 | 1.49 | -151 |
+| ff_cold | 1.190 | +74.6 | -60.3 | 314 | 1.67 | -36 |
+
+The settled offset is at most 0.033 % of the current (ss_hot), and the loop takes it up within
+its bandwidth. An operating point with hold low puts each filtered gate 11.5 uV above its diode at tt.
+
+### Noise of the V-I stage
+
+The table gives each share's noise current into `vtail` from a scratch `.noise` run of `bias` and
+`vco_vi` at tt, with vctrl at 0.307 V, `vtail` held at 0.4378 V (its mean in oscillation at band 4
+and 0.307 V in the model bench's band run at tt) and hold low, for this stage and for the stage before the filters and the control
+branch's change (commit 34a8b32). Figures are in A/sqrt(Hz).
+
+| share | before, 1 MHz | before, 10 MHz | now, 1 MHz | now, 10 MHz |
+|---|---|---|---|---|
+| bias core (`bias`), through both mirrors | 2.15e-10 | 2.03e-10 | 6.6e-11 | 6.6e-12 |
+| bias diode `Nrefdiode` | 3.6e-11 | 3.4e-11 | 1.1e-11 | 1.1e-12 |
+| bias filter resistor `Rptat` | | | 9.2e-11 | 9.7e-12 |
+| `Nptat` itself | 8.2e-12 | 7.8e-12 | 8.3e-12 | 7.8e-12 |
+| threshold loop (`Nthbias`, `Nthsense`, `Nthfollow`, `Rth`) | 2.2e-11 | 2.2e-11 | 6.8e-12 | 7.0e-13 |
+| threshold diode `Nthdiode` | 3.3e-11 | 3.1e-11 | 1.0e-11 | 1.0e-12 |
+| threshold filter resistor `Rfixed` | | | 9.3e-11 | 9.8e-12 |
+| `Nfixed` itself | 8.2e-12 | 7.8e-12 | 8.3e-12 | 7.8e-12 |
+| control diode `Nvidiode` | 2.7e-11 | 2.6e-11 | 1.3e-11 | 1.3e-11 |
+| control resistor `Rdegen` | 1.6e-11 | 1.6e-11 | 7.8e-12 | 7.8e-12 |
+| control device `Ncontrol` | 6.6e-12 | 6.4e-12 | 3.3e-12 | 3.2e-12 |
+| `Nvishare` itself | 6.6e-12 | 6.6e-12 | 6.6e-12 | 6.6e-12 |
+| switches and inverter | | | 1.8e-13 | 2.0e-14 |
+| total | 2.24e-10 | 2.12e-10 | 1.49e-10 | 2.53e-11 |
+
+Each filter resistor's own noise at its gate (5.1e-8 V/sqrt(Hz)) is larger than the noise of its
+diode node (3.1e-8 V/sqrt(Hz) at `ivco_ref` and 7.6e-9 V/sqrt(Hz) at `thmirror` at 10 MHz, scratch
+`.noise` at the same point), so the two resistors now carry three quarters of the stage's noise
+power at 1 MHz and 30 % at 10 MHz, and about 60 % of the jitter figure below. A resistor below its
+diode's noise at the same time constant would need about 8 pF on the bias filter and 140 pF on the
+threshold filter, which `ivco_ref` can't slew within the calibration. Through the
+linear loop at tt (Icp 33.4 uA, Kvco 2.4 GHz/V, N 8, 3.8 k, 20 pF, 1.1 pF and 2.06 GHz/mA on
+`vtail`), integrated from 1 to 100 MHz, the stage's noise amounts to about 2.4 ps of jitter, against
+12.3 ps before (scratch arithmetic on the same two runs, not the noise estimate of the sign-off).
 
 ### Band bank
 
@@ -61,36 +154,40 @@ bank does not scale with `cscale`.
 ## Measured figures
 
 All figures come from the schematic, measured by the oscillator bench
-(`signoff sim signoff/legpll.toml vco --corner C -D wl=W`). Steps and spans are the band plan's
-limits of at most 5.5 % and at least 8 %. The power is that of the oscillator supply (ring, V-I and
-the eight buffers) at the table point nearest 3.2 GHz.
+(`signoff sim signoff/legpll.toml vco --corner C -D wl=W`) on the stage with the gate filters, in
+the calibration state. Steps and spans are the band plan's limits of at most 5.5 % and at least
+8 %. The power is that of the oscillator supply (ring, V-I and the eight buffers) at the table point
+nearest 3.2 GHz.
 
-| corner | wl | f_low_ghz | f_high_ghz | overlap_min_pct | step_max_pct | span_min_pct | power_ring_mw |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 2.721 | 5.236 | 68.3 | 4.40 | 13.3 | 0.829 |
-| ss_hot | 1 | 2.676 | 4.623 | 65.7 | 3.74 | 9.81 | 0.777 |
-| ss_cold | 1 | 2.565 | 5.032 | 75.6 | 4.44 | 17.4 | 0.664 |
-| ff_hot | 1 | 2.849 | 5.374 | 57.5 | 4.39 | 9.73 | 1.241 |
-| ff_cold | 1 | 2.649 | 5.742 | 68.8 | 5.33 | 16.4 | 1.113 |
-| tt | 2 | 2.630 | 4.893 | 71.5 | 4.35 | 13.5 | 0.757 |
-| ss_hot | 2 | 2.569 | 4.289 | 68.2 | 3.82 | 10.0 | 0.779 |
-| ss_cold | 2 | 2.461 | 4.638 | 79.5 | 4.22 | 17.6 | 0.671 |
-| ff_hot | 2 | 2.775 | 5.095 | 60.8 | 4.32 | 9.93 | 1.250 |
-| ff_cold | 2 | 2.579 | 5.418 | 72.1 | 5.02 | 16.7 | 1.126 |
+| corner | wl | f_low_ghz | f_high_ghz | overlap_min_pct | step_max_pct | span_min_pct | power_ring_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.727 | 5.236 | 69.6 | 4.32 | 13.5 | 0.857 | 131 |
+| ss_hot | 1 | 2.679 | 4.625 | 67.1 | 3.69 | 10.1 | 0.671 | 82 |
+| ss_cold | 1 | 2.569 | 5.032 | 77.2 | 4.20 | 17.7 | 0.697 | 82 |
+| ff_hot | 1 | 2.855 | 5.374 | 58.1 | 4.38 | 9.83 | 1.290 | 85 |
+| ff_cold | 1 | 2.659 | 5.741 | 69.3 | 5.29 | 16.5 | 1.176 | 96 |
+| tt | 2 | 2.638 | 4.893 | 70.8 | 4.37 | 13.7 | 0.770 | 74 |
+| ss_hot | 2 | 2.573 | 4.290 | 66.7 | 3.99 | 10.3 | 0.818 | 72 |
+| ss_cold | 2 | 2.466 | 4.637 | 78.3 | 4.35 | 18.0 | 0.705 | 75 |
+| ff_hot | 2 | 2.782 | 5.095 | 60.3 | 4.39 | 9.98 | 1.295 | 70 |
+| ff_cold | 2 | 2.591 | 5.418 | 71.7 | 5.14 | 16.7 | 1.187 | 80 |
 
 The rows `osc_low`, `osc_high` and `band_overlap` are met at all five corners at `wl = 1`. At
 `wl = 2` the range must stay 5 % clear of the rows (at most 2.85 GHz and at least 4.2 GHz). The
-tightest ends are `osc_high` at ss_hot (4.289 GHz, 2.1 % beyond the 4.2 GHz mark) and `osc_low` at
-ff_hot (2.775 GHz). The highest band at ff_cold reaches 5.742 GHz, so a divider that counts to
-6.4 GHz leaves 11.5 % of headroom. The largest step is 5.33 % at ff_cold, and the smallest span is
-9.7 % at ff_hot.
+tightest ends are `osc_high` at ss_hot (4.290 GHz, 2.1 % beyond the 4.2 GHz mark) and `osc_low` at
+ff_hot (2.782 GHz). The highest band at ff_cold reaches 5.741 GHz, so a divider that counts to
+6.4 GHz leaves 11.5 % of headroom. The largest step is 5.29 % at ff_cold, and the smallest span is
+9.8 % at ff_hot. Against the stage without the filters (release 0.2) every end moved by under
+0.4 %.
 
 ### Gain at the lock points
 
 You can find the lock point from the band table. Band search keeps the fastest band whose 0.25 V
 frequency is at most the target less 15 % of its span, and lock falls where a quadratic through the
 band's three points crosses the target. The local slope is that quadratic's slope at the lock
-point, and the counted slope is the one between the two taps that bracket it.
+point, and the counted slope is the one between the two taps that bracket it. The table was made
+before the gate filters were added, and the band tables have moved by under 0.4 % since (Measured
+figures). The model bench gives the present counted gains (design notes, Oscillator gate filters).
 
 | corner | N | band | lock (V) | Kvco (GHz/V) | Kvco/f (1/V) | counted against local |
 |---|---|---|---|---|---|---|
@@ -142,22 +239,22 @@ Frequencies are in GHz, and Kvco is the slope between 0.25 and 0.45 V (vco bench
 
 | band | 0.25 V | 0.35 V | 0.45 V | Kvco (GHz/V) |
 |---|---|---|---|---|
-| 0 | 2.721 | 2.942 | 3.170 | 2.25 |
-| 1 | 2.800 | 3.029 | 3.256 | 2.28 |
-| 2 | 2.877 | 3.111 | 3.349 | 2.36 |
-| 3 | 2.966 | 3.207 | 3.444 | 2.39 |
-| 4 | 3.060 | 3.307 | 3.557 | 2.48 |
-| 5 | 3.161 | 3.415 | 3.661 | 2.50 |
-| 6 | 3.262 | 3.519 | 3.779 | 2.59 |
-| 7 | 3.375 | 3.641 | 3.896 | 2.60 |
-| 8 | 3.502 | 3.781 | 4.052 | 2.75 |
-| 9 | 3.640 | 3.918 | 4.186 | 2.73 |
-| 10 | 3.770 | 4.055 | 4.338 | 2.84 |
-| 11 | 3.918 | 4.208 | 4.490 | 2.86 |
-| 12 | 4.081 | 4.381 | 4.676 | 2.98 |
-| 13 | 4.251 | 4.557 | 4.847 | 2.98 |
-| 14 | 4.426 | 4.735 | 5.041 | 3.07 |
-| 15 | 4.621 | 4.936 | 5.236 | 3.07 |
+| 0 | 2.727 | 2.952 | 3.176 | 2.25 |
+| 1 | 2.798 | 3.030 | 3.259 | 2.31 |
+| 2 | 2.880 | 3.117 | 3.353 | 2.36 |
+| 3 | 2.964 | 3.206 | 3.444 | 2.40 |
+| 4 | 3.061 | 3.313 | 3.559 | 2.49 |
+| 5 | 3.160 | 3.414 | 3.662 | 2.51 |
+| 6 | 3.263 | 3.524 | 3.782 | 2.60 |
+| 7 | 3.370 | 3.636 | 3.897 | 2.64 |
+| 8 | 3.505 | 3.784 | 4.055 | 2.75 |
+| 9 | 3.635 | 3.914 | 4.187 | 2.76 |
+| 10 | 3.771 | 4.059 | 4.341 | 2.85 |
+| 11 | 3.912 | 4.206 | 4.489 | 2.89 |
+| 12 | 4.081 | 4.384 | 4.678 | 2.98 |
+| 13 | 4.245 | 4.552 | 4.847 | 3.01 |
+| 14 | 4.427 | 4.741 | 5.045 | 3.09 |
+| 15 | 4.615 | 4.931 | 5.236 | 3.10 |
 
 ### Band tables at the limiting corners
 
@@ -166,22 +263,22 @@ frequency (vco bench, `wl = 1`).
 
 | band | ss_hot 0.25 V | ss_hot 0.45 V | ff_hot 0.25 V | ff_hot 0.45 V | ff_cold 0.25 V | ff_cold 0.45 V |
 |---|---|---|---|---|---|---|
-| 0 | 2.676 | 3.007 | 2.849 | 3.210 | 2.649 | 3.192 |
-| 1 | 2.749 | 3.079 | 2.931 | 3.298 | 2.734 | 3.288 |
-| 2 | 2.809 | 3.154 | 3.019 | 3.397 | 2.823 | 3.396 |
-| 3 | 2.889 | 3.233 | 3.113 | 3.496 | 2.922 | 3.505 |
-| 4 | 2.965 | 3.326 | 3.215 | 3.613 | 3.027 | 3.636 |
-| 5 | 3.057 | 3.413 | 3.324 | 3.724 | 3.140 | 3.760 |
-| 6 | 3.135 | 3.506 | 3.436 | 3.849 | 3.260 | 3.901 |
-| 7 | 3.234 | 3.600 | 3.557 | 3.972 | 3.389 | 4.043 |
-| 8 | 3.337 | 3.729 | 3.695 | 4.133 | 3.541 | 4.224 |
-| 9 | 3.451 | 3.834 | 3.839 | 4.275 | 3.695 | 4.392 |
-| 10 | 3.550 | 3.950 | 3.985 | 4.434 | 3.859 | 4.579 |
-| 11 | 3.672 | 4.065 | 4.141 | 4.594 | 4.038 | 4.771 |
-| 12 | 3.796 | 4.208 | 4.319 | 4.788 | 4.240 | 5.003 |
-| 13 | 3.938 | 4.338 | 4.499 | 4.968 | 4.453 | 5.228 |
-| 14 | 4.059 | 4.481 | 4.692 | 5.171 | 4.684 | 5.483 |
-| 15 | 4.210 | 4.623 | 4.898 | 5.374 | 4.934 | 5.742 |
+| 0 | 2.679 | 3.012 | 2.855 | 3.213 | 2.659 | 3.197 |
+| 1 | 2.743 | 3.080 | 2.933 | 3.300 | 2.735 | 3.292 |
+| 2 | 2.811 | 3.158 | 3.022 | 3.399 | 2.827 | 3.398 |
+| 3 | 2.885 | 3.234 | 3.113 | 3.496 | 2.920 | 3.506 |
+| 4 | 2.967 | 3.331 | 3.218 | 3.613 | 3.029 | 3.636 |
+| 5 | 3.050 | 3.414 | 3.323 | 3.725 | 3.140 | 3.760 |
+| 6 | 3.136 | 3.510 | 3.437 | 3.850 | 3.260 | 3.900 |
+| 7 | 3.226 | 3.600 | 3.554 | 3.972 | 3.388 | 4.043 |
+| 8 | 3.337 | 3.733 | 3.697 | 4.133 | 3.541 | 4.224 |
+| 9 | 3.443 | 3.834 | 3.836 | 4.274 | 3.695 | 4.390 |
+| 10 | 3.552 | 3.954 | 3.985 | 4.436 | 3.859 | 4.579 |
+| 11 | 3.665 | 4.066 | 4.140 | 4.594 | 4.034 | 4.769 |
+| 12 | 3.796 | 4.214 | 4.320 | 4.787 | 4.242 | 5.003 |
+| 13 | 3.925 | 4.339 | 4.497 | 4.967 | 4.449 | 5.226 |
+| 14 | 4.061 | 4.486 | 4.694 | 5.173 | 4.685 | 5.484 |
+| 15 | 4.201 | 4.625 | 4.893 | 5.374 | 4.930 | 5.741 |
 
 ### Quadrature
 
@@ -215,7 +312,14 @@ buffer, and the prescaler sits behind the tap buffer.
 The oscillator bench runs the whole table in one transient. The supplies ramp from 0 in 100 ps, and
 after 2 ns the band counts up from 0 to 15 through real code drivers while the control steps through
 0.25, 0.35 and 0.45 V. Each point is held for 1.35 ns and measured over the last 1.0 ns. The run takes
-60 to 73 s of CPU a corner.
+70 to 131 s of CPU a corner on this machine (Measured figures).
+
+Every deck that runs the oscillator holds `hold` high, in the calibration state. Because its
+supplies ramp from 0 and the bypassed filter capacitors would take up to 300 ns to slew, the bench
+first finds both filter nodes in an operating point of `bias` and `vco_vi` at the corner
+(`benches/vco_vi_op.sp`, 0.2 s) and starts them there with `.ic`, at that voltage less vdd, since each
+capacitor goes to vdd. The quadrature bench, the model's band runs and the loop bench's oscillator
+and whole-loop runs start them the same way. A `.ic` on a node that does not exist fails the run.
 
 The quadrature bench first runs a cheaper pass of every band at 0.25 and 0.45 V only. It then runs each
 band that reaches 3.2 GHz for 3.0 ns at a 1 ps step and measures from 1.5 ns.
