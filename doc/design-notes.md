@@ -120,8 +120,9 @@ runs under `build/runs/BENCH_C`.
   `band_overlap`, with 70 to 131 s of CPU a corner (Oscillator design notes, Measured figures), and
   every end moved by under 0.4 % against the stage before.
 - Bias bench, tt: `startup_ns` 11.9, `icp_ref` 10.00 uA, `ivco_ref` 20.56 uA, 15 s of CPU. Pump bench,
-  tt: mismatch 0.035 %, trim steps 0.72 % off, amplifier margin 78.9 deg, 19 s of CPU. Logic bench:
-  18 cases, none failed, on the regenerated typical set.
+  tt: mismatch 0.035 %, trim steps 0.72 % off, amplifier margin 78.9 deg, 19 s of CPU. Quadrature
+  bench, tt: 0.0014 ps over the five bands that reach 3.2 GHz, 87 s of CPU. Logic bench: 18 cases,
+  none failed, on the regenerated typical set.
 - Model bench at the five corners (CPU seconds of ngspice in the last column):
 
 | corner | lock_time (us) | bandwidth_trim (%) | divider_headroom (%) | gain_slope (%) | lock vctrl (V) | CPU (s) |
