@@ -23,10 +23,10 @@ Nfixed vtail fixedgate vdd vdd pmos_lvt l=40n nfin=275 $ about 0.32 mA at tt
 * capacitor hangs on its diode node, and ivco_ref must first pull it from vdd down by the diode's Vsg,
 * so the stage comes within 0.1 % of its current 271 ns after the supply ramp at ss_cold, before the
 * first band count. Each resistor's own noise is then larger than its diode's.
-Rptat ivco_ref ptatgate {160k*rscale}
-Cptat ptatgate vdd {3p*cscale}
-Rfixed thmirror fixedgate {160k*rscale}
-Cfixed fixedgate vdd {3p*cscale}
+Rptat ivco_ref ptatgate {160k*rscale} $ 480 ns with Cptat at tt
+Cptat ptatgate vdd {3p*cscale} $ largest that ivco_ref slews before the first band count at ss_cold
+Rfixed thmirror fixedgate {160k*rscale} $ as for the bias filter
+Cfixed fixedgate vdd {3p*cscale} $ as for the bias filter, its slew follows the bias filter's
 
 * filter bypass while hold is high
 * Short each resistor through calibration, so the gates settle before the first count and then stay

@@ -282,7 +282,7 @@ frequency (vco bench, `wl = 1`).
 
 ### Quadrature
 
-The quadrature bench gives `quad_error_ps` = 0.003 ps at tt (`wl = 1`), worst over the five bands
+The quadrature bench gives `quad_error_ps` = 0.0014 ps at tt (`wl = 1`), worst over the five bands
 that reach 3.2 GHz. The error stays this small because every ring node carries the same bank and
 buffer, and the prescaler sits behind the tap buffer.
 
