@@ -22,12 +22,12 @@ Nfixed vtail fixedgate vdd vdd pmos_lvt l=40n nfin=275 $ about 0.32 mA at tt
 * bandwidth. Above the corner a resistor's own noise at the gate goes as 1 / (R C^2), so C is as large
 * as start-up allows: with the switches on, each capacitor hangs on its diode node and must be pulled
 * from vdd down by the diode's Vsg. The diodes carry 80 uA, four times the current of a mirror of 17,
-* so that 12 pF settle within 0.1 % 217 ns after the supply ramp at ss_cold, before the first band
-* count, and the resistors' noise power is a quarter of that of 160 k with 3 pF.
-Rptat ivco_ref ptatgate {40k*rscale}
-Cptat ptatgate vdd {12p*cscale}
-Rfixed thmirror fixedgate {40k*rscale}
-Cfixed fixedgate vdd {12p*cscale}
+* so that 12 pF settle within 0.1 % 217 ns after the supply ramp at ss_cold, inside the BIAS state,
+* and the resistors' noise power is a quarter of that of 160 k with 3 pF.
+Rptat ivco_ref ptatgate {40k*rscale} $ 480 ns with Cptat at tt
+Cptat ptatgate vdd {12p*cscale} $ largest that the 80 uA diode settles inside BIAS at ss_cold
+Rfixed thmirror fixedgate {40k*rscale} $ as for the bias filter
+Cfixed fixedgate vdd {12p*cscale} $ as for the bias filter, its slew follows the bias filter's
 
 * filter bypass while hold is high
 * Short each resistor through calibration, so the gates settle before the first count and then stay
