@@ -24,7 +24,7 @@ N = 8
 CARRIER = N * fit.F_REF
 # The cold start is cut in TRACK while hold is still high: band and trim are then final and the loop
 # has not run, so the lock detector and the divider delay, which this bench does not fit, never act.
-CALIBRATION_CYCLES = 760
+CALIBRATION_CYCLES = 820
 NOT_FITTED = {"divider_delay_s": 100e-12, "div_fmax_hz": 6e9, "lockdet_early_s": 30e-12,
               "lockdet_late_s": 30e-12}
 

@@ -48,7 +48,9 @@ module legpll_seq #(
   localparam logic [1:0] TAP_HIGH = 2'd2;
 
   // Window lengths in reference cycles
-  localparam logic [10:0] BIAS_CYCLES   = 11'd40;
+  // BIAS is 250 ns, because the oscillator's bypassed gate filters take up to 217 ns (ss_cold) to come
+  // within 0.1 % of their current after power-up.
+  localparam logic [10:0] BIAS_CYCLES   = 11'd100;
   localparam logic [10:0] PRESET_CYCLES = 11'd80;
   localparam logic [10:0] BAND_SETTLE   = 11'd8;
   localparam logic [10:0] BAND_COUNT    = 11'd32;

@@ -127,7 +127,7 @@ oscillator's gate filters, which settle through the calibration and open with th
 
 | code | state | cycles | `hold` | `pre` | `psel` | action |
 |---|---|---|---|---|---|---|
-| 0 | BIAS | 40 | 1 | 0 | 0 | bias and pump amplifier settle |
+| 0 | BIAS | 100 | 1 | 0 | 0 | bias, the oscillator's bypassed gate filters and the pump amplifier settle |
 | 1 | PRESET | 80 | 1 | 1 | 0 | filter preset to the 0.25 V tap |
 | 2 | BAND | 4 x 42 | 1 | 1 | 0 | binary band search, 8 settle, 32 count and 2 read cycles a step |
 | 3 | GAIN | 2 x 226 | 1 | 1 | 1, then 0 or 2 | two gain counts, 64 settle, 160 count and 2 read cycles each |
@@ -139,7 +139,7 @@ The band search keeps the fastest band whose count at the 0.25 V tap over 32 ref
 most 32 N less 3.0 %. The gain is counted over 160 reference cycles at the 0.35 V tap and at the tap
 on the other side of lock, so it is the slope where lock falls. The trim is the code k for which
 d x 1.076^k / N lies nearest the trim target, with d the count difference. A cold start locks after
-about 900 reference cycles (2.25 us) in the model at every corner.
+about 960 reference cycles (2.4 us) in the model at every corner.
 
 ## Logic ports and registers
 

@@ -43,7 +43,7 @@ and drives the analog controls as below.
 
 | code | state | cycles | `hold` | `pre` | `psel` | action |
 |---|---|---|---|---|---|---|
-| 0 | BIAS | 40 | 1 | 0 | 0 | bias and pump amplifier settle |
+| 0 | BIAS | 100 | 1 | 0 | 0 | bias, the oscillator's bypassed gate filters and the pump amplifier settle |
 | 1 | PRESET | 80 | 1 | 1 | 0 | filter preset to the 0.25 V tap |
 | 2 | BAND | 4 x 42 | 1 | 1 | 0 | binary band search, 8 settle, 32 count and 2 read cycles a step |
 | 3 | GAIN | 2 x 226 | 1 | 1 | 1, then 0 or 2 | two gain counts, 64 settle, 160 count and 2 read cycles each |
