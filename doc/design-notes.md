@@ -531,3 +531,23 @@ weighting or the flicker in the ring's estimate.
   scattered by about a third over synthetic random walks of 1000 cycles. It was dropped for a fit
   weighted by the lags' covariance from synthetic records, which scatters by 11 to 13 % at 1100
   cycles over lags of 4 to 40.
+
+The second design's runs, one bench at one corner each on the schematic at `wl = 1` (signoff sim on
+02a1f27 and its merges with the gate filters' notes; the model and noise runs after the BIAS
+change on the commit that makes it):
+
+| bench | corners | figures | CPU s a corner |
+|---|---|---|---|
+| vco | all five | `osc_low` 2.56 to 2.85 GHz, `osc_high` 4.62 to 5.74 GHz, overlap 58.1 % or more | 68 to 81 |
+| model, BIAS of 40 cycles | all five | lock 2.22 to 2.35 us, lock vctrl 0.2739 to 0.3446 V, bandwidth error 9.4 % or less, counted gain 6.75 % off at ss_cold, 4.2 % or less elsewhere | 394 to 439 |
+| model, BIAS of 100 cycles | all five | lock 2.37 to 2.49 us, counted gain 5.05 % off at ss_cold, 4.2 % or less elsewhere, the other rows as above | 415 to 461 |
+| loop | all five | locked at every corner, static error 0.67 to 2.23 ps, spur -87.0 dBc or lower, model error 5.4 % or less, power 1.063 mW at tt (0.958 before) | about 1300 |
+| noise | tt | 2.28 ps | 433 |
+| quad | tt | 0.0005 ps | 95 |
+
+The first model runs on the second design kept the BIAS state of 40 cycles (100 ns), within which
+the bypassed filters are still settling at tt and ss (140 and 217 ns to 0.1 %). The counted gain
+then read 6.75 % off the local slope at ss_cold, where release 0.2 read 6.41 %, because the two gain
+counts saw a current still moving by a fraction of a percent against a count difference of about
+5 % of the count. BIAS now lasts 100 cycles, and the same run reads 5.05 %, so
+`review_gain_slope` misses by 0.05 % at ss_cold alone.

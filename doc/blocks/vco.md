@@ -23,8 +23,8 @@ drops. In a scratch DC sweep at ss_hot, the release 0.1 mirrors lost 12 % of the
 
 | share | source | at tt, 0.35 V | temperature |
 |---|---|---|---|
-| bias | `ivco_ref` mirrored 265:16 through a gate filter | 0.34 mA | rises, as `ivco_ref` does |
-| threshold | Vgs of an lvt device across 14.5 k x rscale, mirrored 275:16 through a gate filter | 0.32 mA | nearly flat |
+| bias | `ivco_ref` mirrored 265:64 through a gate filter | 0.34 mA | rises, as `ivco_ref` does |
+| threshold | Vgs of an lvt device across 3.625 k x rscale, mirrored 275:64 through a gate filter | 0.32 mA | nearly flat |
 | control | slvt device at `vctrl` with 2.5 k x rscale at its source, mirrored 523:128 | 0.2 mA, slope 1.24 mA/V | flat |
 
 Kvco/f is set by the ratio of the control slope to the total current. Only part of the fixed
@@ -36,7 +36,7 @@ stays between 1.17 and 1.59 /V over the five corners, where release 0.1 spread f
 1/rscale, so the ratio does not depend on the resistors' corner. The bias share also lifts the hot
 corners, where the ring is slowest at a given current.
 
-The threshold share comes from a Vgs-over-R loop. A quarter of `ivco_ref` feeds the drain of `Nthsense`,
+The threshold share comes from a Vgs-over-R loop. A sixteenth of `ivco_ref` feeds the drain of `Nthsense`,
 and the follower `Nthfollow` holds the gate node at the Vgs that carries that current. The loop
 starts from `ivco_ref` alone, so it needs no start-up circuit of its own.
 
@@ -50,92 +50,58 @@ which cuts the share's noise power into `vtail` about four times for 26 uW more 
 
 ### Gate filters
 
-The bias and threshold mirrors copy their diodes about 17 times, so each diode's noise current,
-and the beta multiplier's core noise with it, reaches `vtail` 17 times larger. A resistor between
-each diode and its output gate (`Rptat`, `Rfixed`, 160 k x rscale) and a capacitor from that gate to
-vdd (`Cptat`, `Cfixed`, 3 pF x cscale) take this noise out above 0.33 MHz at tt (0.23 MHz at ss and
-0.52 MHz at ff). The capacitors go to vdd, so that each gate follows the supply and the mirrors keep
-their supply rejection above the corner.
+The bias and threshold mirrors copy their diodes, and with the bias diode the beta multiplier's
+core noise, into `vtail`. A resistor between each diode and its output gate (`Rptat`, `Rfixed`,
+40 k x rscale) and a capacitor from that gate to vdd (`Cptat`, `Cfixed`, 12 pF x cscale) take this
+noise out above 0.33 MHz at tt (0.23 MHz at ss and 0.52 MHz at ff). The capacitors go to vdd, so
+that each gate follows the supply and the mirrors keep their supply rejection above the corner.
+Above the corner a filter resistor's own noise at the gate goes as 1 / (R C^2), so C is as large as
+the start-up allows.
 
 A transmission gate across each resistor shorts it while `hold` is high, and an inverter in the
 stage makes `holdb`. The filters are therefore bypassed through the bias state, the preset, the
 band search and the gain count, and they open when the logic releases the loop. Both switch
-devices are lvt, 8 fins at 20 nm: 1.0 k at tt and 1.5 k at ss_cold at the mid-rail gate level,
-under the diode's 1/gm of 2.8 k, and equal in size so that their channel charge cancels in part
-when the gate opens.
+devices are lvt, 32 fins at 20 nm, about 250 ohm at tt at the mid-rail gate level, under the 80 uA
+diode's 1/gm of about 0.7 k, and equal in size so that their channel charge cancels in part when
+the gate opens.
 
 With the bypass on, each capacitor hangs on its diode node. After power-up, or when `pd` falls,
 `ivco_ref` must first pull the bias capacitor down from vdd by the diode's Vsg, and the threshold
-loop then does the same for its own, so the slew of 20 uA into the capacitor, not the diode's
-1/gm, sets C. The table gives the time that the stage's current into a held `vtail` takes to come
-within each bound after a supply ramp from 1 to 11 ns, with hold high (scratch transient of `bias`
-and `vco_vi`, vctrl 0.307 V; times from 0).
-
-| corner | within 5 % (ns) | within 0.1 % (ns) | within 0.01 % (ns) |
-|---|---|---|---|
-| tt | 97 | 144 | 171 |
-| ss_hot | 125 | 209 | 257 |
-| ss_cold | 209 | 271 | 307 |
-| ff_hot | 55 | 90 | 109 |
-| ff_cold | 87 | 111 | 126 |
-
-The stage is within 0.1 % before the first band count, which begins 320 ns after the bias state
-(40 bias, 80 preset and 8 settling cycles) even if that state begins with the supply ramp, and
-within 0.01 % long before the gain counts. It is not settled within the 40 cycles of the bias
-state alone at ss_hot and ss_cold. Without the bypass the current is still 44 % short of its value
-1 us after power-up (tt).
+loop then does the same for its own. Both diodes therefore carry 80 uA (`Nivco` in `bias` is 32
+fins, `Nrefdiode` and `Nthdiode` 64 fins, `Rth` 3.625 k with a 32-fin follower), four times the
+current of the first design, whose mirrors of 17 allowed only 3 pF with 160 k. A scratch transient
+of `bias` and `vco_vi` with hold high, vctrl 0.35 V and `vtail` held at 0.44 V, from a 10 ns
+supply ramp, put the stage's current within 0.1 % after 140 ns at tt, 217 ns at ss_cold and 89 ns
+at ff_hot. The BIAS state lasts 100 reference cycles (250 ns) so that the stage settles within it
+at every corner. With the first design's 40 cycles the model bench read the counted gain 6.75 %
+off the local slope at ss_cold, and 5.05 % with 100, because the gain counts no longer see the
+filters settle. The two diodes add about 0.12 mA at tt.
 
 When hold falls, the switches' charge steps the output current, and the gates' leakage, which
-now flows through 160 k, moves it on to a settled offset with the filter's time constant. The model
+now flows through 40 k, moves it on to a settled offset with the filter's time constant. The model
 bench fits both at each corner from a block run of `bias` and `vco_vi` with `vtail` held at its
 mean in oscillation at the band-table point nearest 3.2 GHz (`benches/model_release.sp`). The
 offset on vctrl is the current over the stage's control slope into the same `vtail`, which is how
-the model applies it.
-
-| corner | current (mA) | step at the fall (nA) | settled offset (nA) | time constant (ns) | control slope (mA/V) | settled offset on vctrl (uV) |
-|---|---|---|---|---|---|---|
-| tt | 0.891 | +19.5 | -134 | 491 | 1.24 | -108 |
-| ss_hot | 0.717 | -4.2 | -238 | 708 | 0.875 | -272 |
-| ss_cold | 0.741 | +37.4 | -81.5 | 705 | 1.07 | -76 |
-| ff_hot | 1.252 | -121 | -226 | 315 | 1.49 | -151 |
-| ff_cold | 1.190 | +74.6 | -60.3 | 314 | 1.67 | -36 |
-
-The settled offset is at most 0.033 % of the current (ss_hot), and the loop takes it up within
-its bandwidth. An operating point with hold low puts each filtered gate 11.5 uV above its diode at tt.
+the model applies it. In the model bench runs on the final stage the step at the fall was -113
+to +87 nA, the settled offset -55 to +1 nA and the time constant 313 to 706 ns over the five
+corners, all under 0.02 % of the current.
 
 ### Noise of the V-I stage
 
-The table gives each share's noise current into `vtail` from a scratch `.noise` run of `bias` and
-`vco_vi` at tt, with vctrl at 0.307 V, `vtail` held at 0.4378 V (its mean in oscillation at band 4
-and 0.307 V in the model bench's band run at tt) and hold low, for this stage and for the stage before the filters and the control
-branch's change (commit 34a8b32). Figures are in A/sqrt(Hz).
+The noise bench (`doc/blocks/noise.md`) measures each share's noise into `vtail` with hold low.
+At tt on 02a1f27 the shares at 1 MHz were, in A^2/Hz: bias core 4.3e-21, bias share 2.2e-21,
+threshold share 2.3e-21 and control share 2.9e-22, against 4.6e-20, 1.4e-21, 1.6e-21 and 1.0e-21
+before the filters (noise bench on f8c2990). In the bias and threshold shares the filter
+resistors are now the largest part, and in the control share the control diode `Nvidiode`. Through
+the loop the stage's shares come to 0.94 ps (bias core), 0.83 ps (bias), 0.84 ps (threshold) and
+1.01 ps (control), and the whole estimate to 2.28 ps against 12.84 ps before.
 
-| share | before, 1 MHz | before, 10 MHz | now, 1 MHz | now, 10 MHz |
-|---|---|---|---|---|
-| bias core (`bias`), through both mirrors | 2.15e-10 | 2.03e-10 | 6.6e-11 | 6.6e-12 |
-| bias diode `Nrefdiode` | 3.6e-11 | 3.4e-11 | 1.1e-11 | 1.1e-12 |
-| bias filter resistor `Rptat` | | | 9.2e-11 | 9.7e-12 |
-| `Nptat` itself | 8.2e-12 | 7.8e-12 | 8.3e-12 | 7.8e-12 |
-| threshold loop (`Nthbias`, `Nthsense`, `Nthfollow`, `Rth`) | 2.2e-11 | 2.2e-11 | 6.8e-12 | 7.0e-13 |
-| threshold diode `Nthdiode` | 3.3e-11 | 3.1e-11 | 1.0e-11 | 1.0e-12 |
-| threshold filter resistor `Rfixed` | | | 9.3e-11 | 9.8e-12 |
-| `Nfixed` itself | 8.2e-12 | 7.8e-12 | 8.3e-12 | 7.8e-12 |
-| control diode `Nvidiode` | 2.7e-11 | 2.6e-11 | 1.3e-11 | 1.3e-11 |
-| control resistor `Rdegen` | 1.6e-11 | 1.6e-11 | 7.8e-12 | 7.8e-12 |
-| control device `Ncontrol` | 6.6e-12 | 6.4e-12 | 3.3e-12 | 3.2e-12 |
-| `Nvishare` itself | 6.6e-12 | 6.6e-12 | 6.6e-12 | 6.6e-12 |
-| switches and inverter | | | 1.8e-13 | 2.0e-14 |
-| total | 2.24e-10 | 2.12e-10 | 1.49e-10 | 2.53e-11 |
-
-Each filter resistor's own noise at its gate (5.1e-8 V/sqrt(Hz)) is larger than the noise of its
-diode node (3.1e-8 V/sqrt(Hz) at `ivco_ref` and 7.6e-9 V/sqrt(Hz) at `thmirror` at 10 MHz, scratch
-`.noise` at the same point), so the two resistors now carry three quarters of the stage's noise
-power at 1 MHz and 30 % at 10 MHz, and about 60 % of the jitter figure below. A resistor below its
-diode's noise at the same time constant would need about 8 pF on the bias filter and 140 pF on the
-threshold filter, which `ivco_ref` can't slew within the calibration. Through the
-linear loop at tt (Icp 33.4 uA, Kvco 2.4 GHz/V, N 8, 3.8 k, 20 pF, 1.1 pF and 2.06 GHz/mA on
-`vtail`), integrated from 1 to 100 MHz, the stage's noise amounts to about 2.4 ps of jitter, against
-12.3 ps before (scratch arithmetic on the same two runs, not the noise estimate of the sign-off).
+The first design (160 k and 3 pF, diodes at 20 uA) was measured with a scratch `.noise` run of
+`bias` and `vco_vi` at tt (vctrl 0.307 V, `vtail` held at 0.4378 V, hold low). Each filter
+resistor's own noise at its gate (5.1e-8 V/sqrt(Hz)) was then larger than the noise of its diode
+node (3.1e-8 V/sqrt(Hz) at `ivco_ref` and 7.6e-9 V/sqrt(Hz) at `thmirror` at 10 MHz), and the two
+resistors carried about 60 % of the stage's jitter. That stage gave 2.89 ps in the noise bench's
+arithmetic (design notes, Noise).
 
 ### Band bank
 
