@@ -402,6 +402,16 @@ runs under `build/runs/BENCH_C`.
   run's. The loop bench's CPU follows the machine's load, so a run on a quiet machine does not
   show whether the bench keeps within 30 CPU minutes a corner in CI.
 
+- The whole `.ci/run` on a clean clone of 8628de3 (the noise bench and the filtered oscillator
+  added) took 35 minutes 45 s and 13524 CPU seconds, against 71 minutes 21 s and 27644 on d23db3f.
+  The decks that did not change took about half their CPU of that run (vco 382 s against 825 over
+  the five corners, div 1391 against 3222), so most of the difference is this machine's speed on
+  the day, not a cut. The noise bench took 434 CPU seconds at tt.
+- `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
+  on Python's path and `benches/model.py` shadows the model package, and with that mended the
+  behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
+  4.16 GHz), so its preset search fails. It is outside CI and not mended yet.
+
 ## Model and calibration
 
 - The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
