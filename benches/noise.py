@@ -181,16 +181,23 @@ def isf_run(corner, band, vctrl, frequency, levels):
     return columns[0], waves, ring, tail, forced
 
 
+def ring_crossings(time, waves, after):
+    """Rising and falling crossings of each stage's differential output after a time, one array an edge."""
+    classes = []
+    for stage in range(1, 5):
+        difference = waves[f"ring{stage}p"] - waves[f"ring{stage}n"]
+        for rising in (True, False):
+            edges = noise.crossings(time, difference, rising)
+            classes.append(edges[edges > after])
+    return classes
+
+
 def analyse_isf(time, waves, ring, tail, forced, frequency):
     """Sensitivities of ring1p and vtail against phase, the bias points of one clean cycle, df/dI."""
     period_guess = 1 / frequency
     kicked = time < forced
-    classes = []
-    for stage in range(1, 5):
-        difference = waves[f"ring{stage}p"][kicked] - waves[f"ring{stage}n"][kicked]
-        for rising in (True, False):
-            edges = noise.crossings(time[kicked], difference, rising)
-            classes.append(edges[edges > START - 4 * period_guess])
+    classes = ring_crossings(time[kicked], {name: wave[kicked] for name, wave in waves.items()},
+                             START - 4 * period_guess)
     kicks = np.concatenate([ring, tail])
     guards = np.concatenate([np.full(ring.size, RING_GUARD), np.full(tail.size, TAIL_GUARD)])
     period, shifts, residual = noise.kick_shifts(classes, kicks, guards * period_guess)
@@ -202,7 +209,8 @@ def analyse_isf(time, waves, ring, tail, forced, frequency):
     reference = classes[0]
     node = noise.sensitivity(shifts[:ring.size], period, RING_CHARGE)
     supply = noise.sensitivity(shifts[ring.size:], period, TAIL_CHARGE)
-    node_fit = noise.fourier_fit(noise.kick_phases(ring, reference, period), node, HARMONICS)
+    ring_phases = noise.kick_phases(ring, reference, period)
+    node_fit = noise.fourier_fit(ring_phases, node, HARMONICS)
     tail_fit = noise.fourier_fit(noise.kick_phases(tail, reference, period), supply, TAIL_KICKS // 2 - 1)
 
     # bias points of the last whole cycle before the first kick
@@ -240,8 +248,7 @@ def analyse_isf(time, waves, ring, tail, forced, frequency):
              f"mean {node_fit[0] * 1e-15:+.4f} rad/fC over {ring.size} kicks")
     return {"period": period, "node_gamma": noise.fourier_value(node_fit, phases),
             "tail_gamma": noise.fourier_value(tail_fit, phases), "bias": bias, "node_shifts": shifts_of_nodes,
-            "hertz_per_amp": hertz_per_amp, "tail_mean": tail_mean, "kick_phases": noise.kick_phases(
-                ring, reference, period), "node_samples": node}
+            "hertz_per_amp": hertz_per_amp, "tail_mean": tail_mean, "kick_phases": ring_phases, "node_samples": node}
 
 
 # device noise
@@ -396,7 +403,7 @@ def loop_values(params, band, trim, vctrl):
     return icp, kvco
 
 
-def shares_through_loop(params, band, trim, vctrl, isf, ring, flicker, vi, pump, sigmas, temperature):
+def shares_through_loop(params, band, trim, vctrl, isf, ring, vi, pump, sigmas, temperature):
     """Each source's closed-loop phase noise density over a log grid, rad^2/Hz."""
     icp, kvco = loop_values(params, band, trim, vctrl)
     frequency = np.geomspace(PLOT_RANGE[0], PLOT_RANGE[1], 1201)
@@ -470,8 +477,8 @@ def measure_bench(corner):
         edge_job = pool.submit(edge_noise, corner.part("noise_edge"), ring_high, slews)
         (ring, flicker), vi, pump, sigmas = ring_job.result(), vi_job.result(), pump_job.result(), edge_job.result()
 
-    frequency, free, closed, icp, kvco = shares_through_loop(params, band, trim, vctrl, isf, ring, flicker, vi,
-                                                             pump, sigmas, corner.temp)
+    frequency, free, closed, icp, kvco = shares_through_loop(params, band, trim, vctrl, isf, ring, vi, pump, sigmas,
+                                                             corner.temp)
     crossover, margin = model_loop.loopcalc.crossover(icp, kvco, N, params.r, params.c1, params.c2)
     progress(f"loop: Icp {1e6 * icp:.2f} uA, Kvco {kvco * 1e-9:.3f} GHz/V, N {N}, R {params.r / 1e3:.3f} k, "
              f"C1 {params.c1 * 1e12:.2f} pF, C2 {params.c2 * 1e12:.3f} pF: crossover {crossover / 1e6:.2f} MHz, "

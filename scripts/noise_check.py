@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.noise import code_params, ring_crossings
 from legpll import noise, sim
 
 RECORD = "build/signoff/legpll.sim.noise/spec/noise/tt/noise_spectra.json"
@@ -181,7 +182,7 @@ def oscillator_run(corner, record, name, run, commit):
     for source, node, seed, density, spacing in run["sources"]:
         times, values = noise_samples(seed, density, spacing, stop)
         extra += source_lines(source, node, write_source(corner.folder, source, times, values))
-    params = {**{f"band{bit}": (record["band"] >> bit) & 1 for bit in range(4)},
+    params = {**code_params(record["band"]),
               "vctrl0": f"{record['vctrl']:.6f}", "stop": f"{stop:.6e}", "step": f"{period / STEPS_A_CYCLE:.4e}"}
     sources = ", ".join(f"{node} (seed {seed}, {density:.3g} A^2/Hz every {1e12 * spacing:g} ps)"
                         for _, node, seed, density, spacing in run["sources"]) or "no noise source"
@@ -220,17 +221,6 @@ def read_waves(folder):
     if len(columns) != 1 + len(RING_NODES) + 2:
         raise CheckError(f"{path} holds {len(columns) - 1} vectors, not {len(RING_NODES) + 2}")
     return columns[0], dict(zip(RING_NODES, columns[1:]))
-
-
-def ring_crossings(time, waves, start):
-    """Rising and falling crossings of each stage's differential output after start, one array an edge."""
-    classes = []
-    for stage in range(1, 5):
-        difference = waves[f"ring{stage}p"] - waves[f"ring{stage}n"]
-        for rising in (True, False):
-            edges = noise.crossings(time, difference, rising)
-            classes.append(edges[edges > start])
-    return classes
 
 
 # accumulated jitter
