@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco as vco_bench
 from benches.noise import code_params, ring_crossings
 from legpll import noise, sim
 
@@ -178,7 +179,8 @@ def oscillator_run(corner, record, name, run, commit):
     """One free-running transient at the record's band and lock point with the run's sources."""
     period = float(record["period"])
     stop = SETTLE + (run["cycles"] + 2) * period
-    extra = []
+    # start the gate filters settled, as the noise bench does, since the deck runs with hold low
+    extra = [vco_bench.filter_start(vco_bench.filter_levels(corner.part("filter_levels")), "xvco.xvi", corner.vdd)]
     for source, node, seed, density, spacing in run["sources"]:
         times, values = noise_samples(seed, density, spacing, stop)
         extra += source_lines(source, node, write_source(corner.folder, source, times, values))
