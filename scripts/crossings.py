@@ -52,7 +52,7 @@ def main():
     parser.add_argument("--config", default="signoff/legpll.toml")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--wl", default="1")
+    parser.add_argument("--wl", default="2")
     parser.add_argument("--table", default="doc/crossings.md")
     parser.add_argument("--benches", default=",".join(BENCHES), help="run these benches, keep the others' logs")
     args = parser.parse_args()
