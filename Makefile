@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings noise-check logic-test logic-reset \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check logic-test logic-reset \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -64,6 +64,14 @@ readme-table: $(STAMP)
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: $(STAMP)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# the whole sign-off again at the stated wire loads, set beside the last whole run at wl = 2 (CI's, or one
+# made here when there is none), outside CI; writes doc/margins.md, failed runs too
+MARGINS_WL2 ?= build/signoff/legpll/report.json
+margins: $(STAMP)
+	@test -f $(MARGINS_WL2) || $(SIGNOFF) run $(CONFIG) || echo "the run at wl = 2 did not pass"
+	$(SIGNOFF) run $(CONFIG) -D wl=1 --out build/signoff/legpll_wl1 || echo "the run at wl = 1 did not pass"
+	$(PYTHON) scripts/margins.py build/signoff/legpll_wl1/report.json $(MARGINS_WL2)
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md
