@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from benches import lockdet as lockdet_bench
 from model.params import TRIM_CODES, Params
 
 PINS = ("pd", "hold", "pre", "psel", "band", "trim", "nsel", "calen", "ldsel")
@@ -13,7 +14,7 @@ COUNT_MASK = (1 << 11) - 1
 DIVIDE_BASE = 8
 # The lock detector is fitted at ldsel = 1 alone. The other codes scale that window by the ratios
 # that the lock-detector bench expects of its buffer delays.
-WINDOW_SCALE = {0: 0.65, 1: 1.0, 2: 1.33, 3: 1.62}
+WINDOW_SCALE = {lockdet_bench.DEFAULT_CODE: 1.0, **lockdet_bench.EXPECTED_RATIO}
 SLOWEST = 1e6
 
 # three-point Gauss-Legendre rule on [0, 1]

@@ -44,9 +44,6 @@ DIV_NOMINAL = 3.2e9
 DIV_LIMIT = 9.0e9
 DIV_HEADROOM = 1.1
 DIV_STEPS = 2
-LOCKDET_CODE = 1
-LOCKDET_RANGE = (8.0, 72.0)
-LOCKDET_STEPS = 5
 # block runs side by side, one ngspice each, in folders of their own: the four band runs and the
 # preset, the longest, start together
 FIT_WORKERS = 6
@@ -345,10 +342,10 @@ def divider(corner, f_osc_max, pool, search=True):
 
 # lock detector
 def lock_window(corner):
-    progress(f"lock-detector window at code {LOCKDET_CODE}")
+    code, span = lockdet_bench.DEFAULT_CODE, lockdet_bench.DEFAULT_RANGE
+    progress(f"lock-detector window at code {code}")
     trials = lockdet_bench.Trials(corner)
-    found = lockdet_bench.search(trials, LOCKDET_CODE, {"early": LOCKDET_RANGE, "late": LOCKDET_RANGE},
-                                 LOCKDET_STEPS)
+    found = lockdet_bench.search(trials, code, {"early": span, "late": span}, lockdet_bench.DEFAULT_STEPS)
     lockdet_measure.trip_span(found["early"], found["late"])
     return 1e-12 * found["early"], 1e-12 * found["late"]
 

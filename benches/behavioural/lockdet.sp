@@ -1,6 +1,6 @@
 * lock detector, behavioural
 .subckt lockdet vdd vss ref fb ldsel1 ldsel0 early late
-.param window=35p
+.param window=38p
 ain [ref fb] [dref dfb] sense
 aref_late dref dref_late window_delay
 afb_late dfb dfb_late window_delay
