@@ -266,6 +266,47 @@ runs under `build/runs/BENCH_C`.
 - With a two-inverter buffer at each end of `ld_delay`, the default threshold was between 40 and
   48 ps at tt, too close to the 60 ps limit of `lockdet_trip` at the slow corners. One inverter at
   each end moved it to 36 ps. Seen in bench `lockdet` at tt.
+- At `wl = 2` the default window (code 01) did not trip even at 72 ps, the top of the bench's
+  search, at ss_hot (bench `lockdet`, ss_hot, schematic of commit 2b377d1, quiet at 40, 56, 64, 68,
+  70 and 72 ps). At tt it tripped at 56 ps against 36 ps at `wl = 1` (same bench and commit). Every
+  stage of `ld_delay` was a 1-fin inverter, which loads its output with about 0.13 fF (estimated
+  from the step delay at both loads), less than the 0.15 fF wire, and the 2-fin output inverter drove the 1 fF wire to the flop. From `ref` to the
+  delayed `ref`, code 01 took 41 ps at `wl = 1` and 62 ps at `wl = 2` at tt, and 56 and 86 ps at
+  ss_hot (scratch decks of the `lockdet` level, all five corners at both loads). The wire also
+  does not follow the drive over the corners, so the threshold spread 1.7 times from ff_cold to
+  ss_hot even at `wl = 1`.
+- Each step node of `ld_delay` now carries an nmos and a pmos gate capacitor (4 fins each,
+  l = 100 nm), driven by 3-fin inverters, so the wire is about a tenth of a step's load. As in the
+  oscillator's bank, the gate capacitance grows at ff with the drive, so a step's delay spreads only
+  1.4 times from ff_cold at `wl = 1` to ss_hot at `wl = 2`. The pass gates were widened to 6 fins,
+  the input inverter to 3 and the output inverter to 12, which keeps the fixed part of the window
+  short. From `ref` to the delayed `ref`, code 01 now takes 41 ps at `wl = 1` and 48 ps at `wl = 2`
+  at tt (scratch decks). Because the steps are long against the fixed part, codes 00, 10 and 11 now
+  sit at 0.5 to 0.6, 1.7 and 2.15 to 2.25 of the default instead of 0.65, 1.33 and 1.62. The bench
+  centres its search for them on 0.5, 1.7 and 2.25, and the model scales its fitted window by the
+  same table. Thresholds from bench `lockdet` on the schematic of commit eab7f11, one run at each
+  corner and load, in ps:
+
+  | corner | `wl = 1` trip_min / trip_max | `wl = 2` trip_min / trip_max |
+  |---|---|---|
+  | tt | 34 / 34 | 38 / 38 |
+  | ss_hot | 42 / 42 | 48 / 48 |
+  | ss_cold | 38 / 38 | 42 / 42 |
+  | ff_hot | 32 / 34 | 36 / 36 |
+  | ff_cold | 30 / 30 | 32 / 32 |
+
+  The worst margins against the 15 and 60 ps rows are 15 ps (ff_cold, `wl = 1`) and 12 ps (ss_hot,
+  `wl = 2`). The bench takes 119 to 137 s of ngspice CPU a corner, against 105 to 114 s before.
+- Dropped attempts, all in scratch decks at tt, at ff_cold with `wl = 1` and at ss_hot with
+  `wl = 2`. They were judged by the window delay less the flop's clock insertion, which came within
+  2 ps below the bench's thresholds for the final design at all ten points. For the first design it
+  read 5 ps low at tt with `wl = 2`, because that design's slow edge at the flop's input needs more setup time. Wider
+  inverters alone (3 fins, no capacitors) left code 01 at about 16 ps at ff_cold. A three-inverter
+  output buffer (2, 5 and 12 fins) added 5 to 10 ps of fixed delay and spread just as much (2.0
+  times) as the single inverter. A fixed first step with four smaller steps kept codes 00, 10 and 11
+  near their old shares, but code 01 spread 1.72 times against 1.64. Smaller capacitors on the
+  second and third steps brought codes 10 and 11 to 1.45 and 1.72 of the default, but left the steps
+  unequal.
 
 ## Loop lock at every corner
 

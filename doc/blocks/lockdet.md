@@ -20,25 +20,40 @@ a cycle of its own clock (`late` on `fb`, `early` on `ref`), and the logic count
 
 `ld_delay` is an input inverter, three steps of two inverters and a two-rank transmission-gate
 multiplexer onto one output inverter, so every code passes the same number of gates and only the
-number of steps changes. A dummy inverter on the last tap gives it the load of the others, which
-keeps the top step equal to the rest.
+number of steps changes. A dummy inverter on the last tap gives it the load of the others.
+
+The step nodes are loaded by gate capacitors, so that the 0.15 fF wire on each node is a small part
+of the step's load. One 1-fin inverter loads its output with only about 0.13 fF, less than the wire,
+so a chain of bare minimum inverters slows by half when the wire loads double (design notes, Lock
+detector). The capacitors also follow the corners, because their oxide is thinner and their fins
+taller at ff, where the drive is strongest. The sizes are:
+
+| device | fins | reason |
+|---|---|---|
+| input inverter | 3 | drives a step and a wide pass gate, still a small load on `ref` and `fb` |
+| step inverters | 3 | drive the step capacitors |
+| step capacitors | 4 nmos and 4 pmos, l = 100 nm, on every step node | set the step delay, the nmos over the upper half of the swing and the pmos over the lower half |
+| pass gates | 6 | low resistance, so the wire on the pick nets adds little |
+| output inverter | 12 | drives the 1 fF wire to the flop |
 
 `ld_flop` is a static master-slave flop with transmission gates and a local clock inverter pair.
 It keeps its state without a clock, so leakage at ff_hot cannot flip a held flag. The trip
-threshold is the window delay plus the flop's setup time at its pins. At tt the default window
-delay of `ld_delay` alone is 33 ps and the threshold 36 ps. Near the threshold a flop can be slow to
-resolve, so the bench counts a flag that is still between the logic levels at a read as not
-asserted.
+threshold is the window delay less the time from the flop's clock pin to the closing of its master,
+plus the master's setup time. At tt the default window delay of `ld_delay` (from `ref` to the
+delayed `ref` at the flop) is 41 ps at `wl = 1` and 48 ps at `wl = 2`, the flop's first clock
+inverter switches 8 and 11 ps after the clock pin, and the thresholds are 34 and 38 ps (scratch
+decks of the `lockdet` level and bench `lockdet`). Near the threshold a flop can be slow to resolve,
+so the bench counts a flag that is still between the logic levels at a read as not asserted.
 
-Buffer delays move by about 30 % each way over the corners, so the default window is centred near
-35 ps at tt. The logic must reset `ldsel` to the default code 01.
+The default threshold stays between 30 and 48 ps over the corners at both wire loads, within the
+15 to 60 ps that the specification allows. The logic must reset `ldsel` to the default code 01.
 
-| `ldsel` | tap | threshold at tt, ps |
-|---|---|---|
-| 00 | input inverter only | 23 |
-| 01 (default) | one step | 36 |
-| 10 | two steps | 48 |
-| 11 | three steps | 62 |
+| `ldsel` | tap | threshold at tt, `wl = 2`, ps | share of the default |
+|---|---|---|---|
+| 00 | input inverter only | 22.8 | 0.5 to 0.6 |
+| 01 (default) | one step | 38 | 1 |
+| 10 | two steps | 64.6 | 1.7 |
+| 11 | three steps | 85.5 | 2.15 to 2.25 |
 
 ## Testbench
 
@@ -50,7 +65,7 @@ when it is above 80 % of VDD at all three reads. The other flag of each trial mu
 
 A bounded bisection finds the smallest error that trips each flag. The default code is searched
 from 8 to 72 ps in five steps (2 ps). Each other code is searched in two steps over 0.4 of the
-default threshold, centred on its expected share of it (0.65, 1.33 and 1.62 for codes 00, 10 and
+default threshold, centred on its expected share of it (0.5, 1.7 and 2.25 for codes 00, 10 and
 11), which gives a resolution of a tenth of the default threshold. An end of a range that no step
 has tried is tried at the end, so a threshold outside the range makes the bench fail instead of
 returning the end. The reported threshold is the smallest error seen to trip, so it errs towards a
@@ -65,29 +80,35 @@ Run it with `signoff sim signoff/legpll.toml lockdet --corner tt`.
 
 ## Measured figures (schematic)
 
-Bench `lockdet`, thresholds in ps:
+Bench `lockdet` on the schematic of commit eab7f11, one `signoff sim` run at each corner and load,
+thresholds in ps:
 
-| corner | trip_min_ps | trip_max_ps | trip_early_ps | trip_late_ps | trip_sel0_ps | trip_sel2_ps | trip_sel3_ps |
-|---|---|---|---|---|---|---|---|
-| tt | 36 | 36 | 36 | 36 | 23.4 | 47.9 | 61.9 |
-| ss_hot | 48 | 48 | 48 | 48 | 36.0 | 68.6 | 82.6 |
-| ss_cold | 44 | 44 | 44 | 44 | 28.6 | 58.5 | 71.3 |
-| ff_hot | 32 | 32 | 32 | 32 | 20.8 | 42.6 | 51.8 |
-| ff_cold | 28 | 28 | 28 | 28 | 18.2 | 37.2 | 45.4 |
+| `wl` | corner | trip_min_ps | trip_max_ps | trip_early_ps | trip_late_ps | trip_sel0_ps | trip_sel2_ps | trip_sel3_ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | tt | 38 | 38 | 38 | 38 | 22.8 | 64.6 | 85.5 | 123 |
+| 2 | ss_hot | 48 | 48 | 48 | 48 | 28.8 | 81.6 | 103.2 | 135 |
+| 2 | ss_cold | 42 | 42 | 42 | 42 | 25.2 | 71.4 | 90.3 | 137 |
+| 2 | ff_hot | 36 | 36 | 36 | 36 | 18 | 61.2 | 81 | 122 |
+| 2 | ff_cold | 32 | 32 | 32 | 32 | 16 | 54.4 | 72 | 120 |
+| 1 | tt | 34 | 34 | 34 | 34 | 20.4 | 57.8 | 76.5 | 119 |
+| 1 | ss_hot | 42 | 42 | 42 | 42 | 25.2 | 71.4 | 94.5 | 125 |
+| 1 | ss_cold | 38 | 38 | 38 | 38 | 22.8 | 64.6 | 81.7 | 135 |
+| 1 | ff_hot | 32 | 34 | 32 | 34 | 17 | 57.8 | 76.5 | 119 |
+| 1 | ff_cold | 30 | 30 | 30 | 30 | 15 | 51 | 64.5 | 130 |
 
 The default thresholds have a 2 ps resolution and the others a tenth of the default threshold.
-Early and late thresholds agree at every corner, because both sides use the same cells. The rows
-ask for a `trip_min_ps` of at least 15 ps and a `trip_max_ps` of at most 60 ps, so the worst
-margins are 13 ps at ff_cold and 12 ps at ss_hot.
+Early and late thresholds agree to within one step, because both sides use the same cells. The
+rows ask for a `trip_min_ps` of at least 15 ps and a `trip_max_ps` of at most 60 ps, so the worst
+margins are 15 ps at ff_cold (`wl = 1`) and 12 ps at ss_hot (`wl = 2`). Doubling the wire loads
+raises the default threshold by 2 to 6 ps. The crossing runs of the specification's ranges were
+made with the first design and have not been rerun with this one.
 
-At tt the clocks reach the detector with 20 ps rising and 16 ps falling edges (10 to 90 %), and the
-skew there equals the set error to within 0.01 ps. At the crossing of fast devices, 105 C and
-0.665 V, a scratch run of the deck with the default code stays quiet at 15 ps and trips at 60 ps
-on both sides.
+With the first design at tt and `wl = 1`, the clocks reached the detector with 20 ps rising and
+16 ps falling edges (10 to 90 %), and the skew there equalled the set error to within 0.01 ps.
 
-One bench run takes 300 to 360 s of ngspice CPU at every corner (11 runs of two trials each), so
-the five corners cost about 28 minutes of CPU. Each run costs about 27 s, because the step is held
-at 2 ps over 5.8 ns.
+One bench run takes 119 to 137 s of ngspice CPU at every corner (11 or 12 runs of two trials each),
+so the five corners cost about 10.5 minutes of CPU at either load. Each run costs about 11 s,
+because the step is held at 2 ps over 5.8 ns.
 
 ## Design failures
 
@@ -103,3 +124,6 @@ at 2 ps over 5.8 ns.
 - With a two-inverter buffer at each end of `ld_delay`, the default threshold was between 40 and
   48 ps at tt, too close to the 60 ps limit of `lockdet_trip` at the slow corners. One inverter at
   each end moved it to 36 ps. Seen in bench `lockdet` at tt.
+- At `wl = 2` the first design's default window did not trip even at 72 ps at ss_hot, because its
+  minimum-size stages were loaded mostly by wire. The steps now carry gate capacitors (design notes,
+  Lock detector).
