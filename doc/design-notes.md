@@ -374,6 +374,34 @@ runs under `build/runs/BENCH_C`.
   can still need a tighter control than its alignment (ff_cold, run `loop2_ff_cold`, locked with
   1.9 % model error); the bench says so in its log.
 
+## Doubled wire loads
+
+From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The first whole run at
+`wl = 2` (`signoff run`, schematic of commit 2b377d1, this machine with other runs beside it) ended
+`SIGNOFF FAIL` and showed these failures:
+
+- The lock detector's default window did not trip at ss_hot, and the model fit reads that window,
+  so the model and loop benches stopped there too. Every model and loop row then had no figure at
+  ss_hot, and the planted fault `model_trim_bit` could catch nothing, since `bandwidth_trim` failed
+  without it. Mended in `ld_delay` (see Lock detector).
+- The loop bench took 2733 CPU seconds at ff_cold, over the 30 minutes that a bench may take at one
+  corner. The second alignment run stalled on trap 3.04 ns in ("timestep too small", trouble with
+  node `xb3.xbit.mid`, the driver of code bit 3), stalled again with `trtol=1`, and ran at the
+  tightest charge tolerance (`chgtol=1e-16`) in 192 s. The ten-cycle runs keep the alignment run's
+  step control, so each took about 805 s against about 150 s at the other corners. The band-3 line
+  switches the largest plate of every ring cell, and the stall moves with the driver's strength
+  (with strength 2 the ten-cycle deck stalled 3.25 ns in at `band3`, where the stock driver ran
+  through) and with trap's damping (`xmu=0.45` stalled at 97 ps), so it is the compact model's
+  NaN on trap that the bench runner already retries. Gear runs the same alignment deck through in
+  44 s, and its oscillator reads 3.1975 GHz against 3.2011 GHz at `chgtol=1e-16` (0.11 %, the size
+  of the move that a retry's tighter control was already known to make). Gear is now the retry
+  before the tightest charge tolerance, and the alignment and ten-cycle runs still share whichever
+  control the first of them needed (scratch runs of the CI run's decks, `/tmp/stall`, not kept).
+- Every other row held. The PFD's reset pulse grew from 67 to 92 ps at ss_hot (limit 120) and the
+  pump amplifier's phase margin fell from 67.8 to 63.5 degrees at ff_cold, as in release 0.2. The
+  jitter estimate read 2.27 ps against 2.28 ps at `wl = 1`. `make margins` sets every row beside
+  its figure at `wl = 1` (Margins).
+
 ## Run time
 
 - The loop bench took 1809 CPU seconds at ff_cold in the whole CI run on commit 5dcb083, 9 s over
