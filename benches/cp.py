@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from legpll import cp_measure, measure, sim
+from legpll import cp_measure, measure, noise, sim
 
 CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 NOMINAL_CODE = 10
@@ -10,6 +10,20 @@ NOMINAL_CODE = 10
 
 def code_bits(code):
     return {f"nominal{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def start_nodesets(path):
+    """A .nodeset line for every node at the end of the power-up run, and the range of ctl there."""
+    try:
+        vectors = noise.read_raw(path)
+    except noise.NoiseError as problem:
+        raise sim.SimError(f"power-up run: {problem}") from None
+    levels = {name[2:-1]: values[-1] for name, values in vectors.items() if name.startswith("v(") and "#" not in name}
+    control = [level for name, level in levels.items() if name.endswith(".ctlamp")]
+    if len(control) != 2 * len(CONTROL_POINTS):
+        raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {2 * len(CONTROL_POINTS)}")
+    lines = [f".nodeset v({name})={level:.6g}" for name, level in levels.items()]
+    return "\n".join(lines), min(control), max(control)
 
 
 def measure_bench(corner):
@@ -37,8 +51,14 @@ def measure_bench(corner):
         print(f"  {point:.2f} V: up {1e6 * i_up:.3f} uA, down {1e6 * i_down:.3f} uA", flush=True)
 
     # amplifier loop gain, up on and down on, across the range
+    print("amplifier loop gain: power-up", flush=True)
+    sim.run(corner, "benches/cp_ac_start.sp", "cp_ac_start", params=code_bits(NOMINAL_CODE),
+            outputs=["cp_ac_start.raw"])
+    nodesets, lowest, highest = start_nodesets(corner.folder / "cp_ac_start.raw")
+    print(f"  ctl {lowest:.3f} to {highest:.3f} V", flush=True)
     print("amplifier loop gain", flush=True)
-    sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"])
+    sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"],
+            extra=nodesets)
     columns = sim.read_columns(corner.folder / "cp_ac.dat")
     frequency = columns[0]
     expected = 2 * 2 * len(CONTROL_POINTS)

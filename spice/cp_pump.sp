@@ -46,16 +46,19 @@ Ctrad trad vss {0.15f*wl}
 * Keep the n mirror (Nad into Nbs) in lvt. With nmos_rvt there the operating point at zero supply
 * fails at -40 C.
 
-* trim stage B, 43/24 on trim3 and 39/29 on trim2
+* trim stage B, 43/24 on trim3 and 78/58 on trim2
+* Size the vbp mirror (diode, up source, replica, quarter branch) for 1.1 uA a fin at most. At
+* 2 uA a fin (slow hot devices, low resistors, code 15) vbp falls to 0.31 V, the up cascode leaves
+* saturation and the code-15 step reads 4 % short.
 Nbs1 tby tra vss vss nmos_lvt l=40n nfin=24 $ base of the 43/24 step
 Nbs1c vbp tra tby vss nmos_slvt l=20n nfin=48 $ cascode
 Nbs2 tbsy tra vss vss nmos_lvt l=40n nfin=19 $ 19/24 segment for trim3
 Nbs2c trbs tra tbsy vss nmos_slvt l=20n nfin=38 $ segment cascode
 Nbsw trbs trim3b vbp vdd pmos_slvt l=20n nfin=8 $ segment switch, low threshold for the 0.4 V diode node
-Nbd1 tbx vbp vdd vdd pmos_lvt l=40n nfin=29 $ diode kept in every code, lvt like the up source it feeds
-Nbd1c vbp vbp tbx vdd pmos_slvt l=20n nfin=29 $ diode cascode, one to one like the up source's
-Nbd2 tbdx vbp vdd vdd pmos_lvt l=40n nfin=10 $ ten of 39 fins dropped on trim2
-Nbd2c trbd vbp tbdx vdd pmos_slvt l=20n nfin=10 $ segment cascode
+Nbd1 tbx vbp vdd vdd pmos_lvt l=40n nfin=58 $ diode kept in every code, lvt like the up source it feeds
+Nbd1c vbp vbp tbx vdd pmos_slvt l=20n nfin=58 $ diode cascode, one to one like the up source's
+Nbd2 tbdx vbp vdd vdd pmos_lvt l=40n nfin=20 $ 20 of 78 fins dropped on trim2
+Nbd2c trbd vbp tbdx vdd pmos_slvt l=20n nfin=20 $ segment cascode
 Nbdw vbp trim2 trbd vdd pmos_slvt l=20n nfin=8 $ segment switch, off when trim2 is set
 Ctby tby vss {0.15f*wl}
 Ctbsy tbsy vss {0.15f*wl}
@@ -66,15 +69,15 @@ Ctbdx tbdx vss {0.15f*wl}
 Ctrbd trbd vss {0.15f*wl}
 
 * half-current sink bias
-Nnbs nbx vbp vdd vdd pmos_lvt l=40n nfin=9 $ a quarter of the up current
-Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=9 $ cascode
+Nnbs nbx vbp vdd vdd pmos_lvt l=40n nfin=18 $ a quarter of the up current
+Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=18 $ cascode
 Nnbd vbn vbn vss vss nmos_lvt l=40n nfin=7 $ half the sink fins, so the fixed sinks carry about Icp/2
 Cnbx nbx vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
-Nup px vbp vdd vdd pmos_lvt l=40n nfin=36 $ up source, 0.4 to 2.2 uA a fin, lvt to leave headroom at the 0.45 V end
-Nupc pu vbp px vdd pmos_slvt l=20n nfin=36 $ cascode, one to one to keep the charge shared at pu small
+Nup px vbp vdd vdd pmos_lvt l=40n nfin=72 $ up source, 0.2 to 1.1 uA a fin, lvt to leave headroom at the 0.45 V end
+Nupc pu vbp px vdd pmos_slvt l=20n nfin=72 $ cascode, one to one to keep the charge shared at pu small
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
 Nupst dumpu up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into its dummy
 Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=12 $ dummy diode, holds the idle pu near 0.35 V
@@ -92,8 +95,8 @@ Cnd nd vss {0.15f*wl}
 Cdumpd dumpd vss {0.15f*wl}
 
 * replica branch
-Nrup prx vbp vdd vdd pmos_lvt l=40n nfin=36 $ copy of the up source
-Nrupc pr vbp prx vdd pmos_slvt l=20n nfin=36 $ copy of its cascode
+Nrup prx vbp vdd vdd pmos_lvt l=40n nfin=72 $ copy of the up source
+Nrupc pr vbp prx vdd pmos_slvt l=20n nfin=72 $ copy of its cascode
 Nrupsw rep vss pr vdd pmos_slvt l=20n nfin=16 $ always-on copy of the up switch
 Nrhalf nr vbn vss vss nmos_lvt l=40n nfin=14 $ copy of the fixed half, leaves the residue
 Nsteal nr ctl vss vss nmos_lvt l=40n nfin=6 $ stealing transistor, matches the injector

@@ -201,6 +201,55 @@ runs under `build/runs/BENCH_C`.
   `vref` now comes from `vzero`, a long single-fin diode that moves about 1 % over corners, so
   `icp_ref` follows three quarters of a supply step (9.63 to 10.39 uA). The bandwidth error this
   leaves is +1.3 % at ss and -1.1 to -1.4 % at ff.
+- Trim steps at the crossing of slow transistors and fast passives (cp bench, ss_hot with rscale
+  and cscale 0.8, wl = 2 on 2b377d1 and wl = 1 in the crossing run on 8deec15): 4.35 % off 1.076
+  against the 3 % row, with 1.80 % at ss_hot itself. `icp_ref` rises to 12.3 uA, a quarter over tt
+  and 53 % over ss_hot, and code 15 put 70 uA through the 36-fin up source. `vbp` fell to 0.31 V, the up cascode sat
+  53 mV short of saturation with `pu` at 0.425 V, and the up mirror read 4.7 % low at code 15
+  against 0.8 % low at code 8 (scratch DC run of three pumps at codes 0, 8 and 15). The whole
+  `vbp` mirror got twice the fins, cascodes included, so every ratio stays and the density halves.
+  Scratch DC runs of the same deck: mirror devices alone at twice the fins 3.52 %, at four times
+  3.73 % (cascode saturated, but the up source deep in triode lowers the output resistance),
+  cascodes at 40 nm 5.74 %, rvt mirror devices 9.05 %, the whole mirror at three times 1.34 %.
+  Twice the fins is the final design, with 1.93 % at the crossing.
+- The cp bench at wl = 2 (`signoff sim signoff/legpll.toml cp --corner C`, the crossings with the
+  `--at` settings of `make crossings`) gives the figures below. Those of the 36-fin pump, run with
+  the same decks on a copy of the tree, are in parentheses, and the CPU time is the new pump's.
+
+| corner | trim_ratio_err_pct | mismatch_pct | pm_min_deg | CPU (s) |
+|---|---|---|---|---|
+| tt | 0.57 (0.72) | 0.035 (0.035) | 71.0 (75.9) | 13.1 |
+| ss_hot | 0.97 (1.80) | 0.085 (0.161) | 82.2 (84.8) | 9.0 |
+| ss_cold | 0.52 (0.66) | 0.039 (0.040) | 62.6 (74.8) | 16.5 |
+| ff_hot | 0.77 (1.13) | 0.120 (0.157) | 72.8 (77.2) | 10.1 |
+| ff_cold | 0.48 (0.58) | 0.022 (0.022) | 58.0 (63.5) | 13.7 |
+| ss_hot, rscale and cscale 0.8 | 1.93 (4.35) | 0.294 (0.300) | 85.0 (87.4) | 11.4 |
+| ff_cold, rscale and cscale 1.2 | 0.43 (0.47) | 0.032 (0.035) | 58.7 (63.0) | 12.4 |
+| ss_cold, vdd 0.735 V | 0.46 (0.55) | 0.034 (0.035) | 66.2 (72.2) | 12.3 |
+| ff_hot, vdd 0.665 V | 0.97 (1.64) | 0.168 (0.288) | 76.7 (80.4) | 9.2 |
+
+  The larger replica costs the amplifier 3 to 12 degrees of margin. The doubled up cascode adds
+  drain capacitance on `pu`, which once cost lock at tt (see the pump block's notes). The loop bench
+  at tt, wl = 2, on copies of the tree with either pump, locked with both: static phase error 1.35
+  against 1.28 ps, spur -93.6 against -94.0 dBc, model error 2.8 against 2.4 %, ten-cycle
+  corrections -1.112 and -0.349 mV against -1.110 and -0.348 mV, about 1000 CPU seconds each. The
+  pfd bench, which loads the detector with the pump's switches, gave a 67.2 ps reset at tt. The
+  model and noise benches and the loop bench at the other corners were not run on the new pump.
+- The loop-gain deck's operating point failed at ss_cold with a 0.735 V supply (crossing run on
+  8deec15, wl = 1). The ten sites fell through gmin and source stepping, and the transient operating
+  point stopped with "timestep too small", so the pump rows had no figure. The deck found its point
+  at every other corner and crossing with node sets of 0.33 V on `ctl` and the control voltage on
+  `rep` alone. On 2b377d1 it finds it at that crossing too, through gmin stepping. The only change in
+  its circuit since 8deec15 is the bias's 32-fin `ivco_ref` output (02a1f27), and a scratch copy with
+  the 8-fin output failed again after 185 CPU seconds, so the deck had only been lucky. As the vco
+  and model decks do, the bench now powers the ten sites up first (`cp_ac_start`). Supplies and code
+  levels ramp from zero in 1 ns, `ctl` starts at 0.33 V, the break is closed by 1 ohm and 1 fF, and
+  60 ns are run with `uic`. The loop-gain deck then takes a `.nodeset` on every node at the end of
+  that run and finds its operating point in one Newton solve. Its break is 1 G and 1 uF as before,
+  so it measures the same loop. The scratch copy with the 8-fin output then ran in 10.8 + 0.4 CPU
+  seconds with 75.98 degrees, and the 36-fin pump gave the same margins with both decks to 0.001
+  degree at ss_cold with 0.735 V (wl = 1). The bench now takes 9 to 17 CPU seconds a corner, 7 to 14
+  of them in the power-up run.
 
 ## Phase detector, loop filter and preset
 
@@ -460,7 +509,8 @@ runs under `build/runs/BENCH_C`.
 ## Crossings
 
 Each block's shortest bench was run once at four crossings of the ranges (`make crossings`,
-`doc/crossings.md`, schematic, `wl = 1`). These failed, and none is mended yet:
+`doc/crossings.md`, schematic, `wl = 1`). These failed. The pump's two are mended (Charge pump and
+bias) and the oscillator's is open:
 
 - The oscillator's lowest band read 3.22 GHz at 0.25 V against the 3.0 GHz row at ss_hot with
   fast passives (rscale and cscale 0.8). Every share of the ring current is set by a resistor

@@ -33,6 +33,12 @@ cascode's drain is the switched node `pu`. An idle `pu` sits on the up dummy dio
 shares its charge with `out`. The dummy diode (12 fins) holds the idle `pu` near 0.35 V at tt, the
 middle of the control range.
 
+The mirror at `vbp` carries at most about 1.1 uA a fin (72-fin up source). Between the 0.665 V
+supply and a `pu` of about 0.42 V there is room for only one of the up source and its cascode to
+be saturated. The up source works in triode, the same on both sides, and the cascode must stay
+saturated. At twice that density (36 fins) vbp fell to 0.31 V at code 15 with slow, hot devices and
+low resistors, the cascode left saturation, and the code 15 step read 4.35 % short.
+
 Each stage switches fins on its output (trim1, trim3) and on its diode (trim0, trim2), so the gains
 multiply and the steps are geometric. Every switched segment has its own cascode and is switched at
 that cascode's drain. A shared cascode would change its current density with the code and move the
@@ -44,10 +50,10 @@ mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_h
 | A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
 | A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
 | B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
-| B diode | 29 (lvt) | 10 dropped on trim2 | 39/29 | +0.32 % |
-| up source and replica | 36 (lvt) | none | none | none |
+| B diode | 58 (lvt) | 20 dropped on trim2 | 78/58 | +0.32 % |
+| up source and replica | 72 (lvt) | none | none | none |
 
-The nominal gain at code 0 is 39/16 x 24/27 x 36/39 = 2.0, so Icp is 20 uA x 1.076^trim from the
+The nominal gain at code 0 is 39/16 x 24/27 x 72/78 = 2.0, so Icp is 20 uA x 1.076^trim from the
 10 uA reference.
 
 ## Bias
@@ -71,24 +77,34 @@ cancels the VDD share, and what is left is a bandwidth term of +1.3 % at ss (0.6
 
 ## Measured figures (schematic)
 
-Every figure below comes from the schematic at wl = 1, through `signoff sim signoff/legpll.toml
-BENCH --corner CORNER`.
+Every figure below comes from the schematic through `signoff sim signoff/legpll.toml BENCH
+--corner CORNER`. The pump figures are at the sign-off's wl = 2 and the bias figures at wl = 1.
+Only the loop margin depends on the wire loads; the currents come from DC runs.
 
-Pump bench `cp`, nominal code 10, currents at 0.35 V:
+Pump bench `cp`, nominal code 10, currents at 0.35 V, wl = 2, with the 72-fin up source:
 
-| corner | mismatch_pct | pm_min_deg | up, uA | down, uA | icp_t0_ua | icp_t8_ua | icp_t15_ua | trim_ratio_err_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.035 | 78.9 | 41.61 | 41.61 | 20.25 | 36.13 | 60.01 | 0.72 |
-| ss_hot | 0.161 | 86.0 | 33.45 | 33.45 | 16.37 | 29.09 | 47.71 | 1.80 |
-| ss_cold | 0.040 | 78.2 | 33.05 | 33.05 | 16.07 | 28.69 | 47.72 | 0.66 |
-| ff_hot | 0.157 | 79.7 | 55.11 | 55.14 | 26.89 | 47.89 | 79.07 | 1.13 |
-| ff_cold | 0.022 | 67.8 | 53.89 | 53.89 | 26.18 | 46.76 | 77.91 | 0.58 |
+| corner | mismatch_pct | pm_min_deg | up, uA | down, uA | icp_t0_ua | icp_t8_ua | icp_t15_ua | trim_ratio_err_pct | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.035 | 71.0 | 41.79 | 41.79 | 20.30 | 36.26 | 60.44 | 0.57 | 13.1 |
+| ss_hot | 0.085 | 82.2 | 33.75 | 33.75 | 16.46 | 29.32 | 48.48 | 0.97 | 9.0 |
+| ss_cold | 0.039 | 62.6 | 33.18 | 33.17 | 16.10 | 28.78 | 48.03 | 0.52 | 16.5 |
+| ff_hot | 0.120 | 72.8 | 55.45 | 55.48 | 27.01 | 48.15 | 79.82 | 0.77 | 10.1 |
+| ff_cold | 0.022 | 58.0 | 54.03 | 54.03 | 26.21 | 46.86 | 78.26 | 0.48 | 13.7 |
 
-The worst mismatch is at 0.45 V at every corner. The up current falls by 1.5 to 4.9 % from 0.25 to
-0.45 V, most at ss_hot, where the up cascode nears its triode edge. The amplifier loop has 40 to
-63 dB of gain and crosses over between 16 and 227 MHz. The up-on and down-on states give the same
-loop gain within 0.1 dB, because the replica never switches. At wl = 2 the margin at ff_cold is
-63.5 degrees (cp bench).
+The worst mismatch is at 0.25 V at tt, ss_cold and ff_cold and at 0.45 V at the hot corners. The
+up current falls by 1.1 to 2.9 % from 0.25 to 0.45 V, most at ss_hot, where the up cascode nears
+its triode edge. The amplifier loop has 45 to 66 dB of gain and crosses over between 26 and 226 MHz.
+The up-on and down-on states give the same loop gain within 0.1 dB, because the replica never
+switches.
+
+The same bench at the crossings of the ranges (wl = 2, `--at` settings as in `make crossings`):
+
+| crossing | mismatch_pct | pm_min_deg | trim_ratio_err_pct |
+|---|---|---|---|
+| ss_hot, rscale and cscale 0.8 | 0.294 | 85.0 | 1.93 |
+| ff_cold, rscale and cscale 1.2 | 0.032 | 58.7 | 0.43 |
+| ss_cold, vdd 0.735 V | 0.034 | 66.2 | 0.46 |
+| ff_hot, vdd 0.665 V | 0.168 | 76.7 | 0.97 |
 
 Bias bench `bias`, 10 ns supply ramp through 2 ohm:
 
@@ -109,14 +125,14 @@ pump bench over `icp_ref_ua` of the bias bench at the same corner:
 
 | corner | code 0 | code 8 | code 15 |
 |---|---|---|---|
-| tt | 2.025 | 3.612 | 6.000 |
-| ss_hot | 2.041 | 3.627 | 5.948 |
-| ss_cold | 2.004 | 3.576 | 5.948 |
-| ff_hot | 2.072 | 3.689 | 6.090 |
-| ff_cold | 2.022 | 3.611 | 6.017 |
+| tt | 2.030 | 3.626 | 6.044 |
+| ss_hot | 2.052 | 3.655 | 6.045 |
+| ss_cold | 2.008 | 3.589 | 5.989 |
+| ff_hot | 2.081 | 3.709 | 6.150 |
+| ff_cold | 2.024 | 3.619 | 6.043 |
 
-The gain moves by 3.4 % of its tt value at code 0 (ss_cold to ff_hot), 3.1 % at code 8 and 2.4 % at
-code 15, and stays within 2.3 % of tt at every code. Twice the fins on the `vbp` cascodes gave
+The gain moves by 3.6 % of its tt value at code 0 (ss_cold to ff_hot), 3.3 % at code 8 and 2.7 % at
+code 15, and stays within 2.5 % of tt at every code. Twice the fins on the `vbp` cascodes alone gave
 2.7 % at code 0 but shared too much charge at `pu` (see the failures below). The uncascoded chain of release 0.1 moved by
 14.9 % (1.842 at ss_cold to 2.134 at ff_hot), because each of its three mirrors followed the gap
 between a diode's drain voltage and its output's, which changes with threshold and supply.
@@ -140,6 +156,13 @@ Other checks, run by hand outside the benches:
   that check has less margin with this pump.
 - Idle pump leakage into `out` was measured on the release 0.1 pump only (30 pA at ff_hot and
   140 pA at ss_hot).
+- Loop bench at tt, wl = 2, on copies of the tree with the 36-fin and the 72-fin up source. Both
+  locked. The static phase error is 1.35 ps with the 72-fin source against 1.28 ps, the spur
+  -93.6 against -94.0 dBc, the model error 2.8 against 2.4 %, and the ten-cycle runs take -1.112
+  and -0.349 mV of charge off the filter against -1.110 and -0.348 mV. A scratch deck of four
+  pumps with bench drivers in place of the detector (60 ps pulses at 400 MHz, tt, wl = 2) put
+  0.05 to 0.08 fC a cycle more into `out` with the 72-fin source. The drivers' own skew sets that
+  deck's absolute figures, so only the difference is read from it.
 
 ## Mismatch run (estimate, not yet a bench)
 
@@ -208,3 +231,17 @@ or swapping the output and replica branches from cycle to cycle.
 - `icp_ref` x rscale at ff_cold (bench bias, 10.503 uA against 10.5). The reference was a fixed
   fraction of VDD, so the 5 % supply step alone reached the row's bound. A 30 % share from `vzero`
   brought it to 9.63 to 10.39 uA over the five corners.
+- Trim steps at ss_hot with rscale and cscale 0.8 (cp bench at that crossing, wl = 1 and 2, 4.35 %
+  against the 3 % row). `icp_ref` rises to 12.3 uA, so code 15 puts 2 uA a fin through the 36-fin up source.
+  `vbp` fell to 0.31 V, the up cascode sat 53 mV short of saturation, and the up mirror read 4.7 %
+  low at code 15 against 0.8 % low at code 8. The up source, its replica, the `vbp` diode and the
+  quarter branch got twice the fins, cascodes included, which gives 1.93 % there and 0.48 to 0.97 %
+  at the five corners (table above). Twice the fins on the mirror devices alone left 3.52 %, because
+  the cascode was still short of saturation, and three times the fins gave 1.34 % for another 36
+  fins of cascode drain on `pu` (scratch DC runs of three pumps at codes 0, 8 and 15). The
+  amplifier's margin fell by 3 to 12 degrees with the larger replica, to 58.0 degrees at ff_cold.
+- Loop-gain operating point at ss_cold with a 0.735 V supply (crossing run on 8deec15, wl = 1). The
+  ten sites fell through gmin and source stepping, and the transient operating point stopped with
+  "timestep too small". The bench now powers the same ten sites up first, with the supplies and
+  code levels ramped from zero in 1 ns, `ctl` started at 0.33 V and the break closed, and runs the
+  loop-gain deck with a `.nodeset` on every node at the end of that run.
