@@ -5,7 +5,7 @@ JOBS ?= 4
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/legpll.toml
-BENCHES := vco quad cp bias pfd preset div cal lockdet model logic
+BENCHES := vco quad cp bias pfd preset div cal lockdet model noise logic
 STAMP := build/.setup
 
 export PYTHONPATH := $(CURDIR)
