@@ -34,6 +34,15 @@ RUNNING = 100000
 # trtol=1.
 MAX_STEP = 20e-12
 RETRIES = ("", ".options chgtol=1e-16", ".options trtol=1 chgtol=1e-16")
+# A stopped tap leaves the counter static, so the hold between the burst and the window's close is
+# run on its own with a longer step, started from the node voltages that the burst left and handing
+# its own on to a run at the fine step from FALL_LEAD before en falls. The burst's run goes on
+# BURST_TAIL past the last source pulse, so the count has rippled through before the hold.
+HOLD_STEP = 1e-9
+BURST_TAIL = 2e-9
+FALL_LEAD = 1e-9
+# nodes that a deck's own sources drive, given no .ic
+SOURCE_NODES = ("vdd", "source", "ensource")
 
 
 def measured(log, name):
@@ -72,6 +81,35 @@ def tap_edges(third, fourth, last, freq):
     return third + period * np.arange(round(spans) + 1)
 
 
+def read_lines(vdd, read):
+    """.meas lines for the window's close and the bits' levels at read."""
+    lines = [f".meas tran en_off when v(en)={0.5 * vdd:.6g} fall=last"]
+    lines += [f".meas tran level{bit} find v(q{bit}) at={read:.6g}" for bit in range(10, -1, -1)]
+    return "\n".join(lines)
+
+
+def held_state(path):
+    """.ic lines from a run's wrnodev file, without internal device nodes and the nodes that sources drive."""
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise sim.SimError(f"{path} can't be read: {problem}") from None
+    lines = []
+    for match in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", text):
+        node, value = match[1], match[2]
+        try:
+            volts = float(value)
+        except ValueError:
+            raise sim.SimError(f"{path} holds a value that can't be read for {node}: {value}") from None
+        if not math.isfinite(volts):
+            raise sim.SimError(f"{path} holds a value that is not a number for {node}")
+        if "#" not in node and node.lower() not in SOURCE_NODES:
+            lines.append(f".ic v({node})={value}")
+    if not any(line.startswith(".ic v(xcount.") for line in lines):
+        raise sim.SimError(f"{path} holds no node of the counter")
+    return "\n".join(lines)
+
+
 def count_at(corner, figure, freq, count, idle, window):
     """The count read after a window, and how far it lies outside the range the window allows."""
     fall = RISE + window
@@ -79,27 +117,59 @@ def count_at(corner, figure, freq, count, idle, window):
     pulses = RUNNING if count is None else pulses_for(count, freq)
     stopped = "runs on" if count is None else f"stops {'high' if idle else 'low'} after {pulses} pulses"
     print(f"{figure}: {freq / 1e9:.1f} GHz over {window * 1e9:.0f} ns, the tap {stopped}", file=sys.stderr)
-    log = sim.run(corner, "benches/cal.sp", figure, outputs=["cal.dat"], retries=RETRIES,
-                  params={"freq": f"{freq:.6g}", "start": f"{source_start(freq, idle):.6g}", "pulses": pulses, "idle": idle,
-                          "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}", "read": f"{read:.6g}",
-                          "tmax": f"{min(0.1 / freq, MAX_STEP):.3g}"})
+    fine = f"{min(0.1 / freq, MAX_STEP):.3g}"
+    params = {"freq": f"{freq:.6g}", "start": f"{source_start(freq, idle):.6g}", "pulses": pulses, "idle": idle,
+              "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}", "tmax": fine}
+
+    # the whole window in one run while the tap runs on; a burst, the hold and the close otherwise
+    if count is None:
+        log = sim.run(corner, "benches/cal.sp", figure, outputs=["cal.dat"], retries=RETRIES,
+                      params=params | {"stop": f"{read + 100e-12:.6g}"}, extra=read_lines(corner.vdd, read))
+        closed, shift = log, 0.0
+    else:
+        log, closed, shift = held_count(corner, figure, freq, pulses, idle, params, fall, read)
 
     # count the tap edges inside the window
     edges = tap_edges(measured(log, "tap_first"), measured(log, "tap_next"), measured(log, "tap_last"), freq)
     if count is not None and len(edges) + 2 != pulses:
         raise sim.SimError(f"{figure}: the tap rose {len(edges) + 2} times from {pulses} pulses")
-    on, off = measured(log, "en_on"), measured(log, "en_off")
+    on, off = measured(log, "en_on"), shift + measured(closed, "en_off")
     fewest, most = div_measure.window_count(edges, on, off, GUARD)
     if count is not None and not fewest <= count <= most:
         raise sim.SimError(f"{figure}: the window holds {fewest} to {most} edges, not the {count} chosen")
 
     # read the bits
-    levels = [measured(log, f"level{bit}") for bit in range(10, -1, -1)]
+    levels = [measured(closed, f"level{bit}") for bit in range(10, -1, -1)]
     code = div_measure.read_code(levels, corner.vdd)
     error = div_measure.count_error(code, fewest, most)
     print(f"{figure}: read {code} ({code:011b}), window allows {fewest} to {most}, error {error}",
           file=sys.stderr)
     return code, error
+
+
+def held_count(corner, figure, freq, pulses, idle, params, fall, read):
+    """A stopped-tap window in three runs: the burst, the hold at HOLD_STEP, and the close at the fine step.
+
+    Each run starts from the node voltages that the one before left. Returns the burst's log, the
+    close's log and the close's start, which its times are counted from.
+    """
+    burst_end = source_start(freq, idle) + pulses / freq + BURST_TAIL
+    close = fall - FALL_LEAD
+    if not burst_end + HOLD_STEP < close:
+        raise sim.SimError(f"{figure}: the tap stops at {burst_end * 1e9:.1f} ns, too late for a hold before "
+                           f"{close * 1e9:.1f} ns")
+    burst = sim.run(corner, "benches/cal.sp", f"{figure}_burst", outputs=["cal.dat", "cal.ic"], retries=RETRIES,
+                    params=params | {"stop": f"{burst_end:.6g}"})
+    hold = {"idle": idle, "stop": f"{close - burst_end:.6g}", "fall": f"{close - burst_end + 1e-9:.6g}",
+            "tmax": f"{HOLD_STEP:.3g}"}
+    sim.run(corner, "benches/cal_hold.sp", f"{figure}_hold", outputs=["cal.dat", "cal.ic"], retries=RETRIES,
+            params=hold, extra=held_state(corner.folder / "cal.ic"))
+    shut = {"idle": idle, "stop": f"{read - close + 100e-12:.6g}", "fall": f"{fall - close:.6g}",
+            "tmax": params["tmax"]}
+    closed = sim.run(corner, "benches/cal_hold.sp", f"{figure}_close", outputs=["cal.dat", "cal.ic"],
+                     retries=RETRIES, params=shut,
+                     extra=held_state(corner.folder / "cal.ic") + "\n" + read_lines(corner.vdd, read - close))
+    return burst, closed, close
 
 
 def measure_bench(corner):

@@ -92,3 +92,73 @@ def test_bench_reports_the_worst_error(tmp_path, monkeypatch):
     assert cal.measure_bench(fake_corner(tmp_path))["count_error"] == 2
     errors = {"count_hold_low": 2, "count_hold_high": 0, "count_hi": 1}
     assert cal.measure_bench(fake_corner(tmp_path))["count_error"] == 2
+
+
+def test_held_state_keeps_the_circuit_nodes(tmp_path):
+    print("a wrnodev file with counter, driver, source and internal nodes")
+    (tmp_path / "cal.ic").write_text(
+        "* Intermediate Transient Solution\n* Recorded at simulation time: 9.27e-08\n"
+        ".ic v(vdd) = 0.7\n.ic v(source) = 0\n.ic v(xcount.xb0.m) = 0.699998\n"
+        ".ic v(xcount.n1#int) = 0.3\n.ic v(q0) = 9.6e-07\n.ic v(xtap.mid) = 0.7\n")
+    lines = cal.held_state(tmp_path / "cal.ic").split("\n")
+    assert lines == [".ic v(xcount.xb0.m)=0.699998", ".ic v(q0)=9.6e-07", ".ic v(xtap.mid)=0.7"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".ic v(vdd) = 0.7\n.ic v(q0) = 0.7\n",
+    ".ic v(xcount.xb0.m) = nan\n",
+    ".ic v(xcount.xb0.m) = 0.7x\n",
+])
+def test_held_state_refuses_a_file_without_the_counter_or_with_a_garbled_value(tmp_path, text):
+    (tmp_path / "cal.ic").write_text(text)
+    with pytest.raises(sim.SimError):
+        cal.held_state(tmp_path / "cal.ic")
+
+
+def test_held_state_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="can't be read"):
+        cal.held_state(tmp_path / "cal.ic")
+
+
+def test_the_close_reads_every_bit_at_the_read_time():
+    lines = cal.read_lines(0.7, 6e-9).split("\n")
+    assert lines[0] == ".meas tran en_off when v(en)=0.35 fall=last"
+    assert lines[1] == ".meas tran level10 find v(q10) at=6e-09"
+    assert lines[-1] == ".meas tran level0 find v(q0) at=6e-09"
+    assert len(lines) == 12
+
+
+def test_a_stopped_tap_runs_as_burst_hold_and_close(tmp_path, monkeypatch):
+    print("count_hold_low's window: burst to 2 ns past the last pulse, hold at 1 ns, close from 1 ns before en falls")
+    corner = fake_corner(tmp_path)
+    runs = []
+
+    def run(corner, deck, name, outputs=(), retries=(), params=None, extra=""):
+        runs.append((deck, name, params, extra))
+        (corner.folder / "cal.ic").write_text(f".ic v(xcount.n{len(runs)}) = 0.7\n.ic v(vdd) = 0.7\n")
+        return f"{name} log"
+
+    monkeypatch.setattr(cal.sim, "run", run)
+    fall, read = cal.RISE + 240e-9, cal.RISE + 245e-9
+    params = {"tmax": "2e-11"}
+    burst, closed, shift = cal.held_count(corner, "low", 2.0e9, 179, 0, params, fall, read)
+    assert (burst, closed) == ("low_burst log", "low_close log")
+    assert shift == pytest.approx(fall - 1e-9)
+
+    (burst_deck, _, burst_params, _), (hold_deck, _, hold, hold_extra), (_, _, close, close_extra) = runs
+    assert burst_deck == "benches/cal.sp" and hold_deck == "benches/cal_hold.sp"
+    assert float(burst_params["stop"]) == pytest.approx(cal.START + 179 * 0.5e-9 + 2e-9)
+    assert float(hold["stop"]) == pytest.approx(fall - 1e-9 - float(burst_params["stop"]))
+    assert float(hold["fall"]) > float(hold["stop"]) and hold["tmax"] == "1e-09"
+    assert hold_extra == ".ic v(xcount.n1)=0.7"
+    assert float(close["fall"]) == pytest.approx(1e-9) and close["tmax"] == "2e-11"
+    assert float(close["stop"]) == pytest.approx(6.1e-9)
+    assert close_extra.startswith(".ic v(xcount.n2)=0.7\n.meas tran en_off")
+    assert close_extra.endswith("level0 find v(q0) at=6e-09")
+
+
+def test_a_burst_that_ends_too_late_for_a_hold_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cal.sim, "run", lambda *args, **kwargs: pytest.fail("no run expected"))
+    with pytest.raises(sim.SimError, match="too late"):
+        cal.held_count(fake_corner(tmp_path), "late", 2.0e9, 179, 0, {"tmax": "2e-11"}, 90e-9, 95e-9)

@@ -407,6 +407,17 @@ runs under `build/runs/BENCH_C`.
   The decks that did not change took about half their CPU of that run (vco 382 s against 825 over
   the five corners, div 1391 against 3222), so most of the difference is this machine's speed on
   the day, not a cut. The noise bench took 434 CPU seconds at tt.
+- The cal bench's two stopped-tap windows held the counter unclocked for about 150 ns at the 20 ps
+  step that the tap's edges need. Each window now runs as three decks: the burst at the fine step
+  (`benches/cal.sp`, to 2 ns past the last pulse), the hold at a 1 ns step (`benches/cal_hold.sp`)
+  and the window's close at the fine step from 1 ns before en falls. Each deck starts from the node
+  voltages that the one before left (`wrnodev`, without the devices' internal nodes and the nodes
+  that sources drive). The hold keeps its length, so every bit still holds its level unclocked for
+  at least 150 ns before it is read, and the 5.5 GHz window, in which the tap runs on, is one run as
+  before. At tt on the schematic the bench took 370 CPU seconds against 474 (run `cal_tt_split1`
+  with the split, `cal_tt_before` on commit 2b377d1 without it) and read the same counts in both:
+  170 and 85 with no error in the stopped-tap windows, 110 at 5.5 GHz (108 to 112 allowed). The
+  bursts (93 and 167 s) and the 5.5 GHz run (105 s) take the rest. The other corners were not run.
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
   on Python's path and `benches/model.py` shadows the model package, and with that mended the
   behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
