@@ -418,6 +418,18 @@ runs under `build/runs/BENCH_C`.
   with the split, `cal_tt_before` on commit 2b377d1 without it) and read the same counts in both:
   170 and 85 with no error in the stopped-tap windows, 110 at 5.5 GHz (108 to 112 allowed). The
   bursts (93 and 167 s) and the 5.5 GHz run (105 s) take the rest. The other corners were not run.
+- Tried and dropped: a cold start in the loop bench that measures only the bands the logic visits.
+  The fit measured bands 8 and 15 (the search's first band and the divider run's bound), each in a
+  run of its own, and the cold start stopped at each band without a row, had it measured and started
+  again. At tt it measured bands 4, 5, 6, 8 and 15 and chose band 5, trim 6 as before, and the bench
+  took 951 CPU seconds against 1093 (fit 231 s against 400), but its figures moved. A band held from
+  the start of a run reads 0.27 to 0.8 % faster than the same band counted up within a run of four
+  (band 5 at 0.20 V 2.925 against 2.917 GHz, band 15 at 0.50 V 5.091 against 5.052 GHz), and the
+  gate filters' release point is the table's point nearest 3.2 GHz, band 3 at 0.40 V, which the
+  logic never visits (band 8 at 0.25 V without it). The static phase error read 1.273 ps against
+  1.275, the model error 2.34 % against 2.37 % and the model's lock time 2.370 against 2.283 us
+  (schematic, runs `loop_tt_after` with the change and `loop_tt_head` on commit 2b377d1 without
+  it). The loop bench keeps the whole table.
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
   on Python's path and `benches/model.py` shadows the model package, and with that mended the
   behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
