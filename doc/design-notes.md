@@ -548,6 +548,18 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   1.275, the model error 2.34 % against 2.37 % and the model's lock time 2.370 against 2.283 us
   (schematic, runs `loop_tt_after` with the change and `loop_tt_head` on commit 2b377d1 without
   it). The loop bench keeps the whole table.
+- Tried and dropped: the divider's search for its highest input as one stepped sweep inside one
+  transient. The largest step must suit the highest frequency for the whole run and each step's
+  count check needs the same cycles, so one run saves nothing. At tt a sweep over 3.2, 4.8 and
+  6.4 GHz took 146.9 CPU seconds against 154.4 for the three separate runs (56.0, 52.4 and 46.0 s),
+  and a sweep over every 0.8 GHz from 3.2 to 6.4 GHz, the search's resolution, took 221 s against
+  154.4 s for the search, with every step counted right (scratch decks, schematic, not kept). The
+  div bench took 276 CPU seconds at tt (fmax 6.4 GHz, fmin 1.0 GHz), and it keeps its search.
+- The planted faults already sit on the shortest bench that shows them: the amplifier fault on the
+  pump bench (`cp_amp_pm`), the logic fault on the logic bench, and `model_trim_bit`, a circuit fault
+  that must move a model row, on the model bench, the only bench that makes model rows. With the
+  wider pump mirror that fault still fails `bandwidth_trim` (71.1 % at tt, model bench on a patched
+  copy of commit 8618ca8).
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
   on Python's path and `benches/model.py` shadows the model package, and with that mended the
   behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
