@@ -7,7 +7,7 @@ import numpy as np
 from legpll import measure, sim, vco_measure
 
 START = 2.0e-9
-PLATEAU = 1.35e-9
+PLATEAU = 1.5e-9
 SETTLE = 0.35e-9
 TARGET_GHZ = 3.2
 FILTER_NODES = ("ptatgate", "fixedgate")

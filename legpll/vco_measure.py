@@ -10,15 +10,19 @@ CONTROL = (0.25, 0.35, 0.45)
 def frequency(time, value, level, settle):
     """Mean frequency of the crossings of level after the settling time, from rising and falling edges.
 
-    Each direction needs two or more edges, so a window of a little over two periods is enough.
+    A direction with two or more edges gives a period. At least one must, so a window of one and a half
+    periods is enough.
     """
     periods = []
+    counts = []
     for rising in (True, False):
         edges = measure.crossings(time, value, level, rising=rising)
         edges = edges[edges >= settle]
-        if edges.size < 2:
-            raise measure.MeasureError(f"{edges.size} {'rising' if rising else 'falling'} edges are too few for a period")
-        periods.append(((edges[-1] - edges[0]) / (edges.size - 1), edges.size - 1))
+        counts.append(edges.size)
+        if edges.size >= 2:
+            periods.append(((edges[-1] - edges[0]) / (edges.size - 1), edges.size - 1))
+    if not periods:
+        raise measure.MeasureError(f"{counts[0]} rising and {counts[1]} falling edges are too few for a period")
     mean = sum(length * count for length, count in periods) / sum(count for _, count in periods)
     return 1.0 / mean
 

@@ -30,11 +30,18 @@ def test_frequency_needs_edges():
     time = np.linspace(0, 4e-9, 401)
     with pytest.raises(measure.MeasureError):
         vco_measure.frequency(time, np.zeros_like(time), 0.35, 1e-9)
-    # one period's rising edges but a single falling edge
-    time = np.linspace(0, 0.5e-9, 5001)
-    value = np.where((time > 0.05e-9) & (time < 0.2e-9) | (time > 0.45e-9), 0.7, 0.0)
+    # one rising and one falling edge
+    time = np.linspace(0, 0.3e-9, 3001)
+    value = np.where((time > 0.05e-9) & (time < 0.2e-9), 0.7, 0.0)
     with pytest.raises(measure.MeasureError):
         vco_measure.frequency(time, value, 0.35, 0.0)
+
+
+def test_frequency_from_one_direction():
+    # two rising edges 0.4 ns apart and a single falling edge between them
+    time = np.linspace(0, 0.5e-9, 5001)
+    value = np.where((time > 0.05e-9) & (time < 0.2e-9) | (time > 0.45e-9), 0.7, 0.0)
+    assert vco_measure.frequency(time, value, 0.35, 0.0) == pytest.approx(2.5e9, rel=2e-3)
 
 
 # band table
