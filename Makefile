@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check logic-test logic-reset \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -72,6 +72,10 @@ margins: $(STAMP)
 	@test -f $(MARGINS_WL2) || $(SIGNOFF) run $(CONFIG) || echo "the run at wl = 2 did not pass"
 	$(SIGNOFF) run $(CONFIG) -D wl=1 --out build/signoff/legpll_wl1 || echo "the run at wl = 1 did not pass"
 	$(PYTHON) scripts/margins.py build/signoff/legpll_wl1/report.json $(MARGINS_WL2)
+
+# the oscillator's bands 12 to 15 after code bits 3 and 2 switch, against a run that holds them, outside CI
+vco-history: $(STAMP)
+	$(PYTHON) benches/vco_code_history.py --corner $(CORNER)
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md

@@ -6,7 +6,7 @@
 * and so narrows the spread of the slowest band over the corners.
 
 * fixed gate capacitor, sets the top band
-Nfixed vdd node vdd vdd pmos_slvt l=100n nfin=40 $ holds the top step near 5.5 % at ff_cold and the top band over 4.1 GHz at ss_hot
+Nfixed vdd node vdd vdd pmos_slvt l=100n nfin=34 $ with the keepers, keeps the top band over 4.1 GHz at ss_hot and with slow passives
 
 * binary gate capacitors, about 0.2 fF a fin
 Ncap3 plate3 node plate3 vdd pmos_slvt l=100n nfin=80 $ eight times the unit, the bank wide enough for ss_hot with fast passives
@@ -19,6 +19,15 @@ Nswitch3 plate3 band3 vdd vdd pmos_lvt l=20n nfin=20 $ on resistance well below 
 Nswitch2 plate2 band2 vdd vdd pmos_lvt l=20n nfin=10 $ scaled with its capacitor
 Nswitch1 plate1 band1 vdd vdd pmos_lvt l=20n nfin=5 $ scaled with its capacitor
 Nswitch0 plate0 band0 vdd vdd pmos_lvt l=20n nfin=3 $ scaled with its capacitor
+
+* plate keepers, on exactly while the plate's switch is off
+* An open plate would otherwise float at a level set by the code's history. Each keeper ties it to its
+* own ring node and conducts while the node is low, so the plate stays between the rails (0 to 0.37 V at
+* tt). The capacitor then stays in a little, and the top band runs about 2.7 % slower.
+Nkeep3 plate3 band3 node vss nmos_lvt l=200n nfin=1 $ long and one fin, weak, and off while the bit is low
+Nkeep2 plate2 band2 node vss nmos_lvt l=200n nfin=1 $ as on plate3, faster on its smaller capacitor
+Nkeep1 plate1 band1 node vss nmos_lvt l=200n nfin=1 $ as on plate3, faster on its smaller capacitor
+Nkeep0 plate0 band0 node vss nmos_lvt l=200n nfin=1 $ as on plate3, faster on its smaller capacitor
 
 * wire loads
 Cplate3 plate3 vss {0.15f*wl}

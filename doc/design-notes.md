@@ -65,6 +65,8 @@ tighter step control when it stops this way.
 | model bench, tt, before and after the band table was split into runs of four bands | bands 4 to 7 and 12 to 15 read 0.10 to 0.26 % slower when code bit 2 had switched earlier in the same run than when it was held from the start, still 112 ns after the switch | the bank: a plate whose switch is off has no other path and floats, so its level and the capacitance it adds follow the code's history. In a scratch run of the fit's deck with bit 2 switching inside the run (bands 0 to 7, netlists of the CI run on 451f9e3), the mean of one cell's `plate2` over 0.5 ns fell from 0.70 V when the bit switched to 0.57 V at tt and to 0.44 to 0.49 V at ss_hot over the next 40 ns, still moving | not mended. The fit holds the top two bits from the start of each run, as the loop's oscillator and whole-loop runs do; with that table the counted gain at ss_hot reads 6.51 % off the local slope (at most 4.9 % before) and the bandwidth error there rose from under 9.9 to 13.5 % (model bench, CI runs on 4f3463d and 451f9e3). Tried: a keeper resistor from each plate to vdd, scaled with its capacitor (100 k for the 64-fin one to 800 k for the 8-fin one, RC about 1.4 ns, 28 times the capacitor's reactance at 3.5 GHz). In the same scratch deck (`build/work/keeper`, tt and ss_hot) bands 4 to 7 then read within 0.05 % of the table taken with bit 2 held from the start, except the first plateau after the switch (-0.09 % at tt), every band read 0.1 to 0.3 % slower, and the vco rows stayed met at all five corners (osc_high 4.607 GHz at ss_hot). But the counted gain still read 6.27 % off the local slope at ss_hot and 6.17 % at ss_cold (model bench), and the whole-loop runs at ff_cold stalled in three of seven runs (alignment and ten-cycle runs, which had never stalled before; a ten-cycle run then took 1898 s of CPU at the tightest step control; runs `loop_ff_cold`, `loop2_ff_cold`). The plate's swing, held near vdd, reaches 0.19 V above it each cycle (0.43 to 0.89 V at tt), against 0.16 V without the keeper. Taken out again; a keeper to a level that keeps the plate's swing inside the rails is the next try (open) |
 | crossing ss_hot with rscale and cscale 0.8, `wl = 2` (vco bench, run `base_ssx`) | band 0 at 0.25 V at 3.089 GHz against the 3.0 GHz row (3.22 GHz at `wl = 1`) | every share of the ring current follows rscale, while the bank's gate capacitance does not follow cscale | bank units of 10 fins (10, 20, 40 and 80 fins) and a 40-fin fixed capacitor, switches scaled with them. Band 0 now reads 2.784 GHz there (run `a_ssx`), and at the five corners osc_high is lowest at ss_hot (4.162 GHz, 4.290 before). The top step at ff_cold grew from 5.14 to 5.91 %, and to 6.52 % with slow passives, above the band plan's 5.5 %. A larger fixed capacitor would hold it but take the top band at ss_hot nearer 4.0 GHz |
 | crossing ff_cold with rscale and cscale 1.2, `wl = 2` (vco bench, run `base_ffx`) | no figure: "1 rising edges are too few for a period" in band 0 at 0.25 V | band 0 ran at about 1.6 GHz, and a 1.0 ns window held one rising edge | the frequency is taken from either direction that has two edges, and the plateau is 1.5 ns (a 1.15 ns window, enough down to 1.3 GHz). Band 0 reads 1.686 GHz there with the wider bank (run `a_ffx`) |
+| history deck, tt and ss_hot, `wl = 2` (`make vco-history` on the bank of the row above, scratch runs) | bands 12 to 15 at 0.35 V read 0.45 to 0.49 % slower at tt (0.053 to 0.075 % at ss_hot) when bits 3 and 2 switched 8 ns earlier than when they were held from the start. The open plates swung 0.37 to 0.82 V at tt, above the 0.7 V supply | the open plates float (row on floating plates) | a keeper per plate (lvt NMOS, one fin, 200 nm) from the plate to its own ring node, gated by the band bit. The bands then read within 0.013 % at tt and 0.001 % at ss_hot against the 0.05 % bar, and the open plates stay at 0.01 to 0.38 V. 38 to 45 s of CPU a corner for both runs |
+| vco bench with the keepers and the 40-fin fixed capacitor, `wl = 2` (scratch runs `k_*`) | osc_high at ff_cold with slow passives read 3.991 GHz, under the 4.0 GHz row, and 4.116 GHz at ss_hot | the keeper holds the open plate near the node's low level, where its capacitor is still partly in, so the top band runs about 2.7 % slower at tt | fixed capacitor 34 fins. osc_high then reads 4.159 GHz there and 4.230 GHz at ss_hot, and osc_low 2.831 GHz at ss_hot with fast passives (runs `m_*`). The top step at ff_cold rose to 7.37 % (7.81 % with slow passives), above the band plan's 5.5 %, which is open. The model bench was not run on this bank |
 
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
@@ -586,9 +588,9 @@ bias) and the oscillator's is open:
 - The oscillator's lowest band read 3.22 GHz at 0.25 V against the 3.0 GHz row at ss_hot with
   fast passives (rscale and cscale 0.8), and 3.089 GHz at `wl = 2`. Every share of the ring
   current is set by a resistor scaled by rscale, so the ring runs fast when the passives are low
-  and the transistors slow. A wider bank mends it (Oscillator): band 0 reads 2.784 GHz there at
-  `wl = 2`. With slow passives at ff_cold the bench gave no figure at `wl = 2` until its window
-  was lengthened, and osc_high reads 4.158 GHz there.
+  and the transistors slow. A wider bank mends it (Oscillator): with the plate keepers band 0 reads
+  2.831 GHz there at `wl = 2`. With slow passives at ff_cold the bench gave no figure at `wl = 2`
+  until its window was lengthened, and osc_high reads 4.159 GHz there.
 - The pump's trim ratios read 4.35 % off 1.076 a step against the 3 % row at the same crossing,
   because `icp_ref` (VDD over a resistor) rises by a quarter and the last mirror runs at a higher
   current density than at any sign-off corner.

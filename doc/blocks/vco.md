@@ -108,8 +108,20 @@ arithmetic (design notes, Noise).
 Each ring node carries a `vco_bank` of slvt PMOS gate capacitors. The gate is on the ring node and the
 source and drain form the plate, which a PMOS switch ties to `vdd`. A high band bit opens its switch and
 takes its capacitor out, so band 15 is the fastest. The four switched capacitors are binary (10, 20, 40
-and 80 fins at 100 nm length, about 0.2 fF a fin), and a fixed 40-fin capacitor sets the top band.
-The largest step is therefore the last one, from band 14 to 15, and it is largest at ff_cold.
+and 80 fins at 100 nm length, about 0.2 fF a fin), and a fixed 34-fin capacitor sets the top band.
+The largest steps come at the top of the table, and they are largest at ff_cold.
+
+A plate whose switch is off is held by a keeper, an lvt NMOS of one fin at 200 nm from the plate to
+the bank's own ring node, whose gate is the band bit. The keeper is off while the bit is low, and
+while the bit is high it conducts whenever the node is low. The open plate therefore sits between the
+rails (0.01 to 0.38 V at tt and ss_hot) at a level that does not depend on the code's history. Without
+it the plate floated, swung above vdd and kept its level for over 100 ns after the bit switched. The
+keeper leaves the open capacitor a little in, so the top band runs about 2.7 % slower at tt than with
+a floating plate, and the fixed capacitor was reduced from 40 to 34 fins to win this back.
+
+You can check the history with `make vco-history CORNER=tt`. It runs bands 12 to 15 at 0.35 V once
+with bits 3 and 2 switched 8 ns before the first band and once with them held from the start, and it
+fails when a band differs by more than 0.05 %.
 
 The bank is built from gate capacitance on purpose. An ideal capacitor follows `cscale` (0.8 at ff,
 1.2 at ss), which moves the slow bands the same way as the fast devices. The gate capacitance of the
@@ -132,22 +144,23 @@ nearest 3.2 GHz.
 | ss_cold | 1 | 2.569 | 5.032 | 77.2 | 4.20 | 17.7 | 0.697 | 82 |
 | ff_hot | 1 | 2.855 | 5.374 | 58.1 | 4.38 | 9.83 | 1.290 | 85 |
 | ff_cold | 1 | 2.659 | 5.741 | 69.3 | 5.29 | 16.5 | 1.176 | 96 |
-| tt | 2 | 2.332 | 4.724 | 67.1 | 5.01 | 13.9 | | 80 |
-| ss_hot | 2 | 2.305 | 4.162 | 62.8 | 4.42 | 10.4 | | 77 |
-| ss_cold | 2 | 2.190 | 4.486 | 75.6 | 4.80 | 18.2 | | 80 |
-| ff_hot | 2 | 2.451 | 4.911 | 53.9 | 5.02 | 10.2 | | 83 |
-| ff_cold | 2 | 2.256 | 5.196 | 66.8 | 5.91 | 17.1 | | 83 |
-| ss_hot, rscale and cscale 0.8 | 2 | 2.784 | 4.693 | 47.1 | 4.25 | 6.8 | | 80 |
-| ff_cold, rscale and cscale 1.2 | 2 | 1.686 | 4.158 | 69.2 | 6.52 | 20.6 | | 83 |
+| tt | 2 | 2.376 | 4.780 | 61.5 | 6.27 | 14.3 | | 94 |
+| ss_hot | 2 | 2.345 | 4.230 | 57.6 | 5.17 | 10.7 | | 90 |
+| ss_cold | 2 | 2.230 | 4.552 | 71.0 | 6.08 | 18.6 | | 97 |
+| ff_hot | 2 | 2.500 | 4.959 | 47.7 | 6.32 | 10.5 | | 94 |
+| ff_cold | 2 | 2.304 | 5.222 | 62.5 | 7.37 | 17.5 | | 104 |
+| ss_hot, rscale and cscale 0.8 | 2 | 2.831 | 4.777 | 43.2 | 4.76 | 6.9 | | 92 |
+| ff_cold, rscale and cscale 1.2 | 2 | 1.723 | 4.159 | 65.6 | 7.81 | 21.0 | | 96 |
 
-The `wl = 1` rows come from the earlier bank (8-fin units, 34-fin fixed capacitor). The `wl = 2` rows
-come from the present bank (10-fin units, 40-fin fixed capacitor) with a 1.5 ns plateau (vco bench,
-runs `build/osc/a_*`, schematic), and the last two rows are crossings outside the sign-off. Their
-power column was not read out. The rows `osc_low`, `osc_high` and `band_overlap` are met at every one of
-them. The tightest ends are `osc_high` at ss_hot (4.162 GHz) and at ff_cold with slow passives
-(4.158 GHz), and `osc_low` at ss_hot with fast passives (2.784 GHz). The largest step is 5.91 % at
-ff_cold (6.52 % with slow passives), above the band plan's 5.5 %, and the smallest span is 10.2 %
-at ff_hot among the corners.
+The `wl = 1` rows come from the earlier bank (8-fin units, 34-fin fixed capacitor, floating plates).
+The `wl = 2` rows come from the present bank (10-fin units, 34-fin fixed capacitor, plate keepers)
+with a 1.5 ns plateau (vco bench, scratch runs `build/osc/m_*` on this bank, schematic), and the last
+two rows are crossings outside the sign-off. Their power column was not read out. The rows `osc_low`,
+`osc_high` and `band_overlap` are met at every one of them. The tightest ends are `osc_high` at
+ff_cold with slow passives (4.159 GHz) and at ss_hot (4.230 GHz), and `osc_low` at ss_hot with fast
+passives (2.831 GHz). The largest step is 7.37 % at ff_cold (7.81 % with slow passives), above the
+band plan's 5.5 %, and the smallest overlap is 43.2 %. The lock-point table below and the model's
+counted gains were made on the earlier bank and were not run again.
 
 ### Gain at the lock points
 
