@@ -112,6 +112,7 @@ Other targets:
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make margins` | the whole sign-off again at the stated wire loads (`wl = 1`), each row's worst figure and margin set beside the last whole run at `wl = 2`, outside CI ([doc/margins.md](doc/margins.md)) |
+| `make vco-history CORNER=tt` | bands 12 to 15 with the top code bits switched inside the run against the same bands held from the start, failing past 0.05 %, outside CI |
 | `make readme-table` | copies the last whole sign-off's tables into this README |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
 | `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
