@@ -614,6 +614,14 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   released at 24 ns and the step falls at 30 ns. `ctl` moves less than 0.4 mV over the 20 ns after
   the step, and the model agrees within 3.5 % at every corner (loop, runs `a_*`).
 
+- With the wider bank and the plate keepers (see Oscillator), the counted gain reads 4.30 % off the
+  local slope at ss_cold, 4.74 % at ss_hot, 3.29 % at ff_cold and 2.89 % at tt, under the bandwidth
+  ledger's 5 %, and `bandwidth_trim` 9.7 % worst (ss_cold). Lock vctrl stays within 0.276 to
+  0.353 V and lock takes at most 2.49 us (model bench at those four corners, schematic of commit
+  11b47d1, `wl = 2`). The open plates no longer carry the code's history into the table, which the
+  earlier keeper to vdd had also mended, but the plate now stays inside the rails and the bank's
+  steps are wider; which of the two moved the figure was not separated.
+
 ## Crossings
 
 Each block's shortest bench was run once at four crossings of the ranges (`make crossings`,
