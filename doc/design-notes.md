@@ -68,6 +68,18 @@ tighter step control when it stops this way.
 | history deck, tt and ss_hot, `wl = 2` (`make vco-history` on the bank of the row above, scratch runs) | bands 12 to 15 at 0.35 V read 0.45 to 0.49 % slower at tt (0.053 to 0.075 % at ss_hot) when bits 3 and 2 switched 8 ns earlier than when they were held from the start. The open plates swung 0.37 to 0.82 V at tt, above the 0.7 V supply | the open plates float (row on floating plates) | a keeper per plate (lvt NMOS, one fin, 200 nm) from the plate to its own ring node, gated by the band bit. The bands then read within 0.013 % at tt and 0.001 % at ss_hot against the 0.05 % bar, and the open plates stay at 0.01 to 0.38 V. 38 to 45 s of CPU a corner for both runs |
 | vco bench with the keepers and the 40-fin fixed capacitor, `wl = 2` (scratch runs `k_*`) | osc_high at ff_cold with slow passives read 3.991 GHz, under the 4.0 GHz row, and 4.116 GHz at ss_hot | the keeper holds the open plate near the node's low level, where its capacitor is still partly in, so the top band runs about 2.7 % slower at tt | fixed capacitor 34 fins. osc_high then reads 4.159 GHz there and 4.230 GHz at ss_hot, and osc_low 2.831 GHz at ss_hot with fast passives (runs `m_*`). The top step at ff_cold rose to 7.37 % (7.81 % with slow passives), above the band plan's 5.5 %, which is open. The model bench was not run on this bank |
 
+A second bank was built beside the keepers and not taken (branch `bank-shared-plates`, commit
+10b70fb). Each plate is shared by the same capacitor on all eight ring nodes, whose currents into it
+cancel, and a static gate drives it to vdd (capacitor in) or vss (out), so no plate floats. The bank
+is split at bit 3, with a lower half about 1.4 times larger and a 33-fin step capacitor. On the vco
+bench at `wl = 2` it held the largest step under 5.5 % at every corner (5.30 % at ff_cold, 5.72 %
+with slow passives), against 7.37 % and 7.81 % with the keepers, and met every oscillator row at the
+five corners and both passive crossings (band 0 at 2.882 GHz at ss_hot with fast passives). Its
+history run read every band within 0.045 % of the held table at tt and ss_hot. But the model bench
+at ss_cold read the counted gain 5.98 % off the local slope (N 8 in band 7 at 0.323 V, under the
+0.3325 V tap), where the keepers' bank reads 4.30 %, so the keepers stay. Its noise estimate at tt
+was 2.15 ps (ring 1.23 ps). Runs in scratch folders of that commit, schematic, not kept.
+
 ### Gain over frequency (vco bench and scratch decks, wl = 1 unless stated)
 
 | run | failure | cause | fix |
