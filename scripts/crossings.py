@@ -18,8 +18,8 @@ CROSSINGS = [
     ("ff_cold_slow_passives", "ff_cold", {"rscale": "1.2", "cscale": "1.2"}, "fast transistors, slow passives"),
 ]
 
-# the shortest bench that holds each block
-BENCHES = ["bias", "vco", "cp", "pfd", "preset", "div", "cal", "lockdet"]
+# the shortest bench that holds each block, and the model bench for the calibration over the band table
+BENCHES = ["bias", "vco", "cp", "pfd", "preset", "div", "cal", "lockdet", "model"]
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*:?\s*(.*)$")
 

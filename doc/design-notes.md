@@ -653,6 +653,14 @@ bias) and the oscillator's is open:
   small") at ss_cold with a 0.735 V supply, so the pump rows have no figure there. The same deck
   runs at every sign-off corner.
 
+- With the wider bank and the keepers, the model bench at ss_hot with rscale and cscale 0.8 (schematic
+  of commit e5d3e80, `wl = 2`) met every row but the counted gain, which read 8.71 % off the local
+  slope for N 8 in band 2, locking at 0.418 V. There the ring current is about 1.5 times typical,
+  `vtail` runs short of headroom and the curve bends near the top of the band. The trim chose its
+  top code in five of the seven cases and `bandwidth_trim` held at 8.9 %, so the trim's range is
+  nearly spent at that crossing. The V-I stage's headroom at high ring current is the next thing to
+  mend, and the row stays listed in `signoff/pending`. The model bench now runs at every crossing.
+
 ## Noise
 
 The noise bench (`benches/noise.py`, `doc/blocks/noise.md`) gives an estimate from simulated
