@@ -248,6 +248,11 @@ Review of the plan for release 0.3 and 1.0
      - Release 0.2 already took about 540 CPU minutes with the faults, about 5 hours on a machine of
        2 cores against CI's 120 minutes.
      - medium
-     - Each bench has a CPU budget, and the new noise bench is held within 15 CPU minutes (about 8 at
-       tt). The larger cuts come with the next step.
-     - The per-bench CPU table of each whole CI run in the README.
+     - Each bench has a CPU budget (design notes, CPU budgets), the planned mismatch runs and the
+       flow included. The cal bench's holds run at a 1 ns step, and a stalled run retries on Gear
+       before the tightest charge tolerance. The divider sweep and a cold start on the visited bands
+       were tried and dropped, and the faults already sit on their shortest benches. Not met: the
+       loop bench took 1906 CPU seconds at ff_cold, and the budgets add up to about 380 CPU minutes
+       against the 240 that fit 2 cores.
+     - The per-bench CPU table of the whole CI run on e5d3e80 (README, Run time): 47 minutes 50 s on
+       8 cores, 17038 CPU seconds of benches.

@@ -576,10 +576,52 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   that must move a model row, on the model bench, the only bench that makes model rows. With the
   wider pump mirror that fault still fails `bandwidth_trim` (71.1 % at tt, model bench on a patched
   copy of commit 8618ca8).
+- The whole `.ci/run` on a clean clone of e5d3e80 (`wl = 2`, the wider bank with keepers, the cal
+  split, Gear in the retry ladder) took 47 minutes 50 s on 8 cores: 2396 s for the benches and 447 s
+  for the faults, 17038 CPU seconds of benches. Benches whose decks did not change took 1.1 to 1.3
+  times their CPU of the run at `wl = 2` on 2b377d1 (div 367 s against 297 at tt, preset 207 against
+  188), so this machine ran slower than on that run. The loop bench took 1306 to 1404 CPU seconds a
+  corner, against 941 to 1008 on 2b377d1, and 1906 at ff_cold, over the 30 CPU minutes that a bench
+  may take at one corner: its fit took 571 s against 492 s at tt, three of the short oscillator runs
+  that place the preset stalled (one ran at `chgtol=1e-16`), its first alignment run stalled on trap and ran at `trtol=1`, and the
+  ten-cycle runs that kept that control took 355 and 336 s against 236 s at tt. The settling run took
+  352 s against 324 s at tt. Open: the stalls at ff_cold, where the whole-loop deck stops on trap at
+  a band-code driver (Doubled wire loads), are the next cut; the cold start on visited bands alone
+  was tried and dropped (above).
+
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
   on Python's path and `benches/model.py` shadows the model package, and with that mended the
   behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
   4.16 GHz), so its preset search fails. It is outside CI and not mended yet.
+
+### CPU budgets
+
+Each bench's budget is its CPU a corner on this machine in the whole CI run on e5d3e80, rounded up,
+with the loop bench's held at the limit. A machine up to 1.9 times slower would take the budget
+times 1.9, which stays within the 30 CPU minutes a corner for every bench but the loop bench. The
+mismatch runs and the flow are not built yet, and their budgets are planned figures.
+
+| bench | corners | CPU a corner in the run (s) | budget a corner (CPU min) |
+|---|---|---|---|
+| loop | 5 | 1306 to 1906 | 30 (the limit; 1906 s at ff_cold is over it) |
+| model | 5 | 516 to 571 | 10 |
+| noise | tt | 536 | 10 |
+| cal | 5 | 351 to 472 | 8 |
+| div | 5 | 324 to 406 | 7 |
+| preset | 5 | 177 to 207 | 4 |
+| lockdet | 5 | 147 to 189 | 4 |
+| vco | 5 | 103 to 122 | 2.5 |
+| quad | tt | 99 | 2 |
+| bias, pfd, cp | 5 | 7 to 26 | 0.5 each |
+| logic | tt | Icarus only, about 5 s | 0.5 |
+| planted faults | as their benches | 447 s of wall time in the run | 8 minutes of wall time |
+| cp_mc (pump mismatch, planned) | tt | not built | 10 over its 30 seeds |
+| quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
+| flow (logic through OpenROAD, planned) | slow and fast | not built | 10 |
+
+The sum of the budgets with the planned runs is about 380 CPU minutes, which fits CI's 60 minutes on
+8 cores but not the aim of 30 minutes, nor 2 cores inside CI's 120 minutes (review W4). That aim is
+not met.
 
 ## Model and calibration
 
