@@ -465,7 +465,14 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
 - Every other row held. The PFD's reset pulse grew from 67 to 92 ps at ss_hot (limit 120) and the
   pump amplifier's phase margin fell from 67.8 to 63.5 degrees at ff_cold, as in release 0.2. The
   jitter estimate read 2.27 ps against 2.28 ps at `wl = 1`. `make margins` sets every row beside
-  its figure at `wl = 1` (Margins).
+  its figure at `wl = 1`. On the final design of this step (e5d3e80) its run at `wl = 1` was started
+  after the CI run and stopped unfinished to leave the machine to the crossing runs, so no margins
+  table is committed yet.
+- The CI run on e5d3e80 met every built row at `wl = 2`. Against the CI run on b0ebec7 at `wl = 1`
+  (before the lock detector, bank and pump changes), the static phase error rose to 4.23 ps at
+  ss_cold (2.23 ps worst before, limit 8, stretch goal 4), the pump amplifier's phase margin fell
+  to 58.0 degrees at ff_cold (the wider pump mirror) and lock vctrl sits at 0.2759 V at ss_cold
+  (0.27 V limit). These two runs differ in both load and design, so they do not separate the two.
 
 ## Run time
 
