@@ -685,9 +685,11 @@ not met.
 
 ## Crossings
 
-Each block's shortest bench was run once at four crossings of the ranges (`make crossings`,
-`doc/crossings.md`, schematic, `wl = 1`). These failed. The pump's two are mended (Charge pump and
-bias) and the oscillator's is open:
+Each block's shortest bench, and the model bench, run once at four crossings of the ranges
+(`make crossings`, `doc/crossings.md`, schematic). The first run (commit 8deec15, `wl = 1`) found the
+three failures below, all now mended. The rerun at `wl = 2` from commit 47ca39f (the circuits of the
+CI run on e5d3e80) met every row at every crossing but the counted gain at ss_hot with fast passives,
+the last item below.
 
 - The oscillator's lowest band read 3.22 GHz at 0.25 V against the 3.0 GHz row at ss_hot with
   fast passives (rscale and cscale 0.8), and 3.089 GHz at `wl = 2`. Every share of the ring
@@ -697,10 +699,12 @@ bias) and the oscillator's is open:
   until its window was lengthened, and osc_high reads 4.159 GHz there.
 - The pump's trim ratios read 4.35 % off 1.076 a step against the 3 % row at the same crossing,
   because `icp_ref` (VDD over a resistor) rises by a quarter and the last mirror runs at a higher
-  current density than at any sign-off corner.
+  current density than at any sign-off corner. Mended with the mirror at half the density (Charge
+  pump and bias).
 - The pump's loop-gain deck (`cp_ac`) stopped in its transient operating point ("timestep too
   small") at ss_cold with a 0.735 V supply, so the pump rows have no figure there. The same deck
-  runs at every sign-off corner.
+  runs at every sign-off corner. Mended by a power-up run whose end state is the deck's `.nodeset`
+  (Charge pump and bias).
 
 - With the wider bank and the keepers, the model bench at ss_hot with rscale and cscale 0.8 (schematic
   of commit e5d3e80, `wl = 2`) met every row but the counted gain, which read 8.71 % off the local
@@ -708,7 +712,7 @@ bias) and the oscillator's is open:
   `vtail` runs short of headroom and the curve bends near the top of the band. The trim chose its
   top code in five of the seven cases and `bandwidth_trim` held at 8.9 %, so the trim's range is
   nearly spent at that crossing. The V-I stage's headroom at high ring current is the next thing to
-  mend, and the row stays listed in `signoff/pending`. The model bench now runs at every crossing.
+  mend, and the row stays listed in `signoff/pending`. The crossing rerun read the same 8.71 %.
 
 ## Noise
 
