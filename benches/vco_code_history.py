@@ -20,11 +20,10 @@ LIMIT_PCT = 0.05
 CELLS = ("bias", "vco_vi", "vco_cell", "vco_bank", "outbuf", "prescaler")
 
 
-def bands(corner, held):
+def bands(corner, start, held):
     """Frequencies (GHz) of bands 12 to 15 at 0.35 V, and the range of one cell's plates 3 and 2 in the last plateau."""
     label = "held from the start" if held else "switched at 2 ns"
     print(f"bands {BANDS[0]} to {BANDS[-1]} at {corner.name}, bits 3 and 2 {label}", flush=True)
-    start = vco.filter_start(vco.filter_levels(corner), "xvco.xvi", corner.vdd)
     name = "vco_code_history"
     sim.run(corner, "benches/vco_code_history.sp", name, outputs=[f"{name}.dat"], extra=start,
             params={"start": f"{START:g}", "wait": f"{WAIT:g}", "plateau": f"{PLATEAU:g}", "held": str(int(held))})
@@ -47,13 +46,12 @@ def main():
     args = parser.parse_args()
 
     # set up the corner with the oscillator's cells
-    corner = sim.local_corner(args.corner, sim.ROOT / args.out / args.corner, wl=args.wl)
-    cells = "\n".join((sim.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
-    (corner.folder / "cells.spice").write_text(cells)
+    corner = sim.local_corner(args.corner, sim.ROOT / args.out / args.corner, wl=args.wl, cells=CELLS)
 
-    # run both code histories
-    switched, plates = bands(corner, held=False)
-    held, _ = bands(corner, held=True)
+    # run both code histories from the same settled gate filters
+    start = vco.filter_start(vco.filter_levels(corner), "xvco.xvi", corner.vdd)
+    switched, plates = bands(corner, start, held=False)
+    held, _ = bands(corner, start, held=True)
 
     # compare each band
     worst = 0.0

@@ -275,11 +275,12 @@ def substitute(value, variables):
         raise SimError(f"corner parameter '{value}' is not a number") from None
 
 
-def local_corner(name, folder, wl=None, config=CONFIG):
-    """A corner set up as signoff would, for runs made outside it (make targets); the netlist is left empty.
+def local_corner(name, folder, wl=None, config=CONFIG, cells=()):
+    """A corner set up as signoff would, for runs made outside it (make targets).
 
     The options and variables come from the sign-off configuration, the corner from the limits file
-    that it includes. wl, when given, stands in for the configuration's wl.
+    that it includes. wl, when given, stands in for the configuration's wl. The netlist holds the
+    named leaf blocks of spice/, and is left empty when none is named.
     """
     import tomllib
 
@@ -310,7 +311,8 @@ def local_corner(name, folder, wl=None, config=CONFIG):
               f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value:g}" for key, value in params.items()]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
-    (folder / "cells.spice").write_text("* no cells\n")
+    (folder / "cells.spice").write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+                                        or "* no cells\n")
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
     init += [f"osdi {ROOT / osdi}" for osdi in spice.get("osdi", [])]

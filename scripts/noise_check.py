@@ -170,11 +170,6 @@ def plan(record, cycles, floor_cycles):
 
 
 # one run
-def cell_netlist(folder):
-    text = "".join((sim.ROOT / "spice" / f"{block}.sp").read_text() + "\n" for block in LEAVES)
-    (folder / "cells.spice").write_text(text)
-
-
 def oscillator_run(corner, record, name, run, commit):
     """One free-running transient at the record's band and lock point with the run's sources."""
     period = float(record["period"])
@@ -496,8 +491,7 @@ def main():
                      f"{squared(runs[name]['predicted'])} ps^2 a cycle")
 
         # the runs, side by side in folders of their own
-        corner = sim.local_corner(CORNER, sim.ROOT / args.out)
-        cell_netlist(corner.folder)
+        corner = sim.local_corner(CORNER, sim.ROOT / args.out, cells=LEAVES)
         parts = {name: corner.part(name) for name in runs}
         if args.reuse:
             done = {name: finished_run(parts[name].folder, run) for name, run in runs.items()}

@@ -152,6 +152,16 @@ def test_local_corner_reads_the_project_configuration(tmp_path, monkeypatch):
     assert corner.wl == float(settings["vars"]["wl"]) and corner.vdd == 0.7
 
 
+def test_local_corner_writes_the_named_leaf_blocks(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    sim.local_corner("tt", tmp_path / "empty")
+    assert (tmp_path / "empty/cells.spice").read_text() == "* no cells\n"
+    sim.local_corner("tt", tmp_path / "run", cells=("vco_bank", "outbuf"))
+    netlist = (tmp_path / "run/cells.spice").read_text()
+    assert ".subckt vco_bank " in netlist and ".subckt outbuf " in netlist
+    assert netlist.index(".subckt vco_bank ") < netlist.index(".subckt outbuf ")
+
+
 def test_local_corner_refuses_an_unknown_corner_or_variable(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(sim.SimError, match="no corner"):
