@@ -714,6 +714,35 @@ the last item below.
   nearly spent at that crossing. The V-I stage's headroom at high ring current is the next thing to
   mend, and the row stays listed in `signoff/pending`. The crossing rerun read the same 8.71 %.
 
+### Counted gain at ss_hot with fast passives
+
+The bend was taken apart with scratch decks at that crossing (schematic, `wl = 2`, commit a0c42a0,
+`build/work/vi`, not kept): the oscillator in one band with `vctrl` ramped from 0.2 to 0.5 V over
+60 ns, the frequency read from each tap period, and the logic's secant between the 0.35 and 0.45 V
+taps (scaled with VDD) set against the local slope at each possible lock point up to 0.43 V. That
+estimate gives 8.3 % at 0.42 V in band 2, beside the model bench's 8.71 % at 0.418 V.
+
+- Where it comes from. With `vtail` held, the V-I stage's gain rises from 1.37 to 1.48 mA/V over
+  0.30 to 0.44 V, so the stage alone does not bend. In the ring `vtail` climbs from 0.516 to
+  0.535 V over that span, 0.157 to 0.138 V below VDD, and the output sources, near weak inversion,
+  lose current fast there: their output conductance grows from about 1.2 mS at 0.50 V to 2.9 mS at
+  0.54 V. Against the ring's supply resistance of about 190 ohm that takes 20 to 40 % of the gain
+  away, more at the top. The ring's own frequency per current falls about 5 % over the same span
+  (ring fed by an ideal source, same crossing).
+- Attempt 1, wider and longer output sources. Every mirror device of the stage at twice and four
+  times the fins (l = 40n), and at l = 80n and 120n with the fins scaled to keep W/L: the loss from
+  0.50 to 0.54 V fell from 8.4 % to 4.6 % (four times the fins, DC), but the ring current rose 7 %
+  with it and the estimate read 7.2 % at 0.42 V (7.5 % at twice the fins). Not enough.
+- Attempt 2, a ring current that does not follow the resistors. As its best case, the same ramp at
+  ss_hot with rscale 1.0 (band 5, `vtail` 0.50 to 0.51 V) still gives 5.5 % at 0.42 V and 7.3 % at
+  0.43 V, over the row, so taking the resistor spread out of the current cannot meet it alone. The
+  sign-off corner ss_hot runs with slow passives, which lowers the current, and reads 4.74 %.
+- Attempt 3, stronger ring devices. The ring stage at l = 40n with 1.25 times the fins lowers `vtail`
+  by 55 mV at the same current, and the estimate reads 4.1 % at 0.42 V and 5.5 % at 0.43 V. The
+  ring then runs 19 % faster at the same current, so the bank and its fixed capacitance must grow to
+  bring the bands back over 2.5 to 4.2 GHz, and the quadrature, noise and range rows must be run
+  again. That is the fix taken forward: a ring redesign for headroom, with the row listed until then.
+
 ## Noise
 
 The noise bench (`benches/noise.py`, `doc/blocks/noise.md`) gives an estimate from simulated
