@@ -741,7 +741,24 @@ estimate gives 8.3 % at 0.42 V in band 2, beside the model bench's 8.71 % at 0.4
   by 55 mV at the same current, and the estimate reads 4.1 % at 0.42 V and 5.5 % at 0.43 V. The
   ring then runs 19 % faster at the same current, so the bank and its fixed capacitance must grow to
   bring the bands back over 2.5 to 4.2 GHz, and the quadrature, noise and range rows must be run
-  again. That is the fix taken forward: a ring redesign for headroom, with the row listed until then.
+  again.
+- Attempt 4, that ring with the bank re-centred (branch `ring-headroom`, not merged): ring devices at
+  l = 40n with twice the fins, the switched capacitors and their switches 1.6 times as wide. At
+  ff_cold with slow passives the ring current is lowest, `vtail` falls to 0.31 V, and the tap
+  buffer, whose high-threshold pull-up is sized for a ring top near 0.5 V, stopped toggling below
+  0.30 V on the control. With the buffer's pull-down at 8 fins in place of 4 and the fixed bank
+  capacitor at 24 fins in place of 34, the vco bench met its rows at the five corners and the four
+  crossings (worst `osc_low` 2.82 GHz at ss_hot with fast passives, worst `osc_high` 4.26 GHz at
+  ff_cold with slow passives), the quadrature bench read 0.0007 ps at tt, and the model bench met
+  the counted gain at ss_hot with fast passives (4.53 %), tt (2.35 %), ss_hot (3.63 %), ff_hot
+  (1.92 %) and ff_cold (2.83 %). It missed at ss_cold, 5.94 % for N 10 in band 15 locking at
+  0.326 V, below the middle tap: the V-I stage's control device starts at the low end there and its
+  curve expands between 0.2 and 0.3 V, which the bend of the old ring had partly hidden. At ff_cold
+  with slow passives the model bench gave no figure, because band 0 at 0.2 V had no period. The
+  jitter estimate read 2.41 ps at tt with the first bank of this attempt (noise bench). The ring
+  is not merged: it trades the crossing for a sign-off corner. The control device's low end and the
+  spread of the ring current over corners and passives must be taken with it (a share that does not
+  follow the resistors squared, and a pre-biased control device), and the row stays listed until then.
 
 ## Noise
 
