@@ -59,6 +59,11 @@ xpll vdd 0 pd ref s1 s0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 hold pre
 + calen q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ldsel1 ldsel0
 + ck0 ck90 ck180 ck270 fb early late pll
 
+* flag wire loads
+* An open flag is a node of drain capacitance alone, where trap steps into a NaN at ff_cold.
+Cwearly early 0 {1f*wl}
+Cwlate late 0 {1f*wl}
+
 * preset the filter
 .ic v(xpll.vctrl)={vctrl0} v(xpll.c1)={vctrl0}
 

@@ -37,6 +37,8 @@ cs90 ck90 0 20f
 cs180 ck180 0 20f
 cs270 ck270 0 20f
 Cwhold hold 0 {1f*wl}
+* An open fb is a node of drain capacitance alone, where trap steps into a NaN at ff_cold.
+Cwfb fb 0 {1f*wl}
 
 * start from zero with the supplies, so that the preset holds at every corner
 .tran {max_step} {t_stop} 0 {max_step} uic
