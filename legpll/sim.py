@@ -84,9 +84,8 @@ def deck_text(deck, params=None, extra=""):
 
 # tighter step control for a retry: trap on the compact models can step into a state that evaluates
 # to NaN, which shows as "timestep too small" at a node that is not moving
-# Gear comes before the tightest charge tolerance, which takes about five times the CPU. At ff_cold and
-# doubled wire loads the whole-loop deck stalls on trap at a band-code driver 3 ns in, with either
-# trtol, and runs on gear in about the time of a trap run that does not stall.
+# Gear comes before the tightest charge tolerance, which takes about five times the CPU. The node that
+# ngspice names in a stall is the first in the netlist that the NaN reaches, not where it arose.
 RETRIES = ("", ".options trtol=1", ".options method=gear", ".options trtol=1 chgtol=1e-16")
 
 # CPU seconds of every ngspice run in this process, and of the calling thread's last run()
