@@ -596,6 +596,33 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   a band-code driver (Doubled wire loads), are the next cut; the cold start on visited bands alone
   was tried and dropped (above).
 
+- The stalls of the loop bench at ff_cold came from two bench nets that had no wire load: the lock
+  detector's flags `early` and `late` in the whole-loop deck (`benches/loop.sp`) and the divider's
+  `fb` in the oscillator deck (`benches/loop_vco.sp`). Each was a node of drain capacitance alone.
+  On trap its voltage rose about 25 mV over the supply and then fell 0.37 V in one 3 ps step (`early`,
+  3.03 ns into the first alignment run), and the next step's solution was NaN. ngspice names the
+  first node in the netlist that the NaN reaches, so the stall was reported at the band-code driver
+  (`xb3.xbit.mid`), then at `band3` when that driver lost its first inverter, and at `xbias.pdb`
+  with ideal sources on the code lines, while the time of the stall stayed put. The code drivers are
+  not the cause and `benches/drivers.sp` is unchanged. Fix (commit 9223b33): each of those nets
+  carries the 1 fF wire load (`{1f*wl}`), as the loop's other nets do. At ff_cold every oscillator,
+  alignment and ten-cycle run then went through on trap. The bench took 1588 CPU seconds against
+  1916 before (runs `build/loop_ff_cold_3` and `build/loop_ff_cold_1`, schematic, this machine with
+  other runs beside it). The alignment runs took 50 and 53 s against 137 and 117 s, the ten-cycle
+  runs 205 and 191 s against 389 and 376 s, and the preset search 20 s against 78 s. The fit took
+  691 s against 479 s on the same decks, because three bench runs and other work shared the machine,
+  so with the earlier fit the bench would take about 1380 s. The static phase error at ff_cold reads
+  1.494 ps against 1.529 ps and the model error 2.81 % against 2.74 %, since the preset search now
+  runs on trap throughout (preset 0.33928 V against 0.33852 V). At tt every row reads as before
+  (static phase error 0.0073 ps, power 1.1329 mW, model error 5.85 %). The ten-cycle runs' pumped
+  charge moved by 0.03 % and their mean offset by 0.02 ps, from the flag loads (run `build/loop_tt_3`,
+  1551 CPU seconds, against 1558 s for a copy of commit a0c42a0 outside the worktree). The other
+  corners and the settling deck, whose flags are also open, were not run or changed.
+- Tried and dropped: Gear as the loop bench's first retry, ahead of `trtol=1`. On the first
+  alignment deck at ff_cold, Gear took 60 s of CPU against 107 s for `trtol=1`, but it reads the
+  oscillator 0.10 to 0.15 % slower than trap. The preset search then switched between the two
+  methods and missed 5e-4 in its four runs, so the bench failed (run `build/loop_ff_cold_2`).
+
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
   on Python's path and `benches/model.py` shadows the model package, and with that mended the
   behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
