@@ -609,7 +609,7 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   alignment and ten-cycle run then went through on trap. The bench took 1588 CPU seconds against
   1916 before (runs `build/loop_ff_cold_3` and `build/loop_ff_cold_1`, schematic, this machine with
   other runs beside it). The alignment runs took 50 and 53 s against 137 and 117 s, the ten-cycle
-  runs 205 and 191 s against 389 and 376 s, and the preset search 20 s against 78 s. The fit took
+  runs 205 and 191 s against 389 and 376 s, and the preset search 20 s against 79 s. The fit took
   691 s against 479 s on the same decks, because three bench runs and other work shared the machine,
   so with the earlier fit the bench would take about 1380 s. The static phase error at ff_cold reads
   1.494 ps against 1.529 ps and the model error 2.81 % against 2.74 %, since the preset search now
@@ -620,7 +620,7 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   corners and the settling deck, whose flags are also open, were not run or changed.
 - Tried and dropped: Gear as the loop bench's first retry, ahead of `trtol=1`. On the first
   alignment deck at ff_cold, Gear took 60 s of CPU against 107 s for `trtol=1`, but it reads the
-  oscillator 0.10 to 0.15 % slower than trap. The preset search then switched between the two
+  oscillator 0.08 to 0.15 % slower than trap and `trtol=1`. The preset search then switched between the two
   methods and missed 5e-4 in its four runs, so the bench failed (run `build/loop_ff_cold_2`).
 
 - `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
