@@ -74,6 +74,8 @@ cw_vctrl vctrl 0 {1f*wl}
 cw_c1 c1 0 {1f*wl}
 cw_fb fb 0 {1f*wl}
 cw_ref ref 0 {1f*wl}
+cw_early early 0 {1f*wl}
+cw_late late 0 {1f*wl}
 
 * preset the filter
 .ic v(vctrl)={vctrl0} v(c1)={vctrl0}

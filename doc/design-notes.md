@@ -616,8 +616,9 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   runs on trap throughout (preset 0.33928 V against 0.33852 V). At tt every row reads as before
   (static phase error 0.0073 ps, power 1.1329 mW, model error 5.85 %). The ten-cycle runs' pumped
   charge moved by 0.03 % and their mean offset by 0.02 ps, from the flag loads (run `build/loop_tt_3`,
-  1551 CPU seconds, against 1558 s for a copy of commit a0c42a0 outside the worktree). The other
-  corners and the settling deck, whose flags are also open, were not run or changed.
+  1551 CPU seconds, against 1558 s for a copy of commit a0c42a0 outside the worktree). The settling
+  deck's flags, which were also open, then took the same load, so that every net of the loop decks
+  carries one. The other corners were not run alone.
 - Tried and dropped: Gear as the loop bench's first retry, ahead of `trtol=1`. On the first
   alignment deck at ff_cold, Gear took 60 s of CPU against 107 s for `trtol=1`, but it reads the
   oscillator 0.08 to 0.15 % slower than trap and `trtol=1`. The preset search then switched between the two
