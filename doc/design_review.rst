@@ -251,8 +251,8 @@ Review of the plan for release 0.3 and 1.0
      - Each bench has a CPU budget (design notes, CPU budgets), the planned mismatch runs and the
        flow included. The cal bench's holds run at a 1 ns step, and a stalled run retries on Gear
        before the tightest charge tolerance. The divider sweep and a cold start on the visited bands
-       were tried and dropped, and the faults already sit on their shortest benches. Not met: the
-       loop bench took 1906 CPU seconds at ff_cold, and the budgets add up to about 380 CPU minutes
-       against the 240 that fit 2 cores.
-     - The per-bench CPU table of the whole CI run on e5d3e80 (README, Run time): 47 minutes 50 s on
-       8 cores, 17038 CPU seconds of benches.
+       were tried and dropped, and the faults already sit on their shortest benches. The loop decks'
+       open flag and feedback nets carry their wire load, so trap no longer stalls at ff_cold. Not
+       met: the budgets add up to about 370 CPU minutes against the 240 that fit 2 cores.
+     - The per-bench CPU table of the whole CI run on 2afe57c (README, Run time): 46 minutes 52 s on
+       8 cores, 17179 CPU seconds of benches, the loop bench 1321 to 1496 CPU seconds a corner.

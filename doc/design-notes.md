@@ -465,9 +465,14 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
 - Every other row held. The PFD's reset pulse grew from 67 to 92 ps at ss_hot (limit 120) and the
   pump amplifier's phase margin fell from 67.8 to 63.5 degrees at ff_cold, as in release 0.2. The
   jitter estimate read 2.27 ps against 2.28 ps at `wl = 1`. `make margins` sets every row beside
-  its figure at `wl = 1`. On the final design of this step (e5d3e80) its run at `wl = 1` was started
-  after the CI run and stopped unfinished to leave the machine to the crossing runs, so no margins
-  table is committed yet.
+  its figure at `wl = 1`.
+- On the final design of this step (commit 2afe57c) `make margins` set the whole run at `wl = 1`
+  beside CI's run at `wl = 2` (`doc/margins.md`, schematic, model and logic bench as each row says).
+  Every row met at `wl = 1` is met at `wl = 2`. The rows that moved most toward their limits are
+  `osc_high` (4.525 to 4.230 GHz at ss_hot), `pfd_reset_max` (67 to 92 ps), `cp_amp_pm` (62.2 to
+  58.0 degrees at ff_cold), `static_phase` (3.13 to 4.22 ps at ss_cold) and lock `vctrl` at ss_cold
+  (0.295 to 0.2759 V, 6 mV over the row). `review_gain_slope` reads 4.74 % at ss_hot (4.33 % at
+  ss_cold at `wl = 1`), 0.26 % inside its row.
 - The CI run on e5d3e80 met every built row at `wl = 2`. Against the CI run on b0ebec7 at `wl = 1`
   (before the lock detector, bank and pump changes), the static phase error rose to 4.23 ps at
   ss_cold (2.23 ps worst before, limit 8, stretch goal 4), the pump amplifier's phase margin fell
@@ -619,6 +624,11 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   1551 CPU seconds, against 1558 s for a copy of commit a0c42a0 outside the worktree). The settling
   deck's flags, which were also open, then took the same load, so that every net of the loop decks
   carries one. The other corners were not run alone.
+- The whole `.ci/run` on a clean clone of 2afe57c (the flag loads above, `wl = 2`) took 46 minutes
+  52 s on 8 cores: 2286 s for the benches and 501 s for the faults, 17179 CPU seconds of benches.
+  The loop bench took 1321 to 1496 CPU seconds a corner, 1496 s at ff_cold against 1906 s in the run
+  on e5d3e80, so no bench is over the 30 CPU minutes a corner. The cal bench took 389 to 567 s
+  against 351 to 472 s on the same decks, from the machine's own spread.
 - Tried and dropped: Gear as the loop bench's first retry, ahead of `trtol=1`. On the first
   alignment deck at ff_cold, Gear took 60 s of CPU against 107 s for `trtol=1`, but it reads the
   oscillator 0.08 to 0.15 % slower than trap and `trtol=1`. The preset search then switched between the two
@@ -631,30 +641,32 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
 
 ### CPU budgets
 
-Each bench's budget is its CPU a corner on this machine in the whole CI run on e5d3e80, rounded up,
-with the loop bench's held at the limit. A machine up to 1.9 times slower would take the budget
-times 1.9, which stays within the 30 CPU minutes a corner for every bench but the loop bench. The
-mismatch runs and the flow are not built yet, and their budgets are planned figures.
+Each bench's budget is its CPU a corner on this machine in the whole CI run on 2afe57c, rounded up.
+The CPU of a bench that did not change moves by up to 1.2 times between whole runs on this machine
+(cal 567 against 472 s at ff_cold), and by up to 1.9 times between machines. On a machine 1.9 times
+slower every bench but the loop bench stays within the 30 CPU minutes a corner; the loop bench would
+take about 47. The mismatch runs and the flow are not built yet, and their budgets are planned
+figures.
 
 | bench | corners | CPU a corner in the run (s) | budget a corner (CPU min) |
 |---|---|---|---|
-| loop | 5 | 1306 to 1906 | 30 (the limit; 1906 s at ff_cold is over it) |
-| model | 5 | 516 to 571 | 10 |
-| noise | tt | 536 | 10 |
-| cal | 5 | 351 to 472 | 8 |
-| div | 5 | 324 to 406 | 7 |
-| preset | 5 | 177 to 207 | 4 |
-| lockdet | 5 | 147 to 189 | 4 |
-| vco | 5 | 103 to 122 | 2.5 |
-| quad | tt | 99 | 2 |
-| bias, pfd, cp | 5 | 7 to 26 | 0.5 each |
+| loop | 5 | 1321 to 1496 | 25 |
+| model | 5 | 501 to 569 | 10 |
+| noise | tt | 583 | 10 |
+| cal | 5 | 389 to 567 | 10 |
+| div | 5 | 298 to 386 | 7 |
+| preset | 5 | 210 to 241 | 5 |
+| lockdet | 5 | 143 to 166 | 4 |
+| vco | 5 | 108 to 119 | 2.5 |
+| quad | tt | 110 | 2 |
+| bias, pfd, cp | 5 | 7 to 24 | 0.5 each |
 | logic | tt | Icarus only, about 5 s | 0.5 |
-| planted faults | as their benches | 447 s of wall time in the run | 8 minutes of wall time |
+| planted faults | as their benches | 501 s of wall time in the run | 9 minutes of wall time |
 | cp_mc (pump mismatch, planned) | tt | not built | 10 over its 30 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
 | flow (logic through OpenROAD, planned) | slow and fast | not built | 10 |
 
-The sum of the budgets with the planned runs is about 380 CPU minutes, which fits CI's 60 minutes on
+The sum of the budgets with the planned runs is about 370 CPU minutes, which fits CI's 60 minutes on
 8 cores but not the aim of 30 minutes, nor 2 cores inside CI's 120 minutes (review W4). That aim is
 not met.
 
