@@ -22,7 +22,9 @@ RUNS = (
 )
 # first rising tap edge; en rises 175 ps after one edge and 325 ps before the next at 2.0 GHz
 START = 1.7e-9
-RISE = 6e-9
+# En stays low for 1 ns between the first window and the counted one, so that few tap pulses run
+# idle. The clear pulse on its rise lasts about 0.1 ns.
+RISE = 4.5e-9
 READ_DELAY = 5e-9
 # The gate opens and closes about 0.1 ns after en does, and the oscillator is not locked to en,
 # so an edge this close to either end of the window may count either way.
@@ -34,6 +36,13 @@ RUNNING = 100000
 # trtol=1.
 MAX_STEP = 20e-12
 RETRIES = ("", ".options chgtol=1e-16", ".options trtol=1 chgtol=1e-16")
+# The counter deck loosens chgtol to 3e-15 while the tap alone switches, from LOOSEN_LAG after en
+# rises to FALL_LEAD before it falls or to the end of the burst's last source period. There it takes
+# about 0.7 times the iterations of 1e-15. 3e-15 stalls on the en edges at tt, and 5e-15 on the tap
+# edges at ss_cold. A stalled run is repeated at 1e-15 throughout, then as with RETRIES.
+LOOSEN_LAG = 1e-9
+STEP_CONTROLS = ("tight=1e-15 loose=3e-15", "tight=1e-15 loose=1e-15", "tight=1e-16 loose=1e-16",
+                 "tight=1e-16 loose=1e-16 trtol=1")
 # A stopped tap leaves the counter static, so the hold between the burst and the window's close is
 # run on its own with a longer step, started from the node voltages that the burst left and handing
 # its own on to a run at the fine step from FALL_LEAD before en falls. The burst's run goes on
@@ -46,7 +55,7 @@ SOURCE_NODES = ("vdd", "source", "ensource")
 
 
 def measured(log, name):
-    """One .meas result from a run's log."""
+    """One measurement from a run's log."""
     match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.e]+)", log)
     if not match:
         raise sim.SimError(f"{name} was not measured")
@@ -81,11 +90,50 @@ def tap_edges(third, fourth, last, freq):
     return third + period * np.arange(round(spans) + 1)
 
 
-def read_lines(vdd, read):
-    """.meas lines for the window's close and the bits' levels at read."""
-    lines = [f".meas tran en_off when v(en)={0.5 * vdd:.6g} fall=last"]
-    lines += [f".meas tran level{bit} find v(q{bit}) at={read:.6g}" for bit in range(10, -1, -1)]
+def edge_lines(vdd, start):
+    """Control-mode measurements of the tap's third, fourth and last rises after start, and of en's second rise."""
+    lines = [f"meas tran tap_first when v(tap)={0.5 * vdd:.6g} rise=3 td={start:.6g}",
+             f"meas tran tap_next when v(tap)={0.5 * vdd:.6g} rise=4 td={start:.6g}",
+             f"meas tran tap_last when v(tap)={0.5 * vdd:.6g} rise=last td={start:.6g}",
+             f"meas tran en_on when v(en)={0.5 * vdd:.6g} rise=2"]
     return "\n".join(lines)
+
+
+def read_lines(vdd, read, command=".meas"):
+    """Measurements of the window's close and of the bits' levels at read, as .meas lines or with another command."""
+    lines = [f"{command} tran en_off when v(en)={0.5 * vdd:.6g} fall=last"]
+    lines += [f"{command} tran level{bit} find v(q{bit}) at={read:.6g}" for bit in range(10, -1, -1)]
+    return "\n".join(lines)
+
+
+def step_params(controls):
+    """The counter deck's .param values for one entry of STEP_CONTROLS."""
+    params = {}
+    for item in controls.split():
+        name, _, value = item.partition("=")
+        if not name or not value:
+            raise sim.SimError(f"step control '{item}' is not name=value")
+        params[name] = value
+    return params
+
+
+def run_counter(corner, name, params, measurements):
+    """The counter deck with its tolerance schedule, repeated with each entry of STEP_CONTROLS while it stalls.
+
+    measurements go into a control block of their own after the run.
+    """
+    loosen, tighten, stop = (float(params[key]) for key in ("loosen", "tighten", "stop"))
+    if not loosen < tighten < stop:
+        raise sim.SimError(f"{name}: chgtol is loosened at {loosen * 1e9:.2f} ns and tightened at "
+                           f"{tighten * 1e9:.2f} ns, which must come in that order before the run stops at "
+                           f"{stop * 1e9:.2f} ns")
+    block = "\n".join([".control", measurements, ".endc"])
+
+    def attempt(controls):
+        return sim.run(corner, "benches/cal.sp", name, params=params | step_params(controls),
+                       outputs=["cal.dat", "cal.ic"], extra=block, retries=("",))
+
+    return sim.with_retries(name, attempt, STEP_CONTROLS)
 
 
 def held_state(path):
@@ -119,12 +167,13 @@ def count_at(corner, figure, freq, count, idle, window):
     print(f"{figure}: {freq / 1e9:.1f} GHz over {window * 1e9:.0f} ns, the tap {stopped}", file=sys.stderr)
     fine = f"{min(0.1 / freq, MAX_STEP):.3g}"
     params = {"freq": f"{freq:.6g}", "start": f"{source_start(freq, idle):.6g}", "pulses": pulses, "idle": idle,
-              "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}", "tmax": fine}
+              "rise": f"{RISE:.6g}", "fall": f"{fall:.6g}", "tmax": fine, "loosen": f"{RISE + LOOSEN_LAG:.6g}"}
 
     # the whole window in one run while the tap runs on; a burst, the hold and the close otherwise
     if count is None:
-        log = sim.run(corner, "benches/cal.sp", figure, outputs=["cal.dat"], retries=RETRIES,
-                      params=params | {"stop": f"{read + 100e-12:.6g}"}, extra=read_lines(corner.vdd, read))
+        whole = {"stop": f"{read + 100e-12:.6g}", "tighten": f"{fall - FALL_LEAD:.6g}"}
+        measurements = edge_lines(corner.vdd, source_start(freq, idle)) + "\n" + read_lines(corner.vdd, read, "meas")
+        log = run_counter(corner, figure, params | whole, measurements)
         closed, shift = log, 0.0
     else:
         log, closed, shift = held_count(corner, figure, freq, pulses, idle, params, fall, read)
@@ -158,8 +207,8 @@ def held_count(corner, figure, freq, pulses, idle, params, fall, read):
     if not burst_end + HOLD_STEP < close:
         raise sim.SimError(f"{figure}: the tap stops at {burst_end * 1e9:.1f} ns, too late for a hold before "
                            f"{close * 1e9:.1f} ns")
-    burst = sim.run(corner, "benches/cal.sp", f"{figure}_burst", outputs=["cal.dat", "cal.ic"], retries=RETRIES,
-                    params=params | {"stop": f"{burst_end:.6g}"})
+    tail = {"stop": f"{burst_end:.6g}", "tighten": f"{burst_end - BURST_TAIL:.6g}"}
+    burst = run_counter(corner, f"{figure}_burst", params | tail, edge_lines(corner.vdd, source_start(freq, idle)))
     hold = {"idle": idle, "stop": f"{close - burst_end:.6g}", "fall": f"{close - burst_end + 1e-9:.6g}",
             "tmax": f"{HOLD_STEP:.3g}"}
     sim.run(corner, "benches/cal_hold.sp", f"{figure}_hold", outputs=["cal.dat", "cal.ic"], retries=RETRIES,

@@ -25,5 +25,8 @@ save v(tap) v(en) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v
 run
 wrdata cal.dat v(en) v(q0)
 wrnodev cal.ic
+* Quit here, because in batch mode ngspice runs a deck with .meas lines a second time after
+* the control block.
+quit
 .endc
 .end
