@@ -1,5 +1,6 @@
 """Divider counting range and power."""
 
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,10 +10,11 @@ from legpll import div_measure, measure, sim
 
 MODULI = (8, 9, 10)
 NOMINAL = 3.2e9
-# search ranges, each from the row's bound out to the search limit
-UPPER = (4.8e9, 6.4e9)
-LOWER = (2.0e9, 1.0e9)
-SPLITS = 1
+# bounds of the rows div_fmax and div_fmin
+UPPER_BOUND = 4.8e9
+LOWER_BOUND = 2.0e9
+# grid of the inward search where a bound fails
+RESOLUTION = 0.1e9
 # a power-up period of up to 12 cycles, one settling period and three checked periods at N = 10
 CYCLES = 52
 # the clock source starts here, after the supply ramp
@@ -30,20 +32,34 @@ def simulate(corner, freq):
     return sim.read_columns(part.folder / "div.dat")
 
 
-def counting(corner, freq):
-    """Whether N = 8, 9 and 10 all count right at freq, and the columns of the run."""
-    columns = simulate(corner, freq)
+def verdicts(columns, freq, vdd):
+    """Whether N = 8, 9 and 10 each count right in the columns of one run (time, clk, fb8, fb9, fb10, ...)."""
+    if len(columns) < 2 + len(MODULI):
+        raise sim.SimError(f"a divider run needs time, clk and {len(MODULI)} fb columns, not {len(columns)} columns")
     time = columns[0]
-    verdicts = []
-    for modulus, fb in zip(MODULI, columns[2:5]):
+    results = []
+    for modulus, fb in zip(MODULI, columns[2:2 + len(MODULI)]):
         # Drop the edges before the first clock period and the first edge after it, because the
         # counters power up in any state and their first period may be short.
-        edges = measure.crossings(time, fb, corner.vdd / 2)
+        edges = measure.crossings(time, fb, vdd / 2)
         edges = edges[edges > CLOCK_START + 1 / freq]
-        verdicts.append(div_measure.counts_right(edges, 1 / freq, modulus, skip=1))
-    states = ", ".join(f"N {m} {'right' if ok else 'wrong'}" for m, ok in zip(MODULI, verdicts))
-    print(f"{freq / 1e9:.3f} GHz: {states}", file=sys.stderr)
-    return all(verdicts), columns
+        results.append(div_measure.counts_right(edges, 1 / freq, modulus, skip=1))
+    return results
+
+
+def run_verdicts(corner, freq):
+    """The verdicts of N = 8, 9 and 10 at freq, and the columns of the run."""
+    columns = simulate(corner, freq)
+    results = verdicts(columns, freq, corner.vdd)
+    states = ", ".join(f"N {m} {'right' if ok else 'wrong'}" for m, ok in zip(MODULI, results))
+    print(f"{freq / 1e9:.3f} GHz at {corner.name}: {states}", file=sys.stderr)
+    return results, columns
+
+
+def counting(corner, freq):
+    """Whether N = 8, 9 and 10 all count right at freq, and the columns of the run."""
+    results, columns = run_verdicts(corner, freq)
+    return all(results), columns
 
 
 def split(corner, good, bad, steps):
@@ -55,6 +71,53 @@ def split(corner, good, bad, steps):
         else:
             bad = middle
     return good
+
+
+def bisect(counts, good, bad, resolution):
+    """The edge between a good and a bad frequency, as (last good, first bad), by bisection.
+
+    counts(freq) tells whether freq counts right. The points lie on a grid of resolution that starts
+    at good and ends at bad, so the figures stay round.
+    """
+    if not resolution > 0 or good == bad:
+        raise ValueError("the search needs a positive resolution and two different frequencies")
+    intervals = max(1, math.ceil(abs(bad - good) / resolution - 1e-6))
+    step = math.copysign(resolution, bad - good)
+
+    # round off the sum's last bits so that run names and figures read as the grid
+    def point(index):
+        return bad if index == intervals else float(f"{good + index * step:.12g}")
+
+    low, high = 0, intervals
+    while high - low > 1:
+        middle = (low + high) // 2
+        if counts(point(middle)):
+            low = middle
+        else:
+            high = middle
+    return point(low), point(high)
+
+
+def row_figure(counts, nominal, bound, resolution):
+    """A row's figure and the first failing input beside it: the bound and None where the bound counts
+    right, else the edge that bisection finds between nominal and the bound."""
+    if counts(bound):
+        return bound, None
+    return bisect(counts, nominal, bound, resolution)
+
+
+def describe(figure, first_bad, name, nominal, bound):
+    """The log line that says where a row's figure comes from."""
+    if first_bad is None:
+        return (f"{name} {figure / 1e9:.3g} GHz is the row's bound, at which N = 8, 9 and 10 all counted right. "
+                "It is not a searched limit (make div-range searches).")
+    return (f"{name} {figure / 1e9:.3g} GHz is measured: the bound {bound / 1e9:.3g} GHz failed, and bisection from "
+            f"{nominal / 1e9:.3g} GHz found {figure / 1e9:.3g} GHz counting right and {first_bad / 1e9:.3g} GHz not.")
+
+
+def bound_figure(corner, bound):
+    """The row's figure at one bound, with an inward search where the bound fails."""
+    return row_figure(lambda freq: counting(corner, freq)[0], NOMINAL, bound, RESOLUTION)
 
 
 def divider_power(corner, columns, freq):
@@ -69,33 +132,20 @@ def divider_power(corner, columns, freq):
     return 1e6 * corner.vdd * charge / (stop - start)
 
 
-def search(corner, good, inner, outer, pool):
-    """The edge of the counting range beyond a good frequency, between the row's bound and the search limit.
-
-    The runs at the bound and at the limit go side by side in pool.
-    """
-    at_inner, at_outer = pool.submit(counting, corner, inner), pool.submit(counting, corner, outer)
-    inner_good, outer_good = at_inner.result()[0], at_outer.result()[0]
-    if not inner_good:
-        return split(corner, good, inner, SPLITS), "below the bound"
-    if outer_good:
-        return outer, "at the search limit"
-    return split(corner, inner, outer, SPLITS), "found"
-
-
 def measure_bench(corner):
-    # the nominal run and both searches side by side: two workers wait on the searches, five run
-    with ThreadPoolExecutor(7) as pool:
+    # run the nominal and both bounds side by side, each failed bound searching inward in its own worker
+    with ThreadPoolExecutor(3) as pool:
         nominal = pool.submit(counting, corner, NOMINAL)
-        up = pool.submit(search, corner, NOMINAL, *UPPER, pool)
-        down = pool.submit(search, corner, NOMINAL, *LOWER, pool)
+        upper = pool.submit(bound_figure, corner, UPPER_BOUND)
+        lower = pool.submit(bound_figure, corner, LOWER_BOUND)
         good, columns = nominal.result()
-        (top, top_state), (bottom, bottom_state) = up.result(), down.result()
+        (top, top_bad), (bottom, bottom_bad) = upper.result(), lower.result()
     if not good:
         raise sim.SimError("the divider does not count right at 3.2 GHz")
     power = divider_power(corner, columns, NOMINAL)
-    print(f"fmax {top / 1e9:.2f} GHz {top_state}, fmin {bottom / 1e9:.2f} GHz {bottom_state}, "
-          f"{sim.cpu_total:.0f} s of ngspice CPU", file=sys.stderr)
+    print(describe(top, top_bad, "fmax_ghz", NOMINAL, UPPER_BOUND), file=sys.stderr)
+    print(describe(bottom, bottom_bad, "fmin_ghz", NOMINAL, LOWER_BOUND), file=sys.stderr)
+    print(f"{sim.cpu_total:.0f} s of ngspice CPU", file=sys.stderr)
     return {"fmax_ghz": top / 1e9, "fmin_ghz": bottom / 1e9, "power_div_uw": power}
 
 
