@@ -7,7 +7,6 @@ from legpll.measure import MeasureError
 
 DECK = "benches/lockdet.sp"
 DEFAULT_CODE = 1
-OTHER_CODES = (0, 2, 3)
 
 # trial timing; the deck's run of 5.8 ns ends just after the last read
 START = 0.3e-9
@@ -15,30 +14,22 @@ PERIOD = 2.5e-9
 CYCLES = 3
 READ_DELAY = 0.45e-9
 
-# searches in ps: the default code finely, the others around their expected share of the default threshold
+# default code's search in ps, and the other codes' expected share of its threshold
 DEFAULT_RANGE = (8.0, 72.0)
 DEFAULT_STEPS = 5
-OTHER_STEPS = 2
 EXPECTED_RATIO = {0: 0.5, 2: 1.7, 3: 2.25}
-RANGE_HALF_WIDTH = 0.2
 
 
 def sample_times():
     return START + np.arange(CYCLES) * PERIOD + READ_DELAY
 
 
-def other_range(code, default_threshold):
-    """A search range for another code, placed from the default threshold."""
-    middle = EXPECTED_RATIO[code] * default_threshold
-    half = RANGE_HALF_WIDTH * default_threshold
-    return (middle - half, middle + half)
-
-
 class Trials:
     """Runs of the deck, one a code and round, with fb early in one trial and late in the other."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, label=""):
         self.corner = corner
+        self.label = label
         self.count = 0
         self.cpu_seconds = 0.0
 
@@ -50,7 +41,7 @@ class Trials:
         self.count += 1
         name = f"lockdet_{self.count:02d}"
         wanted = ", ".join(f"{side} {error:.2f} ps" for side, error in errors.items())
-        print(f"  code {code:02b}: {wanted}", flush=True)
+        print(f"  {self.label}code {code:02b}: {wanted}", flush=True)
         sim.run(self.corner, DECK, name, params=params, outputs=["lockdet.dat"])
         self.cpu_seconds += sim.last_cpu()
         time, early, late, stray_early, stray_late = sim.read_columns(self.corner.folder / "lockdet.dat")
@@ -64,7 +55,7 @@ class Trials:
                     raise MeasureError(f"the other flag is asserted in the {side} trial")
         except MeasureError as problem:
             raise sim.SimError(f"{name}: {problem}") from None
-        print("    " + ", ".join(f"{side} {'trips' if results[side] else 'quiet'}" for side in errors),
+        print(f"    {self.label}" + ", ".join(f"{side} {'trips' if results[side] else 'quiet'}" for side in errors),
               flush=True)
         return {side: results[side] for side in errors}
 
@@ -85,12 +76,6 @@ def measure_bench(corner):
     trip_min, trip_max = lockdet_measure.trip_span(default["early"], default["late"])
     figures = {"trip_min_ps": trip_min, "trip_max_ps": trip_max,
                "trip_early_ps": default["early"], "trip_late_ps": default["late"]}
-
-    # other windows, the larger of early and late
-    for code in OTHER_CODES:
-        span = other_range(code, trip_max)
-        found = search(trials, code, {"early": span, "late": span}, OTHER_STEPS)
-        figures[f"trip_sel{code}_ps"] = lockdet_measure.trip_span(found["early"], found["late"])[1]
 
     print(f"{trials.count} runs, {trials.cpu_seconds:.0f} s of ngspice CPU", flush=True)
     return figures

@@ -8,8 +8,12 @@ from legpll import measure, pfd_measure, sim
 
 REF_PERIOD = 2.5e-9
 FB_PERIOD = 2.381e-9
-SEGMENT = 160 * REF_PERIOD
 SETTLE_CYCLES = 64
+# A 20 MHz beat takes 20 reference cycles, and the checked part holds two of them, so every relative
+# phase of ref and fb is seen twice there.
+BEAT_CYCLES = 20
+CHECKED_CYCLES = 2 * BEAT_CYCLES
+SEGMENT = (SETTLE_CYCLES + CHECKED_CYCLES) * REF_PERIOD
 # The clocks start this many cycles before each tap's checked part and run to the segment's end;
 # while the tap settles before that they are held low, since their edges set the time step.
 CLOCK_LEAD = 8
@@ -52,7 +56,7 @@ def measure_bench(corner):
         raise sim.SimError("up or down switched while hold was high")
     clocked_through(time, ref, fb, corner.vdd)
 
-    # check each tap over its last 96 cycles
+    # check each tap over its last two beats
     errors = []
     try:
         for index, (code, fraction) in enumerate(TAPS):

@@ -4,7 +4,7 @@ legpll preset taps with the detector held and the clocks 5 % apart
 .include spice/cp.sp
 .include benches/drivers.sp
 
-.param ref_period=2.5n fb_period=2.381n segment=400n stop=1200n tmax=100p
+.param ref_period=2.5n fb_period=2.381n segment=260n stop=780n tmax=100p
 
 * supplies, the bench drivers apart
 vdd vdd 0 {vdd}

@@ -3,8 +3,11 @@
 import numpy as np
 import pytest
 
-from legpll import lockdet_measure
+from benches import lockdet as lockdet_bench
+from legpll import lockdet_measure, sim
 from legpll.measure import MeasureError
+
+from fakes import fake_corner
 
 VDD = 0.7
 
@@ -173,3 +176,37 @@ def test_trip_span_refuses_a_bad_threshold():
         lockdet_measure.trip_span(float("nan"), 20.0)
     with pytest.raises(MeasureError):
         lockdet_measure.trip_span(20.0, -3.0)
+
+
+# bench
+def detector_trials(early_ps, late_ps):
+    """A stand-in for the bench's Trials: a detector with known thresholds that logs each code asked for."""
+    codes = []
+
+    class Trials:
+        def __init__(self, corner, label=""):
+            self.count, self.cpu_seconds = 0, 0.0
+
+        def __call__(self, code, errors):
+            self.count += 1
+            codes.append(code)
+            return threshold_trial(early_ps, late_ps)(errors)
+
+    Trials.codes = codes
+    return Trials
+
+
+@pytest.mark.parametrize("early_ps, late_ps, early, late", [(37.0, 39.0, 38.0, 40.0), (39.0, 37.0, 40.0, 38.0)])
+def test_bench_searches_the_default_code_alone(tmp_path, monkeypatch, early_ps, late_ps, early, late):
+    print(f"default code with thresholds {early_ps} ps early and {late_ps} ps late")
+    trials = detector_trials(early_ps, late_ps)
+    monkeypatch.setattr(lockdet_bench, "Trials", trials)
+    figures = lockdet_bench.measure_bench(fake_corner(tmp_path))
+    assert figures == {"trip_min_ps": 38.0, "trip_max_ps": 40.0, "trip_early_ps": early, "trip_late_ps": late}
+    assert trials.codes == [lockdet_bench.DEFAULT_CODE] * lockdet_bench.DEFAULT_STEPS
+
+
+def test_bench_fails_when_the_default_window_never_trips(tmp_path, monkeypatch):
+    monkeypatch.setattr(lockdet_bench, "Trials", detector_trials(80.0, 30.0))
+    with pytest.raises(sim.SimError, match="code 01: the flag does not trip"):
+        lockdet_bench.measure_bench(fake_corner(tmp_path))
