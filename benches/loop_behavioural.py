@@ -1,26 +1,61 @@
 """Whole loop on the behavioural blocks at typical, outside signoff."""
 
+import argparse
 import sys
+from pathlib import Path
 
-from legpll import measure, sim
-from model.coldstart import cold_start
-from model.params import Params
+# Python puts this script's folder first on the path, where benches/model.py would shadow the model
+# package, so put the repository's root there.
+if __name__ == "__main__" and Path(sys.path[0]).resolve() == Path(__file__).resolve().parent:
+    sys.path[0] = str(Path(__file__).resolve().parents[1])
 
-sys.path.append(str(sim.ROOT / "benches"))
-import loop as bench  # noqa: E402
+from benches import loop as bench  # noqa: E402
+from legpll import measure, sim  # noqa: E402
+from model.analog import Oscillator  # noqa: E402
+from model.coldstart import ColdStartError, cold_start  # noqa: E402
+from model.params import Params  # noqa: E402
 
 # the typical parameter set that the logic bench uses too
 TYPICAL = sim.ROOT / "tests/cases/model_tt.json"
+OSCILLATOR = ".include benches/behavioural/vco.sp\n"
+DRIVERS = (".include benches/drivers.sp\n", ".include benches/behavioural/drivers.sp\n")
+
+
+def curve_params(params):
+    """.param lines that give the behavioural oscillator the model's band curves, the cubics through the
+    band table in GHz, so the oscillator runs exactly what the preset search reads."""
+    oscillator = Oscillator(params.band_control, params.band_table)
+    lines = [f".param vco_low={oscillator.low:.9g} vco_high={oscillator.high:.9g}"]
+    for band, cubic in enumerate(oscillator.cubics):
+        terms = [f"vco_k{3 - power}_{band}={coefficient / 1e9:.12g}" for power, coefficient in enumerate(cubic)]
+        lines.append(".param " + " ".join(terms))
+    return "\n".join(lines)
+
+
+class BehaviouralLoop(bench.Loop):
+    """The loop's decks on the behavioural blocks and drivers, the oscillator on the band curves of a
+    parameter set."""
+
+    def __init__(self, corner, params):
+        super().__init__(corner, behavioural=True)
+        self.curves = curve_params(params)
+
+    def deck(self, path):
+        text = super().deck(path)
+        if OSCILLATOR not in text or DRIVERS[0] not in text:
+            raise sim.SimError(f"{path} does not take the behavioural oscillator and the bench drivers")
+        return text.replace(OSCILLATOR, OSCILLATOR + self.curves + "\n").replace(*DRIVERS)
 
 
 def main():
     corner = sim.local_corner("tt", sim.ROOT / "build/loop_behavioural")
-    loop = bench.Loop(corner, behavioural=True)
+    params = Params.from_json(TYPICAL)
+    loop = BehaviouralLoop(corner, params)
     target = bench.N * bench.F_REF
 
     # take band and trim from the logic's calibration around the typical model
-    params = Params.from_json(TYPICAL)
-    band, trim = bench.logic_codes(cold_start(params, bench.N))
+    print(f"cold start of the logic around {TYPICAL.name}, N = {bench.N}", file=sys.stderr)
+    band, trim = bench.logic_codes(cold_start(params, bench.N, folder=corner.folder / "coldstart"))
     calibration = bench.calibrate(loop, params, band, trim, target)
     vctrl = calibration.vctrl
 
@@ -39,11 +74,14 @@ def main():
                                         bench.LOCK_OFFSET_MAX, bench.LOCK_WANDER_MAX)
     sim.report({"locked": int(locked), "static_phase_error_ps": abs(offset) * 1e12,
                 "cpu_seconds": loop.cpu_seconds})
+    if not locked:
+        raise sim.SimError("the loop on the behavioural blocks does not lock")
 
 
 if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__).parse_args()
     try:
         main()
-    except (sim.SimError, ValueError) as problem:
+    except (sim.SimError, ColdStartError, ValueError) as problem:
         print(f"bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,60 @@
+legpll bias, V-I stage and ring from a supply ramp, hold high
+.include header.spice
+.include cells.spice
+.include spice/vco.sp
+.include benches/drivers.sp
+
+.param band3=1 band2=0 band1=0 band0=0
+.param t_ramp=10n
+.param t_stop=600n
+.param max_step=3p
+
+* supplies ramp from zero together
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vbench vbench 0 pwl(0 0 {t_ramp} {vdd})
+
+* code drivers, ramped with the supplies
+xb3 vbench 0 band3 codelevel level={band3} ramp={t_ramp}
+xb2 vbench 0 band2 codelevel level={band2} ramp={t_ramp}
+xb1 vbench 0 band1 codelevel level={band1} ramp={t_ramp}
+xb0 vbench 0 band0 codelevel level={band0} ramp={t_ramp}
+
+* BIAS state: powered up, hold high, the oscillator's gate filters bypassed
+vpd pd 0 0
+xhold vbench 0 hold codelevel level=1 ramp={t_ramp}
+
+* bias, with the pump's reference diode on icp_ref
+xbias vdd 0 pd icp_ref ivco_ref bias
+Npumpdiode icp_ref icp_ref vbench vbench pmos_lvt l=40n nfin=4 $ the pump's reference diode
+
+* oscillator, control at the 0.35 V tap, which follows the supply
+vctl vctrl 0 pwl(0 0 {t_ramp} {vdd/2})
+xvco vdd 0 vctrl ivco_ref hold band3 band2 band1 band0 ck0 ck90 ck180 ck270 tap vco
+
+* loads: the prescaler on the tap, stubs on the outputs
+xprescaler vbench 0 tap 0 prescaled prescaler
+Cprescaled prescaled 0 {1f*wl}
+Cstub0 ck0 0 20f
+Cstub90 ck90 0 20f
+Cstub180 ck180 0 20f
+Cstub270 ck270 0 20f
+
+* wire loads between blocks
+Cwvctrl vctrl 0 {1f*wl}
+Cwivco ivco_ref 0 {1f*wl}
+Cwicp icp_ref 0 {1f*wl}
+Cwhold hold 0 {1f*wl}
+Cwtap tap 0 {1f*wl}
+
+* start from zero with the supplies
+.tran {max_step} {t_stop} 0 {max_step} uic
+.save v(tap) @n.xvco.xvi.nptat[ids] @n.xvco.xvi.nfixed[ids] @n.xvco.xvi.nvishare[ids]
++ @n.xbias.nivco[ids] @npumpdiode[ids]
+.control
+run
+let ring = -(@n.xvco.xvi.nptat[ids] + @n.xvco.xvi.nfixed[ids] + @n.xvco.xvi.nvishare[ids])
+let ivco = @n.xbias.nivco[ids]
+let icp = -@npumpdiode[ids]
+wrdata bias_settle.dat v(tap) ring ivco icp
+.endc
+.end
