@@ -2,7 +2,7 @@
 
 module legpll_logic #(
     parameter logic [7:0] TRIM_TARGET = 8'd77,
-    parameter int BAND_MARGIN_PERMILLE = 30
+    parameter int BAND_MARGIN_PERMILLE = 35
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,7 +1,7 @@
 // Calibration and lock sequencer
 
 module legpll_seq #(
-    parameter int BAND_MARGIN_PERMILLE = 30
+    parameter int BAND_MARGIN_PERMILLE = 35
 ) (
     input  logic        clk,
     input  logic        rst_n,

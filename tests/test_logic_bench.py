@@ -83,7 +83,7 @@ def test_reset_log_empty_fails():
 # expected codes
 def test_band_limit_is_target_less_rounded_margin():
     assert [expect.band_limit(n, 12) for n in (8, 9, 10)] == [253, 285, 316]
-    assert [expect.band_limit(n) for n in (8, 9, 10)] == [248, 279, 310]
+    assert [expect.band_limit(n) for n in (8, 9, 10)] == [247, 278, 309]
 
 
 def test_fastest_below_keeps_the_fastest_band_in_either_order():

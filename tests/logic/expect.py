@@ -10,8 +10,8 @@ TRIM_CODES = 16
 BANDS = 16
 BAND_CYCLES = 32
 GAIN_CYCLES = 160
-# band margin in tenths of a percent of the target count: 15 % of the smallest allowed span of 8 %
-BAND_MARGIN_PERMILLE = 30
+# band margin in tenths of a percent of the target count, as in the logic's default
+BAND_MARGIN_PERMILLE = 35
 QUARTER = 4
 
 
