@@ -274,12 +274,13 @@ def substitute(value, variables):
         raise SimError(f"corner parameter '{value}' is not a number") from None
 
 
-def local_corner(name, folder, wl=None, config=CONFIG, cells=()):
+def local_corner(name, folder, wl=None, config=CONFIG, cells=(), temp=None, vdd=None):
     """A corner set up as signoff would, for runs made outside it (make targets).
 
     The options and variables come from the sign-off configuration, the corner from the limits file
-    that it includes. wl, when given, stands in for the configuration's wl. The netlist holds the
-    named leaf blocks of spice/, and is left empty when none is named.
+    that it includes. wl, when given, stands in for the configuration's wl, and temp (C) and vdd (V)
+    for the named corner's. The netlist holds the named leaf blocks of spice/, and is left empty when
+    none is named.
     """
     import tomllib
 
@@ -295,8 +296,11 @@ def local_corner(name, folder, wl=None, config=CONFIG, cells=()):
     found = [corner for corner in corners if corner["name"] == name]
     if not found:
         raise SimError(f"no corner {name} in the limits that {config} includes")
-    corner = found[0]
+    corner = dict(found[0])
     params = {key: substitute(value, variables) for key, value in corner.get("params", {}).items()}
+    for key, value in (("temp", temp), ("vdd", vdd)):
+        if value is not None:
+            corner[key] = substitute(value, variables)
 
     # write the header and the simulator start-up file
     spice = settings.get("spice", {})

@@ -143,6 +143,24 @@ def test_local_corner_wl_argument_overrides_the_configuration(tmp_path, monkeypa
     assert ".param wl=1\n" in (tmp_path / "run/header.spice").read_text()
 
 
+def test_local_corner_takes_temperature_and_supply_overrides(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    config = write_config(tmp_path, 2)
+    corner = sim.local_corner("ss_cold", tmp_path / "run", config=config, temp=60, vdd=0.735)
+    header = (tmp_path / "run/header.spice").read_text()
+    assert ".temp 60" in header and ".temp -40" not in header
+    assert ".param vdd=0.735\n" in header
+    assert (corner.temp, corner.vdd, corner.rscale, corner.wl) == (60, 0.735, 1.2, 2)
+
+    # each override alone leaves the other at the named corner's
+    corner = sim.local_corner("ss_cold", tmp_path / "cold", config=config, vdd=0.7)
+    assert (corner.temp, corner.vdd) == (-40, 0.7)
+    corner = sim.local_corner("ss_cold", tmp_path / "supply", config=config, temp=-20)
+    assert (corner.temp, corner.vdd) == (-20, 0.665)
+    with pytest.raises(sim.SimError, match="not a number"):
+        sim.local_corner("ss_cold", tmp_path / "bad", config=config, temp="hot")
+
+
 def test_local_corner_reads_the_project_configuration(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     settings = tomllib.loads((sim.ROOT / sim.CONFIG).read_text())
