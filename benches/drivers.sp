@@ -71,3 +71,13 @@ Nn2 out mid vss vss nmos_lvt l=20n nfin=4 $ drives the detector and the lock det
 Cdrive drive vss {0.15f*wl}
 Cmid mid vss {0.15f*wl}
 .ends refchain
+
+* divider output stage after a behavioural divider, sized as the program counter's
+.subckt fbstage vdd vss in out
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ the program counter's output stage
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ the program counter's output stage
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ drives fb into the detectors
+Nn2 out mid vss vss nmos_lvt l=20n nfin=3 $ drives fb into the detectors
+Cin in vss {0.15f*wl}
+Cmid mid vss {0.15f*wl}
+.ends fbstage

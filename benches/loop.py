@@ -58,13 +58,17 @@ TRANSISTOR_RELEASE = 6e-9
 # the alignment runs go on this long past the release time, the pump held
 ALIGN_TAIL = 2e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEPS = (150e-12, 50e-12)
+# The reference steps 50 ps late, under the detector's 50 to 92 ps reset overlap, so the sign of the
+# correction is a strict test. A 150 ps step beside it showed the same count and sign at every corner.
+TRANSISTOR_STEPS = (50e-12,)
 TRANSISTOR_SETTLE = 2
 PRESET_TOLERANCE = 1e-4
 PRESET_STEPS = 3
 STEP_LEAD = 0.2e-9
 # the reference source's first edge in the chain and alignment runs
 CHAIN_ALIGN = 0.5e-9
+# the behavioural divider's first rising edge in the chain run, ahead of its output stage
+FB_EDGE = 1.25e-9
 
 # the whole loop on transistors, and the decks whose later runs keep the step control that one run needed
 WHOLE_LOOP = "benches/loop.sp"
@@ -104,6 +108,8 @@ class Settle:
 
     ref_edges: np.ndarray
     fb_edges: np.ndarray
+    release_edge: float
+    release_error: float
     step_time: float
     step_size: float
     times: np.ndarray
@@ -384,6 +390,12 @@ def step_time(t_align, after):
     return t_align + math.ceil((after - t_align) / T_REF) * T_REF - STEP_LEAD
 
 
+def release_time(t_align, after):
+    """Half a period before the first reference source edge at or after `after`, so that the hold's
+    release falls clear of every edge and the first edge that the detector sees is known."""
+    return step_time(t_align, after) + STEP_LEAD - T_REF / 2
+
+
 def initial_conditions(loop, slow):
     """.ic lines of the whole loop: the oscillator's gate filters settled, and the slow nodes when given."""
     lines = [loop.filter_start("xpll.xvco.xvi")]
@@ -413,14 +425,18 @@ def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
 
 
 def chain_run(loop):
-    """Delay of the reference chain from its source edge to ref, with the loop's loads on ref."""
+    """Delays of the reference chain from its source edge to ref, and of the settling run's divider output
+    stage from the behavioural edge to fb, with the loop's loads on both."""
     corner = loop.corner
-    loop.run("benches/loop_chain.sp", "loop_chain", {"t_align": f"{CHAIN_ALIGN:g}"}, ["chain.dat"])
-    time, ref = sim.read_columns(corner.folder / "chain.dat")
-    edges = measure.crossings(time, ref, corner.vdd / 2)
-    if edges.size == 0:
-        raise sim.SimError("loop_chain shows no reference edge")
-    return float(edges[0] - CHAIN_ALIGN)
+    params = {"t_align": f"{CHAIN_ALIGN:g}", "f0": f"{N * F_REF:.6g}", "n": N, "fb_edge": f"{FB_EDGE:g}"}
+    loop.run("benches/loop_chain.sp", "loop_chain", params, ["chain.dat"])
+    time, ref, fb = sim.read_columns(corner.folder / "chain.dat")
+    ref_edges = measure.crossings(time, ref, corner.vdd / 2)
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > FB_EDGE]
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise sim.SimError("loop_chain shows no reference or divider edge")
+    return float(ref_edges[0] - CHAIN_ALIGN), float(fb_edges[0] - FB_EDGE)
 
 
 def cycle_counts(fb_edges, tap_edges, start):
@@ -516,9 +532,9 @@ def ctl_at_step(time, ctl, step):
     return float(np.interp(step, time, ctl)), float(np.interp(step + CTL_WATCH, time, ctl))
 
 
-def settling_run(loop, calibration, delay, chain):
+def settling_run(loop, calibration, delay, chain, stage):
     """Transistor detector, pump, filter and bias around the fitted oscillator and a divider of the
-    fitted delay; chain is the reference chain's delay.
+    fitted delay; chain is the reference chain's delay and stage the divider output stage's.
 
     The run pauses after SETTLE_CYCLES cycles from the step and goes on by SETTLE_BLOCK cycles, at
     most SETTLE_BLOCKS times, until the fitted tail has settled.
@@ -526,15 +542,17 @@ def settling_run(loop, calibration, delay, chain):
     corner = loop.corner
     target = N * F_REF
 
-    # the model's first divided edge falls at the divider delay; put the reference edge there
-    align = (delay - chain) % T_REF
+    # the behavioural divider's first edge falls at the divider delay and reaches fb through the output
+    # stage; put the reference edge there
+    align = (delay + stage - chain) % T_REF
+    release = release_time(align, SETTLE_RELEASE)
     step = step_time(align, SETTLE_STEP)
     stops = [step + (SETTLE_CYCLES + SETTLE_BLOCK * block) * T_REF for block in range(SETTLE_BLOCKS + 1)]
     params = code_params("trim", calibration.trim, 4) | {
         "vctrl0": f"{calibration.vctrl:.5f}", "f0": f"{target:.6g}", "k1": f"{calibration.kvco:.6g}",
         "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
         "delay": f"{delay:.4g}", "t_align": f"{align:.6g}",
-        "t_release": f"{SETTLE_RELEASE:.4g}", "t_step": f"{step:.6g}",
+        "t_release": f"{release:.6g}", "t_step": f"{step:.6g}",
         "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}", "ctl0": f"{SETTLE_CTL:g}"}
 
     # judge each block, and keep the last verdict
@@ -551,6 +569,9 @@ def settling_run(loop, calibration, delay, chain):
         raise sim.SimError("the settling run gives no final value for the pump amplifier's xcp.ctl")
     time, ref, fb, vctrl, ctl, ref_edges, fb_edges, times, errors, tail, slips, quiet = judged[0]
     ctl_step = ctl_at_step(time, ctl, step)
+    release_edges, release_errors = lock.phase_errors(ref_edges, fb_edges, release)
+    print(f"settling run: {release_errors[0] * 1e12:+.2f} ps at the first edge after the release, "
+          f"{release_errors[release_edges < step][-1] * 1e12:+.2f} ps before the step", file=sys.stderr)
     print(f"settling run: ctl {ctl_step[0]:.4f} V at the step, {ctl_step[1]:.4f} V {CTL_WATCH * 1e9:.0f} ns later",
           file=sys.stderr)
     window = time >= time[-1] - SPUR_CYCLES * T_REF
@@ -562,21 +583,28 @@ def settling_run(loop, calibration, delay, chain):
     print(f"settling run: locked {locked}, settles to {tail.final * 1e12:.2f} ps with "
           f"{tail.remainder * 1e12:.2f} ps to go, ripple {ripple * 1e6:.2f} uV, ctl {slow['xcp.ctl']:.4f} V",
           file=sys.stderr)
-    return Settle(ref_edges=ref_edges, fb_edges=fb_edges, step_time=step, step_size=PHASE_STEP,
+    return Settle(ref_edges=ref_edges, fb_edges=fb_edges, release_edge=float(release_edges[0]),
+                  release_error=float(release_errors[0]), step_time=step, step_size=PHASE_STEP,
                   times=times, errors=errors, tail=tail, slips=slips, flags_quiet=quiet, locked=locked,
                   cycles=int(times.size), mean=mean, ripple=ripple,
                   vctrl_final=float(np.mean(vctrl[window])), slow=slow, ctl_step=ctl_step)
 
 
 def model_response(params, band, trim, settle):
-    """The model's phase error on the settling run's step, started at the model's own lock point."""
+    """The model's phase error on the settling run's step, started at the model's own lock point with the
+    error that the settling run had at its first edge after the release.
+
+    The model's time runs from one period before that edge, so its step falls after as many edges, and
+    its record ends at the settling run's last edge.
+    """
     vctrl = model_loop.lock_point(params, band, N)
     if vctrl is None:
         raise sim.SimError(f"band {band} does not reach {N * F_REF / 1e9:.1f} GHz in the model")
-    duration = settle.step_time + (settle.times[-1] - settle.times[0]) + 2 * T_REF
+    origin = settle.release_edge - T_REF
+    duration = settle.times[-1] - origin + T_REF / 2
     try:
-        times, errors = model_loop.step_response(params, band, trim, N, vctrl, settle.step_size, settle.step_time,
-                                                 duration)
+        times, errors = model_loop.step_response(params, band, trim, N, vctrl, settle.step_size,
+                                                 settle.step_time - origin, duration, settle.release_error)
     except model_loop.ModelError as problem:
         raise sim.SimError(f"the model's step run: {problem}") from None
     return vctrl, times, errors
@@ -611,33 +639,25 @@ def measure_bench(corner):
     loop = Loop(corner)
     target = N * F_REF
 
-    # fit the model on this corner's block runs
-    # the divider's highest counting input is the model bench's figure; the loop needs only its delay
-    params = fit.fit(corner, f"loop bench (benches/loop.py) at {corner.name}, wl {corner.wl:g}",
-                     search_divider=False)
+    # fit the model on this corner's block runs, and take band and trim from the logic around it
+    # The cold start is cut after TRIM, so the lock detector's window is not fitted, the divider is run
+    # for its delay alone and the band table for the bands that the logic reads; the model bench fits
+    # all of them.
+    print(f"fit, and cold starts of the logic around the model, N = {N}, cut after TRIM", file=sys.stderr)
+    params, band, trim = fit.fit_for_codes(corner, f"loop bench (benches/loop.py) at {corner.name}, wl {corner.wl:g}",
+                                           N, corner.folder / "coldstart", lock_detector=False, divider="delay")
     params.to_json(corner.folder / "model_params.json")
-
-    # band and trim from a cold start of the logic around the model
-    from model import coldstart
-
-    print(f"cold start of the logic around the model, N = {N}", file=sys.stderr)
-    try:
-        cold = coldstart.cold_start(params, N, folder=corner.folder / "coldstart")
-    except coldstart.ColdStartError as problem:
-        raise sim.SimError(f"the cold start did not run: {problem}") from None
-    band, trim = logic_codes(cold)
-    print(f"logic: locked after {cold.lock_time_s * 1e6:.3f} us, band {band}, trim {trim}", file=sys.stderr)
 
     # preset control voltage on the oscillator for that band
     print(f"oscillator at {corner}", file=sys.stderr)
     calibration = calibrate(loop, params, band, trim, target)
 
     # the settling run's divider has the fitted delay; the reference chain is measured on its own
-    chain = chain_run(loop)
-    print(f"reference chain {chain * 1e12:.1f} ps, fitted divider delay {params.divider_delay_s * 1e12:.1f} ps",
-          file=sys.stderr)
+    chain, stage = chain_run(loop)
+    print(f"reference chain {chain * 1e12:.1f} ps, divider output stage {stage * 1e12:.1f} ps, fitted divider "
+          f"delay {params.divider_delay_s * 1e12:.1f} ps", file=sys.stderr)
 
-    settle = settling_run(loop, calibration, params.divider_delay_s, chain)
+    settle = settling_run(loop, calibration, params.divider_delay_s, chain, stage)
     model_error, parts, model_vctrl = model_comparison(params, band, trim, settle)
 
     # preset the whole loop onto the target, slow nodes from the settling run
@@ -694,7 +714,6 @@ def measure_bench(corner):
         "ctl_step_later_v": settle.ctl_step[1],
         "model_error_pct": model_error,
         "model_vctrl_v": model_vctrl,
-        "cold_lock_time_us": cold.lock_time_s * 1e6,
         "transistor_count_right": int(count_right),
         "transistor_correction_right": int(correction_right),
     }
@@ -721,6 +740,8 @@ def measure_bench(corner):
         "divider_delay_ps": alignment["divider_delay"] * 1e12,
         "fit_divider_delay_ps": params.divider_delay_s * 1e12,
         "chain_delay_ps": chain * 1e12,
+        "fb_stage_delay_ps": stage * 1e12,
+        "release_error_ps": settle.release_error * 1e12,
         "band": calibration.band,
         "trim": calibration.trim,
         "vctrl_preset_v": calibration.vctrl,

@@ -56,12 +56,7 @@ xld vdd 0 ref fb ldsel1 ldsel0 early late lockdet
 xosc vdd 0 vctrl fbmodel oscillator_divider f0={f0} k1={k1} k2={k2} v0={v0} n={n} delay={delay}
 
 * the divider's output stage, so the detector sees the edge of the real fb driver
-Nfp1 fbn fbmodel vdd vdd pmos_lvt l=20n nfin=2
-Nfn1 fbn fbmodel 0 0 nmos_lvt l=20n nfin=2
-Nfp2 fb fbn vdd vdd pmos_lvt l=20n nfin=4
-Nfn2 fb fbn 0 0 nmos_lvt l=20n nfin=3
-Cfbn fbn 0 {0.15f*wl}
-Cfbmodel fbmodel 0 {0.15f*wl}
+xfb vdd 0 fbmodel fb fbstage
 
 * wire loads between blocks
 cw_icp icp_ref 0 {1f*wl}

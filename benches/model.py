@@ -12,18 +12,14 @@ from legpll import sim  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
-TOP_CONTROL = 0.45
-
-
 def measure_bench(corner):
     source = f"model bench (benches/model.py) at {corner.name}, wl {corner.wl:g}"
     params = fit.fit(corner, source)
     params.to_json(corner.folder / "model_params.json")
     print(f"parameters in {corner.folder / 'model_params.json'}", file=sys.stderr, flush=True)
 
-    # divider against the fastest band at the top tap
-    column = params.band_control.index(TOP_CONTROL)
-    f_osc_max = max(row[column] for row in params.band_table)
+    # divider against the fastest band at the top tap, the table's last level
+    f_osc_max = max(row[-1] for row in params.band_table)
     figures = {"div_headroom_pct": 100 * (params.div_fmax_hz / f_osc_max - 1),
                "div_fmax_ghz": params.div_fmax_hz / 1e9, "osc_max_ghz": f_osc_max / 1e9}
     if params.div_fmax_hz >= fit.DIV_LIMIT:

@@ -4,7 +4,7 @@ legpll model fit: pump up and down currents of every trim code against vctrl
 .include spice/cp.sp
 .include benches/drivers.sp
 
-.param settle=90n plateau=25n ramp=1n
+.param settle=60n plateau=20n ramp=1n
 
 * Ramp the supplies and skip the operating point, which does not converge at ss_cold with this
 * many pumps in one deck.

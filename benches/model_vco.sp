@@ -1,4 +1,4 @@
-legpll model fit: oscillator band table from 0.20 to 0.50 V, four bands a run
+legpll model fit: oscillator band table over and around the preset taps, four bands a run
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
@@ -24,17 +24,17 @@ xcode2 vbench 0 level2 band2 codebit strength=2
 xcode1 vbench 0 level1 band1 codebit strength=2
 xcode0 vbench 0 level0 band0 codebit strength=2
 
-* Step the control up from 0.20 to 0.50 V in even bands and back down in odd ones, 0.05 V a step.
-vcontrol vctrl 0 pwl(0 0.2 {start+edge} 0.2 {start+1*plateau} 0.2 {start+1*plateau+edge} 0.25
-+ {start+2*plateau} 0.25 {start+2*plateau+edge} 0.3 {start+3*plateau} 0.3
-+ {start+3*plateau+edge} 0.35 {start+4*plateau} 0.35 {start+4*plateau+edge} 0.4
-+ {start+5*plateau} 0.4 {start+5*plateau+edge} 0.45 {start+6*plateau} 0.45
-+ {start+6*plateau+edge} 0.5 {start+7*plateau} 0.5 {start+7*plateau+edge} 0.5
-+ {start+8*plateau} 0.5 {start+8*plateau+edge} 0.45 {start+9*plateau} 0.45
-+ {start+9*plateau+edge} 0.4 {start+10*plateau} 0.4 {start+10*plateau+edge} 0.35
-+ {start+11*plateau} 0.35 {start+11*plateau+edge} 0.3 {start+12*plateau} 0.3
-+ {start+12*plateau+edge} 0.25 {start+13*plateau} 0.25 {start+13*plateau+edge} 0.2
-+ {start+14*plateau} 0.2 {start+14*plateau+edge} 0.2) r={start+edge}
+* Step the control over 4 to 10 fourteenths of vdd, the preset taps among them, up in even bands and
+* back down in odd ones, so every step is a fourteenth.
+.param lev0={4*vdd/14} lev1={5*vdd/14} lev2={6*vdd/14} lev3={7*vdd/14} lev4={8*vdd/14} lev5={9*vdd/14} lev6={10*vdd/14}
+vcontrol vctrl 0 pwl(0 {lev0} {start+edge} {lev0} {start+1*plateau} {lev0} {start+1*plateau+edge} {lev1}
++ {start+2*plateau} {lev1} {start+2*plateau+edge} {lev2} {start+3*plateau} {lev2} {start+3*plateau+edge} {lev3}
++ {start+4*plateau} {lev3} {start+4*plateau+edge} {lev4} {start+5*plateau} {lev4} {start+5*plateau+edge} {lev5}
++ {start+6*plateau} {lev5} {start+6*plateau+edge} {lev6} {start+7*plateau} {lev6} {start+7*plateau+edge} {lev6}
++ {start+8*plateau} {lev6} {start+8*plateau+edge} {lev5} {start+9*plateau} {lev5} {start+9*plateau+edge} {lev4}
++ {start+10*plateau} {lev4} {start+10*plateau+edge} {lev3} {start+11*plateau} {lev3} {start+11*plateau+edge} {lev2}
++ {start+12*plateau} {lev2} {start+12*plateau+edge} {lev1} {start+13*plateau} {lev1} {start+13*plateau+edge} {lev0}
++ {start+14*plateau} {lev0} {start+14*plateau+edge} {lev0}) r={start+edge}
 
 * bias, with the pump's reference diode on icp_ref
 xbias vbench 0 0 icp_ref ivco_ref bias

@@ -17,16 +17,10 @@ from benches import vco as vco_bench  # noqa: E402
 from legpll import noise, sim  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
-from model.params import BANDS, Params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 N = 8
 CARRIER = N * fit.F_REF
-# The cold start is cut in TRACK while hold is still high: band and trim are then final and the loop
-# has not run, so the lock detector and the divider delay, which this bench does not fit, never act.
-CALIBRATION_CYCLES = 820
-NOT_FITTED = {"divider_delay_s": 100e-12, "div_fmax_hz": 6e9, "lockdet_early_s": 30e-12,
-              "lockdet_late_s": 30e-12}
 
 # kicks: about 1 % of a ring node's charge swing (about 27 fF and 0.44 V at tt), and a vtail kick that
 # moves the phase about as far
@@ -86,52 +80,21 @@ def progress(text):
 
 # band and trim as the logic picks them
 def calibration(corner):
-    """The block runs that the logic's band search and trim read, and a cold start of the logic at N = 8."""
-    r, c1, c2 = fit.filter_values(corner.part("fit_lpf"))
-    levels = vco_bench.filter_levels(corner.part("fit_vi"))
-    start = vco_bench.filter_start(levels, "xvco.xvi", corner.vdd)
-    with ThreadPoolExecutor(fit.FIT_WORKERS) as pool:
-        preset = pool.submit(fit.preset_taps, corner.part("fit_preset"), r, c1, c2)
-        quarters = [pool.submit(fit.band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
-                    for quarter in range(BANDS // fit.BAND_RUN)]
-        pump = pool.submit(fit.pump_currents, corner.part("fit_cp"))
-        reset = pool.submit(fit.reset_pulse, corner.part("fit_pfd"))
-        settle = pool.submit(fit.bias_settle, corner.part("fit_bias"))
-        table, vtail = fit.band_table(quarters)
-        _, control, level = fit.release_point(table, vtail, fit.RELEASE_TARGET)
-        release = pool.submit(fit.filter_release, corner.part("fit_release"), control, level)
-        taps, tap_c1, tap_vctrl = preset.result()
-        (currents, slopes), reset, settle = pump.result(), reset.result(), settle.result()
-        filter_step, filter_offset, filter_tau, control_slope = release.result()
-    params = Params(
-        corner=corner.name, vdd=corner.vdd, fref=fit.F_REF, tap_volts=taps, tap_resistance=tap_c1,
-        tap_resistance_vctrl=tap_vctrl, band_control=list(fit.BAND_CONTROL), band_table=table.tolist(),
-        icp_up=currents["up"], icp_down=currents["down"], icp_control=fit.PUMP_CONTROL,
-        icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, r=r, c1=c1, c2=c2,
-        bias_settle_s=settle, filter_step_a=filter_step, filter_offset_a=filter_offset, filter_tau_s=filter_tau,
-        control_slope_a_per_v=control_slope,
-        source=f"noise bench (benches/noise.py) at {corner.name}, wl {corner.wl:g}; the divider delay and "
-               "lock-detector window are not fitted and never act before TRACK",
-        **NOT_FITTED)
+    """The block runs that the logic's band search and trim read, and a cold start of the logic at N = 8.
+
+    The divider and the lock detector never act before TRACK, where the cold start is cut, so they
+    are not fitted.
+    """
+    progress(f"fit, and cold starts of the logic at N = {N}, cut after TRIM")
+    params, band, trim = fit.fit_for_codes(corner, f"noise bench (benches/noise.py) at {corner.name}, wl {corner.wl:g}",
+                                           N, corner.folder / "coldstart", lock_detector=False, divider=None)
     params.to_json(corner.folder / "noise_params.json")
-
-    from model.coldstart import ColdStartError, cold_starts
-
-    progress(f"cold start of the logic at N = {N}, cut after TRIM")
-    try:
-        result = cold_starts([{"params": params, "n": N, "max_cycles": CALIBRATION_CYCLES}],
-                             folder=corner.folder / "coldstart")[0]
-    except ColdStartError as problem:
-        raise sim.SimError(str(problem)) from None
-    if result.problems or result.cal_fail:
-        raise sim.SimError(f"the cold start did not calibrate: {result.problems or 'CAL_FAIL'}")
-    if result.trace["state"][-1] != "TRACK" or not result.trace["hold"][-1]:
-        raise sim.SimError(f"the cold start was cut in {result.trace['state'][-1]}, not in TRACK with hold high")
-    vctrl = model_loop.lock_point(params, result.band, N)
+    levels = vco_bench.filter_levels(corner.part("fit_vi"))
+    vctrl = model_loop.lock_point(params, band, N)
     if vctrl is None:
-        raise sim.SimError(f"band {result.band} can't reach {CARRIER / 1e9:g} GHz in the band table")
-    progress(f"  band {result.band}, trim {result.trim}, lock point {vctrl:.4f} V")
-    return params, result.band, result.trim, vctrl, levels
+        raise sim.SimError(f"band {band} can't reach {CARRIER / 1e9:g} GHz in the band table")
+    progress(f"  band {band}, trim {trim}, lock point {vctrl:.4f} V")
+    return params, band, trim, vctrl, levels
 
 
 # impulse sensitivity

@@ -182,6 +182,7 @@ class AnalogSide:
         self.hold = True
         self.calen = False
         self.count = 0
+        self.count_exact = 0.0
         self.count_start = 0.0
         self.bias_ready = None
 
@@ -271,6 +272,7 @@ class AnalogSide:
             self.count_start = self.phase
         if self.calen and not pins["calen"]:
             self.count = (math.floor(self.phase) - math.floor(self.count_start)) & COUNT_MASK
+            self.count_exact = self.phase - self.count_start
         self.calen = bool(pins["calen"])
 
         before = self.last_fb

@@ -40,7 +40,8 @@ class ColdStart:
     """What one cold start of the logic around the model gave.
 
     counts holds every count window as the logic read it ("windows"), the band search's counts ("band"), and
-    the two gain counts in the order taken ("gain") with their taps ("gain_taps", psel codes).
+    the two gain counts in the order taken ("gain") with their taps ("gain_taps", psel codes) and the
+    oscillator cycles that each window held before the counter rounded them ("gain_exact").
     """
 
     n: int
@@ -161,7 +162,7 @@ class Harness:
             self.window += 1
         elif calen_before:
             self.counts.append({"band": pins_before["band"], "tap": pins_before["psel"], "count": self.analog["calq"],
-                                "length": self.window, "cycle": self.cycle})
+                                "exact": self.side.count_exact, "length": self.window, "cycle": self.cycle})
             self.window = 0
 
         for name in ("vctrl", "phase_error_s"):
@@ -221,7 +222,8 @@ async def run_cold_start(harness, n, band_override=None, trim_override=None, tri
     gain = [window for window in harness.counts if window["length"] == GAIN_WINDOW][-2:]
     counts = {"windows": harness.counts,
               "band": [window["count"] for window in harness.counts if window["length"] == BAND_WINDOW],
-              "gain": [window["count"] for window in gain], "gain_taps": [window["tap"] for window in gain]}
+              "gain": [window["count"] for window in gain], "gain_taps": [window["tap"] for window in gain],
+              "gain_exact": [window["exact"] for window in gain]}
     return ColdStart(n=n, locked=bool(outputs["lock"]),
                      lock_time_s=None if harness.lock_cycle is None else harness.lock_cycle * harness.period,
                      band=outputs["band"], trim=outputs["trim"], counts=counts,

@@ -1,5 +1,6 @@
 """Block runs that fit the model at one corner"""
 
+import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,18 +13,22 @@ from benches import pfd as pfd_bench
 from benches import vco as vco_bench
 from legpll import lockdet_measure, measure, sim, vco_measure
 from model import analog
+from model import loop as model_loop
 from model.params import BANDS, TRIM_CODES, Params
 
 F_REF = 400e6
-BAND_CONTROL = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+# The band table is taken at 4 to 10 fourteenths of vdd: the preset taps, where the logic counts, and
+# the points between and around them, where the loop locks.
+BAND_FRACTIONS = tuple(step / 14 for step in range(4, 11))
 BAND_START = 2.0e-9
 BAND_PLATEAU = 1.6e-9
 BAND_SETTLE = 0.4e-9
 # bands a run; model_vco.sp holds the top two code bits
 BAND_RUN = 4
-# The gate filters are released at the band-table point nearest 3.2 GHz, between the outer taps.
+# the quarter of band 8, the band search's first step
+FIRST_QUARTER = 2
+# The gate filters are released at the band-table point nearest 3.2 GHz.
 RELEASE_TARGET = 3.2e9
-RELEASE_CONTROL = (0.25, 0.45)
 RELEASE_CONTROL_STEP = 10e-3
 RELEASE_FALL = 30e-9
 RELEASE_STOP = 3.5e-6
@@ -33,8 +38,8 @@ RELEASE_TAU = (20e-9, 20e-6)
 PUMP_CONTROL = 0.35
 PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
-PUMP_SETTLE = 90e-9
-PUMP_PLATEAU = 25e-9
+PUMP_SETTLE = 60e-9
+PUMP_PLATEAU = 20e-9
 PUMP_AVERAGE = 5e-9
 PRESET_SEGMENT = 150e-9
 PRESET_FINAL = 20e-9
@@ -44,9 +49,17 @@ DIV_NOMINAL = 3.2e9
 DIV_LIMIT = 9.0e9
 DIV_HEADROOM = 1.1
 DIV_STEPS = 2
+# the delay run: power-up of up to 12 input cycles, then at least three fb periods at N = 8
+DELAY_CYCLES = 40
+DELAY_START = 1.2e-9
 # block runs side by side, one ngspice each, in folders of their own: the four band runs and the
 # preset, the longest, start together
 FIT_WORKERS = 6
+# A band that a bench does not run holds this frequency at every level, far below any count's target.
+STAND_IN = 1.0
+STAND_IN_NOTE = "; bands not run, stand-ins of 1 Hz: "
+# stand-ins for the parts that a bench does not fit
+UNFITTED = {"divider_delay_s": 100e-12, "div_fmax_hz": 6e9, "lockdet_early_s": 30e-12, "lockdet_late_s": 30e-12}
 
 
 def progress(text):
@@ -54,15 +67,51 @@ def progress(text):
 
 
 # oscillator
-def band_table(quarters):
-    """Frequency of every band at each control level of BAND_CONTROL, Hz, and the mean vtail there, V,
-    from the futures of band_quarter in band order."""
-    results = [quarter.result() for quarter in quarters]
-    table = np.vstack([frequency for frequency, _ in results])
-    vtail = np.vstack([level for _, level in results])
+def band_control(vdd):
+    """The band table's control levels at a supply, V."""
+    return [fraction * vdd for fraction in BAND_FRACTIONS]
+
+
+def band_table(quarters, levels):
+    """Frequency of every band at each of its levels control levels, Hz, and the mean vtail there, V, from
+    a dict of quarter numbers to futures of band_quarter.
+
+    The bands of a quarter that was not run hold STAND_IN, and their vtail NaN.
+    """
+    table = np.full((BANDS, levels), STAND_IN)
+    vtail = np.full((BANDS, levels), np.nan)
+    for quarter, future in sorted(quarters.items()):
+        rows = slice(BAND_RUN * quarter, BAND_RUN * (quarter + 1))
+        table[rows], vtail[rows] = future.result()
     for band in range(BANDS):
-        progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
+        if np.isfinite(vtail[band, 0]):
+            progress(f"  band {band:2d}: " + ", ".join(f"{value / 1e9:.3f}" for value in table[band]) + " GHz")
     return table, vtail
+
+
+def measured_bands(params):
+    """The bands whose rows of the band table were measured, not stand-ins."""
+    return {band for band, row in enumerate(params.band_table) if row[0] != STAND_IN}
+
+
+def add_quarters(corner, params, quarters):
+    """params with the bands of more quarters measured, and its source saying which bands are still stand-ins."""
+    start = vco_bench.filter_start(vco_bench.filter_levels(corner.part("fit_vi")), "xvco.xvi", corner.vdd)
+    with ThreadPoolExecutor(FIT_WORKERS) as pool:
+        futures = {quarter: pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
+                   for quarter in quarters}
+        table, _ = band_table(futures, len(params.band_control))
+    rows = [list(new) if new[0] != STAND_IN else list(old) for new, old in zip(table.tolist(), params.band_table)]
+    source = params.source.split(STAND_IN_NOTE)[0]
+    changed = dataclasses.replace(params, band_table=rows, source=source)
+    return dataclasses.replace(changed, source=source + stand_in_note(measured_bands(changed)))
+
+
+def stand_in_note(measured):
+    missing = [band for band in range(BANDS) if band not in measured]
+    if not missing:
+        return ""
+    return f"{STAND_IN_NOTE}{', '.join(str(band) for band in missing)}"
 
 
 def band_quarter(corner, quarter, start):
@@ -74,12 +123,13 @@ def band_quarter(corner, quarter, start):
     .ic lines of the oscillator's gate-filter nodes.
     """
     first = BAND_RUN * quarter
-    progress(f"band table: bands {first} to {first + BAND_RUN - 1} at {len(BAND_CONTROL)} control levels in one run")
+    control = band_control(corner.vdd)
+    progress(f"band table: bands {first} to {first + BAND_RUN - 1} at {len(control)} control levels in one run")
     params = {"start": f"{BAND_START:g}", "plateau": f"{BAND_PLATEAU:g}", "b3": quarter >> 1, "b2": quarter & 1,
               "bands": BAND_RUN}
     sim.run(corner, "benches/model_vco.sp", "model_vco", params=params, outputs=["model_vco.dat"], extra=start)
     time, tap, _, vtail = sim.read_columns(corner.folder / "model_vco.dat")
-    levels = len(BAND_CONTROL)
+    levels = len(control)
     table = np.zeros((BAND_RUN, levels))
     mean_vtail = np.zeros_like(table)
     for plateau in range(BAND_RUN * levels):
@@ -93,18 +143,18 @@ def band_quarter(corner, quarter, start):
         try:
             table[band, column] = vco_measure.frequency(time[window], tap[window], corner.vdd / 2, begin)
         except measure.MeasureError as problem:
-            raise sim.SimError(f"band {first + band} at {BAND_CONTROL[column]} V: {problem}") from None
+            raise sim.SimError(f"band {first + band} at {control[column]:.4f} V: {problem}") from None
         mean_vtail[band, column] = float(np.trapezoid(vtail[window], time[window]) / np.ptp(time[window]))
     return table, mean_vtail
 
 
 # oscillator gate filters
-def release_point(table, vtail, target):
-    """Band, control level and mean vtail of the band-table point nearest the target, between the outer taps."""
-    inside = [column for column, volts in enumerate(BAND_CONTROL) if RELEASE_CONTROL[0] <= volts <= RELEASE_CONTROL[1]]
-    band, column = min(((band, column) for band in range(BANDS) for column in inside),
+def release_point(table, vtail, control, target):
+    """Band, control level and mean vtail of the band-table point nearest the target, among the bands run."""
+    band, column = min(((band, column) for band in range(BANDS) for column in range(len(control))
+                        if np.isfinite(vtail[band, column])),
                        key=lambda point: abs(table[point] - target))
-    return band, BAND_CONTROL[column], float(vtail[band, column])
+    return band, control[column], float(vtail[band, column])
 
 
 def fit_decay(time, value):
@@ -297,47 +347,46 @@ def fit_tap_resistance(segments, taps, r, c1, c2):
 
 # divider
 def divider_delay(corner, columns):
-    """Median delay from the tap edge to fb over the last three fb edges of a divider run."""
+    """Median delay from the tap edge to fb over the last three fb edges of a divider run, the power-up's
+    first input period left out."""
     time, clock, fb = columns[0], columns[1], columns[2]
     clock_edges = measure.crossings(time, clock, corner.vdd / 2)
-    fb_edges = measure.crossings(time, fb, corner.vdd / 2)[-3:]
+    fb_edges = measure.crossings(time, fb, corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > DELAY_START + 1 / DIV_NOMINAL][-3:]
     delays = [edge - clock_edges[clock_edges < edge][-1] for edge in fb_edges if np.any(clock_edges < edge)]
-    if len(delays) < 2:
+    if len(delays) < 3:
         raise sim.SimError("too few divider edges for the delay")
     return float(np.median(delays))
 
 
-def divider(corner, f_osc_max, pool, search=True):
-    """Divider delay from the tap edge to fb, and the highest input at which N = 8, 9, 10 count right.
+def delay_run(corner):
+    """The divider's delay at DIV_NOMINAL, where the loop runs, from an N = 8 run."""
+    progress(f"divider delay at {DIV_NOMINAL / 1e9:g} GHz")
+    params = {"freq": f"{DIV_NOMINAL:.6g}", "tstop": f"{DELAY_START + DELAY_CYCLES / DIV_NOMINAL:.6g}",
+              "tmax": f"{1 / DIV_NOMINAL / 50:.3g}"}
+    sim.run(corner, "benches/div_delay.sp", "div_delay", params=params, outputs=["div_delay.dat"])
+    delay = divider_delay(corner, sim.read_columns(corner.folder / "div_delay.dat"))
+    progress(f"  delay {delay * 1e12:.1f} ps")
+    return delay
 
-    The first runs are at the headroom bound above the fastest band, so that the row's verdict comes
-    from a run at the bound itself, and beside it at the search limit; a bisection follows where the
-    two differ. Without search, the run at the bound alone gives the delay, and the highest input is
-    the highest one run that counted right, a lower bound.
+
+def divider_reach(corner, f_osc_max):
+    """The highest input at which N = 8, 9, 10 count right, searched no further than DIV_LIMIT.
+
+    The run at the limit comes first. A TSPC divider fails at speed only above its reach and with
+    leakage only far below the oscillator's range, so a pass there stands for every input from the
+    headroom bound up. Where it fails, the bound is run and the edge found between the two.
     """
-    progress("divider delay" + (" and highest counting input" if search else ""))
     bound = DIV_HEADROOM * f_osc_max
-    corner = corner.part("fit_div")
-    at_bound = pool.submit(div_bench.counting, corner, bound)
-    at_limit = pool.submit(div_bench.counting, corner, DIV_LIMIT) if search else None
-    good, columns = at_bound.result()
-    limit_good = at_limit.result()[0] if search else False
-    if good:
-        delay = divider_delay(corner, columns)
-        if not search:
-            highest = bound
-        elif limit_good:
-            highest = DIV_LIMIT
-        else:
-            highest = div_bench.split(corner, bound, DIV_LIMIT, DIV_STEPS)
+    progress(f"divider reach, up to {DIV_LIMIT / 1e9:g} GHz")
+    if div_bench.counting(corner, DIV_LIMIT)[0]:
+        highest = DIV_LIMIT
+    elif div_bench.counting(corner, bound)[0]:
+        highest = div_bench.split(corner, bound, DIV_LIMIT, DIV_STEPS)
     else:
-        good, columns = div_bench.counting(corner, DIV_NOMINAL)
-        if not good:
-            raise sim.SimError("the divider does not count right at 3.2 GHz")
-        delay = divider_delay(corner, columns)
-        highest = div_bench.split(corner, DIV_NOMINAL, bound, DIV_STEPS) if search else DIV_NOMINAL
-    progress(f"  delay {delay * 1e12:.1f} ps" + (f", counts right up to {highest / 1e9:.3f} GHz" if search else ""))
-    return delay, highest
+        highest = div_bench.split(corner, DIV_NOMINAL, bound, DIV_STEPS)
+    progress(f"  counts right up to {highest / 1e9:.3f} GHz")
+    return highest
 
 
 # lock detector
@@ -356,41 +405,92 @@ def bias_settle(corner):
     return 1e-9 * bias_bench.measure_bench(corner)["startup_ns"]
 
 
-def fit(corner, source, search_divider=True):
-    """Every block run at the corner, and the fitted Params.
+def fit(corner, source, lock_detector=True, divider="reach", quarters=range(BANDS // BAND_RUN)):
+    """The block runs at the corner, and the fitted Params.
 
     Runs that need no other's result go side by side, FIT_WORKERS at a time, each in a folder of its
-    own under the corner's; the divider's runs follow the band table, whose fastest band sets their
-    bound. Without search_divider, div_fmax_hz is only a lower bound (see divider).
+    own under the corner's. A bench that never reads the lock detector's window, or the divider's
+    reach (divider "delay") or the divider at all (divider None), leaves those runs out; the Params
+    then hold the stand-ins of UNFITTED, and its source says which. The band table is run for the
+    given quarters of four bands alone, the others left as stand-ins (see add_quarters).
     """
     began = sim.cpu_total
     r, c1, c2 = filter_values(corner.part("fit_lpf"))
     start = vco_bench.filter_start(vco_bench.filter_levels(corner.part("fit_vi")), "xvco.xvi", corner.vdd)
+    control = band_control(corner.vdd)
+    unfitted = {}
     with ThreadPoolExecutor(FIT_WORKERS) as pool:
         preset = pool.submit(preset_taps, corner.part("fit_preset"), r, c1, c2)
-        quarters = [pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
-                    for quarter in range(BANDS // BAND_RUN)]
-        window = pool.submit(lock_window, corner.part("fit_lockdet"))
+        runs = {quarter: pool.submit(band_quarter, corner.part(f"fit_vco{quarter}"), quarter, start)
+                for quarter in quarters}
         pump = pool.submit(pump_currents, corner.part("fit_cp"))
         reset = pool.submit(reset_pulse, corner.part("fit_pfd"))
         settle = pool.submit(bias_settle, corner.part("fit_bias"))
-        table, vtail = band_table(quarters)
-        band, control, level = release_point(table, vtail, RELEASE_TARGET)
-        progress(f"band {band} at {control:.2f} V runs nearest {RELEASE_TARGET / 1e9:g} GHz")
-        release = pool.submit(filter_release, corner.part("fit_release"), control, level)
-        f_osc_max = float(table[:, BAND_CONTROL.index(0.45)].max())
-        delay, highest = divider(corner, f_osc_max, pool, search_divider)
-        (taps, tap_c1, tap_vctrl), (early, late) = preset.result(), window.result()
+        if lock_detector:
+            window = pool.submit(lock_window, corner.part("fit_lockdet"))
+        else:
+            unfitted |= {name: UNFITTED[name] for name in ("lockdet_early_s", "lockdet_late_s")}
+        if divider:
+            delay = pool.submit(delay_run, corner.part("fit_div_delay"))
+        else:
+            unfitted["divider_delay_s"] = UNFITTED["divider_delay_s"]
+        table, vtail = band_table(runs, len(control))
+        band, level, mean_vtail = release_point(table, vtail, control, RELEASE_TARGET)
+        progress(f"band {band} at {level:.4f} V runs nearest {RELEASE_TARGET / 1e9:g} GHz")
+        release = pool.submit(filter_release, corner.part("fit_release"), level, mean_vtail)
+        if divider == "reach":
+            reach = pool.submit(divider_reach, corner.part("fit_div"), float(table[:, -1].max()))
+        else:
+            unfitted["div_fmax_hz"] = UNFITTED["div_fmax_hz"]
+
+        fitted = {"lockdet_early_s": None, "lockdet_late_s": None}
+        if lock_detector:
+            fitted["lockdet_early_s"], fitted["lockdet_late_s"] = window.result()
+        if divider:
+            fitted["divider_delay_s"] = delay.result()
+        if divider == "reach":
+            fitted["div_fmax_hz"] = reach.result()
+        taps, tap_c1, tap_vctrl = preset.result()
         (currents, slopes), reset, settle = pump.result(), reset.result(), settle.result()
         filter_step, filter_offset, filter_tau, control_slope = release.result()
 
+    if unfitted:
+        source += "; not fitted, stand-ins that never act in its runs: " + ", ".join(sorted(unfitted))
+    source += stand_in_note({band for band in range(BANDS) if np.isfinite(vtail[band, 0])})
+    fitted = {name: value for name, value in fitted.items() if value is not None} | unfitted
     params = Params(
         corner=corner.name, source=source, vdd=corner.vdd, fref=F_REF, tap_volts=taps,
-        tap_resistance=tap_c1, tap_resistance_vctrl=tap_vctrl, band_control=list(BAND_CONTROL),
+        tap_resistance=tap_c1, tap_resistance_vctrl=tap_vctrl, band_control=control,
         band_table=table.tolist(), icp_up=currents["up"], icp_down=currents["down"], icp_control=PUMP_CONTROL,
-        icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, divider_delay_s=delay,
-        div_fmax_hz=highest, r=r, c1=c1, c2=c2, lockdet_early_s=early, lockdet_late_s=late, bias_settle_s=settle,
-        filter_step_a=filter_step, filter_offset_a=filter_offset, filter_tau_s=filter_tau,
-        control_slope_a_per_v=control_slope)
+        icp_slope_up=slopes["up"], icp_slope_down=slopes["down"], pfd_reset_s=reset, r=r, c1=c1, c2=c2,
+        bias_settle_s=settle, filter_step_a=filter_step, filter_offset_a=filter_offset, filter_tau_s=filter_tau,
+        control_slope_a_per_v=control_slope, **fitted)
     progress(f"fit done at {corner.name}: {sim.cpu_total - began:.0f} s of ngspice CPU")
     return params
+
+
+def fit_for_codes(corner, source, n, folder, **options):
+    """The fit with the band table run only for the quarters whose bands the logic reads, and the band and
+    trim that it picks at N = n.
+
+    The first run holds quarter FIRST_QUARTER, where the band search begins. A cold start cut after
+    TRIM then shows which bands its count windows read; where one is a stand-in, its quarter is run and
+    the cold start repeated, until every band read was measured.
+    """
+    params = fit(corner, source, quarters=(FIRST_QUARTER,), **options)
+    run = {FIRST_QUARTER}
+    while True:
+        try:
+            band, trim, read = model_loop.calibrated_codes(params, n, folder=folder)
+        except model_loop.ModelError as problem:
+            raise sim.SimError(f"the cold start: {problem}") from None
+        missing = sorted(read - measured_bands(params))
+        if not missing:
+            progress(f"logic: band {band}, trim {trim}, from bands {', '.join(str(value) for value in sorted(read))}")
+            return params, band, trim
+        quarters = sorted({value // BAND_RUN for value in missing})
+        if run.intersection(quarters):
+            raise sim.SimError(f"bands {missing} are still stand-ins after their quarters were run")
+        run.update(quarters)
+        progress(f"the logic read bands {', '.join(str(value) for value in missing)}, not run yet")
+        params = add_quarters(corner, params, quarters)

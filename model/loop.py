@@ -19,6 +19,9 @@ STEP = 50e-12
 STEP_AT = 20e-9
 STEP_RUN = 800e-9
 COLD_START_CYCLES = 4000
+# A cold start cut here is in TRACK with hold still high: band and trim are final and the loop has not
+# run, so the lock detector and the divider never act.
+CALIBRATION_CYCLES = 820
 
 
 class ModelError(RuntimeError):
@@ -119,8 +122,8 @@ def lock_point(params, band, n):
     return None if vctrl is None else vctrl - params.filter_offset_v(math.inf)
 
 
-def locked_side(params, band, n, vctrl):
-    """An AnalogSide at vctrl with its bias up and its divider edge due on the next reference edge.
+def locked_side(params, band, n, vctrl, error=0.0):
+    """An AnalogSide at vctrl with its bias up and its divider edge due `error` after the next reference edge.
 
     The side starts with hold high, so the detector ignores the first reference edge, which has no
     divider edge beside it, and with the gate filters released long before, at their settled offset.
@@ -131,18 +134,19 @@ def locked_side(params, band, n, vctrl):
     side.offset_v = params.filter_offset_v(math.inf)
     frequency = side.frequency(band, vctrl)
     side.wrap = float(n)
-    side.phase = n - (side.period - params.divider_delay_s) * frequency
+    side.phase = n - (side.period + error - params.divider_delay_s) * frequency
     return side
 
 
-def step_response(params, band, trim, n, vctrl0, phase_step, t_step, duration):
+def step_response(params, band, trim, n, vctrl0, phase_step, t_step, duration, error0=0.0):
     """Phase error (fb minus ref, s) at every reference edge of a run with the reference stepped late at t_step.
 
-    The run starts in lock at vctrl0. Returns the reference edge times and the errors.
+    The run starts at vctrl0 with the divider's first edge error0 after the first reference edge that
+    the detector sees, one period in. Returns the reference edge times and the errors.
     """
     if not (0 < t_step < duration):
         raise ModelError("the step must fall inside the run")
-    side = locked_side(params, band, n, vctrl0)
+    side = locked_side(params, band, n, vctrl0, error0)
     pins = pins_for(band, trim, n)
     side.cycle(pins)
     times, errors = [], []
@@ -181,11 +185,14 @@ def field(result, name):
     return getattr(result, name)
 
 
-def counted_gain(params, result):
-    """Oscillator gain from the logic's two gain counts, Hz/V, between the taps it counted at."""
+def counted_gain(params, result, exact=False):
+    """Oscillator gain from the logic's two gain counts, Hz/V, between the taps it counted at.
+
+    exact takes the oscillator cycles in each window before the counter rounded them.
+    """
     counts = field(result, "counts")
     try:
-        first, second = counts["gain"]
+        first, second = counts["gain_exact" if exact else "gain"]
         taps = counts["gain_taps"]
         span = params.tap_volts[taps[0]] - params.tap_volts[taps[1]]
     except (KeyError, TypeError, ValueError, IndexError):
@@ -206,6 +213,40 @@ def run_cold_starts(requests, runner=None, workers=2):
         except ColdStartError as problem:
             raise ModelError(str(problem)) from None
     return runner(requests)
+
+
+def calibrated_codes(params, n, folder=None, runner=None):
+    """Band and trim as the logic picks them at N = n, from a cold start cut after TRIM, and the set of
+    bands that its count windows read.
+
+    runner(requests) stands in for model.coldstart.cold_starts when given.
+    """
+    request = {"params": params, "n": n, "max_cycles": CALIBRATION_CYCLES}
+    if runner is None:
+        try:
+            from model.coldstart import ColdStartError, cold_starts
+        except ImportError as problem:
+            raise ModelError(f"the cold-start harness can't be loaded: {problem}") from None
+        try:
+            result = cold_starts([request], folder=folder)[0]
+        except ColdStartError as problem:
+            raise ModelError(str(problem)) from None
+    else:
+        result = runner([request])[0]
+    if result.problems or result.cal_fail:
+        raise ModelError(f"the cold start did not calibrate: {result.problems or 'CAL_FAIL'}")
+    if result.trace["state"][-1] != "TRACK" or not result.trace["hold"][-1]:
+        raise ModelError(f"the cold start was cut in {result.trace['state'][-1]}, not in TRACK with hold high")
+    band, trim = int(result.band), int(result.trim)
+    if not (0 <= band < len(params.band_table) and 0 <= trim < len(params.icp_up)):
+        raise ModelError(f"the cold start gave band {band} and trim {trim}, outside the codes")
+    try:
+        read = {int(window["band"]) for window in result.counts["windows"]}
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("the cold start's counts name no band for their windows") from None
+    if band not in read:
+        raise ModelError(f"the cold start's windows never counted band {band}, which it chose")
+    return band, trim, read
 
 
 def loop_figures(params, runner=None):
@@ -243,8 +284,8 @@ def loop_figures(params, runner=None):
     # bandwidth after the logic's trim
     target = trim_target(params)
     progress(f"trim target {target:.3f} (d x 1.076^k / N)")
-    progress("   N  band  trim  lock V   crossover MHz  error %  counted/local gain %")
-    errors, gain_errors = [], []
+    progress("   N  band  trim  lock V   crossover MHz  error %  counted/local gain %, unrounded and as read")
+    errors, gain_errors, read_errors = [], [], []
     for (n, band, vctrl), result in zip(cases, results[len(MODULI):]):
         problems = field(result, "problems")
         if problems:
@@ -254,17 +295,21 @@ def loop_figures(params, runner=None):
         trim = int(field(result, "trim"))
         crossover = bandwidth_after_trim(params, band, trim, n)
         error = 100 * (crossover / BANDWIDTH - 1)
-        gain_error = 100 * (counted_gain(params, result) / side_slope(params, band, vctrl) - 1)
+        local = side_slope(params, band, vctrl)
+        gain_error = 100 * (counted_gain(params, result, exact=True) / local - 1)
+        read_error = 100 * (counted_gain(params, result) / local - 1)
         errors.append(error)
         gain_errors.append(gain_error)
+        read_errors.append(read_error)
         progress(f"  {n:2d}  {band:4d}  {trim:4d}  {vctrl:.4f}  {crossover / 1e6:13.3f}  {error:+7.2f}  "
-                 f"{gain_error:+7.2f}")
+                 f"{gain_error:+7.2f}  {read_error:+7.2f}")
     return {
         "lock_time_us": 1e6 * max(lock_times),
         "lock_vctrl_min_v": min(lock_points),
         "lock_vctrl_max_v": max(lock_points),
         "bw_err_pct": max(abs(value) for value in errors),
         "gain_slope_err_pct": max(abs(value) for value in gain_errors),
+        "gain_slope_read_err_pct": max(abs(value) for value in read_errors),
         "trim_target": target,
         "bw_cases": len(errors),
     }

@@ -300,8 +300,9 @@ def test_ctl_at_step_and_later():
 
 
 # model against the settling run
-def model_settle(params, gain=1.0):
-    """A stand-in settling run: the model's own step response, with the pump current scaled by gain."""
+def model_settle(params, gain=1.0, error0=0.0):
+    """A stand-in settling run: the model's own step response, with the pump current scaled by gain and the
+    divider edge error0 off at the first edge after the release, which falls at one period."""
     from types import SimpleNamespace
 
     from model import loop as model_loop
@@ -311,9 +312,10 @@ def model_settle(params, gain=1.0):
     band = 4
     vctrl = model_loop.lock_point(scaled, band, 8)
     step = loop.step_time(0.3e-9, loop.SETTLE_STEP)
-    times, errors = model_loop.step_response(scaled, band, 6, 8, vctrl, loop.PHASE_STEP, step, step + 160 * T)
+    times, errors = model_loop.step_response(scaled, band, 6, 8, vctrl, loop.PHASE_STEP, step, step + 160 * T, error0)
     after = times > step
-    return SimpleNamespace(times=times[after], errors=errors[after], step_time=step, step_size=loop.PHASE_STEP)
+    return SimpleNamespace(times=times[after], errors=errors[after], step_time=step, step_size=loop.PHASE_STEP,
+                           release_edge=T, release_error=error0)
 
 
 def test_model_against_itself_gives_zero(monkeypatch):
@@ -325,6 +327,21 @@ def test_model_against_itself_gives_zero(monkeypatch):
     error, parts, _ = loop.model_comparison(params, 4, 6, model_settle(params))
     assert error == pytest.approx(0, abs=1e-6)
     assert parts["model"] == pytest.approx(parts["transistors"])
+
+
+def test_model_starts_with_the_error_left_at_the_release(monkeypatch):
+    from model.params import Params
+
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1")
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    settle = model_settle(params, error0=25e-12)
+    error, parts, _ = loop.model_comparison(params, 4, 6, settle)
+    assert error == pytest.approx(0, abs=1e-6)
+
+    # the same run compared from a start at zero error differs
+    settle.release_error = 0.0
+    assert loop.model_comparison(params, 4, 6, settle)[0] > 1
 
 
 def test_model_against_a_doubled_pump_fails(monkeypatch):

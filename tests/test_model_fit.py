@@ -1,5 +1,6 @@
 """Known-answer tests of the model's block fits"""
 
+import dataclasses
 import types
 
 import numpy as np
@@ -87,12 +88,62 @@ def test_decay_fit_refuses_a_record_without_a_decay():
         fit.fit_decay(time, 1e-9 * time / time[-1])
 
 
-def test_release_point_is_the_table_point_nearest_the_target_between_the_taps():
-    table = np.array([[3.0e9 + 1e9 * (volts - 0.2) + 0.23e9 * band for volts in fit.BAND_CONTROL]
-                      for band in range(16)])
-    vtail = np.repeat(0.4 + 0.01 * np.arange(16)[:, None], len(fit.BAND_CONTROL), axis=1)
-    assert fit.release_point(table, vtail, 3.2e9) == (0, 0.40, pytest.approx(0.40))
-    assert fit.release_point(table, vtail, 3.33e9) == (1, 0.30, pytest.approx(0.41))
+def test_band_control_is_the_taps_and_the_points_between_them():
+    assert fit.band_control(0.7) == pytest.approx([0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50])
+    assert fit.band_control(0.665) == pytest.approx([0.19, 0.2375, 0.285, 0.3325, 0.38, 0.4275, 0.475])
 
-    # the points at 0.20 and 0.50 V lie outside the taps
-    assert fit.release_point(table, vtail, 2.9e9)[:2] == (0, 0.25)
+
+def test_release_point_is_the_table_point_nearest_the_target():
+    control = fit.band_control(0.7)
+    table = np.array([[3.0e9 + 1e9 * (volts - 0.2) + 0.23e9 * band for volts in control] for band in range(16)])
+    vtail = np.repeat(0.4 + 0.01 * np.arange(16)[:, None], len(control), axis=1)
+    band, level, mean = fit.release_point(table, vtail, control, 3.2e9)
+    assert (band, mean) == (0, pytest.approx(0.40)) and level == pytest.approx(0.40)
+    band, level, mean = fit.release_point(table, vtail, control, 3.33e9)
+    assert (band, mean) == (1, pytest.approx(0.41)) and level == pytest.approx(0.30)
+
+    # a target below the table takes its slowest point
+    band, level, _ = fit.release_point(table, vtail, control, 2.9e9)
+    assert band == 0 and level == pytest.approx(0.20)
+
+
+# band table for the bands that the logic reads
+def stand_in_params(measured_quarters):
+    from model.params import Params
+
+    params = Params.from_json(sim.ROOT / "tests/cases/model_tt.json")
+    rows = [row if band // fit.BAND_RUN in measured_quarters else [fit.STAND_IN] * len(row)
+            for band, row in enumerate(params.band_table)]
+    return dataclasses.replace(params, band_table=rows)
+
+
+def test_measured_bands_leave_out_the_stand_ins():
+    assert fit.measured_bands(stand_in_params({2})) == {8, 9, 10, 11}
+    assert fit.stand_in_note({0, 1, 2, 3}).endswith("4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15")
+    assert fit.stand_in_note(set(range(16))) == ""
+
+
+def test_fit_for_codes_runs_the_quarters_that_the_logic_reads(monkeypatch):
+    added = []
+    reads = iter([(8, 5, {8, 4, 6, 7}), (7, 6, {8, 4, 6, 7})])
+
+    monkeypatch.setattr(fit, "fit", lambda *args, **options: stand_in_params(set(options["quarters"])))
+    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder: next(reads))
+
+    def add(corner, params, quarters):
+        added.append(quarters)
+        return stand_in_params({2} | set(quarters))
+
+    monkeypatch.setattr(fit, "add_quarters", add)
+    params, band, trim = fit.fit_for_codes(None, "test", 8, None)
+    assert (band, trim) == (7, 6)
+    assert added == [[1]]
+    assert fit.measured_bands(params) == set(range(4, 12))
+
+
+def test_fit_for_codes_fails_when_a_run_quarter_stays_a_stand_in(monkeypatch):
+    monkeypatch.setattr(fit, "fit", lambda *args, **options: stand_in_params(set(options["quarters"])))
+    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder: (12, 5, {8, 12}))
+    monkeypatch.setattr(fit, "add_quarters", lambda corner, params, quarters: params)
+    with pytest.raises(sim.SimError, match="stand-ins"):
+        fit.fit_for_codes(None, "test", 8, None)

@@ -93,6 +93,15 @@ def test_step_shows_itself_at_the_first_edge_after_it(typical):
         loop.step_response(typical, 6, 4, 8, vctrl, 100e-12, 200e-9, 100e-9)
 
 
+@pytest.mark.parametrize("error0", [12e-12, -7e-12])
+def test_step_run_starts_with_the_given_error(typical, error0):
+    vctrl = loop.lock_point(typical, 6, 8)
+    times, errors = loop.step_response(typical, 6, 4, 8, vctrl, 100e-12, 20e-9, 100e-9, error0)
+    assert times[0] == pytest.approx(1 / typical.fref)
+    assert errors[0] == pytest.approx(error0, abs=0.05e-12)
+    assert abs(errors[6]) < abs(error0)
+
+
 def test_trim_target_puts_the_crossover_at_6_mhz_for_every_n(typical):
     target = loop.trim_target(typical)
     gain_term = target / (loop.GAIN_WINDOW * typical.tap_span())
@@ -110,6 +119,25 @@ def test_counted_gain_from_either_pair_of_taps(typical, gain, taps):
     span = typical.tap_volts[1] - typical.tap_volts[0]
     expected = 200 * typical.fref / 160 / (span if taps[1] == 0 else typical.tap_volts[2] - typical.tap_volts[1])
     assert loop.counted_gain(typical, result) == pytest.approx(expected, rel=1e-9)
+
+
+def test_counted_gain_unrounded_takes_the_exact_counts(typical):
+    result = types.SimpleNamespace(counts={"gain": [1300, 1100], "gain_taps": [1, 0], "gain_exact": [1300.9, 1099.1]})
+    span = typical.tap_volts[1] - typical.tap_volts[0]
+    assert loop.counted_gain(typical, result, exact=True) == pytest.approx(201.8 * typical.fref / 160 / span)
+    assert loop.counted_gain(typical, result) == pytest.approx(200 * typical.fref / 160 / span)
+
+
+def test_gain_row_reads_the_unrounded_counts(typical):
+    figures = loop.loop_figures(typical, runner=fake_runner({8: 2e-6, 9: 2e-6, 10: 2e-6}, [4] * 40))
+    cases = [(n, band, vctrl) for n in loop.MODULI for band, vctrl in loop.lockable_bands(typical, n)]
+    span = typical.tap_volts[1] - typical.tap_volts[0]
+    exact = [abs(100 * (201.1 * typical.fref / 160 / span / loop.side_slope(typical, band, vctrl) - 1))
+             for _, band, vctrl in cases]
+    read = [abs(100 * (200 * typical.fref / 160 / span / loop.side_slope(typical, band, vctrl) - 1))
+            for _, band, vctrl in cases]
+    assert figures["gain_slope_err_pct"] == pytest.approx(max(exact))
+    assert figures["gain_slope_read_err_pct"] == pytest.approx(max(read))
 
 
 def test_counted_gain_without_a_pair_fails(typical):
@@ -140,7 +168,8 @@ def fake_runner(lock_times, trims):
         trim_codes = iter(trims)
         for request in requests:
             band = request.get("band_override")
-            result = types.SimpleNamespace(problems=[], cal_fail=False, counts={"gain": [1300, 1100], "gain_taps": [1, 0]})
+            counts = {"gain": [1300, 1100], "gain_taps": [1, 0], "gain_exact": [1300.7, 1099.6]}
+            result = types.SimpleNamespace(problems=[], cal_fail=False, counts=counts)
             if band is None:
                 result.locked, result.lock_time_s, result.vctrl = True, lock_times[request["n"]], 0.30
                 result.band, result.trim = 6, 4
