@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -65,6 +65,21 @@ readme-table: $(STAMP)
 crossings: $(STAMP)
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
+# every lock-detector window code at every corner, searched finer than in CI, outside CI; writes
+# doc/lockdet_codes.md, failed searches too
+lockdet-codes: $(STAMP)
+	$(PYTHON) scripts/lockdet_codes.py --jobs $(JOBS)
+
+# the divider's highest and lowest counting inputs at every corner by bisection, outside CI; writes
+# doc/div_range.md, failed runs too
+div-range: $(STAMP)
+	$(PYTHON) scripts/div_range.py --jobs $(JOBS)
+
+# the model bench at ss and ff between -40 and 105 C, the lock point against 0.27 and 0.43 V, outside CI;
+# writes doc/lock_range.md, failed points too
+lock-range: $(STAMP)
+	$(PYTHON) scripts/lock_range.py --jobs $(JOBS)
+
 # the whole sign-off again at the stated wire loads, set beside the last whole run at wl = 2 (CI's, or one
 # made here when there is none), outside CI; writes doc/margins.md, failed runs too
 MARGINS_WL2 ?= build/signoff/legpll/report.json
@@ -76,6 +91,12 @@ margins: $(STAMP)
 # the oscillator's bands 12 to 15 after code bits 3 and 2 switch, against a run that holds them, outside CI
 vco-history: $(STAMP)
 	$(PYTHON) benches/vco_code_history.py --corner $(CORNER)
+
+# the bias, the oscillator's V-I stage and its ring on transistors from a supply ramp with hold high, at
+# CORNER beside tt, outside CI; writes doc/bias_settle.md
+bias-settle: CORNER = ss_cold
+bias-settle: $(STAMP)
+	$(PYTHON) scripts/bias_settle.py --corner $(CORNER) --compare tt
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md

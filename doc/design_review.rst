@@ -26,8 +26,8 @@ covered yet" names the part that is missing.
      - ``hold`` on the PFD keeps both flip-flops reset, so the pump idles into its dummy from
        PRESET to TRACK.
      - Row ``review_preset_hold``: the preset bench (vpreset, lpf, cp and pfd with ``hold`` high,
-       ref at 400 MHz and fb at 420 MHz through the last 104 of each tap's 160 cycles) holds vctrl
-       within 2 mV of each tap over its last 96 cycles. Row ``logic_bench``:
+       ref at 400 MHz and fb at 420 MHz through the last 48 of each tap's 104 cycles) holds vctrl
+       within 2 mV of each tap over its last 40 cycles, two whole periods of the 20 MHz beat. Row ``logic_bench``:
        every case of the logic bench checks, cycle by cycle, that ``hold`` is high outside TRACK
        and LOCKED.
    * - R2
@@ -256,3 +256,43 @@ Review of the plan for release 0.3 and 1.0
        met: the budgets add up to about 370 CPU minutes against the 240 that fit 2 cores.
      - The per-bench CPU table of the whole CI run on 2afe57c (README, Run time): 46 minutes 52 s on
        8 cores, 17179 CPU seconds of benches, the loop bench 1321 to 1496 CPU seconds a corner.
+
+Review of the design after release 0.3 steps 1 and 2
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ss_hot, N 8: ``review_gain_slope`` reads one cold start's two rounded 160-cycle counts, whose
+       difference (about 67 counts) can be two counts off, so rounding alone moves the row by up to
+       3 % against a figure of 4.74 % under a 5 % limit. The model holds the gate filters settled
+       while ``hold`` is high, so it can't show a BIAS state that is too short.
+     - low
+     - The row reads the oscillator cycles that each gain window held before the counter rounded
+       them, so it measures the tuning curve's bend alone, and the counts' rounding (up to two
+       counts of the difference) is a line of its own in the bandwidth ledger. The bench prints the
+       gain as the logic read it beside it (``gain_slope_read_err_pct``). A transistor run of the
+       bias, the V-I stage and the ring from a 10 ns supply ramp with ``hold`` high (``make
+       bias-settle``, ``doc/bias_settle.md``) puts the ring current within 0.1 % 216 ns and within
+       0.01 % 253 ns after the supply is up at ss_cold, against a BIAS state of 250 ns, a first band count at about
+       470 ns and a first gain count at about 1 us.
+     - Row ``review_gain_slope`` (model bench, every corner). ``make bias-settle`` at ss_cold and tt,
+       run outside CI (design notes, Model and calibration).
+   * - X2
+     - ss_cold, N 8: a band that reads 248 of 256 counts at the 0.25 V tap, which follows the supply
+       to 0.2375 V, can run at 249/256 of the target, and with Kvco/f of 0.958 /V it locks at about
+       0.266 V, under R3's 0.27 V. The corners meet R3 only because of where the targets fall.
+     - low
+     - Band margin 35 permille in place of 30 (limits 247, 278 and 309 counts), so such a band
+       locks at 0.271 V at worst.
+     - Rows ``review_lock_vctrl_low`` and ``review_lock_vctrl_high`` at every corner (model bench).
+       ``make lock-range`` (``doc/lock_range.md``): the model fitted at eight temperatures from -40
+       to 105 C at ss with 0.665 V and at ff with 0.735 V, which puts band 10 at its limit (247 of
+       247) at ss and -40 C, where N 8 locks at 0.2761 V.

@@ -111,9 +111,13 @@ Other targets:
 | `make loop-behavioural` | the loop on the behavioural blocks at typical |
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make div-range JOBS=4` | the divider's highest and lowest counting inputs at all five corners, by bisection on a 0.1 GHz grid from the rows' bounds out to 12 and 0.2 GHz with JOBS searches at a time, outside CI (`doc/div_range.md`) |
+| `make lockdet-codes JOBS=4` | every lock-detector window code (00 to 11) at all five corners, searched finer than in CI with JOBS searches at a time, and each code's ratio to code 01 beside the model's, outside CI (`doc/lockdet_codes.md`) |
+| `make lock-range JOBS=4` | the model bench at ss (0.665 V, passives 1.2) and ff (0.735 V, passives 0.8) at -40, -20, 0, 20, 40, 60, 80 and 105 C with JOBS points at a time, each N's band, its count at the low tap against the band limit and its lock point against 0.27 and 0.43 V, outside CI (`doc/lock_range.md`) |
 | `make margins` | the whole sign-off again at the stated wire loads (`wl = 1`), each row's worst figure and margin set beside the last whole run at `wl = 2`, outside CI (`doc/margins.md`) |
 | `make vco-history CORNER=tt` | bands 12 to 15 with the top code bits switched inside the run against the same bands held from the start, failing past 0.05 %, outside CI |
 | `make readme-table` | copies the last whole sign-off's tables into this README |
+| `make bias-settle CORNER=ss_cold` | the bias, the oscillator's V-I stage and its ring on transistors from a 10 ns supply ramp with `hold` high, at CORNER and at tt, and the times at which the ring current and frequency come within 0.1 % and 0.01 % of their final values, against the 250 ns of BIAS, outside CI (`doc/bias_settle.md`) |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
 | `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
 
@@ -139,7 +143,7 @@ oscillator's gate filters, which settle through the calibration and open with th
 | 6 | LOCKED | | 0 | 0 | 1 | lock is asserted |
 | 7 | CAL_FAIL | | 1 | 1 | 1 | codes held, pump idle, filter parked at 0.35 V |
 The band search keeps the fastest band whose count at the 0.25 V tap over 32 reference cycles is at
-most 32 N less 3.0 %. The gain is counted over 160 reference cycles at the 0.35 V tap and at the tap
+most 32 N less 3.5 %. The gain is counted over 160 reference cycles at the 0.35 V tap and at the tap
 on the other side of lock, so it is the slope where lock falls. The trim is the code k for which
 d x 1.076^k / N lies nearest the trim target, with d the count difference. A cold start locks after
 about 960 reference cycles (2.4 us) in the model at every corner.
@@ -188,40 +192,43 @@ rest of the logic's description.
 
 One settling run of the whole loop on transistors costs about 15 s of CPU a nanosecond at tt, so the
 loop bench (`benches/loop.py`) uses the two-run form at every corner. It first fits the model at the
-corner from its own block runs. The logic's calibration then runs in Icarus around that model, and
-the transistor runs start from the band and trim that the calibration picks. The bench fails when
-the calibration ends in CAL_FAIL or does not lock.
+corner from its own block runs, as far as its own runs read it. The logic's calibration then runs in
+Icarus around that model, and the transistor runs start from the band and trim that the calibration
+picks. The bench fails when the calibration ends in CAL_FAIL.
 
 | run | what is simulated | what it gives |
 |---|---|---|
-| model fit | block runs of the filter, oscillator, the oscillator's gate-filter release, pump, detector, preset, lock detector, bias and divider, up to six side by side, each in a folder of its own; the divider at the headroom bound only, for its delay | the model's parameters at the corner (`model_params.json`) |
-| cold start | the logic in Icarus around the fitted model, N = 8 | `band`, `trim`, `cold_lock_time_us` |
+| model fit | block runs of the filter, the pump, detector, preset, bias, the oscillator's gate-filter release, the divider at 3.2 GHz for its delay, and the band table of bands 8 to 11, up to six side by side, each in a folder of its own | the model's parameters at the corner (`model_params.json`) |
+| cold starts | the logic in Icarus around the fitted model, N = 8, cut after TRIM; where its count windows read a band not yet run, that band's run of four is added and the cold start repeated | `band`, `trim` |
 | oscillator runs | bias and oscillator, with the divider as load | the preset control voltage for 3.2 GHz in that band, starting from the fit's band table |
-| reference chain, 3 ns | the reference chain with the detector and lock detector as its loads | the chain's delay, to align the settling run's reference on the fitted divider |
-| settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator fitted to the runs above and a divider of the fitted delay | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v` |
-| model step run | the model with the same band, trim and step, started at its own lock point | `model_error_pct` and the three parts of each response |
+| reference chain, 3 ns | the reference chain with the detector and lock detector as its loads, and the settling run's divider output stage with the same loads on `fb` | the chain's and the output stage's delays, to align the settling run's reference on `fb` |
+| settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator fitted to the runs above and a divider of the fitted delay | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v`, `release_error_ps` |
+| model step run | the model with the same band, trim and step, started at its own lock point with the settling run's phase error at its first edge after the release | `model_error_pct` and the three parts of each response |
 | alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run | a preset within 100 ppm of 3.2 GHz, the divider delay, reference aligned on `fb` |
-| ten-cycle runs, side by side | the whole `pll`, started in lock, with the reference stepped 150 ps and 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
+| ten-cycle run | the whole `pll`, started in lock, with the reference stepped 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
 
-In the settling run the hold is released at 24 ns and the reference steps 100 ps late at 30 ns. The
-pump amplifier's `ctl` starts at 0.33 V, because from 0 V it would slew for about 100 ns with the
-down current short of the up current. The run goes on for 96 reference cycles after the step and
-is then extended by up to sixteen blocks of 16 cycles (352 cycles in all) until it settles. ngspice
-pauses at the end of each block and the bench resumes the same run through a pipe.
+The cold start is cut after TRIM because its band and trim are all that the transistor runs take, so
+the lock detector's window is not fitted here, and the model bench fits it. In the settling run the
+hold is released half a reference period before an edge at 24 ns or later, and the reference steps
+100 ps late at about 30 ns. The pump amplifier's `ctl` starts at 0.33 V, because from 0 V it would
+slew for about 100 ns with the down current short of the up current. The run goes on for 96
+reference cycles after the step and is then extended by up to sixteen blocks of 16 cycles (352
+cycles in all) until it settles. ngspice pauses at the end of each block and the bench resumes the
+same run through a pipe.
 
-A whole-loop run that stalls is run again with a tighter step control (`trtol=1`, then also
-`chgtol=1e-16`), which moves the oscillator by up to 0.1 % at ff_cold. The bench keeps the tightest
-control that a deck has needed for that deck's later runs, so the alignment runs and the ten-cycle
-runs that start from their preset share it, and prints it as `align_step_level` and
-`ten150_step_level`, `ten50_step_level` (0 is the default).
+A whole-loop run that stalls is run again with a tighter step control (`trtol=1`, then Gear, then
+`trtol=1 chgtol=1e-16`), which moves the oscillator by up to 0.1 % at ff_cold. The bench keeps the
+tightest control that a deck has needed for that deck's later runs, so the alignment runs and the
+ten-cycle run that starts from their preset share it, and prints it as `align_step_level` and
+`ten50_step_level` (0 is the default).
 
 `locked` is 1 only when the settling run has no cycle slip, when a decaying tail fitted to its phase
 error over the last 64 cycles leaves less than 1 ps to go, and when the lock detector's flags stay
-quiet over the last 32 cycles. Both ten-cycle runs must also count N oscillator cycles in every
-`fb` period and take charge off the filter while `fb` leads. The spur is the first harmonic of
-`vctrl` at 400 MHz in the settling run, taken with the oscillator's gain. `model_error_pct` is the
-largest relative difference between the model and the settling run in crossover, undershoot peak
-and time to settle within 5 % of the step.
+quiet over the last 32 cycles. The ten-cycle run must also count N oscillator cycles in every `fb`
+period and take charge off the filter while `fb` leads. The spur is the first harmonic of `vctrl` at
+400 MHz in the settling run, taken with the oscillator's gain. `model_error_pct` is the largest
+relative difference between the model and the settling run in crossover, undershoot peak and time
+to settle within 5 % of the step.
 
 ## The model
 
@@ -242,10 +249,19 @@ start. The logic bench runs the same logic on the typical parameter set committe
 `tests/cases/model_tt.json`.
 
 The fit makes its block runs side by side, up to six at once, each in a folder of its own: the band
-table in four runs of four bands with the top two code bits held from the start, the preset taps
-with the clocks held low (they move a tap by less than 0.1 mV with the detector held), and the
-divider at the headroom bound and at 9 GHz together. Each run's CPU time is read from its own
+table in four runs of four bands with the top two code bits held from the start, at seven control
+levels from 4 to 10 fourteenths of the supply (0.20 to 0.50 V at tt), so that the three preset taps,
+where the logic counts, are points of the table at every supply, the preset taps with the clocks held low (they move a tap by
+less than 0.1 mV with the detector held), the pump currents of every trim code in one run, the
+divider's delay from an N = 8 run at 3.2 GHz, and its reach from a run of all three N at 9 GHz,
+which runs the headroom bound only where 9 GHz fails. Each run's CPU time is read from its own
 process's usage, so runs side by side are not counted twice.
+
+The counted gain against the local slope at lock (`gain_slope_err_pct`, row `review_gain_slope`) takes
+the oscillator cycles that each 160-cycle gain window held before the counter rounded them, so the
+row reads the tuning curve's bend alone. The rounding of the two counts, up to one count each, is a
+line of its own in the bandwidth ledger (`doc/blocks/bandwidth.md`), and the bench prints the gain
+as the logic read it beside it (`gain_slope_read_err_pct`).
 
 ## Random jitter
 

@@ -439,6 +439,27 @@ runs under `build/runs/BENCH_C`.
   can still need a tighter control than its alignment (ff_cold, run `loop2_ff_cold`, locked with
   1.9 % model error); the bench says so in its log.
 
+- The settling run released the hold with 25.9 ps of phase error at tt, and the model step run,
+  started at zero error, was compared with a transistor response that still carried it (lock
+  transient plot of the CI run on 2afe57c). The reference was aligned on the behavioural divider's
+  edge, but the settling deck drives `fb` through the program counter's output stage, 19.3 ps at
+  tt. The chain run now measures that stage with the same loads beside the reference chain, the
+  reference is aligned on `fb`, and the hold is released half a period before an edge. The error at
+  the release fell to 6.6 ps at tt, and the model step run starts with the settling run's error at
+  its first edge after the release. With the model started from that error, `model_error_pct` read
+  7.46 % at tt against 5.85 % before: the undershoot differs by 1.7 % of the step (22.13 against
+  20.48 %). In the first edges after the release the transistor error grows from 6.19 to 6.61 ps
+  before it falls, where the model's falls at once; the pump's output and dummy branches trade charge
+  when the detector starts. Starting the model at the 25.9 ps of the old alignment read 9.03 %.
+- `make loop-behavioural` ran into three faults: the script's folder shadowed the model package,
+  the behavioural oscillator's band order did not match the band table, and the loop deck records
+  `xcp.ctl`, which the behavioural pump lacked. The behavioural oscillator now takes the model's
+  band curves (the cubic of each band through the band table) as parameters, so band 15 is the
+  fastest, and the behavioural pump has a `ctl` node. The behavioural decks also take their own code
+  drivers: XSPICE devices force `trtol=1` on the whole deck, and with the transistor drivers the
+  14 ns alignment run at tt took 210.5 CPU seconds against 2.0 to 2.7 s. At tt it locks with a static
+  phase error of 0.034 ps in about 65 CPU seconds.
+
 ## Doubled wire loads
 
 From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The first whole run at
@@ -634,10 +655,66 @@ From release 0.3 the sign-off runs at `wl = 2`, which stands in for layout. The 
   oscillator 0.08 to 0.15 % slower than trap and `trtol=1`. The preset search then switched between the two
   methods and missed 5e-4 in its four runs, so the bench failed (run `build/loop_ff_cold_2`).
 
-- `make loop-behavioural` does not run: started from `benches/`, the script's folder comes first
-  on Python's path and `benches/model.py` shadows the model package, and with that mended the
-  behavioural oscillator's band order does not match the fitted band table (band 4 at 0.30 V reads
-  4.16 GHz), so its preset search fails. It is outside CI and not mended yet.
+- `make loop-behavioural` did not run: started from `benches/`, the script's folder came first on
+  Python's path and `benches/model.py` shadowed the model package, and with that mended the
+  behavioural oscillator's band order did not match the fitted band table (band 4 at 0.30 V read
+  4.16 GHz), so its preset search failed. Mended in this step (Loop and testbenches).
+
+### Cuts for a machine of two cores
+
+The whole `.ci/run` on a clean clone of 02412a8 took 303 CPU minutes (user plus sys), about 150
+minutes on 2 cores against CI's 120. The aim of this step is 150 CPU minutes, so that the pump and
+quadrature mismatch runs and the logic's flow (10, 15 and 20 CPU minutes planned) still fit in 200.
+Benches share no results, so each run was made cheaper. Each changed set-up was run once at tt
+beside the old one (`signoff sim`, schematic, `wl = 2`, this machine with other runs beside them, so
+CPU seconds are loaded figures and move by up to a fifth between identical runs).
+
+| change | old at tt | new at tt |
+|---|---|---|
+| pump fit settling 60 ns and plateaus of 20 ns in place of 90 and 25 ns | 57 to 64 s | 49 s; every current equal to 0.01 uA |
+| divider delay from an N = 8 run at 3.2 GHz, where the loop runs, in place of the three dividers at the headroom bound; the reach from the 9 GHz run, with the bound only where 9 GHz fails | 84 s and 65 s | 15 to 22 s and 57 s; delay 43.2 ps both |
+| loop bench's fit: no lock-detector window, no divider reach, the band table only for the runs of four bands that the logic's count windows read (bands 4 to 11 at tt), cold start cut after TRIM | about 570 s | about 235 s; same band 7 and trim 6 |
+| loop bench: one ten-cycle run, the reference 50 ps late, in place of 150 and 50 ps side by side | two runs of about 250 s | one run of 241 to 280 s; the 150 ps run had shown the same count and sign at every corner |
+| noise bench: the loop bench's fit without the divider | 796 s for the bench | 432 s; 2.2135 against 2.2188 ps |
+| cal bench: each deck measures with control-mode `meas` and quits, since ngspice in batch mode ran a deck with `.meas` lines a second time after its control block; `chgtol` 3e-15 while the tap alone switches; the window opens at 4.5 ns in place of 6 ns | 550 s | 189 s; counts 170, 85 and 110 with error 0 at all five corners (174 to 219 s) |
+| div bench: the two rows' bounds and 3.2 GHz in CI, the search beyond them in `make div-range` | 443 s for five inputs | 242 s for three |
+| preset bench: each tap checked over 40 cycles, two whole periods of the 20 MHz beat, in place of 96 | 268 s | 143 s; tap error 0.150 mV, settling 75.0 ns, drift -0.053 mV/us both |
+| lock-detector bench: code 01 alone in CI, every code in `make lockdet-codes` | 191 s | 81 s; 38 ps both |
+
+The model bench took 490 s at tt (589 s on the old fit on a quieter machine), the loop bench about
+1140 s (about 1600 s on the old code on the same loaded machine) and the noise bench 432 s.
+
+Tried and dropped while cutting:
+
+- A band table at five levels, the three taps and the points between them (5 to 9 fourteenths of
+  vdd), in place of seven: each run of four bands took 43 to 70 s against 62 to 75 s, and every band
+  read the same to 1 MHz at the common levels at tt. At tt the counted gain read 2.49 % off the local
+  slope (unrounded) and at ss_cold 4.07 %, but at ss_hot 4.97 %, for N 9 in band 11 locking at
+  0.4146 V, 13 mV under the top tap. Single runs of band 11 held from the start at ss_hot put the
+  true local slope there at 1.827 GHz/V (10 mV either side) and the secant between the 0.3325 and
+  0.4275 V taps at 1.889 GHz/V, 3.38 % above it. A cubic through those single runs at the five
+  levels gives the slope within 0.11 %, but the table's own points carry up to 0.04 % of lag from
+  their control steps (a plateau that follows a band switch reads 0.02 to 0.04 % lower than one
+  that follows a control step), and at five levels the point that follows the band switch is a tap,
+  so the cubic's slope at the top fell 1.9 % and the row read 4.97 %. The table keeps seven levels,
+  now 4 to 10 fourteenths of vdd so that the taps are points of it at every supply, and the same case
+  reads 3.50 % (3.65 % worst at ss_hot, model bench).
+- A planted fault on the jitter row in place of `model_trim_bit`, which reruns the model bench at
+  every corner (about 45 CPU minutes): the bias filter's resistor in `vco_vi` written 40 ohm in
+  place of 40 k. On a patched copy the noise bench at tt stopped before any figure, because the
+  impulse sensitivity run's crossing fit left 11.4 fs, more than the bench allows beside the kicks'
+  shifts, so the fault would be a crash and not a caught row. `model_trim_bit` stays. Run on the same
+  copy, the pump bench fails `review_trim_steps` with that fault too (78.3 % against 3 %, tt).
+- The settling run with a 40 ps largest step in place of 20 ps (150 ns of the tt deck): 167 against
+  194 CPU seconds, 14 % less, with the same phase errors to 0.03 ps. Too little to change the set-up.
+- The settling run at `reltol=3e-4` in place of the sign-off's 1e-4: 141 against 194 s, but the phase
+  errors moved by up to 0.26 ps against a run at 3e-5, where 1e-4 moves them by 0.08 ps. At
+  `reltol=1e-3` the run took 35 s, but its phase error at the end of the 150 ns read -64 ps against
+  +15 ps, so that tolerance is wrong for this deck.
+- The loop bench's oscillator runs for 8 and 14 ns in place of 4 ns, so that the bias would settle
+  before the preset is read and the first alignment run would land within 100 ppm: the oscillator
+  alone reads 0.003, 0.03 and 0.066 % fast over 1.6 to 4, 3 to 8 and 10 to 14 ns, while the whole
+  loop reads 0.17 % fast at the same preset, so the second alignment run stays.
 
 ### CPU budgets
 
@@ -722,6 +799,34 @@ not met.
   11b47d1, `wl = 2`). The open plates no longer carry the code's history into the table, which the
   earlier keeper to vdd had also mended, but the plate now stays inside the rails and the bank's
   steps are wider; which of the two moved the figure was not separated.
+
+- The counted gain against the local slope at lock took one cold start's two rounded 160-cycle
+  counts, each up to a count off, so their difference (about 67 counts at ss_hot, N 8) could be two
+  counts off and the row could move by 3 % with the start phase alone. The model now carries each
+  window's oscillator cycles before rounding, and `review_gain_slope` reads them, so it measures the
+  tuning curve's bend alone; the rounding is a line of its own in the bandwidth ledger. At tt the
+  row read 2.49 % unrounded against 3.32 % as the logic read it (five-level table, model bench).
+- The band table's levels follow the supply (4 to 10 fourteenths of vdd), so the preset taps, which
+  are ratiometric, are points of the table at every corner; before, the 0.2375 V tap at ss lay
+  between table points and the logic's counts there came from the cubic.
+- A band that counts just inside the band search's limit can lock only a little above the 0.25 V
+  tap, and at ss_cold, where the tap sits at 0.2375 V and Kvco/f reaches 0.958 /V, a band that read
+  248 of 256 counts would lock at about 0.266 V, under R3's 0.27 V. The corners met R3 because of
+  where the three targets happen to fall. The margin is now 35 permille (limits 247, 278 and 309),
+  which puts that worst band at 0.271 V. `make lock-range` fits the model at eight temperatures from
+  -40 to 105 C at ss with 0.665 V and at ff with 0.735 V (`doc/lock_range.md`); at ss and -40 C it put
+  band 10 at its limit for N 8 (247 of 247) and the cold start locked at 0.2761 V, the lowest of the
+  sweep, and the highest was 0.3758 V at ff and 105 C. Scaling that band's row in the fitted model
+  so that it counts 247.999 moves the lock point to about 0.2714 V (model, offline). One point, ff at
+  -20 C, stopped in the fit's bias start-up run with "timestep too small" at 15.5 ps under every step
+  control; the same deck with the last retry's options ran through in 8.7 s when run alone, so the
+  stall was not reproduced and is left in the table as a failure.
+- The BIAS state's 100 cycles (250 ns) rest on a transistor run of the bias, the V-I stage and the
+  ring from a 10 ns supply ramp with `hold` high (`make bias-settle`, `doc/bias_settle.md`,
+  schematic). At ss_cold the ring current comes within 0.1 % of its final value 216 ns after the
+  supply is up and within 0.01 % after 253 ns, and the ring frequency within 0.01 % after 245 ns; at
+  tt after 136, 163 and 156 ns. The first band count starts about 470 ns after the supply is up and
+  the first gain count about 1 us, so the counts see a settled oscillator.
 
 ## Crossings
 

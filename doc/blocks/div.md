@@ -48,38 +48,52 @@ flop clock and a 1 fF wire. The counters power up in any state, so the first `fb
 clock starts may be short. That edge is dropped, and a frequency counts right when the next three
 `fb` periods each equal N input periods. A run lasts 52 input periods after the clock starts.
 
-The search only has to show the two rows. It runs 3.2 GHz first, for the power figure and as a
-sanity check. Upward it runs 4.8 GHz, the row's bound, then 6.4 GHz, the search limit. Downward it
-runs 2.0 GHz, then 1.0 GHz. If a limit fails, the interval to the bound is halved once. If a bound
-fails, the interval from 3.2 GHz to the bound is halved once and the row fails. A figure at a search
-limit is reported as that limit (6.4 or 1.0), and the log line of the run says so. `power_div_uw` is
-the mean supply power of the N = 8 divider at 3.2 GHz over its last three `fb` periods.
+In CI the bench runs three inputs side by side, each in a folder of its own: 3.2 GHz, for the power
+figure and as a sanity check, and the two rows' bounds, 4.8 and 2.0 GHz. A bound at which all three
+N count right is the figure printed (`fmax_ghz` 4.8, `fmin_ghz` 2.0), and the log says that it is
+the bound, not a searched limit. Where a bound fails, the bench bisects between 3.2 GHz and the
+bound on a 0.1 GHz grid, so a miss prints a measured edge. `power_div_uw` is the mean supply power of
+the N = 8 divider at 3.2 GHz over its last three `fb` periods. `make div-range` searches the real
+edges at the five corners outside CI, from the bounds out to 12 and 0.2 GHz, and writes
+[doc/div_range.md](../div_range.md). Every corner counts right at 12 GHz, and every corner but
+ff_hot at 0.2 GHz. At ff_hot the lowest counting input is 0.3 GHz.
 
 The `cal` testbench runs one counter from a two-inverter tap buffer that also drives a prescaler. A
-short first window leaves a count behind, then `en` opens at 6 ns and the bits are read 5 ns after
-it falls. At 2.0 GHz (`count_lo`) the window is the full 240 ns, where the upper bits hold longest
-between their clock edges. At 5.5 GHz (`count_hi`) the window is only 40 ns (about 220 edges), and
-`count_window_hi_ns` prints that length, because the full window there would cost most of an hour
-of CPU. The expected count comes from the stimulus: the tap edges are periodic, so their times
-follow from two measured edges. Because the gate opens and closes about 0.1 ns after `en`, an edge
-within 150 ps of either end of the window may count either way, and `count_error` is how far the
-read count lies outside that range, worst over both frequencies.
+short first window leaves a count behind, so the clear on the next rise of `en` is tested. The
+counted window opens at 4.5 ns and the bits are read 5 ns after it closes. Two windows run 240 ns at
+2.0 GHz with the tap stopped after a burst, low after 170 edges (`count_hold_low`) and high after 85
+(`count_hold_high`), so every bit holds its level unclocked for at least 150 ns before it is read.
+Bits 0 to 7 hold a 1 in one window and a 0 in the other, so a bit that flips either way changes a
+count. A third window runs 20 ns at 5.5 GHz with the tap running on (`count_hi`, about 110 edges).
+Each stopped-tap window runs as three decks that carry their node voltages on: the burst at the fine
+step, the hold at a 1 ns step, and the close at the fine step from 1 ns before `en` falls. The
+expected count comes from the stimulus. Because the gate opens and closes about 0.1 ns after `en`,
+an edge within 150 ps of either end of the window may count either way, and `count_error` is how far
+the read count lies outside that range, worst over the three windows.
 
 | figure | unit | meaning |
 |---|---|---|
-| `count_lo` | counts | code read after 240 ns at 2.0 GHz, about 480 |
-| `count_hi` | counts | code read after the short window at 5.5 GHz, about 220 |
+| `count_hold_low` | counts | code read after the 240 ns window at 2.0 GHz, tap stopped low after 170 edges |
+| `count_hold_high` | counts | code read after the 240 ns window at 2.0 GHz, tap stopped high after 85 edges |
+| `count_hi` | counts | code read after the 20 ns window at 5.5 GHz, about 110 |
 | `count_window_hi_ns` | ns | length of the window at 5.5 GHz |
 | `count_error` | counts | worst distance outside the allowed range, 0 when right |
 
 ## Simulator settings
 
-Both decks need `chgtol=1e-16` and a maximum step of a fiftieth of the clock period. The compact
-models report no truncation error, so only the linear wire loads hold the step down across an edge.
-With the default `chgtol` the step stays long over an edge, a node overshoots, and the solver then
-fails to converge at any step ("timestep too small"). The older setting `trtol=1` is not needed at
-the default `chgtol`, and dropping it halves the CPU. If a run still stalls, the scripts run it
-once more with `trtol=1` added and say so in the log.
+The divider decks need `chgtol=1e-16` and a maximum step of a fiftieth of the clock period. The
+compact models report no truncation error, so only the linear wire loads hold the step down across
+an edge. With the default `chgtol` the step stays long over an edge, a node overshoots, and the
+solver then fails to converge at any step ("timestep too small"). A maximum step of a twenty-fifth of
+the period took fewer time points but no less CPU (2.0 and 4.8 GHz at tt).
+
+The `cal` deck holds `chgtol=1e-15` through the supply ramp, the first window and 1 ns after `en`
+rises, loosens it to 3e-15 while the tap alone switches, and tightens it again from 1 ns before `en`
+falls. It pauses the transient with `stop` and `resume` to change it. 3e-15 stalls at the `en`
+edges, and 5e-15 stalled between tap edges at ss_cold. A stalled run is repeated at 1e-15
+throughout, then at 1e-16, then at 1e-16 with `trtol=1`. The decks measure with control-mode
+`meas` commands and end with `quit`: in batch mode ngspice runs a deck with `.meas` lines a second
+time after its control block, which had doubled the bench's CPU.
 
 The supply ramps from zero over 1 ns, and the clock starts at 1.2 ns. The operating point of the
 dynamic flops does not converge with the supply up, and a 100 ps ramp stalls the solver at ss_cold.
@@ -107,30 +121,18 @@ dynamic flops does not converge with the supply up, and a 100 ps ramp stalls the
 
 | figure | corner | testbench | value |
 |---|---|---|---|
-| `fmax_ghz` | tt | div (schematic) | 6.4, the search limit, all three N right at 3.2, 4.8 and 6.4 GHz |
-| `fmin_ghz` | tt | div (schematic) | 1.0, the search limit, all three N right at 2.0 and 1.0 GHz |
-| `power_div_uw` | tt | div (schematic) | 7.68 |
-| `count_lo` | tt | cal deck run alone, 100 ps ramp (schematic) | 480, 480 to 481 allowed, error 0 |
-| `count_hi` | tt | cal deck run alone, 100 ps ramp, 40 ns window (schematic) | 220, 218 to 222 allowed, error 0 |
-| `fmax_ghz` | ff_hot | div (schematic) | not finished, all three N right at 3.2 and 4.8 GHz |
-| `fmin_ghz` | ff_hot | div (schematic) | not run |
+| `fmax_ghz` | tt | div (schematic) | 4.8, the row's bound, all three N right there |
+| `fmin_ghz` | tt | div (schematic) | 2.0, the row's bound, all three N right there |
+| `power_div_uw` | tt | div (schematic) | 10.82 |
+| `count_hold_low`, `count_hold_high`, `count_hi` | every corner | cal (schematic) | 170, 85 and 110, error 0 |
 
-The earlier figures at ss_cold (`fmax_ghz` 8.0 and `fmin_ghz` 1.0 with a search up to 8.0 GHz,
-`power_div_uw` 6.20) came from the deck with `trtol=1` and have not been repeated with the present deck.
+The figures at every corner are in the README's results table, from the last whole sign-off.
 
 ## CPU time
 
-The CPU figures below were taken on a machine loaded with about eight simulations on eight cores,
-which roughly doubles the CPU time of a run against an idle machine.
-
-| run | corner | CPU |
-|---|---|---|
-| div, one frequency of 52 periods | tt | 135 to 195 s |
-| div, whole bench of five frequencies | tt | 869 s |
-| cal, 2.0 GHz over 240 ns | tt | about 1150 s (39800 time points) |
-| cal, 5.5 GHz over 40 ns | tt | about 340 s (17500 time points) |
-
-Neither bench meets its CPU aim yet. The cost is set by the edges: 60 to 80 accepted points and
-about 4 Newton iterations a clock cycle, at about 5 ms an iteration for the 330 transistors of the
-`cal` testbench. A maximum step of a twenty-fifth of the period saved only 8 % of the iterations at
-5.5 GHz.
+At tt on one machine with other runs beside it (schematic, `signoff sim`), the div bench took 242 CPU
+seconds for its three inputs (73 to 95 s each) against 443 s for the earlier five, and the cal bench
+189 s (48 s for the 85-edge burst, 80 s for the 170-edge burst, 56 s for the 5.5 GHz window and 1 to
+2 s for each hold and close) against 550 s before the double run and the tolerance schedule were
+mended. The cal bench took 174 to 219 s at the other four corners with the same counts. The edges
+set the cost: 60 to 80 accepted points and about 4 Newton iterations a clock cycle.

@@ -63,14 +63,13 @@ logic. A run holds two trials of one code, one with `fb` early and one with `fb`
 error, and reads both flags 0.45 ns after each of three rising edges. A flag counts as tripped only
 when it is above 80 % of VDD at all three reads. The other flag of each trial must stay quiet.
 
-A bounded bisection finds the smallest error that trips each flag. The default code is searched
-from 8 to 72 ps in five steps (2 ps). Each other code is searched in two steps over 0.4 of the
-default threshold, centred on its expected share of it (0.5, 1.7 and 2.25 for codes 00, 10 and
-11), which gives a resolution of a tenth of the default threshold. An end of a range that no step
-has tried is tried at the end, so a threshold outside the range makes the bench fail instead of
-returning the end. The reported threshold is the smallest error seen to trip, so it errs towards a
-wider window by at most one resolution step. `trip_sel0_ps`, `trip_sel2_ps` and `trip_sel3_ps` are
-the larger of the early and late thresholds of their code.
+A bounded bisection finds the smallest error that trips each flag. The bench searches the default
+code 01, the one that the rows judge, from 8 to 72 ps in five steps (2 ps). An end of the range that
+no step has tried is tried at the end, so a threshold outside the range makes the bench fail instead
+of returning the end. The reported threshold is the smallest error seen to trip, so it errs towards a
+wider window by at most one step. The other codes (00, 10 and 11) are not run in CI. `make
+lockdet-codes` searches every code at the five corners in seven steps and writes
+[doc/lockdet_codes.md](../lockdet_codes.md), with each code's ratio to code 01.
 
 The supply and the code levels ramp up in 50 ps from zero (`uic`), because the operating point of
 the flops, keepers and PFD fails in gmin stepping and is slow in source stepping. The transient step is held at 2 ps,
@@ -96,8 +95,9 @@ thresholds in ps:
 | 1 | ff_hot | 32 | 34 | 32 | 34 | 17 | 57.8 | 76.5 | 119 |
 | 1 | ff_cold | 30 | 30 | 30 | 30 | 15 | 51 | 64.5 | 130 |
 
-The default thresholds have a 2 ps resolution and the others a tenth of the default threshold.
-Early and late thresholds agree to within one step, because both sides use the same cells. The
+The table comes from the bench as it was before the other codes left CI, and their columns have a
+resolution of a tenth of the default threshold. Early and late thresholds agree to within one step,
+because both sides use the same cells. The
 rows ask for a `trip_min_ps` of at least 15 ps and a `trip_max_ps` of at most 60 ps, so the worst
 margins are 15 ps at ff_cold (`wl = 1`) and 12 ps at ss_hot (`wl = 2`). Doubling the wire loads
 raises the default threshold by 2 to 6 ps. The crossing runs of the specification's ranges were
@@ -106,9 +106,12 @@ made with the first design and have not been rerun with this one.
 With the first design at tt and `wl = 1`, the clocks reached the detector with 20 ps rising and
 16 ps falling edges (10 to 90 %), and the skew there equalled the set error to within 0.01 ps.
 
-One bench run takes 119 to 137 s of ngspice CPU at every corner (11 or 12 runs of two trials each),
-so the five corners cost about 10.5 minutes of CPU at either load. Each run costs about 11 s,
-because the step is held at 2 ps over 5.8 ns.
+With the other codes in it, one bench run took 119 to 137 s of ngspice CPU at every corner (11 or 12
+runs of two trials each). The default code alone takes five runs: 81 s at tt against 191 s with the
+other codes, with the same thresholds (38 ps), on a machine with other runs beside it. Each run costs
+about 11 to 16 s, because the step is held at 2 ps over 5.8 ns. In `make lockdet-codes` the measured
+ratios of codes 00, 10 and 11 to code 01 are 0.507 to 0.578, 1.700 to 1.749 and 2.169 to 2.282,
+against the 0.5, 1.7 and 2.25 by which the model scales its fitted window.
 
 ## Design failures
 

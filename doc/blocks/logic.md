@@ -34,7 +34,7 @@ gain count, lock monitor) and `legpll_trim` (trim table).
 | parameter | default | function |
 |---|---|---|
 | `TRIM_TARGET` | 77 | reset value of the trim target, in quarter counts |
-| `BAND_MARGIN_PERMILLE` | 30 | band search margin, tenths of a percent of the target count |
+| `BAND_MARGIN_PERMILLE` | 35 | band search margin, tenths of a percent of the target count |
 
 ### Sequence
 
@@ -59,11 +59,12 @@ start reaches LOCKED after about 890 cycles (2.2 us) on the typical parameter se
 The band search runs at the 0.25 V tap over 32 reference cycles. It tries bit 3 down to bit 0 and
 keeps a bit when the count is at most the band limit, 32 N less a margin rounded to whole counts.
 The margin is the parameter `BAND_MARGIN_PERMILLE` in tenths of a percent of 32 N. Its default of
-30 (3.0 %) is 15 % of a 20 % span, near the upper end of the measured band spans, and gives limits
-of 248, 279 and 310 for N = 8, 9 and 10. Note that the taps follow the supply, so the 0.25 V tap sits
-at 0.2375 V at the slow corners and the margin must also cover that. 15 % of the smallest allowed
-span of 8 % (1.2 %) put lock at 0.265 V at tt and ss_cold in the model bench, and 2.5 % still left
-0.265 V at ss_cold, under the 0.27 V that lock must clear. The search keeps the fastest band under the
+35 (3.5 %) gives limits of 247, 278 and 309 for N = 8, 9 and 10. Note that the taps follow the
+supply, so the 0.25 V tap sits at 0.2375 V at the slow corners and the margin must also cover that.
+A band that reads 247 counts at N = 8 can run at up to 248/256 of the target at the tap, and at
+ss_cold, where Kvco/f reaches 0.958 /V, it then locks ln(256/248) / 0.958 = 33 mV above the 0.2375 V
+tap, at 0.271 V, just clear of the 0.27 V that lock must clear (0.266 V with the earlier 3.0 %). 15 % of the smallest allowed span of 8 % (1.2 %) put lock at 0.265 V at tt and ss_cold in the
+model bench, and 2.5 % still left 0.265 V at ss_cold. The search keeps the fastest band under the
 limit only if the count rises with the code, which holds because the bank removes capacitance for
 a high bit.
 

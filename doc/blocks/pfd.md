@@ -92,10 +92,15 @@ of the two edges is given. The drift is signed, positive when `vctrl` rises. The
 error at 40 uA. The first tap (code 10) settles from the `.ic` of 0.25 V, and the settle time is
 taken on the 0.45 to 0.25 V step.
 
-The pfd bench costs about 26 s of CPU at tt (13.5 ns at a 2 ps step). The preset bench costs about
-750 s at tt, of which the tap run takes 700 s. Its 1.2 us hold 480 reference and 504 feedback
-cycles, and every clock edge takes 30 to 40 time points at the step that keeps the run from
-stalling. The release run holds the clocks low and takes 45 s.
+The pfd bench costs about 26 s of CPU at tt (13.5 ns at a 2 ps step). The preset bench steps its
+taps 0.45, 0.25 and 0.35 V, each for 104 reference cycles. Each tap settles for 64 cycles with the
+clocks held low, since their edges set the time step, and the clocks (ref at 400 MHz, fb at
+420 MHz) run from 8 cycles before the checked part. The checked part is 40 cycles, two whole periods
+of the 20 MHz beat between the clocks, so every relative phase of ref and fb is seen twice while
+`hold` is high. At tt it takes 143 CPU seconds (123 s for the tap run, 20 s for the release run)
+against 268 s when each tap was checked over 96 cycles, and it reads the same figures: a tap error
+of 0.150 mV, a settling time of 75.0 ns and a drift of -0.053 mV/us (schematic, runs on one machine
+with other runs beside them). The release run holds the clocks low.
 
 A scratch run at tt (detector with the pump, fb 30 ps late, `hold` released at 6 ns) showed the
 detector resuming at once, with `up` 28 ps wider than `dn`, so a phase error below the reset pulse
