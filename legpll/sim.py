@@ -274,6 +274,37 @@ def substitute(value, variables):
         raise SimError(f"corner parameter '{value}' is not a number") from None
 
 
+def configuration(config=CONFIG):
+    """A sign-off configuration's settings and the corners of the limits files that it includes."""
+    import tomllib
+
+    settings = tomllib.loads((ROOT / config).read_text())
+    includes = settings.get("include", [])
+    corners = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += tomllib.loads((ROOT / include).read_text()).get("corner", [])
+    return settings, corners
+
+
+def bench_setup(bench, config=CONFIG):
+    """The corner names of a configuration and the leaf blocks that one of its benches names."""
+    settings, corners = configuration(config)
+    benches = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
+    if not corners or not benches or not benches[0].get("cell"):
+        raise SimError(f"{config} names no corners or no cells of the {bench} bench")
+    return [corner["name"] for corner in corners], list(benches[0]["cell"])
+
+
+def tree_state(paths):
+    """The commit at HEAD and which of the paths differ from it; a git that can't tell is an error."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True,
+                            text=True)
+    if commit.returncode != 0 or status.returncode != 0 or not commit.stdout.strip():
+        raise SimError("git could not name the commit or the changed files")
+    return commit.stdout.strip(), sorted(line[3:] for line in status.stdout.splitlines() if line.strip())
+
+
 def local_corner(name, folder, wl=None, config=CONFIG, cells=(), temp=None, vdd=None):
     """A corner set up as signoff would, for runs made outside it (make targets).
 
@@ -282,17 +313,11 @@ def local_corner(name, folder, wl=None, config=CONFIG, cells=(), temp=None, vdd=
     for the named corner's. The netlist holds the named leaf blocks of spice/, and is left empty when
     none is named.
     """
-    import tomllib
-
     # read the configuration and its limits
-    settings = tomllib.loads((ROOT / config).read_text())
+    settings, corners = configuration(config)
     variables = dict(settings.get("vars", {}))
     if wl is not None:
         variables["wl"] = str(wl)
-    includes = settings.get("include", [])
-    corners = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        corners += tomllib.loads((ROOT / include).read_text()).get("corner", [])
     found = [corner for corner in corners if corner["name"] == name]
     if not found:
         raise SimError(f"no corner {name} in the limits that {config} includes")

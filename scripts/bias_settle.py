@@ -1,7 +1,6 @@
 """Bias and oscillator settling after power-up"""
 
 import argparse
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -124,19 +123,12 @@ def settling(ends, values):
 # the document
 def tree():
     """HEAD, and which of the files that the runs read differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sim.ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--"] + READ, cwd=sim.ROOT, capture_output=True,
-                             text=True).stdout.split("\n")
-    if not commit:
-        raise sim.SimError("git does not name the commit")
-    new = [f"`{line[3:]}`" for line in changed if line.startswith("??")]
-    edited = [f"`{line[3:]}`" for line in changed if line.strip() and not line.startswith("??")]
-    parts = [listed(new) + (" is" if len(new) == 1 else " are") + " new"] if new else []
-    parts += [listed(edited) + (" differs" if len(edited) == 1 else " differ") + " from it"] if edited else []
-    if not parts:
+    commit, changed = sim.tree_state(READ)
+    if not changed:
         return f"commit {commit}"
-    return f"the working tree on commit {commit}, in which " + " and ".join(parts)
+    verb = " differs" if len(changed) == 1 else " differ"
+    return f"the working tree on commit {commit}, in which " + listed([f"`{name}`" for name in changed]) + verb + \
+        " from it"
 
 
 def listed(names):

@@ -2,11 +2,9 @@
 
 import argparse
 import datetime
-import subprocess
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,19 +15,6 @@ from benches import div as div_bench  # noqa: E402
 from legpll import sim  # noqa: E402
 
 DIRECTIONS = ("upper", "lower")
-
-
-def configuration(config):
-    """The corner names of the configuration's limits and the leaf blocks of its div bench."""
-    settings = tomllib.loads((ROOT / config).read_text())
-    includes = settings.get("include", [])
-    corners = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        corners += [corner["name"] for corner in tomllib.loads((ROOT / include).read_text()).get("corner", [])]
-    benches = [bench for bench in settings.get("bench", []) if bench.get("name") == "div"]
-    if not corners or not benches or not benches[0].get("cell"):
-        raise sim.SimError(f"{config} names no corners or no div bench with its cells")
-    return corners, tuple(benches[0]["cell"])
 
 
 def search(counts, nominal, bound, limit, resolution):
@@ -90,15 +75,6 @@ def ghz(freq):
 def one_line(text, length=200):
     """A simulator message as one line that a Markdown table can hold."""
     return " ".join(str(text).split()).replace("|", "/")[:length]
-
-
-def tree_state():
-    """The commit, and the uncommitted files that bear on the runs."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "legpll", "signoff",
-                              "scripts/div_range.py"], cwd=ROOT, capture_output=True, text=True).stdout
-    return commit, sorted(line[3:] for line in changed.splitlines() if line.strip())
 
 
 def edge_cell(found, beyond):
@@ -184,9 +160,9 @@ def main():
         parser.error("the jobs, resolution and limits must be positive and the limits must lie beyond the bounds")
 
     # set up every corner before any run, because each setup points ngspice at its own start-up file
-    names, cells = configuration(args.config)
+    names, cells = sim.bench_setup("div", args.config)
     chosen = args.corners.split(",") if args.corners else names
-    wl = args.wl if args.wl is not None else tomllib.loads((ROOT / args.config).read_text())["vars"]["wl"]
+    wl = args.wl if args.wl is not None else sim.configuration(args.config)[0]["vars"]["wl"]
     runs_by_corner = [Runs(sim.local_corner(name, ROOT / args.out / name, wl=wl, config=args.config, cells=cells))
                       for name in chosen]
     settings = {"upper": (div_bench.UPPER_BOUND, args.high * 1e9), "lower": (div_bench.LOWER_BOUND, args.low * 1e9),
@@ -200,7 +176,7 @@ def main():
 
     # write the generated table
     command = " ".join(["python3 scripts/div_range.py"] + sys.argv[1:])
-    commit, changed = tree_state()
+    commit, changed = sim.tree_state(["spice", "benches", "legpll", "signoff", "scripts/div_range.py"])
     text = report(runs_by_corner, settings, command, commit, changed, sim.cpu_total, time.time() - began)
     (ROOT / args.doc).write_text(text)
     stopped = [f"{runs.corner.name} {direction}" for runs in runs_by_corner for direction in DIRECTIONS

@@ -11,7 +11,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -257,18 +256,10 @@ def closest_count(points):
 
 
 # runs
-def model_cells(config):
-    settings = tomllib.loads((ROOT / config).read_text())
-    benches = [bench for bench in settings.get("bench", []) if bench.get("name") == "model"]
-    if not benches or not benches[0].get("cell"):
-        raise sim.SimError(f"{config} names no model bench with its cells")
-    return tuple(benches[0]["cell"])
-
-
 def run_point(args):
     """The model bench at one point, in this process, printing its figures as signoff reads them."""
     base, temp, vdd = args.point
-    corner = sim.local_corner(base, args.folder, wl=args.wl, config=args.config, cells=model_cells(args.config),
+    corner = sim.local_corner(base, args.folder, wl=args.wl, config=args.config, cells=sim.bench_setup("model", args.config)[1],
                               temp=temp, vdd=vdd)
 
     # point the cold starts at this point's folder, as a sign-off run does
@@ -311,15 +302,6 @@ def launch(point, args, wl, margin):
 # the generated document
 def one_line(text, length=160):
     return " ".join(str(text).split()).replace("|", "/")[:length]
-
-
-def tree_state():
-    """git describe of the tree, and the uncommitted files that bear on the runs."""
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                               text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "model", "logic", "legpll",
-                              "signoff", "scripts/lock_range.py"], cwd=ROOT, capture_output=True, text=True).stdout
-    return described, sorted(line[3:] for line in changed.splitlines() if line.strip())
 
 
 def millivolts(value):
@@ -372,8 +354,8 @@ def summary(points):
     return " ".join(lines) or "No point gave figures."
 
 
-def report(points, margin, command, described, changed, wl, jobs, wall):
-    tree = described + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")
+def report(points, margin, command, commit, changed, wl, jobs, wall):
+    tree = f"commit {commit}" + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")
     limits = [str(band_limit(n, margin)) for n in MODULI]
     limits = ", ".join(limits[:-1]) + " and " + limits[-1]
     low, high = LOCK_RANGE
@@ -435,12 +417,12 @@ def main():
 
     # list every point of each chosen process
     margin = band_margin((ROOT / LOGIC_TOP).read_text())
-    wl = args.wl if args.wl is not None else tomllib.loads((ROOT / args.config).read_text())["vars"]["wl"]
+    wl = args.wl if args.wl is not None else sim.configuration(args.config)[0]["vars"]["wl"]
     temps = [float(temp) for temp in args.temps.split(",")]
     processes = args.processes.split(",")
     if not set(processes) <= {sweep[0] for sweep in SWEEPS}:
         parser.error(f"--processes takes {', '.join(sweep[0] for sweep in SWEEPS)}")
-    model_cells(args.config)
+    sim.bench_setup("model", args.config)
     points = [Point(process, base, scale, temp, vdd, ROOT / args.out / point_name(process, temp))
               for process, base, scale, vdd in SWEEPS if process in processes for temp in temps]
     print(f"{len(points)} points, {args.jobs} at a time, band limits "
@@ -453,8 +435,9 @@ def main():
 
     # write the generated document
     command = " ".join(["python3 scripts/lock_range.py"] + sys.argv[1:])
-    described, changed = tree_state()
-    (ROOT / args.doc).write_text(report(points, margin, command, described, changed, wl, args.jobs,
+    commit, changed = sim.tree_state(["spice", "benches", "model", "logic", "legpll", "signoff",
+                                      "scripts/lock_range.py"])
+    (ROOT / args.doc).write_text(report(points, margin, command, commit, changed, wl, args.jobs,
                                         time.time() - began))
     failed = [point.name for point in points if point.verdict() != "met"]
     print(f"wrote {args.doc}, {sum(point.cpu for point in points):.0f} s of CPU"

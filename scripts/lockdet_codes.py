@@ -2,9 +2,7 @@
 
 import argparse
 import datetime
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,19 +45,6 @@ def code_range(code):
     """The default range in ps, scaled by the code's expected share of the default threshold."""
     low, high = lockdet_bench.DEFAULT_RANGE
     return low * expected_ratio(code), high * expected_ratio(code)
-
-
-def configuration(config):
-    """The corner names of the limits that the configuration includes, and the lock-detector bench's cells."""
-    settings = tomllib.loads((ROOT / config).read_text())
-    includes = settings.get("include", [])
-    corners = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        corners += [corner["name"] for corner in tomllib.loads((ROOT / include).read_text()).get("corner", [])]
-    benches = [bench for bench in settings.get("bench", []) if bench.get("name") == BENCH]
-    if not corners or not benches or not benches[0].get("cell"):
-        raise sim.SimError(f"{config} names no corners or no cells of the {BENCH} bench")
-    return corners, list(benches[0]["cell"])
 
 
 def measure_code(corner, code, steps=STEPS, trials_class=lockdet_bench.Trials):
@@ -113,18 +98,6 @@ def comparison(results, found):
     return lines
 
 
-def tree():
-    """The commit, and the inputs that differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True,
-                            text=True)
-    if not commit or status.returncode != 0:
-        raise sim.SimError("git could not name the commit or the changed inputs")
-    changed = sorted(line[3:] for line in status.stdout.splitlines() if line.strip())
-    return commit, changed
-
-
 def document(results, commit, changed, wl, steps):
     """The generated table as text."""
     found = ratios(results)
@@ -171,8 +144,8 @@ def main():
         parser.error("--jobs and --steps must be at least 1")
 
     # set up every corner before the runs start
-    commit, changed = tree()
-    names, cells = configuration(args.config)
+    commit, changed = sim.tree_state(INPUTS)
+    names, cells = sim.bench_setup(BENCH, args.config)
     corners = {name: sim.local_corner(name, ROOT / args.out / name, wl=args.wl, config=args.config, cells=cells)
                for name in names}
 

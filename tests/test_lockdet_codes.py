@@ -102,7 +102,7 @@ def test_the_table_names_its_tree_and_keeps_failures():
 
 # configuration
 def test_configuration_reads_the_corners_and_the_bench_cells():
-    corners, cells = lockdet_codes.configuration(sim.CONFIG)
+    corners, cells = sim.bench_setup(lockdet_codes.BENCH, sim.CONFIG)
     assert corners == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
     assert cells == ["ld_delay", "ld_flop", "pfd"]
 
@@ -111,4 +111,4 @@ def test_a_configuration_without_the_bench_fails(tmp_path):
     config = tmp_path / "nokit.toml"
     config.write_text('[[corner]]\nname = "tt"\n')
     with pytest.raises(sim.SimError, match="no corners or no cells"):
-        lockdet_codes.configuration(config)
+        sim.bench_setup(lockdet_codes.BENCH, config)
