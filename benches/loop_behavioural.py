@@ -9,9 +9,10 @@ from pathlib import Path
 if __name__ == "__main__" and Path(sys.path[0]).resolve() == Path(__file__).resolve().parent:
     sys.path[0] = str(Path(__file__).resolve().parents[1])
 
+import numpy as np  # noqa: E402
+
 from benches import loop as bench  # noqa: E402
 from legpll import measure, sim  # noqa: E402
-from model.analog import Oscillator  # noqa: E402
 from model.coldstart import ColdStartError, cold_start  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -22,11 +23,16 @@ DRIVERS = (".include benches/drivers.sp\n", ".include benches/behavioural/driver
 
 
 def curve_params(params):
-    """.param lines that give the behavioural oscillator the model's band curves, the cubics through the
-    band table in GHz, so the oscillator runs exactly what the preset search reads."""
-    oscillator = Oscillator(params.band_control, params.band_table)
-    lines = [f".param vco_low={oscillator.low:.9g} vco_high={oscillator.high:.9g}"]
-    for band, cubic in enumerate(oscillator.cubics):
+    """.param lines that give the behavioural oscillator the band curves of a parameter set, a cubic fitted
+    to each band of the table in GHz, held to the table's range.
+
+    The model's own curve is a spline through the same points, which the preset search starts from
+    and then refines on this oscillator.
+    """
+    control = np.asarray(params.band_control, dtype=float)
+    lines = [f".param vco_low={control[0]:.9g} vco_high={control[-1]:.9g}"]
+    for band, row in enumerate(params.band_table):
+        cubic = np.polyfit(control, np.asarray(row, dtype=float), 3)
         terms = [f"vco_k{3 - power}_{band}={coefficient / 1e9:.12g}" for power, coefficient in enumerate(cubic)]
         lines.append(".param " + " ".join(terms))
     return "\n".join(lines)

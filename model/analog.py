@@ -1,5 +1,6 @@
 """Analog side, one reference cycle at a time"""
 
+import bisect
 import math
 
 import numpy as np
@@ -101,20 +102,48 @@ def preset_response(time, vctrl, plate, tap, tap_c1, tap_vctrl, r, c1, c2):
     return values
 
 
+def natural_spline(x, y):
+    """Coefficients (a, b, c, d) of each interval of the natural cubic spline through the points, so that
+    y = a + b t + c t^2 + d t^3 with t the distance from the interval's left point."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    width = np.diff(x)
+    size = x.size
+    matrix = np.zeros((size, size))
+    right = np.zeros(size)
+    matrix[0, 0] = matrix[-1, -1] = 1.0
+    for index in range(1, size - 1):
+        matrix[index, index - 1:index + 2] = width[index - 1], 2 * (width[index - 1] + width[index]), width[index]
+        right[index] = 3 * ((y[index + 1] - y[index]) / width[index] - (y[index] - y[index - 1]) / width[index - 1])
+    curvature = np.linalg.solve(matrix, right)
+    slope = np.diff(y) / width - width * (2 * curvature[:-1] + curvature[1:]) / 3
+    cubic = np.diff(curvature) / (3 * width)
+    return [tuple(float(value) for value in terms) for terms in zip(y[:-1], slope, curvature[:-1], cubic)]
+
+
 class Oscillator:
-    """Frequency of each band against vctrl: a cubic through the band table, straight beyond its ends."""
+    """Frequency of each band against vctrl: a natural cubic spline through the band table's points,
+    straight beyond its ends.
+
+    The spline passes through every measured point, so a count at a preset tap, which is a point of
+    the table, reads the measured frequency, and the slope between points follows the measured bend.
+    """
 
     def __init__(self, control, table):
-        control = np.asarray(control, dtype=float)
-        self.low, self.high = float(control[0]), float(control[-1])
-        self.cubics = []
+        self.control = [float(value) for value in control]
+        self.low, self.high = self.control[0], self.control[-1]
+        self.splines = [natural_spline(self.control, row) for row in np.asarray(table, dtype=float)]
         self.ends = []
-        for row in np.asarray(table, dtype=float):
-            cubic = np.polyfit(control, row, 3)
-            slope = np.polyder(cubic)
-            self.cubics.append(tuple(float(value) for value in cubic))
-            self.ends.append((float(np.polyval(cubic, self.low)), float(np.polyval(slope, self.low)),
-                              float(np.polyval(cubic, self.high)), float(np.polyval(slope, self.high))))
+        for spline in self.splines:
+            a, b, _, _ = spline[0]
+            width = self.high - self.control[-2]
+            last = spline[-1]
+            self.ends.append((a, b, self._value(last, width), last[1] + 2 * last[2] * width + 3 * last[3] * width ** 2))
+
+    @staticmethod
+    def _value(terms, distance):
+        a, b, c, d = terms
+        return ((d * distance + c) * distance + b) * distance + a
 
     def frequency(self, band, vctrl):
         if vctrl < self.low:
@@ -123,8 +152,8 @@ class Oscillator:
         if vctrl > self.high:
             value, slope = self.ends[band][2], self.ends[band][3]
             return max(value + slope * (vctrl - self.high), SLOWEST)
-        c3, c2, c1, c0 = self.cubics[band]
-        return ((c3 * vctrl + c2) * vctrl + c1) * vctrl + c0
+        interval = min(bisect.bisect_right(self.control, vctrl) - 1, len(self.control) - 2)
+        return self._value(self.splines[band][interval], vctrl - self.control[interval])
 
     def slope(self, band, vctrl, step=1e-4):
         return (self.frequency(band, vctrl + step) - self.frequency(band, vctrl - step)) / (2 * step)

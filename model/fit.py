@@ -481,7 +481,7 @@ def fit_for_codes(corner, source, n, folder, **options):
     run = {FIRST_QUARTER}
     while True:
         try:
-            band, trim, read = model_loop.calibrated_codes(params, n, folder=folder)
+            band, trim, read = model_loop.calibrated_codes(params, n, folder=folder, measured=measured_bands(params))
         except model_loop.ModelError as problem:
             raise sim.SimError(f"the cold start: {problem}") from None
         missing = sorted(read - measured_bands(params))

@@ -215,11 +215,14 @@ def run_cold_starts(requests, runner=None, workers=2):
     return runner(requests)
 
 
-def calibrated_codes(params, n, folder=None, runner=None):
+def calibrated_codes(params, n, folder=None, runner=None, measured=None):
     """Band and trim as the logic picks them at N = n, from a cold start cut after TRIM, and the set of
     bands that its count windows read.
 
-    runner(requests) stands in for model.coldstart.cold_starts when given.
+    Where measured names the bands whose rows of the band table were run and a window read another,
+    the codes are not judged, since a stand-in row can end the sequence anywhere, CAL_FAIL included;
+    band and trim then come back as None. runner(requests) stands in for model.coldstart.cold_starts
+    when given.
     """
     request = {"params": params, "n": n, "max_cycles": CALIBRATION_CYCLES}
     if runner is None:
@@ -233,17 +236,21 @@ def calibrated_codes(params, n, folder=None, runner=None):
             raise ModelError(str(problem)) from None
     else:
         result = runner([request])[0]
-    if result.problems or result.cal_fail:
-        raise ModelError(f"the cold start did not calibrate: {result.problems or 'CAL_FAIL'}")
+    if result.problems:
+        raise ModelError(f"the cold start did not calibrate: {result.problems}")
+    try:
+        read = {int(window["band"]) for window in result.counts["windows"]}
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("the cold start's counts name no band for their windows") from None
+    if measured is not None and not read <= set(measured):
+        return None, None, read
+    if result.cal_fail:
+        raise ModelError("the cold start did not calibrate: CAL_FAIL")
     if result.trace["state"][-1] != "TRACK" or not result.trace["hold"][-1]:
         raise ModelError(f"the cold start was cut in {result.trace['state'][-1]}, not in TRACK with hold high")
     band, trim = int(result.band), int(result.trim)
     if not (0 <= band < len(params.band_table) and 0 <= trim < len(params.icp_up)):
         raise ModelError(f"the cold start gave band {band} and trim {trim}, outside the codes")
-    try:
-        read = {int(window["band"]) for window in result.counts["windows"]}
-    except (KeyError, TypeError, ValueError):
-        raise ModelError("the cold start's counts name no band for their windows") from None
     if band not in read:
         raise ModelError(f"the cold start's windows never counted band {band}, which it chose")
     return band, trim, read

@@ -6,6 +6,7 @@ import time
 
 import pytest
 
+from model import analog
 from model.analog import AnalogSide, Filter
 from test_model_params import CONTROL, typical
 
@@ -97,7 +98,8 @@ def test_counter_gives_floor_counts_with_the_phase_carried():
 
 
 def test_counter_wraps_at_eleven_bits():
-    frequency = 3.2e9
+    # a frequency off whole cycles at the window's ends, where floating-point rounding would decide the count
+    frequency = 3.2003e9
     count = count_windows(frequency, [10], 260)[0]
     total = math.floor(frequency * 270 * PERIOD) - math.floor(frequency * 10 * PERIOD)
     assert total > 2047
@@ -226,3 +228,28 @@ def test_cold_start_length_runs_well_under_a_second():
     spent = time.process_time() - began
     print(f"1100 cycles in {spent:.3f} s")
     assert spent < 0.5
+
+
+# oscillator curve
+def test_oscillator_passes_through_every_table_point_and_keeps_a_line():
+    control = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+    bent = [2.80e9, 2.95e9, 3.12e9, 3.25e9, 3.36e9, 3.45e9, 3.52e9]
+    line = [3.0e9 + 2.4e9 * (volts - 0.2) for volts in control]
+    oscillator = analog.Oscillator(control, [bent, line])
+    for volts, value in zip(control, bent):
+        assert oscillator.frequency(0, volts) == pytest.approx(value, rel=1e-12)
+    for volts in (0.10, 0.27, 0.333, 0.49, 0.60):
+        assert oscillator.frequency(1, volts) == pytest.approx(3.0e9 + 2.4e9 * (volts - 0.2), rel=1e-12)
+        assert oscillator.slope(1, volts) == pytest.approx(2.4e9, rel=1e-6)
+
+
+def test_oscillator_slope_is_continuous_and_straight_beyond_the_ends():
+    control = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
+    bent = [2.80e9, 2.95e9, 3.12e9, 3.25e9, 3.36e9, 3.45e9, 3.52e9]
+    oscillator = analog.Oscillator(control, [bent])
+    for volts in control[1:-1]:
+        assert oscillator.slope(0, volts - 1e-6, 1e-7) == pytest.approx(oscillator.slope(0, volts + 1e-6, 1e-7), rel=1e-3)
+    below = oscillator.slope(0, 0.15)
+    assert oscillator.slope(0, 0.10) == pytest.approx(below, rel=1e-9)
+    assert oscillator.frequency(0, 0.15) == pytest.approx(2.80e9 - 0.05 * below, rel=1e-9)
+    assert oscillator.control_for(0, 3.12e9) == pytest.approx(0.30, abs=1e-9)

@@ -128,7 +128,7 @@ def test_fit_for_codes_runs_the_quarters_that_the_logic_reads(monkeypatch):
     reads = iter([(8, 5, {8, 4, 6, 7}), (7, 6, {8, 4, 6, 7})])
 
     monkeypatch.setattr(fit, "fit", lambda *args, **options: stand_in_params(set(options["quarters"])))
-    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder: next(reads))
+    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder, measured: next(reads))
 
     def add(corner, params, quarters):
         added.append(quarters)
@@ -143,7 +143,7 @@ def test_fit_for_codes_runs_the_quarters_that_the_logic_reads(monkeypatch):
 
 def test_fit_for_codes_fails_when_a_run_quarter_stays_a_stand_in(monkeypatch):
     monkeypatch.setattr(fit, "fit", lambda *args, **options: stand_in_params(set(options["quarters"])))
-    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder: (12, 5, {8, 12}))
+    monkeypatch.setattr(fit.model_loop, "calibrated_codes", lambda params, n, folder, measured: (12, 5, {8, 12}))
     monkeypatch.setattr(fit, "add_quarters", lambda corner, params, quarters: params)
     with pytest.raises(sim.SimError, match="stand-ins"):
         fit.fit_for_codes(None, "test", 8, None)

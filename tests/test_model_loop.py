@@ -204,3 +204,30 @@ def test_unlocked_cold_start_counts_its_whole_run(typical):
 
     figures = loop.loop_figures(typical, runner=unlocked)
     assert figures["lock_time_us"] == pytest.approx(1e6 * loop.COLD_START_CYCLES / typical.fref)
+
+
+# band and trim of a cold start cut after TRIM
+def cut_cold_start(band, trim, read, cal_fail=False, state="TRACK"):
+    windows = [{"band": value, "tap": 0, "count": 250, "exact": 250.3, "length": 32} for value in read]
+    return types.SimpleNamespace(problems=[], cal_fail=cal_fail, band=band, trim=trim, counts={"windows": windows},
+                                 trace={"state": ["BAND", state], "hold": [1, 1]})
+
+
+def test_calibrated_codes_give_band_trim_and_the_bands_read(typical):
+    runner = lambda requests: [cut_cold_start(7, 6, [8, 4, 6, 7])]  # noqa: E731
+    assert loop.calibrated_codes(typical, 8, runner=runner) == (7, 6, {4, 6, 7, 8})
+    assert loop.calibrated_codes(typical, 8, runner=runner, measured=range(4, 12)) == (7, 6, {4, 6, 7, 8})
+
+
+def test_calibrated_codes_leave_a_stand_in_read_unjudged(typical):
+    runner = lambda requests: [cut_cold_start(15, 15, [8, 12, 14, 15], cal_fail=True, state="CAL_FAIL")]  # noqa: E731
+    assert loop.calibrated_codes(typical, 8, runner=runner, measured=range(8, 12)) == (None, None, {8, 12, 14, 15})
+    with pytest.raises(loop.ModelError, match="CAL_FAIL"):
+        loop.calibrated_codes(typical, 8, runner=runner, measured=range(16))
+
+
+def test_calibrated_codes_refuse_a_band_never_counted_or_a_cut_outside_track(typical):
+    with pytest.raises(loop.ModelError, match="never counted"):
+        loop.calibrated_codes(typical, 8, runner=lambda requests: [cut_cold_start(9, 6, [8, 4, 6, 7])])
+    with pytest.raises(loop.ModelError, match="not in TRACK"):
+        loop.calibrated_codes(typical, 8, runner=lambda requests: [cut_cold_start(7, 6, [7], state="GAIN")])

@@ -234,8 +234,9 @@ to settle within 5 % of the step.
 
 `model/` is an edge-by-edge model of the loop: the PFD with its reset pulse, the pump currents
 against trim and control voltage, the filter solved in closed form between edges, the oscillator's
-phase from the band table, the release of the oscillator's gate filters when hold falls, the
-divider's count and delay, the counter's quantisation and the preset taps with their resistance.
+phase from the band table through a natural cubic spline, the release of the oscillator's gate
+filters when hold falls, the divider's count and delay, the counter's quantisation and the preset
+taps with their resistance.
 The band table is measured with hold high, as the counts are taken. After hold falls, the V-I stage's
 current moves by a fitted step that settles with the filters' time constant to a fitted offset, and
 the model adds that current over the stage's control slope to `vctrl` where it reads the table.

@@ -699,6 +699,21 @@ Tried and dropped while cutting:
   so the cubic's slope at the top fell 1.9 % and the row read 4.97 %. The table keeps seven levels,
   now 4 to 10 fourteenths of vdd so that the taps are points of it at every supply, and the same case
   reads 3.50 % (3.65 % worst at ss_hot, model bench).
+- With the seven-level table and the model's cubic, the first whole CI run of this step (clean clone
+  of eaff6c9) read the counted gain 5.60 % off the local slope at ss_cold (unrounded, 4.98 % as the
+  logic read it), for N 8 in band 9 locking at 0.3181 V. Single runs of band 9 held from the start
+  there put the true figure at -3.68 %: local slope 3.133 GHz/V at 0.3181 V (10 mV either side),
+  secant 3.018 GHz/V between the 0.2375 and 0.3325 V taps. The band's curve bends sharply near
+  0.24 V at ss_cold, where the control device turns on (slope 2.3 GHz/V at 0.21 V, 2.9 at 0.26 V,
+  3.1 to 3.2 from 0.30 to 0.36 V), and the least-squares cubic through the seven points missed the
+  taps by up to 0.11 %, which put the model's secant 2.5 % low. The model's oscillator is now a
+  natural cubic spline through the table's points, straight beyond its ends, so a count at a tap
+  reads the measured point and the slope follows the measured bend. On the fits of that CI run,
+  offline, the spline reads the case at -3.96 % and the held runs' case at ss_hot at +2.82 %
+  (true +3.38 %), against -5.56 % and +3.43 % for the cubic; a quadratic through the three nearest
+  points read -3.62 and +3.20 %. The row then reads 2.18 % at tt, 4.03 % at ss_hot, 3.96 % at
+  ss_cold, 2.97 % at ff_hot and 2.47 % at ff_cold, `bandwidth_trim` 11.1 % worst (ss_cold), lock
+  2.37 to 2.49 us and lock vctrl 0.2765 to 0.3761 V (model cold starts on those fits).
 - A planted fault on the jitter row in place of `model_trim_bit`, which reruns the model bench at
   every corner (about 45 CPU minutes): the bias filter's resistor in `vco_vi` written 40 ohm in
   place of 40 k. On a patched copy the noise bench at tt stopped before any figure, because the

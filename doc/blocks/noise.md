@@ -8,9 +8,11 @@ figure on this page is an estimate of that kind, and each names the run that mad
 ## Method
 
 The bench first finds the band and trim as the logic picks them at tt for N = 8. It runs the block
-runs that the band search and the gain count read (filter, preset taps, band table, pump currents,
-detector reset pulse, bias start-up), builds the model's parameters from them, and runs the
-SystemVerilog logic in Icarus around that model from reset. The cold start is cut in TRACK while
+runs that the band search and the gain count read (filter, preset taps, pump currents, detector
+reset pulse, bias start-up, the gate filters' release, and the band table of the runs of four bands
+that the logic's count windows read), builds the model's parameters from them, and runs the
+SystemVerilog logic in Icarus around that model from reset. Where the cold start reads a band that
+was not run, its run of four bands is added and the cold start repeated. The cold start is cut in TRACK while
 `hold` is still high, so the band and trim are final and the loop has not run yet. The divider delay
 and the lock-detector window are not fitted, because nothing reads them before TRACK. The lock point
 is the control voltage at which the chosen band runs at 3.2 GHz in the band table.
