@@ -28,16 +28,17 @@ vivcosense ivcobias ivco_ref 0
 cicp icp_ref 0 {1f*wl}
 civco ivco_ref 0 {1f*wl}
 
-* loads: a pump and the oscillator's current source
+* loads: a pump and the oscillator's current source, their bias levels ramped with the supply
+* A level present while the supply is still at zero stalled the run at 15 ps at ff, 0.735 V, -20 C.
 * Leave the oscillator's tail open, so its half milliampere does not load the source resistance.
 xpump vdd 0 up upb dn dnb icp_ref t3 t2 t1 t0 ctl out rep cp_pump
-vout out 0 {vdd/2}
-vctl ctl 0 {0.47*vdd}
+vout out 0 pwl(0 0 1n 0 11n {vdd/2})
+vctl ctl 0 pwl(0 0 1n 0 11n {0.47*vdd})
 * The stage is in the calibration state after power-up, with hold high and its gate filters bypassed.
 xhold vbench 0 high hold codebit
 Cwhold hold 0 {1f*wl}
 xvi vdd 0 vctrl ivco_ref hold vtail vco_vi
-vctrl vctrl 0 {vdd/2}
+vctrl vctrl 0 pwl(0 0 1n 0 11n {vdd/2})
 
 .control
 tran 20p 300n 0 50p

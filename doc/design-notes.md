@@ -267,6 +267,13 @@ runs under `build/runs/BENCH_C`.
   degree at ss_cold with 0.735 V (wl = 1). The bench now takes 9 to 17 CPU seconds a corner, 7 to 14
   of them in the power-up run.
 
+- The bias bench's deck stopped with "timestep too small" 15.5 ps into the run at ff with 0.735 V and
+  -20 C under every step control, in the model fit of `make lock-range`. Its loads' bias levels (the
+  pump's output and amplifier node, the V-I stage's control) were sources at their working levels
+  from time zero while the supply stayed at zero for 1 ns. They now ramp with the supply, and the
+  deck runs through there in 11 s. At the five corners the bench reads the same figures to 0.002 ns
+  and 0.0001 uA (`signoff sim`, schematic, before and after).
+
 ## Phase detector, loop filter and preset
 
 - Operating point of the detector failed at tt (scratch deck, first cut). The `qb` nodes had no
@@ -873,6 +880,12 @@ the last item below.
   top code in five of the seven cases and `bandwidth_trim` held at 8.9 %, so the trim's range is
   nearly spent at that crossing. The V-I stage's headroom at high ring current is the next thing to
   mend, and the row stays listed in `signoff/pending`. The crossing rerun read the same 8.71 %.
+
+- With the counts read before rounding and the band table through a spline (this step), the model
+  bench at ss_hot with rscale and cscale 0.8 reads the counted gain 10.79 % off the local slope, for
+  N 8 in band 2 locking at 0.419 V (`signoff sim ... model --corner ss_hot --at rscale=0.8 --at
+  cscale=0.8` on 21d1f60, schematic), `bandwidth_trim` 8.64 % and lock vctrl 0.363 to 0.387 V. The
+  crossing stays listed.
 
 ### Counted gain at ss_hot with fast passives
 
