@@ -166,8 +166,9 @@ Cases found while closing the loop at every corner
      - high
      - The slow nodes start where the settling run left them, the step switches 0.2 ns before a
        source edge, the preset is refined to 100 ppm, and the correction is read as charge.
-     - Row ``loop_lock``: two ten-cycle runs, with 150 and 50 ps steps, must both count right and
-       take charge off the filter.
+     - Row ``loop_lock``: the ten-cycle run, with the reference stepped 50 ps late, must count right
+       and take charge off the filter. Until release 0.3 a second run with a 150 ps step ran beside
+       it and read the same at every corner.
    * - C2
      - Kvco/f moved 4.7 times over corners (0.35 /V at ss_hot, 1.65 /V cold) against the trim's
        factor of 3.
@@ -249,13 +250,14 @@ Review of the plan for release 0.3 and 1.0
        2 cores against CI's 120 minutes.
      - medium
      - Each bench has a CPU budget (design notes, CPU budgets), the planned mismatch runs and the
-       flow included. The cal bench's holds run at a 1 ns step, and a stalled run retries on Gear
-       before the tightest charge tolerance. The divider sweep and a cold start on the visited bands
-       were tried and dropped, and the faults already sit on their shortest benches. The loop decks'
-       open flag and feedback nets carry their wire load, so trap no longer stalls at ff_cold. Not
-       met: the budgets add up to about 370 CPU minutes against the 240 that fit 2 cores.
-     - The per-bench CPU table of the whole CI run on 2afe57c (README, Run time): 46 minutes 52 s on
-       8 cores, 17179 CPU seconds of benches, the loop bench 1321 to 1496 CPU seconds a corner.
+       flow included. The model is fitted only as far as each bench reads it, the loop and noise
+       benches run the band table only where the logic reads it, the loop bench runs one ten-cycle
+       run, and the cal, div, preset and lock-detector benches check their rows with fewer or
+       cheaper runs, their longer searches moved to make targets. Not met: the whole run takes 240
+       CPU minutes against the aim of 150 for what is built today.
+     - The per-bench CPU table of the whole CI run on c8c865c (README, Run time): 36 minutes 52 s
+       on 8 cores, 240 CPU minutes, 11770 CPU seconds of benches, against 303 CPU minutes on
+       02412a8. Listed in ``signoff/pending`` as ``runtime_ci_aim``.
 
 Review of the design after release 0.3 steps 1 and 2
 -----------------------------------------------------
@@ -295,4 +297,5 @@ Review of the design after release 0.3 steps 1 and 2
      - Rows ``review_lock_vctrl_low`` and ``review_lock_vctrl_high`` at every corner (model bench).
        ``make lock-range`` (``doc/lock_range.md``): the model fitted at eight temperatures from -40
        to 105 C at ss with 0.665 V and at ff with 0.735 V, which puts band 10 at its limit (247 of
-       247) at ss and -40 C, where N 8 locks at 0.2761 V.
+       247) at ss and -40 C, where N 8 locks at 0.2765 V, the lowest of the sweep; every point meets
+       R3.

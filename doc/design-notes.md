@@ -740,34 +740,40 @@ Tried and dropped while cutting:
 
 ### CPU budgets
 
-Each bench's budget is its CPU a corner on this machine in the whole CI run on 2afe57c, rounded up.
-The CPU of a bench that did not change moves by up to 1.2 times between whole runs on this machine
-(cal 567 against 472 s at ff_cold), and by up to 1.9 times between machines. On a machine 1.9 times
-slower every bench but the loop bench stays within the 30 CPU minutes a corner; the loop bench would
-take about 47. The mismatch runs and the flow are not built yet, and their budgets are planned
-figures.
+Each bench's budget is its CPU a corner in the whole CI run on c8c865c, rounded up. That run took
+240 CPU minutes (user plus sys of `time .ci/run`) and 36 minutes 52 s on 8 cores, against 303 CPU
+minutes and 41 minutes 13 s for the run on 02412a8. The benches whose decks did not change took 1.1 to
+1.3 times their CPU of the run on 2afe57c (vco 697 against 569 s over the five corners), so at that
+run's speed the same benches would take about 196 CPU minutes. The mismatch runs and the flow are not
+built yet, and their budgets are the planned figures.
 
 | bench | corners | CPU a corner in the run (s) | budget a corner (CPU min) |
 |---|---|---|---|
-| loop | 5 | 1321 to 1496 | 25 |
-| model | 5 | 501 to 569 | 10 |
-| noise | tt | 583 | 10 |
-| cal | 5 | 389 to 567 | 10 |
-| div | 5 | 298 to 386 | 7 |
-| preset | 5 | 210 to 241 | 5 |
-| lockdet | 5 | 143 to 166 | 4 |
-| vco | 5 | 108 to 119 | 2.5 |
-| quad | tt | 110 | 2 |
-| bias, pfd, cp | 5 | 7 to 24 | 0.5 each |
+| loop | 5 | 877 to 1002 | 18 |
+| model | 5, and 5 more under `model_trim_bit` | 442 to 548 | 10 |
+| noise | tt | 424 | 8 |
+| div | 5 | 209 to 316 | 6 |
+| cal | 5 | 148 to 190 | 3.5 |
+| vco | 5 | 129 to 157 | 3 |
+| preset | 5 | 114 to 127 | 2.5 |
+| quad | tt | 122 | 2.5 |
+| lockdet | 5 | 64 to 91 | 2 |
+| bias, pfd, cp | 5 | 7 to 30 | 0.5 each |
 | logic | tt | Icarus only, about 5 s | 0.5 |
-| planted faults | as their benches | 501 s of wall time in the run | 9 minutes of wall time |
+| planted faults | as their benches | 396 s of wall time in the run | 7 minutes of wall time |
 | cp_mc (pump mismatch, planned) | tt | not built | 10 over its 30 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
-| flow (logic through OpenROAD, planned) | slow and fast | not built | 10 |
+| flow (logic through OpenROAD, planned) | slow and fast | not built | 20 |
 
-The sum of the budgets with the planned runs is about 370 CPU minutes, which fits CI's 60 minutes on
-8 cores but not the aim of 30 minutes, nor 2 cores inside CI's 120 minutes (review W4). That aim is
-not met.
+The aim of 150 CPU minutes for what is built today is missed: 240 measured, about 196 at the speed of
+the earlier run. Three attempts are recorded above (Cuts for a machine of two cores): the cheaper
+runs of every bench, which took the run from 303 to 240 CPU minutes on a slower day; a five-level band
+table, dropped because the table's own lag made the counted gain miss at ss_hot; and the model fault
+on the noise bench's jitter row in place of the model bench at five corners, dropped because the
+slip stops the bench before it gives a figure. What remains is the model bench at ten runs (about 83
+CPU minutes with the fault) and the loop bench (about 79), each set by transistor runs whose length
+their rows need: the band table's 112 plateaus, the settling run's 112 to 128 cycles after the step,
+and the whole loop's ten cycles. The aim stays listed in `signoff/pending`.
 
 ## Model and calibration
 
@@ -836,13 +842,12 @@ not met.
   248 of 256 counts would lock at about 0.266 V, under R3's 0.27 V. The corners met R3 because of
   where the three targets happen to fall. The margin is now 35 permille (limits 247, 278 and 309),
   which puts that worst band at 0.271 V. `make lock-range` fits the model at eight temperatures from
-  -40 to 105 C at ss with 0.665 V and at ff with 0.735 V (`doc/lock_range.md`); at ss and -40 C it put
-  band 10 at its limit for N 8 (247 of 247) and the cold start locked at 0.2761 V, the lowest of the
-  sweep, and the highest was 0.3758 V at ff and 105 C. Scaling that band's row in the fitted model
-  so that it counts 247.999 moves the lock point to about 0.2714 V (model, offline). One point, ff at
-  -20 C, stopped in the fit's bias start-up run with "timestep too small" at 15.5 ps under every step
-  control; the same deck with the last retry's options ran through in 8.7 s when run alone, so the
-  stall was not reproduced and is left in the table as a failure.
+  -40 to 105 C at ss with 0.665 V and at ff with 0.735 V (`doc/lock_range.md`, on c8c865c); at ss and
+  -40 C it put band 10 at its limit for N 8 (247 of 247) and the cold start locked at 0.2765 V, the
+  lowest of the sweep, and the highest was 0.3761 V at ff and 105 C. Every point met R3. On the fit of
+  an earlier run of the sweep, scaling that band's row so that it counts 247.999 moved the lock point
+  to about 0.2714 V (model, offline). That earlier run also stopped at ff and -20 C, in the fit's bias
+  start-up run (Charge pump and bias); with that deck mended the point runs.
 - The BIAS state's 100 cycles (250 ns) rest on a transistor run of the bias, the V-I stage and the
   ring from a 10 ns supply ramp with `hold` high (`make bias-settle`, `doc/bias_settle.md`,
   schematic). At ss_cold the ring current comes within 0.1 % of its final value 216 ns after the

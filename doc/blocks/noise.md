@@ -50,28 +50,28 @@ ngspice and prints them.
 
 ## Results at tt
 
-The noise bench at tt on commit 02a1f27 (schematic, `wl = 1`) picked band 4 and trim 6 for N = 8,
-with lock at 0.3046 V, Kvco 2.49 GHz/V, Icp 31.3 uA and a crossover of 5.88 MHz at 62 degrees.
-The ring's free-running frequency was 3.2038 GHz, and df/dI read 2.111 GHz/mA from the forced
-steps and 2.100 GHz/mA from the mean of `vtail`'s ISF. Each share is the jitter of that source
-alone, from 1 to 100 MHz at 3.2 GHz, closed loop:
+The noise bench at tt in the whole sign-off run on commit c8c865c (CI, clean clone, schematic,
+`wl = 2`) picked band 7 and trim 6 for N = 8, with lock at 0.3532 V, Kvco 2.452 GHz/V, Icp 31.4 uA
+and a crossover of 5.81 MHz at 61.9 degrees. The ring's free-running frequency was 3.2029 GHz, and
+df/dI read 1.968 GHz/mA from the forced steps and 1.951 GHz/mA from the mean of `vtail`'s ISF. Each
+share is the jitter of that source alone, from 1 to 100 MHz at 3.2 GHz, closed loop:
 
 | source | rms jitter (ps) |
 |---|---|
-| ring | 1.27 |
-| bias core | 0.94 |
-| bias share | 0.83 |
-| threshold share | 0.84 |
-| control share | 1.01 |
-| pump | 0.19 |
+| ring | 1.22 |
+| bias core | 0.88 |
+| bias share | 0.78 |
+| threshold share | 0.79 |
+| control share | 1.04 |
+| pump | 0.23 |
 | filter resistor | 0.50 |
 | divider and detector edges | 0.03 |
-| total, added in power | 2.28 |
+| total, added in power | 2.21 |
 
 The specification allows 4 ps. In the bias and threshold shares the gate filters' own 40 k
-resistors are now the largest part, and in the control share the control mirror's diode. The
-free-running L(1 MHz) of all the sources together is -76.7 dBc/Hz. Before the gate filters (noise
-bench on f8c2990) the total was 12.84 ps, 12.22 ps of it the bias core.
+resistors are the largest part, and in the control share the control mirror's diode. The
+free-running L(1 MHz) of all the sources together is -77.3 dBc/Hz. Before the gate filters (noise
+bench on f8c2990, `wl = 1`) the total was 12.84 ps, 12.22 ps of it the bias core.
 
 ![Closed-loop phase noise by source at tt](../plots/phase_noise_tt.png)
 
