@@ -253,10 +253,10 @@ Review of the plan for release 0.3 and 1.0
        flow included. The model is fitted only as far as each bench reads it, the loop and noise
        benches run the band table only where the logic reads it, the loop bench runs one ten-cycle
        run, and the cal, div, preset and lock-detector benches check their rows with fewer or
-       cheaper runs, their longer searches moved to make targets. Not met: the whole run takes 240
+       cheaper runs, their longer searches moved to make targets. Not met: the whole run takes 207
        CPU minutes against the aim of 150 for what is built today.
-     - The per-bench CPU table of the whole CI run on c8c865c (README, Run time): 36 minutes 52 s
-       on 8 cores, 240 CPU minutes, 11770 CPU seconds of benches, against 303 CPU minutes on
+     - The per-bench CPU table of the whole CI run on 58db28a (README, Run time): 28 minutes 37 s
+       on 8 cores, 207 CPU minutes, 9640 CPU seconds of benches, against 303 CPU minutes on
        02412a8. Listed in ``signoff/pending`` as ``runtime_ci_aim``.
 
 Review of the design after release 0.3 steps 1 and 2

@@ -740,40 +740,41 @@ Tried and dropped while cutting:
 
 ### CPU budgets
 
-Each bench's budget is its CPU a corner in the whole CI run on c8c865c, rounded up. That run took
-240 CPU minutes (user plus sys of `time .ci/run`) and 36 minutes 52 s on 8 cores, against 303 CPU
-minutes and 41 minutes 13 s for the run on 02412a8. The benches whose decks did not change took 1.1 to
-1.3 times their CPU of the run on 2afe57c (vco 697 against 569 s over the five corners), so at that
-run's speed the same benches would take about 196 CPU minutes. The mismatch runs and the flow are not
-built yet, and their budgets are the planned figures.
+Each bench's budget is its CPU a corner in the whole CI run on c8c865c, the slower of the two whole
+runs of this step, rounded up. That run took 240 CPU minutes (user plus sys of `time .ci/run`) and
+36 minutes 52 s on 8 cores; the run on 58db28a, with the same benches, took 207 CPU minutes and
+28 minutes 37 s, against 303 CPU minutes and 41 minutes 13 s for the run on 02412a8. Unchanged decks
+moved by about a sixth between the two runs (vco 697 and 475 s over the five corners; 569 s in the
+run on 2afe57c). The mismatch runs and the flow are not built yet, and their budgets are the planned
+figures.
 
-| bench | corners | CPU a corner in the run (s) | budget a corner (CPU min) |
+| bench | corners | CPU a corner, c8c865c and 58db28a (s) | budget a corner (CPU min) |
 |---|---|---|---|
-| loop | 5 | 877 to 1002 | 18 |
-| model | 5, and 5 more under `model_trim_bit` | 442 to 548 | 10 |
-| noise | tt | 424 | 8 |
-| div | 5 | 209 to 316 | 6 |
-| cal | 5 | 148 to 190 | 3.5 |
-| vco | 5 | 129 to 157 | 3 |
-| preset | 5 | 114 to 127 | 2.5 |
-| quad | tt | 122 | 2.5 |
-| lockdet | 5 | 64 to 91 | 2 |
-| bias, pfd, cp | 5 | 7 to 30 | 0.5 each |
+| loop | 5 | 877 to 1002, 722 to 848 | 18 |
+| model | 5, and 5 more under `model_trim_bit` | 442 to 548, 395 to 458 | 10 |
+| noise | tt | 424, 368 | 8 |
+| div | 5 | 209 to 316, 170 to 204 | 6 |
+| cal | 5 | 148 to 190, 126 to 160 | 3.5 |
+| vco | 5 | 129 to 157, 87 to 102 | 3 |
+| preset | 5 | 114 to 127, 95 to 111 | 2.5 |
+| quad | tt | 122, 99 | 2.5 |
+| lockdet | 5 | 64 to 91, 56 to 59 | 2 |
+| bias, pfd, cp | 5 | 7 to 30, 6 to 17 | 0.5 each |
 | logic | tt | Icarus only, about 5 s | 0.5 |
-| planted faults | as their benches | 396 s of wall time in the run | 7 minutes of wall time |
+| planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
 | cp_mc (pump mismatch, planned) | tt | not built | 10 over its 30 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
 | flow (logic through OpenROAD, planned) | slow and fast | not built | 20 |
 
-The aim of 150 CPU minutes for what is built today is missed: 240 measured, about 196 at the speed of
-the earlier run. Three attempts are recorded above (Cuts for a machine of two cores): the cheaper
-runs of every bench, which took the run from 303 to 240 CPU minutes on a slower day; a five-level band
-table, dropped because the table's own lag made the counted gain miss at ss_hot; and the model fault
-on the noise bench's jitter row in place of the model bench at five corners, dropped because the
-slip stops the bench before it gives a figure. What remains is the model bench at ten runs (about 83
-CPU minutes with the fault) and the loop bench (about 79), each set by transistor runs whose length
-their rows need: the band table's 112 plateaus, the settling run's 112 to 128 cycles after the step,
-and the whole loop's ten cycles. The aim stays listed in `signoff/pending`.
+The aim of 150 CPU minutes for what is built today is missed: 207 at best. Three attempts are
+recorded above (Cuts for a machine of two cores): the cheaper runs of every bench, which took the
+run from 303 to 207 CPU minutes; a five-level band table, dropped because the table's own lag made
+the counted gain miss at ss_hot; and the model fault on the noise bench's jitter row in place of the
+model bench at five corners, dropped because the slip stops the bench before it gives a figure.
+What remains is the model bench at ten runs (about 71 CPU minutes with the fault) and the loop bench
+(about 66), each set by transistor runs whose length their rows need: the band table's 112
+plateaus, the settling run's 112 to 128 cycles after the step, and the whole loop's ten cycles. The
+aim stays listed in `signoff/pending`.
 
 ## Model and calibration
 

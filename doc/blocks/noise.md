@@ -50,8 +50,8 @@ ngspice and prints them.
 
 ## Results at tt
 
-The noise bench at tt in the whole sign-off run on commit c8c865c (CI, clean clone, schematic,
-`wl = 2`) picked band 7 and trim 6 for N = 8, with lock at 0.3532 V, Kvco 2.452 GHz/V, Icp 31.4 uA
+The noise bench at tt in the whole sign-off runs on commits c8c865c and 58db28a (CI, clean clones,
+schematic, `wl = 2`, the same figures in both) picked band 7 and trim 6 for N = 8, with lock at 0.3532 V, Kvco 2.452 GHz/V, Icp 31.4 uA
 and a crossover of 5.81 MHz at 61.9 degrees. The ring's free-running frequency was 3.2029 GHz, and
 df/dI read 1.968 GHz/mA from the forced steps and 1.951 GHz/mA from the mean of `vtail`'s ISF. Each
 share is the jitter of that source alone, from 1 to 100 MHz at 3.2 GHz, closed loop:
