@@ -443,7 +443,7 @@ def fit(corner, source, lock_detector=True, divider="reach", quarters=range(BAND
         else:
             unfitted["div_fmax_hz"] = UNFITTED["div_fmax_hz"]
 
-        fitted = {"lockdet_early_s": None, "lockdet_late_s": None}
+        fitted = dict(unfitted)
         if lock_detector:
             fitted["lockdet_early_s"], fitted["lockdet_late_s"] = window.result()
         if divider:
@@ -457,7 +457,6 @@ def fit(corner, source, lock_detector=True, divider="reach", quarters=range(BAND
     if unfitted:
         source += "; not fitted, stand-ins that never act in its runs: " + ", ".join(sorted(unfitted))
     source += stand_in_note({band for band in range(BANDS) if np.isfinite(vtail[band, 0])})
-    fitted = {name: value for name, value in fitted.items() if value is not None} | unfitted
     params = Params(
         corner=corner.name, source=source, vdd=corner.vdd, fref=F_REF, tap_volts=taps,
         tap_resistance=tap_c1, tap_resistance_vctrl=tap_vctrl, band_control=control,

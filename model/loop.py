@@ -202,14 +202,14 @@ def counted_gain(params, result, exact=False):
     return (first - second) * params.fref / GAIN_WINDOW / span
 
 
-def run_cold_starts(requests, runner=None, workers=2):
+def run_cold_starts(requests, runner=None, workers=2, folder=None):
     if runner is None:
         try:
             from model.coldstart import ColdStartError, cold_starts
         except ImportError as problem:
             raise ModelError(f"the cold-start harness can't be loaded: {problem}") from None
         try:
-            return cold_starts(requests, workers=workers)
+            return cold_starts(requests, folder=folder, workers=workers)
         except ColdStartError as problem:
             raise ModelError(str(problem)) from None
     return runner(requests)
@@ -225,17 +225,7 @@ def calibrated_codes(params, n, folder=None, runner=None, measured=None):
     when given.
     """
     request = {"params": params, "n": n, "max_cycles": CALIBRATION_CYCLES}
-    if runner is None:
-        try:
-            from model.coldstart import ColdStartError, cold_starts
-        except ImportError as problem:
-            raise ModelError(f"the cold-start harness can't be loaded: {problem}") from None
-        try:
-            result = cold_starts([request], folder=folder)[0]
-        except ColdStartError as problem:
-            raise ModelError(str(problem)) from None
-    else:
-        result = runner([request])[0]
+    result = run_cold_starts([request], runner, workers=1, folder=folder)[0]
     if result.problems:
         raise ModelError(f"the cold start did not calibrate: {result.problems}")
     try:
