@@ -5,13 +5,13 @@ JOBS ?= 4
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/legpll.toml
-BENCHES := vco quad cp bias pfd preset div cal lockdet model noise logic
+BENCHES := vco quad cp cp_mc bias pfd preset div cal lockdet model noise logic
 STAMP := build/.setup
 
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -97,6 +97,11 @@ vco-history: $(STAMP)
 bias-settle: CORNER = ss_cold
 bias-settle: $(STAMP)
 	$(PYTHON) scripts/bias_settle.py --corner $(CORNER) --compare tt
+
+# the pump's up/down mismatch for one sigma of threshold on each device alone, at CORNER, outside CI;
+# writes doc/cp_budget.md
+cp-budget: $(STAMP)
+	$(PYTHON) scripts/cp_budget.py --corner $(CORNER)
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md

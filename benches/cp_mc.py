@@ -1,0 +1,79 @@
+"""Charge pump mismatch run: up/down mismatch over fixed, named seeds."""
+
+import numpy as np
+
+from legpll import measure, mismatch, sim
+
+from benches.cp import CONTROL_POINTS, NOMINAL_CODE, code_bits
+
+SEEDS = mismatch.seed_names(32)
+DRAWN = ("bias", "cp_pump", "cp_amp")
+DECK = "benches/cp_mc.sp"
+
+
+def site_text(corner):
+    """The bench's site with the listed blocks and the pump level beneath it."""
+    netlist = (sim.ROOT / DECK).read_text()
+    return "\n".join([mismatch.subckts(netlist)["site"], corner.netlist.read_text(),
+                      (sim.ROOT / "spice/cp.sp").read_text()])
+
+
+def run_variants(corner, variants, name="cp_mc"):
+    """Up and down currents against vctrl of one site a variant ({label: netlist text whose site is
+    site_LABEL}); returns (vctrl, {label: (up, down)})."""
+    places, reads = [], []
+    for label in variants:
+        for state, levels in (("up", "high 0"), ("down", "0 high")):
+            places.append(f"e{state}_{label} {state}_{label} 0 ctl 0 1")
+            places.append(f"x{state}_{label} vdd vbench 0 {levels} n3 n2 n1 n0 {state}_{label} site_{label}")
+        reads.append(f"let up_{label} = eup_{label}#branch")
+        reads.append(f"let down_{label} = -edown_{label}#branch")
+    (corner.folder / f"{name}_sites.spice").write_text("\n".join(f"* {label}\n{text}" for label, text in variants.items()))
+    vectors = " ".join(f"up_{label} down_{label}" for label in variants)
+    control = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", *reads,
+               f"wrdata {name}.dat {vectors}", ".endc"]
+    extra = "\n".join([f".include {name}_sites.spice", *places, *control])
+    sim.run(corner, DECK, name, params=code_bits(NOMINAL_CODE), outputs=[f"{name}.dat"], extra=extra)
+    vctrl, *columns = sim.read_columns(corner.folder / f"{name}.dat")
+    if len(columns) != 2 * len(variants):
+        raise sim.SimError(f"{name}.dat has {len(columns)} current columns, not {2 * len(variants)}")
+    for point in CONTROL_POINTS:
+        if not np.any(np.isclose(vctrl, point)):
+            raise sim.SimError(f"the current sweep holds no point at {point} V")
+    return vctrl, {label: (columns[2 * index], columns[2 * index + 1]) for index, label in enumerate(variants)}
+
+
+def signed_pct(vctrl, up, down, point):
+    """Up less down in percent of their mean at one control voltage of the sweep."""
+    index = int(np.argmin(np.abs(vctrl - point)))
+    return float(200 * (up[index] - down[index]) / (up[index] + down[index]))
+
+
+def summary(vctrl, currents, seeds):
+    """Each seed's worst mismatch over the sweep and signed mismatch at 0.35 V, the seed of the worst
+    draw, and the spread of the signed figures."""
+    worst, signed = {}, {}
+    for seed in seeds:
+        try:
+            worst[seed] = measure.mismatch_pct(*currents[seed])
+        except measure.MeasureError as problem:
+            raise sim.SimError(f"seed {seed}: {problem}") from None
+        signed[seed] = signed_pct(vctrl, *currents[seed], 0.35)
+    worst_seed = max(seeds, key=lambda seed: worst[seed])
+    return worst, signed, worst_seed, float(np.std(list(signed.values()), ddof=1))
+
+
+def measure_bench(corner):
+    print(f"pump mismatch over {len(SEEDS)} seeds, code {NOMINAL_CODE}", flush=True)
+    text = site_text(corner)
+    variants = {seed: mismatch.seeded_netlist(text, DRAWN, seed)[0] for seed in SEEDS}
+    vctrl, currents = run_variants(corner, variants)
+    worst, signed, worst_seed, spread = summary(vctrl, currents, SEEDS)
+    for seed in SEEDS:
+        print(f"  {seed}: worst {worst[seed]:.3f} %, {signed[seed]:+.3f} % at 0.35 V", flush=True)
+    print(f"worst draw {worst_seed}: {worst[worst_seed]:.3f} %; sigma at 0.35 V {spread:.3f} %", flush=True)
+    return {"mismatch_pct": worst[worst_seed], "worst_seed": SEEDS.index(worst_seed) + 1, "sigma_pct": spread}
+
+
+if __name__ == "__main__":
+    sim.main(measure_bench)

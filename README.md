@@ -108,7 +108,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make bench-NAME CORNER=tt` | one bench at one corner (vco, quad, cp, bias, pfd, preset, div, cal, lockdet, model, noise, logic) |
+| `make bench-NAME CORNER=tt` | one bench at one corner (vco, quad, cp, cp_mc, bias, pfd, preset, div, cal, lockdet, model, noise, logic) |
 | `make logic-test`, `make logic-reset` | the logic's bench around the model, or its reset test alone, in Icarus |
 | `make loop-behavioural` | the loop on the behavioural blocks at typical |
 | `make signoff` | the whole sign-off, every bench at every corner |
@@ -120,6 +120,7 @@ Other targets:
 | `make vco-history CORNER=tt` | bands 12 to 15 with the top code bits switched inside the run against the same bands held from the start, failing past 0.05 %, outside CI |
 | `make readme-table` | copies the last whole sign-off's tables into this README |
 | `make bias-settle CORNER=ss_cold` | the bias, the oscillator's V-I stage and its ring on transistors from a 10 ns supply ramp with `hold` high, at CORNER and at tt, and the times at which the ring current and frequency come within 0.1 % and 0.01 % of their final values, against the 250 ns of BIAS, outside CI (`doc/bias_settle.md`) |
+| `make cp-budget CORNER=tt` | the pump's up/down mismatch for one sigma of threshold on each transistor of the pump and its amplifier alone, summed pair by pair, in one DC sweep at CORNER, outside CI (`doc/cp_budget.md`) |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
 | `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
 
