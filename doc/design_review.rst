@@ -126,8 +126,11 @@ covered yet" names the part that is missing.
      - The mismatch model has no length term; longer channels give at best 3.7 % sigma against
        the 2 % row.
      - high
-     - Not built yet: the pump's mismatch run comes with the next release.
-     - Not covered yet (``cp_mismatch_mc``).
+     - Area on every matched pair, with small cascodes on their own biases above it. Not landed:
+       the first attempt read 2.90 % worst but left the amplifier loop 2.5 degrees of margin (design
+       notes, Pump mismatch).
+     - Row ``cp_mismatch_mc`` (``cp_mc``, 32 seeds at tt): 12.08 % worst on the landed pump,
+       listed in ``signoff/pending``. ``make cp-budget`` gives each pair's share.
    * - V4
      - ss passives with a 1.5 MHz zero: a 100 ps step still drifts 2.4 ps over the last 40 cycles
        of a 380 ns run, so a fixed drift bound fails a converging loop.
@@ -237,14 +240,18 @@ Review of the plan for release 0.3 and 1.0
      - Sizing the pump for 0.8 % sigma by area puts about 51 fF from 2300 fins on the switched node
        ``nd``: 2 fC a cycle, about 60 ps of static error.
      - high
-     - Not built yet: the cascoded down side comes with the pump's mismatch run.
-     - Not covered yet (``cp_mismatch_mc``).
+     - A shared cascode of the landed sinks' 20 fins above the enlarged down side, output and
+       replica alike, on its own gate bias. Tried in the first attempt, not landed.
+     - Not covered yet: the pump's charge a cycle at 0.25, 0.30 and 0.45 V comes with the landed
+       redesign, with ``static_phase`` and ``cp_amp_pm`` after it.
    * - W3
      - A swap of output and replica branches needs the amplifier to settle within a 2.5 ns cycle,
        which at the 14 times spread of its crossover breaks ``cp_amp_pm`` at the fast end.
      - high
-     - Not built yet: comes with the pump's mismatch run.
-     - Not covered yet (``cp_mismatch_mc``, ``cp_amp_pm`` after the change).
+     - Not taken: area is the first choice. The first area attempt shows that cascoding both sides
+       of ``rep`` already puts a second pole inside the amplifier loop (2.5 degrees at tt), so a swap
+       would need that loop compensated again first.
+     - Not covered yet (``cp_amp_pm`` after the redesign).
    * - W4
      - Release 0.2 already took about 540 CPU minutes with the faults, about 5 hours on a machine of
        2 cores against CI's 120 minutes.

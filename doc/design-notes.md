@@ -274,6 +274,50 @@ runs under `build/runs/BENCH_C`.
   deck runs through there in 11 s. At the five corners the bench reads the same figures to 0.002 ns
   and 0.0001 uA (`signoff sim`, schematic, before and after).
 
+## Pump mismatch
+
+The mismatch run `cp_mc` draws a threshold offset for every transistor of the bias, the pump and its
+amplifier (`delvtrand`, 10 mV over the square root of the device's fins), 32 seeds named mc01 to
+mc32, one site of bias and pump a seed and state in one DC sweep at tt and code 10. Its first run
+(signoff sim cp_mc at tt on 54bbc3d, the pump as landed) reads 12.08 % worst (mc28) and 6.62 %
+sigma at 0.35 V. The single-device budget (`make cp-budget`, doc/cp_budget.md) gives 6.73 % from
+one-sigma shifts summed pair by pair, so the draw and the budget agree. The stealing and injecting
+pair (6 fins, 4.30 %), the fixed halves (14 fins, 4.15 %) and the up sources (72 fins, 3.05 %) set it;
+the up cascodes add 0.39 % and the amplifier 0.26 %.
+
+Attempt 1 (scratch, on 54bbc3d, not landed). Every mirror device at `vbp` and `vbn` was made 64
+times wider (up sources and their diode 4608 and 4992 fins, fixed halves 1792, stealing and
+injecting pair 768 in nmos_sram at 80 nm), at the same current, so that each pair's share falls by
+about 8 to 11 times. The cascodes kept their former sizes, so `pu` and `nd` carry no more
+capacitance than before, which the charge shared at each edge needs (review W2). A shared slvt
+cascode now sits above the down-side sinks, output and replica alike. The cascodes take their gates
+from two new lvt diodes at the cascodes' current a fin, `vcp` and `vcn`, each fed an eighth of the
+up current. With lvt mirror devices at a hundredth of their former current a fin, `vbp` sat only
+0.07 V below the supply at ss_hot, above the cascode's source, and the diode's cascode left
+saturation. The mirror devices went to sram thresholds, which gave 0.23 V at tt. The currents came
+within 1.6 % of the landed pump's at every corner but ff_cold, whose DC operating point failed
+("Transient op failed, timestep too small").
+
+| figure (tt, cp and cp_mc benches) | landed pump | attempt 1 |
+|---|---|---|
+| cp_mc worst over 32 seeds | 12.08 % (mc28) | 2.90 % (mc28) |
+| cp_mc sigma at 0.35 V | 6.62 % | 1.27 % |
+| systematic mismatch (cp) | 0.035 % | 0.006 % |
+| amplifier loop DC gain | 45 to 66 dB | 74 to 80 dB |
+| amplifier margin, worst | 71.0 degrees | 2.5 degrees |
+| cp_mc CPU | 135 s | 675 s |
+
+The margin failed at every corner that ran (2.5 degrees at tt, 16.7 at ss_hot, -1.3 at ss_cold,
+7.9 at ff_hot). With the down side cascoded as well as the up side, `rep` is a high-impedance node
+on both sides. Its pole falls below the crossover that the 4 pF on `ctl` sets (200 to 240 MHz at
+tt), so the loop has two poles inside its bandwidth. The next attempt moves the compensation across
+the stealing stage: a capacitor from `ctl` to `rep` with a series resistor above 1/gm of the
+stealing transistor, which splits the two poles as in a two-stage amplifier. The sigma still has to
+halve again for 2 % worst with margin (about 0.6 %), so the up sources, which now set the largest
+share, need about four times the fins once more. The run time grows with the device count of the
+sweep's operating point, and the 675 s must come under the 10-minute budget. Attempts 2 and 3 are
+not yet made. `cp_mismatch_mc` stays in `signoff/pending` with the landed pump's 12.08 %.
+
 ## Phase detector, loop filter and preset
 
 - Operating point of the detector failed at tt (scratch deck, first cut). The `qb` nodes had no
@@ -762,7 +806,7 @@ figures.
 | bias, pfd, cp | 5 | 7 to 30, 6 to 17 | 0.5 each |
 | logic | tt | Icarus only, about 5 s | 0.5 |
 | planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
-| cp_mc (pump mismatch, planned) | tt | not built | 10 over its 30 seeds |
+| cp_mc (pump mismatch) | tt | 135 on the landed pump, 675 on the first redesign (scratch run on 54bbc3d's bench) | 10 over its 32 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
 | flow (logic through OpenROAD, planned) | slow and fast | not built | 20 |
 

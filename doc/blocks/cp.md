@@ -164,16 +164,32 @@ Other checks, run by hand outside the benches:
   0.05 to 0.08 fC a cycle more into `out` with the 72-fin source. The drivers' own skew sets that
   deck's absolute figures, so only the difference is read from it.
 
-## Mismatch run (estimate, not yet a bench)
+## Mismatch run
 
-A threshold shift of one sigma (10 mV over the square root of the fin count) on any one of the six
-matched devices (up source and its copy, fixed halves, stealing and injecting pair) moves the
-up/down mismatch by 2.9 to 3.2 % at tt and 0.35 V. This estimate was made on the release 0.1 pump,
-whose up source had no cascode. Six such terms give about 7.5 % sigma before the amplifier's offset
-is counted, so the mismatch run will miss its 2 % row by far. The systematic cancellation of the
-CSI loop does nothing for random mismatch between the replica and the output. Meeting the row
-needs roughly 80 times the fins in those devices, degeneration that the 0.7 V supply cannot afford,
-or swapping the output and replica branches from cycle to cycle.
+The mismatch run (`cp_mc`, tt, code 10) draws a threshold offset on every transistor of the bias,
+the pump and its amplifier, 10 mV over the square root of the fin count, for 32 named seeds. The
+CSI loop cancels only what the output and the replica share, so every pair of an output device and
+its replica copy adds its own offset. The table gives the landed pump's budget, one sigma on one
+device at a time, rss over each pair (`make cp-budget` at tt, doc/cp_budget.md).
+
+| pair | fins | share at 0.35 V |
+|---|---|---|
+| stealing and injecting pair | 6 | 4.30 % |
+| fixed halves | 14 | 4.15 % |
+| up sources | 72 | 3.05 % |
+| up cascodes | 72 | 0.39 % |
+| amplifier | 2 to 4 | 0.26 % |
+| switches and the rest | | under 0.03 % |
+| total | | 6.73 % |
+
+The run reads 6.62 % sigma and 12.08 % worst (mc28), against 2 % for the worst of the run, which
+needs about 0.6 % sigma with margin. Each share goes as gm/I times 10 mV over the square root of the
+fins, and gm/I stays near 20 /V because the 0.25 V of headroom keeps every device near weak
+inversion, so only area helps: about a hundred times the fins on each matched pair. Those fins must
+stay off the switched nodes `pu` and `nd`, where each edge shares their charge with `out`, so the
+enlarged devices need small cascodes on their own gate biases, on the down side too. The first such
+attempt and its failure are in the design notes (Pump mismatch). The redesign is not landed, and the
+row stands in `signoff/pending`.
 
 ## Failures met and their fixes
 
