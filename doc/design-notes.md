@@ -315,8 +315,20 @@ the stealing stage: a capacitor from `ctl` to `rep` with a series resistor above
 stealing transistor, which splits the two poles as in a two-stage amplifier. The sigma still has to
 halve again for 2 % worst with margin (about 0.6 %), so the up sources, which now set the largest
 share, need about four times the fins once more. The run time grows with the device count of the
-sweep's operating point, and the 675 s must come under the 10-minute budget. Attempts 2 and 3 are
-not yet made. `cp_mismatch_mc` stays in `signoff/pending` with the landed pump's 12.08 %.
+sweep's operating point, and the 675 s must come under the 10-minute budget.
+
+Attempt 2, begun (scratch copies of e5ebd91 with attempt 1's pump, cp bench at tt only). A 1 pF
+capacitor from `ctl` to `rep` through 5 k was placed beside the amplifier, once with its 4 pF kept and
+once with 0.2 pF, and a gate load equal to the enlarged stealing and injecting pair was hung on the
+amplifier's side of the bench's break. The bench read 427 degrees of margin at 45 MHz (4 pF kept)
+and at 560 to 630 MHz (0.2 pF), which is not a margin. The capacitor joins `ctl` to `rep` around the
+break at `ctl`, so the broken loop still holds the path from the amplifier's output through the
+capacitor into its own input, and its phase rises from 2 to over 150 degrees below 1 MHz while the
+gain falls, the mark of a right-half-plane pole. The raw phase at the crossover (-109 to -114
+degrees) can't be read as a margin either. Before this compensation can be judged, the pump bench's
+loop-gain deck must break both paths at once (a double injection at `ctl`, or a closed-loop step on
+`out` read for its overshoot). The attempt is not counted among the three until that runs at every
+corner. `cp_mismatch_mc` stays in `signoff/pending` with the landed pump's 12.08 %.
 
 ## Phase detector, loop filter and preset
 
