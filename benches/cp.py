@@ -12,6 +12,13 @@ def code_bits(code):
     return {f"nominal{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
+def check_sweep(vctrl):
+    """Fail unless a current sweep holds every control point."""
+    for point in CONTROL_POINTS:
+        if not np.any(np.isclose(vctrl, point)):
+            raise sim.SimError(f"the current sweep holds no point at {point} V")
+
+
 def start_nodesets(path):
     """A .nodeset line for every node at the end of the power-up run, and the range of ctl there."""
     try:
@@ -33,9 +40,7 @@ def measure_bench(corner):
     print("pump currents", flush=True)
     sim.run(corner, "benches/cp_dc.sp", "cp_dc", params=code_bits(NOMINAL_CODE), outputs=["cp_dc.dat"])
     vctrl, up, down, code0, code8, code15 = sim.read_columns(corner.folder / "cp_dc.dat")
-    for point in CONTROL_POINTS:
-        if not np.any(np.isclose(vctrl, point)):
-            raise sim.SimError(f"the current sweep holds no point at {point} V")
+    check_sweep(vctrl)
     try:
         figures["mismatch_pct"] = measure.mismatch_pct(up, down)
         middle = int(np.argmin(np.abs(vctrl - 0.35)))

@@ -4,7 +4,7 @@ import numpy as np
 
 from legpll import measure, mismatch, sim
 
-from benches.cp import CONTROL_POINTS, NOMINAL_CODE, code_bits
+from benches.cp import CONTROL_POINTS, NOMINAL_CODE, check_sweep, code_bits
 
 SEEDS = mismatch.seed_names(32)
 DRAWN = ("bias", "cp_pump", "cp_amp")
@@ -37,9 +37,7 @@ def run_variants(corner, variants, name="cp_mc"):
     vctrl, *columns = sim.read_columns(corner.folder / f"{name}.dat")
     if len(columns) != 2 * len(variants):
         raise sim.SimError(f"{name}.dat has {len(columns)} current columns, not {2 * len(variants)}")
-    for point in CONTROL_POINTS:
-        if not np.any(np.isclose(vctrl, point)):
-            raise sim.SimError(f"the current sweep holds no point at {point} V")
+    check_sweep(vctrl)
     return vctrl, {label: (columns[2 * index], columns[2 * index + 1]) for index, label in enumerate(variants)}
 
 

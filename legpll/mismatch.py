@@ -51,10 +51,11 @@ def devices(body):
     """(name, nfin) of every transistor of a subcircuit's text, in netlist order."""
     found = []
     for line in joined_lines(body):
-        words = line.split("$", 1)[0].split()
-        if not words or not words[0][0] in "Nn":
+        code = line.split("$", 1)[0]
+        words = code.split()
+        if not words or words[0][0] not in "Nn":
             continue
-        match = NFIN.search(line.split("$", 1)[0])
+        match = NFIN.search(code)
         if not match:
             raise MismatchError(f"transistor {words[0]} has no nfin")
         try:
@@ -92,16 +93,22 @@ def with_offsets(body, offsets, rename):
             line = line.replace(words[1], rename[words[1]], 1)
         elif words and words[0][0] in "Xx":
             code = line.split("$", 1)[0].split()
-            cells = [word for word in code[1:] if word in rename]
-            if cells:
-                last = max(index for index, word in enumerate(code) if word in rename)
-                code[last] = rename[code[last]]
+            named = [index for index, word in enumerate(code) if index and word in rename]
+            if named:
+                code[named[-1]] = rename[code[named[-1]]]
                 line = " ".join(code)
         elif words and words[0] in offsets:
             code, _, comment = line.partition("$")
             line = f"{code.rstrip()} delvtrand={offsets[words[0]]:.6e}" + (f" ${comment}" if comment else "")
         lines.append(line)
     return "\n".join(lines)
+
+
+def require(found, cells):
+    """Fail unless every named cell is among the subcircuits found."""
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise MismatchError(f"the netlist has no subcircuit {', '.join(missing)}")
 
 
 def instance_counts(found):
@@ -125,9 +132,7 @@ def variant_netlist(text, offsets, suffix):
     the set would repeat them, and fails, as does an offset on a transistor that is not there.
     """
     found = subckts(text)
-    missing = [cell for cell in offsets if cell not in found]
-    if missing:
-        raise MismatchError(f"the netlist has no subcircuit {', '.join(missing)}")
+    require(found, offsets)
     uses = instance_counts(found)
     repeated = [cell for cell in offsets if uses[cell] > 1]
     if repeated:
@@ -145,8 +150,6 @@ def seeded_netlist(text, cells, seed):
     """The subcircuits of text renamed with the seed's name, and the transistors of those named in
     cells with their draw; returns (netlist text, {cell: {device: offset}})."""
     found = subckts(text)
-    missing = [cell for cell in cells if cell not in found]
-    if missing:
-        raise MismatchError(f"the netlist has no subcircuit {', '.join(missing)}")
+    require(found, cells)
     drawn = {cell: draw(cell, devices(found[cell]), seed) for cell in cells}
     return variant_netlist(text, drawn, seed), drawn

@@ -3,8 +3,6 @@
 import argparse
 import math
 
-import numpy as np
-
 from benches import cp_mc
 from legpll import mismatch, sim
 
@@ -21,9 +19,7 @@ PAIRS = {
     "up cascode": ("Nupc", "Nrupc"),
     "up switch": ("Nupsw", "Nrupsw"),
     "fixed half": ("Nhalf", "Nrhalf"),
-    "half cascode": ("Nhalfc", "Nrhalfc"),
     "injector and stealer": ("Ninj", "Nsteal"),
-    "injector cascode": ("Ninjc", "Nstealc"),
     "down switch": ("Ndnsw", "Nrdnsw"),
 }
 
@@ -43,7 +39,7 @@ def shifts(corner):
             label = f"{cell}_{name}".lower()
             sigma = mismatch.SIGMA_ONE_FIN / math.sqrt(nfin)
             variants[label] = mismatch.variant_netlist(text, {cell: {name: sigma}}, label)
-            devices[label] = (cell, name, nfin, sigma)
+            devices[label] = (cell, name, nfin)
     return variants, devices
 
 
@@ -59,7 +55,7 @@ def budget(vctrl, currents, devices):
 
 def pair_table(devices, moves):
     """rss of each matched pair's two moves, and of the other devices grouped by cell."""
-    by_name = {(cell, name): label for label, (cell, name, _, _) in devices.items()}
+    by_name = {(cell, name): label for label, (cell, name, _) in devices.items()}
     rows, used = [], set()
     for pair, names in PAIRS.items():
         labels = [by_name[("cp_pump", name)] for name in names if ("cp_pump", name) in by_name]
@@ -98,7 +94,7 @@ def write(rows, moves, devices, nominal, corner, commit, changed, cpu):
     lines += ["", "The five largest single devices:", "", f"| device | fins | {heads} |",
               "|---|---|" + "---|" * len(POINTS)]
     for label in sorted(moves, key=lambda label: -abs(moves[label][1]))[:5]:
-        cell, name, nfin, _ = devices[label]
+        cell, name, nfin = devices[label]
         lines.append(f"| {cell} {name} | {nfin} | " + " | ".join(f"{value:+.3f}" for value in moves[label]) + " |")
     (sim.ROOT / DOCUMENT).write_text("\n".join(lines) + "\n")
     progress(f"wrote {DOCUMENT}: one sigma {total[1]:.3f} % at 0.35 V")
