@@ -26,7 +26,7 @@ def start_nodesets(path):
     except noise.NoiseError as problem:
         raise sim.SimError(f"power-up run: {problem}") from None
     levels = {name[2:-1]: values[-1] for name, values in vectors.items() if name.startswith("v(") and "#" not in name}
-    control = [level for name, level in levels.items() if name.endswith(".ctlamp")]
+    control = [level for name, level in levels.items() if name.endswith(".ctl")]
     if len(control) != 2 * len(CONTROL_POINTS):
         raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {2 * len(CONTROL_POINTS)}")
     lines = [f".nodeset v({name})={level:.6g}" for name, level in levels.items()]

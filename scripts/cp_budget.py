@@ -21,6 +21,7 @@ PAIRS = {
     "fixed half": ("Nhalf", "Nrhalf"),
     "injector and stealer": ("Ninj", "Nsteal"),
     "down switch": ("Ndnsw", "Nrdnsw"),
+    "down cascode": ("Ndnc", "Nrdnc"),
 }
 
 

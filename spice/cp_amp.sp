@@ -28,6 +28,8 @@ Npld2 out pd1 vss vss nmos_lvt l=40n nfin=2 $ mirror load
 Cptail ptail vss {0.15f*wl}
 Cpd1 pd1 vss {0.15f*wl}
 
-* compensation
-Ccomp out vss {4p*cscale}
+* The loop is compensated by the Miller capacitor across the stealing stage, in the pump. This
+* capacitor only holds ctl against the edges coupled from the injector's drain; more of it would pull
+* the pole at ctl down towards the crossover.
+Ccomp out vss {0.2p*cscale} $ a twentieth of the ctl load of release 0.2
 .ends cp_amp
