@@ -6,6 +6,9 @@ from legpll import cp_measure, measure, noise, sim
 
 CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 NOMINAL_CODE = 10
+CHARGE_POINTS = (0.25, 0.30, 0.45)
+PERIOD = 2.5e-9
+CHARGE_CYCLES = 4
 
 
 def code_bits(code):
@@ -54,6 +57,22 @@ def measure_bench(corner):
         raise sim.SimError(f"pump currents: {problem}") from None
     for point, i_up, i_down in zip(vctrl, up, down):
         print(f"  {point:.2f} V: up {1e6 * i_up:.3f} uA, down {1e6 * i_down:.3f} uA", flush=True)
+
+    # charge a cycle into out at zero phase error, from the detector's overlapping pulses
+    print("charge a cycle at zero phase error, 400 MHz through the detector", flush=True)
+    sim.run(corner, "benches/cp_charge.sp", "cp_charge", outputs=["cp_charge.dat"])
+    time, *currents = sim.read_columns(corner.folder / "cp_charge.dat")
+    if len(currents) != len(CHARGE_POINTS):
+        raise sim.SimError(f"cp_charge.dat has {len(currents)} current columns, not {len(CHARGE_POINTS)}")
+    for point, current in zip(CHARGE_POINTS, currents):
+        try:
+            charge = cp_measure.charge_per_cycle(time, current, PERIOD, CHARGE_CYCLES)
+        except measure.MeasureError as problem:
+            raise sim.SimError(f"charge a cycle at {point} V: {problem}") from None
+        key = f"charge_{round(1000 * point)}_fc"
+        figures[key] = 1e15 * charge
+        print(f"  {point:.2f} V: {1e15 * charge:+.4f} fC a cycle, {1e12 * charge / up[middle]:+.3f} ps of "
+              f"static error at the up current", flush=True)
 
     # amplifier loop gain, up on and down on, across the range
     print("amplifier loop gain: power-up", flush=True)

@@ -126,11 +126,12 @@ covered yet" names the part that is missing.
      - The mismatch model has no length term; longer channels give at best 3.7 % sigma against
        the 2 % row.
      - high
-     - Area on every matched pair, with small cascodes on their own biases above it. Not landed:
-       the first attempt read 2.90 % worst but left the amplifier loop 2.5 degrees of margin (design
-       notes, Pump mismatch).
-     - Row ``cp_mismatch_mc`` (``cp_mc``, 32 seeds at tt): 12.08 % worst on the landed pump,
-       listed in ``signoff/pending``. ``make cp-budget`` gives each pair's share.
+     - Area on every matched pair (64 times the fins of release 0.2, sram thresholds), with small
+       cascodes on their own biases above it, landed in 5721709 (attempt 2, design notes, Pump
+       mismatch): 2.96 % worst, 1.30 % sigma. A third attempt at about 0.86 % sigma is not solved at
+       ff_cold.
+     - Row ``cp_mismatch_mc`` (``cp_mc``, 32 seeds at tt), listed in ``signoff/pending`` with
+       2.96 %. ``make cp-budget`` gives each pair's share (doc/cp_budget.md).
    * - V4
      - ss passives with a 1.5 MHz zero: a 100 ps step still drifts 2.4 ps over the last 40 cycles
        of a 380 ns run, so a fixed drift bound fails a converging loop.
@@ -240,18 +241,22 @@ Review of the plan for release 0.3 and 1.0
      - Sizing the pump for 0.8 % sigma by area puts about 51 fF from 2300 fins on the switched node
        ``nd``: 2 fC a cycle, about 60 ps of static error.
      - high
-     - A shared cascode of the landed sinks' 20 fins above the enlarged down side, output and
-       replica alike, on its own gate bias. Tried in the first attempt, not landed.
-     - Not covered yet: the pump's charge a cycle at 0.25, 0.30 and 0.45 V comes with the landed
-       redesign, with ``static_phase`` and ``cp_amp_pm`` after it.
+     - A shared slvt cascode of 20 fins above the enlarged down side, output and replica alike, on
+       its own gate bias ``vcn``; the up side keeps its 72-fin cascode on ``vcp``. Landed in
+       5721709.
+     - Rows ``static_phase``, ``ref_spur`` and ``loop_lock`` at five corners in the CI run on
+       5721709 (README). Not covered: the pump's charge a cycle into ``out`` at 0.25, 0.30 and
+       0.45 V, which the pump bench does not print yet.
    * - W3
      - A swap of output and replica branches needs the amplifier to settle within a 2.5 ns cycle,
        which at the 14 times spread of its crossover breaks ``cp_amp_pm`` at the fast end.
      - high
-     - Not taken: area is the first choice. The first area attempt shows that cascoding both sides
-       of ``rep`` already puts a second pole inside the amplifier loop (2.5 degrees at tt), so a swap
-       would need that loop compensated again first.
-     - Not covered yet (``cp_amp_pm`` after the redesign).
+     - Not taken: area is the first choice. Cascoding both sides of ``rep`` put a second pole inside
+       the amplifier loop (2.5 degrees at tt); a Miller capacitor across the stealing stage
+       narrowed the crossover's spread to 18.8 to 105 MHz (5.6 times) with 103 degrees or more,
+       and a swap would still need the loop to settle within a 2.5 ns cycle.
+     - Row ``cp_amp_pm`` at five corners (``cp``, Tian's double injection at the amplifier's
+       input) and fault ``circuit_miller_net``.
    * - W4
      - Release 0.2 already took about 540 CPU minutes with the faults, about 5 hours on a machine of
        2 cores against CI's 120 minutes.

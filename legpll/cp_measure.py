@@ -36,3 +36,19 @@ def settle_time(time, value, start, final, fraction=0.95):
     t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
     crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     return float(max(crossing - start, 0.0))
+
+
+def charge_per_cycle(time, current, period, cycles):
+    """Mean charge a cycle, in coulombs, of current over the last whole cycles of the record."""
+    time, current = record(time, current)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError("the period must be positive")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError("the cycle count must be a whole number from 1")
+    start = time[-1] - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"the record holds fewer than {cycles} cycles")
+    inside = time > start
+    grid = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside]))
+    return float(np.trapezoid(values, grid) / cycles)

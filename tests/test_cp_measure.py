@@ -107,3 +107,51 @@ def test_settle_time_rejects_garbled_input(damage):
         start = 1.0
     with pytest.raises(MeasureError):
         cp_measure.settle_time(time, value, start, final)
+
+
+# charge a cycle
+PERIOD = 2.5e-9
+
+
+def pulse_train(charge, cycles=6, width=60e-12, points=4000):
+    """A current of square pulses of the given charge, one a period."""
+    time = np.linspace(0, cycles * PERIOD, points * cycles + 1)
+    current = np.where((time % PERIOD) < width, charge / width, 0.0)
+    return time, current
+
+
+def test_constant_current_gives_current_times_period():
+    time = np.linspace(0, 10e-9, 101)
+    assert cp_measure.charge_per_cycle(time, np.full(time.size, 2e-6), PERIOD, 3) == pytest.approx(5e-15)
+
+
+def test_pulse_train_gives_its_charge_and_sign():
+    for charge in (0.05e-15, -0.08e-15):
+        time, current = pulse_train(charge)
+        assert cp_measure.charge_per_cycle(time, current, PERIOD, 4) == pytest.approx(charge, rel=0.01)
+
+
+def test_twice_the_pulse_reads_twice_the_charge():
+    one = cp_measure.charge_per_cycle(*pulse_train(0.05e-15), PERIOD, 4)
+    two = cp_measure.charge_per_cycle(*pulse_train(0.10e-15), PERIOD, 4)
+    assert two == pytest.approx(2 * one, rel=0.01)
+
+
+def test_charge_needs_the_whole_cycles():
+    time, current = pulse_train(0.05e-15, cycles=3)
+    with pytest.raises(MeasureError):
+        cp_measure.charge_per_cycle(time, current, PERIOD, 4)
+
+
+@pytest.mark.parametrize("period, cycles", [(0.0, 2), (-PERIOD, 2), (PERIOD, 0), (PERIOD, 1.5)])
+def test_charge_refuses_a_bad_period_or_count(period, cycles):
+    time, current = pulse_train(0.05e-15)
+    with pytest.raises(MeasureError):
+        cp_measure.charge_per_cycle(time, current, period, cycles)
+
+
+def test_charge_refuses_a_garbled_record():
+    time, current = pulse_train(0.05e-15)
+    current[10] = np.nan
+    with pytest.raises(MeasureError):
+        cp_measure.charge_per_cycle(time, current, PERIOD, 4)

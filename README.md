@@ -296,11 +296,14 @@ bench that shows it.
 |---|---|---|---|
 | `logic_band_margin_sign` | logic | the band search adds its margin to the target count instead of taking it off | `logic_bench` |
 | `model_trim_bit` | `cp_pump` | the switch of the 19/24 segment in the second trim mirror follows trim bit 0 in place of bit 3 | `bandwidth_trim` (model) |
-| `circuit_amp_comp_decimal` | `cp_amp` | the compensation capacitor on the amplifier's output is 0.4 pF in place of 4 pF | `cp_amp_pm` |
+| `circuit_miller_net` | `cp_pump` | the Miller capacitor across the stealing stage has its far end on vss in place of `rep` | `cp_amp_pm` |
 
-On a scratch copy of commit 34a8b32 with the amplifier fault applied, `signoff sim
-signoff/legpll.toml cp` read a worst amplifier margin of 37.6 degrees at tt and 25.3 degrees at
-ff_cold, against 78.9 and 67.8 degrees without it (schematic). A detector whose reset path lacks its
+On a scratch copy of the tree of commit 5721709 with the Miller fault applied, `signoff sim
+signoff/legpll.toml cp` read a worst amplifier margin of -5.5 degrees at tt, against 106.8 degrees
+without it (schematic). The fault it replaces, 0.4 pF in place of 4 pF on the amplifier's output,
+no longer applies: the loop now crosses on the Miller capacitor, and in a scratch copy with a 1 pF
+Miller capacitor and 0.5 pF on `ctl`, a tenth of the Miller capacitor (a slipped decimal) still left
+59 degrees or more at the five corners (cp bench). A detector whose reset path lacks its
 two delay stages was tried first and dropped, because its overlap at tt only fell from 50.0 to
 40.8 ps, still above the 20 ps of `pfd_reset_min` (pfd bench, schematic). The layout fault comes
 with the logic's layout.

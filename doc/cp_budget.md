@@ -1,27 +1,28 @@
 # Pump mismatch budget
 
-Each transistor of the pump and its amplifier was shifted alone by one sigma of threshold (10 mV over the square root of its fin count) in a DC sweep of the pump bench's site at tt (0.7 V, 25 C), nominal code 10, wl = 2. The table gives the move of the up/down mismatch in percent for one sigma, rss over the two devices of each matched pair. The bias is left out, because its offsets move the up and down currents together. Figures come from the schematic, written by `make cp-budget` (scripts/cp_budget.py) on 54bbc3d.
+Each transistor of the pump and its amplifier was shifted alone by one sigma of threshold (10 mV over the square root of its fin count) in a DC sweep of the pump bench's site at tt (0.7 V, 25 C), nominal code 10, wl = 2. The table gives the move of the up/down mismatch in percent for one sigma, rss over the two devices of each matched pair. The bias is left out, because its offsets move the up and down currents together. Figures come from the schematic, written by `make cp-budget` (scripts/cp_budget.py) on 5721709.
 
-Mismatch with no offsets: +0.035 %, +0.001 %, -0.018 % at 0.25, 0.35, 0.45 V. ngspice took 342 CPU seconds.
+Mismatch with no offsets: +0.004 %, -0.001 %, -0.006 % at 0.25, 0.35, 0.45 V. ngspice took 278 CPU seconds.
 
 | pair | fins | 0.25 V | 0.35 V | 0.45 V |
 |---|---|---|---|---|
-| injector and stealer | 6/6 | 4.253 | 4.298 | 4.284 |
-| fixed half | 14/14 | 3.980 | 4.153 | 4.275 |
-| up source | 72/72 | 3.072 | 3.051 | 3.009 |
-| up cascode | 72/72 | 0.375 | 0.394 | 0.417 |
-| amplifier | 13 devices | 0.444 | 0.260 | 0.227 |
-| down switch | 16/16 | 0.005 | 0.008 | 0.024 |
-| other pump devices | 33 devices | 0.015 | 0.007 | 0.008 |
-| up switch | 16/16 | 0.010 | 0.004 | 0.003 |
-| rss, one sigma of the mismatch | | 6.610 | 6.727 | 6.776 |
+| injector and stealer | 768/768 | 0.971 | 0.970 | 0.967 |
+| up source | 4608/4608 | 0.741 | 0.739 | 0.736 |
+| fixed half | 1792/1792 | 0.550 | 0.557 | 0.562 |
+| down cascode | 20/20 | 0.356 | 0.346 | 0.336 |
+| up cascode | 72/72 | 0.202 | 0.211 | 0.223 |
+| amplifier | 13 devices | 0.089 | 0.052 | 0.067 |
+| up switch | 16/16 | 0.005 | 0.002 | 0.002 |
+| down switch | 16/16 | 0.001 | 0.001 | 0.003 |
+| other pump devices | 38 devices | 0.001 | 0.000 | 0.001 |
+| rss, one sigma of the mismatch | | 1.403 | 1.402 | 1.400 |
 
 The five largest single devices:
 
 | device | fins | 0.25 V | 0.35 V | 0.45 V |
 |---|---|---|---|---|
-| cp_pump Ninj | 6 | -3.008 | -3.043 | -3.037 |
-| cp_pump Nsteal | 6 | +3.006 | +3.036 | +3.022 |
-| cp_pump Nrhalf | 14 | +2.851 | +2.979 | +3.067 |
-| cp_pump Nhalf | 14 | -2.777 | -2.895 | -2.978 |
-| cp_pump Nup | 72 | +2.175 | +2.159 | +2.129 |
+| cp_pump Ninj | 768 | -0.688 | -0.688 | -0.685 |
+| cp_pump Nsteal | 768 | +0.685 | +0.684 | +0.682 |
+| cp_pump Nup | 4608 | +0.524 | +0.523 | +0.520 |
+| cp_pump Nrup | 4608 | -0.524 | -0.522 | -0.520 |
+| cp_pump Nrhalf | 1792 | +0.389 | +0.395 | +0.399 |

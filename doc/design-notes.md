@@ -317,18 +317,74 @@ halve again for 2 % worst with margin (about 0.6 %), so the up sources, which no
 share, need about four times the fins once more. The run time grows with the device count of the
 sweep's operating point, and the 675 s must come under the 10-minute budget.
 
-Attempt 2, begun (scratch copies of e5ebd91 with attempt 1's pump, cp bench at tt only). A 1 pF
-capacitor from `ctl` to `rep` through 5 k was placed beside the amplifier, once with its 4 pF kept and
-once with 0.2 pF, and a gate load equal to the enlarged stealing and injecting pair was hung on the
-amplifier's side of the bench's break. The bench read 427 degrees of margin at 45 MHz (4 pF kept)
-and at 560 to 630 MHz (0.2 pF), which is not a margin. The capacitor joins `ctl` to `rep` around the
-break at `ctl`, so the broken loop still holds the path from the amplifier's output through the
-capacitor into its own input, and its phase rises from 2 to over 150 degrees below 1 MHz while the
-gain falls, the mark of a right-half-plane pole. The raw phase at the crossover (-109 to -114
-degrees) can't be read as a margin either. Before this compensation can be judged, the pump bench's
-loop-gain deck must break both paths at once (a double injection at `ctl`, or a closed-loop step on
-`out` read for its overshoot). The attempt is not counted among the three until that runs at every
-corner. `cp_mismatch_mc` stays in `signoff/pending` with the landed pump's 12.08 %.
+Attempt 2 (landed in 5721709). Attempt 1's devices, with four changes.
+
+- Compensation. A Miller capacitor across the stealing stage, 0.5 pF from `rep` through 5 k to
+  `ctl`, in the pump, and 0.2 pF in place of the 4 pF on the amplifier's output. Cm splits the
+  amplifier's pole and the pole at `rep`, as in a two-stage amplifier; Rz, above 1/gm of the stealing
+  transistor (1 to 2 k), makes the zero of Cm's feed-forward a left-half-plane one.
+- Loop-gain deck. The break moved from `ctl` to the wire into the amplifier's input, which every
+  path of the loop crosses, the one through Cm included, and the deck reads the gain by Tian's
+  double injection (a voltage through a 0 V source, then a current beside it, in two AC runs). On the
+  landed release 0.2 pump both decks read the same margins to 0.1 degree at tt (71.0 degrees worst).
+  A synthetic loop with a known gain, driven through a 10 k source into a 1 pF load, read 99.01
+  at DC against 100/1.01 from its equation.
+- Cascode biases. In attempt 1 `vcp` took its current from `vbn`, and the `vbn` branch's cascode
+  took its gate from `vcp`, so zero current in both was a second operating point. `vcp` now copies
+  the `vcn` diode (2 fins), and the quarter branch's cascode takes `vbp` again.
+- Operating point at ff_cold. The single-site DC run stopped with "Transient op failed, timestep
+  too small" at ff_cold with codes 10 and 15, every node NaN after gmin and source stepping, while a
+  power-up transient settled to a clean point (rep 0.3505 V against 0.35 V on `out`). Putting the
+  up source and its replica back to 72 lvt fins cleared it; the flavour alone did not (all lvt at
+  the wide sizes also failed). A `.nodeset` on `vbp` (vdd - 0.3 V) and `vcp` (vdd - 0.32 V) in the
+  pump cleared codes 0, 10 and 15 at ff_cold.
+
+The mismatch run started its 64 wide sites from ngspice's own guess and took 675 CPU s for attempt
+1. It now takes the operating point of one nominal site, up on and down on, as a node set for every
+seed's site, and took 29 CPU s (tt, attempt 2's devices).
+
+| figure (schematic) | landed pump (release 0.2) | attempt 2 |
+|---|---|---|
+| cp_mc worst over 32 seeds, tt | 12.08 % (mc28) | 2.96 % (mc28) |
+| cp_mc sigma at 0.35 V, tt | 6.62 % | 1.30 % |
+| cp_mc CPU, tt | 135 to 175 s | 29 s |
+| systematic mismatch, five corners (cp) | 0.022 to 0.120 % | 0.005 to 0.085 % |
+| amplifier margin, five corners (cp) | 58.0 to 82.2 degrees | 103.1 to 111.5 degrees |
+| amplifier crossover, five corners (cp) | 14 times spread | 18.8 to 105 MHz |
+
+The run-by-run figures: cp at five corners in a scratch copy of 5721709's tree before its commit,
+cp_mc at tt with 0.5 pF and 1 pF in place of 0.2 pF and 0.5 pF (a DC run, which the capacitors don't
+touch). The one-sigma budget of attempt 2's devices (`make cp-budget`, doc/cp_budget.md) is led by
+the stealing and injecting pair (768 fins, 0.97 %), the up sources (4608, 0.74 %), the fixed halves
+(1792, 0.56 %), the shared down cascode (20 fins, 0.35 %) and the up cascode (72, 0.21 %), 1.40 %
+in all, which the run's 1.30 % sigma matches.
+
+Two failures on the way to attempt 2's capacitors:
+
+- The model's pump fit (`fit_cp` in the loop bench, tt) read down currents 10 % above the up
+  currents at code 0 and a slope of -100 %/V with 1 pF and 0.5 pF. The fit reads each control
+  plateau 15 to 20 ns after the step, and the slower amplifier loop took 50 to 80 ns to follow a
+  0.1 to 0.2 V step on `out` to 0.1 %. With 0.5 pF and 0.2 pF the down current at code 0 is within
+  0.03 % of the up current 20 ns after the step, 1.4 % at code 15; the plateaus went from 20 to 30
+  ns.
+- With 2 pF or 4 pF on `ctl` beside the Miller capacitor the margin stays above 82 degrees, but
+  the settling after a step on `out` grows slower still. Not taken.
+
+The loop at tt with attempt 2 and 0.5 pF and 1 pF (scratch, loop bench) locked with a static phase
+error of 3.60 ps against 0.12 ps for the release 0.2 pump in the CI run on e5ebd91, and a spur of
+-94.3 dBc. The whole CI run on 5721709 gives the figures with the landed capacitors at every corner
+(README).
+
+Attempt 3 (scratch, tt). Twice the fins on the up sources (9216), the fixed halves (3584) and every
+bias device at `vbp` and `vbn`, four times on the stealing and injecting pair (3072), and 80 fins
+on the shared down cascode, each chosen from attempt 2's budget for about 0.86 % sigma. At tt the
+pump bench reads 106.7 degrees of margin and 0.016 % systematic mismatch, with `ctl` at 0.30 V.
+A step between the two, twice the fins on every one of them with 1536 on the pair and 20 on
+the cascode, failed the single-site operating point at ff_cold with the node set, at codes 10 and
+15 (it converged at tt, ss_hot and ff_hot), and attempt 3 was not run at ff_cold.
+ATTEMPT3_RESULT
+
+`cp_mismatch_mc` stays in `signoff/pending` with attempt 2's 2.96 %.
 
 ## Phase detector, loop filter and preset
 

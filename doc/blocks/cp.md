@@ -14,7 +14,22 @@ up current whatever the output conductance at that control voltage.
 
 `cp_amp` is a single stage with complementary input pairs. The n pair works from mid range up and
 the p pair from mid range down, and their mirror loads share the output node. It biases itself from
-a resistor and carries its compensation capacitor (4 pF x cscale) on `ctl`.
+a resistor. Since the mismatch redesign both sides of `rep` are cascoded, so `rep` is a second
+high-impedance node inside the amplifier loop. The loop is compensated as a two-stage amplifier: a
+Miller capacitor (0.5 pF x cscale, in series with 5 k x rscale) across the stealing stage, from `ctl`
+to `rep`, in `cp_pump`, and 0.2 pF on `ctl` against the edges coupled from the injector's drain. The
+pump bench reads the loop gain by Tian's double injection at the amplifier's input, the one wire that
+every path of the loop crosses.
+
+The matched devices at `vbp` and `vbn` (the up source and its replica, the fixed halves, the
+stealing and injecting pair, and the diodes and quarter branch that bias them) are sized for the
+mismatch run: 64 times the fins of release 0.2 at the same current, in sram thresholds, so that they
+sit in weak inversion 0.23 V from their rail at tt (section Mismatch run). Their cascodes keep the
+small sizes of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
+their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin. The down side has
+one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike. A
+`.nodeset` on `vbp` and `vcp` starts the operating point near the working bias; without it the
+operating point fails at ff_cold (design notes, Pump mismatch).
 
 The current path from `icp_ref` to the up source is a chain of three mirrors: the reference diode
 into trim stage A, stage A's n diode into trim stage B, and stage B's p diode (`vbp`) into the up
@@ -33,7 +48,7 @@ cascode's drain is the switched node `pu`. An idle `pu` sits on the up dummy dio
 shares its charge with `out`. The dummy diode (12 fins) holds the idle `pu` near 0.35 V at tt, the
 middle of the control range.
 
-The mirror at `vbp` carries at most about 1.1 uA a fin (72-fin up source). Between the 0.665 V
+In release 0.2 the mirror at `vbp` carried at most about 1.1 uA a fin (72-fin up source). Between the 0.665 V
 supply and a `pu` of about 0.42 V there is room for only one of the up source and its cascode to
 be saturated. The up source works in triode, the same on both sides, and the cascode must stay
 saturated. At twice that density (36 fins) vbp fell to 0.31 V at code 15 with slow, hot devices and
@@ -50,10 +65,10 @@ mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_h
 | A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
 | A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
 | B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
-| B diode | 58 (lvt) | 20 dropped on trim2 | 78/58 | +0.32 % |
-| up source and replica | 72 (lvt) | none | none | none |
+| B diode | 3712 (sram) | 1280 dropped on trim2 | 4992/3712 (78/58) | +0.32 % |
+| up source and replica | 4608 (sram) | none | none | none |
 
-The nominal gain at code 0 is 39/16 x 24/27 x 72/78 = 2.0, so Icp is 20 uA x 1.076^trim from the
+The nominal gain at code 0 is 39/16 x 24/27 x 4608/4992 = 2.0, so Icp is 20 uA x 1.076^trim from the
 10 uA reference.
 
 ## Bias
@@ -169,27 +184,33 @@ Other checks, run by hand outside the benches:
 The mismatch run (`cp_mc`, tt, code 10) draws a threshold offset on every transistor of the bias,
 the pump and its amplifier, 10 mV over the square root of the fin count, for 32 named seeds. The
 CSI loop cancels only what the output and the replica share, so every pair of an output device and
-its replica copy adds its own offset. The table gives the landed pump's budget, one sigma on one
-device at a time, rss over each pair (`make cp-budget` at tt, doc/cp_budget.md).
+its replica copy adds its own offset. The budget is one sigma on one device at a time, rss over each
+pair (`make cp-budget` at tt, doc/cp_budget.md), for the release 0.2 pump and for the pump since
+5721709.
 
-| pair | fins | share at 0.35 V |
-|---|---|---|
-| stealing and injecting pair | 6 | 4.30 % |
-| fixed halves | 14 | 4.15 % |
-| up sources | 72 | 3.05 % |
-| up cascodes | 72 | 0.39 % |
-| amplifier | 2 to 4 | 0.26 % |
-| switches and the rest | | under 0.03 % |
-| total | | 6.73 % |
+| pair | release 0.2: fins | share at 0.35 V | since 5721709: fins | share at 0.35 V |
+|---|---|---|---|---|
+| stealing and injecting pair | 6 | 4.30 % | 768 (sram, 80 nm) | 0.97 % |
+| up sources | 72 | 3.05 % | 4608 (sram) | 0.74 % |
+| fixed halves | 14 | 4.15 % | 1792 (sram) | 0.56 % |
+| shared down cascode | none | | 20 | 0.35 % |
+| up cascodes | 72 | 0.39 % | 72 | 0.21 % |
+| amplifier | 2 to 4 | 0.26 % | 2 to 4 | 0.05 % |
+| switches and the rest | | under 0.03 % | | under 0.01 % |
+| total | | 6.73 % | | 1.40 % |
 
-The run reads 6.62 % sigma and 12.08 % worst (mc28), against 2 % for the worst of the run, which
-needs about 0.6 % sigma with margin. Each share goes as gm/I times 10 mV over the square root of the
-fins, and gm/I stays near 20 /V because the 0.25 V of headroom keeps every device near weak
-inversion, so only area helps: about a hundred times the fins on each matched pair. Those fins must
-stay off the switched nodes `pu` and `nd`, where each edge shares their charge with `out`, so the
-enlarged devices need small cascodes on their own gate biases, on the down side too. The first such
-attempt and its failure are in the design notes (Pump mismatch). The redesign is not landed, and the
-row stands in `signoff/pending`.
+The release 0.2 pump read 6.62 % sigma and 12.08 % worst (mc28). The pump since 5721709 reads 1.30 %
+sigma and 2.96 % worst (mc28, attempt 2 in the design notes), against 2 % for the worst of the run,
+which needs about 0.86 % sigma. Each share goes as gm/I times 10 mV over the square root of the fins,
+and gm/I stays near 20 to 30 /V because the 0.25 V of headroom keeps every device near weak
+inversion, so only area helps. The pair's 768 fins carry more of the down current than the halves,
+and its share is the largest; the shared down cascode, whose offset moves the sinks' drains, comes
+next after the three mirror pairs. Attempt 3 (design notes) takes 4 times the pair, twice the up
+sources and halves, and 80 fins of down cascode, for about 0.86 % sigma; its operating point at
+ff_cold is not solved yet, and the row stands in `signoff/pending`.
+
+The loop with the worst draw's offsets on the pump and its amplifier is in the design notes (Pump
+mismatch).
 
 ## Failures met and their fixes
 
