@@ -7,6 +7,8 @@ from legpll import cp_measure, measure, noise, sim
 CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 NOMINAL_CODE = 10
 CHARGE_POINTS = (0.25, 0.30, 0.45)
+START_TIME = 100e-9
+DC_SITES = ("xup.xcp", "xdown.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 4
 
@@ -22,18 +24,35 @@ def check_sweep(vctrl):
             raise sim.SimError(f"the current sweep holds no point at {point} V")
 
 
-def start_nodesets(path):
-    """A .nodeset line for every node at the end of the power-up run, and the range of ctl there."""
+def start_nodesets(path, sites):
+    """A .nodeset line for every node at the end of a power-up run, and the range of ctl there;
+    the run must hold the amplifier outputs of that many sites."""
     try:
         vectors = noise.read_raw(path)
     except noise.NoiseError as problem:
         raise sim.SimError(f"power-up run: {problem}") from None
     levels = {name[2:-1]: values[-1] for name, values in vectors.items() if name.startswith("v(") and "#" not in name}
     control = [level for name, level in levels.items() if name.endswith(".ctl")]
-    if len(control) != 2 * len(CONTROL_POINTS):
-        raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {2 * len(CONTROL_POINTS)}")
+    if len(control) != sites:
+        raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {sites}")
     lines = [f".nodeset v({name})={level:.6g}" for name, level in levels.items()]
     return "\n".join(lines), min(control), max(control)
+
+
+def powered_start(corner, deck, name, sites, params=None, extra=""):
+    """Node sets from a power-up transient of a DC deck, at the first control point of its sweep.
+
+    The wide matched devices of the pump send ngspice's own operating point search to voltages
+    where the device models return NaN (ff_cold) or through long gmin stepping; from the settled end
+    of a power-up run every operating point of the sweep starts next to its answer.
+    """
+    ctl = [f".ic v({site}.ctl)=0.33" for site in sites]
+    control = [".options chgtol=1e-16", *ctl, ".control", f"alter vctrl dc={CONTROL_POINTS[0]}",
+               f"tran 20p {START_TIME * 1e9:g}n {(START_TIME - 2e-10) * 1e9:g}n 100p uic",
+               "set filetype=ascii", f"write {name}_start.raw all", ".endc"]
+    sim.run(corner, deck, f"{name}_start", params=params, outputs=[f"{name}_start.raw"],
+            extra="\n".join(filter(None, [extra, *control])))
+    return start_nodesets(corner.folder / f"{name}_start.raw", len(sites))
 
 
 def measure_bench(corner):
@@ -41,7 +60,12 @@ def measure_bench(corner):
 
     # currents against vctrl
     print("pump currents", flush=True)
-    sim.run(corner, "benches/cp_dc.sp", "cp_dc", params=code_bits(NOMINAL_CODE), outputs=["cp_dc.dat"])
+    start, _, _ = powered_start(corner, "benches/cp_dc.sp", "cp_dc", DC_SITES, params=code_bits(NOMINAL_CODE))
+    sweep = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", "let up = vctrl#branch",
+             "let down = -edown#branch", "let code0 = etrim0#branch", "let code8 = etrim8#branch",
+             "let code15 = etrim15#branch", "wrdata cp_dc.dat up down code0 code8 code15", ".endc"]
+    sim.run(corner, "benches/cp_dc.sp", "cp_dc", params=code_bits(NOMINAL_CODE), outputs=["cp_dc.dat"],
+            extra="\n".join([start, *sweep]))
     vctrl, up, down, code0, code8, code15 = sim.read_columns(corner.folder / "cp_dc.dat")
     check_sweep(vctrl)
     try:
@@ -78,7 +102,7 @@ def measure_bench(corner):
     print("amplifier loop gain: power-up", flush=True)
     sim.run(corner, "benches/cp_ac_start.sp", "cp_ac_start", params=code_bits(NOMINAL_CODE),
             outputs=["cp_ac_start.raw"])
-    nodesets, lowest, highest = start_nodesets(corner.folder / "cp_ac_start.raw")
+    nodesets, lowest, highest = start_nodesets(corner.folder / "cp_ac_start.raw", 2 * len(CONTROL_POINTS))
     print(f"  ctl {lowest:.3f} to {highest:.3f} V", flush=True)
     print("amplifier loop gain", flush=True)
     sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"],

@@ -48,13 +48,5 @@ xtrim0 vdd vbench 0 high 0 0 0 0 0 vtrim0 site
 xtrim8 vdd vbench 0 high 0 high 0 0 0 vtrim8 site
 xtrim15 vdd vbench 0 high 0 high high high high vtrim15 site
 
-.control
-dc vctrl 0.25 0.45 0.05
-let up = vctrl#branch
-let down = -edown#branch
-let code0 = etrim0#branch
-let code8 = etrim8#branch
-let code15 = etrim15#branch
-wrdata cp_dc.dat up down code0 code8 code15
-.endc
+* The bench adds the sweep after node sets from a power-up run of the same sites.
 .end

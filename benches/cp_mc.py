@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from legpll import measure, mismatch, noise, sim
+from legpll import measure, mismatch, sim
 
-from benches.cp import CONTROL_POINTS, NOMINAL_CODE, check_sweep, code_bits
+from benches.cp import CONTROL_POINTS, NOMINAL_CODE, check_sweep, code_bits, powered_start
 
 SEEDS = mismatch.seed_names(32)
 DRAWN = ("bias", "cp_pump", "cp_amp")
@@ -18,51 +18,26 @@ def site_text(corner):
                       (sim.ROOT / "spice/cp.sp").read_text()])
 
 
-def nominal_levels(corner, name):
-    """Every node of the nominal site, up on and down on, at the sweep's first control voltage, as
-    {(state, node below the site): volts}."""
-    places = []
-    for state, levels in (("up", "high 0"), ("down", "0 high")):
-        places.append(f"x{state}_start vdd vbench 0 {levels} n3 n2 n1 n0 ctl site")
-    control = [".control", f"alter vctrl dc={CONTROL_POINTS[0]}", "op", "set filetype=ascii", f"write {name}_start.raw all", ".endc"]
-    sim.run(corner, DECK, f"{name}_start", params=code_bits(NOMINAL_CODE), outputs=[f"{name}_start.raw"],
-            extra="\n".join([*places, *control]))
-    try:
-        vectors = noise.read_raw(corner.folder / f"{name}_start.raw")
-    except noise.NoiseError as problem:
-        raise sim.SimError(f"nominal operating point: {problem}") from None
-    levels = {}
-    for vector, values in vectors.items():
-        for state in ("up", "down"):
-            prefix = f"v(x{state}_start."
-            if vector.startswith(prefix) and "#" not in vector:
-                levels[(state, vector[len(prefix):-1])] = float(values[-1])
-    if not levels:
-        raise sim.SimError("nominal operating point holds no node of the site")
-    return levels
-
-
 def run_variants(corner, variants, name="cp_mc"):
     """Up and down currents against vctrl of one site a variant ({label: netlist text whose site is
     site_LABEL}); returns (vctrl, {label: (up, down)})."""
-    # Every variant starts its operating point from the nominal site's: from ngspice's own first guess,
-    # 64 wide pumps go through gmin stepping at more than ten CPU minutes.
-    start = nominal_levels(corner, name)
-    places, reads = [], []
+    places, reads, sites = [], [], []
     for label in variants:
-        for (state, node), level in start.items():
-            places.append(f".nodeset v(x{state}_{label}.{node})={level:.6g}")
         for state, levels in (("up", "high 0"), ("down", "0 high")):
             places.append(f"e{state}_{label} {state}_{label} 0 ctl 0 1")
             places.append(f"x{state}_{label} vdd vbench 0 {levels} n3 n2 n1 n0 {state}_{label} site_{label}")
+            sites.append(f"x{state}_{label}.xcp")
         reads.append(f"let up_{label} = eup_{label}#branch")
         reads.append(f"let down_{label} = -edown_{label}#branch")
     (corner.folder / f"{name}_sites.spice").write_text("\n".join(f"* {label}\n{text}" for label, text in variants.items()))
     vectors = " ".join(f"up_{label} down_{label}" for label in variants)
     control = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", *reads,
                f"wrdata {name}.dat {vectors}", ".endc"]
-    extra = "\n".join([f".include {name}_sites.spice", *places, *control])
-    sim.run(corner, DECK, name, params=code_bits(NOMINAL_CODE), outputs=[f"{name}.dat"], extra=extra)
+    circuit = "\n".join([f".include {name}_sites.spice", *places])
+    # every site's operating point starts from the end of a power-up run of the same deck
+    start, _, _ = powered_start(corner, DECK, name, sites, params=code_bits(NOMINAL_CODE), extra=circuit)
+    sim.run(corner, DECK, name, params=code_bits(NOMINAL_CODE), outputs=[f"{name}.dat"],
+            extra="\n".join([circuit, start, *control]))
     vctrl, *columns = sim.read_columns(corner.folder / f"{name}.dat")
     if len(columns) != 2 * len(variants):
         raise sim.SimError(f"{name}.dat has {len(columns)} current columns, not {2 * len(variants)}")
