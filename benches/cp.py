@@ -8,6 +8,7 @@ CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 NOMINAL_CODE = 10
 CHARGE_POINTS = (0.25, 0.30, 0.45)
 START_TIME = 100e-9
+START_WINDOW = 2e-9
 DC_SITES = ("xup.xcp", "xdown.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 4
@@ -31,7 +32,13 @@ def start_nodesets(path, sites):
         vectors = noise.read_raw(path)
     except noise.NoiseError as problem:
         raise sim.SimError(f"power-up run: {problem}") from None
-    levels = {name[2:-1]: values[-1] for name, values in vectors.items() if name.startswith("v(") and "#" not in name}
+    time = vectors.get("time")
+    if time is None or time.size < 2 or not time[-1] > time[0]:
+        raise sim.SimError("power-up run: no time span to average over")
+    # the mean over the kept end of the run: the end value where the pump has settled, and near the
+    # operating point where an amplifier loop with a fault still rings
+    levels = {name[2:-1]: float(np.trapezoid(values, time) / (time[-1] - time[0]))
+              for name, values in vectors.items() if name.startswith("v(") and "#" not in name}
     control = [level for name, level in levels.items() if name.endswith(".ctl")]
     if len(control) != sites:
         raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {sites}")
@@ -48,7 +55,7 @@ def powered_start(corner, deck, name, sites, params=None, extra=""):
     """
     ctl = [f".ic v({site}.ctl)=0.33" for site in sites]
     control = [".options chgtol=1e-16", *ctl, ".control", f"alter vctrl dc={CONTROL_POINTS[0]}",
-               f"tran 20p {START_TIME * 1e9:g}n {(START_TIME - 2e-10) * 1e9:g}n 100p uic",
+               f"tran 20p {START_TIME * 1e9:g}n {(START_TIME - START_WINDOW) * 1e9:g}n 100p uic",
                "set filetype=ascii", f"write {name}_start.raw all", ".endc"]
     sim.run(corner, deck, f"{name}_start", params=params, outputs=[f"{name}_start.raw"],
             extra="\n".join(filter(None, [extra, *control])))
@@ -103,6 +110,11 @@ def measure_bench(corner):
     sim.run(corner, "benches/cp_ac_start.sp", "cp_ac_start", params=code_bits(NOMINAL_CODE),
             outputs=["cp_ac_start.raw"])
     nodesets, lowest, highest = start_nodesets(corner.folder / "cp_ac_start.raw", 2 * len(CONTROL_POINTS))
+    # rep at its site's control voltage, where the amplifier holds it, for an amplifier loop that still
+    # rings at the end of the power-up run (as it did with the Miller capacitor on vss in a scratch run)
+    held = [f".nodeset v(x{state}{round(1000 * point)}.{node})={point:g}"
+            for state in ("up", "down") for point in CONTROL_POINTS for node in ("rep", "repamp")]
+    nodesets = "\n".join([nodesets, *held])
     print(f"  ctl {lowest:.3f} to {highest:.3f} V", flush=True)
     print("amplifier loop gain", flush=True)
     sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"],

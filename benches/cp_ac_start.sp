@@ -22,8 +22,8 @@ legpll charge pump loop-gain sites from power-up
 
 .options chgtol=1e-16
 
-* keep the last 0.2 ns only
-.tran 20p 60n 59.8n 100p uic
+* keep the last 2 ns, whose mean starts the loop-gain run
+.tran 20p 60n 58n 100p uic
 
 .control
 run

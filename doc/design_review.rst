@@ -256,7 +256,7 @@ Review of the plan for release 0.3 and 1.0
        narrowed the crossover's spread to 18.8 to 105 MHz (5.6 times) with 103 degrees or more,
        and a swap would still need the loop to settle within a 2.5 ns cycle.
      - Row ``cp_amp_pm`` at five corners (``cp``, Tian's double injection at the amplifier's
-       input) and fault ``circuit_miller_net``.
+       input).
    * - W4
      - Release 0.2 already took about 540 CPU minutes with the faults, about 5 hours on a machine of
        2 cores against CI's 120 minutes.

@@ -296,14 +296,17 @@ bench that shows it.
 |---|---|---|---|
 | `logic_band_margin_sign` | logic | the band search adds its margin to the target count instead of taking it off | `logic_bench` |
 | `model_trim_bit` | `cp_pump` | the switch of the 19/24 segment in the second trim mirror follows trim bit 0 in place of bit 3 | `bandwidth_trim` (model) |
-| `circuit_miller_net` | `cp_pump` | the Miller capacitor across the stealing stage has its far end on vss in place of `rep` | `cp_amp_pm` |
+| `circuit_steal_length` | `cp_pump` | the stealing transistor is entered at 40 nm in place of the injector's 80 nm | `cp_mismatch` |
 
-On a scratch copy of the tree of commit 5721709 with the Miller fault applied, `signoff sim
-signoff/legpll.toml cp` read a worst amplifier margin of -5.5 degrees at tt, against 106.8 degrees
-without it (schematic). The fault it replaces, 0.4 pF in place of 4 pF on the amplifier's output,
-no longer applies: the loop now crosses on the Miller capacitor, and in a scratch copy with a 1 pF
-Miller capacitor and 0.5 pF on `ctl`, a tenth of the Miller capacitor (a slipped decimal) still left
-59 degrees or more at the five corners (cp bench). A detector whose reset path lacks its
+On a scratch copy of the tree of the commit that brought it, `signoff sim signoff/legpll.toml cp`
+read 25.5 to 34.6 % of up/down mismatch at tt, ss_hot and ff_cold with the stealing-length fault,
+against 0.003 to 0.21 % at the five corners without it (schematic). It replaces two faults on the amplifier loop's
+compensation. With the loop compensated across the stealing stage, a slipped decimal in the Miller
+capacitor (a tenth of 1 pF, with 0.5 pF on `ctl`) still left 59 degrees or more at the five corners
+(cp bench, scratch), and the Miller capacitor on vss in place of `rep` made the loop ring: the
+pump bench read -5.5 to -12 degrees at four corners, but at ff_cold its loop-gain run found an
+operating point with the loop's gain below unity and gave no figure, which the sign-off does not
+count as a caught fault (CI run on 5721709). A detector whose reset path lacks its
 two delay stages was tried first and dropped, because its overlap at tt only fell from 50.0 to
 40.8 ps, still above the 20 ps of `pfd_reset_min` (pfd bench, schematic). The layout fault comes
 with the logic's layout.

@@ -317,7 +317,7 @@ halve again for 2 % worst with margin (about 0.6 %), so the up sources, which no
 share, need about four times the fins once more. The run time grows with the device count of the
 sweep's operating point, and the 675 s must come under the 10-minute budget.
 
-Attempt 2 (landed in 5721709). Attempt 1's devices, with four changes.
+Attempt 2 (landed in 5721709, widened by attempt 3). Attempt 1's devices, with four changes.
 
 - Compensation. A Miller capacitor across the stealing stage, 0.5 pF from `rep` through 5 k to
   `ctl`, in the pump, and 0.2 pF in place of the 4 pF on the amplifier's output. Cm splits the
@@ -372,19 +372,29 @@ Two failures on the way to attempt 2's capacitors:
 
 The loop at tt with attempt 2 and 0.5 pF and 1 pF (scratch, loop bench) locked with a static phase
 error of 3.60 ps against 0.12 ps for the release 0.2 pump in the CI run on e5ebd91, and a spur of
--94.3 dBc. The whole CI run on 5721709 gives the figures with the landed capacitors at every corner
-(README).
+-94.3 dBc. With the landed 0.2 pF and 0.5 pF and the offsets of the worst draw (mc28) on every
+transistor of the pump and its amplifier (the bias as drawn nominal), the loop bench at tt locked
+with a static phase error of 6.54 ps and a spur of -101.6 dBc (scratch copy of 5721709's tree).
+ATTEMPT2_CI
 
-Attempt 3 (scratch, tt). Twice the fins on the up sources (9216), the fixed halves (3584) and every
-bias device at `vbp` and `vbn`, four times on the stealing and injecting pair (3072), and 80 fins
-on the shared down cascode, each chosen from attempt 2's budget for about 0.86 % sigma. At tt the
-pump bench reads 106.7 degrees of margin and 0.016 % systematic mismatch, with `ctl` at 0.30 V.
-A step between the two, twice the fins on every one of them with 1536 on the pair and 20 on
-the cascode, failed the single-site operating point at ff_cold with the node set, at codes 10 and
-15 (it converged at tt, ss_hot and ff_hot), and attempt 3 was not run at ff_cold.
-ATTEMPT3_RESULT
+Attempt 3 (landed in b10bb94). Twice the fins on the up sources (9216), the fixed halves (3584) and
+every bias device at `vbp` and `vbn`, four times on the stealing and injecting pair (3072), and 80
+fins on the shared down cascode, each chosen from attempt 2's budget for about 0.86 % sigma.
 
-`cp_mismatch_mc` stays in `signoff/pending` with attempt 2's 2.96 %.
+- Operating point. A step between attempts 2 and 3, twice the fins on every matched device with
+  1536 on the pair and 20 on the cascode, failed the single-site operating point at ff_cold with
+  the node set, at codes 10 and 15 (it converged at tt, ss_hot and ff_hot). The failed runs end
+  with branch currents of 1e9 to 1e23 A in the code-level sources, so Newton's steps run away
+  before gmin stepping starts. The mismatch run of attempt 3 from the nominal site's operating
+  point reached its answer at tt only after 1723 CPU s, through dynamic gmin stepping with a
+  singular matrix at a device's thermal node. Fix: the pump bench's DC sweep and the mismatch run
+  now start from a 100 ns power-up run of the same deck, every node set from its end. The DC sweeps
+  then take 0.2 to 16 s; the power-up runs 12 to 14 s for the pump bench's five sites and 236 s for
+  the mismatch run's 64.
+- Result (scratch runs on b10bb94's tree): cp_mc at tt 1.845 % worst (mc28), 0.883 % sigma at 0.35
+  V, 252 CPU s; cp at five corners 102.9 to 109.6 degrees of amplifier margin, ctl at 0.30 V at tt;
+  bias at tt, ss_cold and ff_cold met.
+ATTEMPT3_CI
 
 ## Phase detector, loop filter and preset
 

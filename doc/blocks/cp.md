@@ -23,13 +23,15 @@ every path of the loop crosses.
 
 The matched devices at `vbp` and `vbn` (the up source and its replica, the fixed halves, the
 stealing and injecting pair, and the diodes and quarter branch that bias them) are sized for the
-mismatch run: 64 times the fins of release 0.2 at the same current, in sram thresholds, so that they
-sit in weak inversion 0.23 V from their rail at tt (section Mismatch run). Their cascodes keep the
+mismatch run: 128 to 512 times the fins of release 0.2 at the same current, in sram thresholds, so
+that they sit in weak inversion about 0.2 V from their rail at tt (section Mismatch run). Their cascodes keep the
 small sizes of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
 their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin. The down side has
-one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike. A
-`.nodeset` on `vbp` and `vcp` starts the operating point near the working bias; without it the
-operating point fails at ff_cold (design notes, Pump mismatch).
+one shared slvt cascode (80 fins) above the fixed half and the injector, output and replica alike. A
+`.nodeset` on `vbp` and `vcp` starts a single pump's operating point near the working bias, and the
+pump bench's DC sweep and the mismatch run start from a power-up run of their own deck, every node
+set from its end; without these the operating point fails at ff_cold (design notes, Pump
+mismatch).
 
 The current path from `icp_ref` to the up source is a chain of three mirrors: the reference diode
 into trim stage A, stage A's n diode into trim stage B, and stage B's p diode (`vbp`) into the up
@@ -65,10 +67,10 @@ mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_h
 | A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
 | A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
 | B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
-| B diode | 3712 (sram) | 1280 dropped on trim2 | 4992/3712 (78/58) | +0.32 % |
-| up source and replica | 4608 (sram) | none | none | none |
+| B diode | 7424 (sram) | 2560 dropped on trim2 | 9984/7424 (78/58) | +0.32 % |
+| up source and replica | 9216 (sram) | none | none | none |
 
-The nominal gain at code 0 is 39/16 x 24/27 x 4608/4992 = 2.0, so Icp is 20 uA x 1.076^trim from the
+The nominal gain at code 0 is 39/16 x 24/27 x 9216/9984 = 2.0, so Icp is 20 uA x 1.076^trim from the
 10 uA reference.
 
 ## Bias
