@@ -57,6 +57,12 @@ TAIL_CYCLES = 64
 TRANSISTOR_RELEASE = 6e-9
 # the alignment runs go on this long past the release time, the pump held
 ALIGN_TAIL = 2e-9
+# The ten-cycle run releases the hold later. Its transient starts every node of the pump from the
+# settling run, but the devices' internal drain nodes start from zero, and the pump's wide matched
+# devices draw enough charge to pull rep down 0.25 V and ctl 0.2 V; the pump is back within 3 mV on
+# ctl 20 ns later (scratch restart of bias and pump at ss_cold), and 6 ns left the correction's sign
+# wrong at ss_cold. Ten periods later keeps the release at the same phase of the reference.
+TEN_RELEASE = TRANSISTOR_RELEASE + 10 * T_REF
 TRANSISTOR_CYCLES = 10
 # The reference steps 50 ps late, under the detector's 50 to 92 ps reset overlap, so the sign of the
 # correction is a strict test. A 150 ps step beside it showed the same count and sign at every corner.
@@ -489,21 +495,21 @@ def ten_cycle_run(loop, calibration, alignment, step, slow):
     """Ten cycles of the whole loop from release in lock, the reference stepped late at release."""
     corner = loop.corner
     half = corner.vdd / 2
-    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
+    stop = TEN_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
     params = transistor_params(calibration, alignment["vctrl"]) | {
-        "hold": 0, "t_align": f"{alignment['align']:.6g}",
-        "t_step": f"{step_time(alignment['align'], TRANSISTOR_RELEASE):.6g}",
+        "hold": 0, "t_align": f"{alignment['align']:.6g}", "t_release": f"{TEN_RELEASE:.4g}",
+        "t_step": f"{step_time(alignment['align'], TEN_RELEASE):.6g}",
         "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
     name = f"loop_ten_{round(step * 1e12)}ps"
     loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(loop, slow))
     time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
     _, main, ripple = calibration.filter
-    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TRANSISTOR_RELEASE, step, main,
+    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TEN_RELEASE, step, main,
                                 ripple)
     tail = time >= time[-1] - 5 * T_REF
     verdict["power"] = -np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]) * corner.vdd
-    verdict["ctl_release"] = float(np.interp(TRANSISTOR_RELEASE, time, ctl))
+    verdict["ctl_release"] = float(np.interp(TEN_RELEASE, time, ctl))
     print(f"{name}: counts {verdict['counts']}, fb - ref {verdict['offset'] * 1e12:.1f} ps, pumped "
           f"{verdict['correction'] * 1e3:+.3f} mV, ctl {verdict['ctl_release']:.4f} V at release", file=sys.stderr)
     return verdict
