@@ -55,15 +55,15 @@ Nbs1c vbp tra tby vss nmos_slvt l=20n nfin=48 $ cascode
 Nbs2 tbsy tra vss vss nmos_lvt l=40n nfin=19 $ 19/24 segment for trim3
 Nbs2c trbs tra tbsy vss nmos_slvt l=20n nfin=38 $ segment cascode
 Nbsw trbs trim3b vbp vdd pmos_slvt l=20n nfin=8 $ segment switch, low threshold for the 0.4 V diode node
-* Mirror devices at vbp and vbn run at a hundredth to a five-hundredth of the current a fin of
+* Mirror devices at vbp and vbn run at a fiftieth to a hundredth of the current a fin of
 * release 0.2, so their thresholds match closely enough for the mismatch run. Their cascodes keep the small sizes
 * they had, so the switched nodes pu and nd carry no more capacitance than before, and take their
 * gates from the vcp and vcn diodes. Each diode is an lvt device at the current a fin of the slvt
 * cascodes it biases, so the mirror devices beneath sit about one threshold difference (0.1 V) from
 * their rail.
-Nbd1 tbx vbp vdd vdd pmos_sram l=40n nfin=7424 $ diode kept in every code, at the up source's current a fin
+Nbd1 tbx vbp vdd vdd pmos_sram l=40n nfin=3712 $ diode kept in every code, at the up source's current a fin
 Nbd1c vbp vcp tbx vdd pmos_slvt l=20n nfin=58 $ diode cascode, the up cascode's current a fin
-Nbd2 tbdx vbp vdd vdd pmos_sram l=40n nfin=2560 $ 40 of 156 parts dropped on trim2
+Nbd2 tbdx vbp vdd vdd pmos_sram l=40n nfin=1280 $ 20 of 78 parts dropped on trim2
 Nbd2c trbd vcp tbdx vdd pmos_slvt l=20n nfin=20 $ segment cascode
 Nbdw vbp trim2 trbd vdd pmos_slvt l=20n nfin=8 $ segment switch, off when trim2 is set
 Ctby tby vss {0.15f*wl}
@@ -75,7 +75,7 @@ Ctbdx tbdx vss {0.15f*wl}
 Ctrbd trbd vss {0.15f*wl}
 
 * cascode gate biases, each fed with an eighth of the up current
-Nvcnf vcn vbp vdd vdd pmos_sram l=40n nfin=1152 $ an eighth of the up current
+Nvcnf vcn vbp vdd vdd pmos_sram l=40n nfin=576 $ an eighth of the up current
 Nvcnd vcn vcn vss vss nmos_lvt l=40n nfin=2 $ the down cascodes' current a fin
 Nvcps vcp vcn vss vss nmos_lvt l=40n nfin=2 $ copies the vcn diode, so vcp no longer waits on vbn, whose branch waits on vcp
 Nvcpd vcp vcp vdd vdd pmos_lvt l=40n nfin=9 $ the up cascodes' current a fin
@@ -83,16 +83,16 @@ Cvcn vcn vss {0.15f*wl}
 Cvcp vcp vss {0.15f*wl}
 
 * half-current sink bias
-Nnbs nbx vbp vdd vdd pmos_sram l=40n nfin=2304 $ a quarter of the up current
+Nnbs nbx vbp vdd vdd pmos_sram l=40n nfin=1152 $ a quarter of the up current
 Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=18 $ cascode
-Nnbd nby vbn vss vss nmos_sram l=40n nfin=1792 $ half the sink's parts, so the fixed sinks carry about Icp/2
+Nnbd nby vbn vss vss nmos_sram l=40n nfin=896 $ half the sink's parts, so the fixed sinks carry about Icp/2
 Nnbdc vbn vcn nby vss nmos_slvt l=20n nfin=5 $ diode cascode, the down cascodes' current a fin
 Cnbx nbx vss {0.15f*wl}
 Cnby nby vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
-Nup px vbp vdd vdd pmos_sram l=40n nfin=9216 $ up source, 9216 fins for 0.5 % of mismatch as a pair (block note, mismatch run)
+Nup px vbp vdd vdd pmos_sram l=40n nfin=4608 $ up source, 4608 fins for 0.7 % of mismatch as a pair (block note, mismatch run)
 Nupc pu vcp px vdd pmos_slvt l=20n nfin=72 $ cascode, small to keep the charge shared at pu small
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
 Nupst dumpu up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into its dummy
@@ -102,9 +102,9 @@ Cpu pu vss {0.15f*wl}
 Cdumpu dumpu vss {0.15f*wl}
 
 * output branch, down side
-Nhalf ns vbn vss vss nmos_sram l=40n nfin=3584 $ fixed half of the down current, 3584 fins for 0.4 % as a pair
-Ninj ns ctl vss vss nmos_sram l=80n nfin=3072 $ injecting transistor, 3072 fins for 0.5 % as a pair; high threshold and long to keep ctl up where the n input pair works
-Ndnc nd vcn ns vss nmos_slvt l=20n nfin=80 $ shared cascode, 80 fins for 0.17 % as a pair; 0.9 fF of drain on nd
+Nhalf ns vbn vss vss nmos_sram l=40n nfin=1792 $ fixed half of the down current, 1792 fins for 0.6 % as a pair
+Ninj ns ctl vss vss nmos_sram l=80n nfin=768 $ injecting transistor, 768 fins for 1.0 % as a pair; high threshold and long to keep ctl up where the n input pair works
+Ndnc nd vcn ns vss nmos_slvt l=20n nfin=20 $ shared cascode, small to keep the charge shared at nd small
 Ndnsw out dn nd vss nmos_slvt l=20n nfin=16 $ down switch, low threshold for a small drop at the 0.45 V end
 Ndnst dumpd dnb nd vss nmos_slvt l=20n nfin=16 $ steers the idle down current from its dummy
 Ndndm dumpd dumpd vdd vdd pmos_lvt l=20n nfin=10 $ dummy diode near mid range
@@ -113,12 +113,12 @@ Cnd nd vss {0.15f*wl}
 Cdumpd dumpd vss {0.15f*wl}
 
 * replica branch
-Nrup prx vbp vdd vdd pmos_sram l=40n nfin=9216 $ copy of the up source
+Nrup prx vbp vdd vdd pmos_sram l=40n nfin=4608 $ copy of the up source
 Nrupc pr vcp prx vdd pmos_slvt l=20n nfin=72 $ copy of its cascode
 Nrupsw rep vss pr vdd pmos_slvt l=20n nfin=16 $ always-on copy of the up switch
-Nrhalf nrs vbn vss vss nmos_sram l=40n nfin=3584 $ copy of the fixed half, leaves the residue
-Nsteal nrs ctl vss vss nmos_sram l=80n nfin=3072 $ stealing transistor, matches the injector
-Nrdnc nr vcn nrs vss nmos_slvt l=20n nfin=80 $ copy of the shared cascode
+Nrhalf nrs vbn vss vss nmos_sram l=40n nfin=1792 $ copy of the fixed half, leaves the residue
+Nsteal nrs ctl vss vss nmos_sram l=80n nfin=768 $ stealing transistor, matches the injector
+Nrdnc nr vcn nrs vss nmos_slvt l=20n nfin=20 $ copy of the shared cascode
 Nrdnsw rep vdd nr vss nmos_slvt l=20n nfin=16 $ always-on copy of the down switch
 Cprx prx vss {0.15f*wl}
 Cpr pr vss {0.15f*wl}
