@@ -128,8 +128,9 @@ covered yet" names the part that is missing.
      - high
      - Area on every matched pair (64 times the fins of release 0.2, sram thresholds), with small
        cascodes on their own biases above it, landed in 5721709 (attempt 2, design notes, Pump
-       mismatch): 2.96 % worst, 1.30 % sigma. A third attempt at about 0.86 % sigma is not solved at
-       ff_cold.
+       mismatch): 2.96 % worst, 1.30 % sigma. A third attempt (twice the up sources and halves,
+       four times the stealing pair) read 1.85 % but raised the loop's static phase error to 9.71
+       ps at ss_cold, over its 8 ps row, and is not landed.
      - Row ``cp_mismatch_mc`` (``cp_mc``, 32 seeds at tt), listed in ``signoff/pending`` with
        2.96 %. ``make cp-budget`` gives each pair's share (doc/cp_budget.md).
    * - V4
@@ -244,9 +245,10 @@ Review of the plan for release 0.3 and 1.0
      - A shared slvt cascode of 20 fins above the enlarged down side, output and replica alike, on
        its own gate bias ``vcn``; the up side keeps its 72-fin cascode on ``vcp``. Landed in
        5721709.
-     - Rows ``static_phase``, ``ref_spur`` and ``loop_lock`` at five corners in the CI run on
-       5721709 (README). Not covered: the pump's charge a cycle into ``out`` at 0.25, 0.30 and
-       0.45 V, which the pump bench does not print yet.
+     - Rows ``static_phase``, ``ref_spur`` and ``loop_lock`` at five corners (README), and the
+       pump's charge a cycle into ``out`` at 0.25, 0.30 and 0.45 V, which the pump bench prints
+       at every corner (no row holds it). The third attempt's wider pair and 80-fin cascode on
+       ``nd`` raised the static error to 9.71 ps at ss_cold.
    * - W3
      - A swap of output and replica branches needs the amplifier to settle within a 2.5 ns cycle,
        which at the 14 times spread of its crossover breaks ``cp_amp_pm`` at the fast end.

@@ -23,11 +23,11 @@ every path of the loop crosses.
 
 The matched devices at `vbp` and `vbn` (the up source and its replica, the fixed halves, the
 stealing and injecting pair, and the diodes and quarter branch that bias them) are sized for the
-mismatch run: 128 to 512 times the fins of release 0.2 at the same current, in sram thresholds, so
-that they sit in weak inversion about 0.2 V from their rail at tt (section Mismatch run). Their cascodes keep the
+mismatch run: 64 times the fins of release 0.2 at the same current, in sram thresholds, so that they
+sit in weak inversion about 0.23 V from their rail at tt (section Mismatch run). Their cascodes keep the
 small sizes of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
 their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin. The down side has
-one shared slvt cascode (80 fins) above the fixed half and the injector, output and replica alike. A
+one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike. A
 `.nodeset` on `vbp` and `vcp` starts a single pump's operating point near the working bias, and the
 pump bench's DC sweep and the mismatch run start from a power-up run of their own deck, every node
 set from its end; without these the operating point fails at ff_cold (design notes, Pump
@@ -67,10 +67,10 @@ mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_h
 | A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
 | A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
 | B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
-| B diode | 7424 (sram) | 2560 dropped on trim2 | 9984/7424 (78/58) | +0.32 % |
-| up source and replica | 9216 (sram) | none | none | none |
+| B diode | 3712 (sram) | 1280 dropped on trim2 | 4992/3712 (78/58) | +0.32 % |
+| up source and replica | 4608 (sram) | none | none | none |
 
-The nominal gain at code 0 is 39/16 x 24/27 x 9216/9984 = 2.0, so Icp is 20 uA x 1.076^trim from the
+The nominal gain at code 0 is 39/16 x 24/27 x 4608/4992 = 2.0, so Icp is 20 uA x 1.076^trim from the
 10 uA reference.
 
 ## Bias
@@ -207,12 +207,40 @@ which needs about 0.86 % sigma. Each share goes as gm/I times 10 mV over the squ
 and gm/I stays near 20 to 30 /V because the 0.25 V of headroom keeps every device near weak
 inversion, so only area helps. The pair's 768 fins carry more of the down current than the halves,
 and its share is the largest; the shared down cascode, whose offset moves the sinks' drains, comes
-next after the three mirror pairs. Attempt 3 (design notes) takes 4 times the pair, twice the up
-sources and halves, and 80 fins of down cascode, for about 0.86 % sigma; its operating point at
-ff_cold is not solved yet, and the row stands in `signoff/pending`.
+next after the three mirror pairs. Attempt 3 (design notes) took 4 times the pair (3072 fins), twice
+the up sources (9216) and halves (3584), and 80 fins of down cascode. Its budget (make cp-budget on
+7b97a1b, not committed) gave 0.54, 0.53, 0.39 and 0.09 % for those pairs and 0.88 % in all, and the
+run read 1.85 % worst and 0.88 % sigma, which meets the row; but the loop's static phase error rose
+by 2 to 3.5 ps at three corners and to 9.71 ps at ss_cold, over the 8 ps row, so the pump stays at
+attempt 2 and the row stands in `signoff/pending`. A larger pair puts more of its gate-drain
+capacitance between `ctl` and the sinks' drain, and a wider down cascode more drain on `nd`; which
+of the two moves the static error has not been run apart.
 
 The loop with the worst draw's offsets on the pump and its amplifier is in the design notes (Pump
 mismatch).
+
+## Charge a cycle
+
+The pump bench prints the charge that the pump puts into `out` a cycle with the reference and
+feedback aligned, through the phase detector at 400 MHz, with `out` held at 0.25, 0.30 and 0.45 V
+(deck cp_charge, three sites, trim 10), and that charge over the up current as a static error.
+
+Charge a cycle in fC (static error over the up current in ps), pump bench in the CI run on 4c23dfa,
+schematic:
+
+| corner | 0.25 V | 0.30 V | 0.45 V |
+|---|---|---|---|
+| tt | +0.236 (+5.6) | +0.049 (+1.2) | -0.511 (-12.2) |
+| ss_hot | +0.179 (+5.2) | -0.019 (-0.6) | -0.645 (-18.7) |
+| ss_cold | +0.163 (+4.9) | +0.030 (+0.9) | -0.450 (-13.6) |
+| ff_hot | +0.343 (+6.1) | +0.077 (+1.4) | -0.594 (-10.6) |
+| ff_cold | +0.315 (+5.8) | +0.136 (+2.5) | -0.457 (-8.5) |
+
+The deck starts every node from zero and reads its last four cycles, 30 to 40 ns. A restart of the
+pump from its settled nodes took about 30 ns to come back at ss_cold (design notes, Pump mismatch),
+so these figures may still hold part of the pump's settling; a longer run has not been compared.
+The sign follows the charge: positive into `out`. An idle `pu` sits on the up dummy near 0.35 V, so
+each up edge takes charge from `out` above that level and gives it below, which the figures follow.
 
 ## Failures met and their fixes
 
