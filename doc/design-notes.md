@@ -919,7 +919,7 @@ figures.
 
 | bench | corners | CPU a corner, c8c865c and 58db28a (s) | budget a corner (CPU min) |
 |---|---|---|---|
-| loop | 5 | 877 to 1002, 722 to 848 | 18 |
+| loop | 5 | 877 to 1002, 722 to 848; 1171 to 1358 on 4c23dfa, over the budget (ten-cycle release 25 ns later) | 18 |
 | model | 5, and 5 more under `model_trim_bit` | 442 to 548, 395 to 458 | 10 |
 | noise | tt | 424, 368 | 8 |
 | div | 5 | 209 to 316, 170 to 204 | 6 |
@@ -928,10 +928,11 @@ figures.
 | preset | 5 | 114 to 127, 95 to 111 | 2.5 |
 | quad | tt | 122, 99 | 2.5 |
 | lockdet | 5 | 64 to 91, 56 to 59 | 2 |
-| bias, pfd, cp | 5 | 7 to 30, 6 to 17 | 0.5 each |
+| bias, pfd | 5 | 7 to 30, 6 to 17 | 0.5 each |
+| cp | 5 | 7 to 30, 6 to 17; 88 to 126 on 4c23dfa with its charge-a-cycle deck (80 to 100) | 0.5 until 4c23dfa, 2.5 with the charge deck |
 | logic | tt | Icarus only, about 5 s | 0.5 |
 | planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
-| cp_mc (pump mismatch) | tt | 135 on the landed pump, 675 on the first redesign (scratch run on 54bbc3d's bench) | 10 over its 32 seeds |
+| cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa | 10 over its 32 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
 | flow (logic through OpenROAD, planned) | slow and fast | not built | 20 |
 
