@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -62,8 +62,9 @@ readme-table: $(STAMP)
 	$(PYTHON) scripts/readme_table.py build/signoff/legpll/report.json README.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+# CROSSING_BENCHES (for example cp,bias,pfd,preset) runs those alone and keeps the others' rows
 crossings: $(STAMP)
-	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES))
 
 # every lock-detector window code at every corner, searched finer than in CI, outside CI; writes
 # doc/lockdet_codes.md, failed searches too
@@ -102,6 +103,11 @@ bias-settle: $(STAMP)
 # writes doc/cp_budget.md
 cp-budget: $(STAMP)
 	$(PYTHON) scripts/cp_budget.py --corner $(CORNER)
+
+# the loop bench at CORNER on a copy of the tree whose bias, pump and amplifier carry the mismatch run's draw
+# SEED (mc01 to mc32) times SIGN (+ or -), outside CI; writes doc/loop_draws.md, failed runs too
+loop-draw: $(STAMP)
+	$(PYTHON) scripts/loop_draw.py --seed "$(SEED)" --sign "$(SIGN)" --corner $(CORNER) --signoff $(SIGNOFF)
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md

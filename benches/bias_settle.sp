@@ -2,6 +2,7 @@ legpll bias, V-I stage and ring from a supply ramp, hold high
 .include header.spice
 .include cells.spice
 .include spice/vco.sp
+.include spice/cp.sp
 .include benches/drivers.sp
 
 .param band3=1 band2=0 band1=0 band0=0
@@ -23,9 +24,20 @@ xb0 vbench 0 band0 codelevel level={band0} ramp={t_ramp}
 vpd pd 0 0
 xhold vbench 0 hold codelevel level=1 ramp={t_ramp}
 
-* bias, with the pump's reference diode on icp_ref
+* bias, with the pump on icp_ref
 xbias vdd 0 pd icp_ref ivco_ref bias
-Npumpdiode icp_ref icp_ref vbench vbench pmos_lvt l=40n nfin=4 $ the pump's reference diode
+
+* the pump at trim code 0, its least current and so its slowest biases, idle as in BIAS (the
+* detector held in reset leaves up and dn low) with its output at the 0.35 V tap
+xt3 vbench 0 t3 codelevel level=0 ramp={t_ramp}
+xt2 vbench 0 t2 codelevel level=0 ramp={t_ramp}
+xt1 vbench 0 t1 codelevel level=0 ramp={t_ramp}
+xt0 vbench 0 t0 codelevel level=0 ramp={t_ramp}
+xup vbench 0 up codelevel level=0 ramp={t_ramp}
+xupb vbench 0 upb codelevel level=1 ramp={t_ramp}
+xdn vbench 0 dn codelevel level=0 ramp={t_ramp}
+xdnb vbench 0 dnb codelevel level=1 ramp={t_ramp}
+xcp vdd 0 up upb dn dnb icp_ref t3 t2 t1 t0 vctrl cp
 
 * oscillator, control at the 0.35 V tap, which follows the supply
 vctl vctrl 0 pwl(0 0 {t_ramp} {vdd/2})
@@ -49,12 +61,13 @@ Cwtap tap 0 {1f*wl}
 * start from zero with the supplies
 .tran {max_step} {t_stop} 0 {max_step} uic
 .save v(tap) @n.xvco.xvi.nptat[ids] @n.xvco.xvi.nfixed[ids] @n.xvco.xvi.nvishare[ids]
-+ @n.xbias.nivco[ids] @npumpdiode[ids]
++ @n.xbias.nivco[ids] @n.xcp.xpump.nref[ids]
++ v(xcp.xpump.vbp) v(xcp.xpump.vcp) v(xcp.xpump.vbn) v(xcp.xpump.vcn) v(xcp.ctl)
 .control
 run
 let ring = -(@n.xvco.xvi.nptat[ids] + @n.xvco.xvi.nfixed[ids] + @n.xvco.xvi.nvishare[ids])
 let ivco = @n.xbias.nivco[ids]
-let icp = -@npumpdiode[ids]
-wrdata bias_settle.dat v(tap) ring ivco icp
+let icp = -@n.xcp.xpump.nref[ids]
+wrdata bias_settle.dat v(tap) ring ivco icp v(xcp.xpump.vbp) v(xcp.xpump.vcp) v(xcp.xpump.vbn) v(xcp.xpump.vcn) v(xcp.ctl)
 .endc
 .end

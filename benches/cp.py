@@ -6,12 +6,21 @@ from legpll import cp_measure, measure, noise, sim
 
 CONTROL_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 NOMINAL_CODE = 10
-CHARGE_POINTS = (0.25, 0.30, 0.45)
+EDGE_CODES = (0, 15)
+EDGE_TEMP = 105
+EDGE_POINTS = (0.25, 0.35, 0.45)
+# The loop-gain sites' power-up only seeds their operating point, which ngspice then solves; 40 ns gave
+# the margins of a 60 ns run to 0.1 degree at ss_hot and ff_cold.
+AC_START = 40e-9
+AC_SWEEP = "ac dec 20 1k 100g"
 START_TIME = 100e-9
 START_WINDOW = 2e-9
 DC_SITES = ("xup.xcp", "xdown.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
-CHARGE_CYCLES = 4
+CHARGE_CYCLES = 8
+CHARGE_LEAD = 2
+SETTLED = 0.01
+CHARGE_START = 60e-9
 
 
 def code_bits(code):
@@ -46,20 +55,189 @@ def start_nodesets(path, sites):
     return "\n".join(lines), min(control), max(control)
 
 
-def powered_start(corner, deck, name, sites, params=None, extra=""):
-    """Node sets from a power-up transient of a DC deck, at the first control point of its sweep.
+def powered_start(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
+    """Node sets from a power-up transient of a deck, by default a DC deck at the first control point
+    of its sweep; setup replaces the control lines that set that point, span the length of the run.
 
     The wide matched devices of the pump send ngspice's own operating point search to voltages
     where the device models return NaN (ff_cold) or through long gmin stepping; from the settled end
     of a power-up run every operating point of the sweep starts next to its answer.
     """
+    if setup is None:
+        setup = [f"alter vctrl dc={CONTROL_POINTS[0]}"]
     ctl = [f".ic v({site}.ctl)=0.33" for site in sites]
-    control = [".options chgtol=1e-16", *ctl, ".control", f"alter vctrl dc={CONTROL_POINTS[0]}",
-               f"tran 20p {START_TIME * 1e9:g}n {(START_TIME - START_WINDOW) * 1e9:g}n 100p uic",
+    control = [".options chgtol=1e-16", *ctl, ".control", *setup,
+               f"tran 20p {span * 1e9:g}n {(span - START_WINDOW) * 1e9:g}n 100p uic",
                "set filetype=ascii", f"write {name}_start.raw all", ".endc"]
     sim.run(corner, deck, f"{name}_start", params=params, outputs=[f"{name}_start.raw"],
             extra="\n".join(filter(None, [extra, *control])))
     return start_nodesets(corner.folder / f"{name}_start.raw", len(sites))
+
+
+def charge_run(corner, crossover, up):
+    """Charge a cycle into out with reference and feedback aligned, at each control point.
+
+    The sites power up with hold high and the clocks stopped, the clocks start CHARGE_LEAD cycles
+    before hold falls, and the charge is read over the last CHARGE_CYCLES cycles after the amplifier's
+    slowest crossover has settled to SETTLED.
+    """
+    settle = cp_measure.settle_cycles(crossover, PERIOD, SETTLED)
+    release = CHARGE_START + (CHARGE_LEAD - 0.5) * PERIOD
+    stop = CHARGE_START + (CHARGE_LEAD + settle + CHARGE_CYCLES - 0.5) * PERIOD
+    print(f"charge a cycle at zero phase error, 400 MHz through the detector: {settle} cycles to settle "
+          f"at {crossover / 1e6:.1f} MHz, {CHARGE_CYCLES} read", flush=True)
+    currents = [f"i{round(1000 * point)}" for point in CONTROL_POINTS]
+    # One run from power-up: an operating point solved afresh from a node set fails at the cold
+    # corners, and a restart under uic leaves the devices' internal nodes at zero.
+    # Tighter charge tolerance, as in the detector bench, so the step stays short across each edge and
+    # the release of hold goes through; between edges nothing switches and the step may grow to 100 ps
+    # (the charges at ss_hot agree with a 50 ps bound to 0.0001 fC; at 200 ps the first clock edge fails).
+    run = [*[f".ic v(x{round(1000 * point)}.xcp.ctl)=0.33" for point in CONTROL_POINTS],
+           ".options chgtol=1e-16", f".tran 2p {stop * 1e9:.6g}n 0 100p uic", ".control",
+           *[f"save vout{round(1000 * point)}#branch" for point in CONTROL_POINTS], "run",
+           *[f"let {name} = vout{name[1:]}#branch" for name in currents],
+           f"wrdata cp_charge.dat {' '.join(currents)}", ".endc"]
+    params = {"clockstart": f"{CHARGE_START * 1e9:g}n", "release": f"{release * 1e9:g}n",
+              "period": f"{PERIOD * 1e9:g}n"}
+    sim.run(corner, "benches/cp_charge.sp", "cp_charge", params=params, outputs=["cp_charge.dat"],
+            extra="\n".join(run))
+    time, *columns = sim.read_columns(corner.folder / "cp_charge.dat")
+    if len(columns) != len(CONTROL_POINTS):
+        raise sim.SimError(f"cp_charge.dat has {len(columns)} current columns, not {len(CONTROL_POINTS)}")
+    figures = {}
+    charges = []
+    for point, current, up_current in zip(CONTROL_POINTS, columns, up):
+        try:
+            charge = cp_measure.charge_per_cycle(time, current, PERIOD, CHARGE_CYCLES)
+        except measure.MeasureError as problem:
+            raise sim.SimError(f"charge a cycle at {point} V: {problem}") from None
+        charges.append(charge)
+        figures[f"charge_{round(1000 * point)}_fc"] = 1e15 * charge
+        print(f"  {point:.2f} V: {1e15 * charge:+.4f} fC a cycle, {1e12 * charge / up_current:+.3f} ps of "
+              f"static error at the up current", flush=True)
+    try:
+        worst, index = cp_measure.worst_static_ps(charges, up)
+    except measure.MeasureError as problem:
+        raise sim.SimError(f"charge a cycle: {problem}") from None
+    figures["charge_static_ps"] = worst
+    print(f"  worst {worst:.3f} ps at {CONTROL_POINTS[index]:.2f} V", flush=True)
+    return figures
+
+
+def loop_sites(temp):
+    """The loop-gain sites at a temperature, each as (state, control voltage, code)."""
+    sites = [(state, point, NOMINAL_CODE) for state in ("up", "down") for point in CONTROL_POINTS]
+    # Hot, the Miller zero's resistor comes close to 1/gm of the stealing transistor at the ends of
+    # the trim, so read those codes there too, at the ends and the middle of the range, where the
+    # nominal code's margin is least and most. Up on stands for down on, since the replica never
+    # switches and the nominal sites show both states alike.
+    if temp >= EDGE_TEMP:
+        sites += [("up", point, code) for code in EDGE_CODES for point in EDGE_POINTS]
+    return sites
+
+
+def site_name(site):
+    state, point, code = site
+    return f"{state}{round(1000 * point)}" + ("" if code == NOMINAL_CODE else f"t{code}")
+
+
+def site_label(site):
+    state, point, code = site
+    return f"code {code}, {state} on at {point:.2f} V"
+
+
+def site_instances(sites):
+    """A control voltage source and a pump site a site; the nominal code takes the deck's code levels."""
+    lines = []
+    for site in sites:
+        state, point, code = site
+        name = site_name(site)
+        switches = "high 0" if state == "up" else "0 high"
+        if code == NOMINAL_CODE:
+            levels = "n3 n2 n1 n0"
+        else:
+            levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+        lines += [f"v{name} out{name} 0 {point:g}", f"x{name} vdd vbench 0 {switches} {levels} out{name} site"]
+    return lines
+
+
+def loop_gain_control(sites):
+    """The control block that writes every site's loop gain to cp_ac.dat, real and imaginary parts.
+
+    Tian's method at each break: Tv = -v(rep)/v(repamp) with the voltage injected, Ti = -iw/(iw + 1)
+    with the current injected, iw the current from the pump side into the amplifier side, and the
+    loop gain T = (Tv Ti - 1)/(Tv + Ti + 2).
+    """
+    names = [site_name(site) for site in sites]
+    lines = [".control", *[f"alter @v.x{name}.vbreak[acmag]=1" for name in names], AC_SWEEP]
+    for name in names:
+        lines += [f"alter @v.x{name}.vbreak[acmag]=0", f"alter @i.x{name}.ibreak[acmag]=1"]
+    lines.append(AC_SWEEP)
+    for name in names:
+        lines += [f"let tv{name} = -ac1.v(x{name}.rep)/ac1.v(x{name}.repamp)",
+                  f"let iw{name} = -ac2.i(v.x{name}.vbreak)",
+                  f"let ti{name} = -iw{name}/(iw{name} + 1)",
+                  f"let loop{name} = (tv{name}*ti{name} - 1)/(tv{name} + ti{name} + 2)",
+                  f"let re{name} = real(loop{name})", f"let im{name} = imag(loop{name})"]
+    lines += [f"wrdata cp_ac.dat {' '.join(f're{name} im{name}' for name in names)}", ".endc"]
+    return lines
+
+
+def site_margins(columns, sites):
+    """DC gain (dB), crossover and phase margin of each site's loop gain, from the columns of cp_ac.dat."""
+    frequency, *parts = columns
+    if len(parts) != 2 * len(sites):
+        raise sim.SimError(f"cp_ac.dat has {len(parts)} gain columns, not {2 * len(sites)}")
+    results = []
+    for site, real, imaginary in zip(sites, parts[0::2], parts[1::2]):
+        gain = real + 1j * imaginary
+        try:
+            margin, crossover = measure.phase_margin(frequency, gain)
+        except measure.MeasureError as problem:
+            raise sim.SimError(f"loop gain, {site_label(site)}: {problem}") from None
+        results.append((20 * np.log10(abs(gain[0])), crossover, margin))
+    return results
+
+
+def margin_figures(sites, margins):
+    """The worst margin over every site, and over each edge code that ran."""
+    if not sites or len(margins) != len(sites):
+        raise sim.SimError(f"{len(margins)} margins for {len(sites)} loop-gain sites")
+    figures = {"pm_min_deg": min(margins)}
+    for code in EDGE_CODES:
+        at_code = [margin for site, margin in zip(sites, margins) if site[2] == code]
+        if at_code:
+            figures[f"pm_code{code}_min_deg"] = min(at_code)
+    return figures
+
+
+def amplifier_margins(corner):
+    """Margin figures of the amplifier loop, and the crossovers of the nominal code's sites."""
+    sites = loop_sites(corner.temp)
+    names = [site_name(site) for site in sites]
+    instances = "\n".join(site_instances(sites))
+
+    # power up every site
+    print(f"amplifier loop gain: power-up of {len(sites)} sites", flush=True)
+    nodesets, lowest, highest = powered_start(corner, "benches/cp_ac.sp", "cp_ac", [f"x{name}" for name in names],
+                                              params=code_bits(NOMINAL_CODE), extra=instances, setup=[],
+                                              span=AC_START)
+    # rep at its site's control voltage, where the amplifier holds it, for an amplifier loop that still
+    # rings at the end of the power-up run (as it did with the Miller capacitor on vss in a scratch run)
+    held = [f".nodeset v(x{name}.{node})={point:g}"
+            for name, (_, point, _) in zip(names, sites) for node in ("rep", "repamp")]
+    print(f"  ctl {lowest:.3f} to {highest:.3f} V", flush=True)
+
+    # inject at every break
+    print("amplifier loop gain", flush=True)
+    sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"],
+            extra="\n".join([instances, nodesets, *held, *loop_gain_control(sites)]))
+    results = site_margins(sim.read_columns(corner.folder / "cp_ac.dat"), sites)
+    for site, (gain, crossover, margin) in zip(sites, results):
+        print(f"  {site_label(site)}: dc gain {gain:.1f} dB, crossover {crossover / 1e6:.1f} MHz, "
+              f"margin {margin:.1f} deg", flush=True)
+    crossovers = [crossover for site, (_, crossover, _) in zip(sites, results) if site[2] == NOMINAL_CODE]
+    return margin_figures(sites, [margin for _, _, margin in results]), crossovers
 
 
 def measure_bench(corner):
@@ -89,55 +267,12 @@ def measure_bench(corner):
     for point, i_up, i_down in zip(vctrl, up, down):
         print(f"  {point:.2f} V: up {1e6 * i_up:.3f} uA, down {1e6 * i_down:.3f} uA", flush=True)
 
-    # charge a cycle into out at zero phase error, from the detector's overlapping pulses
-    print("charge a cycle at zero phase error, 400 MHz through the detector", flush=True)
-    sim.run(corner, "benches/cp_charge.sp", "cp_charge", outputs=["cp_charge.dat"])
-    time, *currents = sim.read_columns(corner.folder / "cp_charge.dat")
-    if len(currents) != len(CHARGE_POINTS):
-        raise sim.SimError(f"cp_charge.dat has {len(currents)} current columns, not {len(CHARGE_POINTS)}")
-    for point, current in zip(CHARGE_POINTS, currents):
-        try:
-            charge = cp_measure.charge_per_cycle(time, current, PERIOD, CHARGE_CYCLES)
-        except measure.MeasureError as problem:
-            raise sim.SimError(f"charge a cycle at {point} V: {problem}") from None
-        key = f"charge_{round(1000 * point)}_fc"
-        figures[key] = 1e15 * charge
-        print(f"  {point:.2f} V: {1e15 * charge:+.4f} fC a cycle, {1e12 * charge / up[middle]:+.3f} ps of "
-              f"static error at the up current", flush=True)
-
     # amplifier loop gain, up on and down on, across the range
-    print("amplifier loop gain: power-up", flush=True)
-    sim.run(corner, "benches/cp_ac_start.sp", "cp_ac_start", params=code_bits(NOMINAL_CODE),
-            outputs=["cp_ac_start.raw"])
-    nodesets, lowest, highest = start_nodesets(corner.folder / "cp_ac_start.raw", 2 * len(CONTROL_POINTS))
-    # rep at its site's control voltage, where the amplifier holds it, for an amplifier loop that still
-    # rings at the end of the power-up run (as it did with the Miller capacitor on vss in a scratch run)
-    held = [f".nodeset v(x{state}{round(1000 * point)}.{node})={point:g}"
-            for state in ("up", "down") for point in CONTROL_POINTS for node in ("rep", "repamp")]
-    nodesets = "\n".join([nodesets, *held])
-    print(f"  ctl {lowest:.3f} to {highest:.3f} V", flush=True)
-    print("amplifier loop gain", flush=True)
-    sim.run(corner, "benches/cp_ac.sp", "cp_ac", params=code_bits(NOMINAL_CODE), outputs=["cp_ac.dat"],
-            extra=nodesets)
-    columns = sim.read_columns(corner.folder / "cp_ac.dat")
-    frequency = columns[0]
-    expected = 2 * 2 * len(CONTROL_POINTS)
-    if len(columns) - 1 != expected:
-        raise sim.SimError(f"cp_ac.dat has {len(columns) - 1} gain columns, not {expected}")
-    margins = []
-    index = 1
-    for state in ("up", "down"):
-        for point in CONTROL_POINTS:
-            gain = columns[index] + 1j * columns[index + 1]
-            index += 2
-            try:
-                margin, crossover = measure.phase_margin(frequency, gain)
-            except measure.MeasureError as problem:
-                raise sim.SimError(f"loop gain, {state} on at {point} V: {problem}") from None
-            print(f"  {state} on at {point:.2f} V: dc gain {20 * np.log10(abs(gain[0])):.1f} dB, "
-                  f"crossover {crossover / 1e6:.1f} MHz, margin {margin:.1f} deg", flush=True)
-            margins.append(margin)
-    figures["pm_min_deg"] = min(margins)
+    margins, crossovers = amplifier_margins(corner)
+    figures.update(margins)
+    # charge a cycle into out at zero phase error, from the detector's overlapping pulses
+    up_at = [up[int(np.argmin(np.abs(vctrl - point)))] for point in CONTROL_POINTS]
+    figures.update(charge_run(corner, min(crossovers), up_at))
     return figures
 
 

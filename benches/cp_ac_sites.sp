@@ -29,31 +29,10 @@ vbreak repamp rep dc 0 ac 0
 ibreak vss repamp dc 0 ac 0
 .ends site
 
-* code levels
+* nominal code levels
+* Sites at other codes tie their bits to high and 0.
 vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vn3 n3 0 dc {nominal3*vdd} pwl(0 0 {ramp} {nominal3*vdd})
 vn2 n2 0 dc {nominal2*vdd} pwl(0 0 {ramp} {nominal2*vdd})
 vn1 n1 0 dc {nominal1*vdd} pwl(0 0 {ramp} {nominal1*vdd})
 vn0 n0 0 dc {nominal0*vdd} pwl(0 0 {ramp} {nominal0*vdd})
-
-* up on and down on, each at five control voltages
-vup250 outup250 0 0.25
-xup250 vdd vbench 0 high 0 n3 n2 n1 n0 outup250 site
-vup300 outup300 0 0.3
-xup300 vdd vbench 0 high 0 n3 n2 n1 n0 outup300 site
-vup350 outup350 0 0.35
-xup350 vdd vbench 0 high 0 n3 n2 n1 n0 outup350 site
-vup400 outup400 0 0.4
-xup400 vdd vbench 0 high 0 n3 n2 n1 n0 outup400 site
-vup450 outup450 0 0.45
-xup450 vdd vbench 0 high 0 n3 n2 n1 n0 outup450 site
-vdown250 outdown250 0 0.25
-xdown250 vdd vbench 0 0 high n3 n2 n1 n0 outdown250 site
-vdown300 outdown300 0 0.3
-xdown300 vdd vbench 0 0 high n3 n2 n1 n0 outdown300 site
-vdown350 outdown350 0 0.35
-xdown350 vdd vbench 0 0 high n3 n2 n1 n0 outdown350 site
-vdown400 outdown400 0 0.4
-xdown400 vdd vbench 0 0 high n3 n2 n1 n0 outdown400 site
-vdown450 outdown450 0 0.45
-xdown450 vdd vbench 0 0 high n3 n2 n1 n0 outdown450 site

@@ -4,21 +4,26 @@ legpll charge pump charge a cycle with reference and feedback aligned
 .include spice/cp.sp
 .include benches/drivers.sp
 
-.param period=2.5n stop=40n ramp=1n
+* The supplies ramp from zero with hold high and the clocks stopped; the clocks start at clockstart
+* and hold falls at release.
+.param period=2.5n ramp=1n clockstart=1u release=1u
 
 * supplies: the pump, bias and detector, the bench drivers apart
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vbench 0 pwl(0 0 {ramp} {vdd})
 
 * reference and feedback, identical edges from one source each, shared by the sites
-vrefsource refsource 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
-vfbsource fbsource 0 pulse(0 {vdd} 1n 20p 20p {period/2-20p} {period})
+vrefsource refsource 0 pulse(0 {vdd} {clockstart} 20p 20p {period/2-20p} {period})
+vfbsource fbsource 0 pulse(0 {vdd} {clockstart} 20p 20p {period/2-20p} {period})
+
+* hold high through the power-up, low from release
+vholdlevel holdlevel 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+20p} 0)
 
 * one detector, bias and pump with the output held, trim 10
-.subckt site vdd vbench vss refsource fbsource high out
+.subckt site vdd vbench vss refsource fbsource holdlevel high out
 xrefdriver vbench vss refsource ref clockdriver
 xfbdriver vbench vss fbsource fb clockdriver
-xhold vbench vss vss hold codebit
+xhold vbench vss holdlevel hold codebit
 xpd vbench vss vss pd codebit
 xt3 vbench vss high t3 codebit
 xt2 vbench vss vss t2 codebit
@@ -40,27 +45,18 @@ Civco ivco_ref vss {1f*wl}
 
 vhigh high 0 pwl(0 0 {ramp} {vdd})
 
-* the output held at three control voltages
+* the output held at five control voltages
 vout250 out250 0 0.25
-x250 vdd vbench 0 refsource fbsource high out250 site
+x250 vdd vbench 0 refsource fbsource holdlevel high out250 site
 vout300 out300 0 0.3
-x300 vdd vbench 0 refsource fbsource high out300 site
+x300 vdd vbench 0 refsource fbsource holdlevel high out300 site
+vout350 out350 0 0.35
+x350 vdd vbench 0 refsource fbsource holdlevel high out350 site
+vout400 out400 0 0.4
+x400 vdd vbench 0 refsource fbsource holdlevel high out400 site
 vout450 out450 0 0.45
-x450 vdd vbench 0 refsource fbsource high out450 site
+x450 vdd vbench 0 refsource fbsource holdlevel high out450 site
 
-* Start each amplifier output near its working level; from zero it takes some 100 ns to settle.
-.ic v(x250.xcp.ctl)=0.33 v(x300.xcp.ctl)=0.33 v(x450.xcp.ctl)=0.33
-
-* Tighter charge tolerance, as in the detector bench, so the step stays short across each edge;
-* between edges nothing switches and the step may grow to 20 ps.
-.options trtol=1 chgtol=1e-16
-.tran 2p {stop} 0 20p uic
-
-.control
-run
-let i250 = vout250#branch
-let i300 = vout300#branch
-let i450 = vout450#branch
-wrdata cp_charge.dat i250 i300 i450
-.endc
+* The bench adds the run: one transient from power-up with ctl started near its working level, read
+* once the amplifier has settled after the release.
 .end

@@ -52,3 +52,28 @@ def charge_per_cycle(time, current, period, cycles):
     grid = np.concatenate(([start], time[inside]))
     values = np.concatenate(([np.interp(start, time, current)], current[inside]))
     return float(np.trapezoid(values, grid) / cycles)
+
+
+def settle_cycles(crossover, period, fraction=0.01):
+    """Whole periods that a loop of one dominant pole at crossover needs to settle to fraction."""
+    if not (math.isfinite(crossover) and crossover > 0):
+        raise MeasureError("the crossover must be positive")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError("the period must be positive")
+    if not 0 < fraction < 1:
+        raise MeasureError("the settling fraction must lie between 0 and 1")
+    return math.ceil(math.log(1 / fraction) / (2 * math.pi * crossover) / period)
+
+
+def worst_static_ps(charges, currents):
+    """The largest static phase error, in ps, that a charge a cycle gives alone at its up current,
+    and the index of its point."""
+    charges = np.asarray(charges, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if charges.ndim != 1 or charges.size == 0 or charges.shape != currents.shape:
+        raise MeasureError("one up current is needed for each charge")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(currents)) and np.all(currents > 0)):
+        raise MeasureError("charges must be finite and up currents finite and positive")
+    errors = 1e12 * np.abs(charges) / currents
+    index = int(np.argmax(errors))
+    return float(errors[index]), index

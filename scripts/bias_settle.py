@@ -10,9 +10,9 @@ import numpy as np
 from legpll import measure, sim
 
 DECK = "benches/bias_settle.sp"
-CELLS = ("bias", "vco_vi", "vco_cell", "vco_bank", "outbuf", "prescaler")
+CELLS = ("bias", "vco_vi", "vco_cell", "vco_bank", "outbuf", "prescaler", "cp_pump", "cp_amp")
 # the circuit files that the runs read, named when they differ from the commit
-READ = ["benches/bias_settle.sp", "benches/drivers.sp", "spice/vco.sp"] + [f"spice/{cell}.sp" for cell in CELLS]
+READ = ["benches/bias_settle.sp", "benches/drivers.sp", "spice/vco.sp", "spice/cp.sp"] + [f"spice/{cell}.sp" for cell in CELLS]
 OUT = "build/bias_settle"
 DOCUMENT = "doc/bias_settle.md"
 
@@ -22,6 +22,8 @@ STOP = 600e-9
 BAND = 8
 BIAS_STATE = 250e-9
 FIRST_COUNT = 470e-9
+# the pump's own bias nodes, at trim code 0, and its amplifier's output
+PUMP_NODES = ("vbp", "vcp", "vbn", "vcn", "ctl")
 
 # windows of whole ring cycles, the final value over the end of the run, and the bands
 WINDOW = 10e-9
@@ -96,9 +98,11 @@ def run_corner(name):
 
 def analyse(corner):
     """Final values and settling times of the ring current and frequency and of the bias's outputs."""
-    time, tap, ring, ivco, icp = sim.read_columns(corner.folder / "bias_settle.dat")
+    time, tap, ring, ivco, icp, *pump = sim.read_columns(corner.folder / "bias_settle.dat")
+    if len(pump) != len(PUMP_NODES):
+        raise measure.MeasureError(f"bias_settle.dat holds {len(pump)} pump nodes, not {len(PUMP_NODES)}")
     figures = {"corner": corner.name}
-    for label, current in (("current", ring), ("ivco_ref", ivco), ("icp_ref", icp)):
+    for label, current in (("current", ring), ("ivco_ref", ivco), ("icp_ref", icp), *zip(PUMP_NODES, pump)):
         ends, frequency, values = cycle_windows(time, tap, current, corner.vdd / 2, WINDOW)
         figures[label] = settling(ends, values)
     figures["frequency"] = settling(ends, frequency)
@@ -156,6 +160,15 @@ def against_bias(figures):
             + f" after BIAS ends, and {count} the first band count.")
 
 
+def pump_against_bias(figures):
+    """A sentence that sets the pump's latest bias node against BIAS."""
+    node = max(PUMP_NODES, key=lambda name: figures[name]["settle"][-1])
+    latest = figures[node]["settle"][-1]
+    return (f"At {figures['corner']} the pump's last node within 0.01 % is `{node}` at {latest * 1e9:.0f} ns, "
+            + (f"{(BIAS_STATE - latest) * 1e9:.0f} ns before BIAS ends." if latest < BIAS_STATE
+               else f"{(latest - BIAS_STATE) * 1e9:.0f} ns after BIAS ends."))
+
+
 def write_document(path, results, failures, commit):
     tolerances = " and ".join(f"{100 * tolerance:g} %" for tolerance in TOLERANCES)
     lines = [
@@ -166,8 +179,9 @@ def write_document(path, results, failures, commit):
         f"(`{DECK}`). `pd` is low and `hold` is high from the start, as in the BIAS state, so the V-I stage's "
         "gate filters are bypassed. The oscillator runs in band "
         f"{BAND} with its control at the 0.35 V tap, held at half the supply through the ramp, and it carries the "
-        "loads of the model fit's oscillator deck: the prescaler on the tap, 20 fF stubs, the pump's reference "
-        f"diode on `icp_ref` and the wire loads. Each run goes to {STOP * 1e9:g} ns at a 3 ps step.", "",
+        "loads of the model fit's oscillator deck: the prescaler on the tap, 20 fF stubs and the wire loads. The "
+        "pump with its amplifier takes `icp_ref`, at trim code 0, idle with `up` and `dn` low and its output at "
+        f"the tap. Each run goes to {STOP * 1e9:g} ns at a 3 ps step.", "",
         "The ring current is the drain current of the V-I stage's three output devices into `vtail`, and the ring "
         "frequency is read from the tap's rising crossings at half the supply. Both are taken over windows of "
         f"whole ring cycles at least {WINDOW * 1e9:g} ns long, one ending at each rising edge. The final value "
@@ -204,6 +218,16 @@ def write_document(path, results, failures, commit):
         lines.append(f"| {figures['corner']} | {figures['ivco_ref']['final'] * 1e6:.3f} uA | "
                      f"{times(figures, 'ivco_ref')} | {figures['icp_ref']['final'] * 1e6:.3f} uA | "
                      f"{times(figures, 'icp_ref')} |")
+    lines += [
+        "", "The pump's own biases, over the same windows: `vbp` on its up sources, `vcp` and `vcn` on the cascode "
+        "gates (each with its 0.4 pF to the rail), `vbn` on the fixed half of its down current, and `ctl`, the "
+        "amplifier's output on the stealing and injecting pair.", "",
+        "| corner | " + " | ".join(f"`{node}` | within 0.1 % | within 0.01 %" for node in PUMP_NODES) + " |",
+        "|---|" + "---|---|---|" * len(PUMP_NODES)]
+    for figures in results:
+        lines.append(f"| {figures['corner']} | " + " | ".join(
+            f"{figures[node]['final']:.4f} V | {times(figures, node)}" for node in PUMP_NODES) + " |")
+    lines += [""] + [pump_against_bias(figures) for figures in results]
     if failures:
         lines += ["", "Runs that failed:", ""] + [f"- {name}: {problem}" for name, problem in failures.items()]
     (sim.ROOT / path).write_text("\n".join(lines) + "\n")

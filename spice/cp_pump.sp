@@ -7,6 +7,12 @@
 * voltage of a weak-inversion diode from corner to corner. The cascodes have twice the fins of their
 * mirror device, except at vbp, where the up cascode's drain is the switched node pu and more fins
 * would share more charge into out on every edge.
+* The cascodes of the output and replica branches, and of the diodes that set their sources' drain
+* voltage, are 80 nm long. Each edge moves pu and nd by up to 0.13 V, and px and ns follow by that
+* over the cascode's gain and move the charge of their wide sources (47 and 26 fF) into out, which
+* made the charge a cycle at zero phase error fall with the control voltage (block note, Charge a
+* cycle). At 80 nm px moves a fiftieth of pu at 0.25 V and a twentieth at 0.45 V, against a
+* fortieth and a fifteenth at 20 nm.
 
 * reference diode
 Nref rfx icp_ref vdd vdd pmos_rvt l=40n nfin=16 $ takes the 10 uA reference, rvt for 0.17 V of drain headroom
@@ -62,9 +68,9 @@ Nbsw trbs trim3b vbp vdd pmos_slvt l=20n nfin=8 $ segment switch, low threshold 
 * cascodes it biases, so the mirror devices beneath sit about one threshold difference (0.1 V) from
 * their rail.
 Nbd1 tbx vbp vdd vdd pmos_sram l=40n nfin=3712 $ diode kept in every code, at the up source's current a fin
-Nbd1c vbp vcp tbx vdd pmos_slvt l=20n nfin=58 $ diode cascode, the up cascode's current a fin
+Nbd1c vbp vcp tbx vdd pmos_slvt l=80n nfin=58 $ diode cascode, the up cascode's current a fin and length, so tbx sits where px does
 Nbd2 tbdx vbp vdd vdd pmos_sram l=40n nfin=1280 $ 20 of 78 parts dropped on trim2
-Nbd2c trbd vcp tbdx vdd pmos_slvt l=20n nfin=20 $ segment cascode
+Nbd2c trbd vcp tbdx vdd pmos_slvt l=80n nfin=20 $ segment cascode, the up cascode's length
 Nbdw vbp trim2 trbd vdd pmos_slvt l=20n nfin=8 $ segment switch, off when trim2 is set
 Ctby tby vss {0.15f*wl}
 Ctbsy tbsy vss {0.15f*wl}
@@ -81,22 +87,26 @@ Nvcps vcp vcn vss vss nmos_lvt l=40n nfin=2 $ copies the vcn diode, so vcp no lo
 Nvcpd vcp vcp vdd vdd pmos_lvt l=40n nfin=9 $ the up cascodes' current a fin
 Cvcn vcn vss {0.15f*wl}
 Cvcp vcp vss {0.15f*wl}
+* Each edge on pu and nd kicks the cascode gates through their overlap, and the diodes at an eighth
+* of the current took 140 to 300 ps to bring vcp back, with part of the charge into out.
+Cvcpd vcp vdd {0.4p*cscale} $ holds vcp against the edges that reach it through the cascodes' overlap; to vdd, the up cascodes' source side
+Cvcnd vcn vss {0.4p*cscale} $ holds vcn likewise; to vss, the down cascodes' source side
 
 * half-current sink bias
 Nnbs nbx vbp vdd vdd pmos_sram l=40n nfin=1152 $ a quarter of the up current
 Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=18 $ cascode
 Nnbd nby vbn vss vss nmos_sram l=40n nfin=896 $ half the sink's parts, so the fixed sinks carry about Icp/2
-Nnbdc vbn vcn nby vss nmos_slvt l=20n nfin=5 $ diode cascode, the down cascodes' current a fin
+Nnbdc vbn vcn nby vss nmos_slvt l=80n nfin=5 $ diode cascode, the down cascodes' current a fin and length
 Cnbx nbx vss {0.15f*wl}
 Cnby nby vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
 Nup px vbp vdd vdd pmos_sram l=40n nfin=4608 $ up source, 4608 fins for 0.7 % of mismatch as a pair (block note, mismatch run)
-Nupc pu vcp px vdd pmos_slvt l=20n nfin=72 $ cascode, small to keep the charge shared at pu small
+Nupc pu vcp px vdd pmos_slvt l=80n nfin=72 $ cascode, small to keep the charge shared at pu small, long for gain against the swing of pu
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
 Nupst dumpu up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into its dummy
-Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=12 $ dummy diode, holds the idle pu near 0.35 V
+Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=4 $ dummy diode, holds the idle pu near 0.44 V, which centres the charge a cycle on mid range
 Cpx px vss {0.15f*wl}
 Cpu pu vss {0.15f*wl}
 Cdumpu dumpu vss {0.15f*wl}
@@ -104,21 +114,21 @@ Cdumpu dumpu vss {0.15f*wl}
 * output branch, down side
 Nhalf ns vbn vss vss nmos_sram l=40n nfin=1792 $ fixed half of the down current, 1792 fins for 0.6 % as a pair
 Ninj ns ctl vss vss nmos_sram l=80n nfin=768 $ injecting transistor, 768 fins for 1.0 % as a pair; high threshold and long to keep ctl up where the n input pair works
-Ndnc nd vcn ns vss nmos_slvt l=20n nfin=20 $ shared cascode, small to keep the charge shared at nd small
+Ndnc nd vcn ns vss nmos_slvt l=80n nfin=20 $ shared cascode, small to keep the charge shared at nd small, long for gain against the swing of nd
 Ndnsw out dn nd vss nmos_slvt l=20n nfin=16 $ down switch, low threshold for a small drop at the 0.45 V end
 Ndnst dumpd dnb nd vss nmos_slvt l=20n nfin=16 $ steers the idle down current from its dummy
-Ndndm dumpd dumpd vdd vdd pmos_lvt l=20n nfin=10 $ dummy diode near mid range
+Ndndm dumpd dumpd vdd vdd pmos_lvt l=20n nfin=14 $ dummy diode, holds the idle nd near 0.31 V; 14 fins in place of 10 move the charge a cycle up by 0.02 fC
 Cns ns vss {0.15f*wl}
 Cnd nd vss {0.15f*wl}
 Cdumpd dumpd vss {0.15f*wl}
 
 * replica branch
 Nrup prx vbp vdd vdd pmos_sram l=40n nfin=4608 $ copy of the up source
-Nrupc pr vcp prx vdd pmos_slvt l=20n nfin=72 $ copy of its cascode
+Nrupc pr vcp prx vdd pmos_slvt l=80n nfin=72 $ copy of its cascode
 Nrupsw rep vss pr vdd pmos_slvt l=20n nfin=16 $ always-on copy of the up switch
 Nrhalf nrs vbn vss vss nmos_sram l=40n nfin=1792 $ copy of the fixed half, leaves the residue
 Nsteal nrs ctl vss vss nmos_sram l=80n nfin=768 $ stealing transistor, matches the injector
-Nrdnc nr vcn nrs vss nmos_slvt l=20n nfin=20 $ copy of the shared cascode
+Nrdnc nr vcn nrs vss nmos_slvt l=80n nfin=20 $ copy of the shared cascode
 Nrdnsw rep vdd nr vss nmos_slvt l=20n nfin=16 $ always-on copy of the down switch
 Cprx prx vss {0.15f*wl}
 Cpr pr vss {0.15f*wl}
@@ -130,7 +140,7 @@ Cnr nr vss {0.15f*wl}
 * Cm splits them: the loop crosses near gm_amp/Cm (10 to 45 MHz over the corners) while the pole at
 * ctl moves out to about gm_steal/C(ctl). Rz, above 1/gm_steal at every corner, turns the zero of Cm's
 * feed-forward into a left-half-plane zero.
-Rz ctl ccz {5k*rscale} $ 1/gm_steal is 1 to 2 k
+Rz ctl ccz {5k*rscale} $ 1/gm_steal is 1 to 2 k at code 10 and up to 4.8 k at code 0 and 105 C, where the pump bench reads codes 0 and 15 too
 Cm ccz rep {0.5p*cscale} $ sets the crossover with gm_amp, 10 to 45 MHz
 Cccz ccz vss {0.15f*wl}
 

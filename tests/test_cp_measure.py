@@ -155,3 +155,47 @@ def test_charge_refuses_a_garbled_record():
     current[10] = np.nan
     with pytest.raises(MeasureError):
         cp_measure.charge_per_cycle(time, current, PERIOD, 4)
+
+
+def test_settle_cycles_of_a_known_loop():
+    # 1 % in ln(100) time constants: 4.605/(2 pi 20 MHz) = 36.6 ns, 15 periods of 2.5 ns
+    assert cp_measure.settle_cycles(20e6, 2.5e-9) == 15
+    assert cp_measure.settle_cycles(40e6, 2.5e-9) == 8
+
+
+def test_settle_cycles_grow_for_a_finer_fraction():
+    assert cp_measure.settle_cycles(20e6, 2.5e-9, 0.001) == 22
+
+
+@pytest.mark.parametrize("crossover, period, fraction", [(0, 2.5e-9, 0.01), (-1e6, 2.5e-9, 0.01),
+                                                         (float("nan"), 2.5e-9, 0.01), (20e6, 0, 0.01),
+                                                         (20e6, 2.5e-9, 0), (20e6, 2.5e-9, 1)])
+def test_settle_cycles_refuse_bad_input(crossover, period, fraction):
+    with pytest.raises(MeasureError):
+        cp_measure.settle_cycles(crossover, period, fraction)
+
+
+def test_worst_static_error_is_charge_over_current():
+    # 0.4 fC at 40 uA is 10 ps
+    error, index = cp_measure.worst_static_ps([0.1e-15, -0.4e-15, 0.2e-15], [40e-6, 40e-6, 40e-6])
+    assert error == pytest.approx(10.0)
+    assert index == 1
+
+
+def test_worst_static_error_picks_the_worst_in_both_orders():
+    charges, currents = [0.3e-15, -0.2e-15], [30e-6, 40e-6]
+    assert cp_measure.worst_static_ps(charges, currents) == (pytest.approx(10.0), 0)
+    assert cp_measure.worst_static_ps(charges[::-1], currents[::-1]) == (pytest.approx(10.0), 1)
+
+
+def test_worst_static_error_reads_each_point_at_its_own_current():
+    # the same charge at a lower current gives the larger error
+    assert cp_measure.worst_static_ps([0.2e-15, 0.2e-15], [40e-6, 20e-6]) == (pytest.approx(10.0), 1)
+
+
+@pytest.mark.parametrize("charges, currents", [([], []), ([0.1e-15], [40e-6, 40e-6]),
+                                               ([float("nan")], [40e-6]), ([0.1e-15], [0.0]),
+                                               ([0.1e-15], [-40e-6])])
+def test_worst_static_error_refuses_garbled_input(charges, currents):
+    with pytest.raises(MeasureError):
+        cp_measure.worst_static_ps(charges, currents)

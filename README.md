@@ -113,7 +113,7 @@ Other targets:
 | `make logic-test`, `make logic-reset` | the logic's bench around the model, or its reset test alone, in Icarus |
 | `make loop-behavioural` | the loop on the behavioural blocks at typical |
 | `make signoff` | the whole sign-off, every bench at every corner |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`); with `CROSSING_BENCHES=cp,bias,pfd,preset` only those benches run and the others' rows are copied from the table as it stood, which says so |
 | `make div-range JOBS=4` | the divider's highest and lowest counting inputs at all five corners, by bisection on a 0.1 GHz grid from the rows' bounds out to 12 and 0.2 GHz with JOBS searches at a time, outside CI (`doc/div_range.md`) |
 | `make lockdet-codes JOBS=4` | every lock-detector window code (00 to 11) at all five corners, searched finer than in CI with JOBS searches at a time, and each code's ratio to code 01 beside the model's, outside CI (`doc/lockdet_codes.md`) |
 | `make lock-range JOBS=4` | the model bench at ss (0.665 V, passives 1.2) and ff (0.735 V, passives 0.8) at -40, -20, 0, 20, 40, 60, 80 and 105 C with JOBS points at a time, each N's band, its count at the low tap against the band limit and its lock point against 0.27 and 0.43 V, outside CI (`doc/lock_range.md`) |
@@ -122,6 +122,7 @@ Other targets:
 | `make readme-table` | copies the last whole sign-off's tables into this README |
 | `make bias-settle CORNER=ss_cold` | the bias, the oscillator's V-I stage and its ring on transistors from a 10 ns supply ramp with `hold` high, at CORNER and at tt, and the times at which the ring current and frequency come within 0.1 % and 0.01 % of their final values, against the 250 ns of BIAS, outside CI (`doc/bias_settle.md`) |
 | `make cp-budget CORNER=tt` | the pump's up/down mismatch for one sigma of threshold on each transistor of the pump and its amplifier alone, summed pair by pair, in one DC sweep at CORNER, outside CI (`doc/cp_budget.md`) |
+| `make loop-draw SEED=mc28 SIGN=+ CORNER=tt` | the loop bench at CORNER on a copy of the tree under `build/loop_draw/` in which every transistor of the bias, the pump and its amplifier carries the pump mismatch run's threshold offset for seed SEED (mc01 to mc32) times SIGN (+ or -), one row a seed, sign and corner with the band, lock vctrl, static phase error, reference spur, the loop rows' verdicts and CPU time, failed runs too, outside CI (`doc/loop_draws.md`) |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
 | `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
 
