@@ -20,7 +20,9 @@ PERIOD = 2.5e-9
 CHARGE_CYCLES = 8
 CHARGE_LEAD = 2
 SETTLED = 0.01
-CHARGE_START = 60e-9
+# The charge sites' power-up with hold high; from 40 ns in place of 60 the charges moved by 0.001 fC or
+# less at ss_hot and ss_cold, where the bias is slowest.
+CHARGE_START = 40e-9
 
 
 def code_bits(code):

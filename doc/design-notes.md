@@ -443,6 +443,170 @@ amplifier margin 103.1 to 111.5 degrees, `cp_mismatch_mc` 2.96 % (mc28) in 228 C
 in `signoff/pending` with attempt 2's figure; the next attempt is attempt 3's devices with the
 static error found and removed, starting with the pair and the down cascode run apart.
 
+## Pump charge at zero phase error
+
+Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,
+Y1 to Y7). The devices are those of commit 5f4150d.
+
+### The charge deck (Y4)
+
+The pump bench reads the charge that the pump puts into `out` a cycle with the reference and
+feedback aligned through the detector at 400 MHz, at 0.25, 0.30, 0.35, 0.40 and 0.45 V, trim 10. The
+five sites power up from zero with `hold` high and `ctl` started at 0.33 V; the clocks start at 40 ns,
+`hold` falls a cycle and a half later, the run goes on for as many cycles as the slowest crossover of
+the amplifier loop at code 10 needs to settle to 1 % (ln 100 over 2 pi f, 10 cycles at tt, 16 to 17 at
+the ss corners), and the charge is read over the eight cycles after that. It is one transient.
+
+- A first form ran the power-up, then a second run with every node set from its end and `hold`
+  released at its start. The second run's operating point failed ("Transient op failed, timestep
+  too small") at ss_cold and ff_cold, also with the retries, and a restart under `uic` starts the
+  devices' internal nodes at zero, which the ten-cycle run of the loop bench had already shown to
+  pull `ctl` away for 30 ns. One run from power-up has none of this; at tt it gives the same
+  charges as the two-run form to 0.0001 fC.
+- Step. The charge tolerance stays at 1e-16 (with the default it stops at the release of `hold`),
+  and the largest step between edges is 100 ps: at ss_hot the charges agree with a 50 ps bound to
+  0.0001 fC (13.803 ps both, on a scratch copy with the decoupling alone), for 10 CPU seconds less.
+  With a 200 ps bound the run stopped with "timestep too small" at the first clock edge, in the
+  reference driver, also with the retries. A relative tolerance of 1e-3 in place of the sign-off's
+  1e-4 stopped as well at tt and needed the `trtol=1` retry, which cost more than it saved.
+- The charge sites power up for 40 ns in place of 60 before the clocks start: the charges moved by
+  0.001 fC or less at ss_hot and ss_cold, where the bias is slowest (scratch copies of 5f4150d).
+- The loop-gain sites' power-up is 40 ns in place of 60 (its end only seeds the operating point
+  that ngspice then solves); the margins agree to 0.1 degree at ss_hot and ff_cold.
+
+### What moves the charge (Y1)
+
+The landed pump (ec4d8fb) read, in this deck, fC a cycle at 0.25 / 0.30 / 0.35 / 0.40 / 0.45 V:
+tt +0.241 / +0.055 / -0.127 / -0.312 / -0.512 (12.28 ps at the up current), ss_hot +0.197 / -0.011 /
+-0.200 / -0.406 / -0.676 (19.90 ps), ff_hot +0.344 / +0.077 / -0.145 / -0.361 / -0.594 (10.62 ps),
+against the 8 ps of the new row `review_charge_static`. Scratch copies of the tree, one change at a
+time on top of the review's decoupling (0.4 pF from `vcp` to vdd and from `vcn` to vss), pump bench
+at ss_hot (the worst corner in every trial):
+
+| change | fC at 0.25 / 0.30 / 0.35 / 0.40 / 0.45 V | worst, ps |
+|---|---|---|
+| the decoupling alone | +0.101 / -0.034 / -0.142 / -0.267 / -0.469 | 13.80 |
+| and the output, replica and diode cascodes at 40 nm | +0.055 / -0.043 / -0.120 / -0.209 / -0.355 | 10.42 |
+| 40 nm, and the six switches at 24 fins | +0.042 / -0.062 / -0.142 / -0.233 / -0.385 | 11.27 |
+| 40 nm, and the up dummy at 6 fins (12 before) | +0.102 / +0.003 / -0.075 / -0.165 / -0.313 | 9.18 |
+| 40 nm, and the up dummy at 4 fins | +0.167 / +0.068 / -0.010 / -0.102 / -0.251 | 7.39 |
+| 40 nm, and the up dummy at 3 fins | +0.268 / +0.169 / +0.089 / -0.004 / -0.157 | 7.71 |
+| 40 nm, and the down dummy at 5 fins (10 before) | -0.028 / -0.126 / -0.203 / -0.292 / -0.436 | 12.81 |
+| 40 nm, up dummy 6 fins, down dummy 20 fins | +0.128 / +0.030 / -0.048 / -0.138 / -0.286 | 8.40 |
+| 60 nm, up dummy 4 fins | +0.136 / +0.050 / -0.019 / -0.099 / -0.227 | 6.66 |
+| 80 nm, up dummy 6 fins | +0.063 / -0.012 / -0.073 / -0.144 / -0.257 | 7.54 |
+| 80 nm, up dummy 4 fins | +0.113 / +0.038 / -0.024 / -0.096 / -0.211 | 6.18 |
+| 80 nm, up dummy 4 fins, down dummy 14 fins (landed) | +0.127 / +0.052 / -0.010 / -0.082 / -0.196 | 5.75 |
+| 80 nm, up dummy 3 fins | +0.187 / +0.111 / +0.049 / -0.025 / -0.142 | 5.27 |
+
+The stack's levels at ss_hot (mean of the last 2 ns of the loop-gain sites' power-up, up on against
+the up side idle on its dummy):
+
+| cascodes | `px` idle | `pu` idle | at 0.45 V: `pu` / `px` move | at 0.25 V: `pu` / `px` move | `ns` idle |
+|---|---|---|---|---|---|
+| 20 nm, up dummy 12 fins | 0.5635 V | 0.351 V | +128 / +8.3 mV | -42 / -1.3 mV | 0.11 V |
+| 40 nm, up dummy 4 fins | 0.5930 V | 0.436 V | +43 / +2.8 mV | -127 / -3.2 mV | 0.085 V |
+| 80 nm, up dummy 4 fins | 0.6195 V | 0.438 V | +41 / +1.9 mV | -128 / -2.4 mV | 0.059 V |
+
+The charge is the sum of the charges that the switched nodes trade with `out` on each edge: `pu`
+and `nd` jump between their idle level and `out`, which gives C(pu) (Vidle - Vout) and the same for
+`nd`, and `px` and `ns` follow them by the cascode's attenuation and move the charge of the wide
+sources (47 fF on `px`, 26 fF on `ns`) through the cascode. Every term falls with `out`, so the slope
+is set by the capacitances and the attenuation, and the dummies' levels set where the charge
+crosses zero. At the 0.45 V end at ss_hot the 20 nm up cascode and its source shared 186 mV, 93 mV
+each, about 3 Ut at 105 C, and the cascode passed a fifteenth of the step on `pu` to `px`. The
+decoupling takes away the kick on the cascode gates (a sixth to two fifths of the charge, as the
+review found). Longer cascodes raise their threshold, so `px` sits higher and the source nearer its
+triode edge, where its own conductance holds `px` still; that, more than the cascode's own gain, is
+what the 80 nm cascodes bring. The up dummy at 4 fins lifts the idle `pu` from 0.35 to 0.44 V,
+which moves the zero crossing from about 0.29 to 0.34 V. Wider switches add capacitance on `pu` and
+`nd` and make it worse.
+
+### The repair and its cost
+
+The pump of 5f4150d: 0.4 pF from `vcp` to vdd and from `vcn` to vss, the output, replica and
+diode-side cascodes (`Nupc`, `Nrupc`, `Ndnc`, `Nrdnc`, `Nbd1c`, `Nbd2c`, `Nnbdc`) at 80 nm, the up
+dummy at 4 fins and the down dummy at 14. Pump bench on a scratch copy of it (the charge and margin
+runs as committed but for the 50 ps step bound and the 60 ns loop-gain power-up):
+
+| corner | fC at 0.25 / 0.30 / 0.35 / 0.40 / 0.45 V | worst, ps | margin, deg | mismatch, % |
+|---|---|---|---|---|
+| tt | +0.123 / +0.053 / -0.003 / -0.056 / -0.120 | 2.92 | 102.1 | 0.014 |
+| ss_hot | +0.127 / +0.052 / -0.010 / -0.082 / -0.196 | 5.75 | 83.9 (code 0; 101.2 code 15) | 0.197 |
+| ss_cold | +0.073 / +0.025 / -0.018 / -0.063 / -0.121 | 3.66 | 103.6 | 0.019 |
+| ff_hot | +0.216 / +0.099 / +0.019 / -0.053 / -0.140 | 3.73 | 82.3 (code 0; 103.5 code 15) | 0.147 |
+| ff_cold | +0.167 / +0.093 / +0.031 / -0.025 / -0.081 | 3.09 | 108.4 | 0.010 |
+
+The bias settling run now carries the pump at code 0 (`make bias-settle`, `doc/bias_settle.md`):
+at ss_cold its slowest node, `ctl`, is within 0.01 % 102 ns after the supply is up and `vcp` 80 ns,
+148 ns before BIAS ends.
+
+The cost is matching. With the sources and sinks pushed toward their triode edge (45 mV across the up
+source and 60 mV across the fixed half at ss_hot), the cascodes' own threshold offsets move the
+currents: `make cp-budget` at tt gives 1.654 % sigma at 0.35 V (down cascode 0.96 %, up cascode
+0.83 %) against 1.40 % for the landed pump (0.35 and 0.21 %), and the mismatch run at tt reads 3.72 %
+worst (mc28) and 1.46 % sigma against 2.96 % and 1.30 % (cp_mc on 5f4150d, scratch run before the
+whole CI run). Two trials gave back headroom with longer bias diodes, on copies of 5f4150d (tt budget;
+ss_hot charge):
+
+| bias diodes | `px` / `ns` idle at ss_hot | one sigma at tt | ss_hot charge worst |
+|---|---|---|---|
+| as landed (40 nm) | 0.620 / 0.059 V | 1.654 % | 5.75 ps |
+| `vcn` diode and its copy at 80 nm | 0.611 / 0.098 V | 1.507 % | 6.78 ps |
+| all three at 80 nm | 0.593 / 0.086 V | 1.392 % | 7.79 ps |
+| all three at 160 nm | 0.549 / 0.128 V | not run | 16.39 ps |
+
+So in this pump the charge and the matching pull the headroom of the 0.25 V stack in opposite
+directions. The loop's static error takes the charge at its lock point and the draw's mismatch at
+about 1 ps a percent; against the longest diodes' 1.39 %, the landed pump's charge is about 2 ps
+smaller at the lock points (ss_hot, 0.316 V), which outweighs 0.26 % more sigma, so the pump keeps
+the landed diodes and `cp_mismatch_mc` stays in `signoff/pending` with the new figure.
+The way out of the trade is to stop `pu` and `nd` from swinging: the idle currents steered into a
+node that the amplifier already holds at the output's voltage (`rep`), in place of the dummy
+diodes, which leaves nothing to share on an edge; the static benches would then read the currents
+with both switches on. That is a change of topology and of the pump benches, left to the fourth
+attempt at the mismatch run.
+
+### The loop's static error before and after
+
+Loop bench at every corner, settling run, static phase error (the sign is the bench's, the row
+takes its size):
+
+| corner | landed pump (CI run on 4c23dfa) | repaired (scratch copy of 5f4150d) | lock point after |
+|---|---|---|---|
+| tt | 3.49 ps | -1.80 ps | band 7, 0.353 V |
+| ss_hot | 0.65 ps | -4.09 ps | band 9, 0.316 V |
+| ss_cold | 6.27 ps | -5.75 ps | band 10, 0.277 V |
+| ff_hot | 0.11 ps | -2.43 ps | band 6, 0.334 V |
+| ff_cold | 1.13 ps | -3.01 ps | band 7, 0.337 V |
+
+Every loop row was met at every corner after the repair (spur -97.9 to -85.9 dBc, model error 6.44 %
+or less). The worst corner improves by 0.5 ps, but ss_hot, ff_hot and ff_cold read more than before.
+The pump alone no longer explains it: at ss_hot its charge at 0.316 V is about +0.03 fC, 1 ps. In the
+loop bench the detector sees `ref` from the bench's reference chain and `fb` from the divider's output
+stage, with the lock detector on both, where the pump bench has two identical clock drivers. The
+charge deck run with those drivers (scratch, repaired pump) read `fb` 2.56 ps after `ref` at tt and
+4.13 ps at ss_hot at the detector's inputs, and taking that lag's charge off (up current times lag)
+leaves +0.14 fC a cycle at 0.35 V at tt and +0.20 fC at 0.316 V at ss_hot at zero phase error, 0.14
+to 0.17 fC more than with the clock drivers: -3.3 and -4.7 ps, which the loop's -1.80 and -4.09 ps
+follow. The landed pump's negative charge near the lock point (about -0.07 fC at ss_hot) had
+cancelled most of it. That share comes from the shapes of the two edges at the detector, not from the
+pump; the static error row and the stretch of 4 ps read it as the loop bench drives it, and matching
+the detector's two input edges is the place to take it up.
+
+### Other failures of this step
+
+- The planted fault `circuit_steal_length` no longer applied to the changed pump, and
+  `model_trim_bit` carried a context line of release 0.2's pump and applied only with fuzz. Both
+  patches were made again from the new file, with the same one-line slips.
+- `doc/cp_budget.md` held attempt 3's budget and the pump's block note the 72-fin pump's figures
+  (Y6); both now come from the repaired pump.
+- A misspelt instance parameter in the mismatch runs' netlists (for example `delvtrnd`) was feared to
+  pass silently, since `legpll.sim` lets "unrecognized parameter" warnings through. A hand run of
+  ngspice with one shows that it stops the run ("unknown parameter (delvtrnd)", "Simulation
+  interrupted due to error"), which `legpll.sim` counts as a failure; the warnings it lets through are
+  the model cards' own.
+
 ## Phase detector, loop filter and preset
 
 - Operating point of the detector failed at tt (scratch deck, first cut). The `qb` nodes had no
