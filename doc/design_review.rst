@@ -3,8 +3,9 @@ Design review findings
 
 The plan was reviewed before design work by reading and hand arithmetic. A second review of the
 plan and the specification added two cases (S1, S2), and a review of the revised plan after the
-first release added five (V1 to V5). The last table holds the cases found while the loop was closed
-at every corner. Each row gives the failing case, its severity, the fix and the test or run that
+first release added five (V1 to V5). The next table holds the cases found while the loop was closed
+at every corner, and the later ones the reviews of the plan for release 0.3 and 1.0 (W), of the
+design after release 0.3 steps 1 and 2 (X) and of the pump's redesign for matching (Y). Each row gives the failing case, its severity, the fix and the test or run that
 covers it. Rows of the sign-off configuration (``signoff/legpll.toml``) are named by their row
 name, and each runs at all five corners unless its row says otherwise. A row that says "not
 covered yet" names the part that is missing.
@@ -313,3 +314,74 @@ Review of the design after release 0.3 steps 1 and 2
        to 105 C at ss with 0.665 V and at ff with 0.735 V, which puts band 10 at its limit (247 of
        247) at ss and -40 C, where N 8 locks at 0.2765 V, the lowest of the sweep; every point meets
        R3.
+
+Review of the pump's redesign for matching (release 0.3 step 4)
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The pump's charge a cycle at zero phase error fell by about 4 fC per volt of control: -0.676
+       fC at 0.45 V at ss_hot, 19.9 ps of static error at the up current. The kick on the light
+       cascode gates through their overlap and the charge of the wide sources on ``px`` and ``ns``,
+       moved through short cascodes with little headroom at the top of the range.
+     - high
+     - 0.4 pF from ``vcp`` to vdd and from ``vcn`` to vss; the output, replica and diode-side
+       cascodes at 80 nm, whose higher threshold brings the sources near their triode edge so that
+       ``px`` and ``ns`` hardly move; the up dummy at 4 fins and the down dummy at 14, which centre
+       the charge on mid range. Worst 5.75 ps (ss_hot), 1.2 to 1.6 fC/V. Its cost: the cascodes'
+       offsets now count in the mismatch run (3.72 % worst against 2.96 %), left to the fourth
+       attempt at that row (design notes, Pump charge at zero phase error).
+     - Row ``review_charge_static`` at every corner (pump bench, charge at 0.25 to 0.45 V in 0.05 V
+       steps, worst as static error). Loop bench at every corner before and after (design notes),
+       and the charge deck with the loop's edge drivers at tt and ss_hot (scratch), which finds the
+       share of the loop's static error that comes from the detector's input edges.
+   * - Y2
+     - The loop's static error at ss_cold (6.27 ps) and the worst draw of the mismatch run (mc28)
+       together could miss 8 ps for the draw of either sign.
+     - high
+     - Y1 first. A make target runs the loop bench with one named draw's offsets on bias, pump and
+       amplifier, on a copy, for either sign.
+     - ``make loop-draw SEED=mc28 SIGN=+ CORNER=ss_cold`` and the same with SIGN=- and at tt
+       (``doc/loop_draws.md``, generated with its figures and verdicts; a run over 8 ps is listed
+       there as a miss).
+   * - Y3
+     - ``cp_mismatch_mc`` reads 2.96 % worst against 2 % (the known miss).
+     - high
+     - Not taken here: this step is a repair. The fourth attempt comes once the whole specification
+       is built; the trade of Y1's repair against it is measured (design notes).
+     - Row ``cp_mismatch_mc`` (``cp_mc`` at tt), listed in ``signoff/pending`` with its figure.
+   * - Y4
+     - The charge deck read 30 to 40 ns after a cold start, before the amplifier had settled.
+     - low
+     - One run from power-up with ``hold`` high, released after the clocks start; the run goes on
+       until the slowest code-10 crossover has settled to 1 % and reads the eight cycles after.
+     - Pump bench at every corner (it prints the cycles it waits and reads).
+       ``tests/test_cp_measure.py`` (the settling count).
+   * - Y5
+     - The Miller zero was checked at code 10 only; at code 0 and 105 C 1/gm of the stealing
+       transistor comes near Rz.
+     - low
+     - The pump bench's loop-gain run adds codes 0 and 15, up on, at 0.25, 0.35 and 0.45 V at the
+       105 C corners, and ``cp_amp_pm`` takes the worst code: 83.9 degrees at ss_hot and 82.3 at
+       ff_hot, both at code 0. Rz's comment gives the measured range.
+     - Row ``cp_amp_pm`` (figures ``pm_code0_min_deg`` and ``pm_code15_min_deg`` at ss_hot and
+       ff_hot). ``tests/test_cp_sites.py``.
+   * - Y6
+     - ``doc/cp_budget.md`` and the pump's block note held older pumps' figures.
+     - low
+     - ``make cp-budget`` rerun on the repaired pump; the block note's tables redone.
+     - ``make cp-budget CORNER=tt`` (``doc/cp_budget.md``).
+   * - Y7
+     - ``doc/crossings.md`` predated the pump's change.
+     - low
+     - The crossings of the pump, bias, detector and preset benches rerun on the repaired pump;
+       every row met. The other benches' rows are carried from the earlier table, which says so.
+     - ``make crossings CROSSING_BENCHES=cp,bias,pfd,preset`` (``doc/crossings.md``).

@@ -25,9 +25,12 @@ The matched devices at `vbp` and `vbn` (the up source and its replica, the fixed
 stealing and injecting pair, and the diodes and quarter branch that bias them) are sized for the
 mismatch run: 64 times the fins of release 0.2 at the same current, in sram thresholds, so that they
 sit in weak inversion about 0.23 V from their rail at tt (section Mismatch run). Their cascodes keep the
-small sizes of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
-their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin. The down side has
-one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike. A
+fin counts of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
+their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin, each held by
+0.4 pF to its rail against the edges that reach it through the cascodes' overlap. The down side has
+one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike.
+The cascodes of the output and replica branches, and the diode-side cascodes that set their
+sources' drain voltage, are 80 nm long (section Charge a cycle). A
 `.nodeset` on `vbp` and `vcp` starts a single pump's operating point near the working bias, and the
 pump bench's DC sweep and the mismatch run start from a power-up run of their own deck, every node
 set from its end; without these the operating point fails at ff_cold (design notes, Pump
@@ -47,8 +50,9 @@ operating point at zero supply at the cold corners.
 The cascodes have twice the fins of their mirror device in the first two mirrors, which keeps the mirror
 device further from its triode edge. The mirror at `vbp` has one-to-one cascodes, because the up
 cascode's drain is the switched node `pu`. An idle `pu` sits on the up dummy diode, and every up edge
-shares its charge with `out`. The dummy diode (12 fins) holds the idle `pu` near 0.35 V at tt, the
-middle of the control range.
+shares its charge with `out`. The up dummy diode (4 fins) holds the idle `pu` near 0.44 V and the
+down dummy (14 fins) the idle `nd` near 0.31 V, where the charge a cycle crosses zero near the middle
+of the control range (section Charge a cycle).
 
 In release 0.2 the mirror at `vbp` carried at most about 1.1 uA a fin (72-fin up source). Between the 0.665 V
 supply and a `pu` of about 0.42 V there is room for only one of the up source and its cascode to
@@ -98,30 +102,34 @@ Every figure below comes from the schematic through `signoff sim signoff/legpll.
 --corner CORNER`. The pump figures are at the sign-off's wl = 2 and the bias figures at wl = 1.
 Only the loop margin depends on the wire loads; the currents come from DC runs.
 
-Pump bench `cp`, nominal code 10, currents at 0.35 V, wl = 2, with the 72-fin up source:
+Pump bench `cp`, nominal code 10, currents at 0.35 V, wl = 2, on a scratch copy of the pump of
+5f4150d (the pump bench as committed there, with the loop-gain sites' power-up at 60 ns and the
+charge run's step bound at 50 ps; margin the worst over codes 10, 0 and 15 at 105 C and over code 10
+elsewhere; CPU with five corners side by side):
 
 | corner | mismatch_pct | pm_min_deg | up, uA | down, uA | icp_t0_ua | icp_t8_ua | icp_t15_ua | trim_ratio_err_pct | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.035 | 71.0 | 41.79 | 41.79 | 20.30 | 36.26 | 60.44 | 0.57 | 13.1 |
-| ss_hot | 0.085 | 82.2 | 33.75 | 33.75 | 16.46 | 29.32 | 48.48 | 0.97 | 9.0 |
-| ss_cold | 0.039 | 62.6 | 33.18 | 33.17 | 16.10 | 28.78 | 48.03 | 0.52 | 16.5 |
-| ff_hot | 0.120 | 72.8 | 55.45 | 55.48 | 27.01 | 48.15 | 79.82 | 0.77 | 10.1 |
-| ff_cold | 0.022 | 58.0 | 54.03 | 54.03 | 26.21 | 46.86 | 78.26 | 0.48 | 13.7 |
+| tt | 0.014 | 102.1 | 42.03 | 42.03 | 20.34 | 36.44 | 60.93 | 0.31 | 128.5 |
+| ss_hot | 0.197 | 83.9 | 35.16 | 35.17 | 17.05 | 30.49 | 50.55 | 0.72 | 154.1 |
+| ss_cold | 0.019 | 103.6 | 33.22 | 33.22 | 16.10 | 28.81 | 48.14 | 0.41 | 142.5 |
+| ff_hot | 0.147 | 82.3 | 57.57 | 57.60 | 27.83 | 49.88 | 83.22 | 0.26 | 106.6 |
+| ff_cold | 0.010 | 108.4 | 53.99 | 53.99 | 26.14 | 46.81 | 78.35 | 0.35 | 109.0 |
 
-The worst mismatch is at 0.25 V at tt, ss_cold and ff_cold and at 0.45 V at the hot corners. The
-up current falls by 1.1 to 2.9 % from 0.25 to 0.45 V, most at ss_hot, where the up cascode nears
-its triode edge. The amplifier loop has 45 to 66 dB of gain and crosses over between 26 and 226 MHz.
-The up-on and down-on states give the same loop gain within 0.1 dB, because the replica never
-switches.
+At ss_hot and ff_hot the margin is least at code 0 (83.9 and 82.3 degrees, 101.2 and 103.5 at code
+15, against 98.0 and above at code 10), where 1/gm of the stealing transistor comes nearest the
+Miller zero's 5 k. The amplifier loop has 45 to 81 dB of gain and crosses over between 17.4 MHz
+(ss_hot, code 15, 0.25 V) and 101 MHz (ff_cold, 0.35 V), 5.8 times. The up-on and down-on states give the same loop gain within 0.1
+dB, because the replica never switches.
 
-The same bench at the crossings of the ranges (wl = 2, `--at` settings as in `make crossings`):
+The same bench at the crossings of the ranges (`make crossings CROSSING_BENCHES=cp,bias,pfd,preset`
+on 5f4150d, wl = 2, `doc/crossings.md`):
 
-| crossing | mismatch_pct | pm_min_deg | trim_ratio_err_pct |
-|---|---|---|---|
-| ss_hot, rscale and cscale 0.8 | 0.294 | 85.0 | 1.93 |
-| ff_cold, rscale and cscale 1.2 | 0.032 | 58.7 | 0.43 |
-| ss_cold, vdd 0.735 V | 0.034 | 66.2 | 0.46 |
-| ff_hot, vdd 0.665 V | 0.168 | 76.7 | 0.97 |
+| crossing | mismatch_pct | pm_min_deg | trim_ratio_err_pct | charge_static_ps |
+|---|---|---|---|---|
+| ss_hot, rscale and cscale 0.8 | 0.134 | 83.9 | 1.91 | 4.76 |
+| ff_cold, rscale and cscale 1.2 | 0.006 | 114.7 | 0.34 | 5.76 |
+| ss_cold, vdd 0.735 V | 0.014 | 106.6 | 0.33 | 3.49 |
+| ff_hot, vdd 0.665 V | 0.312 | 80.3 | 0.66 | 4.64 |
 
 Bias bench `bias`, 10 ns supply ramp through 2 ohm:
 
@@ -216,31 +224,79 @@ attempt 2 and the row stands in `signoff/pending`. A larger pair puts more of it
 capacitance between `ctl` and the sinks' drain, and a wider down cascode more drain on `nd`; which
 of the two moves the static error has not been run apart.
 
+The repair of the charge a cycle (section Charge a cycle, commit 5f4150d) kept every fin count but
+made the output, replica and diode-side cascodes 80 nm long. Their higher threshold lifts `px` and
+lowers `ns`, so the up sources and the fixed halves sit nearer their triode edge (45 and 60 mV at
+ss_hot), and the cascodes' own offsets now move the currents. `make cp-budget` at tt on it
+(`doc/cp_budget.md`):
+
+| pair | fins | share at 0.35 V |
+|---|---|---|
+| shared down cascode | 20 (80 nm) | 0.96 % |
+| up cascodes | 72 (80 nm) | 0.83 % |
+| stealing and injecting pair | 768 | 0.70 % |
+| up sources | 4608 | 0.57 % |
+| fixed halves | 1792 | 0.55 % |
+| amplifier | 2 to 4 | 0.10 % |
+| switches and the rest | | under 0.01 % |
+| total | | 1.65 % |
+
+The mismatch run on it reads 3.72 % worst (mc28) and 1.46 % sigma at tt (cp_mc, scratch run on
+5f4150d), against 2.96 % and 1.30 % before. Longer bias diodes give the headroom back (1.39 % sigma
+with all three at 80 nm) but take the charge at ss_hot to 7.79 ps; the trade and the way out of it
+are in the design notes (Pump charge at zero phase error).
+
 The loop with the worst draw's offsets on the pump and its amplifier is in the design notes (Pump
-mismatch).
+mismatch), and `make loop-draw` runs it for one named draw (`doc/loop_draws.md`).
 
 ## Charge a cycle
 
 The pump bench prints the charge that the pump puts into `out` a cycle with the reference and
-feedback aligned, through the phase detector at 400 MHz, with `out` held at 0.25, 0.30 and 0.45 V
-(deck cp_charge, three sites, trim 10), and that charge over the up current as a static error.
+feedback aligned, through the phase detector at 400 MHz, with `out` held at 0.25, 0.30, 0.35, 0.40
+and 0.45 V (deck cp_charge, five sites with a detector, bias and pump each, trim 10), and the worst
+of them over the up current as static error (`charge_static_ps`, row `review_charge_static`, at
+most 8 ps at every corner: the pump alone must not take the static error's budget anywhere in the
+control range). The sign follows the charge: positive into `out`. The sites power up from zero with
+`hold` high, the clocks start at 40 ns, `hold` falls a cycle and a half later, and the charge is read
+over eight cycles once the amplifier loop's slowest crossover at code 10 has settled to 1 %, all in
+one transient.
 
-Charge a cycle in fC (static error over the up current in ps), pump bench in the CI run on 4c23dfa,
-schematic:
+The charge is what the switched nodes trade with `out` on each edge. `pu` and `nd` jump between
+their idle level on the dummies and `out`, and `px` and `ns` follow them by the cascodes'
+attenuation and move the charge of the wide sources (47 fF on `px`, 26 fF on `ns`) through the
+cascodes. Every term falls as `out` rises, so the capacitances and the attenuation set the slope and
+the dummies' levels set where the charge crosses zero. The landed pump of release 0.3 step 4 fell
+by about 4 fC/V and read -0.676 fC at 0.45 V at ss_hot (19.9 ps): the cascode gates `vcp` and `vcn`
+were light and slow and got kicked through the cascodes' overlap on every edge, and at the top of
+the range the 20 nm up cascode and its source shared 186 mV at 105 C and passed a fifteenth of the
+step on `pu` to `px`. The repair (commit 5f4150d): 0.4 pF from `vcp` to vdd and from `vcn` to vss,
+the output, replica and diode-side cascodes at 80 nm, whose higher threshold puts the sources
+nearer their triode edge, where their own conductance holds `px` and `ns` still (a fiftieth to a
+twentieth of the step on `pu`), and the up dummy at 4 fins (idle `pu` near 0.44 V) and the down
+dummy at 14 fins, which centre the charge on mid range. Each trial is in the design notes (Pump
+charge at zero phase error).
 
-| corner | 0.25 V | 0.30 V | 0.45 V |
-|---|---|---|---|
-| tt | +0.236 (+5.6) | +0.049 (+1.2) | -0.511 (-12.2) |
-| ss_hot | +0.179 (+5.2) | -0.019 (-0.6) | -0.645 (-18.7) |
-| ss_cold | +0.163 (+4.9) | +0.030 (+0.9) | -0.450 (-13.6) |
-| ff_hot | +0.343 (+6.1) | +0.077 (+1.4) | -0.594 (-10.6) |
-| ff_cold | +0.315 (+5.8) | +0.136 (+2.5) | -0.457 (-8.5) |
+Charge a cycle in fC (static error over the up current in ps), pump bench on a scratch copy of the
+pump of 5f4150d, schematic:
 
-The deck starts every node from zero and reads its last four cycles, 30 to 40 ns. A restart of the
-pump from its settled nodes took about 30 ns to come back at ss_cold (design notes, Pump mismatch),
-so these figures may still hold part of the pump's settling; a longer run has not been compared.
-The sign follows the charge: positive into `out`. An idle `pu` sits on the up dummy near 0.35 V, so
-each up edge takes charge from `out` above that level and gives it below, which the figures follow.
+| corner | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | worst |
+|---|---|---|---|---|---|---|
+| tt | +0.123 | +0.053 | -0.003 | -0.056 | -0.120 | 2.92 ps |
+| ss_hot | +0.127 | +0.052 | -0.010 | -0.082 | -0.196 | 5.75 ps |
+| ss_cold | +0.073 | +0.025 | -0.018 | -0.063 | -0.121 | 3.66 ps |
+| ff_hot | +0.216 | +0.099 | +0.019 | -0.053 | -0.140 | 3.73 ps |
+| ff_cold | +0.167 | +0.093 | +0.031 | -0.025 | -0.081 | 3.09 ps |
+
+against tt +0.241 / +0.055 / -0.127 / -0.312 / -0.512 (12.28 ps) and ss_hot +0.197 / -0.011 / -0.200 /
+-0.406 / -0.676 (19.90 ps) for the landed pump in the same deck. The slope is now 1.2 to 1.6 fC/V. The
+cost is in matching (section Mismatch run).
+
+The loop's static error also holds the detector's answer to the shapes of its two input edges: in
+the loop bench `ref` comes from the bench's reference chain and `fb` from the divider's output
+stage, which add 0.14 to 0.17 fC a cycle at zero phase error against two identical clock drivers
+(scratch run of this deck with the loop's drivers, tt and ss_hot), about -3 to -5 ps. The loop's
+static error after the repair reads -1.80 ps at tt, -4.09 at ss_hot, -5.75 at ss_cold, -2.43 at
+ff_hot and -3.01 at ff_cold (design notes, Pump charge at zero phase error).
 
 ## Failures met and their fixes
 
