@@ -594,6 +594,23 @@ cancelled most of it. That share comes from the shapes of the two edges at the d
 pump; the static error row and the stretch of 4 ps read it as the loop bench drives it, and matching
 the detector's two input edges is the place to take it up.
 
+### The loop with the worst draw (Y2)
+
+`make loop-draw` runs the loop bench on a copy of the tree whose bias, pump and amplifier carry one
+named draw of the mismatch run, either sign (`doc/loop_draws.md`, generated). With mc28 on the pump of
+5f4150d:
+
+| corner | mc28 | mc28 negated | nominal |
+|---|---|---|---|
+| tt | 0.27 ps (band 7, 0.333 V) | 5.74 ps (band 8, 0.300 V) | 1.80 ps |
+| ss_cold | 2.28 ps (band 9, 0.299 V) | 7.01 ps (band 10, 0.301 V) | 5.75 ps |
+
+Every loop row but the 4 ps stretch was met in all four runs. On the landed pump the same draw read
+-1.12 and -6.07 ps at ss_cold (design review, Y2), so the negated draw moved by 0.9 ps toward the row,
+about what the larger mismatch sigma of the repaired pump predicts; 7.01 ps leaves 1 ps to the 8 ps
+row, and a draw worse than mc28 of that sign would cross it. The offset from the detector's input
+edges (above) is most of what separates the two signs' means from zero.
+
 ### Other failures of this step
 
 - The planted fault `circuit_steal_length` no longer applied to the changed pump, and

@@ -8,7 +8,10 @@ Every figure comes from the schematic: the loop bench's settling run and ten-cyc
 
 | seed | sign | corner | band | lock vctrl (V) | static phase error (ps) | reference spur (dBc) | loop rows | CPU (s) | tree |
 |---|---|---|---|---|---|---|---|---|---|
-| mc28 | + | tt | 7 | 0.3328 | 2.84 | -99.8 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 1279 | ec4d8fb with Makefile, benches/cp.py, benches/cp_charge.sp, legpll/cp_measure.py, tests/test_cp_measure.py changed |
+| mc28 | + | tt | 7 | 0.3328 | 0.27 | -98.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 1202 | 5f4150d |
+| mc28 | - | ss_cold | 10 | 0.3006 | 7.01 | -89.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 1171 | 5f4150d |
+| mc28 | - | tt | 8 | 0.3004 | 5.74 | -91.5 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 1104 | 5f4150d |
+| mc28 | + | ss_cold | 9 | 0.2988 | 2.28 | -94.4 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 1274 | 5f4150d |
 
 ## Misses
 
