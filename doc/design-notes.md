@@ -608,8 +608,9 @@ named draw of the mismatch run, either sign (`doc/loop_draws.md`, generated). Wi
 Every loop row but the 4 ps stretch was met in all four runs. On the landed pump the same draw read
 -1.12 and -6.07 ps at ss_cold (design review, Y2), so the negated draw moved by 0.9 ps toward the row,
 about what the larger mismatch sigma of the repaired pump predicts; 7.01 ps leaves 1 ps to the 8 ps
-row, and a draw worse than mc28 of that sign would cross it. The offset from the detector's input
-edges (above) is most of what separates the two signs' means from zero.
+row, and a draw worse than mc28 of that sign would cross it. All four runs settle to a negative
+error (-0.27 to -7.01 ps), as the nominal runs do; the detector's input edges (above) give most of
+that common offset.
 
 ### Other failures of this step
 
