@@ -13,7 +13,9 @@ EDGE_POINTS = (0.25, 0.35, 0.45)
 # the margins of a 60 ns run to 0.1 degree at ss_hot and ff_cold.
 AC_START = 40e-9
 AC_SWEEP = "ac dec 20 1k 100g"
-START_TIME = 100e-9
+# The DC sites' power-up only seeds their operating point: 60 ns in place of 100 gave the same currents to
+# a part in 1e7 at ss_cold and ff_cold and the same mismatch run.
+START_TIME = 60e-9
 START_WINDOW = 2e-9
 DC_SITES = ("xup.xcp", "xdown.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9

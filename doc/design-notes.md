@@ -471,6 +471,9 @@ the ss corners), and the charge is read over the eight cycles after that. It is 
   1e-4 stopped as well at tt and needed the `trtol=1` retry, which cost more than it saved.
 - The charge sites power up for 40 ns in place of 60 before the clocks start: the charges moved by
   0.001 fC or less at ss_hot and ss_cold, where the bias is slowest (scratch copies of 5f4150d).
+- The DC sites' power-up, which the pump bench and the mismatch run share, is 60 ns in place of
+  100: the currents agree to a part in 1e7 at ss_cold and ff_cold and the mismatch run reads the
+  same 3.72 %, for 22 CPU s less in the mismatch run and 3 to 4 s less a corner in the pump bench.
 - The loop-gain sites' power-up is 40 ns in place of 60 (its end only seeds the operating point
   that ngspice then solves); the margins agree to 0.1 degree at ss_hot and ff_cold.
 
