@@ -7,12 +7,14 @@
 * voltage of a weak-inversion diode from corner to corner. The cascodes have twice the fins of their
 * mirror device, except at vbp, where the up cascode's drain is the switched node pu and more fins
 * would share more charge into out on every edge.
-* The cascodes of the output and replica branches, and of the diodes that set their sources' drain
-* voltage, are 80 nm long. Each edge moves pu and nd by up to 0.13 V, and px and ns follow by that
-* over the cascode's gain and move the charge of their wide sources (47 and 26 fF) into out, which
-* made the charge a cycle at zero phase error fall with the control voltage (block note, Charge a
-* cycle). At 80 nm px moves a fiftieth of pu at 0.25 V and a twentieth at 0.45 V, against a
-* fortieth and a fifteenth at 20 nm.
+
+* The output, replica and diode-side cascodes are 80 nm long. Each edge moves pu and nd by up to
+* 0.13 V, px and ns follow through the cascode, and their wide sources (47 and 26 fF) trade charge
+* with out, which made the charge a cycle at zero phase error fall with the control voltage. The
+* longer cascode's higher threshold puts the sources near their triode edge (45 mV across the up
+* source at ss_hot), where they hold px still: a fiftieth of the step on pu at 0.25 V and a
+* twentieth at 0.45 V, against a thirtieth and a fifteenth at 20 nm. The cost is matching, since
+* the cascodes' own offsets then move the currents (block note, Mismatch run).
 
 * reference diode
 Nref rfx icp_ref vdd vdd pmos_rvt l=40n nfin=16 $ takes the 10 uA reference, rvt for 0.17 V of drain headroom
