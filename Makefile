@@ -5,13 +5,13 @@ JOBS ?= 4
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/legpll.toml
-BENCHES := vco quad cp cp_mc bias pfd preset div cal lockdet model noise logic
+BENCHES := vco quad cp cp_mc bias pfd preset div cal lockdet model noise logic flow
 STAMP := build/.setup
 
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -117,3 +117,14 @@ noise-check: $(STAMP)
 # the logic alone: its reset test in Icarus, or its whole bench around the model
 logic-test logic-reset: $(STAMP)
 	$(MAKE) --no-print-directory -f logic/Makefile $@
+
+# the logic through the kit's stock flow in build/flow/, then its layout picture and the area table
+# FLOW_RECORD names another run's record, such as that of signoff sim, for the area table alone
+FLOW_RECORD ?= build/flow/flow_figures.json
+flow: $(STAMP)
+	$(PYTHON) benches/flow.py
+	cp build/flow/layout.png doc/plots/flow_layout.png
+	$(PYTHON) scripts/area_table.py --flow build/flow/flow_figures.json
+
+area: $(STAMP)
+	$(PYTHON) scripts/area_table.py --flow $(FLOW_RECORD)
