@@ -222,8 +222,13 @@ def draw_layout(gds, picture):
 
 
 def commit():
-    run = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return run.stdout.strip() if run.returncode == 0 else "unknown"
+    """The commit of the run, marked dirty where the logic, the flow or this bench differ from it."""
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode:
+        return "unknown"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", "logic", "flow",
+                              "benches/flow.py"], capture_output=True, text=True)
+    return head.stdout.strip() + ("-dirty" if changed.returncode or changed.stdout.strip() else "")
 
 
 def main():

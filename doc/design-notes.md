@@ -1360,3 +1360,40 @@ then read 6.75 % off the local slope at ss_cold, where release 0.2 read 6.41 %, 
 counts saw a current still moving by a fraction of a percent against a count difference of about
 5 % of the count. BIAS now lasts 100 cycles, and the same run reads 5.05 %, so
 `review_gain_slope` misses by 0.05 % at ss_cold alone.
+
+## Logic flow
+
+The flow bench (`benches/flow.py`, `flow/`) takes the logic through the kit's stock OpenROAD flow.
+These were met while it was built, all on the logic of commit f82b17f with two threads.
+
+- The first floorplan (utilisation 40 %, placement density 0.6) routed with no violation, and the
+  whole flow took 892 CPU seconds, 624 of them in the detailed router. Two other floorplans were
+  tried to cut that: utilisation 30 % with density 0.45 took 944 s, and utilisation 55 % with
+  density 0.70 took 943 s. Each time the router's first two passes took over three CPU minutes
+  each, whatever the spacing of the cells. The first floorplan stays, and the whole bench took
+  1036 and 1002 CPU seconds in two runs (user plus sys of `signoff sim`, the second on 06d7801)
+  against its 20 minutes. The trim table
+  (`legpll_trim`, fifteen products of the count difference and a constant) is 4241 of the 4998
+  cells that a generic Yosys synthesis gives the logic, so a trim that compares one boundary a
+  cycle is the way to a shorter flow. It is not changed here, because TRIM lasts one cycle.
+- OpenROAD's standalone checker (`drt::check_drc`) finds 57 markers on the final layout where the
+  detailed router ends with none: 38 end-of-line keep-outs, 8 metal spacings, 5 end-of-line
+  spacings, 4 corner spacings and 2 minimum widths, each naming a single routed net. It finds the
+  same 57 on the router's own output before the fill cells. OpenROAD's maintainers describe that
+  checker as the router's engine, not a sign-off DRC (OpenROAD issue "flow claims DRC cleanliness
+  despite min spacing violations"). `route_violations` is therefore the router's own final count
+  plus the antenna checker's violations, and the bench prints the standalone count beside it and
+  keeps it in its record (`drc_recheck_markers`).
+- The same checker ran on every core of the machine (60 CPU seconds in 17 s) until the report
+  script set its thread count from `NUM_CORES`.
+- The flow's KLayout DRC (`make drc`) had not finished after 13 minutes and 14 CPU minutes, at
+  line 280 of its 561-line deck, and had already flagged shapes inside the stock cells (rules
+  FIN.W.1, SDT.GATE.S.2, LIG.GCUT.S.11 and V0.S.2). It is left out of the bench for its run time.
+- The flow's `make lvs` stops in `cdl.tcl` because the asap7 platform sets no `CDL_FILE`, so the
+  logic has no LVS.
+- OpenSTA's `check_setup` returned 1 both with and without an unconstrained output, and a walk over
+  the timing endpoints flags every tie-held set or reset pin and every unused half-adder output. So
+  neither can show that the SDC covers the logic. The bench instead requires a finite slack at
+  both corners and checks its slack, area and power against the flow's own final metrics.
+- The kit's layer colours gave a washed-out picture of the layout. `flow/layout_png.py` draws the
+  metals M1 to M7 alone in colours of its own.

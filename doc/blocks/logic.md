@@ -196,6 +196,69 @@ With the logic fault applied to a copy of the project, the same bench counted 10
 18 with the earlier margin of 2.5 % (a scratch copy at tt), and the whole sign-off run on commit
 5dcb083 caught the fault with the margin of 3.0 %.
 
+## Layout
+
+The logic goes through the kit's stock OpenROAD flow under `$FLOW_HOME` with the configuration in
+`flow/config.mk`. Yosys reads the SystemVerilog through `read_slang` and synthesises it at the slow
+corner (`CORNER = WC`). Placement, the clock tree, repair and routing then work at the slow and fast
+corners together (`CORNERS = slow fast`, with the kit's WC and BC Liberty). The floorplan is square
+at 40 % utilisation with a placement density of 0.6, and hold is repaired to 20 ps past the fast
+corner's requirement. The constraints (`flow/constraint.sdc`) are in ps and fF:
+
+| constraint | value |
+|---|---|
+| reference clock `clk` | 2500 ps (400 MHz) |
+| clock uncertainty | 25 ps, setup and hold |
+| input and output delay | 500 ps (a fifth of the period) on every port |
+| input drive | `BUFx2_ASAP7_75t_R` |
+| output load | 4 fF |
+| derate | 0.95 early, 1.05 late, on every delay |
+
+The flow bench (`benches/flow.py`) runs the whole flow afresh in its own folder under `build/`,
+then `flow/report.tcl` on the final layout. The report reads the extracted parasitics, times each
+corner on its own, and adds the kit's typical Liberty for power. The bench checks its slack, area
+and power against the flow's own final metrics and fails if any report, metric or figure is
+missing. Its figures are:
+
+| figure | meaning |
+|---|---|
+| `route_violations` | the detailed router's final violation count plus the antenna checker's violations |
+| `setup_slack_ps`, `hold_slack_ps` | worst slack over the slow and fast corners, derated |
+| `cell_area_um2`, `die_area_um2` | placed cells (taps and buffers too), and the block's die |
+| `power_uw` | total power at the typical corner with OpenSTA's default switching activity |
+
+Run it with `signoff sim signoff/legpll.toml flow` or `make flow`, which also copies the layout
+picture to `doc/plots/flow_layout.png` and writes the area table `doc/area.md`. The power figure
+takes OpenSTA's default switching activity on every input, not the activity of a simulation, so it
+is an estimate.
+
+The flow's KLayout DRC and LVS are not run (design notes, Logic flow).
+
+### Results (routed layout)
+
+Bench `flow` with `signoff sim signoff/legpll.toml flow` on commit 06d7801, two threads, the stock
+flow of OpenROAD 26Q2 and Yosys 0.69. The figures come from the routed layout with its extracted
+parasitics.
+
+| figure | slow | fast | typical | row |
+|---|---|---|---|---|
+| setup slack | 448.4 ps | 1565.6 ps | 1172.8 ps | `flow_setup`, met at 448.37 ps |
+| hold slack | 71.3 ps | 19.3 ps | 40.1 ps | `flow_hold`, met at 19.34 ps |
+| power | 272.2 uW | 421.1 uW | 330.5 uW | |
+
+| figure | value |
+|---|---|
+| `route_violations` | 0 (`flow_route`, met) |
+| markers of OpenROAD's standalone checker | 57, not counted (design notes, Logic flow) |
+| cells | 537.7 um2, 42 % of the core |
+| die | 1598.2 um2 (39.98 um square) |
+| CPU | 1002 s, user plus sys of `signoff sim` (9 minutes 53 s on two threads) |
+
+The slow corner's critical path runs through the trim table, and the fast corner's hold path is a
+register's own feedback through two gates.
+
+![Routed logic, metals M1 to M7](../plots/flow_layout.png)
+
 ## Design failures
 
 - The first reset test counted 28 unknown output bits before the first clock. Its `rst_n` started
