@@ -1397,3 +1397,10 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   both corners and checks its slack, area and power against the flow's own final metrics.
 - The kit's layer colours gave a washed-out picture of the layout. `flow/layout_png.py` draws the
   metals M1 to M7 alone in colours of its own.
+- No layout fault is planted yet, because three slips tried for it were not caught with a figure.
+  A placement density of 0.95 in place of 0.6 routed with no violation after five passes of the
+  router (1193 CPU seconds, all rows met). A hold margin of -20 ps in place of 20 left the worst
+  hold slack at 10.6 ps after the clock tree and 11.3 ps after global routing, because the logic's hold paths need little repair
+  at 25 ps of uncertainty, so the run was stopped there. The pin layers swapped between the sides
+  (`IO_PLACER_H = M5`) stopped the pin placer (PPL-0045), which gives no figure. The setup slack of
+  448 ps, about a fifth of the period, leaves no plausible floorplan slip that breaks setup.

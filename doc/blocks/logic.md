@@ -201,7 +201,9 @@ With the logic fault applied to a copy of the project, the same bench counted 10
 The logic goes through the kit's stock OpenROAD flow under `$FLOW_HOME` with the configuration in
 `flow/config.mk`. Yosys reads the SystemVerilog through `read_slang` and synthesises it at the slow
 corner (`CORNER = WC`). Placement, the clock tree, repair and routing then work at the slow and fast
-corners together (`CORNERS = slow fast`, with the kit's WC and BC Liberty). The floorplan is square
+corners together (`CORNERS = slow fast`, with the kit's WC and BC Liberty). The kit's slow Liberty
+is characterised at 0.63 V and 100 C and its fast one at 0.77 V and 0 C, both beyond the supply's
+5 %, and its typical one at 0.7 V and 25 C serves for power alone. The floorplan is square
 at 40 % utilisation with a placement density of 0.6, and hold is repaired to 20 ps past the fast
 corner's requirement. The constraints (`flow/constraint.sdc`) are in ps and fF:
 
