@@ -1114,12 +1114,12 @@ figures.
 | quad | tt | 122, 99 | 2.5 |
 | lockdet | 5 | 64 to 91, 56 to 59 | 2 |
 | bias, pfd | 5 | 7 to 30, 6 to 17 | 0.5 each |
-| cp | 5 | 7 to 30, 6 to 17; 88 to 126 on 4c23dfa with its charge-a-cycle deck (80 to 100) | 0.5 until 4c23dfa, 2.5 with the charge deck |
+| cp | 5 | 7 to 30, 6 to 17; 88 to 126 on 4c23dfa with its charge-a-cycle deck (80 to 100); 135 to 172 in the CI run on 80c7987, five charge sites settled to 1 % and codes 0 and 15 at 105 C, with a helper's flow run beside it (load about 10 on 8 cores), over the budget at ss_hot and ss_cold; 125 at ss_hot run alone | 0.5 until 4c23dfa, 2.5 with the charge deck |
 | logic | tt | Icarus only, about 5 s | 0.5 |
 | planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
-| cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa | 10 over its 32 seeds |
+| cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa, 364 in the CI run on 80c7987 (278 run alone) | 10 over its 32 seeds |
 | quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
-| flow (logic through OpenROAD, planned) | slow and fast | not built | 20 |
+| flow (logic through OpenROAD) | slow and fast in one run | 1076 in the CI run on 80c7987 | 20 |
 
 The aim of 150 CPU minutes for what is built today is missed: 207 at best. Three attempts are
 recorded above (Cuts for a machine of two cores): the cheaper runs of every bench, which took the
