@@ -13,6 +13,8 @@ import threading
 import time
 from pathlib import Path
 
+from legpll import sim
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
@@ -47,8 +49,7 @@ def progress(text):
 
 
 def work_folder():
-    base = os.environ.get("SIGNOFF_DIR")
-    return Path(base) if base else ROOT / "build" / "flow"
+    return sim.command_folder("flow")
 
 
 def parse_report(text):

@@ -10,6 +10,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from legpll import sim
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "logic"
 RESET_BENCH = CASES / "reset_tb.sv"
@@ -28,8 +30,7 @@ def progress(text):
 
 
 def work_folder():
-    base = os.environ.get("SIGNOFF_DIR")
-    return Path(base) if base else ROOT / "build" / "logic"
+    return sim.command_folder("logic")
 
 
 def parse_reset_log(text):

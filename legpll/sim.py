@@ -26,6 +26,12 @@ BENIGN = re.compile(r"(?i)unrecognized parameter|unrecognised parameter|version|
 MISSING_NODE = re.compile(r"(?im)^.*\bIC on non-existent node\b.*$")
 
 
+def command_folder(name):
+    """The run folder of a bench that simulates no corner: signoff's, or build/NAME when run by hand."""
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) if base else ROOT / "build" / name
+
+
 class SimError(RuntimeError):
     """A simulation that did not give a usable result."""
 
