@@ -24,6 +24,8 @@ BENCHES = ["bias", "vco", "cp", "pfd", "preset", "div", "cal", "lockdet", "model
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*:?\s*(.*)$")
 TABLE_ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| ([^|]+?) \| (.*) \|$")
 MADE = re.compile(r"on (\d{4}-\d{2}-\d{2}) from commit (\w+)")
+CARRIED = re.compile(r"The rows of (.+?) were not run again; they are copied from the table as it stood, "
+                     r"made on (\d{4}-\d{2}-\d{2}) from commit (\w+)\.")
 
 
 def rows_of(log):
@@ -49,6 +51,18 @@ def kept_rows(table):
             kept.setdefault((crossing, bench), []).append((name, verdict, rest))
     made = MADE.search(text)
     return kept, made.groups() if made else None
+
+
+def carried_origins(table):
+    """The date and commit of the runs behind each bench whose rows a table had itself copied from an
+    earlier one, as its sentences on copied rows say."""
+    if not table.is_file():
+        return {}
+    origins = {}
+    for benches, date, commit in CARRIED.findall(" ".join(table.read_text().split())):
+        for bench in benches.split(", "):
+            origins[bench] = (date, commit)
+    return origins
 
 
 def run_one(config, crossing, corner, settings, bench, out, wl):
@@ -84,6 +98,7 @@ def main():
         list(pool.map(lambda job: run_one(args.config, *job, out, args.wl), jobs))
     # a bench not run here keeps its log's rows, or else the rows of the table as it stood
     kept, made = kept_rows(ROOT / args.table)
+    origins = carried_origins(ROOT / args.table)
     results = []
     carried = set()
     for crossing, _, _, _ in CROSSINGS:
@@ -105,9 +120,16 @@ def main():
              + (" with uncommitted changes under spice/ or benches/" if dirty else "")
              + f", wl = {args.wl}. Every figure comes from the schematic.", ""]
     if carried:
-        lines += ["The benches " + ", ".join(bench for bench in BENCHES if bench in chosen) + " ran for this table. The rows of "
-                  + ", ".join(bench for bench in BENCHES if bench in carried) + " were not run again; they are copied from the table as it stood"
-                  + (f", made on {made[0]} from commit {made[1]}" if made else "") + ".", ""]
+        lines += ["The benches " + ", ".join(bench for bench in BENCHES if bench in chosen) + " ran for this table."]
+        # group the copied benches by the run behind their rows, which an earlier copy keeps
+        groups = {}
+        for bench in BENCHES:
+            if bench in carried:
+                groups.setdefault(origins.get(bench, made), []).append(bench)
+        for origin, benches in groups.items():
+            lines.append("The rows of " + ", ".join(benches) + " were not run again; they are copied from the table as it stood"
+                         + (f", made on {origin[0]} from commit {origin[1]}" if origin else "") + ".")
+        lines.append("")
     lines += [
              "| crossing | from corner | set | what it crosses |", "|---|---|---|---|"]
     for crossing, corner, settings, about in CROSSINGS:

@@ -38,3 +38,18 @@ def test_rows_are_kept_by_crossing_and_bench(tmp_path):
 
 def test_no_table_keeps_nothing(tmp_path):
     assert crossings.kept_rows(tmp_path / "none.md") == ({}, None)
+
+
+def test_copied_rows_keep_the_run_behind_them(tmp_path):
+    path = tmp_path / "crossings.md"
+    path.write_text(TABLE.replace("Every figure comes from the schematic.\n", "Every figure comes from the schematic.\n\n"
+                                  "The benches cp ran for this table.\nThe rows of vco, model were not run again; they are "
+                                  "copied from the table as it stood, made on 2026-12-20 from commit 8deec15.\n"))
+    assert crossings.carried_origins(path) == {"vco": ("2026-12-20", "8deec15"), "model": ("2026-12-20", "8deec15")}
+    assert crossings.kept_rows(path)[1] == ("2026-12-23", "47ca39f")
+
+
+def test_a_table_that_copied_nothing_names_no_origin(tmp_path):
+    path = tmp_path / "crossings.md"
+    path.write_text(TABLE)
+    assert crossings.carried_origins(path) == {}
