@@ -13,7 +13,7 @@ from model import fit  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
 def measure_bench(corner):
-    source = f"model bench (benches/model.py) at {corner.name}, wl {corner.wl:g}"
+    source = f"model bench (benches/model.py) at {corner.name}, wl {corner.wl:g}, on {sim.commit_label()}"
     params = fit.fit(corner, source)
     params.to_json(corner.folder / "model_params.json")
     print(f"parameters in {corner.folder / 'model_params.json'}", file=sys.stderr, flush=True)

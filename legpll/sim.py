@@ -301,6 +301,21 @@ def bench_setup(bench, config=CONFIG):
     return [corner["name"] for corner in corners], list(benches[0]["cell"])
 
 
+def commit_label():
+    """The commit of the tree a run is made in, for the record of the run; a copy outside git or a git that
+    can't tell gives a label that says so rather than an error, since planted-fault copies run the benches."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    if not head:
+        return "a tree outside git"
+    return f"commit {head} with changes" if changed else f"commit {head}"
+
+
 def tree_state(paths):
     """The commit at HEAD and which of the paths differ from it; a git that can't tell is an error."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)

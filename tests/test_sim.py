@@ -1,5 +1,6 @@
 """Tests of the bench runner's own parts."""
 
+import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -230,3 +231,12 @@ def test_core_slots_hold_runs_to_their_count(tmp_path, monkeypatch):
     with ThreadPoolExecutor(2) as pool:
         list(pool.map(lambda name: sim.run(corner.part(name), DECK, name, outputs=["out.dat"]), ["one", "two"]))
     assert (tmp_path / "trace").read_text().split() == ["start", "end", "start", "end"]
+
+
+def test_commit_label_names_the_commit_or_says_there_is_none(tmp_path, monkeypatch):
+    label = sim.commit_label()
+    print(label)
+    assert re.fullmatch(r"commit [0-9a-f]{7,}( with changes)?", label)
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    assert sim.commit_label() == "a tree outside git"
