@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area \
+.PHONY: all setup check-tools netlists test loop power loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -128,3 +128,8 @@ flow: $(STAMP)
 
 area: $(STAMP)
 	$(PYTHON) scripts/area_table.py --flow $(FLOW_RECORD)
+
+# the supply power of each analog block in lock at 3.2 GHz at tt, from the loop bench's locked start, outside CI;
+# needs the loop bench's tt run (make loop) and writes doc/power.md
+power: $(STAMP)
+	$(PYTHON) scripts/power_table.py
