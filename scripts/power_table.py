@@ -374,8 +374,8 @@ def document(record):
         "",
         f"The {top} takes {percent(top_mw, block_sum):.0f} % of the power, and with the V-I stage that feeds it "
         f"the oscillator takes {percent(oscillator, block_sum):.0f} %. {agreement} That figure comes from the loop "
-        f"bench's run at {record['corner']} in `{record['loop_run']}`, whose leaf cells were checked against this "
-        "tree's.",
+        f"bench's run at {record['corner']} in `{record['loop_run']}`. The loop bench records no commit, so its "
+        "leaf cells were checked against those of this run's tree.",
         "",
         "## How the figures are taken",
         "",
