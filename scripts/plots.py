@@ -1,5 +1,6 @@
-"""Tuning curves, lock transient and phase noise at tt, from the last sign-off or bench runs."""
+"""Tuning curves, lock transient, phase noise and the model's cold start at tt, from the last sign-off or bench runs."""
 
+import argparse
 import json
 import re
 import sys
@@ -102,11 +103,81 @@ def phase_noise():
     print(f"wrote {path} from {folder}")
 
 
+def model_cold_start(folder, n=8):
+    """The model bench's cold start at N = n without overrides: its result and its job, from the run folder."""
+    for jobs_file in sorted((folder / "coldstart").glob("run*/jobs.json")):
+        results_file = jobs_file.with_suffix(".results.json")
+        if not results_file.is_file():
+            raise SystemExit(f"{jobs_file} has no results beside it")
+        jobs, results = json.loads(jobs_file.read_text()), json.loads(results_file.read_text())
+        if len(jobs) != len(results):
+            raise SystemExit(f"{results_file} holds {len(results)} results for {len(jobs)} jobs")
+        for job, result in zip(jobs, results):
+            if job.get("n") == n and job.get("band_override") is None and job.get("trim_override") is None:
+                return result
+    raise SystemExit(f"{folder}/coldstart holds no cold start at N = {n} without overrides")
+
+
+def cold_start():
+    folder = run_folder("model")
+    source = json.loads((folder / "model_params.json").read_text())["source"]
+    commit = re.search(r"\bon (commit \w+( with changes)?)", source)
+    if not commit:
+        raise SystemExit(f"{folder}/model_params.json names no commit ({source}): run 'make bench-model' again")
+    result = model_cold_start(folder)
+    if result["problems"] or not result["locked"] or result["cal_fail"]:
+        raise SystemExit(f"the model's cold start at N = 8 did not lock cleanly: {result['problems'][:1]}")
+    trace = result["trace"]
+    period = result["lock_time_s"] / next(index + 1 for index, state in enumerate(trace["state"]) if state == "LOCKED")
+    time = (np.arange(len(trace["vctrl"])) + 1) * period * 1e6
+
+    fig, axis = plt.subplots(figsize=(5.5, 4))
+    axis.plot(time, trace["vctrl"], linewidth=1.0, color="black")
+
+    # shade each state and name it above the plot
+    labels = {"BIAS": "bias", "PRESET": "preset", "BAND": "band\nsearch", "GAIN": "gain", "TRIM": "trim",
+              "TRACK": "track", "LOCKED": "lock"}
+    begin = 0
+    spans = []
+    for index in range(1, len(time) + 1):
+        if index == len(time) or trace["state"][index] != trace["state"][begin]:
+            spans.append((trace["state"][begin], time[begin] - period * 1e6, time[index - 1]))
+            begin = index
+    shaded = 0
+    for state, start, stop in spans:
+        if state == "TRIM":
+            axis.axvline(stop, color="0.4", linestyle=":", linewidth=0.8)
+            axis.text(stop, 0.515, "trim", fontsize=7, ha="center", va="center", backgroundcolor="white")
+            continue
+        axis.axvspan(start, stop, color="0.88" if shaded % 2 else "0.95", zorder=0, linewidth=0)
+        axis.text((start + stop) / 2, 0.50, labels.get(state, state.lower()), fontsize=7, ha="center", va="center")
+        shaded += 1
+    axis.axvline(result["lock_time_s"] * 1e6, color="0.4", linestyle="--", linewidth=0.8)
+    axis.set_xlim(0, time[-1])
+    axis.set_ylim(0, 0.54)
+    axis.set_xlabel("time from reset (us)")
+    axis.set_ylabel("vctrl (V)")
+    axis.set_title(f"Cold start at tt, N = 8, from the model: band {result['band']}, trim {result['trim']}, "
+                   f"lock at {result['lock_time_s'] * 1e6:.2f} us\nmodel bench (benches/model.py) on "
+                   f"{commit[1]}, logic in Icarus", fontsize=9)
+    fig.tight_layout()
+    path = OUT / "cold_start_model.png"
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    print(f"wrote {path} from {folder}")
+
+
+PLOTS = {"tuning_curves": tuning_curves, "lock_transient": lock_transient, "phase_noise": phase_noise,
+         "cold_start": cold_start}
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plots", nargs="*", choices=[[]] + list(PLOTS), help="plots to make (default: all)")
+    arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
-    phase_noise()
+    for name in arguments.plots or PLOTS:
+        PLOTS[name]()
     return 0
 
 
