@@ -1425,3 +1425,27 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   at 25 ps of uncertainty, so the run was stopped there. The pin layers swapped between the sides
   (`IO_PLACER_H = M5`) stopped the pin placer (PPL-0045), which gives no figure. The setup slack of
   448 ps, about a fifth of the period, leaves no plausible floorplan slip that breaks setup.
+
+## Power by block
+
+`make power` (`scripts/power_table.py`) meters each block of the whole loop on transistors at tt and
+writes `doc/power.md`. These were met while it was built, all on the schematic at tt with `wl = 2`.
+
+- The first run released `hold` at 6 ns, where the loop bench's alignment runs release it. The
+  devices' internal nodes start at zero under `uic`, and the pump's wide devices pull the amplifier's
+  `ctl` to ground for about 15 ns, as the loop bench's ten-cycle run also shows. Released in that
+  state, the pump drew 0.41 to 0.47 mW for three reference cycles and pushed fb 85 ps late, where it
+  stayed 30 ns later. `hold` now stays high until 23.5 ns, and the window holds fb 7 to 10 ps late.
+- ngspice refuses `.ic` on a device's internal node (`n1#di`, "IC on non-existent node"), so those
+  nodes can't be started settled, and the wait for `ctl` is paid in every run.
+- The same first run, 38 ns long and made beside the loop bench on the same two cores, stopped with
+  "timestep too small" after 233 CPU seconds, and the retry with `trtol=1` took 420 more. The
+  stalled attempt's log was overwritten by the retry, so the cause was not traced. The final deck
+  ran at the default step control in 269 and 278 CPU seconds in two runs, close to its budget of
+  5 CPU minutes, and a stall there would take it over.
+- The check that the loop bench's run simulated the tree's cells first reported `cp_pump` changed,
+  because the sign-off's copy of the cells drops comments and moves `.nodeset` to the top of the
+  subcircuit. Each subcircuit's lines are now compared sorted.
+- The pump's row is still falling in the window, by 1.1 % from the first cycle to the last, as
+  `ctl` settles towards the 0.3286 V that the loop bench's settling run ends at. The sum of the
+  blocks is 0.23 % above the loop bench's figure, which is taken later after its own release.
