@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area \
+.PHONY: all setup check-tools netlists test loop loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area datasheet \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -60,6 +60,10 @@ signoff: $(STAMP)
 
 readme-table: $(STAMP)
 	$(PYTHON) scripts/readme_table.py build/signoff/legpll/report.json README.md
+
+# the datasheet's corner table from the same run, and its area and power tables from their notes
+datasheet: $(STAMP)
+	$(PYTHON) scripts/datasheet_table.py build/signoff/legpll doc/datasheet.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 # CROSSING_BENCHES (for example cp,bias,pfd,preset) runs those alone and keeps the others' rows

@@ -1,0 +1,198 @@
+# legpll datasheet
+
+legpll is an integer-N charge-pump PLL for the clock and strobe paths of a DRAM interface PHY. It
+multiplies a 400 MHz reference by N = 8, 9 or 10 and gives 3.2, 3.6 or 4.0 GHz on four quadrature
+outputs, with a loop bandwidth of 6 MHz, from a 0.7 V supply. It is designed on the ASAP7 FinFET
+kit (predictive models) and is pre-layout: every analog block is a transistor-level SPICE
+subcircuit, and only the calibration logic has been placed and routed.
+
+The loop is a charge pump with current stealing-injecting (CSI) correction, a passive second-order
+filter and a four-stage pseudo-differential ring oscillator with a 4-bit capacitor band bank on
+every ring node. The divider is a TSPC 2/3 prescaler with a program counter of 4 and a swallow of
+0 to 2. A sequencer on the reference clock powers up the bias, presets the filter, picks the band by
+counting oscillator cycles, measures the oscillator gain between two preset control voltages, trims
+the pump current so that the bandwidth stays near 6 MHz, and then releases the loop and reports
+lock.
+
+```
+ ref 400M -+--------> PFD --up/dn--> CP (CSI) --icp--> LPF --vctrl--> VCO ring, bank on all 8 nodes --+--> outbuf x4 --> ck0/90/180/270
+           |          ^  ^ hold      ^ trim[3:0]       ^ c1, vctrl <-- vpreset (pre, psel)  ^ band, hold|    (20 fF stub each)
+           |          | fb           | icp_ref                                              | ivco_ref | tap (dummies on the rest)
+           |          +--- divider N = 8 + s: TSPC 2/3, program counter 4, swallow 0..2 <-------------+
+           |                   +-- tap --> calcount (11-bit count of VCO cycles while calen) --> calq
+           +--> lockdet: two sampling flops, window ldsel[1:0] --> early, late
+           |    bias: beta multiplier (start-up, ivco_ref) and VDD/R reference (icp_ref)
+           +--> logic: sequencer, band search, gain count, trim, lock and sticky loss of lock, registers
+```
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply `vdd` | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | -40 | 25 | 105 | C |
+| reference frequency | | 400 | | MHz |
+| feedback division N | 8 | | 10 | |
+| output frequency | 3.2 | | 4.0 | GHz |
+| load on each output | | 20 | | fF (clock-spine stub) |
+| control voltage in lock | 0.27 | | 0.43 | V |
+
+The reference must be a clean square wave of the supply's swing. Each quadrature output is designed
+to drive one clock-spine stub of 20 fF. The outputs are CMOS levels between `vss` and `vdd`.
+
+## Pins
+
+The IP is the analog top level `pll` (`spice/pll.sp`) and the logic `legpll_logic` (`logic/`). The
+pins that you connect are listed first. The rest connect the two parts to each other inside the IP.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 0.7 V supply and ground, shared by the analog blocks and the logic |
+| `ref` | in | 1 | 400 MHz reference, also the logic's clock `clk` |
+| `rst_n` | in | 1 | asynchronous reset of the logic, active low |
+| `pd` | in | 1 | power-down, active high, to the bias and the logic |
+| `addr`, `wdata`, `we` | in | 4, 8, 1 | register port, written on the rising edge of `ref` |
+| `rdata` | out | 8 | register read data, one cycle after `addr` |
+| `ck0`, `ck90`, `ck180`, `ck270` | out | 1 each | quadrature outputs |
+| `lock` | out | 1 | asserted in LOCKED |
+| `lol` | out | 1 | sticky loss of lock |
+| `cal_fail` | out | 1 | calibration failed, codes held and the pump idle |
+
+| internal net | from | to | function |
+|---|---|---|---|
+| `hold` | logic | PFD, V-I stage | holds both PFD flip-flops reset (pump idle) and bypasses the oscillator's gate filters |
+| `pre`, `psel[1:0]` | logic | preset | connects the 0.25, 0.35 or 0.45 V tap to the filter |
+| `band[3:0]` | logic | oscillator | band code, 15 the fastest |
+| `trim[3:0]` | logic | pump | pump current 20 uA x 1.076^trim |
+| `nsel[1:0]` (`s1`, `s0`) | logic | divider | swallow s, N = 8 + s |
+| `calen`, `calq[10:0]` | logic, counter | counter, logic | oscillator cycle count over a window |
+| `ldsel[1:0]` | logic | lock detector | window code |
+| `early`, `late` | lock detector | logic | phase error outside the window |
+
+## Start-up sequence
+
+After `rst_n` is released, the sequencer runs from BIAS without any register access, and `lock`
+is asserted about 1000 reference cycles later (row `lock_time` in the results below gives the
+model's figure at each corner). Each state lasts a fixed count of reference
+cycles and drives the analog controls as below.
+
+| code | state | cycles | `hold` | `pre` | `psel` | action |
+|---|---|---|---|---|---|---|
+| 0 | BIAS | 100 | 1 | 0 | 0 | bias, the oscillator's gate filters (bypassed) and the pump amplifier settle |
+| 1 | PRESET | 80 | 1 | 1 | 0 | filter preset to the 0.25 V tap |
+| 2 | BAND | 4 x 42 | 1 | 1 | 0 | binary band search, 8 settle, 32 count and 2 read cycles a step |
+| 3 | GAIN | 2 x 226 | 1 | 1 | 1, then 0 or 2 | two gain counts, 64 settle, 160 count and 2 read cycles each |
+| 4 | TRIM | 1 | 1 | 1 | 1 | trim from the count difference |
+| 5 | TRACK | 40, then up to 1960 | 1, then 0 | 1, then 0 | 1 | preset to 0.35 V, then the loop runs |
+| 6 | LOCKED | | 0 | 0 | 1 | `lock` asserted |
+| 7 | CAL_FAIL | | 1 | 1 | 1 | codes held, pump idle, filter parked at 0.35 V |
+
+The band search keeps the fastest band whose count at the 0.25 V tap is at most 32 N less 3.5 %.
+The gain is counted at the 0.35 V tap and at the tap on the side of lock, and the trim is the code
+that brings the count difference times 1.076^trim / N nearest the target in register TARGET.
+
+LOCKED is entered after 32 consecutive reference cycles with neither `early` nor `late`. Four
+consecutive flagged cycles drop `lock`, set `lol` and return to TRACK without a preset. `lol` stays
+set until you write a 1 to its status bit.
+
+The sequence ends in CAL_FAIL when the slowest band is too fast at the 0.25 V tap, when the fastest
+band is too slow at the 0.45 V tap, or when TRACK sees no lock within 2000 cycles. The codes are held
+and `hold` stays high until you restart the sequence.
+
+To change N, write NSEL. The sequence restarts from PRESET and relocks without setting `lol`. Writing
+1 to CTRL recalibrates at the same N. While `pd` is high the sequencer stays in BIAS with `hold` high,
+and when `pd` falls the whole sequence runs again.
+
+## Registers
+
+Every register resets to the value shown. Reads return 0 at unused addresses.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x0 | NSEL | [1:0] | read, write | 0 | swallow s, N = 8 + s, stored as 2 when 3 is written; a write restarts from PRESET |
+| 0x1 | CTRL | [0] | write | 0 | a written 1 restarts from PRESET (recalibrate), reads as 0 |
+| 0x2 | BAND_OVR | [7] enable, [3:0] band | read, write | 0 | band used instead of the search, from the next PRESET on |
+| 0x3 | TRIM_OVR | [7] enable, [3:0] trim | read, write | 0 | trim used instead of the computed one, from the next TRIM on |
+| 0x4 | LDSEL | [1:0] | read, write | 1 | lock-detector window |
+| 0x5 | TARGET | [7:0] | read, write | 77 | trim target in quarter counts |
+| 0x6 | STATUS | [0] lock, [1] lol, [2] cal_fail, [6:4] state | read, a written 1 clears bit 1 | 0 | sequencer status |
+| 0x7 | CODES | [7:4] trim, [3:0] band | read | 0x88 | codes in use |
+| 0x8 | COUNT_LO | [7:0] | read | 0 | last count, low byte |
+| 0x9 | COUNT_HI | [2:0] | read | 0 | last count, high bits |
+| 0xA | DIFF_LO | [7:0] | read | 0 | gain count difference, low byte |
+| 0xB | DIFF_HI | [2:0] | read | 0 | gain count difference, high bits |
+
+Overrides take effect at the next calibration, so write BAND_OVR or TRIM_OVR and then CTRL. The
+default lock-detector window (LDSEL 1) stays quiet at 15 ps of static phase error and trips by
+60 ps at every corner.
+
+## Results
+
+The table gives every row of the specification at each corner, with the doubled wire loads
+(`wl = 2`) that stand in for layout. The corners are tt (0.70 V, 25 C), ss_hot and ss_cold
+(0.665 V, 105 C and -40 C, passives 20 % high) and ff_hot and ff_cold (0.735 V, 105 C and -40 C,
+passives 20 % low). A row held at typical alone shows its figure under tt. The source column says
+whether the figure comes from the schematic, from the edge-by-edge model fitted to the schematic's
+block runs, or from the logic. The closed loop on transistors is judged in two runs, a settling
+run with a behavioural oscillator and divider fitted at the corner and ten reference cycles on
+transistors alone started in lock. Jitter is an estimate from the oscillator's impulse sensitivity
+function and the devices' `.noise`, because ngspice's devices are silent in transient.
+
+<!-- corners begin -->
+<!-- corners end -->
+
+## Plots
+
+The oscillator's bands at tt over the control range (schematic, oscillator bench):
+
+![Oscillator bands at tt](plots/tuning_curves_tt.png)
+
+The settling run at tt after a 100 ps reference step (schematic pump, detector, filter and bias
+around the behavioural oscillator and divider fitted at tt):
+
+![Lock transient at tt](plots/lock_transient_tt.png)
+
+A cold start of the logic around the model at N = 8 and tt, with the band search, the gain counts
+and the trim before the loop is released:
+
+![Cold start at tt](plots/cold_start_model.png)
+
+The closed-loop phase noise by source at tt, N = 8 (an estimate from simulated sensitivities and
+device noise on the schematic, with the reference taken as noiseless):
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+The logic's routed layout from the kit's stock OpenROAD flow, metals M1 to M7:
+
+![Routed logic](plots/flow_layout.png)
+
+## Area
+
+Nothing analog is drawn, so each analog block's area is estimated from its devices by the rule in
+the area note ([area.md](area.md)). The logic's area is its die from the stock flow.
+
+<!-- area begin -->
+<!-- area end -->
+
+## Power
+
+<!-- power begin -->
+<!-- power end -->
+
+<!-- logic power begin -->
+<!-- logic power end -->
+
+## What was not simulated
+
+- Layout parasitics of the analog blocks. The wire loads stated in every block are doubled
+  (`wl = 2`) in place of extraction, and only the logic is placed, routed and extracted.
+- The reference's own phase noise and jitter. The jitter estimate takes the reference as
+  noiseless, so the reference's noise inside the loop bandwidth adds to it.
+- Supply noise and supply ripple. Every run uses an ideal supply.
+- Random device noise in transient. ngspice's devices are silent in transient, so jitter and phase
+  noise are estimates from `.noise` and the impulse sensitivity function.
+- Mismatch beyond the two fixed-seed runs of the pump and of the ring with its output buffers.
+- A whole cold start on transistors. Cold start, calibration and lock time come from the model,
+  and the transistor loop starts from the codes that calibration picks.
+- The logic together with the transistors. The logic runs around the model in Icarus, and the
+  transistor loop is driven by fixed codes.

@@ -1,0 +1,4 @@
+# Note
+
+| block | area |
+|---|---|

@@ -1,0 +1,3 @@
+# Note
+
+No table here, from the run on commit abc1234.
