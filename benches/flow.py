@@ -169,11 +169,12 @@ def flow_command(home, work, cores, *targets):
             f"NUM_CORES={cores}", *targets]
 
 
-def run_flow(home, work, cores, log):
-    """The whole stock flow, its console into a log, each stage named as it ends."""
+def run_flow(home, work, cores, log, *targets):
+    """The stock flow, whole or up to the given targets, its console into a log, each stage named as it
+    ends."""
     # Yosys's abc can hang under a long TMPDIR, so the flow gets a short one
     environment = dict(os.environ, TMPDIR="/tmp")
-    command = flow_command(home, work, cores)
+    command = flow_command(home, work, cores, *targets)
     with open(log, "w") as output:
         output.write(" ".join(command) + "\n")
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -22,6 +22,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# pins on the edges that face their neighbours
+export IO_CONSTRAINTS = $(FLOW_DESIGN_DIR)/pins.tcl
+
 # hold repair aims 20 ps past the fast corner's requirement
 export HOLD_SLACK_MARGIN = 20
 
