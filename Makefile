@@ -5,7 +5,7 @@ JOBS ?= 4
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/legpll.toml
-BENCHES := vco quad cp cp_mc bias pfd preset div cal lockdet model noise logic flow
+BENCHES := vco quad quad_mc cp cp_mc bias pfd preset div cal lockdet model noise logic flow
 STAMP := build/.setup
 
 export PYTHONPATH := $(CURDIR)

@@ -170,8 +170,9 @@ def band_overlap_pct(f_low, f_high):
     return float(worst)
 
 
-def quad_error(edges, ring_period):
-    """Worst error of the four successive spacings ck0-ck90-ck180-ck270-ck0 against a quarter period.
+def quad_spacings(edges, ring_period):
+    """Signed error of each of the four successive spacings ck0-ck90-ck180-ck270-ck0 against a quarter
+    period (positive: the spacing is long), each the mean over every cycle but the first and last.
 
     edges holds the rising edges of ck0, ck90, ck180 and ck270, in that order.
     """
@@ -181,11 +182,19 @@ def quad_error(edges, ring_period):
     if any(phase.size < 3 for phase in edges):
         raise MeasureError("each phase needs three or more edges")
     quarter = ring_period / 4
-    worst = 0.0
+    errors = np.zeros(4)
     for phase in range(4):
         start, stop = edges[phase], edges[(phase + 1) % 4]
         spacing = edge_offsets(start, stop)
         # the next phase's edge falls a quarter period after this one, not before it
         spacing = np.where(spacing < 0, spacing + ring_period, spacing)
-        worst = max(worst, abs(float(np.mean(spacing[1:-1])) - quarter))
-    return worst
+        errors[phase] = float(np.mean(spacing[1:-1])) - quarter
+    return errors
+
+
+def quad_error(edges, ring_period):
+    """Worst error of the four successive spacings ck0-ck90-ck180-ck270-ck0 against a quarter period.
+
+    edges holds the rising edges of ck0, ck90, ck180 and ck270, in that order.
+    """
+    return float(np.max(np.abs(quad_spacings(edges, ring_period))))

@@ -146,6 +146,38 @@ def variant_netlist(text, offsets, suffix):
     return "\n\n".join(parts) + "\n"
 
 
+def instance_copies(text, parent, cells):
+    """The subcircuits of text with every instance of the named cells inside parent pointed at a copy
+    of its own, named CELL_INSTANCE; returns (netlist text, copy names in netlist order).
+
+    A draw keyed by the copy's name then differs from instance to instance, while a cell that is not
+    named keeps its own name and draw. A named cell that parent never instances fails, as does a copy
+    whose name is taken.
+    """
+    found = subckts(text)
+    require(found, [parent, *cells])
+    copies, counts, lines = {}, {cell: 0 for cell in cells}, []
+    for line in joined_lines(found[parent]):
+        code = line.split("$", 1)[0].split()
+        named = [index for index, word in enumerate(code) if index and word in found]
+        if code and code[0][0] in "Xx" and named and code[named[-1]] in counts:
+            cell = code[named[-1]]
+            copy = f"{cell}_{code[0].lower()}"
+            if copy in found or copy in copies:
+                raise MismatchError(f"the copy {copy} of {cell} has a name that is already taken")
+            body = with_offsets(found[cell], {}, {cell: copy})
+            copies[copy] = re.sub(rf"(?im)^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{copy}", body)
+            counts[cell] += 1
+            code[named[-1]] = copy
+            line = " ".join(code)
+        lines.append(line)
+    unused = [cell for cell, count in counts.items() if not count]
+    if unused:
+        raise MismatchError(f"{parent} holds no instance of {', '.join(unused)}")
+    found[parent] = "\n".join(lines)
+    return "\n\n".join([*found.values(), *copies.values()]) + "\n", list(copies)
+
+
 def seeded_netlist(text, cells, seed):
     """The subcircuits of text renamed with the seed's name, and the transistors of those named in
     cells with their draw; returns (netlist text, {cell: {device: offset}})."""

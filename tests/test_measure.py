@@ -184,6 +184,19 @@ def test_quad_error_sees_one_late_output(late):
     assert measure.quad_error(four_phases(period, shifts), period) == pytest.approx(6e-12, abs=1e-15)
 
 
+@pytest.mark.parametrize("late", range(4))
+def test_quad_spacings_sign_the_spacings_around_a_late_output(late):
+    period = 312.5e-12
+    shifts = [0.0] * 4
+    shifts[late] = 6e-12
+    errors = measure.quad_spacings(four_phases(period, shifts), period)
+    print(errors)
+    expected = np.zeros(4)
+    expected[(late - 1) % 4] = 6e-12
+    expected[late] = -6e-12
+    assert errors == pytest.approx(expected, abs=1e-15)
+
+
 def test_quad_error_of_exact_quadrature_is_zero():
     period = 312.5e-12
     assert measure.quad_error(four_phases(period, [0] * 4), period) == pytest.approx(0, abs=1e-15)

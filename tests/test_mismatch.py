@@ -1,11 +1,14 @@
 """Threshold draws of the mismatch runs"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from legpll import mismatch
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CELL = """* test cell
 .subckt pair vdd vss a b
@@ -95,3 +98,63 @@ def test_a_cell_that_is_missing_or_repeated_fails():
         mismatch.seeded_netlist(repeated, ["pair"], "mc01")
     with pytest.raises(mismatch.MismatchError, match="no subcircuit"):
         mismatch.seeded_netlist("* nothing here\n", ["pair"], "mc01")
+
+
+# per-instance copies
+TWICE = CELL.replace("X1 vdd vss a b pair", "X1 vdd vss a b pair\nX2 vdd vss c d pair $ second pair")
+
+
+def test_every_instance_gets_a_copy_with_a_draw_of_its_own():
+    copied, copies = mismatch.instance_copies(TWICE, "top", ["pair"])
+    print(copied)
+    assert copies == ["pair_x1", "pair_x2"]
+    assert "X1 vdd vss a b pair_x1" in copied and "X2 vdd vss c d pair_x2" in copied
+    text, drawn = mismatch.seeded_netlist(copied, copies, "mc01")
+    assert ".subckt pair_x1_mc01 vdd vss a b" in text and ".subckt pair_x2_mc01 vdd vss a b" in text
+    assert "X2 vdd vss c d pair_x2_mc01" in text
+    assert drawn["pair_x1"]["N1"] != drawn["pair_x2"]["N1"]
+    assert drawn["pair_x1"]["N2"] != drawn["pair_x2"]["N2"]
+    for copy in copies:
+        for offset in drawn[copy].values():
+            assert f"delvtrand={offset:.6e}" in text
+    original = mismatch.subckts(text)["pair_mc01"]
+    assert "delvtrand" not in original
+
+
+def test_a_copy_keeps_its_cell_devices_and_loads():
+    copied, _ = mismatch.instance_copies(TWICE, "top", ["pair"])
+    found = mismatch.subckts(copied)
+    assert mismatch.devices(found["pair_x2"]) == mismatch.devices(found["pair"])
+    assert "Cb b vss 1f" in found["pair_x2"]
+    assert found["pair_x2"].rstrip().endswith(".ends pair_x2")
+
+
+def test_copies_draw_every_ring_cell_bank_and_buffer_apart():
+    cells = ("vco_cell", "vco_bank", "outbuf", "vco_vi")
+    text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("vco", *cells))
+    copied, copies = mismatch.instance_copies(text, "vco", cells[:3])
+    print(", ".join(copies))
+    assert len(copies) == 4 + 8 + 8
+    _, drawn = mismatch.seeded_netlist(copied, copies, "mc01")
+    offsets = [offset for copy in copies for offset in drawn[copy].values()]
+    assert len(offsets) == 4 * 8 + 8 * 13 + 8 * 4
+    assert len(set(offsets)) == len(offsets)
+
+
+def test_the_pump_run_draws_as_before():
+    # first device of each of the pump run's cells under mc28, its worst draw
+    pinned = {"bias": ("Npdp", -0.002609398237798554), "cp_pump": ("Nref", 0.008410238300343978),
+              "cp_amp": ("Nbn", -0.00954348265211421)}
+    text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("bias", "cp_pump", "cp_amp"))
+    _, drawn = mismatch.seeded_netlist(text, list(pinned), "mc28")
+    for cell, (device, volts) in pinned.items():
+        assert drawn[cell][device] == pytest.approx(volts, rel=1e-12)
+
+
+def test_copies_that_cannot_be_made_fail():
+    with pytest.raises(mismatch.MismatchError, match="no instance of pair"):
+        mismatch.instance_copies(CELL.replace("X1 vdd vss a b pair", "Rx a b 1k"), "top", ["pair"])
+    with pytest.raises(mismatch.MismatchError, match="already taken"):
+        mismatch.instance_copies(TWICE + "\n.subckt pair_x2 a\n.ends pair_x2\n", "top", ["pair"])
+    with pytest.raises(mismatch.MismatchError, match="no subcircuit ring"):
+        mismatch.instance_copies(TWICE, "ring", ["pair"])
