@@ -1118,7 +1118,7 @@ figures.
 | logic | tt | Icarus only, about 5 s | 0.5 |
 | planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
 | cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa, 364 in the CI run on 80c7987 (278 run alone) | 10 over its 32 seeds |
-| quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
+| quad_mc (quadrature mismatch) | tt | 318 on fdfcda2 (351 with other work on the machine) | 15 over its 32 seeds |
 | flow (logic through OpenROAD) | slow and fast in one run | 1076 in the CI run on 80c7987 | 20 |
 
 The aim of 150 CPU minutes for what is built today is missed: 207 at best. Three attempts are
@@ -1425,3 +1425,19 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   at 25 ps of uncertainty, so the run was stopped there. The pin layers swapped between the sides
   (`IO_PLACER_H = M5`) stopped the pin placer (PPL-0045), which gives no figure. The setup slack of
   448 ps, about a fifth of the period, leaves no plausible floorplan slip that breaks setup.
+
+## Quadrature mismatch run
+
+The mismatch run `quad_mc` draws every transistor of the ring cells, banks and output buffers over
+32 seeds in band 7 at 3.2 GHz (oscillator note, Quadrature mismatch run). It met the 4 ps row at
+its first run, 2.298 ps at mc18 (signoff sim quad_mc at tt on fdfcda2, schematic, 318 CPU s).
+
+- `legpll.mismatch` refused a cell instanced more than once, because a device's draw is keyed by
+  its cell and name, so all four ring stages would have carried the same offsets. The fix gives
+  each instance in `vco` a copy of its cell named after the instance (`instance_copies`), and the
+  draw is keyed by the copy. A cell instanced once keeps its own name and key, so the pump run's
+  draws are unchanged, and a test pins three of them at mc28.
+- Tried and dropped: four seeds in one deck, as the pump run puts its seeds in one sweep (scratch,
+  tt). It took 43.6 s of CPU against 9.2 s for one seed alone, 18 % more a seed, with the same
+  3011 time points set by the 1 ps step ceiling, and the spacings agreed within 1e-5 ps. Each seed
+  now runs in a deck of its own.

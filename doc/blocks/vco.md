@@ -268,6 +268,65 @@ The quadrature bench gives `quad_error_ps` = 0.0014 ps at tt (`wl = 1`), worst o
 that reach 3.2 GHz. The error stays this small because every ring node carries the same bank and
 buffer, and the prescaler sits behind the tap buffer.
 
+## Quadrature mismatch run
+
+The mismatch run (`quad_mc`, tt only) holds the quadrature outputs to the specification's 4 ps with
+a threshold offset on the ring's devices. Every transistor of the four ring cells, the eight band
+banks and the eight output buffers (the four outputs, the divider tap and the three dummies) gets a
+`delvtrand` drawn with a sigma of 10 mV over the square root of its fins. Each instance has a draw of
+its own. Before the draw the bench gives every instance a copy of its cell named after the instance
+(for example `vco_cell_xstage1` or `outbuf_xbuf90`), and a device's draw is keyed by the seed, the
+copy and the device. The V-I stage and the bias feed the four stages alike through `vtail`, and the
+prescaler sits behind the tap buffer, so these carry no draw. The 32 seeds are mc01 to mc32, the
+names of the pump mismatch run, and a seed gives the same draw whenever you run it.
+
+The run uses band 7, the band that the logic's cold start keeps for N = 8 at tt (model bench in the
+CI run on 80c7987, lock at 0.3532 V, and the noise bench picks the same band). Of the four bands
+that reach 3.2 GHz, band 7 also has its control voltage nearest the middle of 0.25 to 0.45 V (the
+quadrature bench puts bands 5 to 8 at 0.440, 0.391, 0.353 and 0.276 V). The bench first runs three
+undrawn oscillators at 0.25, 0.35 and 0.45 V in one deck and sets the control where the line
+between the two points around 3.2 GHz meets it. At tt they read 2.951, 3.193 and 3.434 GHz, which
+gives 0.3528 V.
+
+Each seed then runs in a deck of its own (`benches/quad_mc.sp`) with the quadrature bench's
+oscillator, bias, code drivers, prescaler and 20 fF stubs, for 3.0 ns at a 1 ps step. The rising
+edges after 1.5 ns give the four spacings from `ck0` to `ck90`, `ck180`, `ck270` and back to `ck0`,
+each averaged over the cycles read and compared with a quarter of that seed's own period, with the
+measurement of the quadrature bench. A seed's figure is the worst of its four spacing errors, and
+`quad_error_ps` is the worst over the seeds. `sigma_ps` is the standard deviation of all 128 signed
+spacing errors. In a 6 ns scratch run of mc03 every spacing came within 0.005 ps of its value from
+3 to 6 ns by the third cycle (1.17 ns), so the 1.5 ns settling of the quadrature bench is kept.
+
+| figure | value |
+|---|---|
+| `quad_error_ps` | 2.298 ps at mc18 (`worst_seed` 18), against 4 ps |
+| next worst seeds | mc30 2.254 ps, mc31 2.131 ps, mc16 2.082 ps |
+| `sigma_ps` | 0.911 ps |
+| frequency of the seeds | 3.191 to 3.208 GHz |
+| CPU | 318 s (user plus sys of `signoff sim`), about 9 s a seed and 34 s for the control |
+
+These figures come from the schematic (`signoff sim signoff/legpll.toml quad_mc --corner tt` on
+fdfcda2, `wl = 2`). An earlier run of the same code read the same figures in 351 s with other work
+on the machine.
+
+### What sets the error
+
+The output buffers set most of it. Scratch runs of the bench's deck and code of fdfcda2, each with one group
+of the seed's draws, gave these worst spacing errors (ps):
+
+| seed | ring cells | banks | buffers | all drawn |
+|---|---|---|---|---|
+| mc18 | 0.272 | 0.025 | 2.232 | 2.298 |
+| mc30 | 0.269 | 0.015 | 1.998 | 2.254 |
+| mc24 | 0.743 | 0.003 | 1.357 | 1.846 |
+
+A one-sigma offset on a single device of the `ck0` buffer moved its rising edge by 0.69 ps for
+`Ninn` (4 fins), 0.15 ps for `Noutp`, 0.10 ps for `Ninp` and 0.02 ps for `Noutn` (scratch runs, the
+undrawn oscillator read 0.000 ps). The first stage trips on the ring's reduced swing, so the
+pull-down's threshold moves the trip point along a slow edge. A spacing is the difference of two
+buffers, which gives about 1.0 ps of sigma from the buffers alone against the 0.91 ps drawn. If
+more margin is needed, a wider first stage is where it comes from.
+
 ## Failures met
 
 | run | failure | cause | fix |
