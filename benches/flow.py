@@ -202,11 +202,11 @@ def run_flow(home, work, cores, log, *targets):
         raise BenchError(f"the flow stopped with status {status}, see {log}")
 
 
-def run_report(home, work, cores, log):
+def run_report(home, work, cores, log, recheck=False):
     """The report script on the final layout, with the typical corner added for power."""
     command = flow_command(home, work, cores, "run", f"RUN_SCRIPT={REPORT_SCRIPT}",
                            f"CORNERS={' '.join(CORNERS)} {POWER_CORNER}",
-                           f"{POWER_CORNER.upper()}_LIB_FILES=$(TC_NLDM_LIB_FILES)")
+                           f"{POWER_CORNER.upper()}_LIB_FILES=$(TC_NLDM_LIB_FILES)", f"LEGPLL_RECHECK={int(recheck)}")
     run = subprocess.run(command, capture_output=True, text=True, timeout=REPORT_TIMEOUT_S)
     log.write_text(" ".join(command) + "\n" + run.stdout + run.stderr)
     if run.returncode:
@@ -237,6 +237,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")),
                         help="threads of the flow's tools")
+    parser.add_argument("--recheck", action="store_true",
+                        help="also run OpenROAD's standalone DRC checker on the final layout and count its markers")
     arguments = parser.parse_args()
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
@@ -263,8 +265,8 @@ def main():
 
         # time every corner and measure the final layout
         progress("report script on the final layout")
-        report = parse_report(run_report(home, work, arguments.cores, folder / "report.log"))
-        rechecked = count_drc_markers(reports / "6_final_drc.rpt")
+        report = parse_report(run_report(home, work, arguments.cores, folder / "report.log", arguments.recheck))
+        rechecked = count_drc_markers(reports / "6_final_drc.rpt") if arguments.recheck else None
         figures = flow_figures(report, router, final)
 
         progress("layout picture")
@@ -279,13 +281,16 @@ def main():
                  f"hold {report[f'{corner} hold_slack']:.1f} ps, "
                  f"power {report[f'{corner} power'] * 1e6:.1f} uW")
     progress(f"  router's violations {router['detailedroute__route__drc_errors']}, "
-             f"antenna violations {report['antenna_violations']:.0f}, "
-             f"markers of the standalone checker on the final layout {rechecked}")
+             f"antenna violations {report['antenna_violations']:.0f}")
+    if rechecked is not None:
+        progress(f"  markers of the standalone checker on the final layout {rechecked}")
 
     children = os.times()
     cpu = children.children_user + children.children_system
     progress(f"CPU {cpu:.0f} s, {time.monotonic() - started:.0f} s elapsed")
-    record = {"commit": commit(), "cpu_s": round(cpu), "drc_recheck_markers": rechecked, **figures}
+    record = {"commit": commit(), "cpu_s": round(cpu), **figures}
+    if rechecked is not None:
+        record["drc_recheck_markers"] = rechecked
     (folder / "flow_figures.json").write_text(json.dumps(record, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value}")

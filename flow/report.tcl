@@ -5,8 +5,10 @@ set_thread_count $::env(NUM_CORES)
 load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# check the final layout again
-drt::check_drc -output_file $::env(REPORTS_DIR)/6_final_drc.rpt
+# check the final layout again, on request, because the standalone checker costs about 40 CPU seconds
+if {[info exists ::env(LEGPLL_RECHECK)] && $::env(LEGPLL_RECHECK)} {
+  drt::check_drc -output_file $::env(REPORTS_DIR)/6_final_drc.rpt
+}
 puts "legpll antenna_violations = [check_antennas]"
 puts "legpll routed = [design_is_routed]"
 

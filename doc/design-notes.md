@@ -1391,9 +1391,10 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   whole flow took 892 CPU seconds, 624 of them in the detailed router. Two other floorplans were
   tried to cut that: utilisation 30 % with density 0.45 took 944 s, and utilisation 55 % with
   density 0.70 took 943 s. Each time the router's first two passes took over three CPU minutes
-  each, whatever the spacing of the cells. The first floorplan stays, and the whole bench took
-  1036 and 1002 CPU seconds in two runs (user plus sys of `signoff sim`, the second on 06d7801)
-  against its 20 minutes. The trim table
+  each, whatever the spacing of the cells. The first floorplan stays. The whole bench with the standalone
+  check below took 1036, 1002 and 1163 CPU seconds in three runs (user plus sys of `signoff sim`,
+  the second on 06d7801 and the third on ffa5988 while the machine was shared), so 20 minutes had
+  only 3 % to spare. The check was then made optional, which saves 52 CPU seconds. The trim table
   (`legpll_trim`, fifteen products of the count difference and a constant) is 4241 of the 4998
   cells that a generic Yosys synthesis gives the logic, so a trim that compares one boundary a
   cycle is the way to a shorter flow. It is not changed here, because TRIM lasts one cycle.
@@ -1403,8 +1404,9 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   same 57 on the router's own output before the fill cells. OpenROAD's maintainers describe that
   checker as the router's engine, not a sign-off DRC (OpenROAD issue "flow claims DRC cleanliness
   despite min spacing violations"). `route_violations` is therefore the router's own final count
-  plus the antenna checker's violations, and the bench prints the standalone count beside it and
-  keeps it in its record (`drc_recheck_markers`).
+  plus the antenna checker's violations. The standalone count is printed, and kept in the bench's
+  record as `drc_recheck_markers`, when the bench runs with `--recheck` (`python3 benches/flow.py
+  --recheck`). It is not run by default because it costs about 50 CPU seconds.
 - The same checker ran on every core of the machine (60 CPU seconds in 17 s) until the report
   script set its thread count from `NUM_CORES`.
 - The flow's KLayout DRC (`make drc`) had not finished after 13 minutes and 14 CPU minutes, at
