@@ -1420,13 +1420,33 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   both corners and checks its slack, area and power against the flow's own final metrics.
 - The kit's layer colours gave a washed-out picture of the layout. `flow/layout_png.py` draws the
   metals M1 to M7 alone in colours of its own.
-- No layout fault is planted yet, because three slips tried for it were not caught with a figure.
-  A placement density of 0.95 in place of 0.6 routed with no violation after five passes of the
-  router (1193 CPU seconds, all rows met). A hold margin of -20 ps in place of 20 left the worst
-  hold slack at 10.6 ps after the clock tree and 11.3 ps after global routing, because the logic's hold paths need little repair
-  at 25 ps of uncertainty, so the run was stopped there. The pin layers swapped between the sides
-  (`IO_PLACER_H = M5`) stopped the pin placer (PPL-0045), which gives no figure. The setup slack of
-  448 ps, about a fifth of the period, leaves no plausible floorplan slip that breaks setup.
+- Eight floorplan slips on the stock settings were tried as the layout fault, and none was caught
+  with a figure by the three flow rows. The router closed every one that it could start, because the
+  logic is small and its timing loose (448 ps of setup slack at the slow corner, and hold slack of
+  10 ps or more without any repair). The runs, each a `signoff sim` of the flow bench in a scratch
+  copy of the logic of 0b0d79a or earlier:
+
+  | slip | result |
+  |---|---|
+  | placement density 0.95 in place of 0.6 | routed clean after five router passes, all rows met (1193 CPU s) |
+  | hold margin -20 ps in place of 20 | hold 10.6 ps after the clock tree and 11.3 ps after global routing, stopped there |
+  | pin layers swapped (`IO_PLACER_H = M5`) | pin placer stops (PPL-0045), no figure |
+  | utilisation 75 % | all rows met, setup 332.4 ps, hold 19.0 ps |
+  | utilisation 90 % | routed clean after four passes, setup 373.6 ps, hold 20.2 ps |
+  | utilisation 0.40 (a fraction where the flow takes percent), a 364 um die | routed clean, setup 426 ps after global routing, then the report script ran past the bench's 20 minutes |
+  | utilisation 4 %, a 118 um die | setup 366 ps after global routing, then the report script was stopped at its time-out |
+  | routing up to M3 or M4 only | floorplan stops (ODB-0137, the clock's lowest layer M4 is not under the top layer), no figure |
+  | routing down to M1 | routed clean, setup 440.1 ps, hold 19.5 ps |
+
+  The floorplan therefore now fixes the pins' edges (`flow/pins.tcl`, register port, clock and
+  status on the west edge, analog controls and the counter and detector inputs on the east edge),
+  which an integrator needs anyway to abut the logic to the analog blocks. The floorplan bench
+  (`benches/floorplan.py`) runs the stock flow up to the pin placement (50 CPU s) and counts the pins
+  that are not on their edge (row `flow_pin_sides`). The layout fault
+  (`tests/faults/layout_clock_pin_side.patch`) groups the clock pin with the analog controls, beside
+  the detector that shares the reference, and the bench counted 1 pin off its edge in a patched copy
+  of f95664c. A separate bench keeps the fault's run to the pin placement rather than a whole flow of
+  about 17 CPU minutes.
 
 ## Quadrature mismatch run
 

@@ -216,6 +216,21 @@ corner's requirement. The constraints (`flow/constraint.sdc`) are in ps and fF:
 | output load | 4 fF |
 | derate | 0.95 early, 1.05 late, on every delay |
 
+The pins are placed on the edges that face their neighbours (`flow/pins.tcl`), so that the logic
+abuts the analog blocks on its east edge:
+
+| edge | pins |
+|---|---|
+| west | `clk`, `rst_n`, `pd`, `addr`, `wdata`, `we`, `rdata`, `lock`, `lol`, `cal_fail` |
+| east | `hold`, `pre`, `psel`, `band`, `trim`, `nsel`, `calen`, `ldsel`, `calq`, `early`, `late` |
+
+The clock stays on the west edge with the register port, which the PHY writes on the same edge. The
+floorplan bench (`benches/floorplan.py`) runs the stock flow up to the pin placement, reads every
+pin's box from the placed database (`flow/pin_sides.tcl`) and prints `pins_off_side`, the pins not
+on their edge, for the row `flow_pin_sides`. It fails if a port has no pin or a pin has no edge in
+its table. The layout fault (`tests/faults/layout_clock_pin_side.patch`) moves the clock pin to the
+east edge.
+
 The flow bench (`benches/flow.py`) runs the whole flow afresh in its own folder under `build/`,
 then `flow/report.tcl` on the final layout. The report reads the extracted parasitics, times each
 corner on its own, and adds the kit's typical Liberty for power. The bench checks its slack, area
