@@ -253,23 +253,23 @@ The flow's KLayout DRC and LVS are not run (design notes, Logic flow).
 
 ### Results (routed layout)
 
-Bench `flow` with `signoff sim signoff/legpll.toml flow` on commit 06d7801, two threads, the stock
+Bench `flow` with `signoff sim signoff/legpll.toml flow` on commit a1400f7 (pins on their edges), two threads, the stock
 flow of OpenROAD 26Q2 and Yosys 0.69. The figures come from the routed layout with its extracted
 parasitics.
 
 | figure | slow | fast | typical | row |
 |---|---|---|---|---|
-| setup slack | 448.4 ps | 1565.6 ps | 1172.8 ps | `flow_setup`, met at 448.37 ps |
-| hold slack | 71.3 ps | 19.3 ps | 40.1 ps | `flow_hold`, met at 19.34 ps |
-| power | 272.2 uW | 421.1 uW | 330.5 uW | |
+| setup slack | 469.2 ps | 1574.6 ps | 1187.9 ps | `flow_setup`, met at 469.24 ps |
+| hold slack | 71.1 ps | 19.4 ps | 40.1 ps | `flow_hold`, met at 19.36 ps |
+| power | 274.0 uW | 423.3 uW | 332.5 uW | |
 
 | figure | value |
 |---|---|
 | `route_violations` | 0 (`flow_route`, met) |
-| markers of OpenROAD's standalone checker | 57, not counted (design notes, Logic flow) |
-| cells | 537.7 um2, 42 % of the core |
+| markers of OpenROAD's standalone checker | not run here (`--recheck`); 57 on commit 06d7801, not counted (design notes, Logic flow) |
+| cells | 537.3 um2, 42 % of the core |
 | die | 1598.2 um2 (39.98 um square) |
-| CPU | 1002 s, user plus sys of `signoff sim` (9 minutes 53 s on two threads) |
+| CPU | 994 s as the bench counts its tools, 996 s user plus sys of `signoff sim` (9 minutes 47 s on two threads) |
 
 The slow corner's critical path runs through the trim table, and the fast corner's hold path is a
 register's own feedback through two gates.
