@@ -1118,7 +1118,7 @@ figures.
 | logic | tt | Icarus only, about 5 s | 0.5 |
 | planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
 | cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa, 364 in the CI run on 80c7987 (278 run alone) | 10 over its 32 seeds |
-| quad_mc (quadrature mismatch, planned) | tt | not built | 15 over its 30 seeds |
+| quad_mc (quadrature mismatch) | tt | 318 on fdfcda2 (351 with other work on the machine) | 15 over its 32 seeds |
 | flow (logic through OpenROAD) | slow and fast in one run | 1076 in the CI run on 80c7987 | 20 |
 
 The aim of 150 CPU minutes for what is built today is missed: 207 at best. Three attempts are
@@ -1391,9 +1391,10 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   whole flow took 892 CPU seconds, 624 of them in the detailed router. Two other floorplans were
   tried to cut that: utilisation 30 % with density 0.45 took 944 s, and utilisation 55 % with
   density 0.70 took 943 s. Each time the router's first two passes took over three CPU minutes
-  each, whatever the spacing of the cells. The first floorplan stays, and the whole bench took
-  1036 and 1002 CPU seconds in two runs (user plus sys of `signoff sim`, the second on 06d7801)
-  against its 20 minutes. The trim table
+  each, whatever the spacing of the cells. The first floorplan stays. The whole bench with the standalone
+  check below took 1036, 1002 and 1163 CPU seconds in three runs (user plus sys of `signoff sim`,
+  the second on 06d7801 and the third on ffa5988 while the machine was shared), so 20 minutes had
+  only 3 % to spare. The check was then made optional, which saves 52 CPU seconds. The trim table
   (`legpll_trim`, fifteen products of the count difference and a constant) is 4241 of the 4998
   cells that a generic Yosys synthesis gives the logic, so a trim that compares one boundary a
   cycle is the way to a shorter flow. It is not changed here, because TRIM lasts one cycle.
@@ -1403,8 +1404,9 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   same 57 on the router's own output before the fill cells. OpenROAD's maintainers describe that
   checker as the router's engine, not a sign-off DRC (OpenROAD issue "flow claims DRC cleanliness
   despite min spacing violations"). `route_violations` is therefore the router's own final count
-  plus the antenna checker's violations, and the bench prints the standalone count beside it and
-  keeps it in its record (`drc_recheck_markers`).
+  plus the antenna checker's violations. The standalone count is printed, and kept in the bench's
+  record as `drc_recheck_markers`, when the bench runs with `--recheck` (`python3 benches/flow.py
+  --recheck`). It is not run by default because it costs about 50 CPU seconds.
 - The same checker ran on every core of the machine (60 CPU seconds in 17 s) until the report
   script set its thread count from `NUM_CORES`.
 - The flow's KLayout DRC (`make drc`) had not finished after 13 minutes and 14 CPU minutes, at
@@ -1418,13 +1420,49 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   both corners and checks its slack, area and power against the flow's own final metrics.
 - The kit's layer colours gave a washed-out picture of the layout. `flow/layout_png.py` draws the
   metals M1 to M7 alone in colours of its own.
-- No layout fault is planted yet, because three slips tried for it were not caught with a figure.
-  A placement density of 0.95 in place of 0.6 routed with no violation after five passes of the
-  router (1193 CPU seconds, all rows met). A hold margin of -20 ps in place of 20 left the worst
-  hold slack at 10.6 ps after the clock tree and 11.3 ps after global routing, because the logic's hold paths need little repair
-  at 25 ps of uncertainty, so the run was stopped there. The pin layers swapped between the sides
-  (`IO_PLACER_H = M5`) stopped the pin placer (PPL-0045), which gives no figure. The setup slack of
-  448 ps, about a fifth of the period, leaves no plausible floorplan slip that breaks setup.
+- Eight floorplan slips on the stock settings were tried as the layout fault, and none was caught
+  with a figure by the three flow rows. The router closed every one that it could start, because the
+  logic is small and its timing loose (448 ps of setup slack at the slow corner, and hold slack of
+  10 ps or more without any repair). The runs, each a `signoff sim` of the flow bench in a scratch
+  copy of the logic of 0b0d79a or earlier:
+
+  | slip | result |
+  |---|---|
+  | placement density 0.95 in place of 0.6 | routed clean after five router passes, all rows met (1193 CPU s) |
+  | hold margin -20 ps in place of 20 | hold 10.6 ps after the clock tree and 11.3 ps after global routing, stopped there |
+  | pin layers swapped (`IO_PLACER_H = M5`) | pin placer stops (PPL-0045), no figure |
+  | utilisation 75 % | all rows met, setup 332.4 ps, hold 19.0 ps |
+  | utilisation 90 % | routed clean after four passes, setup 373.6 ps, hold 20.2 ps |
+  | utilisation 0.40 (a fraction where the flow takes percent), a 364 um die | routed clean, setup 426 ps after global routing, then the report script ran past the bench's 20 minutes |
+  | utilisation 4 %, a 118 um die | setup 366 ps after global routing, then the report script was stopped at its time-out |
+  | routing up to M3 or M4 only | floorplan stops (ODB-0137, the clock's lowest layer M4 is not under the top layer), no figure |
+  | routing down to M1 | routed clean, setup 440.1 ps, hold 19.5 ps |
+
+  The floorplan therefore now fixes the pins' edges (`flow/pins.tcl`, register port, clock and
+  status on the west edge, analog controls and the counter and detector inputs on the east edge),
+  which an integrator needs anyway to abut the logic to the analog blocks. The floorplan bench
+  (`benches/floorplan.py`) runs the stock flow up to the pin placement (50 CPU s) and counts the pins
+  that are not on their edge (row `flow_pin_sides`). The layout fault
+  (`tests/faults/layout_clock_pin_side.patch`) groups the clock pin with the analog controls, beside
+  the detector that shares the reference, and the bench counted 1 pin off its edge in a patched copy
+  of f95664c. A separate bench keeps the fault's run to the pin placement rather than a whole flow of
+  about 17 CPU minutes.
+
+## Quadrature mismatch run
+
+The mismatch run `quad_mc` draws every transistor of the ring cells, banks and output buffers over
+32 seeds in band 7 at 3.2 GHz (oscillator note, Quadrature mismatch run). It met the 4 ps row at
+its first run, 2.298 ps at mc18 (signoff sim quad_mc at tt on fdfcda2, schematic, 318 CPU s).
+
+- `legpll.mismatch` refused a cell instanced more than once, because a device's draw is keyed by
+  its cell and name, so all four ring stages would have carried the same offsets. The fix gives
+  each instance in `vco` a copy of its cell named after the instance (`instance_copies`), and the
+  draw is keyed by the copy. A cell instanced once keeps its own name and key, so the pump run's
+  draws are unchanged, and a test pins three of them at mc28.
+- Tried and dropped: four seeds in one deck, as the pump run puts its seeds in one sweep (scratch,
+  tt). It took 43.6 s of CPU against 9.2 s for one seed alone, 18 % more a seed, with the same
+  3011 time points set by the 1 ps step ceiling, and the spacings agreed within 1e-5 ps. Each seed
+  now runs in a deck of its own.
 
 ## Power by block
 
