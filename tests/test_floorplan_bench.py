@@ -10,10 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 # load the bench by path, since it imports the flow bench by its bare name
+# Restore the path afterwards: with benches/ on it, benches/model.py shadows the model package for every
+# test module collected later.
+path = list(sys.path)
 sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("floorplan_bench", ROOT / "benches" / "floorplan.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+sys.path[:] = path
 
 TEXT = (CASES / "floorplan_pins.log").read_text()
 DIE = (0, 0, 39978, 39978)
