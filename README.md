@@ -86,12 +86,14 @@ cycle at zero phase error is held by its own row (design notes, Pump charge at z
 The plots below are made by `make plots` (`scripts/plots.py`) from the tt runs of the whole sign-off
 named above: the oscillator bench's band table (schematic), the loop bench's settling run
 (schematic pump, detector, filter and bias around the behavioural oscillator and divider fitted at
-tt), and the noise bench's closed-loop phase noise by source (an estimate from simulated
-sensitivities and device noise on the schematic, with the reference taken as noiseless).
+tt), the noise bench's closed-loop phase noise by source (an estimate from simulated
+sensitivities and device noise on the schematic, with the reference taken as noiseless), and the
+model bench's cold start at N = 8 with the band search, the gain counts and the trim (model).
 
 ![Oscillator bands at tt](doc/plots/tuning_curves_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+![Cold start of the model at tt](doc/plots/cold_start_model.png)
 
 The logic's routed layout, drawn by `flow/layout_png.py` from the flow bench's run of the kit's stock
 OpenROAD flow on commit 06d7801 (`make flow`), 40 um on a side:
@@ -135,7 +137,8 @@ Other targets:
 | `make cp-budget CORNER=tt` | the pump's up/down mismatch for one sigma of threshold on each transistor of the pump and its amplifier alone, summed pair by pair, in one DC sweep at CORNER, outside CI (`doc/cp_budget.md`) |
 | `make loop-draw SEED=mc28 SIGN=+ CORNER=tt` | the loop bench at CORNER on a copy of the tree under `build/loop_draw/` in which every transistor of the bias, the pump and its amplifier carries the pump mismatch run's threshold offset for seed SEED (mc01 to mc32) times SIGN (+ or -), one row a seed, sign and corner with the band, lock vctrl, static phase error, reference spur, the loop rows' verdicts and CPU time, failed runs too, outside CI (`doc/loop_draws.md`) |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
-| `make plots` | the tuning-curve, lock-transient and phase-noise plots from the last runs |
+| `make plots` | the tuning-curve, lock-transient, phase-noise and model cold-start plots from the last runs |
+| `make power` | the supply power of each analog block in lock at 3.2 GHz at tt, from the loop bench's locked start (about 280 CPU s; needs the loop bench's tt run under `build/`), written to `doc/power.md` |
 
 CI (`.ci/run`) installs Icarus if the machine lacks it and the pinned Python packages (cocotb
 among them), checks the netlists, runs the tests, then runs `signoff run` on every configuration
