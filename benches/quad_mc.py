@@ -1,5 +1,7 @@
 """Quadrature mismatch run: output spacing at 3.2 GHz over fixed, named seeds."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches import vco
@@ -11,6 +13,7 @@ DECK = "benches/quad_mc.sp"
 TARGET_GHZ = 3.2
 STOP = 3.0e-9
 SETTLE = 1.5e-9
+SIDE_BY_SIDE = 4
 
 # Run band 7, the band that the logic's cold start keeps for N = 8 at tt. Its control voltage for
 # 3.2 GHz (about 0.353 V) is also the nearest of the four bands that reach 3.2 GHz to the middle of
@@ -97,19 +100,22 @@ def measure_bench(corner):
     control = band_control(corner, levels)
     variants = seeded_sites(site_text(corner), SEEDS)
 
-    # run each seed in a deck of its own
+    # run each seed in a deck of its own, four side by side
     # Four seeds in one deck took 44 s of CPU against 9 s for one, as every site steps at the others' edges.
+    def run_seed(seed):
+        return run_sites(corner, f"quad_mc_{seed}", {seed: (f"site_{seed}", control)}, levels, STOP,
+                         text=variants[seed])
+
     spacings = {}
-    for seed in SEEDS:
-        time, phases = run_sites(corner, f"quad_mc_{seed}", {seed: (f"site_{seed}", control)}, levels, STOP,
-                                 text=variants[seed])
-        try:
-            ring_period, spacings[seed] = seed_spacings(time, phases[seed], corner.vdd)
-        except measure.MeasureError as problem:
-            raise sim.SimError(f"seed {seed}: {problem}") from None
-        print(f"  {seed}: {1e-9 / ring_period:.4f} GHz, spacings "
-              + ", ".join(f"{1e12 * error:+.3f}" for error in spacings[seed])
-              + f" ps, worst {1e12 * np.max(np.abs(spacings[seed])):.3f} ps", flush=True)
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        for seed, (time, phases) in zip(SEEDS, pool.map(run_seed, SEEDS)):
+            try:
+                ring_period, spacings[seed] = seed_spacings(time, phases[seed], corner.vdd)
+            except measure.MeasureError as problem:
+                raise sim.SimError(f"seed {seed}: {problem}") from None
+            print(f"  {seed}: {1e-9 / ring_period:.4f} GHz, spacings "
+                  + ", ".join(f"{1e12 * error:+.3f}" for error in spacings[seed])
+                  + f" ps, worst {1e12 * np.max(np.abs(spacings[seed])):.3f} ps", flush=True)
 
     worst, worst_seed, spread = summary(spacings, SEEDS)
     print(f"worst draw {worst_seed}: {1e12 * worst[worst_seed]:.3f} ps; sigma of the spacings {1e12 * spread:.3f} ps",
