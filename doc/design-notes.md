@@ -1463,6 +1463,11 @@ its first run, 2.298 ps at mc18 (signoff sim quad_mc at tt on fdfcda2, schematic
   tt). It took 43.6 s of CPU against 9.2 s for one seed alone, 18 % more a seed, with the same
   3011 time points set by the 1 ps step ceiling, and the spacings agreed within 1e-5 ps. Each seed
   now runs in a deck of its own.
+- In the whole CI run on 7d6b137 the bench gave no figure: it had not finished after its
+  15-minute time-out, with 23 of 32 seeds run. Its seeds ran one after another, and each waited
+  for a free core while the other benches ran, so the wall time, not the CPU, ran out. The seeds now
+  run four side by side, and the time-out is 45 minutes while the CPU budget stays 15 minutes.
+  Run alone on the tree of 494ec29 the bench took 370 CPU s in 2 minutes and read the same 2.298 ps.
 
 ## Power by block
 

@@ -289,7 +289,8 @@ between the two points around 3.2 GHz meets it. At tt they read 2.951, 3.193 and
 gives 0.3528 V.
 
 Each seed then runs in a deck of its own (`benches/quad_mc.sp`) with the quadrature bench's
-oscillator, bias, code drivers, prescaler and 20 fF stubs, for 3.0 ns at a 1 ps step. The rising
+oscillator, bias, code drivers, prescaler and 20 fF stubs, for 3.0 ns at a 1 ps step, four decks
+side by side. The rising
 edges after 1.5 ns give the four spacings from `ck0` to `ck90`, `ck180`, `ck270` and back to `ck0`,
 each averaged over the cycles read and compared with a quarter of that seed's own period, with the
 measurement of the quadrature bench. A seed's figure is the worst of its four spacing errors, and
