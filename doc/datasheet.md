@@ -228,6 +228,12 @@ Copied by scripts/datasheet_table.py from [area.md](area.md), which its own scri
 
 ## Power
 
+The table gives the supply power of each analog block in lock at 3.2 GHz at tt (0.7 V, 25 C,
+`wl = 2`, N = 8), with the four outputs loaded by their 20 fF stubs, from one run of the whole loop
+on the schematic ([power.md](power.md) gives the method and how the run reaches lock). The
+oscillator takes most of it. With the logic the total stays far under the 20 mW that the
+specification allows.
+
 <!-- power begin -->
 Copied by scripts/datasheet_table.py from [power.md](power.md), which its own script generated from the run on commit 43cc12e.
 
