@@ -443,6 +443,146 @@ amplifier margin 103.1 to 111.5 degrees, `cp_mismatch_mc` 2.96 % (mc28) in 228 C
 in `signoff/pending` with attempt 2's figure; the next attempt is attempt 3's devices with the
 static error found and removed, starting with the pair and the down cascode run apart.
 
+### Attempt 4
+
+Attempt 4 (scratch copies of 7d6b137, not landed) started from the repaired pump of 5f4150d, whose
+mismatch run reads 3.72 % worst (mc28) and 1.46 % sigma at tt. Every candidate kept the current
+paths and changed fin counts and lengths, and the last trials also changed the dummies. Each was run
+with `signoff sim signoff/legpll.toml cp_mc --corner tt` for the row and `signoff sim
+signoff/legpll.toml cp --corner ss_hot` for the charge a cycle, which was the worst corner for the
+charge in every earlier trial. No candidate with the landed dummies met both 2 % in the mismatch run
+and the 8 ps of `review_charge_static` at ss_hot. The last trials replaced a dummy with a follower
+of the output and met both at ss_hot, but not yet at every corner (below). The detector bench and
+the loop bench were not run, and the pump stays as it is.
+
+When a cascode is widened, its bias diode and the diode-side cascodes are widened with it, so that
+every cascode keeps its current a fin and the stack keeps its levels. The mirror sizes called
+"attempt 3's" are those of attempt 3: up sources and their replica 9216 fins, fixed halves 3584,
+stealing and injecting pair 3072, every bias device at `vbp` and `vbn` twice the fins.
+
+| candidate | up / down cascodes, fins | mirrors | cp_mc worst (mc28), sigma | ss_hot charge at 0.25 / 0.45 V, fC | charge_static_ps |
+|---|---|---|---|---|---|
+| landed (cp_mc from the CI run on 80c7987) | 72 / 20, 80 nm | as landed | 3.72 %, 1.46 % | +0.127 / -0.196 | 5.75 |
+| 4a | 288 / 80, 80 nm | as landed | 2.87 %, 1.19 % | not run | not run |
+| 4b | 288 / 80, 80 nm | attempt 3's | 2.18 %, 0.876 % | +0.474 / -0.288 | 13.56 |
+| 4c | 144 / 40, 80 nm | attempt 3's | 2.57 %, 1.02 % | not run | not run |
+| 4d | 576 / 160, 80 nm | attempt 3's | 1.91 %, 0.802 % | +0.967 / -0.424 | 27.92 |
+| 4e (attempt 3) | 72 / 80, 80 nm | attempt 3's | 2.60 %, 1.088 % | +0.178 / -0.247 | 7.04 |
+| 4f | 72 / 20, 40 nm | attempt 3's | 2.40 %, 0.920 % | +0.282 / -0.260 | 7.93 |
+| 4g | 72 / 20, 80 nm, cascode bias diodes at 80 nm | attempt 3's | 2.33 %, 0.892 % | +0.379 / -0.290 | 10.45 |
+| 4h | 72 / 20, 40 nm | 4f with up sources 18432 and halves 7168 | 2.21 %, 0.819 % | +0.349 / -0.279 | 9.48 |
+| 4i | 144 / 60, 80 nm | up sources 36864, halves 14336, pair 6144 | not run | +0.459 / -0.258 | 11.85 |
+| 4j | 288 / 288, 80 nm | attempt 3's | 1.93 %, 0.836 % (371 CPU s) | not run | not run |
+
+4i with the two steering switches at 6 fins in place of 16 read 15.85 ps, and with a 96-fin up
+cascode and those switches 13.91 ps. At ss_hot every candidate met `cp_mismatch` (0.21 to 0.52 %)
+and `cp_amp_pm` (73.6 to 93.4 degrees). `review_trim_steps` read 0.85 to 2.13 % but missed at 4i
+(3.73 %, and 3.35 % with the 96-fin cascode), where the 8-fold mirrors move the trim mirror's
+drains. The cp_mc runs took 273 to 322 CPU s and the cp runs 165 to 292 CPU s at ss_hot, with the
+machine loaded to about 8 on 8 cores; the landed pump's cp bench took 138 CPU s at ss_hot beside
+them.
+
+The run time of the cp bench grows with the mirrors. With attempt 3's mirrors the loop-gain sites'
+power-up of 40 ns no longer settles the bias, and the loop-gain run's operating point falls through
+gmin and source stepping: 90 to 115 CPU s for `cp_ac` against 3 s for the landed pump. A power-up of
+80 ns gave 3 s again and the same margins to 0.1 degree (4f at ss_hot, 165 CPU s in all against
+232), so a pump with wider mirrors needs that change to the bench as well. With the mirrors of 4i
+even 80 ns was too short.
+
+#### Why mc28 is the worst draw
+
+In mc28 all five matched pairs move the mismatch the same way. In sigmas of one device, output less
+replica, mc28 draws -1.83 on the up sources, -1.37 on the up cascodes, +0.63 on the fixed halves,
++1.72 on the stealing and injecting pair and +1.06 on the down cascode, and each of these, weighted
+by its device's share, lowers the up current against the down current. With 4b's shares it sums to
+-2.02 % at 0.35 V, near the run's figure, and it reads 2.4 to 2.7 times the run's sigma in every
+candidate. The row therefore needs about 0.75 to 0.8 % sigma, and no single pair can be left large.
+
+`make cp-budget CORNER=tt` on 4b (scratch, 547 CPU s) gives 0.998 % at 0.35 V: down cascode 0.548 %,
+up sources 0.465 %, fixed halves 0.445 %, up cascodes 0.377 %, stealing and injecting pair 0.368 %,
+amplifier 0.059 %. The up sources and halves fall by less than the square root of their fins, since
+at half the current a fin their gm/I rises.
+
+#### What the charge costs
+
+The charge's slope over the control range is set by what the switched nodes trade with `out` on each
+edge (section Pump charge at zero phase error). Read from the table at ss_hot:
+
+- Cascode fins. Every fin of cascode drain on `pu` or `nd` adds about 8 aF to the slope: 4b to 4d
+  (368 fins more) moved it from 3.8 to 7.0 fC/V, and 4e to 4b (216 fins) from 2.1 to 3.8 fC/V.
+- Mirror fins. Under the 80 nm cascodes the sources sit in triode and hold `px` and `ns` still, so
+  attempt 3's mirrors cost nothing that the table can resolve (the landed pump's 1.6 fC/V and 60
+  down cascode fins give 4e's 2.1). Under 40 nm cascodes twice those mirrors added 0.4 fC/V (4f to
+  4h), and the mirrors of 4i about 1 fC/V.
+- Headroom. The 40 nm cascodes (4f) and the 80 nm cascode bias diodes (4g) give the sources more
+  drain voltage (`px` 0.566 V against 0.619 V at ss_hot in 4g), which lowers the cascodes' shares,
+  but `px` and `ns` then follow `pu` and `nd`, and the slope rose to 2.7 and 3.3 fC/V.
+
+Even with the zero crossing centred, 8 ps at ss_hot (0.28 fC at 35 uA) allows at most 2.8 fC/V,
+which the table reaches only with cascodes near the landed sizes. Every way to lower the cascodes'
+shares, wider or with more headroom, raises the slope, and the row needs those shares at about half
+of 4b's. The trade is the one that attempt 3 met in the loop, and the decoupling of `vcp` and `vcn`
+does not change it.
+
+#### Dummies that follow the output
+
+The charge's slope comes from the fixed idle levels of `pu` and `nd`. A scratch trial replaced a
+dummy diode with a source follower whose gate is `out` (a 256-fin slvt pmos from `dumpu` to vss for
+the up side, an nmos from vdd to `dumpd` for the down side), so the idle level moves with the
+output. The follower's gate-source voltage (0.10 to 0.13 V at ss_hot with 256 fins, 0.14 to 0.20 V
+with 32) then sits between the idle level and `out`, and at the ends of the range it leaves the
+cascode of that side out of saturation when the side is idle, which gives a slope of the opposite
+sign. At ss_hot:
+
+| trial (scratch) | fC at 0.25 / 0.30 / 0.35 / 0.40 / 0.45 V | charge_static_ps |
+|---|---|---|
+| landed pump, both followers, 32 fins | -0.728 / -0.372 / +0.052 / +0.474 / +0.826 | 24.22 |
+| 4b, both followers, 32 fins | -0.960 / -0.239 / +0.341 / +0.993 / +1.767 | 51.53 |
+| 4d, both followers, 32 fins | -0.641 / +0.151 / +0.694 / +1.358 / +2.282 | 66.83 |
+| 4d, both followers, 256 fins | -0.034 / +0.126 / +0.210 / +0.306 / +0.508 | 14.87 |
+| 4b, both followers, 256 fins | -0.217 / -0.047 / +0.046 / +0.153 / +0.358 | 10.45 |
+| 4j, both followers, 256 fins | -0.378 / -0.227 / -0.130 / +0.001 / +0.255 | 10.83 |
+| 4b, up follower, down diode as landed | +0.288 / +0.218 / +0.192 / +0.225 / +0.378 | 11.03 |
+| 4b, up diode as landed, down follower | -0.031 / +0.021 / -0.036 / -0.144 / -0.307 | 8.95 |
+| 4b, up diode at 3 fins, down follower | +0.108 / +0.159 / +0.101 / -0.007 / -0.173 | 5.04 |
+| 4j, up diode as landed, down follower | -0.190 / -0.158 / -0.213 / -0.300 / -0.424 | 12.36 |
+| 4j, up diode in rvt, down follower | +0.095 / +0.127 / +0.071 / -0.018 / -0.146 | 4.27 |
+
+The down follower with the landed up diode flattens the lower half of the range, where the down
+side's swing was largest, and the up diode then sets the upper half. With the up diode raised (3
+fins, or 4 fins in rvt), 4b read 5.04 ps and 4j 4.27 ps, against 13.56 ps for 4b with the landed
+dummies: the slope falls from 3.8 to 1.2 fC/V although the cascodes are 4 and 14 times the landed
+fins. The one run at another corner, 4b with the up diode at 3 fins at ff_hot, read +0.114 / +0.167
+/ +0.108 / -0.008 / -0.161 fC (2.93 ps, margin 69.3 degrees). The mismatch run of 4j with the down
+follower and the rvt up diode read 1.93 % (mc28) and 0.836 % sigma in 351 CPU s (cp_mc at tt,
+scratch), the same as 4j with the landed dummies, since the dummies carry only the idle currents.
+The same pump in the cp bench at tt met `cp_mismatch` (0.020 %), `cp_amp_pm` (101.7 degrees) and
+`review_trim_steps` (0.44 %), but its charge read -0.245 / -0.091 / -0.134 / -0.220 / -0.314 fC
+(7.54 ps) in 195 CPU s: the rvt diode's level moves between corners differently from the follower's,
+so the curve sits 0.2 fC lower at tt than at ss_hot. At ss_cold its DC sites' power-up stopped with
+"timestep too small", also with the retries, so that corner gave no figure. With both followers the
+mismatch run's DC sweep fell into gmin stepping after a 339 s power-up and was stopped after 19 CPU
+minutes.
+
+The follower's gate sits on `out`, so it adds its gate capacitance and any gate leakage to the loop
+filter's node. These trials are a change of the pump's steering, run at ss_hot and once each at
+ff_hot, tt and ss_cold; before such a pump lands it needs its own review, the pump benches at every
+corner, the detector bench and the loop bench.
+
+#### Next step
+
+The fourth attempt leaves `cp_mismatch_mc` at the landed 3.72 %. Within the topology, every
+candidate that kept the charge under 8 ps at ss_hot read 2.40 % or more in the mismatch run, and the
+one candidate under 2 % whose charge was run with the landed dummies (4d) read 27.9 ps. The measured
+way forward is 4j's devices (1.93 %) with idle levels that follow the output, which read 4.27 ps at
+ss_hot with those devices (5.04 ps for 4b, against 13.56 ps with the landed dummies). Three things
+are open before it can land: an up dummy whose level tracks the follower's over the corners (the rvt
+diode leaves 7.54 ps at tt), the operating point of the DC sites at ss_cold, and the run time of the
+pump bench (195 CPU s at tt against its 150 s) and of the mismatch run (351 s against 360 s, with
+the machine loaded). The loop bench was not run on any candidate. Steering both idle currents into a
+node held at the output's voltage, as proposed in section Pump charge at zero phase error, is the
+other form of the same cure.
+
 ## Pump charge at zero phase error
 
 Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,
