@@ -552,22 +552,25 @@ The down follower with the landed up diode flattens the lower half of the range,
 side's swing was largest, and the up diode then sets the upper half. With the up diode raised (3
 fins, or 4 fins in rvt), 4b read 5.04 ps and 4j 4.27 ps, against 13.56 ps for 4b with the landed
 dummies: the slope falls from 3.8 to 1.2 fC/V although the cascodes are 4 and 14 times the landed
-fins. The one run at another corner, 4b with the up diode at 3 fins at ff_hot, read +0.114 / +0.167
-/ +0.108 / -0.008 / -0.161 fC (2.93 ps, margin 69.3 degrees). The mismatch run of 4j with the down
-follower and the rvt up diode read 1.93 % (mc28) and 0.836 % sigma in 351 CPU s (cp_mc at tt,
+fins. The one run of 4b at another corner, with the up diode at 3 fins at ff_hot, read +0.114 /
++0.167 / +0.108 / -0.008 / -0.161 fC (2.93 ps, margin 69.3 degrees). The mismatch run of 4j with the
+down follower and the rvt up diode read 1.93 % (mc28) and 0.836 % sigma in 351 CPU s (cp_mc at tt,
 scratch), the same as 4j with the landed dummies, since the dummies carry only the idle currents.
 The same pump in the cp bench at tt met `cp_mismatch` (0.020 %), `cp_amp_pm` (101.7 degrees) and
 `review_trim_steps` (0.44 %), but its charge read -0.245 / -0.091 / -0.134 / -0.220 / -0.314 fC
 (7.54 ps) in 195 CPU s: the rvt diode's level moves between corners differently from the follower's,
-so the curve sits 0.2 fC lower at tt than at ss_hot. At ss_cold its DC sites' power-up stopped with
-"timestep too small", also with the retries, so that corner gave no figure. With both followers the
-mismatch run's DC sweep fell into gmin stepping after a 339 s power-up and was stopped after 19 CPU
-minutes.
+so the curve sits 0.2 fC lower at tt than at ss_hot. At ff_hot it met every pump row (charge +0.055
+/ +0.082 / +0.013 / -0.097 / -0.230 fC, 4.09 ps, margin 71.7 degrees, mismatch 0.17 %, trim steps
+1.21 %, 139 CPU s). At ss_cold and ff_cold its DC sites' power-up stopped with "Transient op failed,
+timestep too small", also with the retries, so both cold corners gave no figure; 4j with the landed
+dummies was not run there, so whether the followers or the wider devices stop it is not known. With
+both followers the mismatch run's DC sweep fell into gmin stepping after a 339 s power-up and was
+stopped after 19 CPU minutes.
 
 The follower's gate sits on `out`, so it adds its gate capacitance and any gate leakage to the loop
-filter's node. These trials are a change of the pump's steering, run at ss_hot and once each at
-ff_hot, tt and ss_cold; before such a pump lands it needs its own review, the pump benches at every
-corner, the detector bench and the loop bench.
+filter's node. These trials are a change of the pump's steering, run at ss_hot, and at the other
+four corners for 4j with the rvt up diode only; before such a pump lands it needs its own review,
+the pump benches at every corner, the detector bench and the loop bench.
 
 #### Next step
 
@@ -577,11 +580,11 @@ one candidate under 2 % whose charge was run with the landed dummies (4d) read 2
 way forward is 4j's devices (1.93 %) with idle levels that follow the output, which read 4.27 ps at
 ss_hot with those devices (5.04 ps for 4b, against 13.56 ps with the landed dummies). Three things
 are open before it can land: an up dummy whose level tracks the follower's over the corners (the rvt
-diode leaves 7.54 ps at tt), the operating point of the DC sites at ss_cold, and the run time of the
-pump bench (195 CPU s at tt against its 150 s) and of the mismatch run (351 s against 360 s, with
-the machine loaded). The loop bench was not run on any candidate. Steering both idle currents into a
-node held at the output's voltage, as proposed in section Pump charge at zero phase error, is the
-other form of the same cure.
+diode leaves 7.54 ps at tt), the operating point of the DC sites at ss_cold and ff_cold, and the run
+time of the pump bench (195 CPU s at tt against its 150 s) and of the mismatch run (351 s against
+360 s, with the machine loaded). The loop bench was not run on any candidate. Steering both idle
+currents into a node held at the output's voltage, as proposed in section Pump charge at zero phase
+error, is the other form of the same cure.
 
 ## Pump charge at zero phase error
 
