@@ -249,6 +249,12 @@ def report(figures):
     sys.stdout.flush()
 
 
+def read_figures(log):
+    """The figures that a bench printed into its command log, the last of each name, as numbers."""
+    text = Path(log).read_text()
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
+
+
 def main(measure):
     """Run a bench's measure(corner) -> figures, and exit non-zero on any failure.
 

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from legpll import measure  # noqa: E402
+from legpll import measure, sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = [ROOT / "build/signoff/legpll/spec", ROOT / "build/signoff/legpll.sim.{bench}/spec"]
@@ -28,10 +28,7 @@ def run_folder(bench):
 
 
 def figures(folder):
-    found = {}
-    for match in re.finditer(r"(?m)^(\w+) = (\S+)$", (folder / "command.log").read_text()):
-        found[match[1]] = float(match[2])
-    return found
+    return sim.read_figures(folder / "command.log")
 
 
 def tuning_curves():

@@ -97,8 +97,7 @@ def loop_folder(given):
 
 def loop_figures(folder):
     """The loop bench's figures from its command log; a missing one fails."""
-    found = {match[1]: float(match[2])
-             for match in re.finditer(r"(?m)^(\w+) = (\S+)$", (folder / "command.log").read_text())}
+    found = sim.read_figures(folder / "command.log")
     missing = [name for name in LOOP_FIGURES if name not in found]
     if missing:
         raise PowerRunError(f"{folder / 'command.log'} gives no {', '.join(missing)}")

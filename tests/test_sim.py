@@ -67,6 +67,21 @@ def test_report_refuses_a_missing_figure(capsys):
         sim.report({"f_low_ghz": float("nan")})
 
 
+def test_figures_read_back_the_last_of_each_name(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("bench at tt\nrj_ps = 2.5\npower_mw = 1.1454\nrj_ps = 2.206\ncpu_seconds = 12\n")
+    assert sim.read_figures(log) == {"rj_ps": 2.206, "power_mw": 1.1454, "cpu_seconds": 12.0}
+
+
+def test_figures_refuse_a_garbled_value_and_a_missing_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("power_mw = garbled\n")
+    with pytest.raises(ValueError):
+        sim.read_figures(log)
+    with pytest.raises(OSError):
+        sim.read_figures(tmp_path / "missing.log")
+
+
 def test_run_retries_a_stalled_step_with_tighter_control(tmp_path, monkeypatch):
     # stalls unless the deck carries trtol=1, then writes its output
     fake_ngspice(tmp_path, monkeypatch, 'if grep -q "trtol=1" "$2"; then echo 1 2 > out.dat; '
