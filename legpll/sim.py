@@ -311,22 +311,19 @@ def commit_label():
     """The commit of the tree a run is made in, for the record of the run; a copy outside git or a git that
     can't tell gives a label that says so rather than an error, since planted-fault copies run the benches."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    if not head:
+        head, changed = tree_state([], untracked=False)
+    except (OSError, SimError):
         return "a tree outside git"
     return f"commit {head} with changes" if changed else f"commit {head}"
 
 
-def tree_state(paths):
-    """The commit at HEAD and which of the paths differ from it; a git that can't tell is an error."""
+def tree_state(paths, untracked=True):
+    """The commit at HEAD and which of the paths (all, if none is named) differ from it, untracked files
+    among them unless untracked is false; a git that can't tell is an error."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True,
-                            text=True)
+    options = [] if untracked else ["--untracked-files=no"]
+    status = subprocess.run(["git", "status", "--porcelain", *options, "--", *paths], cwd=ROOT,
+                            capture_output=True, text=True)
     if commit.returncode != 0 or status.returncode != 0 or not commit.stdout.strip():
         raise SimError("git could not name the commit or the changed files")
     return commit.stdout.strip(), sorted(line[3:] for line in status.stdout.splitlines() if line.strip())
