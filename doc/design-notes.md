@@ -1274,6 +1274,41 @@ What remains is the model bench at ten runs (about 71 CPU minutes with the fault
 plateaus, the settling run's 112 to 128 cycles after the step, and the whole loop's ten cycles. The
 aim stays listed in `signoff/pending`.
 
+### Fourth attempt
+
+The model fault that CI runs is now `model_filter_resistor`, aimed at the jitter row, which the
+noise bench runs at tt alone. The patch enters the zero resistor of the loop filter (`lpf`) as
+380 ohm in place of 3.8 k. The noise bench fits R, C1 and C2 from its own filter run, so the
+model's loop at N = 8, band 7 and trim 6 crosses over at 3.43 MHz with 8.8 degrees of margin. The
+peaking of that loop raises every share of the oscillator's noise over 1 to 100 MHz (the ring's
+from 1.22 to 3.68 ps), and the row fails by a wide margin.
+
+| noise bench at tt, commit 23cb293 | rj_ps | crossover, margin | CPU, user plus sys |
+|---|---|---|---|
+| clean | 2.206 | 5.83 MHz, 62.0 degrees | 455 s |
+| `model_filter_resistor` applied | 7.000 | 3.43 MHz, 8.8 degrees | 475 s |
+
+Both figures come from `signoff sim signoff/legpll.toml noise --corner tt` on the schematic, with
+the loop taken from the model, and each run was held to two cores. The fault costs one noise run
+of about 8 CPU minutes in place of the model bench at five corners (3000 to 3400 CPU s).
+`model_trim_bit` is kept with `release = true`, so it runs only in a release run. The faults group
+was not run on this change, because `--only` cannot select a single fault and the whole group
+reruns the pump bench at five corners.
+
+Tried and dropped:
+
+- The output resistor of the bias's icp_ref follower written 173.1 k in place of 17.31 k, so that
+  the pump current falls by about a decade. The bias read 1.346 uA on icp_ref against 10.0 uA, and
+  the fit stopped because the up current of trim code 0 was not positive on the 0.25 V plateau
+  (-0.013 nA, with 2.2 and 2.6 uA at 0.45 and 0.35 V). The bench gave no figure, so the fault
+  would count as a crash and not a catch (same commit, 218 CPU s).
+- Other slips were judged offline, by shaping the free-running spectra of the clean noise run on
+  2147fc0 (2.206 ps) with the changed loop, the pump's noise current kept as simulated (model). C2
+  entered as 11 pF gives 4.12 ps, too near the 4 ps limit to be a clear catch. C1 as 2 pF gives
+  2.71 ps and R as 38 k gives 2.20 ps. A trim segment wired to the wrong bit moves the current at
+  trim 6 by less than the whole trim range, and even the current of trim 0 in its place gives only
+  2.95 ps.
+
 ## Model and calibration
 
 - The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
