@@ -86,14 +86,16 @@ module legpll_seq #(
     endcase
   end
 
-  // Trim from the count difference
-  logic [3:0] trim_nearest;
+  // Trim by binary search over the code, one boundary a cycle
+  logic [3:0] trim_trial;
+  logic       trim_below;
 
-  legpll_trim trim_table (
+  legpll_trim trim_boundary (
       .diff  (diff),
       .n     (n),
       .target(trim_target),
-      .trim  (trim_nearest)
+      .code  (trim_trial),
+      .below (trim_below)
   );
 
   // Sequencer registers
@@ -118,6 +120,7 @@ module legpll_seq #(
 
   assign flagged = early_q || late_q;
   assign trial = code_q | (4'd1 << step_q);
+  assign trim_trial = trim_q | (4'd1 << step_q);
 
   // Next state
   always_comb begin
@@ -191,17 +194,28 @@ module legpll_seq #(
             if ((code_q == 4'd0 && !upper_q && calq > gain_goal) ||
                 (code_q == 4'd15 && upper_q && calq < gain_goal))
               state_d = CAL_FAIL;
-            else
+            else begin
               state_d = TRIM;
+              step_d  = 2'd3;
+              trim_d  = 4'd0;
+            end
           end
         end
       end
 
+      // Keep the trial code while the count difference lies below its lower midpoint
       TRIM: begin
-        trim_d  = trim_override ? trim_forced : trim_nearest;
-        timer_d = '0;
-        quiet_d = '0;
-        state_d = TRACK;
+        if (trim_below)
+          trim_d = trim_trial;
+        if (step_q == 2'd0) begin
+          if (trim_override)
+            trim_d = trim_forced;
+          timer_d = '0;
+          quiet_d = '0;
+          state_d = TRACK;
+        end else begin
+          step_d = step_q - 2'd1;
+        end
       end
 
       TRACK: begin

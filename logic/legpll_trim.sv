@@ -1,10 +1,11 @@
-// Pump trim from the gain count
+// Pump trim boundary test
 
 module legpll_trim (
     input  logic [10:0] diff,
     input  logic [3:0]  n,
     input  logic [7:0]  target,
-    output logic [3:0]  trim
+    input  logic [3:0]  code,
+    output logic        below
 );
 
   // 1.076^(k + 0.5) in units of 2^-10, the log-scale midpoint between codes k and k + 1
@@ -34,17 +35,9 @@ module legpll_trim (
   assign scaled = target * n;
   assign goal = {4'd0, scaled, 8'd0};
 
-  // Count the midpoints that lie below the goal
-  function automatic logic [3:0] codes_below(input logic [10:0] count, input logic [23:0] limit);
-    logic [3:0] total;
-    total = 4'd0;
-    for (int k = 0; k < 15; k++) begin
-      if ({13'd0, count} * {12'd0, boundary(k[3:0])} < limit)
-        total = total + 4'd1;
-    end
-    return total;
-  endfunction
-
-  assign trim = codes_below(diff, goal);
+  // Test the midpoint below code, that is between code - 1 and code
+  logic [22:0] product;
+  assign product = diff * boundary(code - 4'd1);
+  assign below = {1'b0, product} < goal;
 
 endmodule

@@ -466,7 +466,7 @@ async def state_timing(dut):
     log(dut, "states " + ", ".join(f"{state} {length}" for state, length in runs))
 
     # BIAS also holds the cycle between reset release and the first traced edge
-    expected = [("BIAS", 99), ("PRESET", 80), ("BAND", 4 * 42), ("GAIN", 2 * 226), ("TRIM", 1)]
+    expected = [("BIAS", 99), ("PRESET", 80), ("BAND", 4 * 42), ("GAIN", 2 * 226), ("TRIM", 4)]
     assert [tuple(run) for run in runs[:5]] == expected, f"state lengths {runs[:5]}"
     assert runs[5][0] == "TRACK" and runs[5][1] >= 40 + 32 and runs[6][0] == "LOCKED"
     windows = [(window["tap"], window["length"]) for window in harness.counts]

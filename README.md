@@ -161,7 +161,7 @@ oscillator's gate filters, which settle through the calibration and open with th
 | 1 | PRESET | 80 | 1 | 1 | 0 | filter preset to the 0.25 V tap |
 | 2 | BAND | 4 x 42 | 1 | 1 | 0 | binary band search, 8 settle, 32 count and 2 read cycles a step |
 | 3 | GAIN | 2 x 226 | 1 | 1 | 1, then 0 or 2 | two gain counts, 64 settle, 160 count and 2 read cycles each |
-| 4 | TRIM | 1 | 1 | 1 | 1 | trim from the count difference |
+| 4 | TRIM | 4 | 1 | 1 | 1 | trim from the count difference, one midpoint a cycle |
 | 5 | TRACK | 40, then up to 1960 | 1, then 0 | 1, then 0 | 1 | preset to 0.35 V, then the loop runs |
 | 6 | LOCKED | | 0 | 0 | 1 | lock is asserted |
 | 7 | CAL_FAIL | | 1 | 1 | 1 | codes held, pump idle, filter parked at 0.35 V |

@@ -8,7 +8,7 @@ band by counting, measures the oscillator gain between two preset taps, sets the
 that gain, and then releases the loop and watches the lock detector. Every flop has the
 asynchronous active-low reset `rst_n`, and every analog control is a flop output. The top holds
 three modules, one a file: `legpll_regs` (register port), `legpll_seq` (sequencer, band search,
-gain count, lock monitor) and `legpll_trim` (trim table).
+gain count, lock monitor) and `legpll_trim` (trim midpoint test).
 
 | port | direction | width | function |
 |---|---|---|---|
@@ -47,7 +47,7 @@ and drives the analog controls as below.
 | 1 | PRESET | 80 | 1 | 1 | 0 | filter preset to the 0.25 V tap |
 | 2 | BAND | 4 x 42 | 1 | 1 | 0 | binary band search, 8 settle, 32 count and 2 read cycles a step |
 | 3 | GAIN | 2 x 226 | 1 | 1 | 1, then 0 or 2 | two gain counts, 64 settle, 160 count and 2 read cycles each |
-| 4 | TRIM | 1 | 1 | 1 | 1 | trim from the count difference |
+| 4 | TRIM | 4 | 1 | 1 | 1 | trim from the count difference, one midpoint a cycle |
 | 5 | TRACK | 40, then up to 1960 | 1, then 0 | 1, then 0 | 1 | preset to 0.35 V, then the loop runs |
 | 6 | LOCKED | | 0 | 0 | 1 | lock is asserted |
 | 7 | CAL_FAIL | | 1 | 1 | 1 | codes held, pump idle, filter parked at 0.35 V |
@@ -75,8 +75,12 @@ otherwise at 0.45 V. The count difference d is over one tap span either way. An 
 0.35 V, so it stays well inside that.
 
 The trim is the code k from 0 to 15 for which d x 1.076^k / N lies nearest the trim target on a log
-scale. `legpll_trim` compares d against the 15 midpoints 1.076^(k + 0.5), held in units of 2^-10,
-and counts those that fall below the target. The target is the register TARGET in quarter counts,
+scale. The midpoints 1.076^(k + 0.5) are held in units of 2^-10, and the trim is the number of
+them at which d x midpoint falls below the target. TRIM finds that number by a binary search over
+the code in four cycles, from bit 3 down to bit 0: `legpll_trim` tests the one midpoint below the
+trial code, and the sequencer keeps the trial bit when the product lies below the target. One
+multiplier then serves all 15 midpoints, where a test of every midpoint at once took about 4200 of
+the logic's 5000 cells after a generic synthesis. The target is the register TARGET in quarter counts,
 whose reset value is the module parameter `TRIM_TARGET` (77, a target of 19.25). In the high-gain
 limit the target for a 6 MHz crossover is 16 x 2 pi x 6 MHz / (20 uA x R x fref), about 20 for
 R = 3.8 k. The model's own figure (`model.loop.trim_target`), with the filter's zero and pole and
