@@ -1591,6 +1591,18 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   of f95664c. A separate bench keeps the fault's run to the pin placement rather than a whole flow of
   about 17 CPU minutes.
 
+- The trim table was the flow's largest cost. TRIM tested all 15 midpoints at once, one multiplier
+  each, and that table was 4241 of the 4998 cells of a generic synthesis. TRIM now finds the same
+  code by a binary search over four cycles, and `legpll_trim` tests one midpoint a cycle through one
+  multiplier. Every logic case gives the same trim as before, and the state timing case expects
+  TRIM to last 4 cycles in place of 1, so a cold start locks 7.5 ns later. The flow bench on the
+  sources of bd1f66a (`signoff sim`, two threads) took 467 CPU s against 994 s, and 301 s of wall
+  time, 164 s of it in the detailed router. The cells shrank from 537.3 to 203.3 um2 and the die
+  from 1598.2 to 667.0 um2 at the same 40 % utilisation. The setup slack at the slow corner rose
+  from 469.24 to 550.12 ps and the hold slack at the fast corner read 19.1 ps against 19.36 ps,
+  with all three flow rows met. The floorplan bench placed all 57 pins on their edges, and on a
+  copy with the layout fault it counted 1 pin off its edge.
+
 ## Quadrature mismatch run
 
 The mismatch run `quad_mc` draws every transistor of the ring cells, banks and output buffers over
