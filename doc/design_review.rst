@@ -385,3 +385,46 @@ Review of the pump's redesign for matching (release 0.3 step 4)
      - The crossings of the pump, bias, detector and preset benches rerun on the repaired pump;
        every row met. The other benches' rows are carried from the earlier table, which says so.
      - ``make crossings CROSSING_BENCHES=cp,bias,pfd,preset`` (``doc/crossings.md``).
+
+Review of the four-cycle trim search (release 1.0 step 2)
+---------------------------------------------------------
+
+TRIM went from one cycle with a test of all 15 midpoints at once to a binary search over four
+cycles with one midpoint test. The search gave the old trim for all 1,572,864 combinations of the
+11-bit count difference, N = 8, 9 and 10, and the 8-bit target (Icarus testbench against the
+one-cycle module, 0 mismatches), and the model's cold starts cut at 820 cycles still end in TRACK
+with ``hold`` high at N = 8, 9 and 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A TARGET write inside TRIM changed the target between the search's steps. 77 to 100 on the
+       second to fourth TRIM edge gave trim 7, which fits neither target (6 and 10).
+     - low
+     - The target is registered as TRIM begins.
+     - Logic case ``inputs_during_trim`` (fails on the first version with trim 7).
+   * - Z2
+     - The search ran in ``trim_q``, so ``pd`` or a restart inside TRIM left a partial code (0 or 4
+       after a trim of 9) on the pump and in CODES.
+     - low
+     - The search runs in a register of its own and ``trim`` changes on the last TRIM cycle alone.
+     - Logic case ``inputs_during_trim`` (power-down two cycles into the search).
+   * - Z3
+     - A TRIM_OVR enable written inside TRIM applies to the search that is running, three cycles later
+       than the one-cycle TRIM allowed.
+     - low
+     - None needed: the override is applied on TRIM's last cycle, and the register section tells you
+       to write the override and then CTRL.
+     - Logic case ``band_and_trim_override``.
+   * - Z4
+     - The logic's block note and the design notes still described the one-cycle table.
+     - low
+     - Both reworded, and the routed-layout results are taken again from the next whole run.
+     - The flow bench in the whole CI run.

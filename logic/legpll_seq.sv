@@ -86,14 +86,15 @@ module legpll_seq #(
     endcase
   end
 
-  // Trim by binary search over the code, one boundary a cycle
+  // Trim by binary search over the code, one midpoint a cycle
   logic [3:0] trim_trial;
   logic       trim_below;
+  logic [7:0] target_q, target_d;
 
   legpll_trim trim_boundary (
       .diff  (diff),
       .n     (n),
-      .target(trim_target),
+      .target(target_q),
       .code  (trim_trial),
       .below (trim_below)
   );
@@ -109,6 +110,7 @@ module legpll_seq #(
   logic [10:0] last_count_q, last_count_d;
   logic [10:0] diff_q, diff_d;
   logic [3:0]  trim_q, trim_d;
+  logic [3:0]  search_q, search_d;
   logic [5:0]  quiet_q, quiet_d;
   logic [2:0]  miss_q, miss_d;
   logic        lol_q, lol_d;
@@ -120,7 +122,7 @@ module legpll_seq #(
 
   assign flagged = early_q || late_q;
   assign trial = code_q | (4'd1 << step_q);
-  assign trim_trial = trim_q | (4'd1 << step_q);
+  assign trim_trial = search_q | (4'd1 << step_q);
 
   // Next state
   always_comb begin
@@ -134,6 +136,8 @@ module legpll_seq #(
     last_count_d = last_count_q;
     diff_d       = diff_q;
     trim_d       = trim_q;
+    search_d     = search_q;
+    target_d     = target_q;
     quiet_d      = quiet_q;
     miss_d       = miss_q;
     lol_set      = 1'b0;
@@ -195,21 +199,23 @@ module legpll_seq #(
                 (code_q == 4'd15 && upper_q && calq < gain_goal))
               state_d = CAL_FAIL;
             else begin
-              state_d = TRIM;
-              step_d  = 2'd3;
-              trim_d  = 4'd0;
+              state_d  = TRIM;
+              step_d   = 2'd3;
+              search_d = 4'd0;
+              target_d = trim_target;
             end
           end
         end
       end
 
-      // Keep the trial code while the count difference lies below its lower midpoint
+      // Keep the trial bit while the count difference lies below the trial code's lower midpoint.
+      // The search runs on its own register and the trim changes on the last cycle alone, so a
+      // restart or power-down inside TRIM leaves the previous trim in place.
       TRIM: begin
         if (trim_below)
-          trim_d = trim_trial;
+          search_d = trim_trial;
         if (step_q == 2'd0) begin
-          if (trim_override)
-            trim_d = trim_forced;
+          trim_d  = trim_override ? trim_forced : search_d;
           timer_d = '0;
           quiet_d = '0;
           state_d = TRACK;
@@ -278,6 +284,8 @@ module legpll_seq #(
       last_count_q <= '0;
       diff_q       <= '0;
       trim_q       <= 4'd8;
+      search_q     <= '0;
+      target_q     <= '0;
       quiet_q      <= '0;
       miss_q       <= '0;
       lol_q        <= 1'b0;
@@ -294,6 +302,8 @@ module legpll_seq #(
       last_count_q <= last_count_d;
       diff_q       <= diff_d;
       trim_q       <= trim_d;
+      search_q     <= search_d;
+      target_q     <= target_d;
       quiet_q      <= quiet_d;
       miss_q       <= miss_d;
       lol_q        <= lol_d;

@@ -421,6 +421,31 @@ async def band_and_trim_override(dut):
 
 
 @cocotb.test()
+async def inputs_during_trim(dut):
+    """A TARGET write inside TRIM leaves that search on the old target, and pd inside TRIM keeps the previous trim."""
+    params = typical()
+    n = 8
+    harness = await start(dut, params, n)
+    await harness.run(SEQUENCE_CYCLES, until=lambda harness: harness.state == "TRIM")
+    assert harness.state == "TRIM", f"no TRIM, ended in {harness.state}"
+    await harness.write("target", 2 * harness.target)
+    await harness.run(SEQUENCE_CYCLES, until=settled)
+    assert harness.outputs["lock"], f"no lock, ended in {harness.state}"
+    check_codes(harness, params, n)
+    trim = harness.outputs["trim"]
+
+    # power down two cycles into the next search
+    await harness.write("ctrl", 0x01)
+    await harness.run(SEQUENCE_CYCLES, until=lambda harness: harness.state == "TRIM")
+    await harness.step()
+    harness.pd = 1
+    for _ in range(4):
+        await harness.step()
+        assert harness.outputs["trim"] == trim, f"trim {harness.outputs['trim']} in power-down, was {trim}"
+    check_clean(harness)
+
+
+@cocotb.test()
 async def register_map(dut):
     """Reset values and read-back of every register, the stored width of each field, and the ldsel pin."""
     params = typical()

@@ -1540,7 +1540,7 @@ These were met while it was built, all on the logic of commit f82b17f with two t
   only 3 % to spare. The check was then made optional, which saves 52 CPU seconds. The trim table
   (`legpll_trim`, fifteen products of the count difference and a constant) is 4241 of the 4998
   cells that a generic Yosys synthesis gives the logic, so a trim that compares one boundary a
-  cycle is the way to a shorter flow. It is not changed here, because TRIM lasts one cycle.
+  cycle is the way to a shorter flow. It was not changed then, because TRIM lasted one cycle (the four-cycle search below replaced it).
 - OpenROAD's standalone checker (`drt::check_drc`) finds 57 markers on the final layout where the
   detailed router ends with none: 38 end-of-line keep-outs, 8 metal spacings, 5 end-of-line
   spacings, 4 corner spacings and 2 minimum widths, each naming a single routed net. It finds the

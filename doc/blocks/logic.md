@@ -80,7 +80,10 @@ them at which d x midpoint falls below the target. TRIM finds that number by a b
 the code in four cycles, from bit 3 down to bit 0: `legpll_trim` tests the one midpoint below the
 trial code, and the sequencer keeps the trial bit when the product lies below the target. One
 multiplier then serves all 15 midpoints, where a test of every midpoint at once took about 4200 of
-the logic's 5000 cells after a generic synthesis. The target is the register TARGET in quarter counts,
+the logic's 5000 cells after a generic synthesis. The target is taken as TRIM begins, and the
+search runs in a register of its own, so `trim` changes on the last cycle of TRIM alone. A TARGET
+write inside TRIM acts from the next calibration, and a restart or power-down inside TRIM leaves the
+previous trim in place. A trim override is applied on that last cycle. The target is the register TARGET in quarter counts,
 whose reset value is the module parameter `TRIM_TARGET` (77, a target of 19.25). In the high-gain
 limit the target for a 6 MHz crossover is 16 x 2 pi x 6 MHz / (20 uA x R x fref), about 20 for
 R = 3.8 k. The model's own figure (`model.loop.trim_target`), with the filter's zero and pole and
@@ -275,7 +278,7 @@ parasitics.
 | die | 1598.2 um2 (39.98 um square) |
 | CPU | 994 s as the bench counts its tools, 996 s user plus sys of `signoff sim` (9 minutes 47 s on two threads) |
 
-The slow corner's critical path runs through the trim table, and the fast corner's hold path is a
+The slow corner's critical path runs from the search's step register through the midpoint multiplier, and the fast corner's hold path is a
 register's own feedback through two gates.
 
 ![Routed logic, metals M1 to M7](../plots/flow_layout.png)
