@@ -391,8 +391,9 @@ Review of the four-cycle trim search (release 1.0 step 2)
 
 TRIM went from one cycle with a test of all 15 midpoints at once to a binary search over four
 cycles with one midpoint test. The search gave the old trim for all 1,572,864 combinations of the
-11-bit count difference, N = 8, 9 and 10, and the 8-bit target (Icarus testbench against the
-one-cycle module, 0 mismatches), and the model's cold starts cut at 820 cycles still end in TRACK
+11-bit count difference, N = 8, 9 and 10, and the 8-bit target (an Icarus testbench that starts
+the sequencer in TRIM and compares it with the one-cycle module, 0 mismatches on bd1f66a and again
+on 5c888b6), and the model's cold starts cut at 820 cycles still end in TRACK
 with ``hold`` high at N = 8, 9 and 10.
 
 .. list-table::
