@@ -310,12 +310,17 @@ high, so the bias settles before the first band count and stays still through ca
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project.
 With it, the row named below must fail where it passes without it. Each is aimed at the shortest
-bench that shows it.
+bench that shows it. CI runs four of them. `model_trim_bit` reruns the model bench at every corner,
+so it runs only with `signoff run --release`, and `model_filter_resistor`, which the noise bench
+shows at tt alone, is the model's fault in CI. With the zero resistor at 380 ohm the model's loop
+crosses over at 3.43 MHz with 8.8 degrees of margin, and the jitter estimate reads 7.00 ps against
+2.21 ps (noise bench at tt on 23cb293, schematic and model).
 
 | fault | block | slip | row that fails |
 |---|---|---|---|
 | `logic_band_margin_sign` | logic | the band search adds its margin to the target count instead of taking it off | `logic_bench` |
-| `model_trim_bit` | `cp_pump` | the switch of the 19/24 segment in the second trim mirror follows trim bit 0 in place of bit 3 | `bandwidth_trim` (model) |
+| `model_filter_resistor` | `lpf` | the loop filter's zero resistor is entered as 380 ohm in place of 3.8 k | `jitter` (model loop) |
+| `model_trim_bit` | `cp_pump` | the switch of the 19/24 segment in the second trim mirror follows trim bit 0 in place of bit 3 | `bandwidth_trim` (model), in release runs only |
 | `circuit_steal_length` | `cp_pump` | the stealing transistor is entered at 40 nm in place of the injector's 80 nm | `cp_mismatch` |
 | `layout_clock_pin_side` | logic floorplan | the clock pin is grouped with the analog controls on the east edge, away from the register port that it times | `flow_pin_sides` |
 
