@@ -12,8 +12,8 @@ Cout out vss {1f*wl}
 .ends codebit
 
 * code bit from a level that ramps up with the supplies
-.subckt codelevel vdd vss out level=0 ramp=100p strength=1
-Vlevel in vss pwl(0 0 {ramp} {level*vdd})
+.subckt codelevel vdd vss out level=0 ramp=100p strength=1 start=0
+Vlevel in vss pwl(0 {start*level*vdd} {ramp} {level*vdd})
 Xbit vdd vss in out codebit strength={strength}
 .ends codelevel
 

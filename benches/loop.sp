@@ -21,26 +21,28 @@ legpll closed loop at one corner
 .param t_stop=600n
 .param t_save=0
 .param max_step=3p
+.param resume=0
 
 * supplies: the PLL on its own, the bench drivers apart
-* supplies ramp from zero: the dynamic flops give no operating point otherwise
-vdd vdd 0 pwl(0 0 100p {vdd})
-vbench vbench 0 pwl(0 0 100p {vdd})
+* Supplies ramp from zero, since the dynamic flops give no operating point otherwise. A run resumed
+* from a saved state (resume=1) starts with every supply and code level up.
+vdd vdd 0 pwl(0 {resume*vdd} 100p {vdd})
+vbench vbench 0 pwl(0 {resume*vdd} 100p {vdd})
 
 * code drivers
-xb3 vbench 0 band3 codelevel level={band3}
-xb2 vbench 0 band2 codelevel level={band2}
-xb1 vbench 0 band1 codelevel level={band1}
-xb0 vbench 0 band0 codelevel level={band0}
-xt3 vbench 0 trim3 codelevel level={trim3}
-xt2 vbench 0 trim2 codelevel level={trim2}
-xt1 vbench 0 trim1 codelevel level={trim1}
-xt0 vbench 0 trim0 codelevel level={trim0}
-xs1 vbench 0 s1 codelevel level={s1}
-xs0 vbench 0 s0 codelevel level={s0}
-xl1 vbench 0 ldsel1 codelevel level={ldsel1}
-xl0 vbench 0 ldsel0 codelevel level={ldsel0}
-vh lhold 0 pwl(0 0 100p {vdd} {t_release} {vdd} {t_release+20p} {hold*vdd})
+xb3 vbench 0 band3 codelevel level={band3} start={resume}
+xb2 vbench 0 band2 codelevel level={band2} start={resume}
+xb1 vbench 0 band1 codelevel level={band1} start={resume}
+xb0 vbench 0 band0 codelevel level={band0} start={resume}
+xt3 vbench 0 trim3 codelevel level={trim3} start={resume}
+xt2 vbench 0 trim2 codelevel level={trim2} start={resume}
+xt1 vbench 0 trim1 codelevel level={trim1} start={resume}
+xt0 vbench 0 trim0 codelevel level={trim0} start={resume}
+xs1 vbench 0 s1 codelevel level={s1} start={resume}
+xs0 vbench 0 s0 codelevel level={s0} start={resume}
+xl1 vbench 0 ldsel1 codelevel level={ldsel1} start={resume}
+xl0 vbench 0 ldsel0 codelevel level={ldsel0} start={resume}
+vh lhold 0 pwl(0 {resume*vdd} 100p {vdd} {t_release} {vdd} {t_release+20p} {hold*vdd})
 xh vbench 0 lhold hold codebit
 vpd pd 0 0
 vpre pre 0 0
@@ -67,10 +69,12 @@ Cwlate late 0 {1f*wl}
 * preset the filter
 .ic v(xpll.vctrl)={vctrl0} v(xpll.c1)={vctrl0}
 
-* start from zero with the supplies, so that the preset holds at every corner
+* Start from zero with the supplies, so that the preset holds at every corner. A resumed run drops
+* uic, so that the operating point sets the devices' internal nodes under the saved node voltages.
 .tran {max_step} {t_stop} {t_save} {max_step} uic
 .control
 run
 wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd) v(xpll.tap) v(xpll.up) v(xpll.dn) v(xpll.xcp.ctl) v(xpll.c1)
+wrnodev loop.ic
 .endc
 .end
