@@ -57,12 +57,15 @@ TAIL_CYCLES = 64
 TRANSISTOR_RELEASE = 6e-9
 # the alignment runs go on this long past the release time, the pump held
 ALIGN_TAIL = 2e-9
-# The ten-cycle run releases the hold later. Its transient starts every node of the pump from the
-# settling run, but the devices' internal drain nodes start from zero, and the pump's wide matched
-# devices draw enough charge to pull rep down 0.25 V and ctl 0.2 V; the pump is back within 3 mV on
-# ctl 20 ns later (scratch restart of bias and pump at ss_cold), and 6 ns left the correction's sign
-# wrong at ss_cold. Ten periods later keeps the release at the same phase of the reference.
-TEN_RELEASE = TRANSISTOR_RELEASE + 10 * T_REF
+ALIGN_END = TRANSISTOR_RELEASE + ALIGN_TAIL
+# The ten-cycle run resumes the last alignment run from its end, with the pump and bias put back where
+# the settling run left them. Started from zero with uic, the pump's internal drain nodes dragged ctl
+# from 0.33 V to 7 mV within 8 ns and it took 25 ns to come back. The release lies two periods after
+# the alignment run's own release time, on that run's clock, so it keeps its phase of the reference
+# and the detector sees a reference edge before it at every corner.
+TEN_RELEASE = TRANSISTOR_RELEASE + 2 * T_REF
+# the resumed run must start within this of the voltages that it was given
+RESUME_TOLERANCE = 1e-3
 TRANSISTOR_CYCLES = 10
 # The reference steps 50 ps late, under the detector's 50 to 92 ps reset overlap, so the sign of the
 # correction is a strict test. A 150 ps step beside it showed the same count and sign at every corner.
@@ -83,6 +86,12 @@ KEEP_CONTROLS = (WHOLE_LOOP,)
 # nodes that the ten-cycle runs start where the settling run left them: pump, amplifier and bias
 SLOW_PREFIXES = ("xcp.", "xbias.")
 SLOW_NETS = ("icp_ref",)
+# nodes of the whole-loop deck that its own sources drive, and the reference chain, which a resumed
+# run sets from its own reference phase
+DRIVEN_NETS = ("vdd", "vbench", "lhold", "pd", "pre", "psel1", "psel0", "calen", "ra", "rb", "rsel", "ref")
+DRIVEN_PATTERN = re.compile(r"x\w+\.in|xref\..+")
+# the filter, which the deck presets
+PRESET_NETS = ("xpll.vctrl", "xpll.c1")
 
 BEHAVIOURAL = ["benches/behavioural/bias.sp", "benches/behavioural/pfd.sp", "benches/behavioural/cp.sp",
                "spice/lpf.sp", "benches/behavioural/vpreset.sp", "benches/behavioural/vco.sp",
@@ -158,20 +167,25 @@ class Loop:
             self.runs += 1
         return vco_bench.filter_start(self.filter_levels, instance, self.corner.vdd)
 
-    def deck(self, path):
-        if not self.behavioural:
+    def deck(self, path, resume=False):
+        if not (self.behavioural or resume):
             return path
         text = (sim.ROOT / path).read_text()
+        if resume:
+            text = resumed_deck(text, path)
+        if not self.behavioural:
+            return text
         levels = "\n".join(f".include {name}" for name in BEHAVIOURAL)
         text = text.replace(".include cells.spice\n", levels + "\n")
         for level in ("cp", "vco", "divider", "lockdet"):
             text = text.replace(f".include spice/{level}.sp\n", "")
         return text
 
-    def run(self, path, name, params, outputs, extra=""):
+    def run(self, path, name, params, outputs, extra="", resume=False):
         floor = self.floors.get(path, 0)
         try:
-            log = sim.run(self.corner, self.deck(path), name, params, outputs, extra, retries=sim.RETRIES[floor:])
+            log = sim.run(self.corner, self.deck(path, resume), name, params, outputs, extra,
+                          retries=sim.RETRIES[floor:])
         finally:
             self.cpu_seconds += sim.last_cpu()
             self.runs += 1
@@ -402,6 +416,60 @@ def release_time(t_align, after):
     return step_time(t_align, after) + STEP_LEAD - T_REF / 2
 
 
+def resumed_deck(text, label):
+    """A whole-loop deck without uic, so that its operating point starts from the .ic lines given."""
+    text, count = re.subn(r"(?m)^(\.tran\s.*?)\s+uic\s*$", r"\1", text)
+    if count != 1:
+        raise sim.SimError(f"{label} has no single .tran line with uic")
+    return text
+
+
+def saved_state(path, slow):
+    """.ic lines that resume the whole loop from a run's wrnodev file, with the slow nodes' values in
+    place of those saved.
+
+    The devices' internal nodes, the nodes that the deck's sources drive, the reference chain and the
+    preset filter are left out.
+    """
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise sim.SimError(f"{path} can't be read: {problem}") from None
+    lines = []
+    for match in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", text):
+        node, value = match[1], match[2]
+        try:
+            volts = float(value)
+        except ValueError:
+            raise sim.SimError(f"{path} holds a value that can't be read for {node}: {value}") from None
+        if not math.isfinite(volts):
+            raise sim.SimError(f"{path} holds a value that is not a number for {node}")
+        inner = node.removeprefix("xpll.")
+        if ("#" in node or node in DRIVEN_NETS or DRIVEN_PATTERN.fullmatch(node) or node in PRESET_NETS
+                or (node.startswith("xpll.") and (inner.startswith(SLOW_PREFIXES) or inner in SLOW_NETS))):
+            continue
+        lines.append(f".ic v({node})={value}")
+    if not any(line.startswith(".ic v(xpll.xvco.") for line in lines):
+        raise sim.SimError(f"{path} holds no node of the oscillator")
+    if not slow:
+        raise sim.SimError("a resumed run needs the slow nodes of the settling run")
+    lines += [f".ic v(xpll.{node})={value:.6g}" for node, value in slow.items()]
+    return "\n".join(lines)
+
+
+def check_resumed(time, waves):
+    """Refuse a resumed run whose first sample is not where its .ic lines put it; waves maps a name to
+    its record and the voltage it was given.
+
+    An operating point that ngspice gives up on falls back to a pseudo-transient, which drops the .ic lines.
+    """
+    for name, (wave, given) in waves.items():
+        if abs(wave[0] - given) > RESUME_TOLERANCE:
+            raise measure.MeasureError(f"the resumed run starts {name} at {wave[0]:.4f} V, not at {given:.4f} V")
+    if time[0] != 0:
+        raise measure.MeasureError("the resumed run's record does not begin at zero")
+
+
 def initial_conditions(loop, slow):
     """.ic lines of the whole loop: the oscillator's gate filters settled, and the slow nodes when given."""
     lines = [loop.filter_start("xpll.xvco.xvi")]
@@ -414,20 +482,22 @@ def alignment_run(loop, calibration, vctrl, slow=None, name="loop_align"):
     frequency, pump held."""
     corner = loop.corner
     probe = transistor_params(calibration, vctrl) | {
-        "hold": 1, "t_stop": f"{TRANSISTOR_RELEASE + ALIGN_TAIL:.4g}", "t_step": "1u", "t_align": f"{CHAIN_ALIGN:g}"}
-    loop.run(WHOLE_LOOP, name, probe, ["loop.dat"], initial_conditions(loop, slow))
+        "hold": 1, "t_stop": f"{ALIGN_END:.4g}", "t_step": "1u", "t_align": f"{CHAIN_ALIGN:g}"}
+    loop.run(WHOLE_LOOP, name, probe, ["loop.dat", "loop.ic"], initial_conditions(loop, slow))
     time, ref, fb, _, _, tap, *_ = sim.read_columns(corner.folder / "loop.dat")
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, corner.vdd / 2) for wave in (ref, fb, tap))
     if ref_edges.size < 2 or fb_edges.size < 2:
         raise sim.SimError(f"{name} shows no reference or divider edges")
     chain = ref_edges[0] - CHAIN_ALIGN
-    last_fb = fb_edges[fb_edges < TRANSISTOR_RELEASE + ALIGN_TAIL][-1]
+    last_fb = fb_edges[fb_edges < ALIGN_END][-1]
     earlier_taps = tap_edges[tap_edges < last_fb]
     if earlier_taps.size == 0:
         raise sim.SimError(f"{name} shows no tap edge before the divider's")
     frequency = 1 / measure.period(tap_edges[tap_edges > TRANSISTOR_RELEASE / 2])
+    state = saved_state(corner.folder / "loop.ic", slow) if slow else ""
     return {"divider_delay": float(last_fb - earlier_taps[-1]), "chain": float(chain),
-            "align": float((last_fb - chain) % T_REF), "frequency": float(frequency), "vctrl": vctrl}
+            "align": float((last_fb - chain) % T_REF), "frequency": float(frequency), "vctrl": vctrl,
+            "state": state}
 
 
 def chain_run(loop):
@@ -492,24 +562,30 @@ def ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, 
 
 
 def ten_cycle_run(loop, calibration, alignment, step, slow):
-    """Ten cycles of the whole loop from release in lock, the reference stepped late at release."""
+    """Ten cycles of the whole loop from release in lock, the reference stepped late at release.
+
+    The run resumes the alignment run from its end, so its clock starts at ALIGN_END of that run's.
+    """
     corner = loop.corner
     half = corner.vdd / 2
-    stop = TEN_RELEASE + (TRANSISTOR_CYCLES + 0.5) * T_REF
+    if not alignment["state"]:
+        raise sim.SimError("the alignment run saved no state to resume the ten-cycle run from")
+    release = TEN_RELEASE - ALIGN_END
+    align = (alignment["align"] - ALIGN_END) % T_REF
+    stop = release + (TRANSISTOR_CYCLES + 0.5) * T_REF
     params = transistor_params(calibration, alignment["vctrl"]) | {
-        "hold": 0, "t_align": f"{alignment['align']:.6g}", "t_release": f"{TEN_RELEASE:.4g}",
-        "t_step": f"{step_time(alignment['align'], TEN_RELEASE):.6g}",
-        "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
+        "hold": 0, "resume": 1, "t_align": f"{align:.6g}", "t_release": f"{release:.4g}",
+        "t_step": f"{step_time(align, release):.6g}", "phase_step": f"{step:.4g}", "t_stop": f"{stop:.6g}"}
     name = f"loop_ten_{round(step * 1e12)}ps"
-    loop.run(WHOLE_LOOP, name, params, ["loop.dat"], initial_conditions(loop, slow))
+    loop.run(WHOLE_LOOP, name, params, ["loop.dat"], alignment["state"], resume=True)
     time, ref, fb, vctrl, supply, tap, _, _, ctl, c1 = sim.read_columns(corner.folder / "loop.dat")
+    check_resumed(time, {"xcp.ctl": (ctl, slow["xcp.ctl"]), "vctrl": (vctrl, alignment["vctrl"])})
     ref_edges, fb_edges, tap_edges = (measure.crossings(time, wave, half) for wave in (ref, fb, tap))
     _, main, ripple = calibration.filter
-    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, TEN_RELEASE, step, main,
-                                ripple)
+    verdict = ten_cycle_verdict(time, vctrl, c1, ref_edges, fb_edges, tap_edges, release, step, main, ripple)
     tail = time >= time[-1] - 5 * T_REF
     verdict["power"] = -np.trapezoid(supply[tail], time[tail]) / (time[tail][-1] - time[tail][0]) * corner.vdd
-    verdict["ctl_release"] = float(np.interp(TEN_RELEASE, time, ctl))
+    verdict["ctl_release"] = float(np.interp(release, time, ctl))
     print(f"{name}: counts {verdict['counts']}, fb - ref {verdict['offset'] * 1e12:.1f} ps, pumped "
           f"{verdict['correction'] * 1e3:+.3f} mV, ctl {verdict['ctl_release']:.4f} V at release", file=sys.stderr)
     return verdict

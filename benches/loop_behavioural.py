@@ -46,8 +46,8 @@ class BehaviouralLoop(bench.Loop):
         super().__init__(corner, behavioural=True)
         self.curves = curve_params(params)
 
-    def deck(self, path):
-        text = super().deck(path)
+    def deck(self, path, resume=False):
+        text = super().deck(path, resume)
         if OSCILLATOR not in text or DRIVERS[0] not in text:
             raise sim.SimError(f"{path} does not take the behavioural oscillator and the bench drivers")
         return text.replace(OSCILLATOR, OSCILLATOR + self.curves + "\n").replace(*DRIVERS)

@@ -97,6 +97,86 @@ def test_behavioural_loop_starts_no_gate_filter(tmp_path):
     assert loop.initial_conditions(bench, {"xcp.ctl": 0.3}) == ".ic v(xpll.xcp.ctl)=0.3"
 
 
+# ten-cycle run resumed from the alignment run's end
+SAVED = """* Intermediate Transient Solution
+* Recorded at simulation time: 8e-09
+.ic v(vdd) = 0.7
+.ic v(xb3.in) = 0
+.ic v(xb3.xbit.mid) = 0.699992
+.ic v(band3) = 0.000343649
+.ic v(lhold) = 0.7
+.ic v(ra) = 0
+.ic v(rsel) = 0
+.ic v(xref.mid) = 0.699999
+.ic v(ref) = 1.42327e-06
+.ic v(fb) = 2.95319e-08
+.ic v(xpll.vctrl) = 0.352254
+.ic v(xpll.c1) = 0.352258
+.ic v(xpll.icp_ref) = 0.36427
+.ic v(xpll.xcp.ctl) = 0.00664942
+.ic v(xpll.xbias.vbn) = 0.324022
+.ic v(xpll.xvco.xvi.ptatgate) = 0.391077
+.ic v(n.xpll.xcp.xamp.nbn#di) = 0.3
+"""
+
+
+def test_resumed_deck_drops_uic_alone():
+    deck = (sim.ROOT / loop.WHOLE_LOOP).read_text()
+    resumed = loop.resumed_deck(deck, loop.WHOLE_LOOP)
+    assert ".tran {max_step} {t_stop} {t_save} {max_step}\n" in resumed and " uic\n" not in resumed
+    assert resumed.replace(".tran {max_step} {t_stop} {t_save} {max_step}\n", "") == deck.replace(
+        ".tran {max_step} {t_stop} {t_save} {max_step} uic\n", "")
+    with pytest.raises(sim.SimError):
+        loop.resumed_deck(resumed, "twice")
+
+
+def test_saved_state_keeps_the_loop_and_takes_the_slow_nodes_from_the_settling_run(tmp_path):
+    print("sources, reference chain, preset filter and device nodes left out; pump and bias from the settling run")
+    path = tmp_path / "loop.ic"
+    path.write_text(SAVED)
+    slow = {"xcp.ctl": 0.328614, "xbias.vbn": 0.324, "icp_ref": 0.364266}
+    assert loop.saved_state(path, slow).splitlines() == [
+        ".ic v(xb3.xbit.mid)=0.699992", ".ic v(band3)=0.000343649", ".ic v(fb)=2.95319e-08",
+        ".ic v(xpll.xvco.xvi.ptatgate)=0.391077",
+        ".ic v(xpll.xcp.ctl)=0.328614", ".ic v(xpll.xbias.vbn)=0.324", ".ic v(xpll.icp_ref)=0.364266"]
+
+
+def test_saved_state_refuses_a_bad_file(tmp_path):
+    path = tmp_path / "loop.ic"
+    slow = {"xcp.ctl": 0.33}
+    with pytest.raises(sim.SimError):
+        loop.saved_state(path, slow)
+    path.write_text(SAVED.replace("= 0.391077", "= nan"))
+    with pytest.raises(sim.SimError):
+        loop.saved_state(path, slow)
+    path.write_text(SAVED.replace("= 0.391077", "= 0.39.1"))
+    with pytest.raises(sim.SimError):
+        loop.saved_state(path, slow)
+    path.write_text(SAVED.replace("xvco", "xdiv"))
+    with pytest.raises(sim.SimError):
+        loop.saved_state(path, slow)
+    path.write_text(SAVED)
+    with pytest.raises(sim.SimError):
+        loop.saved_state(path, {})
+
+
+def test_resumed_run_must_start_where_it_was_put():
+    time = np.linspace(0, 1e-9, 5)
+    held = np.full_like(time, 0.3286)
+    loop.check_resumed(time, {"xcp.ctl": (held, 0.3286), "vctrl": (held + 0.02, 0.3486)})
+    print("a pseudo-transient start drops the .ic lines and is refused")
+    with pytest.raises(measure.MeasureError):
+        loop.check_resumed(time, {"xcp.ctl": (held - 0.3, 0.3286)})
+    with pytest.raises(measure.MeasureError):
+        loop.check_resumed(time + 1e-12, {"xcp.ctl": (held, 0.3286)})
+
+
+def test_ten_cycle_release_keeps_its_phase_of_the_reference():
+    periods = (loop.TEN_RELEASE - loop.TRANSISTOR_RELEASE) / loop.T_REF
+    assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+    assert loop.TEN_RELEASE - loop.ALIGN_END >= loop.T_REF
+
+
 # ten-cycle verdict
 T = loop.T_REF
 RELEASE = loop.TRANSISTOR_RELEASE
