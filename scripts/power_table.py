@@ -73,6 +73,12 @@ LOOP_FIGURES = ("power_mw", "band", "trim", "locked", "vctrl_transistor_preset_v
 DECK_PARAMS = ("band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "ldsel1", "ldsel0",
                "vctrl0", "t_align", "t_release")
 REQUIRED_STARTS = ("xvco.xvi.ptatgate", "xvco.xvi.fixedgate", "xcp.ctl", "xcp.rep", "icp_ref")
+# A resumed ten-cycle deck starts from the end of the loop bench's alignment run, on that run's clock
+# less its length, and saves every node at its supply level. This run starts from zero, so it takes the
+# gate filters from the alignment deck, which starts them from zero too, and the pump and bias alone
+# from the ten-cycle deck.
+SLOW_STARTS = ("xcp.", "xbias.", "icp_ref")
+GATE_STARTS = ("xvco.xvi.ptatgate", "xvco.xvi.fixedgate")
 
 
 class PowerRunError(RuntimeError):
@@ -113,13 +119,46 @@ def ten_cycle_deck(folder):
     return decks[0]
 
 
-def deck_start(path, figures):
-    """Parameters and slow-node starts of the loop bench's ten-cycle deck, checked against its figures."""
-    text = path.read_text()
+def deck_params(text):
     params = {}
     for line in text.splitlines():
         if line.lower().startswith(".param"):
             params |= {match[1].lower(): match[2] for match in re.finditer(r"(\w+)\s*=\s*(\S+)", line)}
+    return params
+
+
+def deck_ics(path, text):
+    starts = {}
+    for match in re.finditer(r"(?m)^\.ic v\(xpll\.([^)]+)\)=(\S+)$", text):
+        try:
+            starts[match[1]] = float(match[2])
+        except ValueError:
+            raise PowerRunError(f"{path}: .ic of {match[1]} is not a number") from None
+    return starts
+
+
+def from_alignment(path, params, starts):
+    """A resumed ten-cycle deck's reference phase and starts, moved back onto a start from zero with the
+    gate filters of the alignment deck that has the same preset."""
+    for deck in sorted(path.parent.parent.glob("loop_align_*.sp")):
+        text = deck.read_text()
+        aligned = deck_params(text)
+        if aligned.get("vctrl0") != params["vctrl0"]:
+            continue
+        if "t_stop" not in aligned:
+            raise PowerRunError(f"{deck} sets no t_stop")
+        gates = {node: value for node, value in deck_ics(deck, text).items() if node in GATE_STARTS}
+        params = params | {"t_align": f"{(float(params['t_align']) + float(aligned['t_stop'])) % T_REF:.6g}"}
+        slow = {node: value for node, value in starts.items() if node.startswith(SLOW_STARTS)}
+        return params, slow | gates
+    raise PowerRunError(f"{path.parent.parent} holds no alignment deck with the preset {params['vctrl0']} V "
+                        f"that {path.name} resumes")
+
+
+def deck_start(path, figures):
+    """Parameters and slow-node starts of the loop bench's ten-cycle deck, checked against its figures."""
+    text = path.read_text()
+    params = deck_params(text)
     missing = [name for name in DECK_PARAMS if name not in params]
     if missing:
         raise PowerRunError(f"{path} sets no {', '.join(missing)}")
@@ -130,12 +169,9 @@ def deck_start(path, figures):
                             f"{figures['band']:g} and {figures['trim']:g}")
     if abs(float(params["vctrl0"]) - figures["vctrl_transistor_preset_v"]) > 1e-6:
         raise PowerRunError(f"{path} presets {params['vctrl0']} V, not the loop bench's transistor preset")
-    starts = {}
-    for match in re.finditer(r"(?m)^\.ic v\(xpll\.([^)]+)\)=(\S+)$", text):
-        try:
-            starts[match[1]] = float(match[2])
-        except ValueError:
-            raise PowerRunError(f"{path}: .ic of {match[1]} is not a number") from None
+    starts = deck_ics(path, text)
+    if params.get("resume", "0") != "0":
+        params, starts = from_alignment(path, params, starts)
     absent = [node for node in REQUIRED_STARTS if node not in starts]
     if absent:
         raise PowerRunError(f"{path} starts no {', '.join(absent)}")

@@ -212,6 +212,35 @@ def test_the_start_comes_from_the_loop_benchs_ten_cycle_deck(tmp_path):
     assert "vctrl" not in starts
 
 
+RESUMED_DECK = TEN_DECK.replace(".param hold=0\n", ".param hold=0\n.param resume=1\n").replace(
+    "t_align=6.91712e-10", "t_align=1.91712e-10").replace("=-0.308831", "=0.391077").replace("=-0.306071", "=0.393874")
+ALIGN_DECK = """legpll closed loop at one corner
+.param vctrl0={preset}
+.param t_align=5e-10
+.param t_stop=8e-09
+.ic v(xpll.vctrl)={{vctrl0}} v(xpll.c1)={{vctrl0}}
+.ic v(xpll.xvco.xvi.ptatgate)=-0.308831
+.ic v(xpll.xvco.xvi.fixedgate)=-0.306071
+.end
+"""
+
+
+def test_a_resumed_ten_cycle_deck_gives_a_start_from_zero(tmp_path):
+    print("reference phase back on the alignment run's clock, gate filters from its deck")
+    folder = loop_run(tmp_path, deck=RESUMED_DECK + ".ic v(xpll.xdiv.q1)=0.7\n")
+    (folder / "loop_align_settled_1.sp").write_text(ALIGN_DECK.format(preset=0.354673))
+    (folder / "loop_align_settled_2.sp").write_text(ALIGN_DECK.format(preset=0.352273))
+    params, starts = power_table.deck_start(power_table.ten_cycle_deck(folder), power_table.loop_figures(folder))
+    assert float(params["t_align"]) == pytest.approx(6.91712e-10)
+    assert starts["xvco.xvi.ptatgate"] == pytest.approx(-0.308831)
+    assert starts["xcp.ctl"] == pytest.approx(0.328614)
+    assert "xdiv.q1" not in starts
+    print("without the alignment deck of its preset the start is refused")
+    (folder / "loop_align_settled_2.sp").unlink()
+    with pytest.raises(power_table.PowerRunError, match="no alignment deck"):
+        power_table.deck_start(power_table.ten_cycle_deck(folder), power_table.loop_figures(folder))
+
+
 @pytest.mark.parametrize("figures, deck, problem", [
     (FIGURES | {"locked": 0}, TEN_DECK, "did not lock"),
     ({key: value for key, value in FIGURES.items() if key != "power_mw"}, TEN_DECK, "gives no power_mw"),
