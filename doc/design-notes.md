@@ -1274,6 +1274,62 @@ What remains is the model bench at ten runs (about 71 CPU minutes with the fault
 plateaus, the settling run's 112 to 128 cycles after the step, and the whole loop's ten cycles. The
 aim stays listed in `signoff/pending`.
 
+### Ten-cycle run start
+
+The ten-cycle run resumes the loop bench's last alignment run from where it ended, 8 ns in, in place
+of starting the whole loop from zero. Every whole-loop run saves its node voltages at its end
+(`wrnodev loop.ic`). The ten-cycle deck takes them as `.ic` lines, with the pump and bias put back
+where the settling run left them, and runs without `uic`. The operating point then holds every node
+at its saved voltage and solves the devices' internal nodes under them, so the pump starts settled.
+The supplies, code levels and hold start high (`resume=1`), and the reference chain and the nodes
+that the deck's own sources drive take no `.ic` line, since the resumed run moves the reference to
+its aligned phase. The hold is released at 3 ns, which is 11 ns on the alignment run's clock, two
+periods after that run's own release time, so the release keeps its phase of the reference. The run
+is 29.25 ns long in place of 57.25 ns. If the operating point fails and ngspice falls back to a
+pseudo-transient, the `.ic` lines are lost, so the bench fails the run when `ctl` or `vctrl` starts
+more than 1 mV from the voltage it was given.
+
+Started from zero with `uic`, the pump's `ctl` fell from 0.329 V to 7 mV within 8 ns and was back
+only at about 25 ns, which is why the old run held the pump until 31 ns. In the held whole loop the
+oscillator also slows as the run goes on: at tt it read +4 ppm off 3.2 GHz over 3 to 8 ns, -216 ppm
+over 8 to 13 ns and -575 ppm over 28 to 31 ns, so `fb` lagged the reference by 2.7 to 19 ps at the
+old release. The resumed run releases with `fb` within 1.6 ps of the reference at every corner.
+A resumed run held throughout at tt read -205 ppm over its first 2.5 ns and -423 ppm over 7.5 to 10 ns
+while `ctl` stayed within 0.5 mV, so this drift is the oscillator's own and not the pump's. Its
+cause is open, and the preset search still reads the oscillator over 3 to 8 ns.
+
+The table compares the old start in the whole CI run on 2147fc0 with scratch runs of the resumed
+start on that run's decks (the second alignment run again with `wrnodev`, then the resumed deck as
+this branch's bench writes it; schematic, `wl = 2`, this machine with other runs beside them, not
+kept). CPU is user plus sys of the ten-cycle run alone. Both starts give a count of 8 in every cycle
+and a correction of the right sign at every corner.
+
+| corner | `fb` lag at release, old / resumed (ps) | `ten50_offset_ps`, old / resumed | `ten50_correction_mv`, old / resumed | `power_mw`, old / resumed | CPU, old / resumed (s) |
+|---|---|---|---|---|---|
+| tt | 8.6 / 0.5 | -23.24 / -33.36 | -0.215 / -0.334 | 1.1454 / 1.1451 | 577 / 198 |
+| ss_hot | 2.7 / 0.0 | -29.80 / -34.54 | -0.313 / -0.356 | 0.9939 / 0.9936 | 551 / 179 |
+| ss_cold | 11.5 / 1.3 | -15.42 / -29.76 | -0.154 / -0.186 | 0.7498 / 0.7488 | 561 / 275 |
+| ff_hot | 10.6 / 0.4 | -19.32 / -29.42 | -0.328 / -0.581 | 1.7274 / 1.7268 | 574 / 187 |
+| ff_cold | 19.0 / 1.6 | -11.36 / -26.78 | -0.065 / -0.294 | 1.3531 / 1.3525 | 566 / 181 |
+
+The power row moves by at most 0.14 %. The mean offset and the pumped charge move by about the lag
+that the old start carried into the release, and the correction's margin grows most where the old
+lag was largest (ff_cold, -0.065 against -0.294 mV). At ss_cold the operating point took source
+stepping after both gmin methods failed, and its run took the most CPU.
+
+Tried and dropped:
+
+- `.ic` lines on the devices' internal nodes. `wrnodev` writes no internal node, and an `.ic` line
+  on one by the name that `display` lists (`n.xpll.xcp.xamp.nbn#di`) is accepted without a message
+  but leaves the first 9 ps of the ten-cycle deck at tt the same to every printed digit. A start that
+  sets those nodes must therefore come from an operating point.
+- A held part at a coarser step, joined to the fine part by node voltages as in the cal bench. The
+  oscillator runs through the hold, so the hold needs the fine step, and the join gains nothing
+  once the operating point sets the internal nodes, since no hold is left to cut.
+
+The alignment runs are unchanged. A second alignment run resumed from the first would read the
+oscillator later along its drift, so the preset would follow the drift, and it was not tried.
+
 ## Model and calibration
 
 - The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
