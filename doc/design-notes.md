@@ -1320,8 +1320,8 @@ stepping after both gmin methods failed, and its run took the most CPU.
 The loop bench at tt through `signoff sim` on commit 67f6b6c (schematic, `wl = 2`, on two cores)
 gave the ten-cycle figures of the scratch run above to the printed digit and every other figure equal
 to the CI run's on 2147fc0. The ten-cycle run took 191 CPU seconds against 577, and the bench 904
-against 1508. Of that difference 386 s is the ten-cycle run, and the rest is this machine's lighter
-load (settling run 334 s against 416 s, each alignment run 53 s against 65 s, on the same decks).
+against 1508. Of that difference 386 s is the ten-cycle run, and the rest is this machine's speed on
+the day (settling run 334 s against 416 s, each alignment run 53 s against 65 s, on the same decks).
 
 Tried and dropped:
 
