@@ -227,8 +227,8 @@ picks. The bench fails when the calibration ends in CAL_FAIL.
 | reference chain, 3 ns | the reference chain with the detector and lock detector as its loads, and the settling run's divider output stage with the same loads on `fb` | the chain's and the output stage's delays, to align the settling run's reference on `fb` |
 | settling run | bias, PFD, pump, filter, preset and lock detector on transistors, around an oscillator fitted to the runs above and a divider of the fitted delay | `settle_locked`, `static_phase_error_ps`, `ref_spur_dbc`, `ctl_step_v`, `release_error_ps` |
 | model step run | the model with the same band, trim and step, started at its own lock point with the settling run's phase error at its first edge after the release | `model_error_pct` and the three parts of each response |
-| alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run | a preset within 100 ppm of 3.2 GHz, the divider delay, reference aligned on `fb` |
-| ten-cycle run | the whole `pll`, started in lock, with the reference stepped 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
+| alignment runs, 8 ns, one to three | the whole `pll`, pump held, slow nodes from the settling run; each run saves its node voltages at its end | a preset within 100 ppm of 3.2 GHz, the divider delay, reference aligned on `fb` |
+| ten-cycle run, 29 ns | the whole `pll` resumed from the last alignment run's end (its node voltages, pump and bias from the settling run, operating point in place of `uic`), hold released 3 ns in, reference stepped 50 ps late | `transistor_count_right`, `transistor_correction_right`, `power_mw` |
 
 The cold start is cut after TRIM because its band and trim are all that the transistor runs take, so
 the lock detector's window is not fitted here, and the model bench fits it. In the settling run the
