@@ -38,9 +38,9 @@ def check_sweep(vctrl):
             raise sim.SimError(f"the current sweep holds no point at {point} V")
 
 
-def start_nodesets(path, sites):
-    """A .nodeset line for every node at the end of a power-up run, and the range of ctl there;
-    the run must hold the amplifier outputs of that many sites."""
+def start_levels(path, sites):
+    """Every node's voltage at the end of a power-up run, and the range of ctl there; the run must hold
+    the amplifier outputs of that many sites."""
     try:
         vectors = noise.read_raw(path)
     except noise.NoiseError as problem:
@@ -55,13 +55,13 @@ def start_nodesets(path, sites):
     control = [level for name, level in levels.items() if name.endswith(".ctl")]
     if len(control) != sites:
         raise sim.SimError(f"power-up run holds {len(control)} amplifier outputs, not {sites}")
-    lines = [f".nodeset v({name})={level:.6g}" for name, level in levels.items()]
-    return "\n".join(lines), min(control), max(control)
+    return levels, min(control), max(control)
 
 
-def powered_start(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
-    """Node sets from a power-up transient of a deck, by default a DC deck at the first control point
-    of its sweep; setup replaces the control lines that set that point, span the length of the run.
+def power_up(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
+    """The levels of start_levels from a power-up transient of a deck, by default a DC deck at the first
+    control point of its sweep; setup replaces the control lines that set that point, span the length
+    of the run.
 
     The wide matched devices of the pump send ngspice's own operating point search to voltages
     where the device models return NaN (ff_cold) or through long gmin stepping; from the settled end
@@ -75,7 +75,14 @@ def powered_start(corner, deck, name, sites, params=None, extra="", setup=None, 
                "set filetype=ascii", f"write {name}_start.raw all", ".endc"]
     sim.run(corner, deck, f"{name}_start", params=params, outputs=[f"{name}_start.raw"],
             extra="\n".join(filter(None, [extra, *control])))
-    return start_nodesets(corner.folder / f"{name}_start.raw", len(sites))
+    return start_levels(corner.folder / f"{name}_start.raw", len(sites))
+
+
+def powered_start(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
+    """Node sets from a power-up transient of a deck (power_up), as .nodeset lines."""
+    levels, lowest, highest = power_up(corner, deck, name, sites, params, extra, setup, span)
+    lines = [f".nodeset v({node})={level:.6g}" for node, level in levels.items()]
+    return "\n".join(lines), lowest, highest
 
 
 def charge_run(corner, crossover, up):
