@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import bias as bias_bench
+from benches import cp as cp_bench
 from benches import div as div_bench
 from benches import lockdet as lockdet_bench
 from benches import pfd as pfd_bench
@@ -38,9 +39,10 @@ RELEASE_TAU = (20e-9, 20e-6)
 PUMP_CONTROL = 0.35
 PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
-PUMP_SETTLE = 60e-9
-PUMP_PLATEAU = 30e-9
-PUMP_AVERAGE = 5e-9
+PUMP_STEP = 0.05
+# The power-up ends of code 0 and of each trim bit alone, up on, and of code 0 down on, seed the operating
+# point of every site: each bit switches its own segment nodes, and the shared nodes move by a few tens of mV.
+PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_CODES.bit_length() - 1)), ("down", 0))
 PRESET_SEGMENT = 150e-9
 PRESET_FINAL = 20e-9
 # preset.sp steps the taps 0.45, 0.25, 0.35 V, one segment each
@@ -219,43 +221,106 @@ def filter_release(corner, vctrl, vtail):
 
 
 # pump
+def pump_sites():
+    """Every site of the pump fit as (side, code): up at every code, down at PUMP_DOWN_CODES."""
+    return [("up", code) for code in range(TRIM_CODES)] + [("down", code) for code in PUMP_DOWN_CODES]
+
+
+def pump_site(side, code):
+    """Instance lines of one site, its output held at the control voltage by a follower."""
+    name = f"{side}{code}"
+    switches = "high 0" if side == "up" else "0 high"
+    levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    return [f"e{name} {name} 0 control 0 1", f"x{name} vdd vbench 0 {switches} {levels} {name} site"]
+
+
+def pump_start(corner, side, code):
+    """Node voltages of a site at the end of its own power-up run, by name inside the site."""
+    name = f"{side}{code}"
+    levels, _, _ = cp_bench.power_up(corner, "benches/model_cp.sp", f"model_cp_{name}", [f"x{name}.xcp"],
+                                     extra="\n".join(pump_site(side, code)),
+                                     setup=[f"alter vctrl dc={min(PUMP_LEVELS):g}"])
+    prefix = f"x{name}."
+    return {node[len(prefix):]: level for node, level in levels.items() if node.startswith(prefix)}
+
+
+def pump_seed(starts, side, code):
+    """Node sets of a site from the power-up ends of PUMP_SEEDS: the code-0 up site, plus the change that each
+    set bit's own site shows against it, plus for a down site the change that the code-0 down site shows."""
+    base = starts.get(("up", 0))
+    if not base:
+        raise sim.SimError("the pump fit has no power-up of the code-0 up site")
+    donors = [("up", 1 << bit) for bit in range(TRIM_CODES.bit_length() - 1) if (code >> bit) & 1]
+    donors += [("down", 0)] if side == "down" else []
+    for donor in donors:
+        if set(starts.get(donor, {})) != set(base):
+            raise sim.SimError(f"the power-up of site {donor[0]} {donor[1]} holds other nodes than code 0 up")
+    return {node: level + sum(starts[donor][node] - level for donor in donors) for node, level in base.items()}
+
+
+def sweep_levels(columns, levels, label):
+    """A site's current at each control level, A, from the columns of its DC sweep (vctrl, current)."""
+    if len(columns) != 2:
+        raise sim.SimError(f"{label}: the sweep has {len(columns) - 1} current columns, not 1")
+    control, current = columns
+    currents = []
+    for level in levels:
+        found = np.flatnonzero(np.isclose(control, level, rtol=0, atol=1e-6))
+        if found.size != 1:
+            raise sim.SimError(f"{label}: the sweep holds {found.size} points at {level} V, not 1")
+        currents.append(float(current[found[0]]))
+    if not all(value > 0 for value in currents):
+        raise sim.SimError(f"{label}: the current is not positive: {currents} A")
+    return currents
+
+
+def pump_sweep(corner, side, code, seed):
+    """A site's current at each of PUMP_LEVELS, A, from a DC sweep of the control voltage."""
+    name = f"{side}{code}"
+    sign = "" if side == "up" else "-"
+    nodesets = [f".nodeset v(x{name}.{node})={level:.6g}" for node, level in seed.items()]
+    control = [".control", f"dc vctrl {min(PUMP_LEVELS):g} {max(PUMP_LEVELS):g} {PUMP_STEP:g}",
+               f"let current = {sign}e{name}#branch", f"wrdata model_cp_{name}.dat current", ".endc"]
+    sim.run(corner, "benches/model_cp.sp", f"model_cp_{name}", outputs=[f"model_cp_{name}.dat"],
+            extra="\n".join([*pump_site(side, code), *nodesets, *control]))
+    columns = sim.read_columns(corner.folder / f"model_cp_{name}.dat")
+    return sweep_levels(columns, PUMP_LEVELS, f"{side} current of code {code}")
+
+
+def pump_fit(up, down):
+    """Currents of every code at PUMP_CONTROL and the mean relative slopes, from the currents at PUMP_LEVELS of
+    every up code and of PUMP_DOWN_CODES down.
+
+    The down currents between the measured codes keep the up current's ratio to them.
+    """
+    if len(up) != TRIM_CODES or len(down) != len(PUMP_DOWN_CODES):
+        raise sim.SimError(f"the pump fit has {len(up)} up and {len(down)} down codes, "
+                           f"not {TRIM_CODES} and {len(PUMP_DOWN_CODES)}")
+    currents, slopes = {}, {}
+    for side, rows in (("up", up), ("down", down)):
+        rows = np.asarray(rows, dtype=float)
+        if rows.shape[1:] != (len(PUMP_LEVELS),) or not np.all(np.isfinite(rows)) or not np.all(rows > 0):
+            raise sim.SimError(f"the {side} currents are not positive at each of {len(PUMP_LEVELS)} levels")
+        currents[side] = [float(row[-1]) for row in rows]
+        slopes[side] = float(np.mean([np.polyfit(PUMP_LEVELS, row, 1)[0] / row[-1] for row in rows]))
+    ratios = [value / currents["up"][code] for code, value in zip(PUMP_DOWN_CODES, currents["down"])]
+    currents["down"] = [float(value * np.interp(code, PUMP_DOWN_CODES, ratios))
+                        for code, value in enumerate(currents["up"])]
+    return currents, slopes
+
+
 def pump_currents(corner):
     """Up and down currents of every code at PUMP_CONTROL, and their relative slopes against vctrl.
 
-    The down current is measured at PUMP_DOWN_CODES and carried to the other codes as a ratio to the up current.
+    Each site's currents are its DC operating points, one run a site, from node sets built out of the
+    power-up runs of PUMP_SEEDS (pump_seed). The down current is measured at PUMP_DOWN_CODES and carried
+    to the other codes as a ratio to the up current.
     """
-    progress("pump currents of every trim code")
-    params = {"settle": f"{PUMP_SETTLE:g}", "plateau": f"{PUMP_PLATEAU:g}"}
-    sim.run(corner, "benches/model_cp.sp", "model_cp", params=params, outputs=["model_cp.dat"])
-    columns = sim.read_columns(corner.folder / "model_cp.dat")
-    if len(columns) != 2 + TRIM_CODES + len(PUMP_DOWN_CODES):
-        raise sim.SimError(f"model_cp.dat has {len(columns) - 2} current columns, "
-                           f"not {TRIM_CODES + len(PUMP_DOWN_CODES)}")
-    time, control = columns[0], columns[1]
-
-    # the last part of each plateau: 0.25 V after the settling time, then 0.45 V and 0.35 V
-    ends = (PUMP_SETTLE, PUMP_SETTLE + PUMP_PLATEAU, PUMP_SETTLE + 2 * PUMP_PLATEAU)
-    windows = [(time >= end - PUMP_AVERAGE) & (time <= end) for end in ends]
-    if not all(np.count_nonzero(window) >= 3 for window in windows):
-        raise sim.SimError("the pump run is too short for its plateaus")
-    levels = [float(np.mean(control[window])) for window in windows]
-    if not np.allclose(levels, PUMP_LEVELS, atol=1e-4):
-        raise sim.SimError(f"the pump run's control plateaus are {levels}, not {PUMP_LEVELS}")
-
-    currents, slopes = {}, {}
-    for side, offset, codes in (("up", 2, range(TRIM_CODES)), ("down", 2 + TRIM_CODES, PUMP_DOWN_CODES)):
-        values, relative = [], []
-        for index, code in enumerate(codes):
-            mean = [float(np.mean(columns[offset + index][window])) for window in windows]
-            if not all(value > 0 for value in mean):
-                raise sim.SimError(f"{side} current of code {code} is not positive: {mean} A")
-            values.append(mean[-1])
-            relative.append(np.polyfit(PUMP_LEVELS, mean, 1)[0] / mean[-1])
-        currents[side], slopes[side] = values, float(np.mean(relative))
-
-    # down currents between the measured codes keep the up current's ratio to them
-    ratios = [down / currents["up"][code] for code, down in zip(PUMP_DOWN_CODES, currents["down"])]
-    currents["down"] = [float(up * np.interp(code, PUMP_DOWN_CODES, ratios)) for code, up in enumerate(currents["up"])]
+    progress(f"pump currents of every trim code: {len(PUMP_SEEDS)} power-up runs, then a DC sweep a site")
+    starts = {site: pump_start(corner, *site) for site in PUMP_SEEDS}
+    measured = {site: pump_sweep(corner, *site, pump_seed(starts, *site)) for site in pump_sites()}
+    currents, slopes = pump_fit([measured[("up", code)] for code in range(TRIM_CODES)],
+                                [measured[("down", code)] for code in PUMP_DOWN_CODES])
     for side in ("up", "down"):
         progress(f"  {side}: " + ", ".join(f"{1e6 * value:.2f}" for value in currents[side]) + " uA, "
                  f"slope {100 * slopes[side]:+.1f} %/V")

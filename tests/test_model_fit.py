@@ -147,3 +147,85 @@ def test_fit_for_codes_fails_when_a_run_quarter_stays_a_stand_in(monkeypatch):
     monkeypatch.setattr(fit, "add_quarters", lambda corner, params, quarters: params)
     with pytest.raises(sim.SimError, match="stand-ins"):
         fit.fit_for_codes(None, "test", 8, None)
+
+
+# pump currents
+def test_pump_sites_hold_every_up_code_and_the_measured_down_codes():
+    sites = fit.pump_sites()
+    assert len(sites) == 20 and sites[:2] == [("up", 0), ("up", 1)] and sites[-1] == ("down", 15)
+    assert fit.pump_site("down", 5) == ["edown5 down5 0 control 0 1",
+                                        "xdown5 vdd vbench 0 0 high 0 high 0 high down5 site"]
+
+
+def test_pump_seed_adds_the_change_of_every_set_bit_and_of_the_down_side():
+    print("node a moves with bit 0, node b with bit 2, node c with the down side")
+    starts = {("up", 0): {"a": 0.10, "b": 0.20, "c": 0.30}, ("up", 1): {"a": 0.60, "b": 0.21, "c": 0.30},
+              ("up", 2): {"a": 0.10, "b": 0.22, "c": 0.30}, ("up", 4): {"a": 0.10, "b": 0.50, "c": 0.31},
+              ("up", 8): {"a": 0.10, "b": 0.20, "c": 0.30}, ("down", 0): {"a": 0.10, "b": 0.20, "c": 0.45}}
+    assert fit.pump_seed(starts, "up", 0) == starts[("up", 0)]
+    assert fit.pump_seed(starts, "up", 5) == pytest.approx({"a": 0.60, "b": 0.51, "c": 0.31})
+    assert fit.pump_seed(starts, "down", 5) == pytest.approx({"a": 0.60, "b": 0.51, "c": 0.46})
+
+
+def test_pump_seed_without_a_seed_site_or_with_other_nodes_fails():
+    starts = {site: {"a": 0.1, "b": 0.2} for site in fit.PUMP_SEEDS}
+    with pytest.raises(sim.SimError, match="up 4"):
+        fit.pump_seed({**starts, ("up", 4): {"a": 0.1}}, "up", 5)
+    with pytest.raises(sim.SimError, match="down 0"):
+        fit.pump_seed({site: levels for site, levels in starts.items() if site != ("down", 0)}, "down", 10)
+    with pytest.raises(sim.SimError, match="code-0"):
+        fit.pump_seed({}, "up", 3)
+
+
+def test_sweep_levels_reads_each_level_from_the_sweep():
+    control = np.array([0.25, 0.30, 0.35, 0.40, 0.45000000001])
+    current = 20e-6 * (1 - 0.07 * (control - 0.35))
+    found = fit.sweep_levels([control, current], fit.PUMP_LEVELS, "up 0")
+    assert found == pytest.approx([20.14e-6, 19.86e-6, 20e-6])
+
+
+def test_sweep_levels_without_a_level_or_with_a_bad_current_fails():
+    control = np.array([0.25, 0.30, 0.35, 0.40])
+    with pytest.raises(sim.SimError, match="0 points at 0.45"):
+        fit.sweep_levels([control, np.full(4, 20e-6)], fit.PUMP_LEVELS, "up 0")
+    control = np.array([0.25, 0.30, 0.35, 0.40, 0.45])
+    with pytest.raises(sim.SimError, match="not positive"):
+        fit.sweep_levels([control, np.array([20e-6, 20e-6, 0.0, 20e-6, 20e-6])], fit.PUMP_LEVELS, "down 5")
+    with pytest.raises(sim.SimError, match="2 current columns"):
+        fit.sweep_levels([control, control, control], fit.PUMP_LEVELS, "down 5")
+
+
+def test_a_garbled_or_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        fit.sweep_levels(sim.read_columns(sim.ROOT / "tests/cases/garbled.dat"), fit.PUMP_LEVELS, "up 0")
+    with pytest.raises(sim.SimError):
+        sim.read_columns(tmp_path / "model_cp_up0.dat")
+
+
+def pump_rows(base, slope, codes):
+    return [[value * (1 + slope * (level - fit.PUMP_CONTROL)) for level in fit.PUMP_LEVELS]
+            for value in (base * 1.076 ** code for code in codes)]
+
+
+def test_pump_fit_gives_the_currents_slopes_and_carried_down_ratios():
+    print("up 20 uA at code 0, 7.6 % a code, -7 %/V; down 1 % high at code 0, 1 % low from code 10")
+    up = pump_rows(20e-6, -0.07, range(16))
+    down = [[value * ratio for value in row]
+            for row, ratio in zip(pump_rows(20e-6, 0.05, fit.PUMP_DOWN_CODES), (1.01, 1.0, 0.99, 0.99))]
+    currents, slopes = fit.pump_fit(up, down)
+    assert currents["up"] == pytest.approx([20e-6 * 1.076 ** code for code in range(16)])
+    assert slopes == pytest.approx({"up": -0.07, "down": 0.05})
+    ratios = np.array(currents["down"]) / np.array(currents["up"])
+    assert ratios[[0, 5, 10, 15]] == pytest.approx([1.01, 1.0, 0.99, 0.99])
+    assert ratios[2] == pytest.approx(1.006) and ratios[12] == pytest.approx(0.99)
+
+
+def test_pump_fit_with_a_missing_code_or_a_bad_current_fails():
+    up = pump_rows(20e-6, -0.07, range(16))
+    down = pump_rows(20e-6, -0.07, fit.PUMP_DOWN_CODES)
+    with pytest.raises(sim.SimError, match="15 up"):
+        fit.pump_fit(up[:15], down)
+    with pytest.raises(sim.SimError, match="down currents"):
+        fit.pump_fit(up, down[:3] + [[20e-6, float("nan"), 20e-6]])
+    with pytest.raises(sim.SimError, match="up currents"):
+        fit.pump_fit([row[:2] for row in up], down)
