@@ -13,7 +13,7 @@ vhigh high 0 {vdd}
 * Every site's output follows the control voltage, and the follower's current is the pump's.
 vctrl control 0 0.25
 
-* The fit adds one site a run. A power-up run of six sites (code 0 and each bit alone with up on,
-* code 0 with down on) gives node sets to every site, and each site's own run is a DC sweep of vctrl.
-* With all twenty sites in one deck the operating point falls into gmin stepping at ss_cold.
+* The fit adds one site a run. Six power-up runs of one site each (code 0 and each bit alone with
+* up on, code 0 with down on) give every site its node sets, and each site's run is a DC sweep of
+* vctrl. With all twenty sites in one deck the operating point falls into gmin stepping at ss_cold.
 .end

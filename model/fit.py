@@ -40,9 +40,10 @@ PUMP_CONTROL = 0.35
 PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
 PUMP_STEP = 0.05
+TRIM_BITS = TRIM_CODES.bit_length() - 1
 # The power-up ends of code 0 and of each trim bit alone, up on, and of code 0 down on, seed the operating
 # point of every site: each bit switches its own segment nodes, and the shared nodes move by a few tens of mV.
-PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_CODES.bit_length() - 1)), ("down", 0))
+PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_BITS)), ("down", 0))
 PRESET_SEGMENT = 150e-9
 PRESET_FINAL = 20e-9
 # preset.sp steps the taps 0.45, 0.25, 0.35 V, one segment each
@@ -230,7 +231,7 @@ def pump_site(side, code):
     """Instance lines of one site, its output held at the control voltage by a follower."""
     name = f"{side}{code}"
     switches = "high 0" if side == "up" else "0 high"
-    levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in reversed(range(TRIM_BITS)))
     return [f"e{name} {name} 0 control 0 1", f"x{name} vdd vbench 0 {switches} {levels} {name} site"]
 
 
@@ -250,7 +251,7 @@ def pump_seed(starts, side, code):
     base = starts.get(("up", 0))
     if not base:
         raise sim.SimError("the pump fit has no power-up of the code-0 up site")
-    donors = [("up", 1 << bit) for bit in range(TRIM_CODES.bit_length() - 1) if (code >> bit) & 1]
+    donors = [("up", 1 << bit) for bit in range(TRIM_BITS) if (code >> bit) & 1]
     donors += [("down", 0)] if side == "down" else []
     for donor in donors:
         if set(starts.get(donor, {})) != set(base):
