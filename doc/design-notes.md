@@ -1274,6 +1274,101 @@ What remains is the model bench at ten runs (about 71 CPU minutes with the fault
 plateaus, the settling run's 112 to 128 cycles after the step, and the whole loop's ten cycles. The
 aim stays listed in `signoff/pending`.
 
+### Pump currents by operating point
+
+The model fit reads the pump's currents as DC operating points (`benches/model_cp.sp`). Each of the
+20 sites (up on at every trim code, down on at codes 0, 5, 10 and 15) is solved in a run of its own
+as a DC sweep of the held control voltage from 0.25 to 0.45 V in 50 mV steps, and the fit takes the
+points at 0.25, 0.45 and 0.35 V. The down currents between the measured codes are carried by their
+ratio to the up current, and the slopes come from the three levels, as before.
+
+Each sweep starts from node sets built out of six power-up runs of one site each: code 0 up on,
+each trim bit alone up on (codes 1, 2, 4 and 8) and code 0 down on. They are the pump bench's
+power-up runs (60 ns from a supply step, `ctl` at 0.33 V, the mean of the last 2 ns). A site's node
+set is the code-0 level of each node, plus the change that each of its set bits shows in that bit's
+own run, plus the change of the down-on run for a down site. A bit switches its own segment nodes
+fully and moves the shared bias nodes by up to 50 mV over the codes (tt), so every node set lands
+next to its answer. Every site then converged without gmin or source stepping at all five corners.
+The node sets come from the circuit itself, so a changed trim wiring is followed as well: with the
+`model_trim_bit` patch on the cells the fit converged at tt and read the faulted currents (code 9
+equal to code 1 at 39.34 uA).
+
+Keep one site to a run. Three set-ups failed on the way:
+
+- Node sets from the nominal code (10) for every site. Each site's operating point fell into gmin
+  stepping (about 1 CPU s a site at tt), and the 20 sites in one deck took 144 CPU s at tt, through
+  dynamic gmin, true gmin and source stepping.
+- The 20 sites in one deck with the node sets above. This converged at tt (2.3 s) and ss_hot, but
+  at ss_cold it fell into dynamic gmin stepping and was stopped after more than a minute. The same
+  node sets converge site by site there in 0.04 s each.
+- A power-up run of all 20 sites. A run of 20 ns took 48 CPU s at tt and left `ctl` between 0.247
+  and 0.352 V, and the DC deck fell into gmin stepping from its end. One site takes about 1.2 s for
+  60 ns, because a transient's cost grows much faster than its number of sites.
+
+The table compares the fit with the old transient, whose currents are those of the CI run on
+2147fc0 (model bench, `fit_cp`; the loop bench's fit in that run read the same). The new figures
+come from `model.fit.pump_currents` on commit 425da04, called from a scratch script with that CI
+run's header and cells at each corner (schematic), and each corner was run twice with identical
+currents. Differences are old minus new, as the largest over the 16 codes at 0.35 V. CPU is
+ngspice's user plus sys for the fit, in two runs on a machine shared with other work; the whole
+Python process took 6.8 to 13.1 s.
+
+| corner | up current | down current | up slope, old and new (%/V) | down slope, old and new (%/V) | CPU old (s) | CPU new (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.0002 uA (0.001 %) | +0.043 uA (+0.21 %), code 0 | -6.70, -6.71 | +13.66, -6.82 | 120.9 | 7.6, 10.1 |
+| ss_hot | -0.0004 uA (0.002 %) | +0.268 uA (+1.57 %), code 0 | -17.44, -18.09 | -22.87, -17.94 | 87.6 | 5.9, 7.6 |
+| ss_cold | -0.0001 uA (0.001 %) | +0.308 uA (+1.92 %), code 0 | -4.68, -4.96 | -22.96, -5.17 | 140.0 | 7.5, 11.8 |
+| ff_hot | under 0.0001 uA | +0.007 uA (+0.008 %), code 15 | -8.76, -8.76 | -8.61, -8.58 | 91.0 | 5.8, 6.4 |
+| ff_cold | under 0.0001 uA | +0.002 uA (+0.005 %), code 10 | -2.81, -2.81 | +1.90, -2.83 | 151.5 | 7.8, 12.6 |
+
+The up currents agree within 0.002 %, and the pump bench's own DC sweep at tt reads the same codes 0,
+8 and 15 (20.341, 36.435 and 60.929 uA). The down currents and the slopes differ by more than 0.1 %
+because the transient's plateaus had not settled. In the CI run the down current of code 0 at
+0.35 V was still falling by 0.50 % (tt) and 1.83 % (ss_cold) between the last two 5 ns windows of
+its plateau. At ss_hot the first plateau of up code 0 (0.25 V) read 0.71 % low and was still
+rising by 0.53 %, which moves the up slope there. A copy of the old deck with only the down sites at codes 0 and 15
+and plateaus of 200 ns in place of 30 ns (scratch, the CI run's cells, schematic) shows the
+transient's down current closing on the DC value. Each figure is the mean over the 5 ns before the
+given time after the control step, as a difference from the DC value.
+
+| corner, code, level | 30 ns (old plateau) | 50 ns | 70 ns | 100 ns |
+|---|---|---|---|---|
+| tt, code 0, 0.45 V | +17.88 % | +0.47 % | +0.008 % | 0.000 % |
+| tt, code 0, 0.35 V | +0.157 % | +0.001 % | 0.000 % | 0.000 % |
+| tt, code 15, 0.35 V | +0.136 % | +0.004 % | 0.000 % | 0.000 % |
+| ss_cold, code 0, 0.45 V | -1.87 % | -0.21 % | -0.025 % | -0.001 % |
+| ss_cold, code 0, 0.35 V | +2.01 % | +0.131 % | +0.008 % | 0.000 % |
+| ss_cold, code 15, 0.45 V | -2.15 % | -0.34 % | -0.056 % | -0.004 % |
+| ss_cold, code 15, 0.35 V | +0.80 % | +0.086 % | +0.009 % | 0.000 % |
+
+The DC figure is therefore the value that the plateaus approach. The old down slopes (+13.7 %/V at
+tt, -23 %/V at ss_hot and ss_cold) came from the unsettled plateaus, most of all the 0.45 V one,
+and the new down slopes lie within 0.3 %/V of the up slopes at every corner.
+
+The model bench at tt (`signoff sim`, commit 425da04, schematic) met every row, against the CI run
+on 2147fc0:
+
+| figure | CI run on 2147fc0 | 425da04 |
+|---|---|---|
+| `lock_time_us` | 2.4125 | 2.41 |
+| `bw_err_pct` | 3.330 | 2.822 |
+| `gain_slope_err_pct` | 2.185 | 2.185 |
+| `lock_vctrl_min_v` | 0.308642 | 0.308655 |
+| `lock_vctrl_max_v` | 0.353154 | 0.353154 |
+| `div_headroom_pct` | 83.08 | 83.08 |
+| pump fit, CPU s | 120.9 | 7.1 (26 runs) |
+| bench, ngspice CPU s | 690 | 463 |
+
+Of the bench's 227 s less, the fit accounts for 114 s, and the rest is this machine's spread from
+run to run.
+
+`bw_err_pct` moves because the down current's slope now acts away from 0.35 V: band 8 at 0.276 V
+reads -0.17 % against -1.41 %, and the worst case is N 9 in band 9 at 0.392 V (-2.82 %) in place of
+N 9 in band 11 at 0.291 V (-3.33 %). The pump bench, whose DC deck now takes the same site from
+`benches/cp_site.sp`, read every figure of the CI run at tt (108 CPU s, commit 425da04). The loop
+and noise benches, which run the same fit, and the model bench at the other corners were not run.
+With about 16 fits in a CI run, the fit's share falls from about 1800 to about 150 CPU s.
+
 ## Model and calibration
 
 - The band search's margin of 1.2 % of the target (15 % of the smallest allowed span) put lock at
@@ -1312,6 +1407,7 @@ aim stays listed in `signoff/pending`.
   transient operating point after 9.5 CPU minutes. The pump fit (`benches/model_cp.sp`) is now a
   transient that ramps the supplies, starts `ctl` at 0.3 V and steps the control voltage, with the
   down current taken at trim codes 0, 5, 10 and 15. It takes 51 s at ss_cold.
+  It has since given way to DC operating points (Run time, Pump currents by operating point).
 - The model compared with the settling run gave 144 % at tt, with a fitted crossover of 2.4 MHz
   for the transistors against 5.9 MHz for the model. The settling deck starts with `uic`, so the
   pump amplifier's `ctl` started at 0 V and slewed for about 100 ns, with the down current about
