@@ -1365,9 +1365,15 @@ run to run.
 `bw_err_pct` moves because the down current's slope now acts away from 0.35 V: band 8 at 0.276 V
 reads -0.17 % against -1.41 %, and the worst case is N 9 in band 9 at 0.392 V (-2.82 %) in place of
 N 9 in band 11 at 0.291 V (-3.33 %). The pump bench, whose DC deck now takes the same site from
-`benches/cp_site.sp`, read every figure of the CI run at tt (108 CPU s, commit 425da04). The loop
-and noise benches, which run the same fit, and the model bench at the other corners were not run.
-With about 16 fits in a CI run, the fit's share falls from about 1800 to about 150 CPU s.
+`benches/cp_site.sp`, read every figure of the CI run at tt (108 CPU s, commit 425da04).
+
+The loop and noise benches run the same fit, and at tt on commit 59abe9e (`signoff sim`, schematic)
+both met their rows. The loop bench read every transistor figure of the CI run, and its model
+moved a little: `model_error_pct` 6.011 against 5.949 % and the model's crossover 5.822 against
+5.826 MHz (1048 CPU s against 1508, the pump fit 7.3 s). The noise bench read `rj_ps` 2.2074
+against 2.2062 ps and a crossover of 5.826 against 5.831 MHz (397 CPU s against 644). The model
+bench at the other corners was not run. With about 16 fits in a CI run, the fit's share falls
+from about 1800 to about 150 CPU s.
 
 ## Model and calibration
 
