@@ -138,21 +138,8 @@ def run_counter(corner, name, params, measurements):
 
 def held_state(path):
     """.ic lines from a run's wrnodev file, without internal device nodes and the nodes that sources drive."""
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise sim.SimError(f"{path} can't be read: {problem}") from None
-    lines = []
-    for match in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", text):
-        node, value = match[1], match[2]
-        try:
-            volts = float(value)
-        except ValueError:
-            raise sim.SimError(f"{path} holds a value that can't be read for {node}: {value}") from None
-        if not math.isfinite(volts):
-            raise sim.SimError(f"{path} holds a value that is not a number for {node}")
-        if "#" not in node and node.lower() not in SOURCE_NODES:
-            lines.append(f".ic v({node})={value}")
+    lines = [f".ic v({node})={value}" for node, value in sim.read_node_voltages(path)
+             if "#" not in node and node.lower() not in SOURCE_NODES]
     if not any(line.startswith(".ic v(xcount.") for line in lines):
         raise sim.SimError(f"{path} holds no node of the counter")
     return "\n".join(lines)

@@ -431,19 +431,8 @@ def saved_state(path, slow):
     The devices' internal nodes, the nodes that the deck's sources drive, the reference chain and the
     preset filter are left out.
     """
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise sim.SimError(f"{path} can't be read: {problem}") from None
     lines = []
-    for match in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", text):
-        node, value = match[1], match[2]
-        try:
-            volts = float(value)
-        except ValueError:
-            raise sim.SimError(f"{path} holds a value that can't be read for {node}: {value}") from None
-        if not math.isfinite(volts):
-            raise sim.SimError(f"{path} holds a value that is not a number for {node}")
+    for node, value in sim.read_node_voltages(path):
         inner = node.removeprefix("xpll.")
         if ("#" in node or node in DRIVEN_NETS or DRIVEN_PATTERN.fullmatch(node) or node in PRESET_NETS
                 or (node.startswith("xpll.") and (inner.startswith(SLOW_PREFIXES) or inner in SLOW_NETS))):

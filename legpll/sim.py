@@ -240,6 +240,25 @@ def read_columns(path):
     return [data[:, 0]] + [data[:, column] for column in range(1, data.shape[1], 2)]
 
 
+def read_node_voltages(path):
+    """The node voltages that a run's wrnodev wrote, as (node, value text) pairs in file order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise SimError(f"{path} can't be read: {problem}") from None
+    pairs = []
+    for match in re.finditer(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", text):
+        node, value = match[1], match[2]
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimError(f"{path} holds a value that can't be read for {node}: {value}") from None
+        if not np.isfinite(volts):
+            raise SimError(f"{path} holds a value that is not a number for {node}")
+        pairs.append((node, value))
+    return pairs
+
+
 def report(figures):
     """Print figures as signoff reads them: one 'name = number' a line."""
     for name, value in figures.items():

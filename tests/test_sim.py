@@ -82,6 +82,22 @@ def test_figures_refuse_a_garbled_value_and_a_missing_log(tmp_path):
         sim.read_figures(tmp_path / "missing.log")
 
 
+def test_node_voltages_keep_the_file_order_and_the_value_text(tmp_path):
+    saved = tmp_path / "run.ic"
+    saved.write_text(".ic v(b) = 0.35\n* comment\n.ic v(a#dbody) = -1e-3\n.ic v(xcp.ctl) = 3.3e-01\n")
+    assert sim.read_node_voltages(saved) == [("b", "0.35"), ("a#dbody", "-1e-3"), ("xcp.ctl", "3.3e-01")]
+
+
+@pytest.mark.parametrize("text", [".ic v(b) = garbled\n", ".ic v(b) = nan\n"])
+def test_node_voltages_refuse_a_garbled_value_and_a_missing_file(tmp_path, text):
+    saved = tmp_path / "run.ic"
+    saved.write_text(text)
+    with pytest.raises(sim.SimError):
+        sim.read_node_voltages(saved)
+    with pytest.raises(sim.SimError):
+        sim.read_node_voltages(tmp_path / "missing.ic")
+
+
 def test_run_retries_a_stalled_step_with_tighter_control(tmp_path, monkeypatch):
     # stalls unless the deck carries trtol=1, then writes its output
     fake_ngspice(tmp_path, monkeypatch, 'if grep -q "trtol=1" "$2"; then echo 1 2 > out.dat; '
