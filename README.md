@@ -310,9 +310,13 @@ high, so the bias settles before the first band count and stays still through ca
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project.
 With it, the row named below must fail where it passes without it. Each is aimed at the shortest
-bench that shows it. CI runs four of them. `model_trim_bit` reruns the model bench at every corner,
-so it runs only with `signoff run --release`, and `model_filter_resistor`, which the noise bench
-shows at tt alone, is the model's fault in CI. With the zero resistor at 380 ohm the model's loop
+bench that shows it. CI runs four of them. `model_trim_bit` reruns the model bench at every corner
+and `circuit_steal_length` the pump bench, so those two run only with `signoff run --release`.
+`model_filter_resistor`, which the noise bench shows at tt alone, is the model's fault in CI, and
+`circuit_bias_divider`, which the bias bench shows in about 10 CPU s a corner, its second circuit
+fault. With the divider's resistor swapped, icp_ref read 13.1 uA at tt, 12.7 uA (times rscale) at
+ss_cold and 13.6 uA at ff_hot against the 10.5 uA limit (bias bench on a patched copy of d355792,
+schematic). With the zero resistor at 380 ohm the model's loop
 crosses over at 3.43 MHz with 8.8 degrees of margin, and the jitter estimate reads 7.00 ps against
 2.21 ps (noise bench at tt on 23cb293, schematic and model).
 
@@ -321,7 +325,8 @@ crosses over at 3.43 MHz with 8.8 degrees of margin, and the jitter estimate rea
 | `logic_band_margin_sign` | logic | the band search adds its margin to the target count instead of taking it off | `logic_bench` |
 | `model_filter_resistor` | `lpf` | the loop filter's zero resistor is entered as 380 ohm in place of 3.8 k | `jitter` (model loop) |
 | `model_trim_bit` | `cp_pump` | the switch of the 19/24 segment in the second trim mirror follows trim bit 0 in place of bit 3 | `bandwidth_trim` (model), in release runs only |
-| `circuit_steal_length` | `cp_pump` | the stealing transistor is entered at 40 nm in place of the injector's 80 nm | `cp_mismatch` |
+| `circuit_steal_length` | `cp_pump` | the stealing transistor is entered at 40 nm in place of the injector's 80 nm | `cp_mismatch`, in release runs only |
+| `circuit_bias_divider` | `bias` | the lower resistor of the supply divider is entered as 160.1 k in place of 106.1 k | `review_icp_ref_high` |
 | `layout_clock_pin_side` | logic floorplan | the clock pin is grouped with the analog controls on the east edge, away from the register port that it times | `flow_pin_sides` |
 
 In the CI run on 80c7987 the stealing-length fault read 19.0 to 21.1 % of up/down mismatch at the
