@@ -1247,8 +1247,8 @@ figures.
 
 | bench | corners | CPU a corner, c8c865c and 58db28a (s) | budget a corner (CPU min) |
 |---|---|---|---|
-| loop | 5 | 877 to 1002, 722 to 848; 1171 to 1358 on 4c23dfa, over the budget (ten-cycle release 25 ns later) | 18 |
-| model | 5, and 5 more under `model_trim_bit` | 442 to 548, 395 to 458 | 10 |
+| loop | 5 | 877 to 1002, 722 to 848; 1171 to 1358 on 4c23dfa, over the budget (ten-cycle release 25 ns later); 852 to 1009 on 1f1d51f (resumed ten-cycle run) | 18 |
+| model | 5, and 5 more under `model_trim_bit` in a release run | 442 to 548, 395 to 458; 460 to 514 on 1f1d51f | 10 |
 | noise | tt | 424, 368 | 8 |
 | div | 5 | 209 to 316, 170 to 204 | 6 |
 | cal | 5 | 148 to 190, 126 to 160 | 3.5 |
@@ -1259,10 +1259,10 @@ figures.
 | bias, pfd | 5 | 7 to 30, 6 to 17 | 0.5 each |
 | cp | 5 | 7 to 30, 6 to 17; 88 to 126 on 4c23dfa with its charge-a-cycle deck (80 to 100); 135 to 172 in the CI run on 80c7987, five charge sites settled to 1 % and codes 0 and 15 at 105 C, with a helper's flow run beside it (load about 10 on 8 cores), over the budget at ss_hot and ss_cold; 125 at ss_hot run alone | 0.5 until 4c23dfa, 2.5 with the charge deck |
 | logic | tt | Icarus only, about 5 s | 0.5 |
-| planted faults | as their benches | 396 and 438 s of wall time | 8 minutes of wall time |
+| planted faults | as their benches | 396 and 438 s of wall time; 351 s on 1f1d51f (the noise bench at tt, the bias bench at five corners, the logic and floorplan benches) | 8 minutes of wall time |
 | cp_mc (pump mismatch) | tt | 135 on the release 0.2 pump, 675 on the first redesign (scratch run on 54bbc3d's bench), 228 on 4c23dfa, 364 in the CI run on 80c7987 (278 run alone) | 10 over its 32 seeds |
 | quad_mc (quadrature mismatch) | tt | 318 on fdfcda2 (351 with other work on the machine) | 15 over its 32 seeds |
-| flow (logic through OpenROAD) | slow and fast in one run | 1076 in the CI run on 80c7987 | 20 |
+| flow (logic through OpenROAD) | slow and fast in one run | 1076 in the CI run on 80c7987; 491 on 1f1d51f (four-cycle trim) | 20 |
 
 The aim of 150 CPU minutes for what is built today is missed: 207 at best. Three attempts are
 recorded above (Cuts for a machine of two cores): the cheaper runs of every bench, which took the
@@ -1276,11 +1276,11 @@ aim stays listed in `signoff/pending`.
 
 ### Fourth attempt
 
-The fourth attempt cut four costs, each without shortening a row's run: the model's planted fault
-moved to a row held at one corner, the ten-cycle run starts from the alignment run's end, the fit
-reads the pump's currents as operating points, and the logic's trim became a four-cycle search,
-which shortens the logic flow (Logic flow). The whole CI run that followed is at the end of this
-section.
+The fourth attempt cut five costs, each without shortening a row's run: the model's planted fault
+moved to a row held at one corner, the second circuit fault moved to the bias bench, the ten-cycle
+run starts from the alignment run's end, the fit reads the pump's currents as operating points, and
+the logic's trim became a four-cycle search, which shortens the logic flow (Logic flow). The whole
+CI runs that followed are at the end of this section.
 
 #### Model fault on the jitter row
 
@@ -1479,6 +1479,38 @@ moved a little: `model_error_pct` 6.011 against 5.949 % and the model's crossove
 against 2.2062 ps and a crossover of 5.826 against 5.831 MHz (397 CPU s against 644). The model
 bench at the other corners was not run. With about 16 fits in a CI run, the fit's share falls
 from about 1800 to about 150 CPU s.
+
+#### Second circuit fault on the bias bench
+
+`circuit_steal_length` reruns the pump bench at five corners, about 565 CPU s. CI now runs
+`circuit_bias_divider` in its place, and the stealing-length fault runs with `--release` only, as
+`model_trim_bit` does. The patch enters the lower resistor of the bias's supply divider as 160.1 k
+in place of 106.1 k, two digits swapped, which raises vref and icp_ref by about 30 %. On a patched
+copy of d355792 the bias bench read icp_ref times rscale at 13.1 uA (tt), 12.7 uA (ss_cold) and
+13.6 uA (ff_hot) against the 10.5 uA of `review_icp_ref_high`, about 10 CPU s a corner (schematic).
+
+#### The whole CI runs
+
+| run | wall time on 8 cores | CPU (user plus sys) | benches' ngspice CPU | faults |
+|---|---|---|---|---|
+| 7d6b137, before the fourth attempt | 50 min 3 s | 301 min | (quadrature mismatch run timed out) | 4 of 4 |
+| 2147fc0, before, with pump runs beside it | 60 min 16 s | 370 min | 16615 s | 4 of 4, 735 s |
+| d355792, every cut but the bias fault | 37 min 46 s | 231.5 min | 12080 s | 4 of 4, 596 s |
+| 1f1d51f, every cut | 33 min 49 s | 221.7 min | 12089 s | 4 of 4, 351 s |
+
+Each run is a clean clone under `/work` with an empty HOME, `SIGNOFF OPEN` with only
+`cp_mismatch_mc` open. In the run on 1f1d51f the loop bench took 4619 CPU s over the five corners
+(852 to 1009 s a corner, against 1295 to 1585 s on 2147fc0), the model bench 2394 s (460 to 514 s,
+against 603 to 762 s), the logic flow 491 s (1221 s) and the floorplan 47 s. The run still misses the
+200 CPU minutes by about 22. At tt the loop bench's 902 s go to the settling run (377 s), the
+ten-cycle run (201 s), the fit with its two band runs (209 s) and the two alignment runs (99 s),
+and the model bench's 461 s to its four band runs (284 s), the lock detector's window (67 s) and the
+divider at 9 GHz (47 s). The settling run is set by the edges of the transistor detector, pump and
+lock detector: a scratch run of its first 80 ns at tt took 95 CPU s for 12597 accepted and 3825
+rejected time points, three times the points that its 20 ps step alone would need, and 92 % of the
+time went to loading the devices. The band runs are set by the 3 ps step that the counted gain's
+0.05 % needs: band run 2 of the model bench at tt with a 6 ps step took 53 s against 76 s but read
+every plateau 0.04 to 0.17 % slower (scratch runs on the CI run's deck, not kept).
 
 ## Model and calibration
 

@@ -54,7 +54,8 @@ and drives the analog controls as below.
 
 `calen` is high for the count cycles of BAND and GAIN. The counter clears itself on the rising
 edge of `calen`, and the logic samples `calq` on the second clock edge after `calen` falls. A cold
-start reaches LOCKED after about 890 cycles (2.2 us) on the typical parameter set.
+start reaches LOCKED after 943 to 967 cycles (2.36 to 2.42 us) at N = 8, 9 and 10 on the typical
+parameter set (logic bench in the CI run on 1f1d51f).
 
 The band search runs at the 0.25 V tap over 32 reference cycles. It tries bit 3 down to bit 0 and
 keeps a bit when the count is at most the band limit, 32 N less a margin rounded to whole counts.
@@ -260,23 +261,23 @@ The flow's KLayout DRC and LVS are not run (design notes, Logic flow).
 
 ### Results (routed layout)
 
-Bench `flow` with `signoff sim signoff/legpll.toml flow` on commit a1400f7 (pins on their edges), two threads, the stock
-flow of OpenROAD 26Q2 and Yosys 0.69. The figures come from the routed layout with its extracted
-parasitics.
+Bench `flow` in the whole CI run on commit 1f1d51f (pins on their edges, the four-cycle trim
+search), two threads, the stock flow of OpenROAD 26Q2 and Yosys 0.69. The figures come from the
+routed layout with its extracted parasitics.
 
 | figure | slow | fast | typical | row |
 |---|---|---|---|---|
-| setup slack | 469.2 ps | 1574.6 ps | 1187.9 ps | `flow_setup`, met at 469.24 ps |
-| hold slack | 71.1 ps | 19.4 ps | 40.1 ps | `flow_hold`, met at 19.36 ps |
-| power | 274.0 uW | 423.3 uW | 332.5 uW | |
+| setup slack | 569.9 ps | 1618.6 ps | 1246.4 ps | `flow_setup`, met at 569.86 ps |
+| hold slack | 71.7 ps | 19.6 ps | 40.4 ps | `flow_hold`, met at 19.62 ps |
+| power | 153.7 uW | 244.0 uW | 189.2 uW | |
 
 | figure | value |
 |---|---|
 | `route_violations` | 0 (`flow_route`, met) |
-| markers of OpenROAD's standalone checker | not run here (`--recheck`); 57 on commit 06d7801, not counted (design notes, Logic flow) |
-| cells | 537.3 um2, 42 % of the core |
-| die | 1598.2 um2 (39.98 um square) |
-| CPU | 994 s as the bench counts its tools, 996 s user plus sys of `signoff sim` (9 minutes 47 s on two threads) |
+| markers of OpenROAD's standalone checker | not run here (`--recheck`); 57 on commit 06d7801 with the one-cycle trim, not counted (design notes, Logic flow) |
+| cells | 221.2 um2, 43 % of the core |
+| die | 707.6 um2 (26.60 um square) |
+| CPU | 491 s as the bench counts its tools (333 s of wall time on two threads) |
 
 The slow corner's critical path runs from the search's step register through the midpoint multiplier, and the fast corner's hold path is a
 register's own feedback through two gates.
