@@ -235,7 +235,7 @@ oscillator takes most of it. With the logic the total stays far under the 20 mW 
 specification allows.
 
 <!-- power begin -->
-Copied by scripts/datasheet_table.py from [power.md](power.md), which its own script generated from the run on commit 43cc12e.
+Copied by scripts/datasheet_table.py from [power.md](power.md), which its own script generated from the run on commit eefd876.
 
 | block | power (mW) | share of the sum (%) |
 |---|---|---|
@@ -253,7 +253,7 @@ Copied by scripts/datasheet_table.py from [power.md](power.md), which its own sc
 | loop filter and preset | 0.0000 | 0.0 |
 | sum of the blocks | 1.1480 | 100.0 |
 | the run's whole supply | 1.1480 | |
-| the loop bench's figure (`power_mw`) | 1.1454 | |
+| the loop bench's figure (`power_mw`) | 1.1451 | |
 <!-- power end -->
 
 <!-- logic power begin -->
