@@ -9,6 +9,9 @@ NOMINAL_CODE = 10
 EDGE_CODES = (0, 15)
 EDGE_TEMP = 105
 EDGE_POINTS = (0.25, 0.35, 0.45)
+# loop-gain states and the up and down switch levels of each
+STATES = {"idle": "both idle", "both": "both on"}
+SWITCHES = {"idle": "0 0", "both": "high high"}
 # The loop-gain sites' power-up only seeds their operating point, which ngspice then solves; 40 ns gave
 # the margins of a 60 ns run to 0.1 degree at ss_hot and ff_cold.
 AC_START = 40e-9
@@ -17,7 +20,7 @@ AC_SWEEP = "ac dec 20 1k 100g"
 # a part in 1e7 at ss_cold and ff_cold and the same mismatch run.
 START_TIME = 60e-9
 START_WINDOW = 2e-9
-DC_SITES = ("xup.xcp", "xdown.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
+DC_SITES = ("xup.xcp", "xboth.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 8
 CHARGE_LEAD = 2
@@ -137,13 +140,14 @@ def charge_run(corner, crossover, up):
 
 def loop_sites(temp):
     """The loop-gain sites at a temperature, each as (state, control voltage, code)."""
-    sites = [(state, point, NOMINAL_CODE) for state in ("up", "down") for point in CONTROL_POINTS]
+    # Only the states with both sides alike hold the amplifier's balance (2 Isteal = Icp) once the idle
+    # currents go to rep, so the sites sit at both idle and both on.
+    sites = [(state, point, NOMINAL_CODE) for state in STATES for point in CONTROL_POINTS]
     # Hot, the Miller zero's resistor comes close to 1/gm of the stealing transistor at the ends of
     # the trim, so read those codes there too, at the ends and the middle of the range, where the
-    # nominal code's margin is least and most. Up on stands for down on, since the replica never
-    # switches and the nominal sites show both states alike.
+    # nominal code's margin is least and most, with both sides idle, the state that holds lock.
     if temp >= EDGE_TEMP:
-        sites += [("up", point, code) for code in EDGE_CODES for point in EDGE_POINTS]
+        sites += [("idle", point, code) for code in EDGE_CODES for point in EDGE_POINTS]
     return sites
 
 
@@ -154,7 +158,7 @@ def site_name(site):
 
 def site_label(site):
     state, point, code = site
-    return f"code {code}, {state} on at {point:.2f} V"
+    return f"code {code}, {STATES[state]} at {point:.2f} V"
 
 
 def site_instances(sites):
@@ -163,7 +167,7 @@ def site_instances(sites):
     for site in sites:
         state, point, code = site
         name = site_name(site)
-        switches = "high 0" if state == "up" else "0 high"
+        switches = SWITCHES[state]
         if code == NOMINAL_CODE:
             levels = "n3 n2 n1 n0"
         else:
@@ -254,11 +258,11 @@ def amplifier_margins(corner):
 def measure_bench(corner):
     figures = {}
 
-    # currents against vctrl
+    # currents against vctrl, the down current as the up current less the net current with both on
     print("pump currents", flush=True)
     start, _, _ = powered_start(corner, "benches/cp_dc.sp", "cp_dc", DC_SITES, params=code_bits(NOMINAL_CODE))
     sweep = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", "let up = vctrl#branch",
-             "let down = -edown#branch", "let code0 = etrim0#branch", "let code8 = etrim8#branch",
+             "let down = vctrl#branch - eboth#branch", "let code0 = etrim0#branch", "let code8 = etrim8#branch",
              "let code15 = etrim15#branch", "wrdata cp_dc.dat up down code0 code8 code15", ".endc"]
     sim.run(corner, "benches/cp_dc.sp", "cp_dc", params=code_bits(NOMINAL_CODE), outputs=["cp_dc.dat"],
             extra="\n".join([start, *sweep]))
@@ -278,7 +282,7 @@ def measure_bench(corner):
     for point, i_up, i_down in zip(vctrl, up, down):
         print(f"  {point:.2f} V: up {1e6 * i_up:.3f} uA, down {1e6 * i_down:.3f} uA", flush=True)
 
-    # amplifier loop gain, up on and down on, across the range
+    # amplifier loop gain, both idle and both on, across the range
     margins, crossovers = amplifier_margins(corner)
     figures.update(margins)
     # charge a cycle into out at zero phase error, from the detector's overlapping pulses

@@ -18,11 +18,13 @@ vn2 n2 0 {nominal2*vdd}
 vn1 n1 0 {nominal1*vdd}
 vn0 n0 0 {nominal0*vdd}
 
-* up and down at the nominal code, outputs held at vctrl
+* up alone and both on at the nominal code, outputs held at vctrl
+* The down current is the up current less the net current of the site with both switches on. There
+* rep carries the replica alone, so the amplifier's balance holds wherever the idle currents go.
 vctrl vup 0 0.35
-edown vdown 0 vup 0 1
+eboth vboth 0 vup 0 1
 xup vdd vbench 0 high 0 n3 n2 n1 n0 vup site
-xdown vdd vbench 0 0 high n3 n2 n1 n0 vdown site
+xboth vdd vbench 0 high high n3 n2 n1 n0 vboth site
 
 * up current at codes 0, 8 and 15, held at 0.35 V
 vmid mid 0 0.35

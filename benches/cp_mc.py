@@ -20,17 +20,23 @@ def site_text(corner):
 
 def run_variants(corner, variants, name="cp_mc"):
     """Up and down currents against vctrl of one site a variant ({label: netlist text whose site is
-    site_LABEL}); returns (vctrl, {label: (up, down)})."""
+    site_LABEL}), and the amplifier's offset v(rep) - v(out) with both switches on; returns
+    (vctrl, {label: (up, down)}, {label: offset}).
+
+    The up current is read with up alone on, and the down current as the up current less the net
+    current into out with both on, where rep carries the replica alone.
+    """
     places, reads, sites = [], [], []
     for label in variants:
-        for state, levels in (("up", "high 0"), ("down", "0 high")):
+        for state, levels in (("up", "high 0"), ("both", "high high")):
             places.append(f"e{state}_{label} {state}_{label} 0 ctl 0 1")
             places.append(f"x{state}_{label} vdd vbench 0 {levels} n3 n2 n1 n0 {state}_{label} site_{label}")
             sites.append(f"x{state}_{label}.xcp")
         reads.append(f"let up_{label} = eup_{label}#branch")
-        reads.append(f"let down_{label} = -edown_{label}#branch")
+        reads.append(f"let down_{label} = eup_{label}#branch - eboth_{label}#branch")
+        reads.append(f"let offset_{label} = v(xboth_{label}.xcp.rep) - v(both_{label})")
     (corner.folder / f"{name}_sites.spice").write_text("\n".join(f"* {label}\n{text}" for label, text in variants.items()))
-    vectors = " ".join(f"up_{label} down_{label}" for label in variants)
+    vectors = " ".join(f"up_{label} down_{label} offset_{label}" for label in variants)
     control = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", *reads,
                f"wrdata {name}.dat {vectors}", ".endc"]
     circuit = "\n".join([f".include {name}_sites.spice", *places])
@@ -39,10 +45,12 @@ def run_variants(corner, variants, name="cp_mc"):
     sim.run(corner, DECK, name, params=code_bits(NOMINAL_CODE), outputs=[f"{name}.dat"],
             extra="\n".join([circuit, start, *control]))
     vctrl, *columns = sim.read_columns(corner.folder / f"{name}.dat")
-    if len(columns) != 2 * len(variants):
-        raise sim.SimError(f"{name}.dat has {len(columns)} current columns, not {2 * len(variants)}")
+    if len(columns) != 3 * len(variants):
+        raise sim.SimError(f"{name}.dat has {len(columns)} columns after vctrl, not {3 * len(variants)}")
     check_sweep(vctrl)
-    return vctrl, {label: (columns[2 * index], columns[2 * index + 1]) for index, label in enumerate(variants)}
+    currents = {label: (columns[3 * index], columns[3 * index + 1]) for index, label in enumerate(variants)}
+    offsets = {label: columns[3 * index + 2] for index, label in enumerate(variants)}
+    return vctrl, currents, offsets
 
 
 def signed_pct(vctrl, up, down, point):
@@ -65,16 +73,31 @@ def summary(vctrl, currents, seeds):
     return worst, signed, worst_seed, float(np.std(list(signed.values()), ddof=1))
 
 
+def largest_offset(offsets, seeds):
+    """The signed v(rep) - v(out) of largest size over the sweep and the seeds, and its seed."""
+    found = []
+    for seed in seeds:
+        values = np.asarray(offsets[seed], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise sim.SimError(f"seed {seed}: no finite amplifier offset")
+        found.append((float(values[np.argmax(np.abs(values))]), seed))
+    return max(found, key=lambda item: abs(item[0]))
+
+
 def measure_bench(corner):
     print(f"pump mismatch over {len(SEEDS)} seeds, code {NOMINAL_CODE}", flush=True)
     text = site_text(corner)
     variants = {seed: mismatch.seeded_netlist(text, DRAWN, seed)[0] for seed in SEEDS}
-    vctrl, currents = run_variants(corner, variants)
+    vctrl, currents, offsets = run_variants(corner, variants)
     worst, signed, worst_seed, spread = summary(vctrl, currents, SEEDS)
+    offset, offset_seed = largest_offset(offsets, SEEDS)
     for seed in SEEDS:
-        print(f"  {seed}: worst {worst[seed]:.3f} %, {signed[seed]:+.3f} % at 0.35 V", flush=True)
+        print(f"  {seed}: worst {worst[seed]:.3f} %, {signed[seed]:+.3f} % at 0.35 V, v(rep) - v(out) "
+              f"{1e3 * np.min(offsets[seed]):+.3f} to {1e3 * np.max(offsets[seed]):+.3f} mV", flush=True)
     print(f"worst draw {worst_seed}: {worst[worst_seed]:.3f} %; sigma at 0.35 V {spread:.3f} %", flush=True)
-    return {"mismatch_pct": worst[worst_seed], "worst_seed": SEEDS.index(worst_seed) + 1, "sigma_pct": spread}
+    print(f"largest amplifier offset {offset_seed}: {1e3 * offset:+.3f} mV", flush=True)
+    return {"mismatch_pct": worst[worst_seed], "worst_seed": SEEDS.index(worst_seed) + 1, "sigma_pct": spread,
+            "offset_max_mv": 1e3 * abs(offset), "offset_seed": SEEDS.index(offset_seed) + 1}
 
 
 if __name__ == "__main__":

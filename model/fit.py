@@ -41,9 +41,11 @@ PUMP_LEVELS = (0.25, 0.45, 0.35)
 PUMP_DOWN_CODES = (0, 5, 10, 15)
 PUMP_STEP = 0.05
 TRIM_BITS = TRIM_CODES.bit_length() - 1
-# The power-up ends of code 0 and of each trim bit alone, up on, and of code 0 down on, seed the operating
-# point of every site: each bit switches its own segment nodes, and the shared nodes move by a few tens of mV.
-PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_BITS)), ("down", 0))
+# The power-up ends of code 0 and of each trim bit alone, up on, and of code 0 with both on, seed the
+# operating point of every site: each bit switches its own segment nodes, and the shared nodes move by a few
+# tens of mV.
+PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_BITS)), ("both", 0))
+PUMP_SWITCHES = {"up": "high 0", "both": "high high"}
 PRESET_SEGMENT = 150e-9
 PRESET_FINAL = 20e-9
 # preset.sp steps the taps 0.45, 0.25, 0.35 V, one segment each
@@ -223,14 +225,14 @@ def filter_release(corner, vctrl, vtail):
 
 # pump
 def pump_sites():
-    """Every site of the pump fit as (side, code): up at every code, down at PUMP_DOWN_CODES."""
-    return [("up", code) for code in range(TRIM_CODES)] + [("down", code) for code in PUMP_DOWN_CODES]
+    """Every site of the pump fit as (side, code): up alone at every code, both on at PUMP_DOWN_CODES."""
+    return [("up", code) for code in range(TRIM_CODES)] + [("both", code) for code in PUMP_DOWN_CODES]
 
 
 def pump_site(side, code):
     """Instance lines of one site, its output held at the control voltage by a follower."""
     name = f"{side}{code}"
-    switches = "high 0" if side == "up" else "0 high"
+    switches = PUMP_SWITCHES[side]
     levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in reversed(range(TRIM_BITS)))
     return [f"e{name} {name} 0 control 0 1", f"x{name} vdd vbench 0 {switches} {levels} {name} site"]
 
@@ -247,20 +249,21 @@ def pump_start(corner, side, code):
 
 def pump_seed(starts, side, code):
     """Node sets of a site from the power-up ends of PUMP_SEEDS: the code-0 up site, plus the change that each
-    set bit's own site shows against it, plus for a down site the change that the code-0 down site shows."""
+    set bit's own site shows against it, plus for a site with both on the change that the code-0 one shows."""
     base = starts.get(("up", 0))
     if not base:
         raise sim.SimError("the pump fit has no power-up of the code-0 up site")
     donors = [("up", 1 << bit) for bit in range(TRIM_BITS) if (code >> bit) & 1]
-    donors += [("down", 0)] if side == "down" else []
+    donors += [("both", 0)] if side == "both" else []
     for donor in donors:
         if set(starts.get(donor, {})) != set(base):
             raise sim.SimError(f"the power-up of site {donor[0]} {donor[1]} holds other nodes than code 0 up")
     return {node: level + sum(starts[donor][node] - level for donor in donors) for node, level in base.items()}
 
 
-def sweep_levels(columns, levels, label):
-    """A site's current at each control level, A, from the columns of its DC sweep (vctrl, current)."""
+def sweep_levels(columns, levels, label, positive=True):
+    """A site's current at each control level, A, from the columns of its DC sweep (vctrl, current); the
+    current must be positive unless positive is false."""
     if len(columns) != 2:
         raise sim.SimError(f"{label}: the sweep has {len(columns) - 1} current columns, not 1")
     control, current = columns
@@ -270,22 +273,24 @@ def sweep_levels(columns, levels, label):
         if found.size != 1:
             raise sim.SimError(f"{label}: the sweep holds {found.size} points at {level} V, not 1")
         currents.append(float(current[found[0]]))
-    if not all(value > 0 for value in currents):
+    if not all(np.isfinite(currents)):
+        raise sim.SimError(f"{label}: the current is not finite: {currents} A")
+    if positive and not all(value > 0 for value in currents):
         raise sim.SimError(f"{label}: the current is not positive: {currents} A")
     return currents
 
 
 def pump_sweep(corner, side, code, seed):
-    """A site's current at each of PUMP_LEVELS, A, from a DC sweep of the control voltage."""
+    """A site's current into its output at each of PUMP_LEVELS, A, from a DC sweep of the control voltage:
+    the up current with up alone, the net current (up less down) with both on."""
     name = f"{side}{code}"
-    sign = "" if side == "up" else "-"
     nodesets = [f".nodeset v(x{name}.{node})={level:.6g}" for node, level in seed.items()]
     control = [".control", f"dc vctrl {min(PUMP_LEVELS):g} {max(PUMP_LEVELS):g} {PUMP_STEP:g}",
-               f"let current = {sign}e{name}#branch", f"wrdata model_cp_{name}.dat current", ".endc"]
+               f"let current = e{name}#branch", f"wrdata model_cp_{name}.dat current", ".endc"]
     sim.run(corner, "benches/model_cp.sp", f"model_cp_{name}", outputs=[f"model_cp_{name}.dat"],
             extra="\n".join([*pump_site(side, code), *nodesets, *control]))
     columns = sim.read_columns(corner.folder / f"model_cp_{name}.dat")
-    return sweep_levels(columns, PUMP_LEVELS, f"{side} current of code {code}")
+    return sweep_levels(columns, PUMP_LEVELS, f"{side} current of code {code}", positive=side == "up")
 
 
 def pump_fit(up, down):
@@ -310,18 +315,24 @@ def pump_fit(up, down):
     return currents, slopes
 
 
+def down_currents(up, net):
+    """The down current at each level: the up current less the net current into out with both on."""
+    return [float(value - into) for value, into in zip(up, net, strict=True)]
+
+
 def pump_currents(corner):
     """Up and down currents of every code at PUMP_CONTROL, and their relative slopes against vctrl.
 
     Each site's currents are its DC operating points, one run a site, from node sets built out of the
-    power-up runs of PUMP_SEEDS (pump_seed). The down current is measured at PUMP_DOWN_CODES and carried
-    to the other codes as a ratio to the up current.
+    power-up runs of PUMP_SEEDS (pump_seed). The down current is the up current less the net current with
+    both on, measured at PUMP_DOWN_CODES and carried to the other codes as a ratio to the up current.
     """
     progress(f"pump currents of every trim code: {len(PUMP_SEEDS)} power-up runs, then a DC sweep a site")
     starts = {site: pump_start(corner, *site) for site in PUMP_SEEDS}
     measured = {site: pump_sweep(corner, *site, pump_seed(starts, *site)) for site in pump_sites()}
     currents, slopes = pump_fit([measured[("up", code)] for code in range(TRIM_CODES)],
-                                [measured[("down", code)] for code in PUMP_DOWN_CODES])
+                                [down_currents(measured[("up", code)], measured[("both", code)])
+                                 for code in PUMP_DOWN_CODES])
     for side in ("up", "down"):
         progress(f"  {side}: " + ", ".join(f"{1e6 * value:.2f}" for value in currents[side]) + " uA, "
                  f"slope {100 * slopes[side]:+.1f} %/V")

@@ -109,7 +109,7 @@ def main():
     corner = sim.local_corner(arguments.corner, sim.ROOT / OUT / arguments.corner, cells=CELLS)
     variants, devices = shifts(corner)
     progress(f"{arguments.corner}: {len(devices)} transistors shifted one at a time, a power-up run and one DC sweep")
-    vctrl, currents = cp_mc.run_variants(corner, variants, name="cp_budget")
+    vctrl, currents, _ = cp_mc.run_variants(corner, variants, name="cp_budget")
     nominal, moves = budget(vctrl, currents, devices)
     rows = pair_table(devices, moves)
     write(rows, moves, devices, nominal, corner, commit, changed, sim.cpu_total)

@@ -31,3 +31,18 @@ def test_a_current_of_the_wrong_sign_fails():
     bad["mc01"] = (-bad["mc01"][0], -bad["mc01"][1])
     with pytest.raises(sim.SimError, match="seed mc01"):
         cp_mc.summary(VCTRL, bad, ["mc01"])
+
+
+@pytest.mark.parametrize("order", [("mc01", "mc02"), ("mc02", "mc01")])
+def test_largest_offset_keeps_its_sign_in_either_order(order):
+    print("mc01 moves from +1 to +3 mV over the sweep, mc02 reaches -4 mV")
+    offsets = {"mc01": np.array([1e-3, 2e-3, 3e-3]), "mc02": np.array([-1e-3, -4e-3, 0.5e-3])}
+    offset, seed = cp_mc.largest_offset(offsets, list(order))
+    assert seed == "mc02" and offset == pytest.approx(-4e-3)
+
+
+def test_a_missing_offset_fails():
+    with pytest.raises(sim.SimError, match="seed mc02"):
+        cp_mc.largest_offset({"mc01": np.array([1e-3]), "mc02": np.array([np.nan])}, ["mc01", "mc02"])
+    with pytest.raises(sim.SimError, match="seed mc01"):
+        cp_mc.largest_offset({"mc01": np.array([])}, ["mc01"])

@@ -13,25 +13,33 @@ def test_nominal_code_alone_below_the_hot_corners():
     assert len(sites) == 2 * len(cp.CONTROL_POINTS)
 
 
+def test_sites_sit_at_both_idle_and_both_on_alone():
+    sites = cp.loop_sites(105)
+    assert {state for state, _, _ in sites} == {"idle", "both"}
+    lines = cp.site_instances([("idle", 0.35, cp.NOMINAL_CODE), ("both", 0.35, cp.NOMINAL_CODE)])
+    assert lines[1].split()[4:6] == ["0", "0"]
+    assert lines[3].split()[4:6] == ["high", "high"]
+
+
 def test_edge_codes_join_at_the_hot_corners():
     sites = cp.loop_sites(105)
     for code in cp.EDGE_CODES:
         at_code = [site for site in sites if site[2] == code]
         assert [point for _, point, _ in at_code] == list(cp.EDGE_POINTS)
-        assert {state for state, _, _ in at_code} == {"up"}
+        assert {state for state, _, _ in at_code} == {"idle"}
     assert len({cp.site_name(site) for site in sites}) == len(sites)
 
 
 def test_edge_sites_tie_their_bits_to_the_code():
-    lines = cp.site_instances([("up", 0.25, 0), ("up", 0.45, 15), ("down", 0.30, cp.NOMINAL_CODE)])
-    assert lines[1].split()[6:11] == ["0", "0", "0", "0", "outup250t0"]
-    assert lines[3].split()[6:11] == ["high", "high", "high", "high", "outup450t15"]
-    assert lines[5].split()[4:10] == ["0", "high", "n3", "n2", "n1", "n0"]
-    assert lines[4] == "vdown300 outdown300 0 0.3"
+    lines = cp.site_instances([("idle", 0.25, 0), ("idle", 0.45, 15), ("both", 0.30, cp.NOMINAL_CODE)])
+    assert lines[1].split()[6:11] == ["0", "0", "0", "0", "outidle250t0"]
+    assert lines[3].split()[6:11] == ["high", "high", "high", "high", "outidle450t15"]
+    assert lines[5].split()[4:10] == ["high", "high", "n3", "n2", "n1", "n0"]
+    assert lines[4] == "vboth300 outboth300 0 0.3"
 
 
 def test_margin_is_the_worst_over_every_code():
-    sites = [("up", 0.25, cp.NOMINAL_CODE), ("up", 0.25, 0), ("up", 0.25, 15)]
+    sites = [("idle", 0.25, cp.NOMINAL_CODE), ("idle", 0.25, 0), ("idle", 0.25, 15)]
     figures = cp.margin_figures(sites, [100.0, 70.0, 95.0])
     assert figures == {"pm_min_deg": 70.0, "pm_code0_min_deg": 70.0, "pm_code15_min_deg": 95.0}
 

@@ -152,27 +152,28 @@ def test_fit_for_codes_fails_when_a_run_quarter_stays_a_stand_in(monkeypatch):
 # pump currents
 def test_pump_sites_hold_every_up_code_and_the_measured_down_codes():
     sites = fit.pump_sites()
-    assert len(sites) == 20 and sites[:2] == [("up", 0), ("up", 1)] and sites[-1] == ("down", 15)
-    assert fit.pump_site("down", 5) == ["edown5 down5 0 control 0 1",
-                                        "xdown5 vdd vbench 0 0 high 0 high 0 high down5 site"]
+    assert len(sites) == 20 and sites[:2] == [("up", 0), ("up", 1)] and sites[-1] == ("both", 15)
+    assert fit.pump_site("both", 5) == ["eboth5 both5 0 control 0 1",
+                                        "xboth5 vdd vbench 0 high high 0 high 0 high both5 site"]
+    assert fit.pump_site("up", 5)[1] == "xup5 vdd vbench 0 high 0 0 high 0 high up5 site"
 
 
-def test_pump_seed_adds_the_change_of_every_set_bit_and_of_the_down_side():
-    print("node a moves with bit 0, node b with bit 2, node c with the down side")
+def test_pump_seed_adds_the_change_of_every_set_bit_and_of_both_on():
+    print("node a moves with bit 0, node b with bit 2, node c with both on")
     starts = {("up", 0): {"a": 0.10, "b": 0.20, "c": 0.30}, ("up", 1): {"a": 0.60, "b": 0.21, "c": 0.30},
               ("up", 2): {"a": 0.10, "b": 0.22, "c": 0.30}, ("up", 4): {"a": 0.10, "b": 0.50, "c": 0.31},
-              ("up", 8): {"a": 0.10, "b": 0.20, "c": 0.30}, ("down", 0): {"a": 0.10, "b": 0.20, "c": 0.45}}
+              ("up", 8): {"a": 0.10, "b": 0.20, "c": 0.30}, ("both", 0): {"a": 0.10, "b": 0.20, "c": 0.45}}
     assert fit.pump_seed(starts, "up", 0) == starts[("up", 0)]
     assert fit.pump_seed(starts, "up", 5) == pytest.approx({"a": 0.60, "b": 0.51, "c": 0.31})
-    assert fit.pump_seed(starts, "down", 5) == pytest.approx({"a": 0.60, "b": 0.51, "c": 0.46})
+    assert fit.pump_seed(starts, "both", 5) == pytest.approx({"a": 0.60, "b": 0.51, "c": 0.46})
 
 
 def test_pump_seed_without_a_seed_site_or_with_other_nodes_fails():
     starts = {site: {"a": 0.1, "b": 0.2} for site in fit.PUMP_SEEDS}
     with pytest.raises(sim.SimError, match="up 4"):
         fit.pump_seed({**starts, ("up", 4): {"a": 0.1}}, "up", 5)
-    with pytest.raises(sim.SimError, match="down 0"):
-        fit.pump_seed({site: levels for site, levels in starts.items() if site != ("down", 0)}, "down", 10)
+    with pytest.raises(sim.SimError, match="both 0"):
+        fit.pump_seed({site: levels for site, levels in starts.items() if site != ("both", 0)}, "both", 10)
     with pytest.raises(sim.SimError, match="code-0"):
         fit.pump_seed({}, "up", 3)
 
@@ -193,6 +194,23 @@ def test_sweep_levels_without_a_level_or_with_a_bad_current_fails():
         fit.sweep_levels([control, np.array([20e-6, 20e-6, 0.0, 20e-6, 20e-6])], fit.PUMP_LEVELS, "down 5")
     with pytest.raises(sim.SimError, match="2 current columns"):
         fit.sweep_levels([control, control, control], fit.PUMP_LEVELS, "down 5")
+    with pytest.raises(sim.SimError, match="not finite"):
+        fit.sweep_levels([control, np.array([20e-6, 20e-6, np.nan, 20e-6, 20e-6])], fit.PUMP_LEVELS, "both 5",
+                         positive=False)
+
+
+def test_a_net_current_of_either_sign_is_read():
+    control = np.array([0.25, 0.30, 0.35, 0.40, 0.45])
+    net = np.array([-3e-9, -1e-9, 2e-9, 4e-9, 6e-9])
+    assert fit.sweep_levels([control, net], fit.PUMP_LEVELS, "both 5", positive=False) == pytest.approx(
+        [-3e-9, 6e-9, 2e-9])
+
+
+def test_down_current_is_the_up_current_less_the_net_current():
+    print("up 42 uA; net +0.2 uA at the first level and -0.1 uA at the second")
+    assert fit.down_currents([42e-6, 41e-6], [0.2e-6, -0.1e-6]) == pytest.approx([41.8e-6, 41.1e-6])
+    with pytest.raises(ValueError):
+        fit.down_currents([42e-6, 41e-6], [0.2e-6])
 
 
 def test_a_garbled_or_missing_sweep_file_fails(tmp_path):

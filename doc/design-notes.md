@@ -586,6 +586,39 @@ time of the pump bench (195 CPU s at tt against its 150 s) and of the mismatch r
 currents into a node held at the output's voltage, as proposed in section Pump charge at zero phase
 error, is the other form of the same cure.
 
+### Attempt 5: the reading with both switches on (P1)
+
+The fifth attempt steers each side's idle current into `rep` in place of the dummy diodes (design
+review, P1 to P6). A state with one side on then has no balance: up alone leaves `rep` short of the
+stealing current and rails `ctl`, and down alone takes twice the down current. Before the pump was
+changed, every bench that read one-sided states was changed to read only states with both sides
+alike:
+
+- The pump bench and the mismatch run read the up current with up alone on, which no idle current
+  reaches, and the down current as the up current less the net current into `out` with both
+  switches on, where `rep` carries the replica alone.
+- The model fit's down sites are sites with both switches on, read the same way.
+- The amplifier's loop-gain sites sit at both idle and both on, and the edge codes at the hot corners
+  run with both idle, the state that holds lock.
+- The mismatch run prints `v(rep) - v(out)` with both on for every seed, and the seed of the largest
+  one.
+
+On the landed pump at tt (schematic; `signoff sim` of cp and cp_mc and the fit's pump sites alone, on
+81d7dee and on the commit that changed the benches):
+
+| figure at tt | one-sided reading (81d7dee) | both-on reading |
+|---|---|---|
+| up and down current at 0.35 V (cp) | 42.027 / 42.028 uA | 42.027 / 42.028 uA |
+| cp_mismatch (cp) | 0.01436 % | 0.01433 % |
+| cp_amp_pm, worst of ten sites (cp) | 102.1 degrees | 102.1 degrees, the same at each site to 0.1 |
+| cp_mismatch_mc, worst over 32 seeds (cp_mc) | 3.7235 % (mc28), CI run on c36b2a8 | 3.7235 % (mc28), 1.463 % sigma |
+| model fit, down current of codes 0 to 15 | 20.342 to 60.928 uA | the same to 0.1 nA |
+| model fit, down slope | -6.819 %/V | -6.819 %/V |
+
+The mismatch run's largest amplifier offset on the landed pump, whose inputs have 4 fins, is
+-21.7 mV (mc05), and mc28 reads -4.0 to +3.6 mV over the sweep. The pump bench took 73 CPU s at tt
+(68 s on 81d7dee beside it) and the mismatch run 198 CPU s.
+
 ## Pump charge at zero phase error
 
 Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,
