@@ -14,6 +14,7 @@ vhigh high 0 {vdd}
 vctrl control 0 0.25
 
 * The fit adds one site a run. Six power-up runs of one site each (code 0 and each bit alone with
-* up on, code 0 with down on) give every site its node sets, and each site's run is a DC sweep of
-* vctrl. With all twenty sites in one deck the operating point falls into gmin stepping at ss_cold.
+* up on, code 0 with both on) give every site its node sets, and each site's run is a DC sweep of
+* vctrl. The down sites run with both switches on and give the net current into out. With all
+* twenty sites in one deck the operating point falls into gmin stepping at ss_cold.
 .end
