@@ -5,16 +5,14 @@
 * Every mirror device sits under an slvt cascode, gate tied to the mirror gate. Both sides of a
 * mirror then see one drain voltage (0.1 to 0.2 V), so the ratio no longer follows the drain
 * voltage of a weak-inversion diode from corner to corner. The cascodes have twice the fins of their
-* mirror device, except at vbp, where the up cascode's drain is the switched node pu and more fins
-* would share more charge into out on every edge.
+* mirror device in the trim stages; at vbp and vbn they are sized for their own offset instead.
 
-* The output, replica and diode-side cascodes are 80 nm long. Each edge moves pu and nd by up to
-* 0.13 V, px and ns follow through the cascode, and their wide sources (47 and 26 fF) trade charge
-* with out, which made the charge a cycle at zero phase error fall with the control voltage. The
-* longer cascode's higher threshold puts the sources near their triode edge (45 mV across the up
-* source at ss_hot), where they hold px still: a fiftieth of the step on pu at 0.25 V and a
-* twentieth at 0.45 V, against a thirtieth and a fifteenth at 20 nm. The cost is matching, since
-* the cascodes' own offsets then move the currents (block note, Mismatch run).
+* Each side's idle current is steered into rep, which the amplifier holds at out, so the idle pu and nd
+* sit at the output's voltage at every control voltage and an edge moves them only by the amplifier's
+* offset. The matched devices and their 80 nm cascodes can then be as wide as the mismatch run needs
+* without a charge a cycle that follows the control voltage. With both sides idle rep takes both up
+* currents and gives both down currents, the same balance as with both on, so the pump's DC states
+* are read with both switches on or both off; one side alone leaves the amplifier no balance.
 
 * reference diode
 Nref rfx icp_ref vdd vdd pmos_rvt l=40n nfin=16 $ takes the 10 uA reference, rvt for 0.17 V of drain headroom
@@ -63,16 +61,14 @@ Nbs1c vbp tra tby vss nmos_slvt l=20n nfin=48 $ cascode
 Nbs2 tbsy tra vss vss nmos_lvt l=40n nfin=19 $ 19/24 segment for trim3
 Nbs2c trbs tra tbsy vss nmos_slvt l=20n nfin=38 $ segment cascode
 Nbsw trbs trim3b vbp vdd pmos_slvt l=20n nfin=8 $ segment switch, low threshold for the 0.4 V diode node
-* Mirror devices at vbp and vbn run at a fiftieth to a hundredth of the current a fin of
-* release 0.2, so their thresholds match closely enough for the mismatch run. Their cascodes keep the small sizes
-* they had, so the switched nodes pu and nd carry no more capacitance than before, and take their
-* gates from the vcp and vcn diodes. Each diode is an lvt device at the current a fin of the slvt
-* cascodes it biases, so the mirror devices beneath sit about one threshold difference (0.1 V) from
-* their rail.
-Nbd1 tbx vbp vdd vdd pmos_sram l=40n nfin=3712 $ diode kept in every code, at the up source's current a fin
-Nbd1c vbp vcp tbx vdd pmos_slvt l=80n nfin=58 $ diode cascode, the up cascode's current a fin and length, so tbx sits where px does
-Nbd2 tbdx vbp vdd vdd pmos_sram l=40n nfin=1280 $ 20 of 78 parts dropped on trim2
-Nbd2c trbd vcp tbdx vdd pmos_slvt l=80n nfin=20 $ segment cascode, the up cascode's length
+* Mirror devices at vbp and vbn run at a 256th to a 512th of the current a fin of release 0.2, so
+* their thresholds match closely enough for the mismatch run. Their cascodes take their gates from the
+* vcp and vcn diodes. Each diode is an lvt device at the current a fin of the slvt cascodes it biases,
+* so the mirror devices beneath sit about one threshold difference (0.1 V) from their rail.
+Nbd1 tbx vbp vdd vdd pmos_sram l=40n nfin=14848 $ diode kept in every code, at the up source's current a fin
+Nbd1c vbp vcp tbx vdd pmos_slvt l=80n nfin=464 $ diode cascode, the up cascode's current a fin and length, so tbx sits where px does
+Nbd2 tbdx vbp vdd vdd pmos_sram l=40n nfin=5120 $ 20 of 78 parts dropped on trim2
+Nbd2c trbd vcp tbdx vdd pmos_slvt l=80n nfin=160 $ segment cascode, the up cascode's length
 Nbdw vbp trim2 trbd vdd pmos_slvt l=20n nfin=8 $ segment switch, off when trim2 is set
 Ctby tby vss {0.15f*wl}
 Ctbsy tbsy vss {0.15f*wl}
@@ -83,10 +79,10 @@ Ctbdx tbdx vss {0.15f*wl}
 Ctrbd trbd vss {0.15f*wl}
 
 * cascode gate biases, each fed with an eighth of the up current
-Nvcnf vcn vbp vdd vdd pmos_sram l=40n nfin=576 $ an eighth of the up current
-Nvcnd vcn vcn vss vss nmos_lvt l=40n nfin=2 $ the down cascodes' current a fin
-Nvcps vcp vcn vss vss nmos_lvt l=40n nfin=2 $ copies the vcn diode, so vcp no longer waits on vbn, whose branch waits on vcp
-Nvcpd vcp vcp vdd vdd pmos_lvt l=40n nfin=9 $ the up cascodes' current a fin
+Nvcnf vcn vbp vdd vdd pmos_sram l=40n nfin=2304 $ an eighth of the up current
+Nvcnd vcn vcn vss vss nmos_lvt l=40n nfin=58 $ the down cascodes' current a fin
+Nvcps vcp vcn vss vss nmos_lvt l=40n nfin=58 $ copies the vcn diode, so vcp no longer waits on vbn, whose branch waits on vcp
+Nvcpd vcp vcp vdd vdd pmos_lvt l=40n nfin=72 $ the up cascodes' current a fin
 Cvcn vcn vss {0.15f*wl}
 Cvcp vcp vss {0.15f*wl}
 * Each edge on pu and nd kicks the cascode gates through their overlap, and the diodes at an eighth
@@ -95,42 +91,38 @@ Cvcpd vcp vdd {0.4p*cscale} $ holds vcp against the edges that reach it through 
 Cvcnd vcn vss {0.4p*cscale} $ holds vcn likewise; to vss, the down cascodes' source side
 
 * half-current sink bias
-Nnbs nbx vbp vdd vdd pmos_sram l=40n nfin=1152 $ a quarter of the up current
-Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=18 $ cascode
-Nnbd nby vbn vss vss nmos_sram l=40n nfin=896 $ half the sink's parts, so the fixed sinks carry about Icp/2
-Nnbdc vbn vcn nby vss nmos_slvt l=80n nfin=5 $ diode cascode, the down cascodes' current a fin and length
+Nnbs nbx vbp vdd vdd pmos_sram l=40n nfin=4608 $ a quarter of the up current
+Nnbsc vbn vbp nbx vdd pmos_slvt l=20n nfin=144 $ cascode
+Nnbd nby vbn vss vss nmos_sram l=40n nfin=3584 $ half the sink's parts, so the fixed sinks carry about Icp/2
+Nnbdc vbn vcn nby vss nmos_slvt l=80n nfin=144 $ diode cascode, the down cascodes' current a fin and length
 Cnbx nbx vss {0.15f*wl}
 Cnby nby vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
-Nup px vbp vdd vdd pmos_sram l=40n nfin=4608 $ up source, 4608 fins for 0.7 % of mismatch as a pair (block note, mismatch run)
-Nupc pu vcp px vdd pmos_slvt l=80n nfin=72 $ cascode, small to keep the charge shared at pu small, long for gain against the swing of pu
+Nup px vbp vdd vdd pmos_sram l=40n nfin=18432 $ up source
+Nupc pu vcp px vdd pmos_slvt l=80n nfin=576 $ cascode, wide for its offset; pu idles at rep, so its drain shares little charge
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
-Nupst dumpu up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into its dummy
-Nupdm dumpu dumpu vss vss nmos_lvt l=20n nfin=4 $ dummy diode, holds the idle pu near 0.44 V, which centres the charge a cycle on mid range
+Nupst rep up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into rep, which holds pu at out
 Cpx px vss {0.15f*wl}
 Cpu pu vss {0.15f*wl}
-Cdumpu dumpu vss {0.15f*wl}
 
 * output branch, down side
-Nhalf ns vbn vss vss nmos_sram l=40n nfin=1792 $ fixed half of the down current, 1792 fins for 0.6 % as a pair
-Ninj ns ctl vss vss nmos_sram l=80n nfin=768 $ injecting transistor, 768 fins for 1.0 % as a pair; high threshold and long to keep ctl up where the n input pair works
-Ndnc nd vcn ns vss nmos_slvt l=80n nfin=20 $ shared cascode, small to keep the charge shared at nd small, long for gain against the swing of nd
+Nhalf ns vbn vss vss nmos_sram l=40n nfin=7168 $ fixed half of the down current
+Ninj ns ctl vss vss nmos_sram l=80n nfin=6144 $ injecting transistor; high threshold and long to keep ctl up where the n input pair works
+Ndnc nd vcn ns vss nmos_slvt l=80n nfin=576 $ shared cascode, wide for its offset; nd idles at rep, so its drain shares little charge
 Ndnsw out dn nd vss nmos_slvt l=20n nfin=16 $ down switch, low threshold for a small drop at the 0.45 V end
-Ndnst dumpd dnb nd vss nmos_slvt l=20n nfin=16 $ steers the idle down current from its dummy
-Ndndm dumpd dumpd vdd vdd pmos_lvt l=20n nfin=14 $ dummy diode, holds the idle nd near 0.31 V; 14 fins in place of 10 move the charge a cycle up by 0.02 fC
+Ndnst rep dnb nd vss nmos_slvt l=20n nfin=16 $ steers the idle down current from rep, which holds nd at out
 Cns ns vss {0.15f*wl}
 Cnd nd vss {0.15f*wl}
-Cdumpd dumpd vss {0.15f*wl}
 
 * replica branch
-Nrup prx vbp vdd vdd pmos_sram l=40n nfin=4608 $ copy of the up source
-Nrupc pr vcp prx vdd pmos_slvt l=80n nfin=72 $ copy of its cascode
+Nrup prx vbp vdd vdd pmos_sram l=40n nfin=18432 $ copy of the up source
+Nrupc pr vcp prx vdd pmos_slvt l=80n nfin=576 $ copy of its cascode
 Nrupsw rep vss pr vdd pmos_slvt l=20n nfin=16 $ always-on copy of the up switch
-Nrhalf nrs vbn vss vss nmos_sram l=40n nfin=1792 $ copy of the fixed half, leaves the residue
-Nsteal nrs ctl vss vss nmos_sram l=80n nfin=768 $ stealing transistor, matches the injector
-Nrdnc nr vcn nrs vss nmos_slvt l=80n nfin=20 $ copy of the shared cascode
+Nrhalf nrs vbn vss vss nmos_sram l=40n nfin=7168 $ copy of the fixed half, leaves the residue
+Nsteal nrs ctl vss vss nmos_sram l=80n nfin=6144 $ stealing transistor, matches the injector
+Nrdnc nr vcn nrs vss nmos_slvt l=80n nfin=576 $ copy of the shared cascode
 Nrdnsw rep vdd nr vss nmos_slvt l=20n nfin=16 $ always-on copy of the down switch
 Cprx prx vss {0.15f*wl}
 Cpr pr vss {0.15f*wl}
