@@ -12,19 +12,19 @@ Cpbias pbias vss {0.15f*wl}
 
 * n input pair
 Nntail ntail nbias vss vss nmos_lvt l=40n nfin=4 $ tail at twice the bias
-Nnin1 nd1 inp ntail vss nmos_lvt l=40n nfin=4 $ works from mid range up
-Nnin2 out inn ntail vss nmos_lvt l=40n nfin=4 $ works from mid range up
-Nnld1 nd1 nd1 vdd vdd pmos_lvt l=40n nfin=2 $ mirror load
-Nnld2 out nd1 vdd vdd pmos_lvt l=40n nfin=2 $ mirror load
+Nnin1 nd1 inp ntail vss nmos_sram l=40n nfin=32 $ works from mid range up; wide for its offset, which steps pu and nd
+Nnin2 out inn ntail vss nmos_sram l=40n nfin=32 $ works from mid range up
+Nnld1 nd1 nd1 vdd vdd pmos_lvt l=40n nfin=16 $ mirror load
+Nnld2 out nd1 vdd vdd pmos_lvt l=40n nfin=16 $ mirror load
 Cntail ntail vss {0.15f*wl}
 Cnd1 nd1 vss {0.15f*wl}
 
 * p input pair
 Nptail ptail pbias vdd vdd pmos_lvt l=40n nfin=4 $ tail at twice the bias
-Npin1 pd1 inp ptail vdd pmos_lvt l=40n nfin=4 $ works from mid range down
-Npin2 out inn ptail vdd pmos_lvt l=40n nfin=4 $ works from mid range down
-Npld1 pd1 pd1 vss vss nmos_lvt l=40n nfin=2 $ mirror load
-Npld2 out pd1 vss vss nmos_lvt l=40n nfin=2 $ mirror load
+Npin1 pd1 inp ptail vdd pmos_lvt l=40n nfin=32 $ works from mid range down; wide for its offset, still in weak inversion
+Npin2 out inn ptail vdd pmos_lvt l=40n nfin=32 $ works from mid range down
+Npld1 pd1 pd1 vss vss nmos_lvt l=40n nfin=16 $ mirror load
+Npld2 out pd1 vss vss nmos_lvt l=40n nfin=16 $ mirror load
 Cptail ptail vss {0.15f*wl}
 Cpd1 pd1 vss {0.15f*wl}
 
