@@ -20,6 +20,11 @@ AC_SWEEP = "ac dec 20 1k 100g"
 # a part in 1e7 at ss_cold and ff_cold and the same mismatch run.
 START_TIME = 60e-9
 START_WINDOW = 2e-9
+# Solve operating points from the node sets with a current tolerance of 0.1 nA in place of 1 pA. With the
+# wide mirrors every site converges alone, but a deck of five or more sites never met the 1 pA test at all
+# of them in one iteration and fell through gmin and source stepping (437 CPU s for the loop-gain run at
+# ss_hot). 0.1 nA is 3 ppm of the pump current.
+START_OPTIONS = ".options abstol=1e-10"
 DC_SITES = ("xup.xcp", "xboth.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 8
@@ -82,9 +87,9 @@ def power_up(corner, deck, name, sites, params=None, extra="", setup=None, span=
 
 
 def powered_start(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
-    """Node sets from a power-up transient of a deck (power_up), as .nodeset lines."""
+    """Node sets from a power-up transient of a deck (power_up), as .nodeset lines after START_OPTIONS."""
     levels, lowest, highest = power_up(corner, deck, name, sites, params, extra, setup, span)
-    lines = [f".nodeset v({node})={level:.6g}" for node, level in levels.items()]
+    lines = [START_OPTIONS, *(f".nodeset v({node})={level:.6g}" for node, level in levels.items())]
     return "\n".join(lines), lowest, highest
 
 
