@@ -12,13 +12,17 @@ EDGE_POINTS = (0.25, 0.35, 0.45)
 # loop-gain states and the up and down switch levels of each
 STATES = {"idle": "both idle", "both": "both on"}
 SWITCHES = {"idle": "0 0", "both": "high high"}
-# The loop-gain sites' power-up only seeds their operating point, which ngspice then solves; 40 ns gave
-# the margins of a 60 ns run to 0.1 degree at ss_hot and ff_cold.
-AC_START = 40e-9
+# The loop-gain sites' power-up only seeds their operating point, which ngspice then solves. The wide
+# mirrors need 80 ns: after 40 ns one site's ctl still sat at 0.01 V at ss_hot and the loop-gain run fell
+# through gmin and source stepping (88 CPU s).
+AC_START = 80e-9
 AC_SWEEP = "ac dec 20 1k 100g"
 # The DC sites' power-up only seeds their operating point: 60 ns in place of 100 gave the same currents to
 # a part in 1e7 at ss_cold and ff_cold and the same mismatch run.
 START_TIME = 60e-9
+# The pump bench's own DC sites start from a longer power-up. After 60 ns at ss_cold rep still moved by
+# 1 mV/ns and the sweep's operating point failed; after 120 ns it converged at once, for 1 CPU s more.
+DC_START = 120e-9
 START_WINDOW = 2e-9
 # Solve operating points from the node sets with a current tolerance of 0.1 nA in place of 1 pA. With the
 # wide mirrors every site converges alone, but a deck of five or more sites never met the 1 pA test at all
@@ -265,7 +269,8 @@ def measure_bench(corner):
 
     # currents against vctrl, the down current as the up current less the net current with both on
     print("pump currents", flush=True)
-    start, _, _ = powered_start(corner, "benches/cp_dc.sp", "cp_dc", DC_SITES, params=code_bits(NOMINAL_CODE))
+    start, _, _ = powered_start(corner, "benches/cp_dc.sp", "cp_dc", DC_SITES, params=code_bits(NOMINAL_CODE),
+                               span=DC_START)
     sweep = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", "let up = vctrl#branch",
              "let down = vctrl#branch - eboth#branch", "let code0 = etrim0#branch", "let code8 = etrim8#branch",
              "let code15 = etrim15#branch", "wrdata cp_dc.dat up down code0 code8 code15", ".endc"]
