@@ -13,9 +13,9 @@ EDGE_POINTS = (0.25, 0.35, 0.45)
 STATES = {"idle": "both idle", "both": "both on"}
 SWITCHES = {"idle": "0 0", "both": "high high"}
 # The loop-gain sites' power-up only seeds their operating point, which ngspice then solves. The wide
-# mirrors need 80 ns: after 40 ns one site's ctl still sat at 0.01 V at ss_hot and the loop-gain run fell
-# through gmin and source stepping (88 CPU s).
-AC_START = 80e-9
+# mirrors need 160 ns: after 40 ns one site's ctl still sat at 0.01 V at ss_hot, and from 80 ns the
+# operating point at ss_cold and ff_cold failed even with the shunt of START_OPTIONS.
+AC_START = 160e-9
 AC_SWEEP = "ac dec 20 1k 100g"
 # The DC sites' power-up only seeds their operating point: 60 ns in place of 100 gave the same currents to
 # a part in 1e7 at ss_cold and ff_cold and the same mismatch run.
@@ -27,8 +27,11 @@ START_WINDOW = 2e-9
 # Solve operating points from the node sets with a current tolerance of 0.1 nA in place of 1 pA. With the
 # wide mirrors every site converges alone, but a deck of five or more sites never met the 1 pA test at all
 # of them in one iteration and fell through gmin and source stepping (437 CPU s for the loop-gain run at
-# ss_hot). 0.1 nA is 3 ppm of the pump current.
-START_OPTIONS = ".options abstol=1e-10"
+# ss_hot). 0.1 nA is 3 ppm of the pump current. At -40 C the loop-gain run's operating point at ss_cold and
+# ff_cold stopped on a singular matrix at the trim mirror's internal drain nodes, where the conductances are
+# smallest, and fell through every stepping method. A 1 T shunt on every node lets it converge in one solve
+# (0.8 CPU s for the ten sites at ss_cold). It draws at most 0.7 pA, 7e-8 of the 10 uA reference.
+START_OPTIONS = ".options abstol=1e-10 rshunt=1e12"
 DC_SITES = ("xup.xcp", "xboth.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 8

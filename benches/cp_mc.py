@@ -4,11 +4,12 @@ import numpy as np
 
 from legpll import measure, mismatch, sim
 
-from benches.cp import CONTROL_POINTS, NOMINAL_CODE, check_sweep, code_bits, powered_start
+from benches.cp import CONTROL_POINTS, DC_START, NOMINAL_CODE, START_OPTIONS, check_sweep, code_bits, power_up
 
 SEEDS = mismatch.seed_names(32)
 DRAWN = ("bias", "cp_pump", "cp_amp")
 DECK = "benches/cp_mc.sp"
+STATES = (("up", "high 0"), ("both", "high high"))
 
 
 def site_text(corner):
@@ -26,12 +27,11 @@ def run_variants(corner, variants, name="cp_mc"):
     The up current is read with up alone on, and the down current as the up current less the net
     current into out with both on, where rep carries the replica alone.
     """
-    places, reads, sites = [], [], []
+    places, reads = [], []
     for label in variants:
-        for state, levels in (("up", "high 0"), ("both", "high high")):
+        for state, levels in STATES:
             places.append(f"e{state}_{label} {state}_{label} 0 ctl 0 1")
             places.append(f"x{state}_{label} vdd vbench 0 {levels} n3 n2 n1 n0 {state}_{label} site_{label}")
-            sites.append(f"x{state}_{label}.xcp")
         reads.append(f"let up_{label} = eup_{label}#branch")
         reads.append(f"let down_{label} = eup_{label}#branch - eboth_{label}#branch")
         reads.append(f"let offset_{label} = v(xboth_{label}.xcp.rep) - v(both_{label})")
@@ -40,8 +40,10 @@ def run_variants(corner, variants, name="cp_mc"):
     control = [".control", f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} 0.05", *reads,
                f"wrdata {name}.dat {vectors}", ".endc"]
     circuit = "\n".join([f".include {name}_sites.spice", *places])
-    # every site's operating point starts from the end of a power-up run of the same deck
-    start, _, _ = powered_start(corner, DECK, name, sites, params=code_bits(NOMINAL_CODE), extra=circuit)
+    # Start every seed's sites from the levels of a nominal pair. A power-up of all 64 sites took 232 CPU s
+    # at tt and its node sets still fell into a slow operating point search; each draw moves its nodes by
+    # millivolts, so the sweep converges from the nominal levels in about 20 CPU s.
+    start = nominal_start(corner, name, variants)
     sim.run(corner, DECK, name, params=code_bits(NOMINAL_CODE), outputs=[f"{name}.dat"],
             extra="\n".join([circuit, start, *control]))
     vctrl, *columns = sim.read_columns(corner.folder / f"{name}.dat")
@@ -51,6 +53,29 @@ def run_variants(corner, variants, name="cp_mc"):
     currents = {label: (columns[3 * index], columns[3 * index + 1]) for index, label in enumerate(variants)}
     offsets = {label: columns[3 * index + 2] for index, label in enumerate(variants)}
     return vctrl, currents, offsets
+
+
+def nominal_start(corner, name, labels):
+    """Node sets for every label's sites from the power-up of one site a state without mismatch."""
+    places = []
+    for state, levels in STATES:
+        places.append(f"e{state}_nominal {state}_nominal 0 ctl 0 1")
+        places.append(f"x{state}_nominal vdd vbench 0 {levels} n3 n2 n1 n0 {state}_nominal site")
+    levels, _, _ = power_up(corner, DECK, f"{name}_nominal", [f"x{state}_nominal.xcp" for state, _ in STATES],
+                            params=code_bits(NOMINAL_CODE), extra="\n".join(places), span=DC_START)
+    return "\n".join([START_OPTIONS, *seeded_nodesets(levels, labels)])
+
+
+def seeded_nodesets(levels, labels):
+    """.nodeset lines that give each label's site in each state the nominal site's level of every node."""
+    states = {f"x{state}" for state, _ in STATES}
+    lines = []
+    for label in labels:
+        for node, level in levels.items():
+            state, nominal, inner = node.partition("_nominal.")
+            if nominal and state in states:
+                lines.append(f".nodeset v({state}_{label}.{inner})={level:.6g}")
+    return lines
 
 
 def signed_pct(vctrl, up, down, point):

@@ -46,3 +46,11 @@ def test_a_missing_offset_fails():
         cp_mc.largest_offset({"mc01": np.array([1e-3]), "mc02": np.array([np.nan])}, ["mc01", "mc02"])
     with pytest.raises(sim.SimError, match="seed mc01"):
         cp_mc.largest_offset({"mc01": np.array([])}, ["mc01"])
+
+
+def test_seeded_nodesets_map_nominal_levels_to_every_seed():
+    levels = {"xup_nominal.xcp.rep": 0.25, "xboth_nominal.xcp.xpump.vbp": 0.41, "up_nominal": 0.25,
+              "vdd": 0.7}
+    lines = cp_mc.seeded_nodesets(levels, ["mc01", "mc02"])
+    assert lines == [".nodeset v(xup_mc01.xcp.rep)=0.25", ".nodeset v(xboth_mc01.xcp.xpump.vbp)=0.41",
+                     ".nodeset v(xup_mc02.xcp.rep)=0.25", ".nodeset v(xboth_mc02.xcp.xpump.vbp)=0.41"]
