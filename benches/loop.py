@@ -603,6 +603,29 @@ def ctl_at_step(time, ctl, step):
     return float(np.interp(step, time, ctl)), float(np.interp(step + CTL_WATCH, time, ctl))
 
 
+def settle_timing(delay, chain, stage):
+    """Reference alignment, hold release and step time of the settling deck.
+
+    The behavioural divider's first edge falls at the divider delay and reaches fb through the output
+    stage, so the reference edge is put there.
+    """
+    align = (delay + stage - chain) % T_REF
+    return align, release_time(align, SETTLE_RELEASE), step_time(align, SETTLE_STEP)
+
+
+def settle_params(calibration, delay, timing, last_stop, vctrl0=None, phase_step=PHASE_STEP):
+    """Parameters of the settling deck; vctrl0 (the filter's start, both plates) defaults to the
+    calibrated preset and phase_step to the bench's step."""
+    align, release, step = timing
+    start = calibration.vctrl if vctrl0 is None else vctrl0
+    return code_params("trim", calibration.trim, 4) | {
+        "vctrl0": f"{start:.5f}", "f0": f"{N * F_REF:.6g}", "k1": f"{calibration.kvco:.6g}",
+        "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
+        "delay": f"{delay:.4g}", "t_align": f"{align:.6g}",
+        "t_release": f"{release:.6g}", "t_step": f"{step:.6g}",
+        "phase_step": f"{phase_step:.4g}", "t_stop": f"{last_stop + T_REF / 4:.6g}", "ctl0": f"{SETTLE_CTL:g}"}
+
+
 def settling_run(loop, calibration, delay, chain, stage):
     """Transistor detector, pump, filter and bias around the fitted oscillator and a divider of the
     fitted delay; chain is the reference chain's delay and stage the divider output stage's.
@@ -611,20 +634,9 @@ def settling_run(loop, calibration, delay, chain, stage):
     most SETTLE_BLOCKS times, until the fitted tail has settled.
     """
     corner = loop.corner
-    target = N * F_REF
-
-    # the behavioural divider's first edge falls at the divider delay and reaches fb through the output
-    # stage; put the reference edge there
-    align = (delay + stage - chain) % T_REF
-    release = release_time(align, SETTLE_RELEASE)
-    step = step_time(align, SETTLE_STEP)
+    align, release, step = settle_timing(delay, chain, stage)
     stops = [step + (SETTLE_CYCLES + SETTLE_BLOCK * block) * T_REF for block in range(SETTLE_BLOCKS + 1)]
-    params = code_params("trim", calibration.trim, 4) | {
-        "vctrl0": f"{calibration.vctrl:.5f}", "f0": f"{target:.6g}", "k1": f"{calibration.kvco:.6g}",
-        "k2": f"{calibration.curvature:.6g}", "v0": f"{calibration.vctrl:.5f}", "n": N,
-        "delay": f"{delay:.4g}", "t_align": f"{align:.6g}",
-        "t_release": f"{release:.6g}", "t_step": f"{step:.6g}",
-        "phase_step": f"{PHASE_STEP:.4g}", "t_stop": f"{stops[-1] + T_REF / 4:.6g}", "ctl0": f"{SETTLE_CTL:g}"}
+    params = settle_params(calibration, delay, (align, release, step), stops[-1])
 
     # judge each block, and keep the last verdict
     judged = []

@@ -475,3 +475,47 @@ def test_other_decks_start_each_run_at_the_default_step_control(tmp_path, monkey
     bench.run(deck, "second", {}, ["out.dat"])
     assert (tmp_path / "options.txt").read_text().split("\n") == [".options trtol=1", ""]
     assert bench.floors == {}
+
+
+# settling deck's parameters
+class Captured(Exception):
+    pass
+
+
+def settling_params(tmp_path):
+    """The parameters that settling_run hands to its deck, caught before anything runs."""
+    bench = loop.Loop(fake_corner(tmp_path))
+    caught = {}
+
+    def catch(path, name, params, stops, judge, keep):
+        caught.update(path=path, params=params, stops=stops)
+        raise Captured
+
+    bench.run_in_blocks = catch
+    calibration = loop.Calibration(5, 9, 0.31234, 2.61e9, 1.7e9, 6.1e6, 64.0, (3800, 20e-12, 1.1e-12))
+    with pytest.raises(Captured):
+        loop.settling_run(bench, calibration, 41.3e-12, 63.7e-12, 22.1e-12)
+    return calibration, caught
+
+
+def test_settling_deck_parameters_as_the_bench_sets_them(tmp_path):
+    calibration, caught = settling_params(tmp_path)
+    align = (41.3e-12 + 22.1e-12 - 63.7e-12) % T
+    release = loop.release_time(align, loop.SETTLE_RELEASE)
+    step = loop.step_time(align, loop.SETTLE_STEP)
+    stops = [step + (loop.SETTLE_CYCLES + loop.SETTLE_BLOCK * block) * T for block in range(loop.SETTLE_BLOCKS + 1)]
+    assert caught["path"] == "benches/loop_settle.sp"
+    assert caught["stops"] == stops
+    assert caught["params"] == loop.code_params("trim", 9, 4) | {
+        "vctrl0": "0.31234", "f0": "3.2e+09", "k1": "2.61e+09", "k2": "1.7e+09", "v0": "0.31234", "n": 8,
+        "delay": "4.13e-11", "t_align": f"{align:.6g}", "t_release": f"{release:.6g}", "t_step": f"{step:.6g}",
+        "phase_step": "1e-10", "t_stop": f"{stops[-1] + T / 4:.6g}", "ctl0": "0.33"}
+
+
+def test_settling_deck_takes_another_start_and_step_only_when_asked(tmp_path):
+    calibration, caught = settling_params(tmp_path)
+    timing = loop.settle_timing(41.3e-12, 63.7e-12, 22.1e-12)
+    last = caught["stops"][-1]
+    assert loop.settle_params(calibration, 41.3e-12, timing, last) == caught["params"]
+    moved = loop.settle_params(calibration, 41.3e-12, timing, last, vctrl0=0.34985, phase_step=0.0)
+    assert moved == caught["params"] | {"vctrl0": "0.34985", "phase_step": "0"}
