@@ -603,14 +603,15 @@ def ctl_at_step(time, ctl, step):
     return float(np.interp(step, time, ctl)), float(np.interp(step + CTL_WATCH, time, ctl))
 
 
-def settle_timing(delay, chain, stage):
-    """Reference alignment, hold release and step time of the settling deck.
+def settle_timing(delay, chain, stage, release_after=SETTLE_RELEASE, step_after=SETTLE_STEP):
+    """Reference alignment, hold release and step time of the settling deck, the release and step at the
+    first reference source edges after release_after and step_after.
 
     The behavioural divider's first edge falls at the divider delay and reaches fb through the output
     stage, so the reference edge is put there.
     """
     align = (delay + stage - chain) % T_REF
-    return align, release_time(align, SETTLE_RELEASE), step_time(align, SETTLE_STEP)
+    return align, release_time(align, release_after), step_time(align, step_after)
 
 
 def settle_params(calibration, delay, timing, last_stop, vctrl0=None, phase_step=PHASE_STEP):

@@ -519,3 +519,14 @@ def test_settling_deck_takes_another_start_and_step_only_when_asked(tmp_path):
     assert loop.settle_params(calibration, 41.3e-12, timing, last) == caught["params"]
     moved = loop.settle_params(calibration, 41.3e-12, timing, last, vctrl0=0.34985, phase_step=0.0)
     assert moved == caught["params"] | {"vctrl0": "0.34985", "phase_step": "0"}
+
+
+def test_settling_deck_release_moves_only_when_asked():
+    timing = loop.settle_timing(41.3e-12, 63.7e-12, 22.1e-12)
+    align = timing[0]
+    assert timing[1:] == (loop.release_time(align, loop.SETTLE_RELEASE), loop.step_time(align, loop.SETTLE_STEP))
+    later = loop.settle_timing(41.3e-12, 63.7e-12, 22.1e-12, release_after=80e-9, step_after=90e-9)
+    assert later[0] == align
+    edge = later[1] + T / 2
+    assert (edge - align) / T == pytest.approx(round((edge - align) / T)) and 80e-9 <= edge < 80e-9 + T
+    assert later[2] == loop.step_time(align, 90e-9)
