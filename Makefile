@@ -11,7 +11,7 @@ STAMP := build/.setup
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup check-tools netlists test loop power loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw flow area datasheet \
+.PHONY: all setup check-tools netlists test loop power loop-behavioural plots signoff readme-table crossings margins noise-check vco-history logic-test logic-reset lockdet-codes div-range lock-range bias-settle cp-budget loop-draw pull-in flow area datasheet \
 	$(addprefix bench-,$(BENCHES))
 
 all: netlists test
@@ -112,6 +112,11 @@ cp-budget: $(STAMP)
 # SEED (mc01 to mc32) times SIGN (+ or -), outside CI; writes doc/loop_draws.md, failed runs too
 loop-draw: $(STAMP)
 	$(PYTHON) scripts/loop_draw.py --seed "$(SEED)" --sign "$(SIGN)" --corner $(CORNER) --signoff $(SIGNOFF)
+
+# the loop from the 0.35 V tap on transistors and in the model, cycles to lock at CORNER, outside CI; writes
+# doc/pull_in.md, failed runs too
+pull-in: $(STAMP)
+	$(PYTHON) scripts/pull_in.py --corner $(CORNER)
 
 # the noise estimate against seeded noise currents in the free-running oscillator at tt, outside CI;
 # needs the noise bench's record at tt and writes doc/noise_check.md
