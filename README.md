@@ -140,6 +140,7 @@ Other targets:
 | `make bias-settle CORNER=ss_cold` | the bias, the oscillator's V-I stage and its ring on transistors from a 10 ns supply ramp with `hold` high, at CORNER and at tt, and the times at which the ring current and frequency come within 0.1 % and 0.01 % of their final values, against the 250 ns of BIAS, outside CI (`doc/bias_settle.md`) |
 | `make cp-budget CORNER=tt` | the pump's up/down mismatch for one sigma of threshold on each transistor of the pump and its amplifier alone, summed pair by pair, in one DC sweep at CORNER, outside CI (`doc/cp_budget.md`) |
 | `make loop-draw SEED=mc28 SIGN=+ CORNER=tt` | the loop bench at CORNER on a copy of the tree under `build/loop_draw/` in which every transistor of the bias, the pump and its amplifier carries the pump mismatch run's threshold offset for seed SEED (mc01 to mc32) times SIGN (+ or -), one row a seed, sign and corner with the band, lock vctrl, static phase error, reference spur, the loop rows' verdicts and CPU time, failed runs too, outside CI (`doc/loop_draws.md`) |
+| `make pull-in CORNER=tt` | the loop bench's settling deck at CORNER (transistor detector, pump and its amplifier, filter and bias around the behavioural oscillator and divider fitted there) released from the 0.35 V tap with no phase step, and the model from the same start with the same band and trim at N = 8, with the reference cycles from the release to lock of each by the loop bench's rule, their ratio, ctl's range on transistors and the CPU time, failed runs too, outside CI (budget 900 CPU s at tt, `doc/pull_in.md`) |
 | `make noise-check` | the free-running oscillator with seeded noise currents against the noise estimate, outside CI (`doc/noise_check.md`) |
 | `make plots` | the tuning-curve, lock-transient, phase-noise and model cold-start plots from the last runs |
 | `make power` | the supply power of each analog block in lock at 3.2 GHz at tt, from the loop bench's locked start (about 280 CPU s; needs the loop bench's tt run under `build/`), written to `doc/power.md` |
