@@ -238,11 +238,12 @@ def pump_site(side, code):
 
 
 def pump_start(corner, side, code):
-    """Node voltages of a site at the end of its own power-up run, by name inside the site."""
+    """Node voltages of a site at the end of its own power-up run, by name inside the site. The run is as
+    long as the pump bench's DC sites' (DC_START), which the wide mirrors need at ss_cold and ff_cold."""
     name = f"{side}{code}"
     levels, _, _ = cp_bench.power_up(corner, "benches/model_cp.sp", f"model_cp_{name}", [f"x{name}.xcp"],
                                      extra="\n".join(pump_site(side, code)),
-                                     setup=[f"alter vctrl dc={min(PUMP_LEVELS):g}"])
+                                     setup=[f"alter vctrl dc={min(PUMP_LEVELS):g}"], span=cp_bench.DC_START)
     prefix = f"x{name}."
     return {node[len(prefix):]: level for node, level in levels.items() if node.startswith(prefix)}
 
@@ -288,7 +289,7 @@ def pump_sweep(corner, side, code, seed):
     control = [".control", f"dc vctrl {min(PUMP_LEVELS):g} {max(PUMP_LEVELS):g} {PUMP_STEP:g}",
                f"let current = e{name}#branch", f"wrdata model_cp_{name}.dat current", ".endc"]
     sim.run(corner, "benches/model_cp.sp", f"model_cp_{name}", outputs=[f"model_cp_{name}.dat"],
-            extra="\n".join([*pump_site(side, code), *nodesets, *control]))
+            extra="\n".join([*pump_site(side, code), cp_bench.START_OPTIONS, *nodesets, *control]))
     columns = sim.read_columns(corner.folder / f"model_cp_{name}.dat")
     return sweep_levels(columns, PUMP_LEVELS, f"{side} current of code {code}", positive=side == "up")
 
