@@ -24,6 +24,8 @@ START_TIME = 60e-9
 # 1 mV/ns and the sweep's operating point failed; after 120 ns it converged at once, for 1 CPU s more.
 DC_START = 120e-9
 START_WINDOW = 2e-9
+# the amplifier output's start in a power-up run, near its level in lock
+CTL_START = 0.33
 # Solve operating points from the node sets with a current tolerance of 0.1 nA in place of 1 pA. With the
 # wide mirrors every site converges alone, but a deck of five or more sites never met the 1 pA test at all
 # of them in one iteration and fell through gmin and source stepping (437 CPU s for the loop-gain run at
@@ -73,10 +75,10 @@ def start_levels(path, sites):
     return levels, min(control), max(control)
 
 
-def power_up(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME):
+def power_up(corner, deck, name, sites, params=None, extra="", setup=None, span=START_TIME, ctl_start=CTL_START):
     """The levels of start_levels from a power-up transient of a deck, by default a DC deck at the first
     control point of its sweep; setup replaces the control lines that set that point, span the length
-    of the run.
+    of the run, ctl_start the amplifier output's start.
 
     The wide matched devices of the pump send ngspice's own operating point search to voltages
     where the device models return NaN (ff_cold) or through long gmin stepping; from the settled end
@@ -84,7 +86,7 @@ def power_up(corner, deck, name, sites, params=None, extra="", setup=None, span=
     """
     if setup is None:
         setup = [f"alter vctrl dc={CONTROL_POINTS[0]}"]
-    ctl = [f".ic v({site}.ctl)=0.33" for site in sites]
+    ctl = [f".ic v({site}.ctl)={ctl_start:g}" for site in sites]
     control = [".options chgtol=1e-16", *ctl, ".control", *setup,
                f"tran 20p {span * 1e9:g}n {(span - START_WINDOW) * 1e9:g}n 100p uic",
                "set filetype=ascii", f"write {name}_start.raw all", ".endc"]

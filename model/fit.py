@@ -44,6 +44,9 @@ TRIM_BITS = TRIM_CODES.bit_length() - 1
 # The power-up ends of code 0 and of each trim bit alone, up on, and of code 0 with both on, seed the
 # operating point of every site: each bit switches its own segment nodes, and the shared nodes move by a few
 # tens of mV.
+# An up site has no balance at rep (design review, P1), so its amplifier output falls to its low rail: from
+# 0.33 V it was still falling by 4 mV/ns after 120 ns at ss_cold and the sweep's operating point failed.
+UP_CTL_START = 0.0
 PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_BITS)), ("both", 0))
 PUMP_SWITCHES = {"up": "high 0", "both": "high high"}
 PRESET_SEGMENT = 150e-9
@@ -243,7 +246,8 @@ def pump_start(corner, side, code):
     name = f"{side}{code}"
     levels, _, _ = cp_bench.power_up(corner, "benches/model_cp.sp", f"model_cp_{name}", [f"x{name}.xcp"],
                                      extra="\n".join(pump_site(side, code)),
-                                     setup=[f"alter vctrl dc={min(PUMP_LEVELS):g}"], span=cp_bench.DC_START)
+                                     setup=[f"alter vctrl dc={min(PUMP_LEVELS):g}"], span=cp_bench.DC_START,
+                                     ctl_start=UP_CTL_START if side == "up" else cp_bench.CTL_START)
     prefix = f"x{name}."
     return {node[len(prefix):]: level for node, level in levels.items() if node.startswith(prefix)}
 
