@@ -29,11 +29,12 @@ CTL_START = 0.33
 # Solve operating points from the node sets with a current tolerance of 0.1 nA in place of 1 pA. With the
 # wide mirrors every site converges alone, but a deck of five or more sites never met the 1 pA test at all
 # of them in one iteration and fell through gmin and source stepping (437 CPU s for the loop-gain run at
-# ss_hot). 0.1 nA is 3 ppm of the pump current. At -40 C the loop-gain run's operating point at ss_cold and
-# ff_cold stopped on a singular matrix at the trim mirror's internal drain nodes, where the conductances are
-# smallest, and fell through every stepping method. A 1 T shunt on every node lets it converge in one solve
-# (0.8 CPU s for the ten sites at ss_cold). It draws at most 0.7 pA, 7e-8 of the 10 uA reference.
-START_OPTIONS = ".options abstol=1e-10 rshunt=1e12"
+# ss_hot). 0.1 nA is 3 ppm of the pump current. At -40 C the loop-gain run's operating point stopped on a
+# singular matrix at internal drain nodes of the trim mirror (ss_cold) and of the bias (ff_cold), where the
+# conductances are smallest, and fell through every stepping method. A 10 G shunt on every node lets it
+# converge in one solve (0.5 CPU s for the ten sites at ff_cold, where 1 T was not enough). It draws at
+# most 74 pA, 7e-6 of the 10 uA reference.
+START_OPTIONS = ".options abstol=1e-10 rshunt=1e10"
 DC_SITES = ("xup.xcp", "xboth.xcp", "xtrim0.xcp", "xtrim8.xcp", "xtrim15.xcp")
 PERIOD = 2.5e-9
 CHARGE_CYCLES = 8
