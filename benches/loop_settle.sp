@@ -75,6 +75,13 @@ cw_late late 0 {1f*wl}
 * preset the filter
 .ic v(vctrl)={vctrl0} v(c1)={vctrl0}
 
+* Hold the filter at its preset until the release. The pump's bias comes up from zero in the first
+* 40 ns, and its start moved the floating filter by up to 3 mV, which the oscillator turned into 50 ps
+* of phase by the release at ff_hot.
+vpin pin 0 {vctrl0}
+spin vctrl pin lhold 0 pinswitch
+.model pinswitch sw vt={vdd/2} vh=0 ron=10 roff=1e15
+
 * start the pump amplifier near its working level, since it slews for about 100 ns from 0 V
 .ic v(xcp.ctl)={ctl0}
 
