@@ -39,11 +39,12 @@ LOCK_OFFSET_MAX = 250e-12
 LOCK_WANDER_MAX = 2e-12
 
 # settling run, counted in reference cycles after the step
-# Hold is released at 74 ns and the phase steps at 80 ns. The pump's bias starts from zero with the
+# Hold is released at 120 ns and the phase steps at 126 ns. The pump's bias starts from zero with the
 # supplies, and its wide mirrors drag ctl to about 1 mV until about 24 ns at ss_hot and 38 ns at tt, so a
-# step at 30 ns met a pump that was not yet working (ctl 0.02 V at tt, model error 84.9 %).
-SETTLE_RELEASE = 74e-9
-SETTLE_STEP = 80e-9
+# step at 30 ns met a pump that was not yet working (ctl 0.02 V at tt, model error 84.9 %). At ss_cold
+# ctl was still 3 mV from its level at 80 ns and within 0.3 mV by 100 ns.
+SETTLE_RELEASE = 120e-9
+SETTLE_STEP = 126e-9
 # The pump amplifier's ctl starts here, near its working level at every corner, because from 0 V it
 # slews for about 100 ns and leaves the down current short of the up current meanwhile.
 SETTLE_CTL = 0.33

@@ -138,6 +138,11 @@ Rz ctl ccz {5k*rscale} $ 1/gm_steal is 1 to 2 k at code 10 and up to 4.8 k at co
 Cm ccz rep {0.5p*cscale} $ sets the crossover with gm_amp, 10 to 45 MHz
 Cccz ccz vss {0.15f*wl}
 
+* A one-sided pulse takes its side's current off rep for the pulse's length. On its few fF rep swung far
+* from out, the idle pu and nd followed it, and the next edge shared the difference with out: the loop
+* on transistors crossed over 12 % below the model at four corners and 60 % above it at ss_cold.
+Crep rep vss {0.1p*cscale} $ holds rep through a pulse; 0.2 pF left 49.9 degrees of margin at code 0 at ff_hot
+
 * Start the operating point near the working bias. From ngspice's own first guess, gmin and source
 * stepping drive the wide mirror devices to voltages where the model returns NaN. This node set
 * carries the operating points of single pumps (bias bench) at every corner; the pump's DC sweeps
