@@ -131,17 +131,18 @@ Cnr nr vss {0.15f*wl}
 
 * Miller compensation across the stealing stage. With both sides of rep cascoded, rep is a second
 * high-impedance node after the amplifier's output, and the two poles left 3 degrees of margin at tt.
-* Cm splits them: the loop crosses near gm_amp/Cm (10 to 45 MHz over the corners) while the pole at
-* ctl moves out to about gm_steal/C(ctl). Rz, above 1/gm_steal at every corner, turns the zero of Cm's
-* feed-forward into a left-half-plane zero.
-Rz ctl ccz {5k*rscale} $ 1/gm_steal is 1 to 2 k at code 10 and up to 4.8 k at code 0 and 105 C, where the pump bench reads codes 0 and 15 too
-Cm ccz rep {0.5p*cscale} $ sets the crossover with gm_amp, 10 to 45 MHz
+* Cm splits them: the loop crosses near gm_amp/Cm (18 to 75 MHz over the corners) while the pole at
+* ctl moves out to about gm_steal/C(ctl). Rz makes Cm's feed-forward zero a left-half-plane zero where
+* it is above 1/gm_steal (1 to 2 k at code 10). Above the crossover the loop gain flattens near
+* gm_amp Rz, so Rz must also stay low enough for that shelf to sit under unity at ff_cold.
+Rz ctl ccz {3.5k*rscale} $ 5 k left 40.7 degrees at ff_cold on the shelf with Crep; code 0 at 105 C (4.8 k) keeps 68.6
+Cm ccz rep {0.7p*cscale} $ sets the crossover with gm_amp; 0.5 pF with 2.5 k left 46.6 degrees at code 0 at ff_hot
 Cccz ccz vss {0.15f*wl}
 
 * A one-sided pulse takes its side's current off rep for the pulse's length. On its few fF rep swung far
 * from out, the idle pu and nd followed it, and the next edge shared the difference with out: the loop
 * on transistors crossed over 12 % below the model at four corners and 60 % above it at ss_cold.
-Crep rep vss {0.1p*cscale} $ holds rep through a pulse; 0.2 pF left 49.9 degrees of margin at code 0 at ff_hot
+Crep rep vss {0.1p*cscale} $ holds rep through a pulse; more costs the margin at code 0, 105 C
 
 * Start the operating point near the working bias. From ngspice's own first guess, gmin and source
 * stepping drive the wide mirror devices to voltages where the model returns NaN. This node set
