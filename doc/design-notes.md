@@ -619,6 +619,107 @@ The mismatch run's largest amplifier offset on the landed pump, whose inputs hav
 -21.7 mV (mc05), and mc28 reads -4.0 to +3.6 mV over the sweep. The pump bench took 73 CPU s at tt
 (68 s on 81d7dee beside it) and the mismatch run 198 CPU s.
 
+### Attempt 5: idle currents in rep
+
+Each side's idle current now flows into `rep` through a steering switch (`Nupst` on the up side,
+`Ndnst` on the down side) in place of the two dummy diodes. The amplifier holds `rep` at `out`, so
+an idle `pu` or `nd` sits at the output's voltage at every control voltage, and an edge moves it
+only by the amplifier's offset. The matched devices are twice 4j's fins (up sources and replica
+18432, fixed halves 7168, stealing and injecting pair 6144, output and replica cascodes 576 at
+80 nm, every bias device at `vbp` and `vbn` scaled to keep its current a fin). The amplifier's input
+pairs went from 4 to 32 fins and its mirror loads from 2 to 16, and the n input pair went to sram
+thresholds, so that its tail stays below `ctl` at the 0.45 V end with the wider stealing pair.
+
+Three parts of the pump were added while the loop was run on it:
+
+- 0.1 pF from `rep` to vss (P3). A one-sided pulse takes its side's current off `rep` for the
+  pulse's length. On the few fF of its own devices `rep` swung far from `out`, the idle `pu` and
+  `nd` followed it, and the next edge shared the difference with `out`. The loop bench's step
+  response on transistors crossed over 12 % below the model at tt, ss_hot, ff_hot and ff_cold
+  (model error 12.8 to 15.7 %) and 60 % above it at ss_cold (46.8 %). With 0.1 pF the model error
+  read 3.0 % at ss_hot and 6.0 % at ss_cold, and with 0.2 pF 2.5 and 4.95 % (loop bench, scratch
+  copies of 3b58d1f, Miller network as landed).
+- The Miller network at 3.5 k and 0.7 pF in place of 5 k and 0.5 pF. With the rep capacitor the
+  amplifier's margin fell to 40.7 degrees at ff_cold at 0.45 V with both idle: above the crossover
+  the loop gain flattens near gm_amp Rz, which sits close to unity at ff_cold, and the rep pole
+  then sets the crossing (427 MHz). A sweep of the loop-gain deck alone, on the node sets of the
+  pump bench's runs at each corner, gave the worst margins below.
+- No start-up circuit. The pump's bias comes up from zero in 24 ns at ss_hot, 38 ns at tt and about
+  100 ns at ss_cold, well inside the 250 ns of BIAS (Bias settling after power-up), but each bench that
+  starts the pump from zero had to wait for it (the failures below).
+
+| Crep, Cm, Rz | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| none, 0.5 pF, 5 k (first cut) | 99.4 | 90.0 | 105.8 | 69.5 | 67.0 |
+| 0.1 pF, 0.5 pF, 5 k | 85.5 | 81.5 | 102.7 | 57.8 | 40.7 |
+| 0.2 pF, 0.5 pF, 5 k | 70.1 | 73.8 | 99.5 | 49.9 | 33.4 |
+| 0.1 pF, 0.5 pF, 2.5 k | 73.2 | 65.9 | 86.9 | 46.6 | 76.2 |
+| 0.1 pF, 0.7 pF, 3 k | 86 | 79 | 94 | 65 | 93 |
+| 0.1 pF, 0.7 pF, 3.5 k (landed) | 90.9 | 82.7 | 97.1 | 68.6 | 96.9 |
+| 0.1 pF, 1 pF, 3.5 k | 95 | 90 | 100 | 83 | 101 |
+
+Margins are in degrees, the worst over the pump bench's sites (codes 0 and 15 at 105 C). 1 pF gives
+more margin but halves the amplifier's crossover, which lengthens the start and the charge run's
+settling. With the passives at 0.8 and 1.2 of nominal (deck alone, same node sets) the landed network
+keeps 54.9 degrees or more.
+
+The pump bench at every corner (`signoff sim signoff/legpll.toml cp --corner CORNER` on ef612b9,
+five corners side by side, schematic; charge a cycle at 0.25 / 0.30 / 0.35 / 0.40 / 0.45 V):
+
+| corner | cp_mismatch, % | up / down at 0.35 V, uA | cp_amp_pm, deg | trim steps, % | charge a cycle, fC | charge_static_ps | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.012 | 41.97 / 41.97 | 90.9 | 0.46 | +0.099 / +0.084 / +0.070 / +0.071 / +0.086 | 2.35 | 106 |
+| ss_hot | 0.086 | 35.12 / 35.13 | 82.7 | 2.36 | +0.050 / +0.031 / +0.024 / +0.031 / +0.039 | 1.41 | 138 |
+| ss_cold | 0.006 | 33.27 / 33.27 | 97.1 | 0.39 | +0.099 / +0.099 / +0.092 / +0.092 / +0.096 | 2.97 | 122 |
+| ff_hot | 0.057 | 57.26 / 57.28 | 68.6 | 2.19 | +0.082 / +0.052 / +0.031 / +0.021 / +0.012 | 1.43 | 107 |
+| ff_cold | 0.006 | 54.02 / 54.02 | 96.9 | 0.39 | +0.146 / +0.132 / +0.113 / +0.103 / +0.112 | 2.69 | 95 |
+
+The charge a cycle is flat over the range (0.01 to 0.07 fC from end to end, against 0.32 fC for the
+landed pump at ss_hot), and it is positive at every corner: the offset left is the detector's and
+the switches' own, not a step that follows `out`. The worst static error from the pump alone falls
+from 5.75 ps (landed, ss_hot) to 2.97 ps (ss_cold). The trim steps are the least margin left among
+the pump rows: the ratio of codes 8 and 0 reads 2.36 % short of 1.076^8 at ss_hot and 2.19 % at
+ff_hot, against 0.72 and 0.26 % for the landed pump and 3 % for `review_trim_steps`. Only the fin
+counts of the `vbp` mirror changed in the trim path, and the mechanism at 105 C was not run apart.
+
+The mismatch run reads 1.358 % worst (mc28) and 0.598 % sigma at 0.35 V at tt (`signoff sim
+signoff/legpll.toml cp_mc --corner tt` on 3562003, 22 CPU s), against 2 % for the row, so the worst
+draw has 32 % of margin and a draw at 3.3 sigma would still meet it. The budget (`make cp-budget`
+at tt, doc/cp_budget.md) gives 0.638 % one sigma, the up sources 0.34 %, the fixed halves 0.32 %,
+the stealing pair 0.28 %, the two cascodes 0.25 and 0.21 % and the amplifier 0.02 %. The largest
+amplifier offset is +9.63 mV (mc30), and mc30 reads 1.21 %, inside
+the spread of the other seeds, and mc28 reads -2.24 to -0.82 mV. The Miller network and the rep capacitor
+carry no DC current, so the run on 3562003 holds for the landed pump.
+
+The benches needed these changes for the wider pump, each found by a failed run:
+
+| run | failure | cause | fix |
+|---|---|---|---|
+| cp, ss_hot | loop-gain run 437 CPU s, "timestep too small" | 40 ns of power-up left one site's `ctl` at 0.01 V, and a deck of ten wide sites never met the 1 pA current tolerance at every site in one iteration | power-up of 80 ns, then 160 ns (below), and node-set operating points at a 0.1 nA tolerance |
+| cp, ss_cold and ff_cold | loop-gain run through gmin, source stepping and a transient operating point that failed (384 and 396 CPU s) | a singular matrix at internal drain nodes of the trim mirror (ss_cold) and the bias (ff_cold), the smallest conductances in the deck | a 10 G shunt on every node in the node-set runs (74 pA at most, 7e-6 of the reference) and 160 ns of power-up; 1 T was not enough at ff_cold |
+| cp_mc, tt | 232 CPU s of power-up of the 64 sites, then more than 10 minutes in gmin stepping | the power-up from zero is slow for wide mirrors, and its end was not settled enough | each seed's sites start from the node levels of one nominal pair powered up for 120 ns: 22 CPU s in all |
+| loop, tt | model error 84.9 % | hold was released at 24 ns and the step came at 30 ns, while the pump's bias was still coming up and `ctl` sat at 0.02 V | release at 120 ns, step at 126 ns |
+| loop, ff_hot | model error 40.8 %, 49.8 ps of phase at the release | the filter floated during hold, the pump's start moved it by 3 mV, and the oscillator turned that into phase | the settling deck holds the filter at its preset through a switch until the release (0.03 ps at the release) |
+| loop, ss_cold and ff_cold | model fit stopped, "Transient op failed" in the up sites' sweeps | an up site has no balance at `rep` (P1), and from 0.33 V its `ctl` was still falling by 4 mV/ns after 120 ns | the up sites' power-up starts `ctl` at 0 V, where it ends |
+
+The loop bench at every corner (`signoff sim signoff/legpll.toml loop --corner CORNER` on ef612b9,
+five corners side by side, schematic) meets every loop row. The static error (settling run, the
+bench's sign) and the model error, before (landed pump, CI run on c36b2a8) and after:
+
+| corner | static error before | after | band, lock point after | model error before | after | spur after | CPU after |
+|---|---|---|---|---|---|---|---|
+| tt | -1.80 ps | -2.98 ps | 7, 0.355 V | 6.01 % | 2.74 % | -94.6 dBc | 767 s |
+| ss_hot | -4.09 ps | -3.22 ps | 9, 0.317 V | 4.68 % | 2.56 % | -98.4 dBc | 747 s |
+| ss_cold | -5.75 ps | -4.87 ps | 10, 0.279 V | 4.59 % | 3.68 % | -98.7 dBc | 852 s |
+| ff_hot | -2.43 ps | -1.99 ps | 6, 0.334 V | 1.99 % | 3.60 % | -85.9 dBc | 725 s |
+| ff_cold | -3.01 ps | -2.96 ps | 7, 0.339 V | 1.59 % | 5.22 % | -84.6 dBc | 817 s |
+
+The worst static error falls from 5.75 to 4.87 ps (ss_cold), still over the 4 ps of the stretch row
+there. The pump's own share is now about +0.1 fC a cycle at every lock point (2 to 3 ps), and the rest
+is the lag between the detector's two input edges (section The loop's static error before and
+after). At tt the error grows by 1.2 ps, because the landed pump's charge near 0.35 V was close to zero
+and the new one is +0.07 fC there. The power is 0.73 to 1.69 mW over the corners.
+
 ## Pump charge at zero phase error
 
 Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,

@@ -3,38 +3,50 @@
 ## Design
 
 The pump (`cp_pump`) steers its currents at the output. The up source and the down sink always
-conduct, and the up and down switches route them either to `out` or into a dummy diode that sits
-near the middle of the control range, so an idle pump (`hold` on the PFD) dumps both currents there.
+conduct, and the up and down switches route them either to `out` or, through a steering switch
+each, into `rep`, which the amplifier holds at `out`. An idle pump (`hold` on the PFD) sends both
+currents into `rep`, and the idle `pu` and `nd` sit at the output's voltage.
 The down sink is a fixed half (`Nhalf`, set from a quarter-current branch through `vbn`) in
 parallel with the injecting transistor `Ninj`. The replica branch copies the up source, the fixed
 half and both switches (held on) and leaves the residue to the stealing transistor `Nsteal`.
 `cp_amp` drives `ctl`, the common gate of the stealing and injecting pair, so that `rep` equals
 `out`. The replica then sees the same drain voltages as the output, and the down current equals the
-up current whatever the output conductance at that control voltage.
+up current whatever the output conductance at that control voltage. With both sides idle `rep`
+takes both up currents and gives both down currents, and with both on it carries the replica alone,
+so the balance (2 Isteal = Icp) is the same in both states. A state with one side alone has no
+balance, so the benches read the pump with both sides alike: the up current with up alone, which no
+idle current reaches, and the down current as the up current less the net current into `out` with
+both on.
 
 `cp_amp` is a single stage with complementary input pairs. The n pair works from mid range up and
 the p pair from mid range down, and their mirror loads share the output node. It biases itself from
 a resistor. Since the mismatch redesign both sides of `rep` are cascoded, so `rep` is a second
 high-impedance node inside the amplifier loop. The loop is compensated as a two-stage amplifier: a
-Miller capacitor (0.5 pF x cscale, in series with 5 k x rscale) across the stealing stage, from `ctl`
-to `rep`, in `cp_pump`, and 0.2 pF on `ctl` against the edges coupled from the injector's drain. The
+Miller capacitor (0.7 pF x cscale, in series with 3.5 k x rscale) across the stealing stage, from
+`ctl` to `rep`, in `cp_pump`, and 0.2 pF on `ctl` against the edges coupled from the injector's
+drain. 0.1 pF from `rep` to vss holds `rep` through a one-sided pulse, which takes its side's current
+off `rep` for the pulse's length; without it `rep` swung on its own few fF, the idle `pu` and `nd`
+followed, and the next edge shared the difference with `out`. The
 pump bench reads the loop gain by Tian's double injection at the amplifier's input, the one wire that
 every path of the loop crosses.
 
 The matched devices at `vbp` and `vbn` (the up source and its replica, the fixed halves, the
 stealing and injecting pair, and the diodes and quarter branch that bias them) are sized for the
-mismatch run: 64 times the fins of release 0.2 at the same current, in sram thresholds, so that they
-sit in weak inversion about 0.23 V from their rail at tt (section Mismatch run). Their cascodes keep the
-fin counts of release 0.2, which keeps the switched nodes `pu` and `nd` as small as before, and take
+mismatch run: 256 to 1024 times the fins of release 0.2 at the same current (up sources and their
+replica 18432, fixed halves 7168, stealing and injecting pair 6144), in sram thresholds, so that they
+sit in weak inversion about 0.23 V from their rail at tt (section Mismatch run). Their cascodes are
+576 fins at 80 nm. Since the idle `pu` and `nd` sit at `out`, the cascodes' drains trade no charge
+with `out` that follows the control voltage, so they can be as wide as their offsets need. They take
 their gates from two lvt diodes, `vcp` and `vcn`, at the cascodes' current a fin, each held by
 0.4 pF to its rail against the edges that reach it through the cascodes' overlap. The down side has
-one shared slvt cascode (20 fins) above the fixed half and the injector, output and replica alike.
+one shared slvt cascode above the fixed half and the injector, output and replica alike.
 The cascodes of the output and replica branches, and the diode-side cascodes that set their
 sources' drain voltage, are 80 nm long (section Charge a cycle). A
 `.nodeset` on `vbp` and `vcp` starts a single pump's operating point near the working bias, and the
-pump bench's DC sweep and the mismatch run start from a power-up run of their own deck, every node
-set from its end; without these the operating point fails at ff_cold (design notes, Pump
-mismatch).
+pump bench's DC sweep and loop-gain run start from a power-up run of their own deck (120 and 160
+ns), every node set from its end and solved with a 10 G shunt on every node. The mismatch run sets
+every seed's nodes from one nominal pair's power-up. Without these the operating points fail at
+ss_cold and ff_cold (design notes, Pump mismatch).
 
 The current path from `icp_ref` to the up source is a chain of three mirrors: the reference diode
 into trim stage A, stage A's n diode into trim stage B, and stage B's p diode (`vbp`) into the up
@@ -49,10 +61,8 @@ operating point at zero supply at the cold corners.
 
 The cascodes have twice the fins of their mirror device in the first two mirrors, which keeps the mirror
 device further from its triode edge. The mirror at `vbp` has one-to-one cascodes, because the up
-cascode's drain is the switched node `pu`. An idle `pu` sits on the up dummy diode, and every up edge
-shares its charge with `out`. The up dummy diode (4 fins) holds the idle `pu` near 0.44 V and the
-down dummy (14 fins) the idle `nd` near 0.31 V, where the charge a cycle crosses zero near the middle
-of the control range (section Charge a cycle).
+cascode's drain is the switched node `pu`, which idles at `rep` and steps on an edge only by the
+amplifier's offset (section Charge a cycle).
 
 In release 0.2 the mirror at `vbp` carried at most about 1.1 uA a fin (72-fin up source). Between the 0.665 V
 supply and a `pu` of about 0.42 V there is room for only one of the up source and its cascode to
@@ -71,10 +81,10 @@ mirror drains with it, which took the trim ratio error to 4.15 % (cp bench, ss_h
 | A output | 39 (rvt) | 6 on trim1 | 45/39 | -0.34 % |
 | A diode | 25 (lvt) | 2 dropped on trim0 | 27/25 | +0.37 % |
 | B output | 24 (lvt) | 19 on trim3 | 43/24 | -0.28 % |
-| B diode | 3712 (sram) | 1280 dropped on trim2 | 4992/3712 (78/58) | +0.32 % |
-| up source and replica | 4608 (sram) | none | none | none |
+| B diode | 14848 (sram) | 5120 dropped on trim2 | 19968/14848 (78/58) | +0.32 % |
+| up source and replica | 18432 (sram) | none | none | none |
 
-The nominal gain at code 0 is 39/16 x 24/27 x 4608/4992 = 2.0, so Icp is 20 uA x 1.076^trim from the
+The nominal gain at code 0 is 39/16 x 24/27 x 18432/19968 = 2.0, so Icp is 20 uA x 1.076^trim from the
 10 uA reference.
 
 ## Bias
@@ -102,24 +112,21 @@ Every figure below comes from the schematic through `signoff sim signoff/legpll.
 --corner CORNER`. The pump figures are at the sign-off's wl = 2 and the bias figures at wl = 1.
 Only the loop margin depends on the wire loads; the currents come from DC runs.
 
-Pump bench `cp`, nominal code 10, currents at 0.35 V, wl = 2, on a scratch copy of the pump of
-5f4150d (the pump bench as committed there, with the loop-gain sites' power-up at 60 ns and the
-charge run's step bound at 50 ps; margin the worst over codes 10, 0 and 15 at 105 C and over code 10
-elsewhere; CPU with five corners side by side):
+Pump bench `cp`, nominal code 10, currents at 0.35 V, wl = 2, on ef612b9 (margin the worst over codes
+10, 0 and 15 at 105 C and over code 10 elsewhere; CPU with five corners side by side):
 
 | corner | mismatch_pct | pm_min_deg | up, uA | down, uA | icp_t0_ua | icp_t8_ua | icp_t15_ua | trim_ratio_err_pct | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.014 | 102.1 | 42.03 | 42.03 | 20.34 | 36.44 | 60.93 | 0.31 | 128.5 |
-| ss_hot | 0.197 | 83.9 | 35.16 | 35.17 | 17.05 | 30.49 | 50.55 | 0.72 | 154.1 |
-| ss_cold | 0.019 | 103.6 | 33.22 | 33.22 | 16.10 | 28.81 | 48.14 | 0.41 | 142.5 |
-| ff_hot | 0.147 | 82.3 | 57.57 | 57.60 | 27.83 | 49.88 | 83.22 | 0.26 | 106.6 |
-| ff_cold | 0.010 | 108.4 | 53.99 | 53.99 | 26.14 | 46.81 | 78.35 | 0.35 | 109.0 |
+| tt | 0.012 | 90.9 | 41.97 | 41.97 | 20.35 | 36.40 | 60.84 | 0.46 | 106 |
+| ss_hot | 0.086 | 82.7 | 35.12 | 35.13 | 17.42 | 30.56 | 50.27 | 2.36 | 138 |
+| ss_cold | 0.006 | 97.1 | 33.27 | 33.27 | 16.12 | 28.85 | 48.28 | 0.39 | 122 |
+| ff_hot | 0.057 | 68.6 | 57.26 | 57.28 | 28.34 | 49.80 | 82.10 | 2.19 | 107 |
+| ff_cold | 0.006 | 96.9 | 54.02 | 54.02 | 26.17 | 46.84 | 78.39 | 0.39 | 95 |
 
-At ss_hot and ff_hot the margin is least at code 0 (83.9 and 82.3 degrees, 101.2 and 103.5 at code
-15, against 98.0 and above at code 10), where 1/gm of the stealing transistor comes nearest the
-Miller zero's 5 k. The amplifier loop has 45 to 81 dB of gain and crosses over between 17.4 MHz
-(ss_hot, code 15, 0.25 V) and 101 MHz (ff_cold, 0.35 V), 5.8 times. The up-on and down-on states give the same loop gain within 0.1
-dB, because the replica never switches.
+At ss_hot and ff_hot the margin is least at code 0 at 0.45 V with both idle (82.7 and 68.6 degrees),
+where 1/gm of the stealing transistor (4.8 k) lies above the Miller resistor's 3.5 k and the zero
+moves into the right half-plane. Elsewhere it is least at 0.45 V or 0.30 V with both on. The both-idle
+and both-on sites differ, because the idle currents load `rep` in one state and not in the other.
 
 The same bench at the crossings of the ranges (`make crossings CROSSING_BENCHES=cp,bias,pfd,preset`
 on 5f4150d, wl = 2, `doc/crossings.md`):
@@ -246,7 +253,26 @@ The mismatch run on it reads 3.72 % worst (mc28) and 1.46 % sigma at tt (cp_mc, 
 with all three at 80 nm) but take the charge at ss_hot to 7.79 ps; the trade and the way out of it
 are in the design notes (Pump charge at zero phase error).
 
-The loop with the worst draw's offsets on the pump and its amplifier is in the design notes (Pump
+The pump since release 1.0 step 3 steers the idle currents into `rep` (section Design), which frees
+the cascodes from the charge a cycle, and every matched pair is about twice as wide again.
+`make cp-budget` at tt on it (`doc/cp_budget.md`):
+
+| pair | fins | share at 0.35 V |
+|---|---|---|
+| up sources | 18432 | 0.34 % |
+| fixed halves | 7168 | 0.32 % |
+| stealing and injecting pair | 6144 (80 nm) | 0.28 % |
+| up cascodes | 576 (80 nm) | 0.25 % |
+| shared down cascode | 576 (80 nm) | 0.21 % |
+| amplifier | 13 devices, inputs 32 fins | 0.02 % |
+| switches and the rest | | under 0.01 % |
+| total | | 0.64 % |
+
+The mismatch run reads 1.358 % worst (mc28) and 0.598 % sigma at tt, so the worst draw keeps 32 % of
+margin under the row's 2 %. An amplifier offset now steps `pu` and `nd` on every edge, so the run also
+prints `v(rep) - v(out)` with both on for every seed: the largest is +9.63 mV (mc30).
+
+The loop with a named draw's offsets on the pump and its amplifier is in the design notes (Pump
 mismatch), and `make loop-draw` runs it for one named draw (`doc/loop_draws.md`).
 
 ## Charge a cycle
@@ -290,6 +316,19 @@ pump of 5f4150d, schematic:
 against tt +0.241 / +0.055 / -0.127 / -0.312 / -0.512 (12.28 ps) and ss_hot +0.197 / -0.011 / -0.200 /
 -0.406 / -0.676 (19.90 ps) for the landed pump in the same deck. The slope is now 1.2 to 1.6 fC/V. The
 cost is in matching (section Mismatch run).
+
+With the idle currents in `rep` (ef612b9, pump bench at every corner):
+
+| corner | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | worst |
+|---|---|---|---|---|---|---|
+| tt | +0.099 | +0.084 | +0.070 | +0.071 | +0.086 | 2.35 ps |
+| ss_hot | +0.050 | +0.031 | +0.024 | +0.031 | +0.039 | 1.41 ps |
+| ss_cold | +0.099 | +0.099 | +0.092 | +0.092 | +0.096 | 2.97 ps |
+| ff_hot | +0.082 | +0.052 | +0.031 | +0.021 | +0.012 | 1.43 ps |
+| ff_cold | +0.146 | +0.132 | +0.113 | +0.103 | +0.112 | 2.69 ps |
+
+The charge no longer follows `out` (0.01 to 0.07 fC from end to end), since the idle `pu` and `nd`
+sit at `out`, and the 576-fin cascodes cost nothing that the deck resolves.
 
 The loop's static error also holds the detector's answer to the shapes of its two input edges: in
 the loop bench `ref` comes from the bench's reference chain and `fb` from the divider's output
