@@ -16,9 +16,10 @@ from model import loop as model_loop
 N = loop_bench.N
 T_REF = loop_bench.T_REF
 TAP = 1
-# Hold is released at 80 ns, not at the settling run's 24 ns. The pump's internal nodes start at zero
-# and drag ctl to about 1 mV by 14 ns, and at 24 ns it was still 15 mV above its level in lock at tt.
-# By 80 ns it is within 0.2 mV, so ctl's range over the pull-in comes from the pump's pulses.
+# Hold is released at 80 ns. The pump's internal nodes start at zero and drag ctl to about 1 mV by
+# 14 ns, and at 24 ns it was still 15 mV above its level in lock at tt. By 80 ns it is within 0.2 mV,
+# so ctl's range over the pull-in comes from the pump's pulses. The loop bench's settling run waits
+# until 120 ns, which ss_cold needs.
 RELEASE_AFTER = 80e-9
 TAIL_CYCLES = loop_bench.TAIL_CYCLES
 FLAG_CYCLES = lock.FLAG_CYCLES
@@ -248,9 +249,9 @@ def render(rows):
         "loop bench's own functions. The model count comes from the edge-by-edge model, fitted at the same "
         "corner from the same block runs, the lock detector's window included, and started with the "
         "transistor run's phase error at the first reference edge after the release.", "",
-        f"Hold is released at the first reference edge after {RELEASE_AFTER * 1e9:.0f} ns, later than in the "
-        "loop bench's settling run, because the pump amplifier's ctl is pulled near 0 V during power-up and "
-        "needs that long to come back to its level in lock. The lock point is the control voltage at which the "
+        f"Hold is released at the first reference edge after {RELEASE_AFTER * 1e9:.0f} ns, because the pump "
+        "amplifier's ctl is pulled near 0 V during power-up and needs that long to come back to its level in "
+        "lock at tt. The lock point is the control voltage at which the "
         "oscillator runs at the target, as the loop bench presets it, so the distance from the start to the "
         "lock point is the size of the pull-in.", "",
         "The loop counts as locked at cycle k by the loop bench's rule. The 64 cycles up to k hold no slip "

@@ -8,16 +8,20 @@ Every figure comes from the schematic: the loop bench's settling run and ten-cyc
 
 | seed | sign | corner | band | lock vctrl (V) | static phase error (ps) | reference spur (dBc) | loop rows | CPU (s) | tree |
 |---|---|---|---|---|---|---|---|---|---|
-| mc28 | + | tt | 7 | 0.3328 | 0.27 | -98.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 1202 | 5f4150d |
-| mc28 | - | ss_cold | 10 | 0.3006 | 7.01 | -89.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 1171 | 5f4150d |
-| mc28 | - | tt | 8 | 0.3004 | 5.74 | -91.5 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 1104 | 5f4150d |
-| mc28 | + | ss_cold | 9 | 0.2988 | 2.28 | -94.4 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 1274 | 5f4150d |
+| mc28 | + | tt | 7 | 0.3328 | 2.47 | -107.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 867 | a77bc39 |
+| mc28 | - | ss_cold | 10 | 0.3006 | 6.24 | -90.0 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 782 | a77bc39 |
+| mc28 | - | tt | 8 | 0.3004 | 3.92 | -93.5 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 840 | a77bc39 |
+| mc28 | + | ss_cold | 9 | 0.2988 | 2.85 | -100.5 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 857 | a77bc39 |
+| mc30 | - | tt | 10 | 0.2865 | 1.36 | -92.2 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 787 | a77bc39 |
+| mc30 | + | tt | 5 | 0.3477 | 5.86 | -94.3 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase_stretch | 847 | a77bc39 |
+| mc30 | - | ss_cold | 12 | 0.2852 | 2.63 | -94.6 | met: loop_lock_typical, loop_lock, static_phase, ref_spur, power, model_vs_transistors, static_phase_stretch, ref_spur_stretch | 893 | a77bc39 |
+| mc30 | + | ss_cold | 7 | 0.3203 | 9.56 | -89.6 | met: loop_lock_typical, loop_lock, ref_spur, power, model_vs_transistors, ref_spur_stretch; missed: static_phase, static_phase_stretch | 785 | a77bc39 |
 
 ## Misses
 
 A static phase error over 8 ps (row static_phase) is listed here, and the run is kept.
 
-No run is over the bar.
+- mc30 + at ss_cold: 9.56 ps
 
 ## Failures
 
