@@ -233,9 +233,11 @@ picks. The bench fails when the calibration ends in CAL_FAIL.
 
 The cold start is cut after TRIM because its band and trim are all that the transistor runs take, so
 the lock detector's window is not fitted here, and the model bench fits it. In the settling run the
-hold is released half a reference period before an edge at 24 ns or later, and the reference steps
-100 ps late at about 30 ns. The pump amplifier's `ctl` starts at 0.33 V, because from 0 V it would
-slew for about 100 ns with the down current short of the up current. The run goes on for 96
+hold is released half a reference period before an edge at 120 ns or later, and the reference steps
+100 ps late at about 126 ns. The pump's bias comes up from zero with the supplies, and its wide
+mirrors hold `ctl` away from its level for about 100 ns at ss_cold, so the filter is held at its
+preset through a switch until the release, and the oscillator keeps its phase meanwhile. The pump
+amplifier's `ctl` starts at 0.33 V. The run goes on for 96
 reference cycles after the step and is then extended by up to sixteen blocks of 16 cycles (352
 cycles in all) until it settles. ngspice pauses at the end of each block and the bench resumes the
 same run through a pipe.
