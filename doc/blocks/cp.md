@@ -129,14 +129,14 @@ moves into the right half-plane. Elsewhere it is least at 0.45 V or 0.30 V with 
 and both-on sites differ, because the idle currents load `rep` in one state and not in the other.
 
 The same bench at the crossings of the ranges (`make crossings CROSSING_BENCHES=cp,bias,pfd,preset`
-on 5f4150d, wl = 2, `doc/crossings.md`):
+on a77bc39, wl = 2, `doc/crossings.md`):
 
 | crossing | mismatch_pct | pm_min_deg | trim_ratio_err_pct | charge_static_ps |
 |---|---|---|---|---|
-| ss_hot, rscale and cscale 0.8 | 0.134 | 83.9 | 1.91 | 4.76 |
-| ff_cold, rscale and cscale 1.2 | 0.006 | 114.7 | 0.34 | 5.76 |
-| ss_cold, vdd 0.735 V | 0.014 | 106.6 | 0.33 | 3.49 |
-| ff_hot, vdd 0.665 V | 0.312 | 80.3 | 0.66 | 4.64 |
+| ss_hot, rscale and cscale 0.8 | 0.102 | 78.4 | 1.64 | 1.08 |
+| ff_cold, rscale and cscale 1.2 | 0.006 | 100.8 | 0.37 | 3.14 |
+| ss_cold, vdd 0.735 V | 0.006 | 100.2 | 0.38 | 3.11 |
+| ff_hot, vdd 0.665 V | 0.114 | 70.1 | 2.39 | 1.32 |
 
 Bias bench `bias`, 10 ns supply ramp through 2 ohm:
 
