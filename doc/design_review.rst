@@ -429,3 +429,76 @@ with ``hold`` high at N = 8, 9 and 10.
      - low
      - Both reworded, and the routed-layout results are taken again from the next whole run.
      - The flow bench in the whole CI run.
+
+Review of the pump's fifth attempt (release 1.0 step 3)
+-------------------------------------------------------
+
+The pump steers each side's idle current into ``rep`` in place of the two dummy diodes, with every
+matched pair twice as wide as attempt 4j. The benches were changed first, so that every reading of
+the pump uses states with both sides alike, and the new reading reproduced the landed pump's figures
+at tt before the pump changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the idle currents in ``rep`` a one-sided DC state has no balance. Up alone rails
+       ``ctl``, and down alone doubles the down current, so ``cp_mismatch`` would read 67 %, and the
+       mismatch run, the model fit's down sites and the loop-gain sites read the same states.
+     - high
+     - The down current is the up current less the net current into ``out`` with both switches
+       on, in the pump bench, the mismatch run and the model fit. The loop-gain sites sit at both
+       idle and both on. On the landed pump at tt the new reading gave the same figures (42.03 uA,
+       0.0143 %, 102.1 degrees, 3.72 % at mc28). The model fit's up sites start ``ctl`` at 0 V,
+       where an up site without a balance ends, since from 0.33 V their sweeps failed at ss_cold.
+     - Pump bench and mismatch run at tt on the landed pump and on the new one (design notes,
+       Attempt 5); tests of the mismatch run's reading and of the seeded node sets.
+   * - P2
+     - The amplifier's offset becomes the step on the idle ``pu`` and ``nd``. With 4-fin inputs
+       it would cost 2.4 to 3.4 ps a sigma at ss_cold and up to 9 ps on the worst draw, which the
+       DC mismatch run does not see.
+     - high
+     - Input pairs of 32 fins and mirror loads of 16, the n pair in sram thresholds. The
+       mismatch run prints ``v(rep) - v(out)`` for every seed: the largest is +9.63 mV (mc30),
+       against -21.7 mV (mc05) on the landed pump's 4-fin inputs. mc30 + at ss_cold still reads
+       9.56 ps of static error in the loop, a listed miss in ``signoff/pending``.
+     - ``cp_mismatch_mc`` (``offset_max_mv``, ``offset_seed``); ``make loop-draw`` at ss_cold and
+       tt with mc28 and mc30, both signs (doc/loop_draws.md).
+   * - P3
+     - A one-sided pulse moves its side's whole current onto ``rep``, which the model's static
+       pump does not have. The loop bench's model error rose from 1.6 to 6.0 % (landed) to 12.8 to
+       15.7 % at four corners and 46.8 % at ss_cold.
+     - high
+     - 0.1 pF from ``rep`` to vss, and the Miller network at 3.5 k and 0.7 pF, which keeps the
+       amplifier's margin at 68.6 degrees or more with it. The model error reads 2.56 % at ss_hot and 3.60 % at
+       ff_hot, and 2.74 to 5.22 % over the five corners (loop bench on ef612b9). From the 0.35 V
+       tap at tt the transistor loop locks in 126 cycles and the model in 127.
+     - ``model_vs_transistors`` and ``cp_amp_pm`` at every corner; ``make pull-in`` at tt
+       (doc/pull_in.md).
+   * - P4
+     - A source follower idles its node a VGS away from ``out``, and with both followers the
+       charge read 10.45 to 14.87 ps.
+     - high
+     - Followers are not used; the idle currents are steered into ``rep``.
+     - None beyond P1 to P3.
+   * - P5
+     - The pump bench and the mismatch run were at or over their CPU budgets, wider candidates took
+       longer, and the whole CI stood at 200.4 of its 200 CPU minutes.
+     - high
+     - The pump bench took 142.5 CPU s timed alone at ss_hot (150) and the mismatch run 22 s at
+       tt (360), which starts every seed from one nominal pair's power-up. The whole run's CPU
+       stands in ``runtime_ci_aim``.
+     - The per-bench CPU table of the whole CI run; ``runtime_ci_aim`` in ``signoff/pending``.
+   * - P6
+     - 0.65 % sigma does not give 1.6 % worst, because mc28 reads 2.4 to 2.7 sigma in every
+       candidate.
+     - low
+     - Every matched pair at about twice 4j's fins: 0.638 % one sigma in the budget and 0.598 %
+       in the run, 1.358 % worst (mc28, 2.27 sigma).
+     - ``cp_mismatch_mc`` at tt; ``make cp-budget`` (doc/cp_budget.md).

@@ -720,6 +720,30 @@ is the lag between the detector's two input edges (section The loop's static err
 after). At tt the error grows by 1.2 ps, because the landed pump's charge near 0.35 V was close to zero
 and the new one is +0.07 fC there. The power is 0.73 to 1.69 mW over the corners.
 
+The runs outside CI on a77bc39 (schematic):
+
+- `make loop-draw` at ss_cold and tt with the mismatch run's worst draw (mc28) and the draw of its
+  largest amplifier offset (mc30), both signs (doc/loop_draws.md). Seven of the eight meet every
+  loop row, with static errors of 1.36 to 6.24 ps. mc30 + at ss_cold reads 9.56 ps against the
+  8 ps of `static_phase` and is a listed miss in `signoff/pending`. mc30's +9.63 mV of amplifier
+  offset steps the idle `pu` and `nd` on every edge (design review, P2), on top of the nominal
+  pump's -4.87 ps there, and the same draw turned round reads 2.63 ps. The 32-fin inputs took the
+  largest offset from -21.7 mV (landed) to +9.63 mV; inputs twice as wide again, or a trim of the
+  offset, are left to a later step. The runs took 782 to 893 CPU s of ngspice each.
+- `make pull-in CORNER=tt` (doc/pull_in.md): from the 0.35 V tap to the lock point at 0.3547 V in
+  126 reference cycles on transistors against 127 in the model, `ctl` between 0.258 and 0.276 V
+  over the pull-in, 654 CPU s against the target's 900. The one-sided pulses of the pull-in do not
+  move the count that the model gives (P3).
+- `make bias-settle CORNER=ss_cold` (Bias settling after power-up): at code 0 the pump's last node
+  within 0.01 % is `ctl` at 145 ns at ss_cold and 93 ns at tt, 105 and 157 ns before BIAS ends.
+- `make crossings CROSSING_BENCHES=cp,bias,pfd,preset` (Crossing runs): every row of the four
+  benches met at the four crossings; the least margin is `cp_amp_pm` at 70.1 degrees and
+  `review_trim_steps` at 2.39 %, both at ff_hot with 0.665 V.
+
+The pump bench took 142.5 CPU s timed alone at ss_hot on 62eebd6 (budget 150), and the mismatch run
+22 CPU s at tt (budget 360, 198 s on the landed pump). The loop bench took 725 to 852 CPU s a corner
+with five corners side by side, against 852 to 1009 s on 1f1d51f.
+
 ## Pump charge at zero phase error
 
 Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,
