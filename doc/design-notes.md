@@ -744,6 +744,12 @@ The pump bench took 142.5 CPU s timed alone at ss_hot on 62eebd6 (budget 150), a
 22 CPU s at tt (budget 360, 198 s on the landed pump). The loop bench took 725 to 852 CPU s a corner
 with five corners side by side, against 852 to 1009 s on 1f1d51f.
 
+The whole CI run on a clean clone of 731c82d with an empty HOME ended `SIGNOFF PASS` in 29 minutes
+32 s and 190.9 CPU minutes, with the pump bench at 95 to 144 CPU s a corner and the mismatch run at
+22 s, and the release run on the same clone after it ended `SIGNOFF PASS` with all 41 rows and all
+six planted faults (`circuit_steal_length` at 18.9 to 21.3 % of `cp_mismatch`, `model_trim_bit` at
+32.3 to 76.4 % of `bandwidth_trim`).
+
 ## Pump charge at zero phase error
 
 Release 0.3 step 5 repairs the faults that the review of the pump's redesign found (design review,
