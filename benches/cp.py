@@ -9,9 +9,9 @@ NOMINAL_CODE = 10
 EDGE_CODES = (0, 15)
 EDGE_TEMP = 105
 EDGE_POINTS = (0.25, 0.35, 0.45)
-# loop-gain states and the up and down switch levels of each
+# loop-gain states, and the up and down switch levels of every state that a pump site is read in
 STATES = {"idle": "both idle", "both": "both on"}
-SWITCHES = {"idle": "0 0", "both": "high high"}
+SWITCHES = {"idle": "0 0", "up": "high 0", "both": "high high"}
 # The loop-gain sites' power-up only seeds their operating point, which ngspice then solves. The wide
 # mirrors need 160 ns: after 40 ns one site's ctl still sat at 0.01 V at ss_hot, and from 80 ns the
 # operating point at ss_cold and ff_cold failed even with the shunt of START_OPTIONS.

@@ -4,12 +4,12 @@ import numpy as np
 
 from legpll import measure, mismatch, sim
 
-from benches.cp import CONTROL_POINTS, DC_START, NOMINAL_CODE, START_OPTIONS, check_sweep, code_bits, power_up
+from benches.cp import CONTROL_POINTS, DC_START, NOMINAL_CODE, START_OPTIONS, SWITCHES, check_sweep, code_bits, power_up
 
 SEEDS = mismatch.seed_names(32)
 DRAWN = ("bias", "cp_pump", "cp_amp")
 DECK = "benches/cp_mc.sp"
-STATES = (("up", "high 0"), ("both", "high high"))
+STATES = ("up", "both")
 
 
 def site_text(corner):
@@ -29,9 +29,9 @@ def run_variants(corner, variants, name="cp_mc"):
     """
     places, reads = [], []
     for label in variants:
-        for state, levels in STATES:
+        for state in STATES:
             places.append(f"e{state}_{label} {state}_{label} 0 ctl 0 1")
-            places.append(f"x{state}_{label} vdd vbench 0 {levels} n3 n2 n1 n0 {state}_{label} site_{label}")
+            places.append(f"x{state}_{label} vdd vbench 0 {SWITCHES[state]} n3 n2 n1 n0 {state}_{label} site_{label}")
         reads.append(f"let up_{label} = eup_{label}#branch")
         reads.append(f"let down_{label} = eup_{label}#branch - eboth_{label}#branch")
         reads.append(f"let offset_{label} = v(xboth_{label}.xcp.rep) - v(both_{label})")
@@ -58,17 +58,17 @@ def run_variants(corner, variants, name="cp_mc"):
 def nominal_start(corner, name, labels):
     """Node sets for every label's sites from the power-up of one site a state without mismatch."""
     places = []
-    for state, levels in STATES:
+    for state in STATES:
         places.append(f"e{state}_nominal {state}_nominal 0 ctl 0 1")
-        places.append(f"x{state}_nominal vdd vbench 0 {levels} n3 n2 n1 n0 {state}_nominal site")
-    levels, _, _ = power_up(corner, DECK, f"{name}_nominal", [f"x{state}_nominal.xcp" for state, _ in STATES],
+        places.append(f"x{state}_nominal vdd vbench 0 {SWITCHES[state]} n3 n2 n1 n0 {state}_nominal site")
+    levels, _, _ = power_up(corner, DECK, f"{name}_nominal", [f"x{state}_nominal.xcp" for state in STATES],
                             params=code_bits(NOMINAL_CODE), extra="\n".join(places), span=DC_START)
     return "\n".join([START_OPTIONS, *seeded_nodesets(levels, labels)])
 
 
 def seeded_nodesets(levels, labels):
     """.nodeset lines that give each label's site in each state the nominal site's level of every node."""
-    states = {f"x{state}" for state, _ in STATES}
+    states = {f"x{state}" for state in STATES}
     lines = []
     for label in labels:
         for node, level in levels.items():

@@ -48,7 +48,6 @@ TRIM_BITS = TRIM_CODES.bit_length() - 1
 # 0.33 V it was still falling by 4 mV/ns after 120 ns at ss_cold and the sweep's operating point failed.
 UP_CTL_START = 0.0
 PUMP_SEEDS = (("up", 0), *(("up", 1 << bit) for bit in range(TRIM_BITS)), ("both", 0))
-PUMP_SWITCHES = {"up": "high 0", "both": "high high"}
 PRESET_SEGMENT = 150e-9
 PRESET_FINAL = 20e-9
 # preset.sp steps the taps 0.45, 0.25, 0.35 V, one segment each
@@ -235,7 +234,7 @@ def pump_sites():
 def pump_site(side, code):
     """Instance lines of one site, its output held at the control voltage by a follower."""
     name = f"{side}{code}"
-    switches = PUMP_SWITCHES[side]
+    switches = cp_bench.SWITCHES[side]
     levels = " ".join("high" if (code >> bit) & 1 else "0" for bit in reversed(range(TRIM_BITS)))
     return [f"e{name} {name} 0 control 0 1", f"x{name} vdd vbench 0 {switches} {levels} {name} site"]
 
