@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import cp_mc  # noqa: E402
-from legpll import mismatch, sim  # noqa: E402
+from legpll import doctable, mismatch, sim  # noqa: E402
 
 BENCH = "loop"
 OUT = "build/loop_draw"
@@ -279,25 +279,12 @@ def failed_row(seed, sign, corner, reason, tree):
 
 def table_rows(text):
     """The rows of the document's table, as tuples of cells; a document without the table has none."""
-    lines = text.splitlines()
-    head = "| " + " | ".join(HEADER) + " |"
-    if head not in lines:
-        return []
-    rows = []
-    for line in lines[lines.index(head) + 2:]:
-        if not line.startswith("|"):
-            break
-        cells = tuple(cell.strip() for cell in line.strip().strip("|").split("|"))
-        if len(cells) != len(HEADER):
-            raise DrawError(f"{DOCUMENT} holds a row of {len(cells)} cells, not {len(HEADER)}: {line[:80]}")
-        rows.append(cells)
-    return rows
+    return doctable.table_rows(text, HEADER, DOCUMENT, DrawError)
 
 
 def merged(rows, new):
     """The rows with new in place of the row of the same seed, sign and corner, or after the others."""
-    kept = [new if row[:3] == new[:3] else row for row in rows]
-    return kept if new in kept else kept + [new]
+    return doctable.merged(rows, new, 3)
 
 
 def render(rows, limit):
@@ -324,9 +311,8 @@ def render(rows, limit):
         "are signoff's verdicts at the run's corner, stretch rows included. CPU is ngspice's CPU time as the "
         "bench reports it. The tree is the commit at HEAD when the copy was made, with the tracked files that "
         "differed from it.", "",
-        "| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER),
+        *doctable.table_lines(HEADER, rows),
     ]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += ["", "## Misses", "",
               f"A static phase error over {limit:g} ps (row {STATIC_ROW}) is listed here, and the run is kept.", ""]
     lines += misses or ["No run is over the bar."]

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from benches import loop as loop_bench
-from legpll import lock, lockdet_measure, measure, sim
+from legpll import doctable, lock, lockdet_measure, measure, sim
 from model import fit
 from model import loop as model_loop
 
@@ -218,21 +218,12 @@ def one_line(text, length=160):
 
 
 def table_rows(text):
-    rows = []
-    for line in text.splitlines():
-        if not line.startswith("| ") or line.startswith("| corner ") or line.startswith("|---"):
-            continue
-        cells = tuple(cell.strip() for cell in line.strip().strip("|").split("|"))
-        if len(cells) != len(HEADER):
-            raise PullInError(f"{DOCUMENT} holds a row of {len(cells)} cells, not {len(HEADER)}: {line[:80]}")
-        rows.append(cells)
-    return rows
+    return doctable.table_rows(text, HEADER, DOCUMENT, PullInError)
 
 
 def merged(rows, new):
     """The rows with new in place of the row of the same corner and tree, or after the others."""
-    kept = [new if row[:2] == new[:2] else row for row in rows]
-    return kept if new in kept else kept + [new]
+    return doctable.merged(rows, new, 2)
 
 
 def render(rows):
@@ -266,8 +257,7 @@ def render(rows):
         "output at the release and its range over the transistor run from the release to lock. CPU is the whole target's (Python, Icarus "
         f"and ngspice), budgeted at {CPU_BUDGET} s at tt. The tree is the commit at HEAD, with the files that "
         "differed from it.", "",
-        "| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
+        *doctable.table_lines(HEADER, rows)]
     return "\n".join(lines) + "\n"
 
 
