@@ -100,7 +100,7 @@ Cnby nby vss {0.15f*wl}
 Cvbn vbn vss {0.15f*wl}
 
 * output branch, up side
-Nup px vbp vdd vdd pmos_sram l=40n nfin=18432 $ up source
+Nup px vbp vdd vdd pmos_sram l=40n nfin=18432 $ up source, 18432 fins for 0.34 % of mismatch as a pair (block note, mismatch run)
 Nupc pu vcp px vdd pmos_slvt l=80n nfin=576 $ cascode, wide for its offset; pu idles at rep, so its drain shares little charge
 Nupsw out upb pu vdd pmos_slvt l=20n nfin=16 $ up switch, low threshold for a small drop at the 0.25 V end
 Nupst rep up pu vdd pmos_slvt l=20n nfin=16 $ steers the idle up current into rep, which holds pu at out
@@ -108,8 +108,8 @@ Cpx px vss {0.15f*wl}
 Cpu pu vss {0.15f*wl}
 
 * output branch, down side
-Nhalf ns vbn vss vss nmos_sram l=40n nfin=7168 $ fixed half of the down current
-Ninj ns ctl vss vss nmos_sram l=80n nfin=6144 $ injecting transistor; high threshold and long to keep ctl up where the n input pair works
+Nhalf ns vbn vss vss nmos_sram l=40n nfin=7168 $ fixed half of the down current, 7168 fins for 0.32 % as a pair
+Ninj ns ctl vss vss nmos_sram l=80n nfin=6144 $ injecting transistor, 6144 fins for 0.28 % as a pair; high threshold and long to keep ctl up where the n input pair works
 Ndnc nd vcn ns vss nmos_slvt l=80n nfin=576 $ shared cascode, wide for its offset; nd idles at rep, so its drain shares little charge
 Ndnsw out dn nd vss nmos_slvt l=20n nfin=16 $ down switch, low threshold for a small drop at the 0.45 V end
 Ndnst rep dnb nd vss nmos_slvt l=20n nfin=16 $ steers the idle down current from rep, which holds nd at out
