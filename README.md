@@ -361,7 +361,9 @@ floorplan bench 43 s (each prints its CPU as a line of its own), and the logic b
 and prints no CPU figure (its Icarus runs take about 6 s). The loop bench takes the largest share
 and the model bench the next, each set by transistor runs whose length or step their rows need
 (design notes, Run time). The run is within the 200 CPU minutes that this step allowed (design
-review, P5). The project's aim of 150 CPU minutes on 8 cores and 100 minutes on two cores is not
+review, P5). A later whole run on e3fded2, with the same benches (only a shared table of switch
+levels, the document tables and comments changed), also ended `SIGNOFF PASS`, in 31 minutes 7 s and
+201.9 CPU minutes, 1.9 over that limit. The project's aim of 150 CPU minutes on 8 cores and 100 minutes on two cores is not
 met yet, so `runtime_ci_aim` stays in `signoff/pending`.
 
 <!-- cpu begin -->
