@@ -502,3 +502,23 @@ at tt before the pump changed.
      - Every matched pair at about twice 4j's fins: 0.638 % one sigma in the budget and 0.598 %
        in the run, 1.358 % worst (mc28, 2.27 sigma).
      - ``cp_mismatch_mc`` at tt; ``make cp-budget`` (doc/cp_budget.md).
+
+Review of the datasheet after release 1.0
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The datasheet named no reference drive for the static error, and ``pd`` read as stopping
+       the clocks.
+     - medium
+     - The operating conditions name the loop bench's drive; the pins and start-up say the
+       oscillator keeps running.
+     - No run; documents alone.
