@@ -1664,9 +1664,10 @@ copy of d355792 the bias bench read icp_ref times rscale at 13.1 uA (tt), 12.7 u
 | c36b2a8, the same benches (documents changed) | 30 min 40 s | 200.4 min | 10942 s | 4 of 4, 306 s |
 | 731c82d, the pump's fifth attempt (release 1.0 step 3) | 29 min 32 s | 190.9 min | 10371 s | 4 of 4, 296 s |
 | e3fded2, the same benches (shared switch table, document tables, comments) | 31 min 7 s | 201.9 min | 10927 s | 4 of 4, 310 s |
+| 12d3842, the same benches (datasheet text), a later session's machine | 43 min 23 s | 264.7 min | 14440 s | 4 of 4, 388 s |
 
 Each run is a clean clone under `/work` with an empty HOME, `SIGNOFF OPEN` with only
-`cp_mismatch_mc` open, but the runs on 731c82d and e3fded2, which ended `SIGNOFF PASS`. In the run on 1f1d51f the loop bench took 4619 CPU s over the five corners
+`cp_mismatch_mc` open, but the runs on 731c82d, e3fded2 and 12d3842, which ended `SIGNOFF PASS`. The run on 12d3842 read every figure of the results table as on 731c82d, but every bench took 1.15 to 1.63 times its CPU there (pump bench 944 s against 580, loop 5810 against 4125, flow 574 against 451), with no other load on the machine: the host of that session was slower. In the run on 1f1d51f the loop bench took 4619 CPU s over the five corners
 (852 to 1009 s a corner, against 1295 to 1585 s on 2147fc0), the model bench 2394 s (460 to 514 s,
 against 603 to 762 s), the logic flow 491 s (1221 s) and the floorplan 47 s. The run still misses the
 200 CPU minutes by about 22, and the run on c36b2a8, with the same benches, by 0.4: this machine's
