@@ -366,7 +366,7 @@ levels, the document tables and comments changed), also ended `SIGNOFF PASS`, in
 201.9 CPU minutes, 1.9 over that limit, with every figure of the results table the same. The
 tables above come from the last whole run, on 12d3842 (the same benches; only the datasheet's text
 changed), which ended `SIGNOFF PASS` with every figure the same again, in 43 minutes 23 s and 264.7
-CPU minutes on this session's machine: every bench took 1.15 to 1.63 times its CPU on 731c82d
+CPU minutes on this session's machine, 64.7 over the 200: every bench took 1.15 to 1.63 times its CPU on 731c82d
 (14440 s in all, the flow 574 s and the floorplan 53 s, and the pump bench 165 to 228 s a corner,
 over its 150), so the host, not the design, moved. The
 project's aim of 150 CPU minutes on 8 cores and 100 minutes on two cores is not met yet, so
